@@ -1,0 +1,36 @@
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+CELLS = ["vga_unit"]
+
+
+def micrometres(value):
+    # shortest exact form on the 5 nm grid, so that LVS compares equal numbers
+    return f"{round(value * 200) / 200:g}u"
+
+
+def environment():
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    env.filters["um"] = micrometres
+    return env
+
+
+def render(cell, sizes):
+    return environment().get_template(f"{cell}.spice.j2").render(**sizes)
+
+
+def write(sizes, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in CELLS:
+        path = folder / f"{cell}.spice"
+        path.write_text(render(cell, sizes))
+        written.append(path)
+    return written

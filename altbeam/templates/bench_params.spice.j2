@@ -1,0 +1,11 @@
+* bench parameters of design {{ design }}, written by altbeam size from sizes.json
+.param f0={{ f0_hz }}
+.param select_on={{ supply.select_on_v }}
+.param select_off={{ supply.select_off_v }}
+.param unit_collector_current={{ unit.collector_current_a }}
+.param unit_tail_current={{ unit.tail_current_a }}
+.param unit_tail_vds={{ unit.tail.vds_v }}
+.param unit_emitter_fingers={{ unit.emitter_fingers }}
+.param unit_tail_width={{ unit.tail.width_um | um }}
+.param unit_tail_length={{ unit.tail.length_um | um }}
+.param unit_tail_fingers={{ unit.tail.fingers }}

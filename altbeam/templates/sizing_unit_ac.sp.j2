@@ -1,0 +1,59 @@
+* vga_unit in the positive state at f0: transconductance, input and output admittance
+{% for line in models %}{{ line }}
+{% endfor %}
+.include {{ netlist }}
+
+* base bias one diode drop above the designed tail voltage
+Ireplica 0 replica {{ collector_current }}
+XQr replica replica emitter_r 0 npn13G2 Nx={{ fingers }}
+Voffset emitter_r 0 {{ tail_vds }}
+
+* tail gate servo: the reference leg holds the designed tail voltage
+Ireference 0 reference {{ tail_current }}
+XMr reference gate 0 0 sg13_lv_nmos w={{ tail_width_um }}u l={{ tail_length_um }}u ng={{ tail_fingers }} m=1
+Eservo gate 0 reference offset 100
+Voffset_ref offset 0 {{ tail_vds }}
+
+Ebias_p base_p 0 replica 0 1
+Ebias_n base_n 0 replica 0 1
+Vinp inp base_p dc 0 ac 0.5
+Vinn inn base_n dc 0 ac 0.5 180
+Voutp outp 0 dc {{ vcc }}
+Voutn outn 0 dc {{ vcc }}
+Vvcc vcc 0 dc {{ vcc }}
+Vpos sel_pos 0 dc {{ select_on }}
+Vneg sel_neg 0 dc {{ select_off }}
+Vdump sel_dump 0 dc {{ select_off }}
+Vvss vss 0 dc 0
+Xdut inp inn outp outn vcc sel_pos sel_neg sel_dump gate vss vga_unit
+
+.control
+set num_threads=1
+op
+let collector = -i(voutp)
+let tail = i(vvss)
+let base = v(inp)
+echo "collector_current = $&collector"
+echo "tail_current = $&tail"
+echo "base_bias = $&base"
+ac lin 1 {{ frequency }} {{ frequency }}
+let w = 2*pi*{{ frequency }}
+let gm = (i(voutn) - i(voutp))/1.0
+let yin = -i(vinp)/0.5
+let gm_real = real(gm)
+let gm_imag = imag(gm)
+let cin = imag(yin)/w
+let gin = real(yin)
+echo "gm_real = $&gm_real"
+echo "gm_imag = $&gm_imag"
+echo "cin = $&cin"
+echo "gin = $&gin"
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter voutp acmag = 1
+ac lin 1 {{ frequency }} {{ frequency }}
+let yout = -i(voutp)
+let cout = imag(yout)/(2*pi*{{ frequency }})/2
+echo "cout = $&cout"
+.endc
+.end
