@@ -37,7 +37,7 @@ $(BUILD)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wild
 typical: $(BENCHES) $(SIZES) $(NETLISTS)
 	$(PYTHON) -m altbeam bench vga_unit_tb --corner typical
 
-test:
+test: size benches
 	$(PYTHON) -m pytest -q tests
 
 lock:

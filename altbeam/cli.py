@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import design, kit, netlist, spice, unit_cell
+from . import bench, design, kit, netlist, spice, unit_cell
 
 
 def size(arguments):
@@ -25,6 +25,14 @@ def size(arguments):
     return 0
 
 
+def simulate(arguments):
+    for corner in arguments.corner or ["typical"]:
+        figures = bench.run(arguments.bench, corner, Path(arguments.build) / "runs")
+        for name, value in figures.items():
+            print(f"{arguments.bench} {corner} {name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altbeam", description="altbeam sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -32,6 +40,11 @@ def main(argv=None):
     sizing.add_argument("design")
     sizing.add_argument("--build", default="build")
     sizing.set_defaults(handler=size)
+    running = commands.add_parser("bench", help="run a netlisted bench in plain ngspice")
+    running.add_argument("bench")
+    running.add_argument("--corner", action="append", help="a corner of the limits file; typical unless given")
+    running.add_argument("--build", default="build")
+    running.set_defaults(handler=simulate)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -11,9 +11,9 @@ def micrometres(value):
     return f"{round(value * 200) / 200:g}u"
 
 
-def environment():
+def environment(templates=TEMPLATES):
     env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+        loader=jinja2.FileSystemLoader(templates),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
@@ -21,8 +21,8 @@ def environment():
     return env
 
 
-def render(cell, sizes):
-    return environment().get_template(f"{cell}.spice.j2").render(**sizes)
+def render(cell, sizes, templates=TEMPLATES):
+    return environment(templates).get_template(f"{cell}.spice.j2").render(**sizes)
 
 
 def write(sizes, folder):

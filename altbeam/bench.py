@@ -1,0 +1,40 @@
+from pathlib import Path
+
+from . import kit, spice
+
+NETLISTS = kit.ROOT / "build" / "netlists"
+BENCHES = kit.ROOT / "build" / "benches"
+
+
+def header(corner_name):
+    entry = kit.corner(corner_name)
+    lines = kit.model_lines(entry)
+    lines.append(f".param vdd={entry['vdd']}")
+    for name, value in entry.get("params", {}).items():
+        lines.append(f".param {name}={value}")
+    return lines
+
+
+def assemble(deck, corner_name, cells):
+    """The plain-run form of a netlisted bench: the corner's models and the cells after the title."""
+    text = Path(deck).read_text()
+    lines = text.replace("$ROOT", str(kit.ROOT)).splitlines()
+    if not lines:
+        raise spice.SpiceError(f"{deck}: empty deck")
+    body = [lines[0]] + header(corner_name)
+    for cell in cells:
+        path = Path(cell)
+        if not path.is_file():
+            raise spice.SpiceError(f"{path}: no such netlist; run altbeam size first")
+        body.append(f".include {path.resolve()}")
+    body.extend(lines[1:])
+    return "\n".join(body) + "\n"
+
+
+def run(name, corner_name, folder, cells=None, deck=None):
+    deck = Path(deck) if deck else BENCHES / f"{name}.spice"
+    if not deck.is_file():
+        raise spice.SpiceError(f"{deck}: no such bench; run make benches first")
+    cells = cells if cells is not None else sorted(NETLISTS.glob("*.spice"))
+    text = assemble(deck, corner_name, cells)
+    return spice.run(text, Path(folder) / f"{name}_{corner_name}", name)

@@ -1,0 +1,135 @@
+Design review table
+===================
+
+This table carries the findings of the plan review and of the second review into the project. Each row gives the failing case, how severe it is, the fix that the design takes, and the test or run that covers it. Where that test comes with a block that is not built yet, the row names the block, and the matching item stands on ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A tank sized from the series-loading formula alone ignores the twelve cascode collectors on each side and resonates at 14 to 16 GHz, so the mean gain fails everywhere.
+     - high
+     - L0 is sized on the whole node capacitance, with the collector capacitance that the unit-cell AC run records (``unit.ac.output_capacitance_f`` in ``sizes.json``).
+     - The tank AC sweep and the predicted peak come with the combiner. The collector capacitance is recorded now.
+   * - R2
+     - The plan's first wording described a quadrature network that cannot be balanced under load.
+     - high
+     - The QAF follows the thesis network node by node, R in series with the opposite reactance.
+     - The sympy, closed-form and ngspice agreement test and the loaded-solve test come with the QAF.
+   * - R3
+     - With Q lagging I, the natural decoder steps the phase downwards and monotonic_states reads 0.
+     - medium
+     - The decoder gives the Q weight the sign that makes the phase rise.
+     - The opposite-sign test comes with the decoder. The unit cell's own sign is held now by the ``unit_negative_state`` row and the swapped-sign test.
+   * - R4
+     - Extracted wiring on the QAF outputs costs most of the corner phase budget, and rsil would cost more.
+     - medium
+     - R_I and R_Q are rppd, the spiral model includes the inductor2 feed pair, and the QAF is solved again on the extracted load.
+     - The extracted states bench at slow_hot and fast_cold and the Greenhouse test of the spiral model come with the QAF and the layout.
+   * - R5
+     - Doubling a unit that also carries weights 2 and 3 mirrors the errors and leaves the RMS phase unchanged.
+     - high
+     - The fault doubles the unit that alone carries weight 1 in the Q VGA, with its tail leg and cascodes.
+     - The weight-set test and the fault run come with the VGAs.
+   * - R6
+     - Removing one TopVia2 cut of a 2 by 2 array leaves the net connected, so LVS passes.
+     - medium
+     - The fault removes every cut at one L0 terminal.
+     - The LVS fault run comes with the shifter layout.
+   * - R7
+     - A fine-tune switch tied to a QAF node at the base bias gets almost no gate drive.
+     - medium
+     - Each switch sits between two MIM capacitors with its terminals returned to VSS through rppd.
+     - The slow_hot operating point and the per-bit AC run come with the trim.
+   * - R8
+     - An untrimmed or inverted 1 dB imbalance still passes the RMS rows, and no case plants a quadrature error.
+     - high
+     - Locked residual rows on the I/Q ratio before and after trim and on quadrature after a planted 5% capacitor error.
+     - The trim bench and the inverted-sign and mid-scale faults come with the trim.
+   * - R9
+     - An operating point can land on the right state of a PTAT core or level shifter that would not start or flip.
+     - medium
+     - A start-up transient from all-zero with supply ramps and the full code sequence.
+     - The start-up bench and the start-up fault come with the bias block.
+   * - R10
+     - A read deck with intact links only cannot show the reference fault.
+     - medium
+     - The read bench rewrites its copy of the netlist with intact and blown links along the pattern sequence.
+     - The read bench and the reference fault come with the eFuse read path.
+   * - R11
+     - Sixteen copies in one deck make every state a separate chip under mismatch.
+     - high
+     - One instance per run, with the code stepped by alterparam and reset. The unit bench already steps its three states this way.
+     - The stepped against 16-copy comparison comes with the states bench.
+   * - R12
+     - The implied sign-off runs do not fit 60 minutes on 2 cores.
+     - medium
+     - One read transient per corner or sample, one stepped states run, a fixed-length compression run.
+     - The wall time of ``.ci/run`` is given with each closing note.
+   * - R13
+     - Gain at slow_hot has little room once rppd lowers the PTAT current.
+     - medium
+     - Carried by the fix of R1. The unit-cell sizing records the PTAT factor at each corner from ngspice runs of rppd.
+     - The extracted states bench at slow_hot comes with the shifter.
+   * - R14
+     - The largest power is at a crossing, not at a CI corner.
+     - low
+     - The fast_hot_high crossing is run and reported.
+     - The crossings report comes with the corners work.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the QAF capacitors planted 5% low, switched capacitors alone cannot pull the quadrature back within 2 degrees at fast_cold and slow_hot, where the corner error is about 6 degrees, while typical passes untrimmed.
+     - high
+     - The QAF solve takes the fine-tune range as a constraint, at most 2 degrees left at every corner with C 5% low, and R_I and R_Q gain trim steps if switched C cannot reach it.
+     - Not built yet. The row trim_quadrature_residual binds at every corner, and the case stands on the pending list as ``unbuilt:case:qaf_finetune_range``.
+   * - S2
+     - Quadrature taken from the 45-degree state reads half the error (1.75 degrees for a 3.5-degree error) or none, and reads an I/Q imbalance as quadrature.
+     - high
+     - Quadrature error is wrap(phi4 - phi0 - 90). The trim estimate and quad_residual_deg both use it, from one function in the metrics.
+     - Not built yet. The case stands on the pending list as ``unbuilt:case:quadrature_definition``, and the metrics tests will hold both readings.
+
+Unit cell
+---------
+
+The unit-cell work added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The negative cascode pair wired with the positive sign gives the same magnitude, so a magnitude check alone passes.
+     - medium
+     - The unit bench prints the negative-state transconductance against the positive one with its sign.
+     - The ``unit_negative_state`` row and ``tests/test_unit_bench.py``, which plants the swap on a copy of the template.
+   * - U2
+     - One npn13G2 finger has 28.5 ohm of emitter resistance in the kit's card, so the unit's transconductance is well below Ic/VT at the chosen current.
+     - low
+     - None. More fingers at the same current would lower fT below 8 f0 at slow_hot. The sizing records the degenerated hand value beside the simulated one.
+     - ``tests/test_unit_bench.py`` holds both hand values; the bare Ic/VT comparison is a listed miss in ``tests/misses.md``.

@@ -1,0 +1,66 @@
+import subprocess
+import sys
+
+import pytest
+
+from altbeam import design
+from conftest import CASES, ROOT
+
+
+def test_k24_loads():
+    inputs = design.load(ROOT / "designs" / "k24.toml")
+    assert inputs["design"]["f0_ghz"] == 24.0
+    assert inputs["unit"]["tail_vds_min_v"] == 0.25
+
+
+def test_missing_file_names_it(tmp_path):
+    with pytest.raises(design.DesignError, match="nothing.toml: cannot read"):
+        design.load(tmp_path / "nothing.toml")
+
+
+def test_missing_key_is_named():
+    with pytest.raises(design.DesignError, match=r"missing key unit\.gm_ms"):
+        design.load(CASES / "design_missing_key.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(CASES / "design_garbled.toml")
+
+
+def test_text_for_a_number_is_named():
+    with pytest.raises(design.DesignError, match=r"unit\.gm_ms must be a number"):
+        design.load(CASES / "design_text_value.toml")
+
+
+def test_unknown_key_is_named(design_copy):
+    design_copy.write_text(design_copy.read_text() + "gm_typo = 3.0\n")
+    with pytest.raises(design.DesignError, match=r"unknown key unit\.gm_typo"):
+        design.load(design_copy)
+
+
+def test_value_just_past_range(design_copy):
+    design_copy.write_text(design_copy.read_text().replace("ft_ratio_min = 8.0", "ft_ratio_min = 50.0"))
+    with pytest.raises(design.DesignError, match=r"unit\.ft_ratio_min = 50.0 lies outside"):
+        design.load(design_copy)
+
+
+def test_tail_voltage_just_below_its_minimum(design_copy):
+    text = design_copy.read_text().replace("tail_vds_v = 0.30", "tail_vds_v = 0.249")
+    design_copy.write_text(text)
+    with pytest.raises(design.DesignError, match="tail_vds_v is below"):
+        design.load(design_copy)
+    design_copy.write_text(text.replace("tail_vds_v = 0.249", "tail_vds_v = 0.25"))
+    assert design.load(design_copy)["unit"]["tail_vds_v"] == 0.25
+
+
+@pytest.mark.parametrize("case", ["design_missing_key.toml", "design_garbled.toml", "absent.toml"])
+def test_command_fails_and_writes_nothing(tmp_path, case):
+    build = tmp_path / "build"
+    result = subprocess.run(
+        [sys.executable, "-m", "altbeam", "size", str(CASES / case), "--build", str(build)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "altbeam:" in result.stderr
+    assert not build.exists()

@@ -1,0 +1,44 @@
+# altbeam sizer
+
+altbeam sizer sizes, draws and signs off the receive element of a 24 GHz phased-array tile on IHP SG13G2. The element is a 4-bit active vector-sum phase shifter (a quadrature all-pass filter, two switched npn13G2 cascode VGAs and a cascode combiner with an LC load) together with the 16-bit eFuse read path that holds its calibration code. The Python package `altbeam` derives every size from the design inputs in `designs/`, writes the netlists through templates, draws the layouts with KLayout and runs the benches in ngspice.
+
+## Set-up
+
+Two commands do everything, from the repository's root with `PDK_ROOT` pointing at the process kits:
+
+| command | what it does |
+|---|---|
+| `make` | sizes `designs/k24.toml`, writes the netlists, draws the layouts built so far and runs the typical benches |
+| `make test` | runs the tests |
+
+`.ci/run` installs the Python packages, runs `make test`, builds every netlist, layout and bench from source and runs `signoff` on both configurations.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy, scipy, sympy, jinja2 (pytest for the tests) | the sizing tool |
+| ngspice 45 | every simulation |
+| KLayout with the kit's SG13_dev PCells | layouts |
+| Magic and netgen | extraction and LVS, through `signoff` |
+| xschem | testbenches |
+| OpenVAF | the behavioural model, when it is built |
+| `signoff` | sign-off of every block |
+
+The process kit is `ihp-sg13g2` under `$PDK_ROOT`. CACE is not installed on the build machine, so the benches also run as plain ngspice decks through `python3 -m altbeam bench`.
+
+## Sign-off
+
+`signoff` is the project's sign-off. `signoff run signoff/phase_shifter.toml` and `signoff run signoff/efuse_bank.toml` judge the two blocks against the specification's limits, which are copied unchanged into `signoff/*.limits.toml` by `make lock`. Only `SIGNOFF PASS` on the last line of a run means that a block is signed off. Every row that is not met yet, and every cell, bench, fault and view not built yet, is listed with its reason in `signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `altbeam/` | the tool: sizing, templates, layout scripts, benches runner, CLI |
+| `designs/` | design inputs |
+| `xschem/` | symbols and testbenches with their control scripts |
+| `signoff/` | sign-off configurations, limits copies and the pending list |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
+| `doc/` | cell documents, design review table |
+| `build/` | everything generated, never committed |
