@@ -23,7 +23,7 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: altbeam/layout/%.py $(SIZES)
+$(BUILD)/gds/%.gds: altbeam/layout/%.py altbeam/layout/drawing.py $(SIZES)
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $< -rd sizes=$(SIZES) -rd output=$@
 

@@ -2,13 +2,10 @@ from pathlib import Path
 
 import jinja2
 
+from .units import micrometres
+
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CELLS = ["vga_unit"]
-
-
-def micrometres(value):
-    # shortest exact form on the 5 nm grid, so that LVS compares equal numbers
-    return f"{round(value * 200) / 200:g}u"
 
 
 def environment(templates=TEMPLATES):

@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from altbeam import kit, unit_cell

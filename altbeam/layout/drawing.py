@@ -1,0 +1,149 @@
+import os
+from collections import namedtuple
+from pathlib import Path
+
+import pya
+
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+GRID = 5
+
+# GDS numbers from the kit's sg13g2.map; pins on datatype 2, their names on 25
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
+    "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "MIM": 36,
+    "TopVia1": 125, "TopMetal1": 126,
+}
+PIN, NAME = 2, 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# In nm. An array with more than crowded rows and columns takes the wider space (Cnt.b1, V1.b1, Vn.b1).
+# The enclosures are the end-of-line values, used all round.
+Cut = namedtuple("Cut", "size space crowded crowded_space below above")
+CUT_RULES = {
+    "Cont": Cut(160, 180, 4, 200, 70, 50),
+    "Via1": Cut(190, 220, 3, 290, 50, 50),
+    "Via2": Cut(190, 220, 3, 290, 50, 50),
+    "Via3": Cut(190, 220, 3, 290, 50, 50),
+    "Via4": Cut(190, 220, 3, 290, 50, 50),
+    "TopVia1": Cut(420, 420, None, 420, 100, 420),
+}
+TOP_METAL_WIDTH = 1640
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def mirrored(box):
+    return pya.Box(-box.right, box.bottom, -box.left, box.top)
+
+
+class Sheet:
+    """The top cell being drawn, with the kit's PCell library behind it. Coordinates are in nm."""
+
+    def __init__(self, name):
+        if pya.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
+            raise LayoutError(f"the PCell library {LIBRARY} is not loaded; point KLAYOUT_PATH at the kit's libs.tech/klayout")
+        self.layout = pya.Layout()
+        self.layout.technology_name = TECHNOLOGY
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def layer(self, name, datatype=0):
+        return self.layout.layer(LAYERS[name], datatype)
+
+    def device(self, pcell, **parameters):
+        # KLayout hands back an empty cell when the PCell's own code fails
+        cell = self.layout.create_cell(pcell, LIBRARY, parameters)
+        if cell is None:
+            raise LayoutError(f"{LIBRARY} has no PCell {pcell}")
+        if cell.bbox().empty():
+            raise LayoutError(f"the PCell {pcell} drew nothing for {parameters}")
+        return cell
+
+    def place(self, cell, x, y, mirror=False):
+        turn = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0)
+        return self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y) * turn)).trans
+
+    def shapes(self, cell, name, datatype=0):
+        return pya.Region(cell.begin_shapes_rec(self.layer(name, datatype))).merged()
+
+    def rect(self, name, box):
+        if box.width() <= 0 or box.height() <= 0:
+            raise LayoutError(f"empty {name} rectangle {box}")
+        self.top.shapes(self.layer(name)).insert(box)
+        return box
+
+    def twin(self, name, box):
+        """A box and its mirror image about the vertical centre line."""
+        self.rect(name, box)
+        self.rect(name, mirrored(box))
+        return box
+
+    def cuts(self, cut, box, enclosure=None):
+        """An array of cuts centred in box, which the layers on both sides cover."""
+        rule = CUT_RULES[cut]
+        enclosure = max(rule.below, rule.above) if enclosure is None else enclosure
+        inner = box.enlarged(-enclosure, -enclosure)
+        space = rule.space
+        counts = [max(0, (length + space) // (rule.size + space)) for length in (inner.width(), inner.height())]
+        if rule.crowded is not None and min(counts) > rule.crowded:
+            space = rule.crowded_space
+            counts = [max(0, (length + space) // (rule.size + space)) for length in (inner.width(), inner.height())]
+        if min(counts) == 0:
+            raise LayoutError(f"no {cut} fits in {box}")
+        spans = [count * rule.size + (count - 1) * space for count in counts]
+        left = snap(inner.left + (inner.width() - spans[0]) / 2)
+        bottom = snap(inner.bottom + (inner.height() - spans[1]) / 2)
+        shapes = self.top.shapes(self.layer(cut))
+        for column in range(counts[0]):
+            for row in range(counts[1]):
+                x, y = left + column * (rule.size + space), bottom + row * (rule.size + space)
+                shapes.insert(pya.Box(x, y, x + rule.size, y + rule.size))
+        return pya.Box(left, bottom, left + spans[0], bottom + spans[1])
+
+    def stack(self, box, lower, upper):
+        """Metal from lower to upper over box, joined by cut arrays; gives the upper metal's box.
+        TopMetal1 grows past box to enclose its cuts and to reach its least width."""
+        metal = self.rect(lower, box)
+        for level in range(METALS.index(lower), METALS.index(upper)):
+            if METALS[level + 1] == "TopMetal1":
+                rule = CUT_RULES["TopVia1"]
+                grown = self.cuts("TopVia1", box, rule.below).enlarged(rule.above, rule.above)
+                half = max(grown.width(), TOP_METAL_WIDTH) // 2
+                metal = self.rect("TopMetal1", pya.Box(grown.center().x - half, grown.bottom, grown.center().x + half, grown.top))
+            else:
+                self.cuts(CUTS[level], box)
+                metal = self.rect(METALS[level + 1], box)
+        return metal
+
+    def twin_stack(self, box, lower, upper):
+        self.stack(box, lower, upper)
+        self.stack(mirrored(box), lower, upper)
+        return box
+
+    def port(self, name, metal, box):
+        """A pin shape with the port's name at its centre, on metal drawn under it."""
+        self.top.shapes(self.layer(metal, PIN)).insert(box)
+        centre = box.center()
+        self.top.shapes(self.layer(metal, NAME)).insert(pya.Text(name, pya.Trans(centre.x, centre.y)))
+
+    def write(self, path):
+        """Write through a temporary name, so that a failed run leaves no GDS behind."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.name + ".partial")
+        try:
+            options = pya.SaveLayoutOptions()
+            options.format = "GDS2"
+            self.layout.write(str(partial), options)
+            os.replace(partial, path)
+        finally:
+            partial.unlink(missing_ok=True)
+        return path
