@@ -74,9 +74,16 @@ def peak_current(points):
     return best[0]
 
 
-def emitter_fingers(largest_current, peak):
+def largest_current(collector, factors):
+    """Collector current at the corner where the PTAT bias runs highest."""
+    if not factors:
+        raise SizingError("no corner factors for the PTAT current")
+    return collector * max(factors.values())
+
+
+def emitter_fingers(largest, peak):
     """One finger unless the current density would pass half the peak-fT density."""
-    fingers = max(1, math.ceil(largest_current / (0.5 * peak)))
+    fingers = max(1, math.ceil(largest / (0.5 * peak)))
     if fingers > FINGER_LIMIT:
         raise SizingError(f"{fingers} emitter fingers needed, more than the model's {FINGER_LIMIT}")
     return fingers
@@ -130,7 +137,7 @@ def size(design, folder):
 
     collector = unit["gm_ms"] * 1e-3 * kit.thermal_voltage(typical["temp"])
     factors, resistances = ptat_factors(runner)
-    largest = collector * max(factors.values())
+    largest = largest_current(collector, factors)
 
     # peak-fT current of one finger at typical
     vce_nominal = supply["select_on_v"] - VBE_NOMINAL - unit["tail_vds_v"]

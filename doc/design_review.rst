@@ -107,7 +107,7 @@ Second review
      - Quadrature taken from the 45-degree state reads half the error (1.75 degrees for a 3.5-degree error) or none, and reads an I/Q imbalance as quadrature.
      - high
      - Quadrature error is wrap(phi4 - phi0 - 90). The trim estimate and quad_residual_deg both use it, from one function in the metrics.
-     - Not built yet. The case stands on the pending list as ``unbuilt:case:quadrature_definition``, and the metrics tests will hold both readings.
+     - Not built yet. The case stands on the pending list as ``unbuilt:case:quadrature_definition`` until the metrics and their tests carry the definition.
 
 Unit cell
 ---------

@@ -50,6 +50,13 @@ def test_peak_current_at_the_sweep_end_fails():
         unit_cell.peak_current([])
 
 
+def test_largest_current_takes_the_highest_corner_in_both_orders():
+    assert unit_cell.largest_current(1e-3, {"slow_hot": 1.08, "fast_cold": 0.87, "typical": 1.0}) == 1.08e-3
+    assert unit_cell.largest_current(1e-3, {"typical": 1.0, "fast_cold": 0.87, "slow_hot": 1.08}) == 1.08e-3
+    with pytest.raises(unit_cell.SizingError, match="no corner factors"):
+        unit_cell.largest_current(1e-3, {})
+
+
 def test_emitter_fingers_at_half_peak_density():
     assert unit_cell.emitter_fingers(1.0e-3, 2.0e-3) == 1
     assert unit_cell.emitter_fingers(1.0001e-3, 2.0e-3) == 2

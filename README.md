@@ -25,7 +25,7 @@ Two commands do everything, from the repository's root with `PDK_ROOT` pointing 
 | OpenVAF | the behavioural model, when it is built |
 | `signoff` | sign-off of every block |
 
-The process kit is `ihp-sg13g2` under `$PDK_ROOT`. CACE is not installed on the build machine, so the benches also run as plain ngspice decks through `python3 -m altbeam bench`.
+The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. The CACE datasheet comes with the hand-over views.
 
 ## Sign-off
 
