@@ -6,7 +6,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES := $(BUILD)/$(DESIGN)/sizes.json
 NETLISTS := $(BUILD)/netlists/vga_unit.spice
 LAYOUTS := $(BUILD)/gds/vga_unit.gds
-BENCHES := $(BUILD)/benches/vga_unit_tb.spice
+BENCHES := $(BUILD)/benches/vga_unit_tb_states.spice
 
 export PDK := ihp-sg13g2
 
@@ -35,7 +35,7 @@ $(BUILD)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wild
 		-o $(CURDIR)/$(BUILD)/benches -N $*.spice tb/$*.sch
 
 typical: $(BENCHES) $(SIZES) $(NETLISTS)
-	$(PYTHON) -m altbeam bench vga_unit_tb --corner typical
+	$(PYTHON) -m altbeam bench vga_unit_tb_states --corner typical
 
 test: size benches
 	$(PYTHON) -m pytest -q tests

@@ -22,7 +22,7 @@ def holds(spec, value):
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    return bench.run("vga_unit_tb", "typical", tmp_path_factory.mktemp("unit"))
+    return bench.run("vga_unit_tb_states", "typical", tmp_path_factory.mktemp("unit"))
 
 
 def test_transconductance_against_degenerated_hand_value(typical, sizes):
@@ -52,7 +52,7 @@ def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):
     planted = tmp_path / "vga_unit.spice"
     planted.write_text(netlist.render("vga_unit", sizes, templates))
 
-    figures = bench.run("vga_unit_tb", "typical", tmp_path / "runs", cells=[planted])
+    figures = bench.run("vga_unit_tb_states", "typical", tmp_path / "runs", cells=[planted])
     assert figures["negative_ratio"] == pytest.approx(-1.0, abs=0.05)
     assert not holds(row("unit.negative_ratio"), figures["negative_ratio"])
     assert holds(row("unit.gm_pos_ms"), figures["gm_pos_ms"])
