@@ -3,14 +3,33 @@ import json
 import sys
 from pathlib import Path
 
-from . import bench, design, kit, netlist, spice, unit_cell
+from . import bench, bias, design, kit, netlist, spice, unit_cell
+from .runner import Runner, SizingError
+
+# in sizing order; each block reads the sections of the blocks before it
+BLOCKS = (bias, unit_cell)
+
+
+def cells():
+    return [cell for block in BLOCKS for cell in block.CELLS]
 
 
 def size(arguments):
     inputs = design.load(arguments.design)
     name = inputs["design"]["name"]
     folder = Path(arguments.build) / name
-    sizes, netlists = unit_cell.size(inputs, folder)
+    sizes = {
+        "design": name,
+        "f0_hz": inputs["design"]["f0_ghz"] * 1e9,
+        "supply": dict(inputs["supply"]),
+        "kit": kit.version(),
+    }
+    runner = Runner(folder / "runs")
+    for block in BLOCKS:
+        sizes[block.SECTION] = block.size(inputs, runner, sizes)
+    sizes["runs"] = runner.records
+
+    # sizes, bench parameters, netlists
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "sizes.json"
     partial = target.with_suffix(".json.partial")
@@ -18,9 +37,8 @@ def size(arguments):
     partial.replace(target)
     params = folder / "bench_params.spice"
     params.write_text(netlist.environment().get_template("bench_params.spice.j2").render(**sizes))
-    print(f"wrote {target}")
-    print(f"wrote {params}")
-    for path in netlists:
+    written = netlist.write(sizes, Path(arguments.build) / "netlists", cells())
+    for path in [target, params, *written]:
         print(f"wrote {path}")
     return 0
 
@@ -48,6 +66,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (design.DesignError, kit.KitError, spice.SpiceError, unit_cell.SizingError) as error:
+    except (design.DesignError, kit.KitError, spice.SpiceError, SizingError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -23,6 +24,37 @@ def pdk_root():
     if not (path / "libs.tech" / "ngspice" / "models").is_dir():
         raise KitError(f"no ngspice models of {KIT} under {root}")
     return path
+
+
+def version():
+    """The kit ships no release number. Its versions.txt lists the tools it was tested with,
+    and the newest heading of its CHANGELOG.md names the snapshot."""
+    root = pdk_root()
+    listing = root / "versions.txt"
+    try:
+        lines = listing.read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"{listing}: cannot read the kit's version file ({error.strerror})")
+    tools = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise KitError(f"{listing}: unreadable line {line!r}")
+        tools[fields[0]] = fields[1]
+    if not tools:
+        raise KitError(f"{listing}: no tool versions")
+
+    changelog = root / "CHANGELOG.md"
+    try:
+        text = changelog.read_text()
+    except OSError as error:
+        raise KitError(f"{changelog}: cannot read the kit's changelog ({error.strerror})")
+    match = re.search(r"^## \[([^\]]+)\] - (\d{4}-\d{2}-\d{2})\s*$", text, re.MULTILINE)
+    if not match:
+        raise KitError(f"{changelog}: no release heading")
+    return {"name": KIT, "release": match.group(1), "date": match.group(2), "tested_with": tools}
 
 
 def models_dir():

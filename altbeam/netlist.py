@@ -5,7 +5,6 @@ import jinja2
 from .units import micrometres
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ["vga_unit"]
 
 
 def environment(templates=TEMPLATES):
@@ -22,11 +21,11 @@ def render(cell, sizes, templates=TEMPLATES):
     return environment(templates).get_template(f"{cell}.spice.j2").render(**sizes)
 
 
-def write(sizes, folder):
+def write(sizes, folder, cells):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in cells:
         path = folder / f"{cell}.spice"
         path.write_text(render(cell, sizes))
         written.append(path)

@@ -129,7 +129,7 @@ The unit-cell work added these cases.
      - The unit bench prints the negative-state transconductance against the positive one with its sign.
      - The ``unit_negative_state`` row and ``tests/test_unit_bench.py``, which plants the swap on a copy of the template.
    * - U2
-     - One npn13G2 finger has 28.5 ohm of emitter resistance in the kit's card, so the unit's transconductance is well below Ic/VT at the chosen current.
+     - One npn13G2 finger has 28.5 ohm of emitter resistance in the kit's card (ihp-sg13g2, changelog entry Unreleased of 2024-10-14), so the unit's transconductance is well below Ic/VT at the chosen current.
      - low
      - None. More fingers at the same current would lower fT below 8 f0 at slow_hot. The sizing records the degenerated hand value beside the simulated one.
      - ``tests/test_unit_bench.py`` holds both hand values; the bare Ic/VT comparison is a listed miss in ``tests/misses.md``.

@@ -1,7 +1,17 @@
 import pytest
 
-from altbeam import kit, unit_cell
+from altbeam import bias, cli, kit, spice, unit_cell
 from conftest import CASES
+
+
+class RecordedRunner:
+    def __init__(self, figures):
+        self.figures = figures
+        self.names = []
+
+    def run(self, name, template, corner, purpose, **values):
+        self.names.append(name)
+        return self.figures[name]
 
 
 def test_collector_current_against_hand_value(sizes):
@@ -13,10 +23,39 @@ def test_collector_current_against_hand_value(sizes):
 
 
 def test_ptat_factor_against_hand_value(sizes):
-    resistance = sizes["unit"]["rppd_ohm"]
+    resistance = sizes["bias"]["rppd_ohm"]
     hand = 358.15 / 300.15 * resistance["typical"] / resistance["slow_hot"]
-    assert sizes["unit"]["ptat_factor"]["slow_hot"] == pytest.approx(hand, rel=1e-9)
-    assert sizes["unit"]["ptat_factor"]["slow_hot"] > 1 > sizes["unit"]["ptat_factor"]["fast_cold"]
+    assert sizes["bias"]["ptat_factor"]["slow_hot"] == pytest.approx(hand, rel=1e-9)
+    assert sizes["bias"]["ptat_factor"]["slow_hot"] > 1 > sizes["bias"]["ptat_factor"]["fast_cold"]
+
+
+def test_bias_block_scales_each_corner_by_its_own_run():
+    runner = RecordedRunner({"resistor_typical": {"resistance": 2000.0},
+                             "resistor_slow_hot": {"resistance": 2200.0},
+                             "resistor_fast_cold": {"resistance": 1800.0}})
+    section = bias.size({}, runner, {})
+    assert runner.names == ["resistor_typical", "resistor_slow_hot", "resistor_fast_cold"]
+    assert section["rppd_ohm"] == {"typical": 2000.0, "slow_hot": 2200.0, "fast_cold": 1800.0}
+    assert section["ptat_factor"]["typical"] == 1.0
+    assert section["ptat_factor"]["slow_hot"] == pytest.approx(358.15 / 300.15 * 2000 / 2200)
+    assert section["ptat_factor"]["fast_cold"] == pytest.approx(233.15 / 300.15 * 2000 / 1800)
+
+
+def test_bias_block_fails_on_a_run_without_its_figure():
+    runner = RecordedRunner({"resistor_typical": {"resistance": 2000.0},
+                             "resistor_slow_hot": {"current": 1e-3},
+                             "resistor_fast_cold": {"resistance": 1800.0}})
+    with pytest.raises(spice.SpiceError, match="resistor_slow_hot: ngspice printed no value for resistance"):
+        bias.size({}, runner, {})
+
+
+def test_sizes_hold_one_section_per_block(sizes):
+    for block in cli.BLOCKS:
+        assert block.SECTION in sizes
+    assert "ptat_factor" not in sizes["unit"]
+    assert cli.cells() == ["vga_unit"]
+    assert sizes["kit"]["name"] == "ihp-sg13g2"
+    assert sizes["kit"]["release"] and sizes["kit"]["date"]
 
 
 def test_bypass_target_against_hand_value(sizes):

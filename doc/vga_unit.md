@@ -21,15 +21,17 @@ The select lines switch between 2.0 V (on) and 1.0 V (off). The positive state s
 
 ## Sizing
 
-`python3 -m altbeam size designs/k24.toml` sizes the cell in these steps, each from an ngspice run that it records in `build/k24/sizes.json`.
+`python3 -m altbeam size designs/k24.toml` runs the sizing blocks in order and writes each block's section of `build/k24/sizes.json`. The bias block comes first. It runs an rppd at the three corners and records the value and the PTAT factor of each corner in the `bias` section, which the unit cell and the later blocks read. The unit cell then takes these steps, each from an ngspice run that the `runs` list of `sizes.json` records, and writes the `unit` section.
 
 1. The collector current per input device is gm·VT at 27 C, from the design's transconductance.
-2. The PTAT bias scales that current with absolute temperature over the rppd value. Runs of an rppd at the three corners give the scale factor at each.
+2. The PTAT bias scales that current with absolute temperature over the rppd value, by the factor of each corner from the bias block.
 3. A sweep of fT against collector current for one finger at typical finds the peak-fT current. One emitter finger is used unless the largest corner current passes half of it.
 4. fT at slow_hot, at the scaled current, must exceed 8·f0.
 5. The tail leg takes the fewest fingers whose saturation voltage at slow_hot, at the scaled tail current, stays at or below 0.25 V. The base bias holds the tail Vds at 0.30 V at every corner, because it sits one replica diode drop above that voltage.
 6. Each bypass capacitor is the square cap_cmim whose reactance at f0 is 15 ohm, from a two-point fit of the kit's area and edge capacitance.
 7. One AC run of the rendered cell in the positive state records the transconductance, the input capacitance of each base and the output capacitance per collector at f0.
+
+Every figure below that comes from a simulation rests on the model cards of ihp-sg13g2 as installed here, whose newest changelog entry is "Unreleased" of 2024-10-14. The `kit` section of `sizes.json` records that entry and the tool versions that the kit lists as tested.
 
 ## Results
 
@@ -50,11 +52,11 @@ These are the sizes that `python3 -m altbeam size designs/k24.toml` wrote for th
 | input capacitance per base | 8.97 fF |
 | output capacitance per collector | 2.69 fF |
 
-The transconductance is 56% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the kit's card, and the degenerated hand value, gm/(1 + gm·re), is 12.4 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
+The transconductance is 56% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 12.4 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
 
 ### Bench
 
-The testbench `xschem/tb/vga_unit_tb.sch` and its control script `vga_unit_tb.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo holds at that voltage. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
+The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo holds at that voltage. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
 
 | figure | meaning |
 |---|---|
@@ -69,7 +71,7 @@ Each output holds one off cascode from each side of the pair, so in the schemati
 
 ### Figures
 
-Schematic, from `python3 -m altbeam bench vga_unit_tb --corner typical --corner slow_hot --corner fast_cold`:
+Schematic, from `python3 -m altbeam bench vga_unit_tb_states --corner typical --corner slow_hot --corner fast_cold`:
 
 | corner | gm_pos_ms | negative_ratio | dump_rejection_db | idc_ma |
 |---|---|---|---|---|
@@ -77,7 +79,7 @@ Schematic, from `python3 -m altbeam bench vga_unit_tb --corner typical --corner 
 | slow_hot | 9.84 | 1.000 | 120 | 1.187 |
 | fast_cold | 11.91 | 1.000 | 120 | 0.773 |
 
-Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`:
+Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`. signoff's extraction gives the wires to an npn13G2 no resistance, as its pex note says, so these figures carry the wiring capacitance and the resistance of the other wires only.
 
 | row | limit | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
