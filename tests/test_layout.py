@@ -1,14 +1,17 @@
+import copy
+import json
 import os
 import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, SIZES
+from conftest import CASES, ROOT, SIZES
 
 SCRIPT = ROOT / "altbeam" / "layout" / "vga_unit.py"
 OUTPUT = ROOT / "build" / "tests" / "layout"
 METALS = {8, 10, 30, 50, 67, 126}
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 
 
 def ports():
@@ -16,18 +19,18 @@ def ports():
     return line.split()[2:]
 
 
-def draw(output, kit_klayout):
+def draw(output, kit_klayout, sizes=SIZES):
     for old in output.parent.glob(output.name + "*"):
         old.unlink()
     return subprocess.run(
-        ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"sizes={SIZES}", "-rd", f"output={output}"],
+        ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"sizes={sizes}", "-rd", f"output={output}"],
         env=os.environ | {"KLAYOUT_PATH": str(kit_klayout)}, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")
 def layout():
     output = OUTPUT / "vga_unit.gds"
-    run = draw(output, os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    run = draw(output, KIT)
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(output))
@@ -56,3 +59,37 @@ def test_missing_library_fails_without_gds(sizes, tmp_path):
     assert run.returncode != 0
     assert "SG13_dev" in run.stderr
     assert list(output.parent.glob("vga_unit.gds*")) == []
+
+
+@pytest.mark.parametrize("key", ["emitter_um", "emitter_fingers", "tail.width_um", "tail.length_um", "tail.fingers",
+                                 "bypass.side_um"])
+def test_missing_sizes_key_fails_without_gds(sizes, tmp_path, key):
+    broken = copy.deepcopy(sizes)
+    *parents, last = key.split(".")
+    block = broken["unit"]
+    for part in parents:
+        block = block[part]
+    del block[last]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(broken))
+
+    run = draw(tmp_path / "vga_unit.gds", KIT, path)
+    assert run.returncode != 0
+    assert f"vga_unit layout failed: LayoutError: {path} has no unit.{key}" in run.stderr
+    assert list(tmp_path.glob("vga_unit.gds*")) == []
+
+
+def test_garbled_sizes_fail_without_gds(tmp_path):
+    garbled = CASES / "sizes_garbled.json"
+    run = draw(tmp_path / "vga_unit.gds", KIT, garbled)
+    assert run.returncode != 0
+    assert f"{garbled} is not valid JSON" in run.stderr
+    assert list(tmp_path.glob("vga_unit.gds*")) == []
+
+
+def test_missing_sizes_file_fails_without_gds(tmp_path):
+    absent = tmp_path / "sizes.json"
+    run = draw(tmp_path / "vga_unit.gds", KIT, absent)
+    assert run.returncode != 0
+    assert f"cannot read the sizes file {absent}" in run.stderr
+    assert list(tmp_path.glob("vga_unit.gds*")) == []

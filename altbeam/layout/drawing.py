@@ -1,3 +1,4 @@
+import json
 import os
 from collections import namedtuple
 from pathlib import Path
@@ -8,7 +9,7 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 GRID = 5
 
-# GDS numbers from the kit's sg13g2.map; pins on datatype 2, their names on 25
+# gds numbers from the kit's sg13g2.map, with pins on datatype 2 and their labels on 25
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
     "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "MIM": 36,
@@ -18,8 +19,9 @@ PIN, NAME = 2, 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
-# In nm. An array with more than crowded rows and columns takes the wider space (Cnt.b1, V1.b1, Vn.b1).
-# The enclosures are the end-of-line values, used all round.
+# in nm
+# An array with more than crowded rows and columns takes the wider space (Cnt.b1, V1.b1, Vn.b1).
+# The enclosures are the end-of-line values, used on all four sides.
 Cut = namedtuple("Cut", "size space crowded crowded_space below above")
 CUT_RULES = {
     "Cont": Cut(160, 180, 4, 200, 70, 50),
@@ -44,9 +46,29 @@ def mirrored(box):
     return pya.Box(-box.right, box.bottom, -box.left, box.top)
 
 
-class Sheet:
-    """The top cell being drawn, with the kit's PCell library behind it. Coordinates are in nm."""
+def read_sizes(path, block, keys):
+    """Each key is a dotted path inside block, such as "tail.width_um". Check on entry every key the script reads."""
+    path = Path(path)
+    try:
+        sizes = json.loads(path.read_text())
+    except OSError as error:
+        raise LayoutError(f"cannot read the sizes file {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise LayoutError(f"{path} is not valid JSON: {error}") from None
 
+    found = sizes.get(block) if isinstance(sizes, dict) else None
+    if not isinstance(found, dict):
+        raise LayoutError(f"{path} has no {block} block")
+    for key in keys:
+        value = found
+        for part in key.split("."):
+            if not isinstance(value, dict) or part not in value:
+                raise LayoutError(f"{path} has no {block}.{key}")
+            value = value[part]
+    return found
+
+
+class Sheet:
     def __init__(self, name):
         if pya.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
             raise LayoutError(f"the PCell library {LIBRARY} is not loaded; point KLAYOUT_PATH at the kit's libs.tech/klayout")
@@ -81,13 +103,13 @@ class Sheet:
         return box
 
     def twin(self, name, box):
-        """A box and its mirror image about the vertical centre line."""
+        """Draws box and its mirror image about x = 0."""
         self.rect(name, box)
         self.rect(name, mirrored(box))
         return box
 
     def cuts(self, cut, box, enclosure=None):
-        """An array of cuts centred in box, which the layers on both sides cover."""
+        """Draws only the cuts, centred in box. The layers above and below must cover box."""
         rule = CUT_RULES[cut]
         enclosure = max(rule.below, rule.above) if enclosure is None else enclosure
         inner = box.enlarged(-enclosure, -enclosure)
@@ -109,7 +131,7 @@ class Sheet:
         return pya.Box(left, bottom, left + spans[0], bottom + spans[1])
 
     def stack(self, box, lower, upper):
-        """Metal from lower to upper over box, joined by cut arrays; gives the upper metal's box.
+        """Metal from lower to upper over box, joined by cut arrays. Gives the upper metal's box.
         TopMetal1 grows past box to enclose its cuts and to reach its least width."""
         metal = self.rect(lower, box)
         for level in range(METALS.index(lower), METALS.index(upper)):
@@ -129,7 +151,7 @@ class Sheet:
         return box
 
     def port(self, name, metal, box):
-        """A pin shape with the port's name at its centre, on metal drawn under it."""
+        """Draws only the pin and its label. The caller draws the metal under them."""
         self.top.shapes(self.layer(metal, PIN)).insert(box)
         centre = box.center()
         self.top.shapes(self.layer(metal, NAME)).insert(pya.Text(name, pya.Trans(centre.x, centre.y)))

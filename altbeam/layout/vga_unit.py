@@ -1,27 +1,28 @@
-import json
 import sys
 from pathlib import Path
 
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import PIN, LayoutError, Sheet, mirrored, snap  # noqa: E402
+from altbeam.layout.drawing import PIN, LayoutError, Sheet, mirrored, read_sizes, snap  # noqa: E402
 from altbeam.units import micrometres  # noqa: E402
 
 # in nm
 TRACK = 1000  # signal and supply lines, device stubs
 BUS = 800  # select buses and the input jogs
-GAP = 400  # between neighbouring tracks
+GAP = 400
 CLEAR = 300  # from a device outline to the first track beside it
-RING = 600  # substrate ring and row: one column of contacts, 220 nm in from each edge
+RING = 600  # substrate ring and row, one column of contacts 220 nm in from each edge
 WIDE_GAP = 700  # Metal5 islands beside the capacitor sheet, which is over 10 um wide (Mn.f)
 GATE_STRAP = 520  # poly joining the tail fingers, one row of contacts high
 TAB_OVERLAP = 1000  # TopMetal1 tab laid over a capacitor's top plate
 DRAIN_PAD = 290  # Metal1 widened over a tail drain to hold a Via1
 
+UNIT_KEYS = ["emitter_um", "emitter_fingers", "tail.width_um", "tail.length_um", "tail.fingers", "bypass.side_um"]
+
 
 class Bipolar:
-    """An npn13G2 as the PCell draws it: collector the upper Metal1 pin, base the lower, emitter the Metal2 centre."""
+    """The npn13G2 PCell puts the collector on the upper Metal1 pin, the base on the lower and the emitter on Metal2."""
 
     def __init__(self, sheet, cell):
         pins = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1", PIN).each()), key=lambda box: box.bottom)
@@ -33,7 +34,7 @@ class Bipolar:
         self.cell = cell
 
     def put(self, sheet, x, y, mirror=False):
-        """Place the device with its emitter centred on x and its origin on y; gives its pins in the top cell."""
+        """Places the device with its emitter centred on x and its origin on y. Gives its pins in the top cell."""
         centre = -self.emitter.center().x if mirror else self.emitter.center().x
         trans = sheet.place(self.cell, snap(x - centre), y, mirror)
         return {"C": trans * self.collector, "B": trans * self.base, "E": trans * self.emitter}
@@ -218,7 +219,8 @@ def draw(sheet, npn, nmos, cmim):
 def main(sizes, output):
     if not sizes or not output:
         raise LayoutError("give -rd sizes=SIZES.json -rd output=CELL.gds")
-    unit = json.loads(Path(sizes).read_text())["unit"]
+    unit = read_sizes(sizes, "unit", UNIT_KEYS)
+
     sheet = Sheet("vga_unit")
     width, length = unit["emitter_um"]
     npn = sheet.device("npn13G2", Nx=unit["emitter_fingers"], we=micrometres(width), le=micrometres(length))
