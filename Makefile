@@ -10,13 +10,20 @@ BENCHES := $(BUILD)/benches/vga_unit_tb_states.spice
 
 export PDK := ihp-sg13g2
 
-.PHONY: all size netlists layouts benches typical test lock signoff clean
+.PHONY: all requirements test-requirements size netlists layouts benches typical test lock signoff clean
 
 all: size layouts benches typical
 
+# missing Python packages from pyproject.toml, through this python's pip
+requirements:
+	$(PYTHON) -m altbeam.requirements
+
+test-requirements: requirements
+	$(PYTHON) -m altbeam.requirements --extra test
+
 size: $(SIZES)
 
-$(SIZES) $(NETLISTS) $(BUILD)/$(DESIGN)/bench_params.spice &: designs/$(DESIGN).toml $(wildcard altbeam/*.py altbeam/templates/*)
+$(SIZES) $(NETLISTS) $(BUILD)/$(DESIGN)/bench_params.spice &: designs/$(DESIGN).toml $(filter-out altbeam/requirements.py,$(wildcard altbeam/*.py altbeam/templates/*)) | requirements
 	$(PYTHON) -m altbeam size designs/$(DESIGN).toml
 
 netlists: $(NETLISTS)
@@ -37,7 +44,7 @@ $(BUILD)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wild
 typical: $(BENCHES) $(SIZES) $(NETLISTS)
 	$(PYTHON) -m altbeam bench vga_unit_tb_states --corner typical
 
-test: size benches
+test: size benches | test-requirements
 	$(PYTHON) -m pytest -q tests
 
 lock:

@@ -1,0 +1,3 @@
+[project]
+name = "altbeam-case"
+dependencies = ["numpy", "scipy"

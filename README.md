@@ -11,13 +11,15 @@ Two commands do everything, from the repository's root with `PDK_ROOT` pointing 
 | `make` | sizes `designs/k24.toml`, writes the netlists, draws the layouts built so far and runs the typical benches |
 | `make test` | runs the tests |
 
-`.ci/run` installs the Python packages, runs `make test`, builds every netlist, layout and bench from source and runs `signoff` on both configurations.
+Both commands first install the Python packages named in `pyproject.toml` that are missing, and `make test` adds its `test` extra. They use the pip of the Python that runs them (`PYTHON`, `python3` unless given). Besides Python 3.11 with pip, a machine then needs only the EDA tools and the kit.
+
+`.ci/run` checks the system and EDA tools, runs `make test`, builds every netlist, layout and bench from source and runs `signoff` on both configurations.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, sympy, jinja2 (pytest for the tests) | the sizing tool |
+| Python 3.11 with numpy, scipy, sympy, jinja2 (pytest and the klayout module for the tests) | the sizing tool |
 | ngspice 45 | every simulation |
 | KLayout with the kit's SG13_dev PCells | layouts |
 | Magic and netgen | extraction and LVS, through `signoff` |
@@ -25,7 +27,7 @@ Two commands do everything, from the repository's root with `PDK_ROOT` pointing 
 | OpenVAF | the behavioural model, when it is built |
 | `signoff` | sign-off of every block |
 
-The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. The CACE datasheet comes with the hand-over views.
+The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. Benches are named BLOCK_tb_ANALYSIS, such as `vga_unit_tb_states`. The CACE datasheet comes with the hand-over views.
 
 ## Sign-off
 
@@ -35,7 +37,7 @@ The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a pl
 
 | path | contents |
 |---|---|
-| `altbeam/` | the tool: sizing, templates, layout scripts, benches runner, CLI |
+| `altbeam/` | the tool: one sizing module per block, the run recorder, templates, layout scripts, benches runner, CLI |
 | `designs/` | design inputs |
 | `xschem/` | symbols and testbenches with their control scripts |
 | `signoff/` | sign-off configurations, limits copies and the pending list |
