@@ -79,17 +79,12 @@ def test_missing_sizes_key_fails_without_gds(sizes, tmp_path, key):
     assert list(tmp_path.glob("vga_unit.gds*")) == []
 
 
-def test_garbled_sizes_fail_without_gds(tmp_path):
-    garbled = CASES / "sizes_garbled.json"
-    run = draw(tmp_path / "vga_unit.gds", KIT, garbled)
+@pytest.mark.parametrize("case, message", [
+    (CASES / "sizes_garbled.json", "is not valid JSON"),
+    (OUTPUT / "absent" / "sizes.json", "cannot read the sizes file"),
+])
+def test_unreadable_sizes_fail_without_gds(tmp_path, case, message):
+    run = draw(tmp_path / "vga_unit.gds", KIT, case)
     assert run.returncode != 0
-    assert f"{garbled} is not valid JSON" in run.stderr
-    assert list(tmp_path.glob("vga_unit.gds*")) == []
-
-
-def test_missing_sizes_file_fails_without_gds(tmp_path):
-    absent = tmp_path / "sizes.json"
-    run = draw(tmp_path / "vga_unit.gds", KIT, absent)
-    assert run.returncode != 0
-    assert f"cannot read the sizes file {absent}" in run.stderr
+    assert message in run.stderr and str(case) in run.stderr
     assert list(tmp_path.glob("vga_unit.gds*")) == []
