@@ -36,27 +36,17 @@ def test_copied_kit_reads_the_same(copied_kit, monkeypatch):
     assert kit.version() == copied
 
 
-def test_missing_version_file_fails(copied_kit):
-    (copied_kit / "versions.txt").unlink()
-    with pytest.raises(kit.KitError, match="versions.txt: cannot read the kit's version file"):
-        kit.version()
-
-
-def test_garbled_version_file_fails(copied_kit):
-    shutil.copy(CASES / "kit_versions_garbled.txt", copied_kit / "versions.txt")
-    with pytest.raises(kit.KitError, match="unreadable line 'klayout'"):
-        kit.version()
-
-
-def test_empty_version_file_fails(copied_kit):
-    (copied_kit / "versions.txt").write_text("\n")
-    with pytest.raises(kit.KitError, match="no tool versions"):
-        kit.version()
-
-
-def test_changelog_without_a_release_fails(copied_kit):
-    shutil.copy(CASES / "kit_changelog_no_release.md", copied_kit / "CHANGELOG.md")
-    with pytest.raises(kit.KitError, match="CHANGELOG.md: no release heading"):
+@pytest.mark.parametrize("name, case, message", [
+    ("versions.txt", None, "versions.txt: cannot read the kit's version file"),
+    ("versions.txt", "kit_versions_garbled.txt", "unreadable line 'klayout'"),
+    ("versions.txt", "kit_versions_empty.txt", "no tool versions"),
+    ("CHANGELOG.md", "kit_changelog_no_release.md", "CHANGELOG.md: no release heading"),
+])
+def test_broken_kit_files_fail(copied_kit, name, case, message):
+    (copied_kit / name).unlink()
+    if case:
+        shutil.copy(CASES / case, copied_kit / name)
+    with pytest.raises(kit.KitError, match=message):
         kit.version()
 
 

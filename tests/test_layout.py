@@ -6,12 +6,13 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from altbeam import kit
 from conftest import CASES, ROOT, SIZES
 
 SCRIPT = ROOT / "altbeam" / "layout" / "vga_unit.py"
 OUTPUT = ROOT / "build" / "tests" / "layout"
 METALS = {8, 10, 30, 50, 67, 126}
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+KIT = kit.pdk_root() / "libs.tech" / "klayout"
 
 
 def ports():
