@@ -6,7 +6,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES := $(BUILD)/$(DESIGN)/sizes.json
 NETLISTS := $(BUILD)/netlists/vga_unit.spice
 LAYOUTS := $(BUILD)/gds/vga_unit.gds
-BENCHES := $(BUILD)/benches/vga_unit_tb_states.spice
+BENCHES := $(BUILD)/benches/vga_unit_tb_states.spice $(BUILD)/benches/vga_unit_tb_stability.spice
 
 export PDK := ihp-sg13g2
 

@@ -31,10 +31,14 @@ def assemble(deck, corner_name, cells):
     return "\n".join(body) + "\n"
 
 
+def log(name, corner_name, folder):
+    return Path(folder) / f"{name}_{corner_name}" / f"{name}.log"
+
+
 def run(name, corner_name, folder, cells=None, deck=None):
     deck = Path(deck) if deck else BENCHES / f"{name}.spice"
     if not deck.is_file():
         raise spice.SpiceError(f"{deck}: no such bench; run make benches first")
     cells = cells if cells is not None else sorted(NETLISTS.glob("*.spice"))
     text = assemble(deck, corner_name, cells)
-    return spice.run(text, Path(folder) / f"{name}_{corner_name}", name)
+    return spice.run(text, log(name, corner_name, folder).parent, name)

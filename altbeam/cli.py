@@ -3,11 +3,14 @@ import json
 import sys
 from pathlib import Path
 
-from . import bench, bias, design, kit, netlist, spice, unit_cell
+from . import bench, bias, design, headroom, kit, netlist, spice, unit_cell
 from .runner import Runner, SizingError
 
 # in sizing order; each block reads the sections of the blocks before it
 BLOCKS = (bias, unit_cell)
+
+# the post scripts of signoff/*.toml, run here on the plain run's log
+POST = {"vga_unit_tb_states": headroom.lines}
 
 
 def cells():
@@ -22,6 +25,7 @@ def size(arguments):
         "design": name,
         "f0_hz": inputs["design"]["f0_ghz"] * 1e9,
         "supply": dict(inputs["supply"]),
+        "stability": dict(inputs["stability"]),
         "kit": kit.version(),
     }
     runner = Runner(folder / "runs")
@@ -44,10 +48,15 @@ def size(arguments):
 
 
 def simulate(arguments):
+    folder = Path(arguments.build) / "runs"
     for corner in arguments.corner or ["typical"]:
-        figures = bench.run(arguments.bench, corner, Path(arguments.build) / "runs")
+        figures = bench.run(arguments.bench, corner, folder)
         for name, value in figures.items():
             print(f"{arguments.bench} {corner} {name} = {value:.6g}")
+        if arguments.bench in POST:
+            log = bench.log(arguments.bench, corner, folder)
+            for line in POST[arguments.bench](headroom.read(log), str(log)):
+                print(f"{arguments.bench} {corner} {line}")
     return 0
 
 
@@ -66,6 +75,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (design.DesignError, kit.KitError, spice.SpiceError, SizingError) as error:
+    except (design.DesignError, headroom.HeadroomError, kit.KitError, spice.SpiceError, SizingError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

@@ -27,6 +27,19 @@ SCHEMA = {
         "tail_vds_v": (float, (0.05, 1.0)),
         "tail_vds_min_v": (float, (0.05, 1.0)),
         "bypass_ohm": (float, (0.1, 1000.0)),
+        "input_stopper_ohm": (float, (1.0, 1000.0)),
+        "output_stopper_ohm": (float, (1.0, 1000.0)),
+        "damper_ohm": (float, (1.0, 1000.0)),
+        "damper_ff": (float, (10.0, 2000.0)),
+        "resistor_length_um": (float, (0.4, 20.0)),
+        "output_swing_v": (float, (0.05, 1.5)),
+        "trough_vce_v": (float, (0.1, 1.5)),
+    },
+    "stability": {
+        "driver_ohm": (float, (1.0, 1e6)),
+        "bypass_branch_ph": (float, (0.1, 1000.0)),
+        "damper_branch_ph": (float, (0.1, 1000.0)),
+        "tail_branch_ph": (float, (0.1, 1000.0)),
     },
 }
 
@@ -77,4 +90,7 @@ def load(path):
     supply = design["supply"]
     if supply["select_off_v"] >= supply["select_on_v"]:
         raise DesignError(f"{path}: key supply.select_off_v must lie below supply.select_on_v")
+    if supply["select_on_v"] >= supply["vcc_v"]:
+        raise DesignError(f"{path}: key supply.select_on_v = {supply['select_on_v']} must lie below "
+                          f"supply.vcc_v = {supply['vcc_v']}, or the on cascodes saturate")
     return design

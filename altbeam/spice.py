@@ -24,10 +24,12 @@ def environment():
     return env
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", spiceinit=True):
+    """Without spiceinit the run keeps the start-up file that its environment names, as under signoff."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    if spiceinit:
+        shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     if shutil.which("ngspice") is None:

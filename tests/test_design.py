@@ -34,7 +34,7 @@ def test_text_for_a_number_is_named():
 
 
 def test_unknown_key_is_named(design_copy):
-    design_copy.write_text(design_copy.read_text() + "gm_typo = 3.0\n")
+    design_copy.write_text(design_copy.read_text().replace("[stability]", "gm_typo = 3.0\n\n[stability]"))
     with pytest.raises(design.DesignError, match=r"unknown key unit\.gm_typo"):
         design.load(design_copy)
 
@@ -64,3 +64,31 @@ def test_command_fails_and_writes_nothing(tmp_path, case):
     assert result.returncode != 0
     assert "altbeam:" in result.stderr
     assert not build.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vcc_v = 2.5", "vcc_v = 1.2", r"supply\.select_on_v = 2\.2 must lie below supply\.vcc_v = 1\.2"),
+    ("select_on_v = 2.2", "select_on_v = 3.0", r"supply\.select_on_v = 3\.0 must lie below supply\.vcc_v = 2\.5"),
+])
+def test_supply_without_headroom_is_refused(tmp_path, design_copy, old, new, message):
+    design_copy.write_text(design_copy.read_text().replace(old, new))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(design_copy)
+    build = tmp_path / "build"
+    result = subprocess.run([sys.executable, "-m", "altbeam", "size", str(design_copy), "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "supply.select_on_v" in result.stderr and "supply.vcc_v" in result.stderr
+    assert not build.exists()
+
+
+def test_sizing_refuses_a_pair_without_headroom(tmp_path, design_copy):
+    text = design_copy.read_text().replace("vcc_v = 2.5", "vcc_v = 1.3")
+    text = text.replace("select_on_v = 2.2", "select_on_v = 1.1").replace("select_off_v = 1.0", "select_off_v = 0.5")
+    design_copy.write_text(text)
+    build = tmp_path / "build"
+    result = subprocess.run([sys.executable, "-m", "altbeam", "size", str(design_copy), "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "supply.select_on_v and unit.tail_vds_v leave the input pair" in result.stderr
+    assert not (build / "k24" / "sizes.json").exists()

@@ -63,7 +63,9 @@ def test_missing_library_fails_without_gds(sizes, tmp_path):
 
 
 @pytest.mark.parametrize("key", ["emitter_um", "emitter_fingers", "tail.width_um", "tail.length_um", "tail.fingers",
-                                 "bypass.side_um"])
+                                 "bypass.side_um", "input_stopper.width_um", "input_stopper.length_um",
+                                 "damper.resistor.width_um", "damper.resistor.length_um", "damper.side_um",
+                                 "output_stopper.width_um", "output_stopper.length_um"])
 def test_missing_sizes_key_fails_without_gds(sizes, tmp_path, key):
     broken = copy.deepcopy(sizes)
     *parents, last = key.split(".")

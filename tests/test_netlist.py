@@ -21,7 +21,8 @@ def devices(text):
 def test_every_device_carries_its_size(sizes):
     unit = sizes["unit"]
     table = devices((ROOT / "build" / "netlists" / "vga_unit.spice").read_text())
-    assert sorted(table) == sorted([f"XQ{n}" for n in range(1, 9)] + ["XM1", "XC1", "XC2", "XC3"])
+    assert sorted(table) == sorted([f"XQ{n}" for n in range(1, 9)] + ["XM1"] + [f"XC{n}" for n in range(1, 8)]
+                                   + [f"XR{n}" for n in range(1, 8)])
     for n in range(1, 9):
         assert table[f"XQ{n}"][1] == "npn13G2"
         assert table[f"XQ{n}"][2]["Nx"] == str(unit["emitter_fingers"])
@@ -29,8 +30,17 @@ def test_every_device_carries_its_size(sizes):
     assert tail["w"] == netlist.micrometres(unit["tail"]["width_um"])
     assert tail["l"] == netlist.micrometres(unit["tail"]["length_um"])
     assert tail["ng"] == str(unit["tail"]["fingers"])
-    for name in ("XC1", "XC2", "XC3"):
+    for name in ("XC1", "XC2", "XC3", "XC4"):
         assert table[name][2]["w"] == table[name][2]["l"] == netlist.micrometres(unit["bypass"]["side_um"])
+    for name in ("XC5", "XC6", "XC7"):
+        assert table[name][2]["w"] == table[name][2]["l"] == netlist.micrometres(unit["damper"]["side_um"])
+    for name, resistor in (("XR1", unit["input_stopper"]), ("XR2", unit["input_stopper"]),
+                           ("XR3", unit["damper"]["resistor"]), ("XR4", unit["damper"]["resistor"]),
+                           ("XR5", unit["damper"]["resistor"]), ("XR6", unit["output_stopper"]),
+                           ("XR7", unit["output_stopper"])):
+        assert table[name][1] == "rppd"
+        assert table[name][2]["w"] == netlist.micrometres(resistor["width_um"])
+        assert table[name][2]["l"] == netlist.micrometres(resistor["length_um"])
 
 
 def test_sizes_reach_the_netlist_unchanged(sizes):
@@ -45,17 +55,26 @@ def test_sizes_reach_the_netlist_unchanged(sizes):
 
 
 def test_cascode_wiring_gives_the_three_states():
+    resistor = {"width_um": 1, "length_um": 1}
     text = netlist.render("vga_unit", {"unit": {
-        "emitter_fingers": 1, "tail": {"width_um": 1, "length_um": 1, "fingers": 1},
-        "bypass": {"side_um": 1}}})
+        "emitter_fingers": 1, "tail": {"width_um": 1, "length_um": 1, "fingers": 1}, "bypass": {"side_um": 1},
+        "input_stopper": resistor, "output_stopper": resistor, "damper": {"side_um": 1, "resistor": resistor}}})
     table = devices(text)
-    # collector, base, emitter of each cascode
-    assert table["XQ3"][0][:3] == ["outp", "sel_pos", "bottom_p"]
-    assert table["XQ4"][0][:3] == ["outn", "sel_pos", "bottom_n"]
-    assert table["XQ5"][0][:3] == ["outn", "sel_neg", "bottom_p"]
-    assert table["XQ6"][0][:3] == ["outp", "sel_neg", "bottom_n"]
+    # collector, base, emitter of each cascode; the signal collectors reach the ports through stoppers
+    assert table["XQ3"][0][:3] == ["collector_p", "sel_pos", "bottom_p"]
+    assert table["XQ4"][0][:3] == ["collector_n", "sel_pos", "bottom_n"]
+    assert table["XQ5"][0][:3] == ["collector_n", "sel_neg", "bottom_p"]
+    assert table["XQ6"][0][:3] == ["collector_p", "sel_neg", "bottom_n"]
+    assert table["XR6"][0][:2] == ["collector_p", "outp"] and table["XR7"][0][:2] == ["collector_n", "outn"]
     assert table["XQ7"][0][:3] == ["vcc", "sel_dump", "bottom_p"]
     assert table["XQ8"][0][:3] == ["vcc", "sel_dump", "bottom_n"]
+    # each select line has its damper, the inputs their stoppers, the tail gate its bypass
+    assert table["XR3"][0][:2] == ["sel_pos", "damp_pos"] and table["XC5"][0][:2] == ["damp_pos", "vss"]
+    assert table["XR4"][0][:2] == ["sel_neg", "damp_neg"] and table["XC6"][0][:2] == ["damp_neg", "vss"]
+    assert table["XR5"][0][:2] == ["sel_dump", "damp_dump"] and table["XC7"][0][:2] == ["damp_dump", "vss"]
+    assert table["XR1"][0][:2] == ["inp", "base_p"] and table["XQ1"][0][:3] == ["bottom_p", "base_p", "tail"]
+    assert table["XR2"][0][:2] == ["inn", "base_n"] and table["XQ2"][0][:3] == ["bottom_n", "base_n", "tail"]
+    assert table["XC4"][0][:2] == ["tail_bias", "vss"]
 
 
 def test_missing_size_fails(sizes):
@@ -69,7 +88,8 @@ def test_no_size_is_typed_into_a_template():
     for template in (ROOT / "altbeam" / "templates").glob("vga_*.spice.j2"):
         for line in template.read_text().splitlines():
             for key, value in re.findall(r"(\w+)=(\S+)", line):
-                assert value.startswith("{{") or (key, value) == ("m", "1"), f"{template.name}: {key}={value}"
+                # m=1 and straight resistors (b=0) are the drawing's, not sizes
+                assert value.startswith("{{") or (key, value) in {("m", "1"), ("b", "0")}, f"{template.name}: {key}={value}"
 
 
 def test_micrometres_rounds_to_the_grid():

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from altbeam import bias, cli, kit, spice, unit_cell
@@ -15,11 +17,13 @@ class RecordedRunner:
 
 
 def test_collector_current_against_hand_value(sizes):
-    # gm = Ic/VT at 27 C: 19.3 mS x 25.85 mV
+    # gm = Ic/VT at 27 C: 19.3 mS x 25.85 mV, raised in 5% steps until fT at slow_hot is met
     vt = 1.380649e-23 * 300.15 / 1.602176634e-19
     assert vt == pytest.approx(0.025865, abs=1e-5)
-    assert sizes["unit"]["collector_current_a"] == pytest.approx(19.3e-3 * vt, rel=1e-9)
-    assert sizes["unit"]["tail_current_a"] == pytest.approx(2 * 19.3e-3 * vt, rel=1e-9)
+    steps = math.log(sizes["unit"]["collector_current_a"] / (19.3e-3 * vt)) / math.log(1.05)
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert 0 <= round(steps) < unit_cell.CURRENT_STEPS
+    assert sizes["unit"]["tail_current_a"] == pytest.approx(2 * sizes["unit"]["collector_current_a"], rel=1e-9)
 
 
 def test_ptat_factor_against_hand_value(sizes):
@@ -65,7 +69,88 @@ def test_bypass_target_against_hand_value(sizes):
 
 
 def test_slow_hot_ft_clears_eight_f0(sizes):
-    assert sizes["unit"]["ft_slow_hot_hz"] > 8 * sizes["f0_hz"]
+    assert sizes["unit"]["ft_slow_hot_hz"] >= 8 * sizes["f0_hz"]
+
+
+def test_ft_reading_against_a_second_frequency(sizes):
+    # |h21|·f at 20 GHz and at 40 GHz, both inside the -20 dB/decade region
+    unit = sizes["unit"]
+    assert unit["ft_reading_hz"] == [20e9, 40e9]
+    assert unit["ft_slow_hot_check_hz"] == pytest.approx(unit["ft_slow_hot_hz"], rel=0.03)
+
+
+def test_least_current_meeting_ft_in_both_orders():
+    points = [(0.5e-3, 180e9, 0.8, 181e9), (0.6e-3, 193e9, 0.81, 194e9), (0.7e-3, 203e9, 0.82, 204e9)]
+    assert unit_cell.least_current(points, 192e9) == (0.6e-3, 193e9)
+    assert unit_cell.least_current(list(reversed(points)), 192e9) == (0.6e-3, 193e9)
+    assert unit_cell.least_current(points, 193e9) == (0.6e-3, 193e9)
+    assert unit_cell.least_current(points, 193.001e9) == (0.7e-3, 203e9)
+    with pytest.raises(unit_cell.SizingError, match="stays below 204 GHz up to 0.700 mA"):
+        unit_cell.least_current(points, 203.5e9)
+
+
+def test_narrowest_resistor_in_both_orders():
+    table = {1.0: 200.0, 2.0: 100.0, 4.0: 50.2, 4.1: 49.0, 5.0: 40.0}
+    assert unit_cell.narrowest_resistor(table, 50.0) == 4.1
+    assert unit_cell.narrowest_resistor(dict(reversed(list(table.items()))), 50.0) == 4.1
+    assert unit_cell.narrowest_resistor(table, 50.2) == 4.0
+    with pytest.raises(unit_cell.SizingError, match="comes down to 39.9 ohm"):
+        unit_cell.narrowest_resistor(table, 39.9)
+
+
+def test_stoppers_and_damper_against_their_targets(sizes):
+    unit = sizes["unit"]
+    for resistor in (unit["input_stopper"], unit["output_stopper"], unit["damper"]["resistor"]):
+        assert resistor["resistance_ohm"] <= resistor["target_ohm"]
+        assert resistor["resistance_ohm"] == pytest.approx(resistor["target_ohm"], rel=0.05)
+    assert unit["damper"]["capacitance_f"] == pytest.approx(100e-15, rel=0.05)
+
+
+def test_card_vce_max():
+    assert unit_cell.card_vce_max() == 1.6
+    with pytest.raises(unit_cell.SizingError, match="no vce_max"):
+        unit_cell.card_vce_max(CASES / "hbt_card_garbled.lib")
+    with pytest.raises(unit_cell.SizingError, match="absent.lib: cannot read the HBT card"):
+        unit_cell.card_vce_max(CASES / "absent.lib")
+
+
+def test_select_on_rail_tracks_vcc(sizes):
+    supply = {"vcc_v": 2.5, "select_on_v": 2.2, "select_off_v": 1.0}
+    assert unit_cell.select_levels(supply, 2.375) == (pytest.approx(2.075), 1.0)
+    assert unit_cell.select_levels(supply, 2.625) == (pytest.approx(2.325), 1.0)
+    assert sizes["unit"]["select"]["on_v"]["fast_cold"] == pytest.approx(2.325)
+
+
+UNIT_HEADROOM = {"output_swing_v": 0.3, "trough_vce_v": 0.3, "tail_vds_v": 0.3}
+
+
+@pytest.mark.parametrize("vcc, select_on, message", [
+    (2.5, 2.099, "leave the cascodes 1.30 V of Vce, above"),
+    (2.5, 2.801, "leave the cascodes 0.60 V of Vce, below"),
+    (1.3, 1.599, "leave the input pair 0.40 V of Vce, below"),
+    (2.8, 2.501, "leave the input pair 1.30 V of Vce, above"),
+])
+def test_headroom_estimate_just_past_each_limit(vcc, select_on, message):
+    supply = {"vcc_v": vcc, "select_on_v": select_on}
+    with pytest.raises(unit_cell.SizingError, match=message):
+        unit_cell.headroom_estimate(supply, UNIT_HEADROOM, 1.6)
+
+
+def test_headroom_estimate_names_the_supply_keys():
+    with pytest.raises(unit_cell.SizingError, match=r"supply\.vcc_v and supply\.select_on_v"):
+        unit_cell.headroom_estimate({"vcc_v": 2.5, "select_on_v": 1.9}, UNIT_HEADROOM, 1.6)
+    with pytest.raises(unit_cell.SizingError, match=r"supply\.select_on_v and unit\.tail_vds_v"):
+        unit_cell.headroom_estimate({"vcc_v": 1.2, "select_on_v": 1.1}, UNIT_HEADROOM, 1.6)
+    inside = unit_cell.headroom_estimate({"vcc_v": 2.5, "select_on_v": 2.2}, UNIT_HEADROOM, 1.6)
+    assert inside["cascode_vce_v"] == pytest.approx(1.2)
+    assert inside["pair_vce_v"] == pytest.approx(1.0)
+
+
+def test_common_mode_rejection_against_its_transconductances(sizes):
+    ac = sizes["unit"]["ac"]
+    assert ac["common_mode_rejection_db"] == pytest.approx(20 * math.log10(ac["gm_s"] / ac["common_mode_gm_s"]))
+    for drive in ("differential", "common_mode"):
+        assert set(ac["input"][drive]) == {"conductance_s", "capacitance_f"}
 
 
 def test_tail_saturates_at_slow_hot(sizes):

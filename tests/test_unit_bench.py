@@ -1,13 +1,15 @@
+import re
 import shutil
 import subprocess
 import tomllib
 
 import pytest
 
-from altbeam import bench, kit, netlist, unit_cell
+from altbeam import bench, design, headroom, kit, netlist, unit_cell
 from conftest import ROOT
 
 CONFIG = ROOT / "signoff" / "phase_shifter.toml"
+PARAMS = ROOT / "build" / "k24" / "bench_params.spice"
 
 
 def row(figure):
@@ -16,8 +18,20 @@ def row(figure):
     return rows[0]
 
 
+def named_row(name):
+    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == name]
+    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named {name}"
+    return rows[0]
+
+
 def holds(spec, value):
     return spec.get("min", value) <= value <= spec.get("max", value)
+
+
+def bench_param(name):
+    match = re.search(rf"^\.param {name}=(\S+)$", PARAMS.read_text(), re.MULTILINE)
+    assert match, f"{PARAMS} has no parameter {name}"
+    return float(match.group(1))
 
 
 @pytest.fixture(scope="module")
@@ -39,6 +53,18 @@ def test_transconductance_against_ic_over_vt(typical):
     assert typical["gm_pos_ms"] * 1e-3 == pytest.approx(hand, rel=0.2)
 
 
+def test_headroom_against_hand_values(typical):
+    vcc = kit.corner("typical")["vdd"]
+    select_on = vcc - bench_param("select_on_drop")
+    vbe = typical["vbe_replica_v"]
+    cascode = vcc - (select_on - vbe)
+    pair = select_on - vbe - bench_param("unit_tail_vds")
+    for state in headroom.STATES:
+        for device in headroom.DEVICES:
+            hand = pair if device in ("q1", "q2") else cascode
+            assert typical[f"vce_{device}_{state}_v"] == pytest.approx(hand, abs=0.03), f"{device} {state}"
+
+
 def test_clean_cell_holds_its_rows(typical):
     for figure in ("gm_pos_ms", "negative_ratio", "dump_rejection_db"):
         assert holds(row(f"unit.{figure}"), typical[figure]), f"{figure} = {typical[figure]}"
@@ -56,3 +82,15 @@ def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):
     assert figures["negative_ratio"] == pytest.approx(-1.0, abs=0.05)
     assert not holds(row("unit.negative_ratio"), figures["negative_ratio"])
     assert holds(row("unit.gm_pos_ms"), figures["gm_pos_ms"])
+
+
+def test_headroom_rows_follow_the_card_and_the_swing_budget(sizes):
+    budget = design.load(ROOT / "designs" / "k24.toml")["unit"]
+    ceiling = unit_cell.card_vce_max() - budget["output_swing_v"]
+    floor = budget["trough_vce_v"] + budget["output_swing_v"]
+    for name in ("unit_vce_largest", "unit_vce_largest_crossings"):
+        assert named_row(name)["max"] == pytest.approx(ceiling)
+    for name in ("unit_vce_least", "unit_vce_least_crossings"):
+        assert named_row(name)["min"] == pytest.approx(floor)
+    assert sizes["unit"]["headroom"]["ceiling_v"] == pytest.approx(ceiling)
+    assert sizes["unit"]["headroom"]["floor_v"] == pytest.approx(floor)

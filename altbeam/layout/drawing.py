@@ -46,6 +46,32 @@ def mirrored(box):
     return pya.Box(-box.right, box.bottom, -box.left, box.top)
 
 
+def cut_array(cut, box, enclosure=None):
+    """Where Sheet.cuts puts its cuts in box: their pitch, their columns and rows, and the box around them."""
+    rule = CUT_RULES[cut]
+    enclosure = max(rule.below, rule.above) if enclosure is None else enclosure
+    inner = box.enlarged(-enclosure, -enclosure)
+    space = rule.space
+    counts = [max(0, (length + space) // (rule.size + space)) for length in (inner.width(), inner.height())]
+    if rule.crowded is not None and min(counts) > rule.crowded:
+        space = rule.crowded_space
+        counts = [max(0, (length + space) // (rule.size + space)) for length in (inner.width(), inner.height())]
+    if min(counts) == 0:
+        raise LayoutError(f"no {cut} fits in {box}")
+    spans = [count * rule.size + (count - 1) * space for count in counts]
+    left = snap(inner.left + (inner.width() - spans[0]) / 2)
+    bottom = snap(inner.bottom + (inner.height() - spans[1]) / 2)
+    return rule.size + space, counts, pya.Box(left, bottom, left + spans[0], bottom + spans[1])
+
+
+def top_landing(box):
+    """The TopMetal1 that Sheet.stack lays over a stack on box, enclosing its TopVia1 and at least TM1.a wide."""
+    rule = CUT_RULES["TopVia1"]
+    grown = cut_array("TopVia1", box, rule.below)[2].enlarged(rule.above, rule.above)
+    half = max(grown.width(), TOP_METAL_WIDTH) // 2
+    return pya.Box(grown.center().x - half, grown.bottom, grown.center().x + half, grown.top)
+
+
 def read_sizes(path, block, keys):
     """Each key is a dotted path inside block, such as "tail.width_um". Check on entry every key the script reads."""
     path = Path(path)
@@ -89,9 +115,11 @@ class Sheet:
             raise LayoutError(f"the PCell {pcell} drew nothing for {parameters}")
         return cell
 
-    def place(self, cell, x, y, mirror=False):
-        turn = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0)
-        return self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y) * turn)).trans
+    def place(self, cell, x, y, mirror=False, upright=False):
+        """mirror flips the cell about its y axis, upright turns it a quarter counter-clockwise."""
+        flip = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0)
+        turn = pya.Trans(pya.Trans.R90 if upright else pya.Trans.R0)
+        return self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y) * flip * turn)).trans
 
     def shapes(self, cell, name, datatype=0):
         return pya.Region(cell.begin_shapes_rec(self.layer(name, datatype))).merged()
@@ -102,6 +130,12 @@ class Sheet:
         self.top.shapes(self.layer(name)).insert(box)
         return box
 
+    def fill(self, name, region):
+        if region.is_empty():
+            raise LayoutError(f"empty {name} fill")
+        self.top.shapes(self.layer(name)).insert(region.merged())
+        return region
+
     def twin(self, name, box):
         """Draws box and its mirror image about x = 0."""
         self.rect(name, box)
@@ -110,25 +144,14 @@ class Sheet:
 
     def cuts(self, cut, box, enclosure=None):
         """Draws only the cuts, centred in box. The layers above and below must cover box."""
-        rule = CUT_RULES[cut]
-        enclosure = max(rule.below, rule.above) if enclosure is None else enclosure
-        inner = box.enlarged(-enclosure, -enclosure)
-        space = rule.space
-        counts = [max(0, (length + space) // (rule.size + space)) for length in (inner.width(), inner.height())]
-        if rule.crowded is not None and min(counts) > rule.crowded:
-            space = rule.crowded_space
-            counts = [max(0, (length + space) // (rule.size + space)) for length in (inner.width(), inner.height())]
-        if min(counts) == 0:
-            raise LayoutError(f"no {cut} fits in {box}")
-        spans = [count * rule.size + (count - 1) * space for count in counts]
-        left = snap(inner.left + (inner.width() - spans[0]) / 2)
-        bottom = snap(inner.bottom + (inner.height() - spans[1]) / 2)
+        size = CUT_RULES[cut].size
+        pitch, counts, extent = cut_array(cut, box, enclosure)
         shapes = self.top.shapes(self.layer(cut))
         for column in range(counts[0]):
             for row in range(counts[1]):
-                x, y = left + column * (rule.size + space), bottom + row * (rule.size + space)
-                shapes.insert(pya.Box(x, y, x + rule.size, y + rule.size))
-        return pya.Box(left, bottom, left + spans[0], bottom + spans[1])
+                x, y = extent.left + column * pitch, extent.bottom + row * pitch
+                shapes.insert(pya.Box(x, y, x + size, y + size))
+        return extent
 
     def stack(self, box, lower, upper):
         """Metal from lower to upper over box, joined by cut arrays. Gives the upper metal's box.
@@ -136,10 +159,8 @@ class Sheet:
         metal = self.rect(lower, box)
         for level in range(METALS.index(lower), METALS.index(upper)):
             if METALS[level + 1] == "TopMetal1":
-                rule = CUT_RULES["TopVia1"]
-                grown = self.cuts("TopVia1", box, rule.below).enlarged(rule.above, rule.above)
-                half = max(grown.width(), TOP_METAL_WIDTH) // 2
-                metal = self.rect("TopMetal1", pya.Box(grown.center().x - half, grown.bottom, grown.center().x + half, grown.top))
+                self.cuts("TopVia1", box, CUT_RULES["TopVia1"].below)
+                metal = self.rect("TopMetal1", top_landing(box))
             else:
                 self.cuts(CUTS[level], box)
                 metal = self.rect(METALS[level + 1], box)

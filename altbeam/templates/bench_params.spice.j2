@@ -1,6 +1,6 @@
 * bench parameters of design {{ design }}, written by altbeam size from sizes.json
 .param f0={{ f0_hz }}
-.param select_on={{ supply.select_on_v }}
+.param select_on_drop={{ '%.6g' % (supply.vcc_v - supply.select_on_v) }}
 .param select_off={{ supply.select_off_v }}
 .param unit_collector_current={{ unit.collector_current_a }}
 .param unit_tail_current={{ unit.tail_current_a }}
@@ -9,3 +9,7 @@
 .param unit_tail_width={{ unit.tail.width_um | um }}
 .param unit_tail_length={{ unit.tail.length_um | um }}
 .param unit_tail_fingers={{ unit.tail.fingers }}
+.param driver_ohm={{ stability.driver_ohm }}
+.param bypass_branch_l={{ stability.bypass_branch_ph }}p
+.param damper_branch_l={{ stability.damper_branch_ph }}p
+.param tail_branch_l={{ stability.tail_branch_ph }}p

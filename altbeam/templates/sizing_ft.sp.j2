@@ -1,4 +1,4 @@
-* npn13G2 transit frequency against collector current
+* npn13G2 transit frequency against collector current, as |h21|·f in the -20 dB/decade region
 {% for line in models %}{{ line }}
 {% endfor %}
 .param fingers={{ fingers }}
@@ -7,7 +7,6 @@ Vc c 0 dc {{ vce }}
 XQ1 c b 0 0 npn13G2 Nx={fingers}
 .control
 set num_threads=1
-let currents = vector({{ currents | length }})
 {% for current in currents %}
 * point {{ loop.index0 }}
 dc vb 0.5 1.1 0.0005
@@ -15,10 +14,14 @@ let ic = -i(vc)
 meas dc vbe_{{ loop.index0 }} find v(b) when ic={{ current }}
 set vbe_value = "$&vbe_{{ loop.index0 }}"
 alter vb dc = $vbe_value
-ac dec 40 1e9 2e12
+ac dec 40 1e9 100e9
 let h21 = abs(i(vc)/i(vb))
-meas ac ft_{{ loop.index0 }} when h21=1
-echo "current_{{ loop.index0 }} = {{ current }}"
+meas ac h21_reading_{{ loop.index0 }} find h21 at={{ reading }}
+meas ac h21_check_{{ loop.index0 }} find h21 at={{ check }}
+let ft_{{ loop.index0 }} = h21_reading_{{ loop.index0 }}*{{ reading }}
+let ft_check_{{ loop.index0 }} = h21_check_{{ loop.index0 }}*{{ check }}
+echo "ft_{{ loop.index0 }} = $&ft_{{ loop.index0 }}"
+echo "ft_check_{{ loop.index0 }} = $&ft_check_{{ loop.index0 }}"
 echo "vbe_{{ loop.index0 }} = $vbe_value"
 {% endfor %}
 .endc

@@ -7,6 +7,17 @@ let idc_ma = 1e3*i(vvss)
 let collector_ma = 1e3*i(voutp)
 echo "idc_ma = $&idc_ma"
 echo "collector_ma = $&collector_ma"
+let vbe_replica_v = v(replica) - v(tail_vds)
+print vbe_replica_v
+let vce_q1_pos_v = v(xdut.bottom_p) - v(xdut.tail)
+let vce_q2_pos_v = v(xdut.bottom_n) - v(xdut.tail)
+let vce_q3_pos_v = v(xdut.collector_p) - v(xdut.bottom_p)
+let vce_q4_pos_v = v(xdut.collector_n) - v(xdut.bottom_n)
+let vce_q5_pos_v = v(xdut.collector_n) - v(xdut.bottom_p)
+let vce_q6_pos_v = v(xdut.collector_p) - v(xdut.bottom_n)
+let vce_q7_pos_v = v(vcc) - v(xdut.bottom_p)
+let vce_q8_pos_v = v(vcc) - v(xdut.bottom_n)
+print vce_q1_pos_v vce_q2_pos_v vce_q3_pos_v vce_q4_pos_v vce_q5_pos_v vce_q6_pos_v vce_q7_pos_v vce_q8_pos_v
 ac lin 1 $&frequency $&frequency
 let gm = (i(voutp) - i(voutn))/(v(inp) - v(inn))
 let gm_pos_ms = 1e3*mag(gm)
@@ -20,6 +31,15 @@ alterparam positive = 0
 alterparam negative = 1
 reset
 op
+let vce_q1_neg_v = v(xdut.bottom_p) - v(xdut.tail)
+let vce_q2_neg_v = v(xdut.bottom_n) - v(xdut.tail)
+let vce_q3_neg_v = v(xdut.collector_p) - v(xdut.bottom_p)
+let vce_q4_neg_v = v(xdut.collector_n) - v(xdut.bottom_n)
+let vce_q5_neg_v = v(xdut.collector_n) - v(xdut.bottom_p)
+let vce_q6_neg_v = v(xdut.collector_p) - v(xdut.bottom_n)
+let vce_q7_neg_v = v(vcc) - v(xdut.bottom_p)
+let vce_q8_neg_v = v(vcc) - v(xdut.bottom_n)
+print vce_q1_neg_v vce_q2_neg_v vce_q3_neg_v vce_q4_neg_v vce_q5_neg_v vce_q6_neg_v vce_q7_neg_v vce_q8_neg_v
 ac lin 1 $&frequency $&frequency
 let gm = (i(voutp) - i(voutn))/(v(inp) - v(inn))
 let gm_neg_ms = 1e3*mag(gm)
@@ -34,6 +54,15 @@ alterparam negative = 0
 alterparam dump = 1
 reset
 op
+let vce_q1_dump_v = v(xdut.bottom_p) - v(xdut.tail)
+let vce_q2_dump_v = v(xdut.bottom_n) - v(xdut.tail)
+let vce_q3_dump_v = v(xdut.collector_p) - v(xdut.bottom_p)
+let vce_q4_dump_v = v(xdut.collector_n) - v(xdut.bottom_n)
+let vce_q5_dump_v = v(xdut.collector_n) - v(xdut.bottom_p)
+let vce_q6_dump_v = v(xdut.collector_p) - v(xdut.bottom_n)
+let vce_q7_dump_v = v(vcc) - v(xdut.bottom_p)
+let vce_q8_dump_v = v(vcc) - v(xdut.bottom_n)
+print vce_q1_dump_v vce_q2_dump_v vce_q3_dump_v vce_q4_dump_v vce_q5_dump_v vce_q6_dump_v vce_q7_dump_v vce_q8_dump_v
 ac lin 1 $&frequency $&frequency
 let gm = (i(voutp) - i(voutn))/(v(inp) - v(inn))
 let gm_dump_ms = 1e3*mag(gm)

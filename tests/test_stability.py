@@ -1,0 +1,119 @@
+import shutil
+
+import numpy
+import pytest
+
+from altbeam import bench, stability
+from conftest import CASES, ROOT
+
+DECK = ROOT / "build" / "benches" / "vga_unit_tb_stability.spice"
+FREQUENCY = numpy.array([1e9, 1e10, 1e11])
+
+
+def diagonal(*conductances):
+    return numpy.diag(conductances).astype(complex)
+
+
+def spread(matrix):
+    return numpy.repeat(matrix[numpy.newaxis], len(FREQUENCY), axis=0)
+
+
+def write_runs(folder, matrix, scale=1):
+    """The data files that the bench would write for a cell of this admittance at every frequency."""
+    for state in stability.STATES:
+        for column, port in enumerate(stability.PORTS):
+            lines = [" ".join(stability.HEADER)]
+            for frequency in FREQUENCY:
+                currents = -matrix[:, column]
+                lines.append(" ".join(f"{value:.8e}" for value in [frequency, *numpy.column_stack([currents.real, currents.imag]).ravel()]))
+            (folder / f"stability_{state}_{scale}_{port}.data").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_least_wins_wherever_it_lies(first):
+    low = spread(diagonal(50e-6, 60e-6, 70e-6, 80e-6))
+    high = spread(diagonal(90e-6, 90e-6, 90e-6, 90e-6))
+    point = 0 if first else -1
+    low[point, 3, 3] = -20e-6
+    matrices = {"positive": low, "negative": high} if first else {"positive": high, "negative": low}
+    value, name, state, frequency = stability.least(FREQUENCY, matrices)
+    assert value == pytest.approx(-20e-6)
+    assert name == "outn"
+    assert state == ("positive" if first else "negative")
+    assert frequency == FREQUENCY[point]
+
+
+def test_modes_against_hand_matrix():
+    # the input pair is cross-coupled: positive on each base, negative between them
+    matrix = numpy.array([
+        [100, 150, 0, 0],
+        [150, 100, 0, 0],
+        [0, 0, 200, -50],
+        [0, 0, -30, 100],
+    ], dtype=complex) * 1e-6
+    table = {name: value[0].real for name, value in stability.quantities(spread(matrix)).items()}
+    assert table["inp"] == pytest.approx(100e-6) and table["inn"] == pytest.approx(100e-6)
+    assert table["input differential mode"] == pytest.approx(-25e-6)
+    assert table["input common mode"] == pytest.approx(500e-6)
+    assert table["output differential mode"] == pytest.approx(95e-6)
+    assert table["output common mode"] == pytest.approx(220e-6)
+    value, name, _, _ = stability.least(FREQUENCY, {"positive": spread(matrix)})
+    assert (value, name) == (pytest.approx(-25e-6), "input differential mode")
+    value, name, _, _ = stability.least(FREQUENCY, {"positive": spread(matrix)}, ["inp", "output common mode"])
+    assert (value, name) == (pytest.approx(100e-6), "inp")
+    with pytest.raises(stability.StabilityError, match="no admittance named input mode"):
+        stability.least(FREQUENCY, {"positive": spread(matrix)}, ["input mode"])
+
+
+def test_branches_on_pieces_and_continued_lines():
+    lines = stability.insert_branches((CASES / "stability_cell_pieces.spice").read_text()).splitlines()
+    assert "LXC1 sel_pos__1 XC1_branch {branch_scale*bypass_branch_l}" in lines
+    assert "XC1 XC1_branch vss cap_cmim w=17.2u l=17.2u m=1" in lines
+    assert "LXC5 damp_neg__2 XC5_branch {branch_scale*damper_branch_l}" in lines
+    assert "LXC4 tail_bias__label3xt0 XC4_branch {branch_scale*tail_branch_l}" in lines
+    assert "C1 sel_pos__1 vss 1.5f" in lines
+    assert not any(line.startswith("+") for line in lines)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stability_cell_unknown_net.spice", "XC8 is a cap_cmim on tail"),
+    ("stability_cell_no_cap.spice", "no cap_cmim instance"),
+])
+def test_cell_without_known_branches_fails(case, message):
+    with pytest.raises(stability.StabilityError, match=message):
+        stability.insert_branches((CASES / case).read_text(), case)
+
+
+def test_data_round_trip_then_garbled_and_missing_fail(tmp_path):
+    matrix = diagonal(10e-6, 20e-6, 30e-6, 40e-6)
+    write_runs(tmp_path, matrix)
+    frequency, matrices = stability.admittances(tmp_path, 1)
+    assert numpy.allclose(matrices["dump"][1], matrix)
+
+    target = tmp_path / "stability_negative_1_outp.data"
+    shutil.copy(CASES / "stability_garbled.data", target)
+    with pytest.raises(stability.StabilityError, match="stability_negative_1_outp.data"):
+        stability.admittances(tmp_path, 1)
+    target.unlink()
+    with pytest.raises(stability.StabilityError, match="cannot read"):
+        stability.admittances(tmp_path, 1)
+
+
+def test_passive_cell_reads_its_hand_conductances(tmp_path):
+    assert DECK.is_file(), f"{DECK} is missing; run make benches"
+    results = stability.run(DECK, bench.header("typical"), CASES / "stability_cell_passive.spice", tmp_path)
+
+    # a floating source across the inputs sees the two 4 kohm in series
+    for figure in stability.FIGURES.values():
+        value, name, _, _ = results[figure]
+        assert value == pytest.approx(125e-6, rel=0.01)
+        assert name == "input differential mode"
+    # both bases driven together see the two 4 kohm in parallel
+    for figure in stability.COMMON_FIGURES.values():
+        value, name, _, _ = results[figure]
+        assert value == pytest.approx(500e-6, rel=0.01)
+        assert name == "input common mode"
+    _, matrices = stability.admittances(tmp_path, 2)
+    for index, resistance in enumerate((4e3, 4e3, 2e3, 3e3)):
+        conductance = matrices["dump"][:, index, index].real
+        assert conductance == pytest.approx(numpy.full_like(conductance, 1 / resistance), rel=0.01)

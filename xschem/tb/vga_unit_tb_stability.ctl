@@ -1,0 +1,27 @@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* every branch scale, state and driven port
+foreach scale 1 2
+  foreach state positive negative dump
+    foreach port inp inn outp outn
+      alterparam branch_scale = $scale
+      alterparam positive = 0
+      alterparam negative = 0
+      alterparam dump = 0
+      alterparam $state = 1
+      alterparam ac_inp = 0
+      alterparam ac_inn = 0
+      alterparam ac_outp = 0
+      alterparam ac_outn = 0
+      alterparam ac_{$port} = 1
+      reset
+      ac dec 40 1g 300g
+      wrdata stability_{$state}_{$scale}_{$port}.data i(vinp) i(vinn) i(voutp) i(voutn)
+      destroy all
+    end
+  end
+end
+.endc

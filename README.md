@@ -27,7 +27,7 @@ Both commands first install the Python packages named in `pyproject.toml` that a
 | OpenVAF | the behavioural model, when it is built |
 | `signoff` | sign-off of every block |
 
-The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. Benches are named BLOCK_tb_ANALYSIS, such as `vga_unit_tb_states`. The CACE datasheet comes with the hand-over views.
+The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. The stability bench `vga_unit_tb_stability` needs the branch inductances that `python3 -m altbeam.stability` adds to the cell, so it runs through that command instead, with the same `--corner`. Benches are named BLOCK_tb_ANALYSIS, such as `vga_unit_tb_states`. The CACE datasheet comes with the hand-over views.
 
 ## Sign-off
 
