@@ -133,3 +133,58 @@ The unit-cell work added these cases.
      - low
      - None. More fingers at the same current would lower fT below 8 f0 at slow_hot. The sizing records the degenerated hand value beside the simulated one.
      - ``tests/test_unit_bench.py`` holds both hand values; the bare Ic/VT comparison is a listed miss in ``tests/misses.md``.
+
+Unit cell repairs
+-----------------
+
+A review of the landed unit cell, by decks of its own on the generated netlist, found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - fT was read where \|h21\| crosses one, 224 GHz for one finger at 0.538 mA and slow_hot. In the −20 dB/decade region \|h21\|·f is about 186 GHz, below 8 f0, so the sizing rule was not met.
+     - high
+     - fT is \|h21\|·f at 20 GHz wherever the sizing reads it. The sizing raises the collector current in 5% steps from the design's transconductance until fT at slow_hot reaches 8 f0.
+     - ``tests/test_sizing.py`` compares the 20 GHz reading with a second one at 40 GHz within 3%, holds the result at 8 f0 or above, and tests the current search in both orders.
+   * - L2
+     - Every bench drove the selects from ideal sources, which short the bypasses, and the cap_cmim card has no inductance. With about 65 pH in each bypass branch the output conductance turns negative near 150 GHz.
+     - high
+     - An RC damper on each select line, an rppd of 25 ohm in series with 100 fF, which holds the cascode bases resistive where the bypass branch turns inductive. Stoppers in the cascode bases made the output conductance worse and were not taken. Base stoppers of 100 ohm on the inputs hold the single-ended input conductance.
+     - The stability bench on the extracted cell with the branch inductances of the hand estimate, once and twice, and the rows ``unit_stability`` and ``unit_stability_double``.
+   * - L3
+     - The on cascodes sat at 1.50 V of Vce at fast_cold against the card's 1.6 V, and at 1.69 to 2.00 V with 0.5 V of output swing.
+     - high
+     - The select-on rail tracks VCC at 0.3 V below it, so an on cascode keeps 0.3 V plus one Vbe. The swing budget is 0.3 V peak. The sizing refuses supplies that leave no headroom, naming the design keys.
+     - The rows ``unit_vce_largest`` and ``unit_vce_least`` at the three corners and their crossing rows over −40 and 85 C and both supply ends, the post script's tests, and the refusal tests in ``tests/test_design.py`` and ``tests/test_sizing.py``.
+   * - L4
+     - Each pair collector climbed about 43 um past the capacitor row to its cascodes, 5.3 fF to VSS, which moved the gm phase by −4.1 degrees.
+     - medium
+     - The cascode row sits directly over the input pair, and the capacitors above them.
+     - The extracted node capacitance in the vga_unit document and the extracted unit rows.
+   * - L5
+     - The tail leg is no current source at 24 GHz, so the input capacitance per base differs between differential and common-mode drive.
+     - medium
+     - A bypass capacitor on the tail gate inside the cell. The sizing records the input admittance per base in both drives and the common-mode rejection, for the QAF solve.
+     - ``unit.ac.input`` and ``unit.ac.common_mode_rejection_db`` in ``sizes.json``, and ``tests/test_sizing.py``.
+   * - L6
+     - The input pair's common-mode admittance is negative from a few GHz upwards, because the emitters follow the bases into the tail capacitance. A base network with too little common-mode loss could oscillate with it.
+     - high
+     - Not fixed in the cell. The QAF that drives the bases must hold the common mode, or a tail inductor must take the place of the capacitance.
+     - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list until the loaded QAF bench of issue 3 holds it.
+   * - L7
+     - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it.
+     - high
+     - A 20 ohm rppd in series with each output, which adds R·(ωC)² of output conductance and rises with frequency as the negative part does. 10 ohm was the least that cleared every corner.
+     - The rows ``unit_stability`` and ``unit_stability_double`` on the extracted cell, and the study in the Stability section of the vga_unit document.
+   * - L8
+     - A tail-gate source that is itself a feedback loop, as the stability bench's servo was in its first form, turned the single-ended input conductance negative near 12 GHz at slow_hot (−14 uS).
+     - medium
+     - The stability bench closes its servo on the reference leg alone and feeds tail_bias through the driver resistance. The bias block must present tail_bias a passive source.
+     - The stability bench as it stands. The bias block's own check comes with it.

@@ -2,34 +2,47 @@
 
 ## Design
 
-`vga_unit` is the differential steering cell of which each VGA holds three. Two npn13G2 devices form the input pair. Their common emitter node sits on an sg13_lv NMOS tail leg, and each collector feeds three cascode npn13G2 devices. The positive pair carries the input pair's current to the outputs with positive sign, the negative pair crosses it over, and the dump pair sends it to VCC. Exactly one select line is high. The input pair always carries the same current, so the input admittance does not depend on the state, and each output always carries two cascode collectors, one on and one off, so the output capacitance does not either. Each select node has its own cap_cmim to VSS, which makes the cascode base an RF ground at 24 GHz.
+`vga_unit` is the differential steering cell of which each VGA holds three. Two npn13G2 devices form the input pair, each fed through an rppd base stopper. Their common emitter node sits on an sg13_lv NMOS tail leg, and each collector feeds three cascode npn13G2 devices. The positive pair carries the input pair's current to the outputs with positive sign, the negative pair crosses it over, and the dump pair sends it to VCC. The signal cascodes reach each output through an rppd output stopper. Exactly one select line is on. The input pair always carries the same current, so the input admittance does not depend on the state, and each output always carries two cascode collectors, one on and one off, so the output capacitance does not either.
+
+Each select node has its own cap_cmim to VSS, which makes the cascode base an RF ground at 24 GHz, and an RC damper, an rppd in series with a small cap_cmim, which holds the cascode bases resistive where the bypass branch turns inductive. The tail gate has a cap_cmim of its own to VSS.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
-| inp, inn | input | bases of the input pair, biased from the QAF nodes |
-| outp, outn | output | cascode collectors, to the shared tank |
+| inp, inn | input | input pair, through the base stoppers, biased from the QAF nodes |
+| outp, outn | output | cascode collectors through the output stoppers, to the shared tank |
 | vcc | supply | collectors of the dump pair |
 | sel_pos | input | bases of the positive cascode pair |
 | sel_neg | input | bases of the negative cascode pair |
 | sel_dump | input | bases of the dump cascode pair |
 | tail_bias | input | gate of the tail leg, from the bias mirror |
-| vss | supply | tail source, substrate and bypass capacitors |
+| vss | supply | tail source, substrate, bypass capacitors and dampers |
 
-The select lines switch between 2.0 V (on) and 1.0 V (off). The positive state sends the current of the inp device to outp.
+## Select levels
+
+A select line is on at the level of the select-on rail and off at the fixed off level. The on rail keeps a fixed drop below VCC over the supply and temperature corners, so the Vce of an on cascode, VCC less the on level plus one Vbe, does not follow VCC. The design gives the on level at nominal VCC as `supply.select_on_v` and the off level as `supply.select_off_v`. `sizes.json` records the on level at each corner under `unit.select`, and the benches take the drop from `select_on_drop` in `build/k24/bench_params.spice`. The positive state sends the current of the inp device to outp.
+
+| level | k24 |
+|---|---|
+| on, at VCC 2.5 V | 2.2 V |
+| on, at slow_hot and fast_cold | 2.075 V and 2.325 V |
+| off | 1.0 V |
+
+The tank may swing each output by 0.3 V peak (`unit.output_swing_v`), and the npn13G2 card's vce_max is 1.6 V. Every device therefore needs a DC Vce of at most 1.3 V, and at least 0.6 V so that 0.3 V (`unit.trough_vce_v`) is left at the trough. The sizing refuses an on level at or above VCC, and a supply whose hand Vce of the cascodes (VCC − on level + 0.9 V) or of the input pair (on level − 0.9 V − tail Vds) falls outside that window, with an error that names the design keys.
 
 ## Sizing
 
 `python3 -m altbeam size designs/k24.toml` runs the sizing blocks in order and writes each block's section of `build/k24/sizes.json`. The bias block comes first. It runs an rppd at the three corners and records the value and the PTAT factor of each corner in the `bias` section, which the unit cell and the later blocks read. The unit cell then takes these steps, each from an ngspice run that the `runs` list of `sizes.json` records, and writes the `unit` section.
 
-1. The collector current per input device is gm·VT at 27 C, from the design's transconductance.
-2. The PTAT bias scales that current with absolute temperature over the rppd value, by the factor of each corner from the bias block.
-3. A sweep of fT against collector current for one finger at typical finds the peak-fT current. One emitter finger is used unless the largest corner current passes half of it.
-4. fT at slow_hot, at the scaled current, must exceed 8·f0.
-5. The tail leg takes the fewest fingers whose saturation voltage at slow_hot, at the scaled tail current, stays at or below 0.25 V. The base bias holds the tail Vds at 0.30 V at every corner, because it sits one replica diode drop above that voltage.
-6. Each bypass capacitor is the square cap_cmim whose reactance at f0 is 15 ohm, from a two-point fit of the kit's area and edge capacitance.
-7. One AC run of the rendered cell in the positive state records the transconductance, the input capacitance of each base and the output capacitance per collector at f0.
+1. The select levels and the hand headroom check of the section above.
+2. A sweep of fT against collector current for one finger at typical finds the peak-fT current. One emitter finger is used unless the largest corner current passes half of it.
+3. The collector current starts at gm·VT at 27 C, from the design's least transconductance, scaled to slow_hot by the PTAT factor. A sweep at slow_hot raises it in 5% steps, at most 16, until fT reaches 8·f0. The typical collector current is the current found, divided by the slow_hot PTAT factor.
+4. The tail leg takes the fewest fingers whose saturation voltage at slow_hot, at the scaled tail current, stays at or below 0.25 V. The base bias holds the tail Vds at 0.30 V at every corner, because it sits one replica diode drop above that voltage.
+5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is 15 ohm, and each damper capacitor the one of 100 fF, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of 0.5 um length that do not exceed 100 ohm, 20 ohm and 25 ohm at typical.
+6. One AC run of the rendered cell in the positive state records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance and the output capacitance per collector at f0. The selects and the tail gate are fed through the driver resistance of the stability bench.
+
+fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. Where |h21| crosses one, at 224 GHz for one finger at 0.538 mA and slow_hot, the roll-off is already steeper than 20 dB/decade and the crossing overstates fT.
 
 Every figure below that comes from a simulation rests on the model cards of ihp-sg13g2 as installed here, whose newest changelog entry is "Unreleased" of 2024-10-14. The `kit` section of `sizes.json` records that entry and the tool versions that the kit lists as tested.
 
@@ -41,22 +54,29 @@ These are the sizes that `python3 -m altbeam size designs/k24.toml` wrote for th
 
 | quantity | value |
 |---|---|
-| collector current per input device, typical | 0.499 mA |
+| collector current per input device, typical | 0.550 mA (gm·VT for 21.3 mS) |
 | PTAT factor at slow_hot and fast_cold | 1.077 and 0.867 |
-| peak-fT collector current of one finger, typical | 2.0 mA |
+| peak-fT collector current of one finger, typical | 2.5 mA |
 | emitter fingers | 1 (0.07 × 0.90 um) |
-| fT at slow_hot | 224 GHz |
-| tail leg | 26 fingers of 2 um, L 0.3 um, saturation voltage 0.244 V at slow_hot |
-| bypass capacitor | 17.2 × 17.2 um, 447 fF |
-| transconductance at f0, typical | 10.8 mS, -18.9 degrees |
-| input capacitance per base | 8.97 fF |
-| output capacitance per collector | 2.69 fF |
+| fT at slow_hot, 0.593 mA, read at 20 GHz and 40 GHz | 193.7 GHz and 194.8 GHz |
+| tail leg | 28 fingers of 2 um, L 0.3 um, saturation voltage 0.246 V at slow_hot |
+| bypass capacitors, select lines and tail gate | 17.2 × 17.2 um, 447 fF |
+| dampers | rppd 8 × 0.5 um, 25.0 ohm, with cap_cmim 8.2 × 8.2 um, 102 fF |
+| base stoppers | rppd 2.0 × 0.5 um, 99.7 ohm |
+| output stoppers | rppd 10 × 0.5 um, 20.0 ohm |
+| transconductance at f0, typical | 11.0 mS, −27.1 degrees |
+| common-mode transconductance at f0, typical | 2.18 mS |
+| input admittance per base, differential drive | 346 uS and 8.92 fF |
+| input admittance per base, common-mode drive | −173 uS and 3.12 fF |
+| output capacitance per collector, half of what each output shows with its stopper | 3.60 fF |
 
-The transconductance is 56% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 12.4 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
+The common-mode rejection at f0 is 14.1 dB, the differential transconductance over the common-mode one, (i_outp + i_outn)/2 over the common input voltage. The tail leg is no current source at 24 GHz, because its drain capacitance shunts it, so the QAF must drive the pair differentially. The common-mode input admittance is negative, which the Stability section takes up.
 
-### Bench
+The transconductance is 53% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 13.1 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
 
-The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo holds at that voltage. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
+### States bench
+
+The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo of gain 20 holds 27 mV above that voltage at typical, which sets the tail current 1.5% below its design value. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
 
 | figure | meaning |
 |---|---|
@@ -66,29 +86,131 @@ The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_uni
 | dump_rejection_db | \|Gm positive\| over \|Gm dump\|, read as 120 dB when the leakage is below a millionth |
 | idc_ma | DC tail current |
 | collector_ma | DC current into outp in the positive state |
+| vbe_replica_v | base-emitter voltage of the replica diode |
+| vce_qN_pos_v, vce_qN_neg_v, vce_qN_dump_v | DC collector-emitter voltage of XQN, N from 1 to 8, in the positive, negative and dump states |
+| vce_largest_v, vce_least_v | largest and least of the 24 Vce readings |
 
 Each output holds one off cascode from each side of the pair, so in the schematic the dump-state leakage cancels exactly. It shows only through layout asymmetry or mismatch.
+
+The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.headroom` reads the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state. signoff runs it as the `post` script of the unit bench on `$SIGNOFF_DIR/run.log`, and `python3 -m altbeam bench vga_unit_tb_states` runs it on the plain run's log. A missing log, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes it exit with an error.
+
+All collectors sit at VCC in the bench and the cascodes of a side share one emitter node, so the six cascodes have one Vce, VCC − (on level − Vbe), which is the drop of the on rail plus one Vbe. The input pair's Vce is the on level − Vbe − tail Vds and follows VCC one for one. `tests/test_unit_bench.py` holds every reading within 30 mV of these hand values at typical, with Vbe from the replica diode of the same run.
+
+The states bench sets a starting guess for the replica and tail-gate nodes. At −40 C the npn13G2 card returns NaN in its first Newton steps, and without the guess the operating point at fast_cold fails once the base stoppers are in.
+
+### Stability
+
+The testbench `xschem/tb/vga_unit_tb_stability.sch` and its control script `vga_unit_tb_stability.ctl` hold the cell at the bias of the states bench, with the outputs at VCC and the inputs at the base bias. Each select line and the tail gate come from ideal sources through the driver resistance `stability.driver_ohm` of the design, 1 kohm, since an ideal source on the line would short its bypass. Each of inp, inn, outp and outn has its own AC source. For each state and each branch scale, the control script drives one port at a time from 1 to 300 GHz, 40 points a decade, with the other three at AC zero, and writes the four port currents to a data file in the run folder.
+
+The kit's cap_cmim card has no inductance. `python3 -m altbeam.stability build/benches/vga_unit_tb_stability.spice` therefore copies the cell netlist into the run folder with an inductor in series with the top plate of every cap_cmim, as the table below gives, and runs the bench on that copy. Pieces of a net, such as sel_pos__1 in an extracted netlist, count as the net. A cap_cmim on any other net, a netlist with no cap_cmim and a line it cannot read stop the run. Under signoff it takes the corner from `$SIGNOFF_HEADER` and the cell from `$SIGNOFF_NETLIST`. Without signoff it takes `--corner` and the schematic netlist in `build/netlists`.
+
+| top plate on | series inductance |
+|---|---|
+| sel_pos, sel_neg, sel_dump | branch_scale · bypass_branch_l |
+| damp_pos, damp_neg, damp_dump | branch_scale · damper_branch_l |
+| tail_bias | branch_scale · tail_branch_l |
+
+From the four runs of a state the script builds the 4 × 4 admittance matrix at each frequency. It judges each port's own admittance and, for the input pair and the output pair, the differential-mode admittance (id = (ia − ib)/2 over vd = va − vb, which a floating source across the pair sees) and the common-mode admittance (ic = ia + ib over vc = (va + vb)/2). A negative real part in any of them lets a passive source on that port or mode oscillate with the cell.
+
+| figure | meaning |
+|---|---|
+| least_conductance_us | least real part over the four port admittances, both output modes and the input differential mode, the three states and all frequencies, branch_scale 1 |
+| least_conductance_double_us | the same with branch_scale 2, every branch inductance doubled |
+| input_common_mode_us, input_common_mode_double_us | least real part of the input common-mode admittance, branch_scale 1 and 2 |
+
+A line after the figures names the admittance, state and frequency of each least value.
+
+The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH. A resistance R in series with an output of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does. In that study 10 ohm cleared the outputs at every corner and both branch scales and 6 ohm did not, so the output stoppers are 20 ohm. The stoppers are not free. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 117 uS and 18.4 fF at typical, against −1.7 uS and 10.8 fF on the drawing without them, and the combiner's tank has to carry that loss. The same runs read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
+
+The tail gate must see a passive source. In a first form of this bench the servo loop closed through the cell's own tail gate, and the inputs read −14 uS near 12 GHz at slow_hot, so the bias block has to feed tail_bias through a passive network as the driver resistance does here.
+
+The input common mode has figures of its own. Driven in common mode, the pair's emitters follow the bases into the capacitance of the tail node, which gives a negative input resistance from a few GHz upwards, as in any emitter-coupled pair. The base stoppers cannot cancel it, and the network that drives the bases has to.
+
+#### Branch inductance
+
+Each branch is estimated as the sum of the partial self-inductances of its straight pieces, from the drawn geometry of `altbeam/layout/vga_unit.py`. A piece of length l, width w and thickness t takes Grover's bar formula, L = 0.2·l·(ln(2l/(w + t)) + 0.5 + 0.2235·(w + t)/l) in nH with l in mm. The thicknesses are those of the kit's typical interconnect stack, 0.42 um for Metal1, 0.49 um for Metal2 to Metal5 and 2.0 um for TopMetal1. A via stack counts as a bar as tall as the stack and as wide as its landing. Each capacitor adds the plate and skin terms of the kit's cap_rfcmim card for its side, which the cap_cmim card lacks. Mutual inductance between pieces is left out, and so is any field solution. The bench puts the worst branch of each kind on every capacitor of that kind, so the sel_dump base that is farthest from its capacitor sets the bypass value.
+
+| piece | length (um) | width (um) | thickness (um) | L (pH) |
+|---|---|---|---|---|
+| far sel_dump base, Metal1 drop | 4.4 | 2.0 | 0.42 | 1.7 |
+| Via1 and Via2 onto the bus | 1.5 | 2.0 | 2.0 | 0.2 |
+| Metal3 and Metal4 bus, strapped | 32.7 | 1.6 | 2.0 | 22.4 |
+| Via4 and TopVia1 landing | 4.0 | 2.6 | 1.5 | 1.1 |
+| TopMetal1 tab | 5.6 | 2.94 | 2.0 | 1.7 |
+| 17.2 um plate, cap_rfcmim plate and skin terms | | | | 8.9 |
+| Metal5 VSS sheet to the input ptap row | 4.0 | 16 | 0.49 | 0.6 |
+| Metal5 to Metal1 stack into the row | 5.5 | 16 | 0.46 | 0.8 |
+| **bypass branch, bypass_branch_ph** | | | | **37.5** |
+| sel_neg damper, Metal1 drop | 2.9 | 2.6 | 0.42 | 0.8 |
+| Metal1 along the rppd head | 8.0 | 1.74 | 0.42 | 4.1 |
+| Metal1 to TopMetal1 stack | 7.5 | 1.5 | 1.5 | 3.3 |
+| TopMetal1 tab | 1.64 | 2.1 | 2.0 | 0.3 |
+| 8.2 um plate | | | | 5.1 |
+| Metal5 VSS sheet to the input ptap row, twice the plate wide | 22.5 | 16 | 0.49 | 7.5 |
+| Metal5 to Metal1 stack into the row | 5.5 | 16 | 0.46 | 0.8 |
+| **damper branch, damper_branch_ph** | | | | **22.0** |
+| tail gate, Metal2 | 2.3 | 1.0 | 0.49 | 0.8 |
+| Metal2 to TopMetal1 stack | 6.0 | 2.6 | 1.5 | 2.1 |
+| TopMetal1 tab | 1.4 | 2.94 | 2.0 | 0.2 |
+| 17.2 um plate | | | | 8.9 |
+| Metal5 to Metal1 stack into the bottom ring | 5.5 | 19 | 0.46 | 0.8 |
+| **tail branch, tail_branch_ph** | | | | **13.0** |
+
+The totals are rounded up to the values in the `stability` table of `designs/k24.toml`, which the sizing copies into `sizes.json` and the bench parameters. The sel_neg bypass branch, with no bus, comes to 15.6 pH.
 
 ### Figures
 
 Schematic, from `python3 -m altbeam bench vga_unit_tb_states --corner typical --corner slow_hot --corner fast_cold`:
 
-| corner | gm_pos_ms | negative_ratio | dump_rejection_db | idc_ma |
+| corner | gm_pos_ms | negative_ratio | dump_rejection_db | idc_ma | vce_largest_v | vce_least_v |
+|---|---|---|---|---|---|---|
+| typical | 11.04 | 1.000 | 120 | 1.084 | 1.147 | 1.052 |
+| slow_hot | 9.89 | 1.000 | 120 | 1.289 | 1.120 | 0.954 |
+| fast_cold | 12.34 | 1.000 | 120 | 0.843 | 1.183 | 1.141 |
+
+Schematic, from `python3 -m altbeam.stability build/benches/vga_unit_tb_stability.spice --corner CORNER`, in uS:
+
+| corner | least_conductance_us | least_conductance_double_us | input_common_mode_us | input_common_mode_double_us |
 |---|---|---|---|---|
-| typical | 10.79 | 1.000 | 120 | 0.995 |
-| slow_hot | 9.84 | 1.000 | 120 | 1.187 |
-| fast_cold | 11.91 | 1.000 | 120 | 0.773 |
+| typical | 0.044 | 0.044 | −1034 | −1124 |
+| slow_hot | 0.048 | 0.048 | −876 | −936 |
+| fast_cold | 0.031 | 0.031 | −1155 | −1259 |
 
 Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`. signoff's extraction gives the wires to an npn13G2 no resistance, as its pex note says, so these figures carry the wiring capacitance and the resistance of the other wires only.
 
 | row | limit | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
-| unit_transconductance (mS) | ≥ 8 | 10.56 | 9.62 | 11.69 |
-| unit_negative_state | 0.95 to 1.05 | 0.9997 | 0.9996 | 0.9998 |
-| unit_dump_rejection (dB) | ≥ 30 | 68.0 | 67.3 | 68.8 |
+| unit_transconductance (mS) | ≥ 8 | 10.79 | 9.63 | 12.09 |
+| unit_negative_state | 0.95 to 1.05 | 0.9999 | 0.9998 | 0.9999 |
+| unit_dump_rejection (dB) | ≥ 30 | 83.1 | 82.3 | 83.9 |
+| unit_vce_largest (V) | ≤ 1.3 | 1.146 | 1.119 | 1.183 |
+| unit_vce_least (V) | ≥ 0.6 | 1.052 | 0.954 | 1.141 |
+| unit_stability (uS) | ≥ 0 | 0.148 | 0.160 | 0.131 |
+| unit_stability_double (uS) | ≥ 0 | 0.148 | 0.160 | 0.131 |
+| unit_input_common_mode (uS) | ≥ 0 | −733 | −660 | −760 |
+| unit_input_common_mode_double (uS) | ≥ 0 | −741 | −667 | −767 |
+
+The crossing rows run the same bench at −40 C and 85 C with VCC at 2.375 V and 2.625 V, at each of the three corners, twelve runs in all. The largest Vce of the twelve is 1.228 V, on the input pair at fast_cold models, 85 C and 2.625 V, the fast_hot_high crossing. The least is 0.873 V, on the input pair at slow_hot models, −40 C and 2.375 V, the slow_cold crossing.
+
+The stability rows hold their least value at 1 GHz on the output differential mode, where the cascode's output conductance is smallest. The input common-mode rows stand on the pending list.
 
 ## Layout
 
-`altbeam/layout/vga_unit.py` draws the cell with the kit's SG13_dev PCells. It measures 56.5 × 52.9 um, and signoff counts 2985.6 um². A closed ptap1 ring on VSS surrounds the cell. The six cascodes sit in a row at the top in the order Q7 Q3 Q5 | Q6 Q4 Q8, mirrored about the vertical centre line, with the three select buses below them. The three bypass capacitors form the middle row, their bottom plates one Metal5 sheet on VSS, and each select port is labelled on its capacitor's TopMetal1 tab. The input pair sits below the capacitors, and the 26-finger tail leg below the pair, with a ptap1 row between them. The inputs leave the bottom edge on Metal2, the outputs the top edge on Metal4, and a Metal2 VCC bus runs across the top.
+`altbeam/layout/vga_unit.py` draws the cell with the kit's SG13_dev PCells. It measures 56.5 × 64.8 um, and signoff counts 3660.3 um² and 163.9 fF of wiring capacitance. A closed ptap1 ring on VSS surrounds the cell.
 
-The outputs have to cross above the cascodes, so outp and outn use two tracks there, of equal length from each collector to its port. This crossing is the layout asymmetry that the extracted dump rejection shows. The collector nodes of the input pair run up past the capacitor row on Metal3 and carry about 5.3 fF each to VSS.
+The tail-gate bypass capacitor sits at the bottom with the tail leg above it. The three select bypass capacitors lie over the tail leg and the input ptap row, and the input pair with its base stoppers sits above them. The six cascodes sit directly over the pair in the order Q7 Q3 Q5 | Q6 Q4 Q8, mirrored about the vertical centre line. Each pair collector climbs 6.2 um on Metal2 to the emitter line of its three cascodes. The bottom plates of the select capacitors are one Metal5 sheet on VSS, which reaches down to the ptap rows and the side rings through full via stacks. The sel_neg bases feed their capacitor straight down through a stack in the centre. The sel_pos and sel_dump bases share a Metal3 bus strapped on Metal4 to a stack on their capacitor's tab, so the far base of each runs 20.7 um and 32.7 um of bus. Each damper rppd stands upright beside its select drop, and its capacitor sits over the cascode row with its bottom plate in the VSS sheet.
+
+The signal collectors cross above the cascodes on two Metal3 tracks, and each climbs on Metal4 to its output stopper. The two stoppers lie side by side at the top of the cell, mirror images of each other, with a short Metal4 stub from each to its port on the top edge. All four signal collectors reach their stopper over the same length.
+
+Only the transistors, the stoppers, the inputs, the outputs and the cascode node are mirror images. One capacitor serves each select line, so the select buses, capacitors and dampers are not.
+
+The extraction by `signoff extract signoff/phase_shifter.toml vga_unit` gives these wiring capacitances, summed over the pieces of each net.
+
+| net | total | to VSS | largest to other nets |
+|---|---|---|---|
+| bottom_p, bottom_n | 4.74 fF | 2.61 fF, 2.63 fF | about 0.4 fF to each of sel_neg and sel_dump |
+| collector_p | 10.92 fF | 4.89 fF | 2.24 fF to outp, 1.53 fF to vcc, 1.47 fF to collector_n |
+| collector_n | 11.18 fF | 4.62 fF | 2.24 fF to outn, 2.10 fF to vcc, 1.47 fF to collector_p |
+| outp, outn | 5.24 fF | 2.63 fF | 2.24 fF to their collector node |
+
+The cascode node carries 2.6 fF to VSS, against 5.3 fF in the earlier drawing with the capacitor row between the pair and the cascodes. Of the rest, about 0.18 fF per signal cascode lies between its collector and emitter metal. The outn track runs beside the VCC bus, so collector_n carries 0.57 fF more to VCC than collector_p.
