@@ -174,9 +174,9 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - A bypass capacitor on the tail gate inside the cell. The sizing records the input admittance per base in both drives and the common-mode rejection, for the QAF solve.
      - ``unit.ac.input`` and ``unit.ac.common_mode_rejection_db`` in ``sizes.json``, and ``tests/test_sizing.py``.
    * - L6
-     - The input pair's common-mode admittance is negative from a few GHz upwards, because the emitters follow the bases into the tail capacitance. A base network with too little common-mode loss could oscillate with it.
+     - The input pair's common-mode admittance is negative from about 1 GHz up to tens of GHz, because the emitters follow the bases into the tail capacitance. A base network with too little common-mode loss could oscillate with it.
      - high
-     - Not fixed in the cell. The QAF that drives the bases must hold the common mode, or a tail inductor must take the place of the capacitance.
+     - Not fixed in the cell. On the extraction the common-mode conductance is negative from about 1 GHz to 45 to 63 GHz, at worst −380 uS per base at fast_cold. The QAF drives three bases from each output, so it must give each output more than 1.1 mS of common-mode conductance over that band, or a tail inductor must take the place of the capacitance.
      - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list until the loaded QAF bench of issue 3 holds it.
    * - L7
      - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it.

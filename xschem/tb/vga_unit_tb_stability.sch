@@ -75,7 +75,8 @@ N 460 370 460 390 {lab=GND}
 C {devices/gnd.sym} 460 390 0 0 {name=l24 lab=GND}
 T {The servo has a gain of 20 and its output is clamped to 0..VCC. A bare gain of 100 drives
 the gate tens of volts in the first Newton steps, and with a gain of 50 the operating point
-still fails with the fast_cold models at -40 C and 2.375 V. At 20 the reference drain sits 27 mV above the tail voltage at typical.} -20 430 0 0 0.25 0.25 {}
+still fails with the fast_cold models at -40 C and 2.375 V.
+At 20 the reference drain sits 27 mV above the tail voltage at typical.} -20 430 0 0 0.25 0.25 {}
 T {select drivers} 760 170 0 0 0.4 0.4 {}
 T {Each select, and the tail gate, is fed through the driver's output resistance,
 so the bypass branches see a finite source as they do on the chip. The servo loop
@@ -154,8 +155,8 @@ with each cap_cmim, scaled by branch_scale. Without that copy the bench has no b
 C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="
 .include $ROOT/build/k24/bench_params.spice
 .param positive=1 negative=0 dump=0
-* The npn13G2 card gives NaN in its first Newton steps at -40 C, and the input
-* stoppers' rppd then lose the replica; a starting guess keeps the operating point.
+* At -40 C the npn13G2 card returns NaN in the first Newton steps of an operating
+* point started from zero. A starting guess on the replica and the tail gate lets it converge.
 .nodeset v(replica)=1.15 v(gate_servo)=0.7
 .param branch_scale=1
 .param ac_inp=0 ac_inn=0 ac_outp=0 ac_outn=0

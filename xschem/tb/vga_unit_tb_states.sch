@@ -70,7 +70,8 @@ N 460 370 460 390 {lab=GND}
 C {devices/gnd.sym} 460 390 0 0 {name=l24 lab=GND}
 T {The servo has a gain of 20 and its output is clamped to 0..VCC. A bare gain of 100 drives
 the gate tens of volts in the first Newton steps, and with a gain of 50 the operating point
-still fails with the fast_cold models at -40 C and 2.375 V. At 20 the reference drain sits 27 mV above the tail voltage at typical.} -20 430 0 0 0.25 0.25 {}
+still fails with the fast_cold models at -40 C and 2.375 V.
+At 20 the reference drain sits 27 mV above the tail voltage at typical.} -20 430 0 0 0.25 0.25 {}
 T {cascode selects} 760 210 0 0 0.4 0.4 {}
 C {devices/vsource.sym} 800 340 0 0 {name=Vpos value="\{positive ? vdd - select_on_drop : select_off\}"}
 N 800 310 800 290 {lab=sel_pos}
@@ -132,8 +133,8 @@ C {devices/gnd.sym} 1820 150 0 0 {name=l48 lab=GND}
 C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="
 .include $ROOT/build/k24/bench_params.spice
 .param positive=1 negative=0 dump=0
-* The npn13G2 card gives NaN in its first Newton steps at -40 C, and the input
-* stoppers' rppd then lose the replica; a starting guess keeps the operating point.
+* At -40 C the npn13G2 card returns NaN in the first Newton steps of an operating
+* point started from zero. A starting guess on the replica and the tail gate lets it converge.
 .nodeset v(replica)=1.15 v(tail_bias)=0.7
 .csparam frequency=\{f0\}
 "}

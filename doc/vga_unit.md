@@ -42,7 +42,7 @@ The tank may swing each output by 0.3 V peak (`unit.output_swing_v`), and the np
 5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is 15 ohm, and each damper capacitor the one of 100 fF, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of 0.5 um length that do not exceed 100 ohm, 20 ohm and 25 ohm at typical.
 6. One AC run of the rendered cell in the positive state records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance and the output capacitance per collector at f0. The selects and the tail gate are fed through the driver resistance of the stability bench.
 
-fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. Where |h21| crosses one, at 224 GHz for one finger at 0.538 mA and slow_hot, the roll-off is already steeper than 20 dB/decade and the crossing overstates fT.
+fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. The sizing before this reading took fT where |h21| crosses one, and its ft_slow_hot run read 224 GHz for one finger at 0.538 mA. There the roll-off is already steeper than 20 dB/decade, so the crossing overstates fT, and the same device gives 186 GHz by |h21|·f at 20 GHz.
 
 Every figure below that comes from a simulation rests on the model cards of ihp-sg13g2 as installed here, whose newest changelog entry is "Unreleased" of 2024-10-14. The `kit` section of `sizes.json` records that entry and the tool versions that the kit lists as tested.
 
@@ -120,11 +120,11 @@ From the four runs of a state the script builds the 4 × 4 admittance matrix at 
 
 A line after the figures names the admittance, state and frequency of each least value.
 
-The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH. A resistance R in series with an output of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does. In that study 10 ohm cleared the outputs at every corner and both branch scales and 6 ohm did not, so the output stoppers are 20 ohm. The stoppers are not free. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 117 uS and 18.4 fF at typical, against −1.7 uS and 10.8 fF on the drawing without them, and the combiner's tank has to carry that loss. The same runs read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
+The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH. A resistance R in series with an output of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does. In that study 10 ohm cleared the outputs at every corner and both branch scales and 6 ohm did not, so the output stoppers are 20 ohm. The stoppers are not free. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 117 uS and 18.4 fF at typical, against −1.7 uS and 10.8 fF on the drawing without them, and the combiner's tank has to carry that loss. The same study read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
 
-The tail gate must see a passive source. In a first form of this bench the servo loop closed through the cell's own tail gate, and the inputs read −14 uS near 12 GHz at slow_hot, so the bias block has to feed tail_bias through a passive network as the driver resistance does here.
+The tail gate must see a passive source. In a first form of this bench the servo loop closed through the cell's own tail gate, and the inputs read −14 uS near 12 GHz at slow_hot, so the bias block has to feed tail_bias through a passive network, as the driver resistance does here.
 
-The input common mode has figures of its own. Driven in common mode, the pair's emitters follow the bases into the capacitance of the tail node, which gives a negative input resistance from a few GHz upwards, as in any emitter-coupled pair. The base stoppers cannot cancel it, and the network that drives the bases has to.
+The input common mode has figures of its own. Driven in common mode, the pair's emitters follow the bases into the capacitance of the tail node, which gives a negative input conductance from about 1 GHz up to 45 to 63 GHz on the extraction, as in any emitter-coupled pair. The base stoppers cannot cancel it, and the network that drives the bases has to.
 
 #### Branch inductance
 
