@@ -181,7 +181,7 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
    * - L7
      - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it.
      - high
-     - A 20 ohm rppd in series with each output, which adds R·(ωC)² of output conductance and rises with frequency as the negative part does. 10 ohm was the least that cleared every corner.
+     - An 80 ohm rppd at each signal cascode's collector, which adds R·(ωC)² of output conductance and rises with frequency as the negative part does. At the collector only the cascode's own pin lies behind it, so its loss at f0 is 74 uS per output against 117 uS for 20 ohm at the port. With ideal resistors at the collectors 40 ohm cleared every corner and 20 ohm did not.
      - The rows ``unit_stability`` and ``unit_stability_double`` on the extracted cell, and the study in the Stability section of the vga_unit document.
    * - L8
      - A tail-gate source that is itself a feedback loop, as the stability bench's servo was in its first form, turned the single-ended input conductance negative near 12 GHz at slow_hot (−14 uS).

@@ -22,7 +22,7 @@ def test_every_device_carries_its_size(sizes):
     unit = sizes["unit"]
     table = devices((ROOT / "build" / "netlists" / "vga_unit.spice").read_text())
     assert sorted(table) == sorted([f"XQ{n}" for n in range(1, 9)] + ["XM1"] + [f"XC{n}" for n in range(1, 8)]
-                                   + [f"XR{n}" for n in range(1, 8)])
+                                   + [f"XR{n}" for n in range(1, 10)])
     for n in range(1, 9):
         assert table[f"XQ{n}"][1] == "npn13G2"
         assert table[f"XQ{n}"][2]["Nx"] == str(unit["emitter_fingers"])
@@ -37,7 +37,8 @@ def test_every_device_carries_its_size(sizes):
     for name, resistor in (("XR1", unit["input_stopper"]), ("XR2", unit["input_stopper"]),
                            ("XR3", unit["damper"]["resistor"]), ("XR4", unit["damper"]["resistor"]),
                            ("XR5", unit["damper"]["resistor"]), ("XR6", unit["output_stopper"]),
-                           ("XR7", unit["output_stopper"])):
+                           ("XR7", unit["output_stopper"]), ("XR8", unit["output_stopper"]),
+                           ("XR9", unit["output_stopper"])):
         assert table[name][1] == "rppd"
         assert table[name][2]["w"] == netlist.micrometres(resistor["width_um"])
         assert table[name][2]["l"] == netlist.micrometres(resistor["length_um"])
@@ -60,12 +61,13 @@ def test_cascode_wiring_gives_the_three_states():
         "emitter_fingers": 1, "tail": {"width_um": 1, "length_um": 1, "fingers": 1}, "bypass": {"side_um": 1},
         "input_stopper": resistor, "output_stopper": resistor, "damper": {"side_um": 1, "resistor": resistor}}})
     table = devices(text)
-    # collector, base, emitter of each cascode; the signal collectors reach the ports through stoppers
-    assert table["XQ3"][0][:3] == ["collector_p", "sel_pos", "bottom_p"]
-    assert table["XQ4"][0][:3] == ["collector_n", "sel_pos", "bottom_n"]
-    assert table["XQ5"][0][:3] == ["collector_n", "sel_neg", "bottom_p"]
-    assert table["XQ6"][0][:3] == ["collector_p", "sel_neg", "bottom_n"]
-    assert table["XR6"][0][:2] == ["collector_p", "outp"] and table["XR7"][0][:2] == ["collector_n", "outn"]
+    # collector, base, emitter of each cascode; each signal collector reaches its port through a stopper
+    assert table["XQ3"][0][:3] == ["collector_3", "sel_pos", "bottom_p"]
+    assert table["XQ4"][0][:3] == ["collector_4", "sel_pos", "bottom_n"]
+    assert table["XQ5"][0][:3] == ["collector_5", "sel_neg", "bottom_p"]
+    assert table["XQ6"][0][:3] == ["collector_6", "sel_neg", "bottom_n"]
+    assert table["XR6"][0][:2] == ["collector_3", "outp"] and table["XR9"][0][:2] == ["collector_6", "outp"]
+    assert table["XR7"][0][:2] == ["collector_4", "outn"] and table["XR8"][0][:2] == ["collector_5", "outn"]
     assert table["XQ7"][0][:3] == ["vcc", "sel_dump", "bottom_p"]
     assert table["XQ8"][0][:3] == ["vcc", "sel_dump", "bottom_n"]
     # each select line has its damper, the inputs their stoppers, the tail gate its bypass

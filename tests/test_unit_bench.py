@@ -53,16 +53,19 @@ def test_transconductance_against_ic_over_vt(typical):
     assert typical["gm_pos_ms"] * 1e-3 == pytest.approx(hand, rel=0.2)
 
 
-def test_headroom_against_hand_values(typical):
+def test_headroom_against_hand_values(typical, sizes):
     vcc = kit.corner("typical")["vdd"]
     select_on = vcc - bench_param("select_on_drop")
     vbe = typical["vbe_replica_v"]
     cascode = vcc - (select_on - vbe)
     pair = select_on - vbe - bench_param("unit_tail_vds")
+    # an on signal cascode also drops its collector current across its output stopper
+    drop = typical["collector_ma"] * 1e-3 * sizes["unit"]["output_stopper"]["resistance_ohm"]
+    on = {"pos": ("q3", "q4"), "neg": ("q5", "q6"), "dump": ()}
     for state in headroom.STATES:
         for device in headroom.DEVICES:
-            hand = pair if device in ("q1", "q2") else cascode
-            assert typical[f"vce_{device}_{state}_v"] == pytest.approx(hand, abs=0.03), f"{device} {state}"
+            hand = pair if device in ("q1", "q2") else cascode - (drop if device in on[state] else 0)
+            assert typical[f"vce_{device}_{state}_v"] == pytest.approx(hand, abs=0.01), f"{device} {state}"
 
 
 def test_clean_cell_holds_its_rows(typical):

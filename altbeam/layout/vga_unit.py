@@ -12,11 +12,11 @@ TRACK = 1000  # signal and supply lines, device stubs
 BUS = 1600  # select buses under the cascode row, two rows of TopVia1 high
 GAP = 400
 CLEAR = 300  # from a device outline to the first track beside it
-IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor, over pSD.b
+IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor, over pSD.b and EXTB.c
 RING = 600  # substrate ring and rows, one column of contacts 220 nm in from each edge
 WIDE_GAP = 700  # Metal5 islands beside a capacitor sheet, which is over 10 um wide (Mn.f)
 TOP_GAP = 1640  # TopMetal1 space (TM1.b)
-BLOCK_GAP = 420  # SalBlock space (Sal.b), between the two output stoppers
+BLOCK_GAP = 420  # SalBlock space (Sal.b), between neighbouring output stoppers
 GATE_STRAP = 520  # poly joining the tail fingers, one row of contacts high
 TAB_OVERLAP = 1000  # TopMetal1 tab laid over a capacitor's top plate
 DRAIN_PAD = 290  # Metal1 widened over a tail drain to hold a Via1
@@ -131,8 +131,8 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     damper_span = damper_resistor.upper.top - damper_resistor.lower.bottom
     if CLEAR + damper_span + FEED + CLEAR > pitch - SELECT_DROP:
         raise LayoutError("a damper resistor and its stack do not fit between two select drops")
-    if BLOCK_GAP // 2 + output_stopper.outline.width() + GAP > half_width - RING:
-        raise LayoutError("the two output stoppers do not fit side by side inside the ring")
+    if output_stopper.outline.width() + BLOCK_GAP > pitch:
+        raise LayoutError("an output stopper is wider than the cascode under it")
 
     # tail bypass
     # It sits alone under the select sheet, so that the tail gate can climb to its top plate between the two.
@@ -297,37 +297,32 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
         islands.insert(box.enlarged(WIDE_GAP, WIDE_GAP))
     sheet.fill("Metal5", pya.Region(pya.Box(-half_width, sheet_high - WIDE_GAP, half_width, band_high)) - islands)
 
-    # collector tracks
-    # collector_p and collector_n cross above the cascodes on two tracks. The collector that rises to the lower
-    # track has the longer trunk, so all four signal collectors reach their output stoppers over the same length.
-    outp_low, outp_high = band(max(row + outline.top + CLEAR, band_high + GAP), TRACK)
+    # output stoppers right over the signal cascodes
+    # A stopper costs loss in proportion to the capacitance behind it, so only the collector pin and a stub up to
+    # the lower head lie on that side. Everything from the upper head on is outp or outn.
+    stopper_top = row + outline.top + IMPLANT_GAP + output_stopper.outline.height()
+    port_heads = {}
+    for x in (-1.5 * pitch, -0.5 * pitch, 0.5 * pitch, 1.5 * pitch):
+        collector_head, port_heads[x] = output_stopper.put(sheet, x, stopper_top)
+        sheet.rect("Metal1", column(x, row + collector.bottom, collector_head.top))
+
+    # output tracks
+    # outp and outn cross above the stoppers on two tracks. The stopper that rises to the lower track has the
+    # longer trunk, so all four stoppers reach their ports over the same length.
+    outp_low, outp_high = band(max(stopper_top + CLEAR, band_high + GAP), TRACK)
     outn_low, outn_high = band(outp_high + GAP, TRACK)
     vcc_low, vcc_high = band(outn_high + GAP, TRACK)
-    output_top = vcc_high + CLEAR + output_stopper.outline.height()
-    height = output_top + GAP + RING
+    height = vcc_high + GAP + RING
     for x, y_low, y_high in ((-1.5 * pitch, outp_low, outp_high), (-0.5 * pitch, outn_low, outn_high),
                              (0.5 * pitch, outp_low, outp_high), (1.5 * pitch, outn_low, outn_high)):
-        sheet.rect("Metal1", column(x, row + collector.bottom, y_high))
+        sheet.rect("Metal1", column(x, port_heads[x].bottom, y_high))
         sheet.stack(column(x, y_low, y_high), "Metal1", "Metal3")
     sheet.rect("Metal3", pya.Box(snap(-1.5 * pitch) - TRACK // 2, outp_low, snap(0.5 * pitch) + TRACK // 2, outp_high))
     sheet.rect("Metal3", pya.Box(snap(-0.5 * pitch) - TRACK // 2, outn_low, snap(1.5 * pitch) + TRACK // 2, outn_high))
     sheet.stack(column(-0.5 * pitch, outp_low, outp_high), "Metal3", "Metal4")
     sheet.stack(column(0.5 * pitch, outn_low, outn_high), "Metal3", "Metal4")
-
-    # output stoppers side by side under the ring, outp's on the left
-    # Each trunk climbs from the middle of its track to the lower head, and the port leaves the upper head straight up.
-    # The heads carry Metal1 to Metal4 over their whole width. That spreads the current over the body, and with cuts
-    # of about 9 ohm each it keeps the series wiring on the port side near 2 ohm.
-    collector_head, port_head = output_stopper.put(sheet, -(BLOCK_GAP // 2 + output_stopper.outline.width() // 2), output_top)
-    output_stopper.put(sheet, BLOCK_GAP // 2 + output_stopper.outline.width() // 2, output_top)
-    trunk = column(-0.5 * pitch, outp_low, collector_head.top)
-    if trunk.left < collector_head.left or trunk.right > collector_head.right:
-        raise LayoutError("the outp trunk misses the head of its output stopper")
-    sheet.twin_stack(collector_head, "Metal1", "Metal4")
-    sheet.twin_stack(port_head, "Metal1", "Metal4")
-    sheet.rect("Metal4", trunk)
-    sheet.rect("Metal4", mirrored(column(-0.5 * pitch, outn_low, collector_head.top)))
-    outputs = sheet.twin("Metal4", column(-0.5 * pitch, port_head.bottom, height))
+    outputs = sheet.rect("Metal4", column(-0.5 * pitch, outp_low, height))
+    sheet.rect("Metal4", column(0.5 * pitch, outn_low, height))
 
     # dump collectors to vcc
     sheet.twin("Metal1", column(-2.5 * pitch, row + collector.bottom, vcc_high))

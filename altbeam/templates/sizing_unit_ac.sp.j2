@@ -9,12 +9,12 @@ Ireplica 0 replica {{ collector_current }}
 XQr replica replica emitter_r 0 npn13G2 Nx={{ fingers }}
 Voffset emitter_r 0 {{ tail_vds }}
 
-* tail gate servo: the reference leg holds the designed tail voltage
-* Gain 20 and clamped to the supply, as in the unit bench, where a larger gain fails the operating
-* point with the fast_cold models at -40 C.
+* tail gate servo: the reference leg holds the designed tail voltage, its loop closed on that leg alone
+* Clamped to the supply, as in the unit bench: a bare gain of 100 drives the gate tens of volts
+* in the first Newton steps, and the operating point fails at fast_cold.
 Ireference 0 reference {{ tail_current }}
-XMr reference gate 0 0 sg13_lv_nmos w={{ tail_width_um }}u l={{ tail_length_um }}u ng={{ tail_fingers }} m=1
-Eservo servo 0 vol='min(max(20*(v(reference)-v(offset)),0),{{ vcc }})'
+XMr reference servo 0 0 sg13_lv_nmos w={{ tail_width_um }}u l={{ tail_length_um }}u ng={{ tail_fingers }} m=1
+Eservo servo 0 vol='min(max(100*(v(reference)-v(offset)),0),{{ vcc }})'
 Voffset_ref offset 0 {{ tail_vds }}
 
 Ebias_p base_p 0 replica 0 1

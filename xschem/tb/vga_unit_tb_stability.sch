@@ -63,7 +63,7 @@ C {devices/gnd.sym} 180 390 0 0 {name=l21 lab=GND}
 N 180 340 200 340 {lab=GND}
 N 200 340 200 360 {lab=GND}
 C {devices/gnd.sym} 200 360 0 0 {name=l22 lab=GND}
-C {devices/vsource_arith.sym} 460 340 0 0 {name=Eservo VOL="min(max(20*(v(reference)-v(tail_vds)),0),vdd)"}
+C {devices/vsource_arith.sym} 460 340 0 0 {name=Eservo VOL="min(max(100*(v(reference)-v(tail_vds)),0),vdd)"}
 N 460 310 460 290 {lab=gate_servo}
 C {devices/lab_pin.sym} 460 290 1 0 {name=p23 sig_type=std_logic lab=gate_servo}
 C {devices/res.sym} 580 300 0 0 {name=Rgate value=\{driver_ohm\} footprint=1206 device=resistor m=1}
@@ -73,10 +73,8 @@ N 580 330 580 350 {lab=gate_servo}
 C {devices/lab_pin.sym} 580 350 0 0 {name=p49 sig_type=std_logic lab=gate_servo}
 N 460 370 460 390 {lab=GND}
 C {devices/gnd.sym} 460 390 0 0 {name=l24 lab=GND}
-T {The servo has a gain of 20 and its output is clamped to 0..VCC. A bare gain of 100 drives
-the gate tens of volts in the first Newton steps, and with a gain of 50 the operating point
-still fails with the fast_cold models at -40 C and 2.375 V.
-At 20 the reference drain sits 27 mV above the tail voltage at typical.} -20 430 0 0 0.25 0.25 {}
+T {The servo output is clamped to 0..VCC. With a bare gain of 100 the first Newton steps
+drive the gate tens of volts, and the operating point fails at fast_cold.} -20 430 0 0 0.25 0.25 {}
 T {select drivers} 760 170 0 0 0.4 0.4 {}
 T {Each select, and the tail gate, is fed through the driver's output resistance,
 so the bypass branches see a finite source as they do on the chip. The servo loop
@@ -155,9 +153,6 @@ with each cap_cmim, scaled by branch_scale. Without that copy the bench has no b
 C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="
 .include $ROOT/build/k24/bench_params.spice
 .param positive=1 negative=0 dump=0
-* At -40 C the npn13G2 card returns NaN in the first Newton steps of an operating
-* point started from zero. A starting guess on the replica and the tail gate lets it converge.
-.nodeset v(replica)=1.15 v(gate_servo)=0.7
 .param branch_scale=1
 .param ac_inp=0 ac_inn=0 ac_outp=0 ac_outn=0
 "}

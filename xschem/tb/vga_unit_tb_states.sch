@@ -63,31 +63,41 @@ C {devices/gnd.sym} 180 390 0 0 {name=l21 lab=GND}
 N 180 340 200 340 {lab=GND}
 N 200 340 200 360 {lab=GND}
 C {devices/gnd.sym} 200 360 0 0 {name=l22 lab=GND}
-C {devices/vsource_arith.sym} 460 340 0 0 {name=Eservo VOL="min(max(20*(v(reference)-v(tail_vds)),0),vdd)"}
+C {devices/vsource_arith.sym} 460 340 0 0 {name=Eservo VOL="min(max(100*(v(reference)-v(tail_vds)),0),vdd)"}
 N 460 310 460 290 {lab=tail_bias}
 C {devices/lab_pin.sym} 460 290 1 0 {name=p23 sig_type=std_logic lab=tail_bias}
 N 460 370 460 390 {lab=GND}
 C {devices/gnd.sym} 460 390 0 0 {name=l24 lab=GND}
-T {The servo has a gain of 20 and its output is clamped to 0..VCC. A bare gain of 100 drives
-the gate tens of volts in the first Newton steps, and with a gain of 50 the operating point
-still fails with the fast_cold models at -40 C and 2.375 V.
-At 20 the reference drain sits 27 mV above the tail voltage at typical.} -20 430 0 0 0.25 0.25 {}
-T {cascode selects} 760 210 0 0 0.4 0.4 {}
-C {devices/vsource.sym} 800 340 0 0 {name=Vpos value="\{positive ? vdd - select_on_drop : select_off\}"}
-N 800 310 800 290 {lab=sel_pos}
-C {devices/lab_pin.sym} 800 290 1 0 {name=p25 sig_type=std_logic lab=sel_pos}
-N 800 370 800 390 {lab=GND}
-C {devices/gnd.sym} 800 390 0 0 {name=l26 lab=GND}
-C {devices/vsource.sym} 1000 340 0 0 {name=Vneg value="\{negative ? vdd - select_on_drop : select_off\}"}
-N 1000 310 1000 290 {lab=sel_neg}
-C {devices/lab_pin.sym} 1000 290 1 0 {name=p27 sig_type=std_logic lab=sel_neg}
-N 1000 370 1000 390 {lab=GND}
-C {devices/gnd.sym} 1000 390 0 0 {name=l28 lab=GND}
-C {devices/vsource.sym} 1200 340 0 0 {name=Vdump value="\{dump ? vdd - select_on_drop : select_off\}"}
-N 1200 310 1200 290 {lab=sel_dump}
-C {devices/lab_pin.sym} 1200 290 1 0 {name=p29 sig_type=std_logic lab=sel_dump}
-N 1200 370 1200 390 {lab=GND}
-C {devices/gnd.sym} 1200 390 0 0 {name=l30 lab=GND}
+T {The servo output is clamped to 0..VCC. With a bare gain of 100 the first Newton steps
+drive the gate tens of volts, and the operating point fails at fast_cold.} -20 430 0 0 0.25 0.25 {}
+T {select drivers} 760 170 0 0 0.4 0.4 {}
+T {Each select is fed through the driver's output resistance, as on the chip. Ideal sources
+straight on the cascode bases give them a volt or more of Vbe in the first Newton steps of an
+operating point, and the self-heating of the npn13G2 card then fails it at some corners.} 760 200 0 0 0.25 0.25 {}
+C {devices/res.sym} 800 300 0 0 {name=Rpos value=\{driver_ohm\} footprint=1206 device=resistor m=1}
+N 800 270 800 250 {lab=sel_pos}
+C {devices/lab_pin.sym} 800 250 1 0 {name=p50 sig_type=std_logic lab=sel_pos}
+N 800 330 800 370 {lab=pos_driver}
+C {devices/lab_pin.sym} 800 350 0 0 {name=p51 sig_type=std_logic lab=pos_driver}
+C {devices/vsource.sym} 800 400 0 0 {name=Vpos value="\{positive ? vdd - select_on_drop : select_off\}"}
+N 800 430 800 450 {lab=GND}
+C {devices/gnd.sym} 800 450 0 0 {name=l50 lab=GND}
+C {devices/res.sym} 1000 300 0 0 {name=Rneg value=\{driver_ohm\} footprint=1206 device=resistor m=1}
+N 1000 270 1000 250 {lab=sel_neg}
+C {devices/lab_pin.sym} 1000 250 1 0 {name=p52 sig_type=std_logic lab=sel_neg}
+N 1000 330 1000 370 {lab=neg_driver}
+C {devices/lab_pin.sym} 1000 350 0 0 {name=p53 sig_type=std_logic lab=neg_driver}
+C {devices/vsource.sym} 1000 400 0 0 {name=Vneg value="\{negative ? vdd - select_on_drop : select_off\}"}
+N 1000 430 1000 450 {lab=GND}
+C {devices/gnd.sym} 1000 450 0 0 {name=l51 lab=GND}
+C {devices/res.sym} 1200 300 0 0 {name=Rdump value=\{driver_ohm\} footprint=1206 device=resistor m=1}
+N 1200 270 1200 250 {lab=sel_dump}
+C {devices/lab_pin.sym} 1200 250 1 0 {name=p54 sig_type=std_logic lab=sel_dump}
+N 1200 330 1200 370 {lab=dump_driver}
+C {devices/lab_pin.sym} 1200 350 0 0 {name=p55 sig_type=std_logic lab=dump_driver}
+C {devices/vsource.sym} 1200 400 0 0 {name=Vdump value="\{dump ? vdd - select_on_drop : select_off\}"}
+N 1200 430 1200 450 {lab=GND}
+C {devices/gnd.sym} 1200 450 0 0 {name=l52 lab=GND}
 C {vga_unit.sym} 1400 0 0 0 {name=dut}
 N 1300 -80 1280 -80 {lab=inp}
 C {devices/lab_pin.sym} 1280 -80 0 0 {name=p31 sig_type=std_logic lab=inp}
@@ -133,9 +143,6 @@ C {devices/gnd.sym} 1820 150 0 0 {name=l48 lab=GND}
 C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="
 .include $ROOT/build/k24/bench_params.spice
 .param positive=1 negative=0 dump=0
-* At -40 C the npn13G2 card returns NaN in the first Newton steps of an operating
-* point started from zero. A starting guess on the replica and the tail gate lets it converge.
-.nodeset v(replica)=1.15 v(tail_bias)=0.7
 .csparam frequency=\{f0\}
 "}
 C {devices/code_shown.sym} 600 520 0 0 {name=control only_toplevel=false

@@ -2,7 +2,7 @@
 
 ## Design
 
-`vga_unit` is the differential steering cell of which each VGA holds three. Two npn13G2 devices form the input pair, each fed through an rppd base stopper. Their common emitter node sits on an sg13_lv NMOS tail leg, and each collector feeds three cascode npn13G2 devices. The positive pair carries the input pair's current to the outputs with positive sign, the negative pair crosses it over, and the dump pair sends it to VCC. The signal cascodes reach each output through an rppd output stopper. Exactly one select line is on. The input pair always carries the same current, so the input admittance does not depend on the state, and each output always carries two cascode collectors, one on and one off, so the output capacitance does not either.
+`vga_unit` is the differential steering cell of which each VGA holds three. Two npn13G2 devices form the input pair, each fed through an rppd base stopper. Their common emitter node sits on an sg13_lv NMOS tail leg, and each collector feeds three cascode npn13G2 devices. The positive pair carries the input pair's current to the outputs with positive sign, the negative pair crosses it over, and the dump pair sends it to VCC. Each signal cascode reaches its output through an rppd output stopper right at its collector. Exactly one select line is on. The input pair always carries the same current, so the input admittance does not depend on the state, and each output always carries two cascode collectors, one on and one off, so the output capacitance does not either.
 
 Each select node has its own cap_cmim to VSS, which makes the cascode base an RF ground at 24 GHz, and an RC damper, an rppd in series with a small cap_cmim, which holds the cascode bases resistive where the bypass branch turns inductive. The tail gate has a cap_cmim of its own to VSS.
 
@@ -11,7 +11,7 @@ Each select node has its own cap_cmim to VSS, which makes the cascode base an RF
 | port | direction | function |
 |---|---|---|
 | inp, inn | input | input pair, through the base stoppers, biased from the QAF nodes |
-| outp, outn | output | cascode collectors through the output stoppers, to the shared tank |
+| outp, outn | output | signal cascode collectors through their output stoppers, to the shared tank |
 | vcc | supply | collectors of the dump pair |
 | sel_pos | input | bases of the positive cascode pair |
 | sel_neg | input | bases of the negative cascode pair |
@@ -39,7 +39,7 @@ The tank may swing each output by 0.3 V peak (`unit.output_swing_v`), and the np
 2. A sweep of fT against collector current for one finger at typical finds the peak-fT current. One emitter finger is used unless the largest corner current passes half of it.
 3. The collector current starts at gm·VT at 27 C, from the design's least transconductance, scaled to slow_hot by the PTAT factor. A sweep at slow_hot raises it in 5% steps, at most 16, until fT reaches 8·f0. The typical collector current is the current found, divided by the slow_hot PTAT factor.
 4. The tail leg takes the fewest fingers whose saturation voltage at slow_hot, at the scaled tail current, stays at or below 0.25 V. The base bias holds the tail Vds at 0.30 V at every corner, because it sits one replica diode drop above that voltage.
-5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is 15 ohm, and each damper capacitor the one of 100 fF, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of 0.5 um length that do not exceed 100 ohm, 20 ohm and 25 ohm at typical.
+5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is 15 ohm, and each damper capacitor the one of 100 fF, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of 0.5 um length that do not exceed 100 ohm, 80 ohm and 25 ohm at typical.
 6. One AC run of the rendered cell in the positive state records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance and the output capacitance per collector at f0. The selects and the tail gate are fed through the driver resistance of the stability bench.
 
 fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. The sizing before this reading took fT where |h21| crosses one, and its ft_slow_hot run read 224 GHz for one finger at 0.538 mA. There the roll-off is already steeper than 20 dB/decade, so the crossing overstates fT, and the same device gives 186 GHz by |h21|·f at 20 GHz.
@@ -63,20 +63,20 @@ These are the sizes that `python3 -m altbeam size designs/k24.toml` wrote for th
 | bypass capacitors, select lines and tail gate | 17.2 × 17.2 um, 447 fF |
 | dampers | rppd 8 × 0.5 um, 25.0 ohm, with cap_cmim 8.2 × 8.2 um, 102 fF |
 | base stoppers | rppd 2.0 × 0.5 um, 99.7 ohm |
-| output stoppers | rppd 10 × 0.5 um, 20.0 ohm |
-| transconductance at f0, typical | 11.0 mS, −27.1 degrees |
-| common-mode transconductance at f0, typical | 2.18 mS |
-| input admittance per base, differential drive | 346 uS and 8.92 fF |
-| input admittance per base, common-mode drive | −173 uS and 3.12 fF |
-| output capacitance per collector, half of what each output shows with its stopper | 3.60 fF |
+| output stoppers | rppd 2.5 × 0.5 um, 79.8 ohm |
+| transconductance at f0, typical | 11.1 mS, −28.0 degrees |
+| common-mode transconductance at f0, typical | 2.29 mS |
+| input admittance per base, differential drive | 346 uS and 8.95 fF |
+| input admittance per base, common-mode drive | −179 uS and 3.18 fF |
+| output capacitance per collector, half of what each output shows through its stoppers | 3.21 fF |
 
-The common-mode rejection at f0 is 14.1 dB, the differential transconductance over the common-mode one, (i_outp + i_outn)/2 over the common input voltage. The tail leg is no current source at 24 GHz, because its drain capacitance shunts it, so the QAF must drive the pair differentially. The common-mode input admittance is negative, which the Stability section takes up.
+The common-mode rejection at f0 is 13.7 dB, the differential transconductance over the common-mode one, (i_outp + i_outn)/2 over the common input voltage. The tail leg is no current source at 24 GHz, because its drain capacitance shunts it, so the QAF must drive the pair differentially. The common-mode input admittance is negative, which the Stability section takes up.
 
-The transconductance is 53% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 13.1 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
+The transconductance is 53% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 13.2 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
 
 ### States bench
 
-The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo of gain 20 holds 27 mV above that voltage at typical, which sets the tail current 1.5% below its design value. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
+The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo holds at that voltage. Each select comes from its source through the driver resistance of the stability bench. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
 
 | figure | meaning |
 |---|---|
@@ -94,9 +94,9 @@ Each output holds one off cascode from each side of the pair, so in the schemati
 
 The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.headroom` reads the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state. signoff runs it as the `post` script of the unit bench on `$SIGNOFF_DIR/run.log`, and `python3 -m altbeam bench vga_unit_tb_states` runs it on the plain run's log. A missing log, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes it exit with an error.
 
-All collectors sit at VCC in the bench and the cascodes of a side share one emitter node, so the six cascodes have one Vce, VCC − (on level − Vbe), which is the drop of the on rail plus one Vbe. The input pair's Vce is the on level − Vbe − tail Vds and follows VCC one for one. `tests/test_unit_bench.py` holds every reading within 30 mV of these hand values at typical, with Vbe from the replica diode of the same run.
+All outputs sit at VCC in the bench and the cascodes of a side share one emitter node, so every cascode has a Vce of VCC − (on level − Vbe), the drop of the on rail plus one Vbe, less the drop across its output stopper where it carries current, 44 mV for an on signal cascode. The input pair's Vce is the on level − Vbe − tail Vds and follows VCC one for one. `tests/test_unit_bench.py` holds every reading within 10 mV of these hand values at typical, with Vbe from the replica diode and the collector current of the same run.
 
-The states bench sets a starting guess for the replica and tail-gate nodes. At −40 C the npn13G2 card returns NaN in its first Newton steps, and without the guess the operating point at fast_cold fails once the base stoppers are in.
+The selects must not come straight from ideal sources. With the sources on the cascode bases, the first Newton steps of an operating point gave the cascodes a volt or more of Vbe, the self-heating of the npn13G2 card returned NaN, and the operating point failed or hung at fast_cold and at several crossings. Through the driver resistance it converges at every corner and crossing.
 
 ### Stability
 
@@ -120,7 +120,9 @@ From the four runs of a state the script builds the 4 × 4 admittance matrix at 
 
 A line after the figures names the admittance, state and frequency of each least value.
 
-The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH. A resistance R in series with an output of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does. In that study 10 ohm cleared the outputs at every corner and both branch scales and 6 ohm did not, so the output stoppers are 20 ohm. The stoppers are not free. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 117 uS and 18.4 fF at typical, against −1.7 uS and 10.8 fF on the drawing without them, and the combiner's tank has to carry that loss. The same study read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
+The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH.
+
+A resistance R in series with a collector of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does, and costs the same R·(ωC)² as loss at f0. Ideal resistors at the two output ports of that extraction cleared the outputs from 10 ohm up, but the 20 ohm port stoppers drawn next had all the collector wiring behind them and loaded each output at f0 with 117 uS. The stoppers therefore sit at the collectors, where only the cascode's own pin lies behind them. With ideal resistors inserted at the four collectors of that drawing's extraction, 20 ohm failed at twice the branch inductance and 40 ohm cleared every corner, so the stoppers are 80 ohm. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 74 uS and 12.9 fF at typical, which the combiner's tank has to carry. The same study read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
 
 The tail gate must see a passive source. In a first form of this bench the servo loop closed through the cell's own tail gate, and the inputs read −14 uS near 12 GHz at slow_hot, so the bias block has to feed tail_bias through a passive network, as the driver resistance does here.
 
@@ -164,43 +166,43 @@ Schematic, from `python3 -m altbeam bench vga_unit_tb_states --corner typical --
 
 | corner | gm_pos_ms | negative_ratio | dump_rejection_db | idc_ma | vce_largest_v | vce_least_v |
 |---|---|---|---|---|---|---|
-| typical | 11.04 | 1.000 | 120 | 1.084 | 1.147 | 1.052 |
-| slow_hot | 9.89 | 1.000 | 120 | 1.289 | 1.120 | 0.954 |
-| fast_cold | 12.34 | 1.000 | 120 | 0.843 | 1.183 | 1.141 |
+| typical | 11.12 | 1.000 | 120 | 1.098 | 1.149 | 1.050 |
+| slow_hot | 9.97 | 1.000 | 120 | 1.309 | 1.126 | 0.949 |
+| fast_cold | 12.43 | 1.000 | 120 | 0.853 | 1.184 | 1.140 |
 
 Schematic, from `python3 -m altbeam.stability build/benches/vga_unit_tb_stability.spice --corner CORNER`, in uS:
 
 | corner | least_conductance_us | least_conductance_double_us | input_common_mode_us | input_common_mode_double_us |
 |---|---|---|---|---|
-| typical | 0.044 | 0.044 | −1034 | −1124 |
-| slow_hot | 0.048 | 0.048 | −876 | −936 |
-| fast_cold | 0.031 | 0.031 | −1155 | −1259 |
+| typical | 0.051 | 0.051 | −1047 | −1147 |
+| slow_hot | 0.059 | 0.059 | −885 | −952 |
+| fast_cold | 0.040 | 0.040 | −1174 | −1289 |
 
 Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`. signoff's extraction gives the wires to an npn13G2 no resistance, as its pex note says, so these figures carry the wiring capacitance and the resistance of the other wires only.
 
 | row | limit | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
-| unit_transconductance (mS) | ≥ 8 | 10.79 | 9.63 | 12.09 |
-| unit_negative_state | 0.95 to 1.05 | 0.9999 | 0.9998 | 0.9999 |
-| unit_dump_rejection (dB) | ≥ 30 | 83.1 | 82.3 | 83.9 |
-| unit_vce_largest (V) | ≤ 1.3 | 1.146 | 1.119 | 1.183 |
-| unit_vce_least (V) | ≥ 0.6 | 1.052 | 0.954 | 1.141 |
-| unit_stability (uS) | ≥ 0 | 0.148 | 0.160 | 0.131 |
-| unit_stability_double (uS) | ≥ 0 | 0.148 | 0.160 | 0.131 |
-| unit_input_common_mode (uS) | ≥ 0 | −733 | −660 | −760 |
-| unit_input_common_mode_double (uS) | ≥ 0 | −741 | −667 | −767 |
+| unit_transconductance (mS) | ≥ 8 | 10.88 | 9.72 | 12.20 |
+| unit_negative_state | 0.95 to 1.05 | 0.9994 | 0.9992 | 0.9996 |
+| unit_dump_rejection (dB) | ≥ 30 | 81.2 | 80.5 | 82.1 |
+| unit_vce_largest (V) | ≤ 1.3 | 1.148 | 1.125 | 1.183 |
+| unit_vce_least (V) | ≥ 0.6 | 1.050 | 0.949 | 1.140 |
+| unit_stability (uS) | ≥ 0 | 0.087 | 0.099 | 0.078 |
+| unit_stability_double (uS) | ≥ 0 | 0.087 | 0.099 | 0.078 |
+| unit_input_common_mode (uS) | ≥ 0 | −738 | −663 | −766 |
+| unit_input_common_mode_double (uS) | ≥ 0 | −747 | −672 | −775 |
 
-The crossing rows run the same bench at −40 C and 85 C with VCC at 2.375 V and 2.625 V, at each of the three corners, twelve runs in all. The largest Vce of the twelve is 1.228 V, on the input pair at fast_cold models, 85 C and 2.625 V, the fast_hot_high crossing. The least is 0.873 V, on the input pair at slow_hot models, −40 C and 2.375 V, the slow_cold crossing.
+The crossing rows run the same bench at −40 C and 85 C with VCC at 2.375 V and 2.625 V, at each of the three corners, twelve runs in all. The largest Vce of the twelve is 1.227 V, on the input pair at fast_cold models, 85 C and 2.625 V, the fast_hot_high crossing. The least is 0.872 V, on the input pair at slow_hot models, −40 C and 2.375 V, the slow_cold crossing.
 
 The stability rows hold their least value at 1 GHz on the output differential mode, where the cascode's output conductance is smallest. The input common-mode rows stand on the pending list.
 
 ## Layout
 
-`altbeam/layout/vga_unit.py` draws the cell with the kit's SG13_dev PCells. It measures 56.5 × 64.8 um, and signoff counts 3660.3 um² and 163.9 fF of wiring capacitance. A closed ptap1 ring on VSS surrounds the cell.
+`altbeam/layout/vga_unit.py` draws the cell with the kit's SG13_dev PCells. It measures 56.5 × 62.8 um, and signoff counts 3546.3 um² and 151.8 fF of wiring capacitance. A closed ptap1 ring on VSS surrounds the cell.
 
 The tail-gate bypass capacitor sits at the bottom with the tail leg above it. The three select bypass capacitors lie over the tail leg and the input ptap row, and the input pair with its base stoppers sits above them. The six cascodes sit directly over the pair in the order Q7 Q3 Q5 | Q6 Q4 Q8, mirrored about the vertical centre line. Each pair collector climbs 6.2 um on Metal2 to the emitter line of its three cascodes. The bottom plates of the select capacitors are one Metal5 sheet on VSS, which reaches down to the ptap rows and the side rings through full via stacks. The sel_neg bases feed their capacitor straight down through a stack in the centre. The sel_pos and sel_dump bases share a Metal3 bus strapped on Metal4 to a stack on their capacitor's tab, so the far base of each runs 20.7 um and 32.7 um of bus. Each damper rppd stands upright beside its select drop, and its capacitor sits over the cascode row with its bottom plate in the VSS sheet.
 
-The signal collectors cross above the cascodes on two Metal3 tracks, and each climbs on Metal4 to its output stopper. The two stoppers lie side by side at the top of the cell, mirror images of each other, with a short Metal4 stub from each to its port on the top edge. All four signal collectors reach their stopper over the same length.
+Each output stopper sits 0.4 um above its cascode, joined to the collector pin by a 3.1 um Metal1 stub, which the implant spacing to the npn13G2 sets. Everything past the stopper's upper head is outp or outn. The outputs cross above the stoppers on two Metal3 tracks and climb on Metal4 to their ports on the top edge. All four signal collectors reach their ports over the same length.
 
 Only the transistors, the stoppers, the inputs, the outputs and the cascode node are mirror images. One capacitor serves each select line, so the select buses, capacitors and dampers are not.
 
@@ -208,9 +210,9 @@ The extraction by `signoff extract signoff/phase_shifter.toml vga_unit` gives th
 
 | net | total | to VSS | largest to other nets |
 |---|---|---|---|
-| bottom_p, bottom_n | 4.74 fF | 2.61 fF, 2.63 fF | about 0.4 fF to each of sel_neg and sel_dump |
-| collector_p | 10.92 fF | 4.89 fF | 2.24 fF to outp, 1.53 fF to vcc, 1.47 fF to collector_n |
-| collector_n | 11.18 fF | 4.62 fF | 2.24 fF to outn, 2.10 fF to vcc, 1.47 fF to collector_p |
-| outp, outn | 5.24 fF | 2.63 fF | 2.24 fF to their collector node |
+| bottom_p, bottom_n | 4.74 fF | 2.60 fF, 2.63 fF | about 0.4 fF to each of sel_neg and sel_dump |
+| collector_3 to collector_6 | 1.20 to 1.22 fF | 0.80 fF | 0.17 fF to the emitter line, 0.12 to 0.13 fF to the output |
+| outp | 4.79 fF | 2.86 fF | 1.21 fF to outn, 0.23 fF to vcc |
+| outn | 5.29 fF | 2.87 fF | 1.21 fF to outp, 0.80 fF to vcc |
 
-The cascode node carries 2.6 fF to VSS, against 5.3 fF in the earlier drawing with the capacitor row between the pair and the cascodes. Of the rest, about 0.18 fF per signal cascode lies between its collector and emitter metal. The outn track runs beside the VCC bus, so collector_n carries 0.57 fF more to VCC than collector_p.
+The cascode node carries 2.6 fF to VSS, against 5.3 fF in the earlier drawing with the capacitor row between the pair and the cascodes. The outn track runs beside the VCC track, so outn carries 0.57 fF more to VCC than outp.
