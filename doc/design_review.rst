@@ -157,7 +157,7 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - Every bench drove the selects from ideal sources, which short the bypasses, and the cap_cmim card has no inductance. With about 65 pH in each bypass branch the output conductance turns negative near 150 GHz.
      - high
      - An RC damper on each select line, an rppd of 25 ohm in series with 100 fF, which holds the cascode bases resistive where the bypass branch turns inductive. Stoppers in the cascode bases made the output conductance worse and were not taken. Base stoppers of 100 ohm on the inputs hold the single-ended input conductance.
-     - The stability bench on the extracted cell with the branch inductances of the hand estimate, once and twice, and the rows ``unit_stability`` and ``unit_stability_double``.
+     - The stability bench on the extracted cell with the branch inductances of the hand estimate, once and twice, the rows ``unit_stability`` and ``unit_stability_double``, and the planted removal of the dampers in ``tests/test_stability.py``.
    * - L3
      - The on cascodes sat at 1.50 V of Vce at fast_cold against the card's 1.6 V, and at 1.69 to 2.00 V with 0.5 V of output swing.
      - high

@@ -1,9 +1,10 @@
 import shutil
+import subprocess
 
 import numpy
 import pytest
 
-from altbeam import bench, stability
+from altbeam import bench, netlist, stability
 from conftest import CASES, ROOT
 
 DECK = ROOT / "build" / "benches" / "vga_unit_tb_stability.spice"
@@ -117,3 +118,34 @@ def test_passive_cell_reads_its_hand_conductances(tmp_path):
     for index, resistance in enumerate((4e3, 4e3, 2e3, 3e3)):
         conductance = matrices["dump"][:, index, index].real
         assert conductance == pytest.approx(numpy.full_like(conductance, 1 / resistance), rel=0.01)
+
+
+def test_input_admittance_against_the_sizing_run(tmp_path, sizes):
+    # a second simulation of the sizing's per-base admittance: the differential mode is half of it, the
+    # common mode twice it, and the grid point nearest f0 lies within 1% of it
+    stability.run(DECK, bench.header("typical"), stability.CELL, tmp_path)
+    frequency, matrices = stability.admittances(tmp_path, 1)
+    index = int(numpy.argmin(abs(frequency - sizes["f0_hz"])))
+    table = stability.quantities(matrices["positive"])
+    omega = 2 * numpy.pi * frequency[index]
+    for mode, scale, drive in (("input differential mode", 2, "differential"), ("input common mode", 0.5, "common_mode")):
+        admittance = table[mode][index] * scale
+        recorded = sizes["unit"]["ac"]["input"][drive]
+        assert admittance.imag / omega == pytest.approx(recorded["capacitance_f"], rel=0.05), mode
+        assert admittance.real == pytest.approx(recorded["conductance_s"], rel=0.1), mode
+
+
+def test_cell_without_dampers_fails_at_twice_the_inductance(tmp_path, sizes):
+    templates = tmp_path / "altbeam" / "templates"
+    shutil.copytree(ROOT / "altbeam" / "templates", templates)
+    patch = ROOT / "tests" / "faults" / "vga_unit_dampers_removed.patch"
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    planted = tmp_path / "vga_unit.spice"
+    planted.write_text(netlist.render("vga_unit", sizes, templates))
+
+    header = bench.header("fast_cold")
+    clean = stability.run(DECK, header, stability.CELL, tmp_path / "clean")
+    faulty = stability.run(DECK, header, planted, tmp_path / "planted")
+    assert clean["least_conductance_double_us"][0] >= 0
+    assert faulty["least_conductance_double_us"][0] < 0
+    assert faulty["least_conductance_double_us"][1] == "output common mode"

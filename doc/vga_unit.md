@@ -120,6 +120,8 @@ From the four runs of a state the script builds the 4 × 4 admittance matrix at 
 
 A line after the figures names the admittance, state and frequency of each least value.
 
+`tests/test_stability.py` checks the bench three ways. A passive cell of known resistors reads back 1/R on each port within 1%. The differential and common-mode input admittance near f0 agree with the sizing run's per-base figures within 5% in capacitance and 10% in conductance. A copy of the cell with the dampers left out, a deliberate test bug in `tests/faults`, must turn least_conductance_double_us negative on the schematic at fast_cold, where `python3 -m altbeam.stability` reads −2759 uS in output common mode near 169 GHz for it.
+
 The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH.
 
 A resistance R in series with a collector of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does, and costs the same R·(ωC)² as loss at f0. Ideal resistors at the two output ports of that extraction cleared the outputs from 10 ohm up, but the 20 ohm port stoppers drawn next had all the collector wiring behind them and loaded each output at f0 with 117 uS. The stoppers therefore sit at the collectors, where only the cascode's own pin lies behind them. With ideal resistors inserted at the four collectors of that drawing's extraction, 20 ohm failed at twice the branch inductance and 40 ohm cleared every corner, so the stoppers are 80 ohm. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 74 uS and 12.9 fF at typical, which the combiner's tank has to carry. The same study read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
