@@ -1,8 +1,11 @@
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
+
+from altbeam import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -21,3 +24,13 @@ def design_copy(tmp_path):
     target = tmp_path / "k24.toml"
     shutil.copy(ROOT / "designs" / "k24.toml", target)
     return target
+
+
+def planted(folder, patch, sizes):
+    """Renders vga_unit from a copy of the templates with a fault patch of tests/faults applied."""
+    templates = folder / "altbeam" / "templates"
+    shutil.copytree(ROOT / "altbeam" / "templates", templates)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
+    path = folder / "vga_unit.spice"
+    path.write_text(netlist.render("vga_unit", sizes, templates))
+    return path

@@ -1,11 +1,10 @@
 import shutil
-import subprocess
 
 import numpy
 import pytest
 
-from altbeam import bench, netlist, stability
-from conftest import CASES, ROOT
+from altbeam import bench, stability
+from conftest import CASES, ROOT, planted
 
 DECK = ROOT / "build" / "benches" / "vga_unit_tb_stability.spice"
 FREQUENCY = numpy.array([1e9, 1e10, 1e11])
@@ -136,16 +135,10 @@ def test_input_admittance_against_the_sizing_run(tmp_path, sizes):
 
 
 def test_cell_without_dampers_fails_at_twice_the_inductance(tmp_path, sizes):
-    templates = tmp_path / "altbeam" / "templates"
-    shutil.copytree(ROOT / "altbeam" / "templates", templates)
-    patch = ROOT / "tests" / "faults" / "vga_unit_dampers_removed.patch"
-    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    planted = tmp_path / "vga_unit.spice"
-    planted.write_text(netlist.render("vga_unit", sizes, templates))
-
+    cell = planted(tmp_path, "vga_unit_dampers_removed.patch", sizes)
     header = bench.header("fast_cold")
     clean = stability.run(DECK, header, stability.CELL, tmp_path / "clean")
-    faulty = stability.run(DECK, header, planted, tmp_path / "planted")
+    faulty = stability.run(DECK, header, cell, tmp_path / "planted")
     assert clean["least_conductance_double_us"][0] >= 0
     assert faulty["least_conductance_double_us"][0] < 0
     assert faulty["least_conductance_double_us"][1] == "output common mode"

@@ -1,12 +1,10 @@
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from altbeam import bench, design, headroom, kit, netlist, unit_cell
-from conftest import ROOT
+from altbeam import bench, design, headroom, kit, unit_cell
+from conftest import ROOT, planted
 
 CONFIG = ROOT / "signoff" / "phase_shifter.toml"
 PARAMS = ROOT / "build" / "k24" / "bench_params.spice"
@@ -74,14 +72,8 @@ def test_clean_cell_holds_its_rows(typical):
 
 
 def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):
-    templates = tmp_path / "altbeam" / "templates"
-    shutil.copytree(ROOT / "altbeam" / "templates", templates)
-    patch = ROOT / "tests" / "faults" / "vga_unit_negative_swapped.patch"
-    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    planted = tmp_path / "vga_unit.spice"
-    planted.write_text(netlist.render("vga_unit", sizes, templates))
-
-    figures = bench.run("vga_unit_tb_states", "typical", tmp_path / "runs", cells=[planted])
+    cell = planted(tmp_path, "vga_unit_negative_swapped.patch", sizes)
+    figures = bench.run("vga_unit_tb_states", "typical", tmp_path / "runs", cells=[cell])
     assert figures["negative_ratio"] == pytest.approx(-1.0, abs=0.05)
     assert not holds(row("unit.negative_ratio"), figures["negative_ratio"])
     assert holds(row("unit.gm_pos_ms"), figures["gm_pos_ms"])
