@@ -15,13 +15,15 @@ def header(corner_name):
     return lines
 
 
-def assemble(deck, corner_name, cells):
-    """The plain-run form of a netlisted bench: the corner's models and the cells after the title."""
-    text = Path(deck).read_text()
-    lines = text.replace("$ROOT", str(kit.ROOT)).splitlines()
+def compose(deck, header_lines, cells):
+    """A netlisted bench with the given header and the cells after its title."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise spice.SpiceError(f"{deck}: no such bench; run make benches first")
+    lines = deck.read_text().replace("$ROOT", str(kit.ROOT)).splitlines()
     if not lines:
         raise spice.SpiceError(f"{deck}: empty deck")
-    body = [lines[0]] + header(corner_name)
+    body = [lines[0]] + list(header_lines)
     for cell in cells:
         path = Path(cell)
         if not path.is_file():
@@ -31,14 +33,17 @@ def assemble(deck, corner_name, cells):
     return "\n".join(body) + "\n"
 
 
+def assemble(deck, corner_name, cells):
+    """The plain-run form of a netlisted bench: the corner's models and the cells after the title."""
+    return compose(deck, header(corner_name), cells)
+
+
 def log(name, corner_name, folder):
     return Path(folder) / f"{name}_{corner_name}" / f"{name}.log"
 
 
 def run(name, corner_name, folder, cells=None, deck=None):
     deck = Path(deck) if deck else BENCHES / f"{name}.spice"
-    if not deck.is_file():
-        raise spice.SpiceError(f"{deck}: no such bench; run make benches first")
     cells = cells if cells is not None else sorted(NETLISTS.glob("*.spice"))
     text = assemble(deck, corner_name, cells)
     return spice.run(text, log(name, corner_name, folder).parent, name)

@@ -122,16 +122,6 @@ def insert_branches(text, source="netlist"):
     return "\n".join(lines) + "\n"
 
 
-def assemble(deck, header, cell):
-    path = Path(deck)
-    if not path.is_file():
-        raise StabilityError(f"{path}: no such bench; run make benches first")
-    lines = path.read_text().replace("$ROOT", str(kit.ROOT)).splitlines()
-    if not lines:
-        raise StabilityError(f"{path}: empty deck")
-    return "\n".join([lines[0], *header, f".include {Path(cell).resolve()}", *lines[1:]]) + "\n"
-
-
 def read_currents(path):
     """Frequencies and the complex currents of the four port sources, one row per frequency."""
     try:
@@ -219,7 +209,7 @@ def run(deck, header, cell, folder, spiceinit=True):
     netlist = folder / "vga_unit_branches.spice"
     netlist.write_text(insert_branches(text, cell))
 
-    spice.run(assemble(deck, header, netlist), folder, BENCH, spiceinit)
+    spice.run(bench.compose(deck, header, [netlist]), folder, BENCH, spiceinit)
     results = {}
     for scale in FIGURES:
         frequency, matrices = admittances(folder, scale)

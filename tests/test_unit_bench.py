@@ -10,13 +10,7 @@ CONFIG = ROOT / "signoff" / "phase_shifter.toml"
 PARAMS = ROOT / "build" / "k24" / "bench_params.spice"
 
 
-def row(figure):
-    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["figure"] == figure]
-    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows on {figure}"
-    return rows[0]
-
-
-def named_row(name):
+def row(name):
     rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == name]
     assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named {name}"
     return rows[0]
@@ -67,16 +61,18 @@ def test_headroom_against_hand_values(typical, sizes):
 
 
 def test_clean_cell_holds_its_rows(typical):
-    for figure in ("gm_pos_ms", "negative_ratio", "dump_rejection_db"):
-        assert holds(row(f"unit.{figure}"), typical[figure]), f"{figure} = {typical[figure]}"
+    for name in ("unit_transconductance", "unit_negative_state", "unit_dump_rejection"):
+        spec = row(name)
+        figure = spec["figure"].split(".")[1]
+        assert holds(spec, typical[figure]), f"{figure} = {typical[figure]}"
 
 
 def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):
     cell = planted(tmp_path, "vga_unit_negative_swapped.patch", sizes)
     figures = bench.run("vga_unit_tb_states", "typical", tmp_path / "runs", cells=[cell])
     assert figures["negative_ratio"] == pytest.approx(-1.0, abs=0.05)
-    assert not holds(row("unit.negative_ratio"), figures["negative_ratio"])
-    assert holds(row("unit.gm_pos_ms"), figures["gm_pos_ms"])
+    assert not holds(row("unit_negative_state"), figures["negative_ratio"])
+    assert holds(row("unit_transconductance"), figures["gm_pos_ms"])
 
 
 def test_headroom_rows_follow_the_card_and_the_swing_budget(sizes):
@@ -84,8 +80,8 @@ def test_headroom_rows_follow_the_card_and_the_swing_budget(sizes):
     ceiling = unit_cell.card_vce_max() - budget["output_swing_v"]
     floor = budget["trough_vce_v"] + budget["output_swing_v"]
     for name in ("unit_vce_largest", "unit_vce_largest_crossings"):
-        assert named_row(name)["max"] == pytest.approx(ceiling)
+        assert row(name)["max"] == pytest.approx(ceiling)
     for name in ("unit_vce_least", "unit_vce_least_crossings"):
-        assert named_row(name)["min"] == pytest.approx(floor)
+        assert row(name)["min"] == pytest.approx(floor)
     assert sizes["unit"]["headroom"]["ceiling_v"] == pytest.approx(ceiling)
     assert sizes["unit"]["headroom"]["floor_v"] == pytest.approx(floor)
