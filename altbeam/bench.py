@@ -3,12 +3,14 @@ from pathlib import Path
 from . import kit, spice
 
 NETLISTS = kit.ROOT / "build" / "netlists"
+SPIRAL_LIBRARY = kit.ROOT / "models" / "inductor2.lib"
 BENCHES = kit.ROOT / "build" / "benches"
 
 
 def header(corner_name):
     entry = kit.corner(corner_name)
     lines = kit.model_lines(entry)
+    lines.append(f".include {SPIRAL_LIBRARY}")
     lines.append(f".param vdd={entry['vdd']}")
     for name, value in entry.get("params", {}).items():
         lines.append(f".param {name}={value}")

@@ -41,7 +41,51 @@ SCHEMA = {
         "damper_branch_ph": (float, (0.1, 1000.0)),
         "tail_branch_ph": (float, (0.1, 1000.0)),
     },
+    "qaf": {
+        "units_per_output": (int, (0, 20)),
+        "base_wiring_ff": (float, (-50.0, 50.0)),
+        "base_wiring_us": (float, (-1000.0, 1000.0)),
+        "capacitance_least_ff": (float, (10.0, 5000.0)),
+        "capacitance_most_ff": (float, (10.0, 5000.0)),
+        "capacitance_steps": (int, (1, 200)),
+        "resistance_least_ohm": (float, (1.0, 1000.0)),
+        "resistor_length_um": (float, (0.4, 20.0)),
+        "band_low_ghz": (float, (1.0, 200.0)),
+        "band_high_ghz": (float, (1.0, 200.0)),
+        "band_quadrature_deg": (float, (0.1, 45.0)),
+    },
+    "spiral": {
+        "width_um": (float, (2.0, 30.0)),
+        "space_um": (float, (2.0, 30.0)),
+        "turns": (int, (0, 10)),
+        "diameter_most_um": (float, (10.0, 300.0)),
+    },
 }
+
+
+# nodes of the qaf template that [wiring] may name, vss among them
+WIRING_NODES = ("inp", "inn", "ip", "in", "qp", "qn", "i_pos_mid", "i_neg_mid", "q_pos_mid", "q_neg_mid", "vss")
+
+
+def wiring_table(raw, path):
+    """[wiring]: capacitance in fF between two qaf nodes, keyed FIRST-SECOND."""
+    table = raw.get("wiring")
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: missing table [wiring]")
+    pairs = {}
+    for key, value in table.items():
+        ends = key.split("-")
+        if len(ends) != 2 or any(end not in WIRING_NODES for end in ends) or ends[0] == ends[1]:
+            raise DesignError(f"{path}: key wiring.{key} does not name two nodes of the qaf cell")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: key wiring.{key} must be a number, not {value!r}")
+        if not 0 < value < 1000:
+            raise DesignError(f"{path}: key wiring.{key} = {value} lies outside (0, 1000)")
+        pair = tuple(sorted(ends))
+        if pair in pairs:
+            raise DesignError(f"{path}: key wiring.{key} names a pair twice")
+        pairs[pair] = float(value)
+    return pairs
 
 
 def load(path):
@@ -73,15 +117,20 @@ def load(path):
                 if isinstance(value, bool) or not isinstance(value, (int, float)):
                     raise DesignError(f"{path}: key {name} must be a number, not {value!r}")
                 value = float(value)
+            elif kind is int:
+                if isinstance(value, bool) or not isinstance(value, int):
+                    raise DesignError(f"{path}: key {name} must be a whole number, not {value!r}")
+            elif not isinstance(value, kind) or not value:
+                raise DesignError(f"{path}: key {name} must be a non-empty string")
+            if interval is not None:
                 low, high = interval
                 if not low < value < high:
                     raise DesignError(f"{path}: key {name} = {value} lies outside ({low}, {high})")
-            elif not isinstance(value, kind) or not value:
-                raise DesignError(f"{path}: key {name} must be a non-empty string")
             values[key] = value
         design[section] = values
+    design["wiring"] = wiring_table(raw, path)
     for section in raw:
-        if section not in SCHEMA:
+        if section not in SCHEMA and section != "wiring":
             raise DesignError(f"{path}: unknown table [{section}]")
 
     unit = design["unit"]
@@ -93,4 +142,9 @@ def load(path):
     if supply["select_on_v"] >= supply["vcc_v"]:
         raise DesignError(f"{path}: key supply.select_on_v = {supply['select_on_v']} must lie below "
                           f"supply.vcc_v = {supply['vcc_v']}, or the on cascodes saturate")
+    qaf = design["qaf"]
+    if qaf["capacitance_least_ff"] >= qaf["capacitance_most_ff"]:
+        raise DesignError(f"{path}: key qaf.capacitance_least_ff must lie below qaf.capacitance_most_ff")
+    if not qaf["band_low_ghz"] < design["design"]["f0_ghz"] < qaf["band_high_ghz"]:
+        raise DesignError(f"{path}: design.f0_ghz must lie between qaf.band_low_ghz and qaf.band_high_ghz")
     return design

@@ -231,25 +231,30 @@ def admittance(real, imaginary, frequency):
     return {"conductance_s": real, "capacitance_f": imaginary / (2 * math.pi * frequency)}
 
 
-def ac_run(runner, section, supply, stability, frequency):
+def ac_run(runner, section, supply, stability, frequency, corner="typical", factor=1.0, cell_text=None, name=None):
+    """factor scales the designed currents, as the PTAT bias does at the corner. cell_text, an
+    extracted vga_unit for instance, takes the place of the rendered cell."""
     # the cell rendered into the run's own folder; the netlists come after the last block
-    folder = runner.folder / "unit_ac"
+    name = name or ("unit_ac" if corner == "typical" else f"unit_ac_{corner}")
+    folder = runner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "vga_unit.spice"
-    cell.write_text(netlist.render("vga_unit", {SECTION: section}))
+    cell.write_text(cell_text if cell_text is not None else netlist.render("vga_unit", {SECTION: section}))
 
     tail = section["tail"]
+    vcc = kit.corner(corner)["vdd"]
+    select_on, select_off = select_levels(supply, vcc)
     figures = runner.run(
-        "unit_ac", "sizing_unit_ac.sp.j2", "typical",
+        name, "sizing_unit_ac.sp.j2", corner,
         "vga_unit at f0, positive state: gm, input admittance in differential and common-mode drive, output capacitance",
-        netlist=cell.resolve(), collector_current=section["collector_current_a"],
-        tail_current=section["tail_current_a"], fingers=section["emitter_fingers"], tail_vds=tail["vds_v"],
+        netlist=cell.resolve(), collector_current=section["collector_current_a"] * factor,
+        tail_current=section["tail_current_a"] * factor, fingers=section["emitter_fingers"], tail_vds=tail["vds_v"],
         tail_width_um=tail["width_um"], tail_length_um=tail["length_um"], tail_fingers=tail["fingers"],
-        vcc=supply["vcc_v"], select_on=supply["select_on_v"], select_off=supply["select_off_v"],
+        vcc=vcc, select_on=select_on, select_off=select_off,
         driver_ohm=stability["driver_ohm"], frequency=frequency)
     names = ["collector_current", "tail_current", "base_bias", "gm_real", "gm_imag", "yin_dm_real", "yin_dm_imag",
              "yin_cm_real", "yin_cm_imag", "gm_cm_real", "gm_cm_imag", "cout"]
-    values = dict(zip(names, spice.need(figures, names, "unit_ac")))
+    values = dict(zip(names, spice.need(figures, names, name)))
     gm = math.hypot(values["gm_real"], values["gm_imag"])
     common = math.hypot(values["gm_cm_real"], values["gm_cm_imag"])
     if common <= 0:

@@ -24,7 +24,7 @@ Plan review
      - The plan's first wording described a quadrature network that cannot be balanced under load.
      - high
      - The QAF follows the thesis network node by node, R in series with the opposite reactance.
-     - The sympy, closed-form and ngspice agreement test and the loaded-solve test come with the QAF.
+     - ``tests/test_qaf.py`` holds the sympy nodal solution, the closed form and an ngspice AC run of the bare network at 141 pH, 204 fF and 52.6 ohm to 91.26 degrees within 0.5 degrees, and the loaded solve to less than 0.1 dB and 1 degree at typical.
    * - R3
      - With Q lagging I, the natural decoder steps the phase downwards and monotonic_states reads 0.
      - medium
@@ -33,8 +33,8 @@ Plan review
    * - R4
      - Extracted wiring on the QAF outputs costs most of the corner phase budget, and rsil would cost more.
      - medium
-     - R_I and R_Q are rppd, the spiral model includes the inductor2 feed pair, and the QAF is solved again on the extracted load.
-     - The extracted states bench at slow_hot and fast_cold and the Greenhouse test of the spiral model come with the QAF and the layout.
+     - R_I and R_Q are rppd, the spiral model includes the inductor2 feed pair, and the QAF is solved on the extracted load, the wiring of its own drawing and the extracted unit input (rows Q1 and Q2 below).
+     - ``tests/test_spiral.py`` holds the model's L to a Greenhouse sum over the PCell's shapes within 5%. The QAF bench on the extracted cell reads 3.49 and 3.32 degrees of quadrature error at slow_hot and fast_cold, within 0.33 degrees of the prediction. The extracted states bench at slow_hot and fast_cold comes with the whole shifter.
    * - R5
      - Doubling a unit that also carries weights 2 and 3 mirrors the errors and leaves the RMS phase unchanged.
      - high
@@ -177,7 +177,7 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - The input pair's common-mode admittance is negative from about 1 GHz up to tens of GHz, because the emitters follow the bases into the tail capacitance. A base network with too little common-mode loss could oscillate with it.
      - high
      - Not fixed in the cell. On the extraction the common-mode conductance is negative from about 1 GHz to 45 to 63 GHz, at worst −380 uS per base at fast_cold. The QAF drives three bases from each output, so it must give each output more than 1.1 mS of common-mode conductance over that band, or a tail inductor must take the place of the capacitance.
-     - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list until the loaded QAF bench of issue 3 holds it.
+     - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list. The QAF bench measures the balance only, so the common-mode conductance that the QAF gives each output is still to be measured, with the input network of the bias block.
    * - L7
      - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it.
      - high
@@ -188,3 +188,29 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - medium
      - The stability bench closes its servo on the reference leg alone and feeds tail_bias through the driver resistance. The bias block must present tail_bias a passive source.
      - The stability bench as it stands. The bias block's own check comes with it.
+
+Quadrature all-pass filter
+--------------------------
+
+The QAF work added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Sized on the schematic load alone, with two-turn spirals and 600 fF, the extracted QAF with extracted units read 50.3 degrees of quadrature error at typical. Each extracted base holds 6.4 fF more than the schematic one, the cell's own wiring adds about 10 fF to each output and 10 fF between the two outputs of a pair, and that point moved by 0.7 degrees per fF of output load.
+     - high
+     - The solve takes the extracted unit input (``qaf.base_wiring_ff`` and ``qaf.base_wiring_us``) and the ``[wiring]`` table of the design file, which ``python3 -m altbeam.wiring`` prints from the extraction. Sizing, drawing and extraction were repeated until the table settled. With the extracted load, two-turn spirals cannot balance, and the design takes one turn at 300 fF.
+     - ``tests/test_wiring.py`` fails when the committed table or the base figures drift from the current extractions. The QAF bench on the extracted cell agrees with the prediction within 0.04 dB and 0.33 degrees at the three corners.
+   * - Q2
+     - Magic gives each rppd body a node that only capacitors reach. The first own extraction of the QAF left four such nodes, and no operating point of the QAF bench converged.
+     - high
+     - The extraction generator moves half of each body capacitor to either end of its resistor and fails on any other node that only capacitors reach.
+     - ``tests/test_extraction.py``, on a hand-written case and on the failure.
+

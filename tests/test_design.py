@@ -92,3 +92,55 @@ def test_sizing_refuses_a_pair_without_headroom(tmp_path, design_copy):
     assert result.returncode != 0
     assert "supply.select_on_v and unit.tail_vds_v leave the input pair" in result.stderr
     assert not (build / "k24" / "sizes.json").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("turns = 1", "turns = 1.0", r"spiral\.turns must be a whole number"),
+    ("turns = 1", "turns = true", r"spiral\.turns must be a whole number"),
+    ("turns = 1", "turns = 0", r"spiral\.turns = 0 lies outside"),
+    ("capacitance_steps = 10", "capacitance_steps = 200", r"qaf\.capacitance_steps = 200 lies outside"),
+])
+def test_counts_are_whole_numbers_in_range(design_copy, old, new, message):
+    design_copy.write_text(design_copy.read_text().replace(old, new))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(design_copy)
+
+
+def test_capacitance_scan_must_rise(design_copy):
+    text = design_copy.read_text().replace("capacitance_least_ff = 150.0", "capacitance_least_ff = 600.0")
+    design_copy.write_text(text)
+    with pytest.raises(design.DesignError, match="capacitance_least_ff must lie below"):
+        design.load(design_copy)
+    design_copy.write_text(text.replace("capacitance_least_ff = 600.0", "capacitance_least_ff = 599.9"))
+    assert design.load(design_copy)["qaf"]["capacitance_least_ff"] == 599.9
+
+
+def test_band_must_hold_the_centre_frequency(design_copy):
+    design_copy.write_text(design_copy.read_text().replace("band_high_ghz = 26.0", "band_high_ghz = 24.0"))
+    with pytest.raises(design.DesignError, match="f0_ghz must lie between"):
+        design.load(design_copy)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ip-nowhere = 1.0", r"wiring\.ip-nowhere does not name two nodes"),
+    ("ip-ip = 1.0", r"wiring\.ip-ip does not name two nodes"),
+    ("ip-vss-qp = 1.0", r"wiring\.ip-vss-qp does not name two nodes"),
+    ("vss-ip = 1.0", r"wiring\.ip-vss names a pair twice"),
+    ("qp-qn = 0.0", r"wiring\.qp-qn = 0\.0 lies outside"),
+    ("qp-qn = 'x'", r"wiring\.qp-qn must be a number"),
+])
+def test_garbled_wiring_entry_is_named(design_copy, line, message):
+    text = design_copy.read_text()
+    text = text.replace("[wiring]\n", "[wiring]\n" + line + "\n")
+    if line.startswith("qp-qn"):
+        text = "\n".join(entry for entry in text.splitlines() if not entry.startswith("qn-qp")) + "\n"
+    design_copy.write_text(text)
+    with pytest.raises(design.DesignError, match=message):
+        design.load(design_copy)
+
+
+def test_missing_wiring_table_is_named(design_copy):
+    text = design_copy.read_text()
+    design_copy.write_text(text[:text.index("[wiring]")])
+    with pytest.raises(design.DesignError, match=r"missing table \[wiring\]"):
+        design.load(design_copy)

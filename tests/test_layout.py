@@ -1,6 +1,7 @@
 import copy
 import json
 import os
+import shutil
 import subprocess
 
 import klayout.db as db
@@ -10,22 +11,49 @@ from altbeam import kit
 from conftest import CASES, ROOT, SIZES
 
 SCRIPT = ROOT / "altbeam" / "layout" / "vga_unit.py"
+QAF_SCRIPT = ROOT / "altbeam" / "layout" / "qaf.py"
+QAF_SIZES = CASES / "qaf_sizes.json"
 OUTPUT = ROOT / "build" / "tests" / "layout"
-METALS = {8, 10, 30, 50, 67, 126}
+METALS = {8, 10, 30, 50, 67, 126, 134}
 KIT = kit.pdk_root() / "libs.tech" / "klayout"
+QAF_KEYS = ["spiral.width_um", "spiral.space_um", "spiral.diameter_um", "spiral.turns", "capacitor.side_um",
+            "resistor_i.width_um", "resistor_i.length_um", "resistor_q.width_um", "resistor_q.length_um"]
 
 
-def ports():
-    line = (ROOT / "altbeam" / "templates" / "vga_unit.spice.j2").read_text().splitlines()[0]
+def ports(cell="vga_unit"):
+    line = (ROOT / "altbeam" / "templates" / f"{cell}.spice.j2").read_text().splitlines()[0]
     return line.split()[2:]
 
 
-def draw(output, kit_klayout, sizes=SIZES):
+def draw(output, kit_klayout, sizes=SIZES, script=SCRIPT):
     for old in output.parent.glob(output.name + "*"):
         old.unlink()
     return subprocess.run(
-        ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"sizes={sizes}", "-rd", f"output={output}"],
+        ["klayout", "-zz", "-r", str(script), "-rd", f"sizes={sizes}", "-rd", f"output={output}"],
         env=os.environ | {"KLAYOUT_PATH": str(kit_klayout)}, capture_output=True, text=True)
+
+
+def labelled_on_metal(layout):
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer in METALS:
+            metal = db.Region(top.begin_shapes_rec(layout.layer(info.layer, 0)))
+            for text in top.shapes(index).each(db.Shapes.STexts):
+                where = text.text.trans.disp
+                if metal.interacting(db.Region(db.Box(where, where).enlarged(1, 1))).count():
+                    found.add(text.text.string)
+    return found
+
+
+def qaf_sizes(folder, change):
+    """A copy of the qaf case with change applied to its qaf block."""
+    sizes = json.loads(QAF_SIZES.read_text())
+    change(sizes["qaf"])
+    path = folder / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -39,18 +67,8 @@ def layout():
 
 
 def test_top_cell_labels_every_port_on_its_metal(sizes, layout):
-    top = layout.top_cell()
-    assert top.name == "vga_unit"
-    found = set()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.layer in METALS:
-            metal = db.Region(top.begin_shapes_rec(layout.layer(info.layer, 0)))
-            for text in top.shapes(index).each(db.Shapes.STexts):
-                where = text.text.trans.disp
-                if metal.interacting(db.Region(db.Box(where, where).enlarged(1, 1))).count():
-                    found.add(text.text.string)
-    assert found == set(ports())
+    assert layout.top_cell().name == "vga_unit"
+    assert labelled_on_metal(layout) == set(ports())
 
 
 def test_missing_library_fails_without_gds(sizes, tmp_path):
@@ -91,3 +109,67 @@ def test_unreadable_sizes_fail_without_gds(tmp_path, case, message):
     assert run.returncode != 0
     assert message in run.stderr and str(case) in run.stderr
     assert list(tmp_path.glob("vga_unit.gds*")) == []
+
+
+@pytest.fixture(scope="module")
+def qaf_layout():
+    output = OUTPUT / "qaf.gds"
+    run = draw(output, KIT, QAF_SIZES, QAF_SCRIPT)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    return layout
+
+
+def test_qaf_labels_every_port_on_its_metal(qaf_layout):
+    assert qaf_layout.top_cell().name == "qaf"
+    assert labelled_on_metal(qaf_layout) == set(ports("qaf"))
+
+
+@pytest.mark.parametrize("key", QAF_KEYS)
+def test_qaf_missing_sizes_key_fails_without_gds(tmp_path, key):
+    *parents, last = key.split(".")
+
+    def drop(block):
+        for part in parents:
+            block = block[part]
+        del block[last]
+
+    path = qaf_sizes(tmp_path, drop)
+    run = draw(tmp_path / "qaf.gds", KIT, path, QAF_SCRIPT)
+    assert run.returncode != 0
+    assert f"qaf layout failed: LayoutError: {path} has no qaf.{key}" in run.stderr
+    assert list(tmp_path.glob("qaf.gds*")) == []
+
+
+# The kit's least diameter for two turns of 5 um at 2.1 um is 50.585 um.
+@pytest.mark.parametrize("diameter, drawn", [(50.55, False), (50.6, True)])
+def test_qaf_two_turns_need_the_kit_least_diameter(tmp_path, diameter, drawn):
+    path = qaf_sizes(tmp_path, lambda block: block["spiral"].update(diameter_um=diameter))
+    run = draw(tmp_path / "qaf.gds", KIT, path, QAF_SCRIPT)
+    assert (run.returncode == 0) == drawn, run.stderr
+    assert (tmp_path / "qaf.gds").exists() == drawn
+    if not drawn:
+        assert "the diameter is below the kit's least" in run.stderr
+
+
+@pytest.mark.parametrize("turns", [1.5, "2", 0])
+def test_qaf_garbled_turns_fail_without_gds(tmp_path, turns):
+    path = qaf_sizes(tmp_path, lambda block: block["spiral"].update(turns=turns))
+    run = draw(tmp_path / "qaf.gds", KIT, path, QAF_SCRIPT)
+    assert run.returncode != 0
+    assert "not a whole number of turns" in run.stderr
+    assert list(tmp_path.glob("qaf.gds*")) == []
+
+
+@pytest.mark.parametrize("patch, message", [
+    ("qaf_keep_out_crossed.patch", "a spiral's keep-out holds other shapes"),
+    ("qaf_room_crossed.patch", "a fine-tune room holds other shapes"),
+])
+def test_qaf_planted_crossing_fails_without_gds(tmp_path, patch, message):
+    shutil.copytree(ROOT / "altbeam", tmp_path / "altbeam", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
+    run = draw(tmp_path / "qaf.gds", KIT, QAF_SIZES, tmp_path / "altbeam" / "layout" / "qaf.py")
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert list(tmp_path.glob("qaf.gds*")) == []

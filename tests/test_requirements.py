@@ -24,13 +24,13 @@ def test_real_file_misses_nothing():
 
 
 def test_dependencies_of_the_real_file():
-    assert names(requirements.read(PYPROJECT)) == ["numpy", "scipy", "sympy", "jinja2"]
+    assert names(requirements.read(PYPROJECT)) == ["numpy", "scipy", "sympy", "jinja2", "klayout"]
 
 
-def test_test_extra_adds_pytest_and_klayout():
+def test_test_extra_adds_pytest():
     plain = set(names(requirements.read(PYPROJECT)))
     with_tests = set(names(requirements.read(PYPROJECT, ["test"])))
-    assert with_tests - plain == {"pytest", "klayout"}
+    assert with_tests - plain == {"pytest"}
 
 
 @pytest.mark.parametrize(

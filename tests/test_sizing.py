@@ -57,7 +57,7 @@ def test_sizes_hold_one_section_per_block(sizes):
     for block in cli.BLOCKS:
         assert block.SECTION in sizes
     assert "ptat_factor" not in sizes["unit"]
-    assert cli.cells() == ["vga_unit"]
+    assert cli.cells() == ["vga_unit", "qaf"]
     assert sizes["kit"]["name"] == "ihp-sg13g2"
     assert sizes["kit"]["release"] and sizes["kit"]["date"]
 

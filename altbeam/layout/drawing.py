@@ -13,11 +13,11 @@ GRID = 5
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
     "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "MIM": 36,
-    "TopVia1": 125, "TopMetal1": 126,
+    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134, "IND": 27,
 }
 PIN, NAME = 2, 25
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # in nm
 # An array with more than crowded rows and columns takes the wider space (Cnt.b1, V1.b1, Vn.b1).
@@ -30,8 +30,10 @@ CUT_RULES = {
     "Via3": Cut(190, 220, 3, 290, 50, 50),
     "Via4": Cut(190, 220, 3, 290, 50, 50),
     "TopVia1": Cut(420, 420, None, 420, 100, 420),
+    "TopVia2": Cut(900, 1060, None, 1060, 500, 500),
 }
 TOP_METAL_WIDTH = 1640
+TOP_METAL2_WIDTH = 2000
 
 
 class LayoutError(Exception):
@@ -153,14 +155,23 @@ class Sheet:
                 shapes.insert(pya.Box(x, y, x + size, y + size))
         return extent
 
-    def stack(self, box, lower, upper):
+    def stack(self, box, lower, upper, flush=False):
         """Metal from lower to upper over box, joined by cut arrays. Gives the upper metal's box.
-        TopMetal1 grows past box to enclose its cuts and to reach its least width."""
+        TopMetal1 grows past box to enclose its cuts and to reach its least width, unless flush keeps it on box.
+        TopMetal2 always lies on box, which must then be at least TM2.a wide."""
         metal = self.rect(lower, box)
         for level in range(METALS.index(lower), METALS.index(upper)):
-            if METALS[level + 1] == "TopMetal1":
+            if METALS[level + 1] == "TopMetal1" and flush:
+                self.cuts("TopVia1", box)
+                metal = self.rect("TopMetal1", box)
+            elif METALS[level + 1] == "TopMetal1":
                 self.cuts("TopVia1", box, CUT_RULES["TopVia1"].below)
                 metal = self.rect("TopMetal1", top_landing(box))
+            elif METALS[level + 1] == "TopMetal2":
+                if min(box.width(), box.height()) < TOP_METAL2_WIDTH:
+                    raise LayoutError(f"a TopMetal2 landing on {box} is narrower than TM2.a")
+                self.cuts("TopVia2", box & metal)
+                metal = self.rect("TopMetal2", box)
             else:
                 self.cuts(CUTS[level], box)
                 metal = self.rect(METALS[level + 1], box)

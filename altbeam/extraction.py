@@ -1,0 +1,620 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from collections import namedtuple
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, netlist, spice
+
+SPIRAL = "inductor2"
+# the class that the kit's LVS deck gives an inductor2, and the prefix of every inductor class it has
+DECK_CLASS = "inductor"
+# gds layer and datatype: IND pin, and the top-metal pins under it with the Magic types that carry them
+IND_PIN = (27, 2)
+TOP_PINS = {(134, 2): "metal7,via6", (126, 2): "metal6,via5,via6"}
+TEXT = (63, 0)
+TIMEOUT_S = 600
+# The kit's deck read one-turn spirals exactly, and two turns of d = 60 um with s 3 nm short and d 26 nm long.
+# Two turns of d = 25 um came out as d = 34.122 um, a misreading that this bound has to catch.
+AGREEMENT = 0.01
+PLACE_TOLERANCE_UM = 0.01
+
+NAME = re.compile(r"^[A-Za-z_]\w*$")
+LABEL = re.compile(r"width=(\d+\.?\d*)\s+space=(\d+\.?\d*)\s+diameter=(\d+\.?\d*)\s+turns=(\d+)")
+INSTANCE = re.compile(r"^\*\s*device instance \$(\d+) (\S+) \*(\S+) (\S+),(\S+) (\S+)\s*$")
+PIN_LINE = re.compile(r"^pin (\d+):(.*)$")
+RNODE = re.compile(r'^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)\b')
+SCALE = re.compile(r"^scale \S+ \S+ (\S+)")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnumk]?)", re.IGNORECASE)
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+# extresist names the pieces of a net NET.n3 or NET.t0, and drops the # of Magic's own names
+PIECE = re.compile(r"\.[nt]\d+$")
+BODY = re.compile(r'^device rsubckt (\S+) .*?"([^"]+)" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"')
+
+Pin = namedtuple("Pin", "left bottom right top types")
+Geometry = namedtuple("Geometry", "width space diameter turns")
+Spiral = namedtuple("Spiral", "bbox pins drawn cell")
+Device = namedtuple("Device", "number kind x y geometry")
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def value(text, source):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ExtractionError(f"{source}: unreadable value {text!r}")
+    number = float(match.group(1)) * SUFFIX[match.group(2).lower()]
+    if not math.isfinite(number):
+        raise ExtractionError(f"{source}: value {text!r} is not finite")
+    return number
+
+
+def wiring_capacitance(text, source="netlist"):
+    """Sum of the netlist's C elements in farads."""
+    total = 0.0
+    for line in logical_lines(text):
+        if line[0] in "Cc":
+            words = line.split()
+            if len(words) < 4:
+                raise ExtractionError(f"{source}: unreadable capacitor {line!r}")
+            total += value(words[3], source)
+    return total
+
+
+def read_text(path, what):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except (OSError, ValueError) as error:
+        reason = error.strerror if isinstance(error, OSError) else "not text"
+        raise ExtractionError(f"cannot read the {what} {path} ({reason})") from None
+
+
+def positional(words):
+    found = []
+    for word in words:
+        if "=" in word or word.lower() == "params:":
+            break
+        found.append(word)
+    return found
+
+
+def read_schematic(path, cell):
+    """The ports of cell and the (P, M) nets of each of its inductor2 instances."""
+    ports = None
+    spirals = []
+    for line in logical_lines(read_text(path, "schematic")):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and words[1:2] == [cell]:
+            ports = positional(words[2:])
+            if not ports:
+                raise ExtractionError(f"{path}: .subckt {cell} has no ports")
+        elif ports is not None and keyword == ".ends":
+            return ports, spirals
+        elif ports is not None and keyword[0] == "x":
+            names = positional(words)
+            if names[-1] == SPIRAL and len(names) == 5:
+                spirals.append(tuple(names[1:3]))
+    if ports is None:
+        raise ExtractionError(f"{path} has no .subckt {cell}")
+    raise ExtractionError(f"{path}: .subckt {cell} has no .ends")
+
+
+def oriented(pair, expected, ports):
+    """The kit's deck matched spirals drawn the other way round, but the compare of an extracted netlist holds
+    the schematic's P and M. Where the port nets of the pair fit a schematic inductor2 only the other way round,
+    the pair is turned."""
+    def signature(names):
+        return tuple(name if name in ports else None for name in names)
+
+    ours = signature(base(name) for name in pair)
+    forward = any(signature(nets) == ours for nets in expected)
+    backward = any(signature(nets) == ours[::-1] for nets in expected)
+    return pair[::-1] if backward and not forward else pair
+
+
+def drawn_geometry(cell, text_layer):
+    labels = [shape.text.string for shape in cell.shapes(text_layer).each()] if text_layer is not None else []
+    for label in labels:
+        match = LABEL.search(label)
+        if match:
+            return Geometry(*(match.group(index) for index in range(1, 5)))
+    raise ExtractionError(f"the spiral cell {cell.name} has no inductor2 PCell label with its geometry")
+
+
+def spiral_pins(layout, cell, placement):
+    """The IND pins in the top cell's coordinates, in the deck's terminal order (by left, then bottom edge)."""
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(index)).transformed(placement)
+
+    boxes = sorted((polygon.bbox() for polygon in region(IND_PIN).merged().each()), key=lambda box: (box.left, box.bottom))
+    where = placement.disp
+    if len(boxes) != 2:
+        raise ExtractionError(f"the spiral {cell.name} at ({where.x * layout.dbu:g}, {where.y * layout.dbu:g}) um "
+                              f"shows {len(boxes)} IND pins, not two")
+    pins = []
+    for box in boxes:
+        types = [name for layer, name in TOP_PINS.items() if not region(layer).interacting(db.Region(box)).is_empty()]
+        if len(types) != 1:
+            raise ExtractionError(f"the IND pin {box} of {cell.name} lies on {len(types)} top-metal pins, not one")
+        dbox = box.to_dtype(layout.dbu)
+        pins.append(Pin(round(dbox.left, 4), round(dbox.bottom, 4), round(dbox.right, 4), round(dbox.top, 4), types[0]))
+    return pins
+
+
+def strip_spirals(gds, cell, copy):
+    """Writes copy flat and without the spirals. Texts of subcells go, so that a PCell's sub! names no net."""
+    if not Path(gds).is_file():
+        raise ExtractionError(f"cannot read the layout {gds} (no such file)")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ExtractionError(f"cannot read the layout {gds}: {error}") from None
+    if not layout.has_cell(cell):
+        raise ExtractionError(f"{gds} has no cell {cell}")
+    top = layout.cell(cell)
+    text_layer = layout.find_layer(*TEXT)
+
+    spirals = []
+    cells = set()
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        child = iterator.inst_cell()
+        if child.name.startswith(SPIRAL):
+            placement = iterator.trans() * iterator.inst_trans()
+            bbox = child.bbox().transformed(placement).to_dtype(layout.dbu)
+            spirals.append(Spiral(bbox, spiral_pins(layout, child, placement), drawn_geometry(child, text_layer), child.name))
+            cells.add(child.cell_index())
+        iterator.next()
+    for index in cells:
+        layout.prune_cell(index, -1)
+
+    for other in layout.each_cell():
+        if other.cell_index() != top.cell_index():
+            for index in layout.layer_indexes():
+                other.shapes(index).clear(db.Shapes.STexts)
+    top.flatten(True)
+    layout.write(str(copy))
+    spirals.sort(key=lambda spiral: (spiral.bbox.left, spiral.bbox.bottom))
+    return spirals
+
+
+def run(command, folder, timeout, name, log):
+    try:
+        process = subprocess.Popen(command, cwd=folder, env=spice.environment(), stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True,
+                                   errors="replace", start_new_session=True)
+    except OSError as error:
+        raise ExtractionError(f"cannot start {name}: {error.strerror}") from None
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise ExtractionError(f"{name} timed out after {timeout:g} s") from None
+    Path(log).write_text(output)
+    if process.returncode != 0:
+        raise ExtractionError(f"{name} failed with exit status {process.returncode}; its log is {log}")
+    return output
+
+
+def deck_report(gds, cell, folder, timeout):
+    deck = kit.pdk_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    if not deck.is_file():
+        raise ExtractionError(f"the kit has no KLayout LVS deck at {deck}")
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(deck), f"--layout={Path(gds).resolve()}", f"--topcell={cell}",
+               f"--run_dir={folder.resolve()}", "--net_only", "--spice_comments"]
+    run(command, folder, timeout, "the KLayout LVS deck", folder / "klayout.log")
+    report = folder / f"{Path(gds).stem}_extracted.cir"
+    if not report.is_file():
+        raise ExtractionError(f"the KLayout LVS deck wrote no {report}")
+    return report
+
+
+def deck_geometry(words, source, number):
+    parameters = {}
+    for word in words:
+        key, _, text = word.partition("=")
+        if text:
+            parameters[key.lower()] = text
+    missing = [key for key in ("w", "s", "d", "nr_r") if key not in parameters]
+    if missing:
+        raise ExtractionError(f"{source}: inductor ${number} has no {', '.join(missing)}")
+    lengths = [round(value(parameters[key], source) * 1e6, 6) for key in ("w", "s", "d")]
+    if not parameters["nr_r"].isdigit():
+        raise ExtractionError(f"{source}: inductor ${number} has turns {parameters['nr_r']!r}")
+    return Geometry(*lengths, int(parameters["nr_r"]))
+
+
+def read_report(text, source, cell):
+    """The inductors of the deck's netlist, each with its place in um and its geometry."""
+    lines = text.splitlines()
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if not any(len(words) > 1 and words[1] == cell for words in heads):
+        raise ExtractionError(f"{source}: no .SUBCKT {cell}")
+    if not any(line.strip().lower().startswith(".ends") for line in lines):
+        raise ExtractionError(f"{source}: the netlist has no .ENDS")
+
+    devices = []
+    for index, line in enumerate(lines):
+        if not re.match(r"^\*\s*device instance", line):
+            continue
+        match = INSTANCE.match(line)
+        if not match:
+            raise ExtractionError(f"{source}:{index + 1}: unreadable device comment {line!r}")
+        number, kind = match.group(1), match.group(6)
+        x, y = (value(match.group(group), source) for group in (4, 5))
+        if not kind.lower().startswith(DECK_CLASS):
+            continue
+        following = lines[index + 1].split() if index + 1 < len(lines) else []
+        if kind not in following or not following[0].endswith(f"${number}"):
+            raise ExtractionError(f"{source}:{index + 2}: no device line for inductor ${number}")
+        geometry = deck_geometry(following[following.index(kind) + 1:], source, number)
+        devices.append(Device(number, kind, x, y, geometry))
+    return devices
+
+
+def agrees(drawn, reported):
+    """drawn holds the PCell label's strings. Each length agrees within half its last digit and AGREEMENT of itself."""
+    for text, number in zip(drawn[:3], reported[:3]):
+        decimals = len(text.partition(".")[2])
+        if abs(float(text) - number) > 0.5 * 10 ** -decimals + AGREEMENT * float(text):
+            return False
+    return int(drawn.turns) == reported.turns
+
+
+def match_spirals(spirals, devices):
+    found = []
+    used = set()
+    for spiral in spirals:
+        box = spiral.bbox.enlarged(PLACE_TOLERANCE_UM, PLACE_TOLERANCE_UM)
+        where = f"({spiral.bbox.left:g}, {spiral.bbox.bottom:g}) um"
+        inside = [device for device in devices if device.kind == DECK_CLASS and box.contains(db.DPoint(device.x, device.y))]
+        if not inside:
+            raise ExtractionError(f"the KLayout LVS deck reports no inductor2 for the spiral {spiral.cell} at {where}")
+        if len(inside) > 1:
+            raise ExtractionError(f"the KLayout LVS deck reports {len(inside)} inductors in the spiral at {where}")
+        device = inside[0]
+        if not agrees(spiral.drawn, device.geometry):
+            drawn, reported = spiral.drawn, device.geometry
+            raise ExtractionError(
+                f"the spiral at {where} is drawn w={drawn.width} s={drawn.space} d={drawn.diameter} nr_r={drawn.turns} "
+                f"but the KLayout LVS deck reads w={reported.width:g} s={reported.space:g} d={reported.diameter:g} "
+                f"nr_r={reported.turns}")
+        used.add(device.number)
+        found.append(device.geometry)
+    stray = [device for device in devices if device.number not in used]
+    if stray:
+        device = stray[0]
+        raise ExtractionError(f"the KLayout LVS deck reports an {device.kind} at ({device.x:g}, {device.y:g}) um "
+                              f"where the layout has no {SPIRAL} cell")
+    return found
+
+
+def run_magic(cell, pins, folder, resistance, timeout):
+    rcfile = kit.pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rcfile.is_file():
+        raise ExtractionError(f"the kit has no Magic start-up file at {rcfile}")
+    script = folder / "extract.tcl"
+    environment = netlist.environment()
+    environment.trim_blocks = environment.lstrip_blocks = True
+    template = environment.get_template("extraction.tcl.j2")
+    script.write_text(template.render(gds=f"{cell}.gds", cell=cell, pins=pins, resistance=resistance))
+    log = folder / "magic.log"
+    output = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name], folder, timeout, "magic", log)
+
+    problems = [line.strip() for line in output.splitlines() if line.lstrip().lower().startswith("error")]
+    if problems:
+        raise ExtractionError(f"magic: {problems[0]} (log {log})")
+    if "extraction finished" not in output.splitlines():
+        raise ExtractionError(f"magic stopped before the end of {script}; its log is {log}")
+
+    nets = {}
+    for line in output.splitlines():
+        match = PIN_LINE.match(line)
+        if match:
+            nets[int(match.group(1))] = sorted(set(match.group(2).split()))
+    return nets
+
+
+def read_magic(path, cell):
+    """The ports and the element lines of Magic's flat netlist."""
+    ports = None
+    body = []
+    for line in logical_lines(read_text(path, "Magic netlist")):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if ports is not None or words[1:2] != [cell]:
+                raise ExtractionError(f"{path}: unexpected {line!r}")
+            ports = words[2:]
+        elif keyword == ".ends":
+            break
+        elif ports is not None:
+            if keyword.startswith("."):
+                raise ExtractionError(f"{path}: unexpected {line!r}")
+            body.append(line)
+    if ports is None:
+        raise ExtractionError(f"{path} has no .subckt {cell}")
+    return ports, body
+
+
+def nodes(body):
+    found = set()
+    for line in body:
+        words = line.split()
+        found.update(word for word in words[1:] if "=" not in word)
+    return found
+
+
+def base(name):
+    return PIECE.sub("", name).rstrip("#")
+
+
+def capacitors(body, source):
+    found = []
+    for index, line in enumerate(body):
+        if line[0] in "Cc":
+            words = line.split()
+            if len(words) < 4:
+                raise ExtractionError(f"{source}: unreadable capacitor {line!r}")
+            found.append((index, words[0], words[1], words[2], value(words[3], source)))
+    return found
+
+
+def pair_totals(found):
+    totals = {}
+    for _, _, first, second, farads in found:
+        pair = frozenset((base(first), base(second)))
+        totals[pair] = totals.get(pair, 0.0) + farads
+    return totals
+
+
+def settle(resistive, plain, source):
+    """Brings the capacitance between each pair of nets in the resistance run back to that of the plain run.
+
+    extresist adds the coupling capacitance of every net that it splits to that net's substrate capacitance
+    and still writes the coupling capacitors, so the split nets carry their coupling twice. Scaling each
+    pair keeps extresist's spread over the pieces and Magic's plain totals."""
+    found = capacitors(resistive, source)
+    targets = pair_totals(capacitors(plain, source))
+    totals = pair_totals(found)
+    body = list(resistive)
+    for index, name, first, second, farads in found:
+        pair = frozenset((base(first), base(second)))
+        total = totals[pair]
+        scaled = farads * targets.get(pair, 0.0) / total if total else 0.0
+        body[index] = f"{name} {first} {second} {scaled * 1e15:.6g}f"
+
+    present = nodes(resistive)
+    pieces = {}
+    for node in sorted(present):
+        pieces.setdefault(base(node), node)
+    for number, (pair, farads) in enumerate(sorted(targets.items(), key=lambda item: sorted(item[0]))):
+        if farads and not totals.get(pair):
+            names = sorted(pair) if len(pair) == 2 else sorted(pair) * 2
+            if any(name not in pieces for name in names):
+                raise ExtractionError(f"{source}: no node of {' or '.join(names)} to hold {farads * 1e15:.6g} fF")
+            body.append(f"Csettled{number} {pieces[names[0]]} {pieces[names[1]]} {farads * 1e15:.6g}f")
+    return body
+
+
+def resistor_bodies(path):
+    """Body node of each resistor that Magic extracted as a subcircuit, with its two terminals."""
+    bodies = {}
+    for line in read_text(path, "Magic extraction").splitlines():
+        match = BODY.match(line)
+        if match:
+            bodies[match.group(3)] = (match.group(4), match.group(5))
+    return bodies
+
+
+def spread_bodies(body, bodies, ports, source):
+    """Magic gives a resistor's body a node of its own that only capacitors reach, which leaves the
+    operating point without a solution. Each such capacitor goes half to either terminal. A node that
+    only capacitors reach and that is no resistor body is an error."""
+    joined = set(ports)
+    reached = set()
+    for line in body:
+        words = line.split()
+        if line[0] in "Cc":
+            reached.update(words[1:3])
+        elif line[0] in "Xx":
+            joined.update(positional(words)[1:-1])
+        else:
+            joined.update(words[1:3])
+    floating = reached - joined
+    stray = sorted(node for node in floating if node not in bodies)
+    if stray:
+        raise ExtractionError(f"{source}: only capacitors reach {', '.join(stray)}")
+    spread = []
+    for line in body:
+        if line[0] not in "Cc":
+            spread.append(line)
+            continue
+        name, first, second, farads = capacitors([line], source)[0][1:]
+        ends = [bodies[node] if node in floating else (node, node) for node in (first, second)]
+        for half, (one, other) in enumerate(zip(ends[0], ends[1])):
+            if one != other:
+                spread.append(f"{name}{'ab'[half]} {one} {other} {farads / 2 * 1e15:.6g}f")
+    return spread
+
+
+def rnodes(path):
+    """Places in um of the pieces that extresist made, by name."""
+    places = {}
+    scale = None
+    for line in read_text(path, "resistance file").splitlines():
+        match = SCALE.match(line)
+        if match:
+            scale = float(match.group(1)) / 100
+        match = RNODE.match(line)
+        if match:
+            if scale is None:
+                raise ExtractionError(f"{path}: rnode before the scale line")
+            places[match.group(1)] = (int(match.group(2)) * scale, int(match.group(3)) * scale)
+    return places
+
+
+def pin_node(net, pin, places, present):
+    """The piece of net nearest to the pin, or net itself where extresist left it whole."""
+    centre = ((pin.left + pin.right) / 2, (pin.bottom + pin.top) / 2)
+    pieces = [name for name in places if base(name) == base(net) and name in present]
+    if not pieces:
+        return net
+    return min(pieces, key=lambda name: (math.dist(places[name], centre), name))
+
+
+def assemble(cell, ports, body, spirals, geometries, pin_nets, substrate):
+    lines = [f"* {cell}, extracted by Magic, its {SPIRAL} spirals as KLayout's LVS deck reads them",
+             f".subckt {cell} {' '.join(ports)}"]
+    lines += body
+    for number, (spiral, geometry) in enumerate(zip(spirals, geometries), 1):
+        plus, minus = pin_nets[number - 1]
+        lines.append(f"Xspiral{number} {plus} {minus} {substrate} {SPIRAL} w={geometry.width:g}u s={geometry.space:g}u "
+                     f"d={geometry.diameter:g}u nr_r={geometry.turns}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
+    times = {}
+    if not NAME.match(cell):
+        raise ExtractionError(f"cell name {cell!r} is not a plain identifier")
+    for tool in ("magic", "klayout"):
+        if shutil.which(tool) is None:
+            raise ExtractionError(f"{tool} is not on PATH")
+    ports, expected = read_schematic(schematic, cell)
+    if substrate not in ports:
+        raise ExtractionError(f"the substrate net {substrate} is not a port of {cell} in {schematic}")
+    # a report or netlist left by an earlier run must not stand in for one that a tool failed to write
+    work.mkdir(parents=True, exist_ok=True)
+    for name in ("capacitance.spice", "resistance.spice", f"{cell}.ext", f"{cell}.res.ext",
+                 f"klayout/{Path(gds).stem}_extracted.cir"):
+        (work / name).unlink(missing_ok=True)
+
+    start = time.monotonic()
+    spirals = strip_spirals(gds, cell, work / f"{cell}.gds")
+    times["copy without spirals"] = time.monotonic() - start
+
+    start = time.monotonic()
+    report = deck_report(gds, cell, work / "klayout", timeout)
+    geometries = match_spirals(spirals, read_report(read_text(report, "KLayout report"), report, cell))
+    times["KLayout LVS deck"] = time.monotonic() - start
+
+    start = time.monotonic()
+    pins = [pin for spiral in spirals for pin in spiral.pins]
+    nets = run_magic(cell, pins, work, parasitics == "rc", timeout)
+    magic_ports, plain = read_magic(work / "capacitance.spice", cell)
+    bodies = resistor_bodies(work / f"{cell}.ext")
+    plain = spread_bodies(plain, bodies, magic_ports, work / "capacitance.spice")
+    body = plain
+    places = {}
+    if parasitics == "rc":
+        _, resistive = read_magic(work / "resistance.spice", cell)
+        resistive = spread_bodies(resistive, bodies, magic_ports, work / "resistance.spice")
+        body = settle(resistive, plain, work / "resistance.spice")
+        places = rnodes(work / f"{cell}.res.ext")
+    times["Magic"] = time.monotonic() - start
+
+    missing = [port for port in ports if port not in magic_ports]
+    if missing:
+        raise ExtractionError(f"the layout of {cell} labels no port {', '.join(missing)}")
+    extra = [port for port in magic_ports if port not in ports]
+    if extra:
+        raise ExtractionError(f"the layout of {cell} labels {', '.join(extra)}, which the schematic does not list")
+
+    present = nodes(body) | set(ports)
+    pin_nets = []
+    for number, spiral in enumerate(spirals):
+        pair = []
+        for side, (index, pin) in zip(("P", "M"), enumerate(spiral.pins, 2 * number)):
+            where = f"{side} pin of the spiral at ({spiral.bbox.left:g}, {spiral.bbox.bottom:g}) um"
+            found = nets.get(index)
+            if found is None:
+                raise ExtractionError(f"magic gave no answer for the {where}")
+            if not found:
+                raise ExtractionError(f"no net touches the {where}")
+            if len(found) > 1:
+                raise ExtractionError(f"the {where} touches {len(found)} nets: {', '.join(found)}")
+            node = pin_node(found[0], pin, places, present)
+            if node not in present:
+                raise ExtractionError(f"the net {node} at the {where} is not in Magic's netlist")
+            pair.append(node)
+        pin_nets.append(oriented(pair, expected, ports))
+
+    text = assemble(cell, ports, body, spirals, geometries, pin_nets, substrate)
+    return text, len(spirals), times
+
+
+def write(output, text):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(output.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, output)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="altbeam.extraction",
+                                     description="extracted netlist of a cell with inductor2 spirals")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--parasitics", choices=("c", "rc"), default="c")
+    parser.add_argument("--substrate", default="vss", help="net of the spirals' substrate terminal, a port of the cell")
+    parser.add_argument("--work", help="folder for the copy, the scripts and the logs (default build/extraction/CELL)")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds for each tool run")
+    arguments = parser.parse_args(argv)
+
+    output = Path(arguments.output)
+    output.unlink(missing_ok=True)
+    work = Path(arguments.work) if arguments.work else Path("build") / "extraction" / arguments.cell
+    try:
+        text, spirals, times = extract(arguments.cell, Path(arguments.gds), Path(arguments.schematic),
+                                       arguments.parasitics, arguments.substrate, work, arguments.timeout)
+        write(output, text)
+    except (ExtractionError, kit.KitError) as error:
+        print(f"extraction: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {output}: {spirals} {SPIRAL}, wiring capacitance {wiring_capacitance(text) * 1e15:.2f} fF")
+    for step, seconds in times.items():
+        print(f"{step}: {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,15 +19,15 @@ Both commands first install the Python packages named in `pyproject.toml` that a
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, sympy, jinja2 (pytest and the klayout module for the tests) | the sizing tool |
+| Python 3.11 with numpy, scipy, sympy, jinja2 and the klayout module (pytest for the tests) | the sizing tool and the extraction of spiral cells |
 | ngspice 45 | every simulation |
 | KLayout with the kit's SG13_dev PCells | layouts |
-| Magic and netgen | extraction and LVS, through `signoff` |
+| Magic and netgen | extraction and LVS, through `signoff`, and Magic in the project's extraction of spiral cells |
 | xschem | testbenches |
 | OpenVAF | the behavioural model, when it is built |
 | `signoff` | sign-off of every block |
 
-The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. The stability bench `vga_unit_tb_stability` needs the branch inductances that `python3 -m altbeam.stability` adds to the cell, so it runs through that command instead, with the same `--corner`. Benches are named BLOCK_tb_ANALYSIS, such as `vga_unit_tb_states`. The CACE datasheet comes with the hand-over views.
+The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. The stability bench `vga_unit_tb_stability` needs the branch inductances that `python3 -m altbeam.stability` adds to the cell, so it runs through that command instead, with the same `--corner`. Benches are named BLOCK_tb_ANALYSIS, such as `vga_unit_tb_states`. `python3 -m altbeam spiral` prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes. Magic cannot extract a cell with an inductor2, so `make extracted` writes `build/extracted/qaf.spice` with `python3 -m altbeam.extraction`, and signoff signs off on that netlist. `python3 -m altbeam.wiring build/extracted/qaf.spice` prints the `[wiring]` table of the design file, on which the QAF is solved. The CACE datasheet comes with the hand-over views.
 
 ## Sign-off
 
@@ -39,6 +39,7 @@ The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a pl
 |---|---|
 | `altbeam/` | the tool: one sizing module per block, the run recorder, templates, layout scripts, benches runner, CLI |
 | `designs/` | design inputs |
+| `models/` | the lumped model of the kit's inductor2 spiral |
 | `xschem/` | symbols and testbenches with their control scripts |
 | `signoff/` | sign-off configurations, limits copies and the pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
