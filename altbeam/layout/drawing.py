@@ -74,6 +74,15 @@ def top_landing(box):
     return pya.Box(grown.center().x - half, grown.bottom, grown.center().x + half, grown.top)
 
 
+def resistor_heads(sheet, cell):
+    """The rppd PCell draws the body from y = 0 to l with a Metal1 head below and above it, both w wide.
+    Gives the lower and the upper head."""
+    heads = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1").each()), key=lambda box: box.bottom)
+    if len(heads) != 2:
+        raise LayoutError(f"rppd shows {len(heads)} Metal1 heads, not two")
+    return heads
+
+
 def read_sizes(path, block, keys):
     """Each key is a dotted path inside block, such as "tail.width_um". Check on entry every key the script reads."""
     path = Path(path)

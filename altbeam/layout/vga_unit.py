@@ -4,7 +4,7 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import PIN, LayoutError, Sheet, mirrored, read_sizes, snap, top_landing  # noqa: E402
+from altbeam.layout.drawing import PIN, LayoutError, Sheet, mirrored, read_sizes, resistor_heads, snap, top_landing  # noqa: E402
 from altbeam.units import micrometres  # noqa: E402
 
 # in nm
@@ -49,13 +49,8 @@ class Bipolar:
 
 
 class Resistor:
-    """The rppd PCell draws the body from y = 0 to l with a Metal1 head below and above it, both w wide."""
-
     def __init__(self, sheet, cell):
-        heads = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1").each()), key=lambda box: box.bottom)
-        if len(heads) != 2:
-            raise LayoutError(f"rppd shows {len(heads)} Metal1 heads, not two")
-        self.lower, self.upper = heads
+        self.lower, self.upper = resistor_heads(sheet, cell)
         self.outline = cell.bbox()
         self.cell = cell
 
