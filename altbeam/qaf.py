@@ -14,7 +14,7 @@ CELLS = ["qaf"]
 CORNERS = ("typical", "slow_hot", "fast_cold")
 EXTREMES = ("slow_hot", "fast_cold")
 SPIRAL_LIBRARY = Path(__file__).resolve().parent.parent / "models" / "inductor2.lib"
-RPPD_WIDTHS_UM = [round(0.5 + 0.1 * step, 1) for step in range(116)]
+RPPD_WIDTHS_UM = unit_cell.RPPD_WIDTHS_UM
 GRID_UM = 0.01
 # the search over the spiral diameter at each capacitance, and the resistor solve inside it
 DIAMETER_SCAN = 21
@@ -194,8 +194,7 @@ def worst_corner(table):
 
 
 def vector_error_deg(ratio_db, quadrature_deg):
-    """|I/(jQ) - 1| read as an angle: amplitude and quadrature error together, each state's phase error
-    being at most about this much."""
+    """|I/(jQ) - 1| read as an angle, which weighs the amplitude and the quadrature error together."""
     return math.degrees(abs(10 ** (ratio_db / 20) * np.exp(1j * math.radians(quadrature_deg)) - 1))
 
 

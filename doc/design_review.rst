@@ -213,4 +213,9 @@ The QAF work added these cases.
      - high
      - The extraction generator moves half of each body capacitor to either end of its resistor and fails on any other node that only capacitors reach.
      - ``tests/test_extraction.py``, on a hand-written case and on the failure.
+   * - Q3
+     - Route inductance is not extracted. A scratch study with Grover's bar formula on the drawn QAF found 57 to 66 pH in the input row that feeds each half from the point where inp and inn split. In series in the nodal model they move the I/Q ratio by about −2.6 dB and the quadrature by −4.1 to −4.9 degrees, more than the gain trim's reach.
+     - high
+     - Not fixed. A floorplan that splits the inputs at the devices, or a solve that takes the estimated feed inductance, is needed before the QAF is fit for silicon.
+     - The limits section of the QAF document, and ``unbuilt:check:qaf_route_inductance`` on the pending list.
 

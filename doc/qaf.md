@@ -89,6 +89,8 @@ The sizing also runs the rendered cell in ngspice with the ideal loads of the so
 
 ## Limits
 
+Route inductance is the largest open risk. A scratch study outside the repository measured every route of the drawn cell from the GDS, took Grover's bar formula without mutual inductance, and put the results in series with the devices of the nodal model. The private routes of the twelve devices, 1 to 13 pH each, move the balance by at most 0.37 dB and 0.44 degrees, because the I and Q halves nearly cancel. The input rows that feed each half from the point where inp and inn split hold 57 to 66 pH each. With them the ratio moves by about −2.6 dB and the quadrature by −4.1 to −4.9 degrees at the three corners. Their mutual inductance, which the study then estimated at about 33 pH between the two rows of a half, roughly halves the ratio shift. At typical, 10 pH more in the inp feed of the I half moves the quadrature by −4.1 degrees. No extraction or bench here sees any of it, so the drawn QAF is not yet fit for silicon. The fix is a floorplan that splits the inputs at the devices, or a solve that takes the feed inductance, and it stands on the pending list as `unbuilt:check:qaf_route_inductance`.
+
 The spiral model has no process corners, and its Q rests on the one-face skin expression.
 
 The corner error of about 3.5 degrees is what the res and cap corners leave once the QAF is centred between them. The trim's fine-tune capacitors act on C alone.
