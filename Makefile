@@ -9,7 +9,7 @@ LAYOUTS := $(BUILD)/gds/vga_unit.gds $(BUILD)/gds/qaf.gds
 SPIRAL_CELLS := qaf
 EXTRACTED := $(SPIRAL_CELLS:%=$(BUILD)/extracted/%.spice)
 BENCHES := $(BUILD)/benches/vga_unit_tb_states.spice $(BUILD)/benches/vga_unit_tb_stability.spice \
-	$(BUILD)/benches/qaf_tb_ac.spice
+	$(BUILD)/benches/qaf_tb_ac.spice $(BUILD)/benches/qaf_tb_stability.spice
 
 export PDK := ihp-sg13g2
 

@@ -177,7 +177,7 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - The input pair's common-mode admittance is negative from about 1 GHz up to tens of GHz, because the emitters follow the bases into the tail capacitance. A base network with too little common-mode loss could oscillate with it.
      - high
      - Not fixed in the cell. On the extraction the common-mode conductance is negative from about 1 GHz to 45 to 63 GHz, at worst −380 uS per base at fast_cold. The QAF drives three bases from each output, so it must give each output more than 1.1 mS of common-mode conductance over that band, or a tail inductor must take the place of the capacitance.
-     - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list. The QAF bench measures the balance only, so the common-mode conductance that the QAF gives each output is still to be measured, with the input network of the bias block.
+     - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list. The QAF does not hold it. With both QAF inputs tied, the loaded QAF shows −1047 uS at slow_hot on the extraction (row ``qaf_input_common_mode``, pending), so the input network of the bias block must present more common-mode conductance at the QAF inputs, or the units need a tail inductor.
    * - L7
      - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it.
      - high

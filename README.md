@@ -8,7 +8,7 @@ Two commands do everything, from the repository's root with `PDK_ROOT` pointing 
 
 | command | what it does |
 |---|---|
-| `make` | sizes `designs/k24.toml`, writes the netlists, draws the layouts built so far and runs the typical benches |
+| `make` | sizes `designs/k24.toml`, writes the netlists, draws and extracts the layouts built so far and runs the typical benches |
 | `make test` | runs the tests |
 
 Both commands first install the Python packages named in `pyproject.toml` that are missing, and `make test` adds its `test` extra. They use the pip of the Python that runs them (`PYTHON`, `python3` unless given). Besides Python 3.11 with pip, a machine then needs only the EDA tools and the kit.

@@ -22,7 +22,7 @@ Unloaded and with R_I = R_Q = R, the I and Q outputs have equal magnitude, Q lag
 | qp, qn | out | Q drive, to the inputs of the Q VGA |
 | vss | supply | substrate, the third terminal of each spiral and rppd |
 
-The cell holds no npn13G2, so it has no Vce of its own to judge. The loaded stability bench of the QAF is not built yet and stands on the pending list.
+The cell holds no npn13G2, so it has no Vce of its own to judge. Its stability is judged with its load, in the Stability section.
 
 ## Sizing
 
@@ -86,6 +86,18 @@ Route inductance is not extracted, and the spiral leads drawn by the PCell are t
 These figures come from `signoff run signoff/phase_shifter.toml` on the extracted netlists of qaf and vga_unit. Two own rows hold the extracted QAF to its prediction at every corner, `qaf_quadrature_prediction` within 1 degree and `qaf_ratio_prediction` within 0.2 dB, so a QAF that is redrawn without being solved again on its new wiring fails them. The same run gives an input impedance of 12.4 ohm at typical and 3.5 dB from the input voltage to each output pair.
 
 The sizing also runs the rendered cell in ngspice with the ideal loads of the solve (`qaf_network_CORNER` in `build/k24/runs`). Those runs agree with the prediction within 0.03 dB and 0.17 degrees. The tests hold them to 0.1 dB and 0.5 degrees.
+
+## Stability
+
+`qaf_tb_stability` is the same testbench with its own control script. It sweeps 1 to 300 GHz, drives the QAF inputs first differentially and then both together, and prints the least real part of the admittance into them. The unit cells carry no branch inductance here, which their own stability bench covers.
+
+| corner | differential (uS) | common mode (uS) |
+|---|---|---|
+| typical | 918.4 | −637.3 |
+| slow_hot | 1219.7 | −1046.7 |
+| fast_cold | 692.0 | −200.1 |
+
+These figures come from `signoff run signoff/phase_shifter.toml`, which judges them in the rows `qaf_input_stability` and `qaf_input_common_mode`, both at least 0. The differential row is met. In common mode the spirals tie every output to the inputs, so the negative common-mode conductance of the twelve bases (design review L6) shows through the QAF, and the row stands on the pending list. The input network must give the QAF inputs more common-mode conductance than that, or the unit cells need a tail inductor. On the schematic netlists, `python3 -m altbeam bench qaf_tb_stability` reads −5098 uS at typical. `tests/test_qaf_bench.py` replaces the units by ±2 kohm from each base to vss and holds the common-mode figure to twelve bases' conductance within 5%.
 
 ## Limits
 
