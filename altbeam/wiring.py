@@ -71,7 +71,7 @@ def table(path):
         text = path.read_text()
     except OSError as error:
         raise WiringError(f"{path}: cannot read the extraction ({error.strerror})")
-    lines = [line for line in extraction.logical_lines(text) if not line.startswith("*")]
+    lines = extraction.logical_lines(text)
     try:
         start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt qaf "))
         stop = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
