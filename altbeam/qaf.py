@@ -307,20 +307,12 @@ def capacitor_fits(runner, frequency):
         figures = runner.run(name, "sizing_cmim.sp.j2", corner, "cap_cmim capacitance per area at f0",
                              small=small_side, large=large_side, frequency=frequency)
         small, large = spice.need(figures, ["c_small", "c_large"], name)
-        _, area, edge = unit_cell.bypass_side(small, large, small)
-        fits[corner] = (area, edge)
+        fits[corner] = unit_cell.cmim_fit(small, large)
     return fits
 
 
-def capacitance_at(fit, side):
-    area, edge = fit
-    return area * side * side + 4 * edge * side
-
-
 def capacitor_side(fit, target):
-    area, edge = fit
-    side = (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * target)) / (2 * area)
-    return round(side / GRID_UM) * GRID_UM
+    return round(unit_cell.cmim_side(fit, target) / GRID_UM) * GRID_UM
 
 
 def loads(runner, sizes, design, frequency):
@@ -383,7 +375,8 @@ def size(design, runner, sizes):
     resistance_scale = {corner: resistance_at(resistors[corner], reference) / resistance_at(resistors["typical"], reference)
                         for corner in CORNERS}
     side_guess = capacitor_side(fits["typical"], 300e-15)
-    capacitance_scale = {corner: capacitance_at(fits[corner], side_guess) / capacitance_at(fits["typical"], side_guess)
+    typical_capacitance = unit_cell.cmim_capacitance(fits["typical"], side_guess)
+    capacitance_scale = {corner: unit_cell.cmim_capacitance(fits[corner], side_guess) / typical_capacitance
                          for corner in CORNERS}
     load = {corner: load_function(entry["conductance_s"], entry["capacitance_f"]) for corner, entry in load_table.items()}
     wiring = {pair: farads * 1e-15 for pair, farads in design["wiring"].items()}
@@ -409,7 +402,7 @@ def size(design, runner, sizes):
     drawn = {}
     for corner in CORNERS:
         network = {"r_i": resistance_at(resistors[corner], width_i), "r_q": resistance_at(resistors[corner], width_q),
-                   "c": capacitance_at(fits[corner], side), "spiral": spiral.admittance(shape, frequency),
+                   "c": unit_cell.cmim_capacitance(fits[corner], side), "spiral": spiral.admittance(shape, frequency),
                    "load": load[corner](frequency), "wiring": wiring}
         ratio, quadrature = balance(network, frequency)
         drawn[corner] = {"ratio_db": ratio, "quadrature_error_deg": quadrature}
@@ -422,7 +415,7 @@ def size(design, runner, sizes):
         "spiral": {"width_um": shape.width_um, "space_um": shape.space_um, "diameter_um": shape.diameter_um,
                    "turns": shape.turns, "inductance_h": spiral.inductance(shape),
                    "quality_f0": spiral.quality(shape, frequency)},
-        "capacitor": {"side_um": side, "capacitance_f": capacitance_at(fits["typical"], side)},
+        "capacitor": {"side_um": side, "capacitance_f": unit_cell.cmim_capacitance(fits["typical"], side)},
         "resistor_i": {"width_um": width_i, "length_um": length,
                        "resistance_ohm": resistance_at(resistors["typical"], width_i)},
         "resistor_q": {"width_um": width_q, "length_um": length,

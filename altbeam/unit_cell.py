@@ -137,16 +137,29 @@ def tail_fingers(saturation, vds_min):
     raise SizingError(f"no tail leg of up to {max(saturation)} fingers saturates below {vds_min} V")
 
 
-def bypass_side(small, large, target):
+def cmim_fit(small, large):
+    """Area and edge coefficients of C(s) = a*s^2 + 4*p*s from the two sides of the fit."""
     s1, s2 = CMIM_SIDES_UM
-    c1, c2 = small, large
-    # C(s) = a*s^2 + 4*p*s
-    a = (c2 / s2 - c1 / s1) / (s2 - s1)
-    p = (c1 / s1 - a * s1) / 4
+    a = (large / s2 - small / s1) / (s2 - s1)
+    p = (small / s1 - a * s1) / 4
     if a <= 0:
         raise SizingError("cmim capacitance does not grow with area")
-    side = (-4 * p + math.sqrt(16 * p * p + 4 * a * target)) / (2 * a)
-    return math.ceil(side * 10) / 10, a, p
+    return a, p
+
+
+def cmim_capacitance(fit, side):
+    area, edge = fit
+    return area * side * side + 4 * edge * side
+
+
+def cmim_side(fit, target):
+    area, edge = fit
+    return (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * target)) / (2 * area)
+
+
+def bypass_side(small, large, target):
+    fit = cmim_fit(small, large)
+    return math.ceil(cmim_side(fit, target) * 10) / 10, *fit
 
 
 def emitter_resistance(fingers, library=None):
@@ -208,7 +221,8 @@ def capacitors(runner, unit, frequency):
     for name, target in (("bypass", 1 / (2 * math.pi * frequency * unit["bypass_ohm"])),
                          ("damper", unit["damper_ff"] * 1e-15)):
         side, area_cap, edge_cap = bypass_side(small, large, target)
-        sized[name] = {"side_um": side, "target_f": target, "capacitance_f": area_cap * side * side + 4 * edge_cap * side}
+        sized[name] = {"side_um": side, "target_f": target,
+                       "capacitance_f": cmim_capacitance((area_cap, edge_cap), side)}
     return sized
 
 

@@ -51,7 +51,7 @@ def vga_ports():
 
 @pytest.fixture(scope="module")
 def signoff_vga(sizes):
-    # make test draws no layout, so the unit is drawn here and signoff extracts it through a configuration of its own
+    # the unit drawn into the test's own folder, and extracted by signoff through a configuration of its own
     folder = OUTPUT / "vga_unit"
     gds = draw(ROOT / "altbeam" / "layout" / "vga_unit.py", folder / "vga_unit.gds", sizes=SIZES)
     config = folder / "signoff.toml"

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from altbeam import qaf, spice
+from altbeam import qaf, spice, unit_cell
 from altbeam.runner import SizingError
 from conftest import CASES
 
@@ -123,7 +123,7 @@ def test_resistor_width_fails_just_outside_the_table():
 def test_capacitor_side_round_trip():
     fit = (1.5e-15, 0.04e-15)
     side = qaf.capacitor_side(fit, 400e-15)
-    assert qaf.capacitance_at(fit, side) == pytest.approx(400e-15, rel=2e-3)
+    assert unit_cell.cmim_capacitance(fit, side) == pytest.approx(400e-15, rel=2e-3)
 
 
 def test_wiring_to_vss_acts_as_load():
