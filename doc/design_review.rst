@@ -204,7 +204,7 @@ The QAF work added these cases.
      - Fix
      - Covered by
    * - Q1
-     - Sized on the schematic load alone, with two-turn spirals and 600 fF, the extracted QAF with extracted units read 50.3 degrees of quadrature error at typical. Each extracted base holds 6.4 fF more than the schematic one, the cell's own wiring adds about 10 fF to each output and 10 fF between the two outputs of a pair, and that point moved by 0.7 degrees per fF of output load.
+     - Sized on the schematic load alone, with two-turn spirals and 600 fF, the extracted QAF with extracted units read 50.3 degrees of quadrature error at typical. Each extracted base holds 6.4 fF more than the schematic one, the cell's own wiring adds about 10 fF to each output and 10 fF between the two outputs of a pair, and a scratch run of the nodal model showed that point moving by 0.7 degrees per fF of output load.
      - high
      - The solve takes the extracted unit input (``qaf.base_wiring_ff`` and ``qaf.base_wiring_us``) and the ``[wiring]`` table of the design file, which ``python3 -m altbeam.wiring`` prints from the extraction. Sizing, drawing and extraction were repeated until the table settled. With the extracted load, two-turn spirals cannot balance, and the design takes one turn at 300 fF.
      - ``tests/test_wiring.py`` fails when the committed table or the base figures drift from the current extractions. The QAF bench on the extracted cell agrees with the prediction within 0.04 dB and 0.33 degrees at the three corners.

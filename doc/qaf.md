@@ -63,11 +63,11 @@ Two-turn spirals were tried first. Once the extracted load was in the solve, the
 
 Beside each capacitor, on the side away from the spiral leads, a box as wide as the capacitor's outline is kept empty for the fine-tune capacitors that come with the trim. Both plates can be reached there, the bottom plate on Metal5 and the top plate on TopMetal1. The script fails if anything is drawn in such a box, or if any shape other than a spiral's own leads enters a spiral's IND keep-out.
 
-The cell is 315.5 × 349.4 um (110,220 um²). `signoff run signoff/phase_shifter.toml` passes drc, lvs (12 devices and 7 ports, through the kit's KLayout deck) and pex.
+The drawn GDS measures 315.5 × 349.4 um. `signoff run signoff/phase_shifter.toml` reports qaf.area_um2 = 110,220 and passes drc, lvs (12 devices and 7 ports, through the kit's KLayout deck) and pex.
 
 ## Extraction
 
-Magic cannot extract a cell with an inductor2, so `make extracted` runs `python3 -m altbeam.extraction qaf`, and signoff takes its netlist through `extracted = "build/extracted/qaf.spice"`. The generator removes the spirals from a copy of the GDS and extracts the rest with Magic. It reads each spiral's geometry from the kit's KLayout LVS deck and asks Magic for the node under each spiral pin, and then adds one inductor2 line per spiral. Magic gives each rppd body a node that only capacitors reach, and the generator moves half of each such capacitor to either end of the resistor. The extracted cell holds 184.1 fF of wiring.
+Magic cannot extract a cell with an inductor2, so `make extracted` runs `python3 -m altbeam.extraction qaf`, and signoff takes its netlist through `extracted = "build/extracted/qaf.spice"`. The generator removes the spirals from a copy of the GDS and extracts the rest with Magic. It reads each spiral's geometry from the kit's KLayout LVS deck and asks Magic for the node under each spiral pin, and then adds one inductor2 line per spiral. Magic gives each rppd body a node that only capacitors reach, and the generator moves half of each such capacitor to either end of the resistor. The extracted cell holds 184.1 fF of wiring, as `make extracted` and signoff's pex report.
 
 The QAF was solved on the wiring of its own drawing. `python3 -m altbeam.wiring build/extracted/qaf.spice` prints the `[wiring]` table of the design file, with each inner node named after the template by the devices that meet there. Sizing, drawing and extraction were repeated until the table changed by no more than 0.01 fF. A test fails when the committed table and the current extraction differ by more than 5% and 0.05 fF in any entry. Another test holds `qaf.base_wiring_ff` (6.42 fF) and `qaf.base_wiring_us` (107 uS) to an AC run of signoff's extracted vga_unit within 10%. The first drawing was sized without any of this wiring, with two-turn spirals and 600 fF. An ngspice run of the same bench deck on its extraction and the extracted units read 50.3 degrees of quadrature error at typical.
 
