@@ -10,12 +10,13 @@ TECHNOLOGY = "sg13g2"
 GRID = 5
 
 # gds numbers from the kit's sg13g2.map, with pins on datatype 2 and their labels on 25
+# TEXT holds the labels that the PCells write themselves, such as the inductor2 geometry.
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
     "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "MIM": 36,
-    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134, "IND": 27,
+    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134, "IND": 27, "TEXT": 63,
 }
-PIN, NAME = 2, 25
+DRAWING, PIN, NAME = 0, 2, 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
@@ -114,7 +115,7 @@ class Sheet:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
 
-    def layer(self, name, datatype=0):
+    def layer(self, name, datatype=DRAWING):
         return self.layout.layer(LAYERS[name], datatype)
 
     def device(self, pcell, **parameters):
@@ -132,7 +133,7 @@ class Sheet:
         turn = pya.Trans(pya.Trans.R90 if upright else pya.Trans.R0)
         return self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y) * flip * turn)).trans
 
-    def shapes(self, cell, name, datatype=0):
+    def shapes(self, cell, name, datatype=DRAWING):
         return pya.Region(cell.begin_shapes_rec(self.layer(name, datatype))).merged()
 
     def rect(self, name, box):
