@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pya
 
+from ..units import micrometres
+
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 GRID = 5
@@ -35,6 +37,8 @@ CUT_RULES = {
 }
 TOP_METAL_WIDTH = 1640
 TOP_METAL2_WIDTH = 2000
+RING = 600  # substrate ring and rows, one column of contacts 220 nm in from each edge
+COIL_TOLERANCE = 20  # the PCell truncates half the diameter to 5 nm
 
 
 class LayoutError(Exception):
@@ -73,15 +77,6 @@ def top_landing(box):
     grown = cut_array("TopVia1", box, rule.below)[2].enlarged(rule.above, rule.above)
     half = max(grown.width(), TOP_METAL_WIDTH) // 2
     return pya.Box(grown.center().x - half, grown.bottom, grown.center().x + half, grown.top)
-
-
-def resistor_heads(sheet, cell):
-    """The rppd PCell draws the body from y = 0 to l with a Metal1 head below and above it, both w wide.
-    Gives the lower and the upper head."""
-    heads = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1").each()), key=lambda box: box.bottom)
-    if len(heads) != 2:
-        raise LayoutError(f"rppd shows {len(heads)} Metal1 heads, not two")
-    return heads
 
 
 def read_sizes(path, block, keys):
@@ -211,3 +206,128 @@ class Sheet:
         finally:
             partial.unlink(missing_ok=True)
         return path
+
+
+class Spiral:
+    """The inductor2 PCell draws its coil above y = 0 inside the IND octagon, whose bounding box starts at y = 0,
+    and two leads that reach 1 um below it. The pins lie on TopMetal2 for one turn and on TopMetal1 for more."""
+
+    def __init__(self, sheet, cell, coil):
+        pins = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "IND", PIN).each()), key=lambda box: box.left)
+        if len(pins) != 2:
+            raise LayoutError(f"inductor2 shows {len(pins)} lead pins, not two")
+        self.leads = pins
+        self.lead_metal = "TopMetal2" if not sheet.shapes(cell, "TopMetal2", PIN).is_empty() else "TopMetal1"
+        self.keep_out = sheet.shapes(cell, "IND")
+        self.outline = self.keep_out.bbox()
+        self.cell = cell
+
+        # The PCell raises a diameter below its least one for the turns without a word, and LVS would then
+        # read the drawn one.
+        width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
+        turns = coil["turns"]
+        expected = diameter + 2 * turns * width + 2 * (turns - 1) * (space + 10)
+        drawn = sheet.shapes(cell, "TopMetal2").bbox().width()
+        if abs(drawn - expected) > COIL_TOLERANCE:
+            raise LayoutError(f"inductor2 drew a coil {drawn / 1000:g} um across for d = {coil['diameter_um']:g} um "
+                              f"and {turns} turns, not {expected / 1000:g} um; the diameter is below the kit's least")
+
+    def put(self, sheet, trans):
+        """Places the spiral. Gives its two lead pins in the top cell, nearer the centre line first."""
+        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+        return sorted((trans * pin for pin in self.leads), key=lambda box: abs(box.center().x))
+
+
+class Resistor:
+    """The rppd PCell draws the body from y = 0 to l with a Metal1 head below and above it, both w wide."""
+
+    def __init__(self, sheet, cell):
+        heads = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1").each()), key=lambda box: box.bottom)
+        if len(heads) != 2:
+            raise LayoutError(f"rppd shows {len(heads)} Metal1 heads, not two")
+        self.lower, self.upper = heads
+        self.span = self.upper.bottom - self.lower.top
+        self.outline = cell.bbox()
+        self.cell = cell
+
+    def put(self, sheet, x, top):
+        """Places the resistor centred on x with its outline's top on top. Gives its heads in the top cell."""
+        shift = pya.Trans(snap(x - self.outline.center().x), top - self.outline.top)
+        sheet.place(self.cell, shift.disp.x, shift.disp.y)
+        return shift * self.lower, shift * self.upper
+
+    def stand(self, sheet, left, top):
+        """Places the resistor upright, its left head's outer edge on left and its outline's top on top.
+        Gives its left and right heads in the top cell."""
+        turn = pya.Trans(pya.Trans.R90)
+        heads = sorted((turn * self.lower, turn * self.upper), key=lambda box: box.left)
+        shift = pya.Trans(left - heads[0].left, top - (turn * self.outline).top)
+        sheet.place(self.cell, shift.disp.x, shift.disp.y, upright=True)
+        return [shift * head for head in heads]
+
+    def pad_width(self, trace):
+        """The pads of put_with_pads are as wide as the heads, and at least trace wide."""
+        return max(self.lower.width(), trace)
+
+    def put_with_pads(self, sheet, across, start, trace, pad, lying=False):
+        """Places the resistor across the centre line across, with its lower head ending at start towards the body.
+        Lying, the resistor is mirrored about the diagonal, so that x and y change places and the lower head is the
+        left one. Draws a Metal1 pad, pad long and pad_width(trace) wide, from each head away from the body.
+        Gives the pads' far ends, each trace long, for the stacks, the lower or left one first."""
+        shift = pya.Trans(snap(across - self.lower.center().x), start - self.lower.top)
+        turn = pya.Trans(pya.Trans.M45 if lying else pya.Trans.R0)
+        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), turn * shift))
+        lower, upper = shift * self.lower, shift * self.upper
+        left = lower.left if lower.width() >= trace else snap(lower.center().x - trace / 2)
+        right = left + self.pad_width(trace)
+        for box in (pya.Box(left, lower.top - pad, right, lower.top), pya.Box(left, upper.bottom, right, upper.bottom + pad)):
+            sheet.rect("Metal1", turn * box)
+        return (turn * pya.Box(left, lower.top - pad, right, lower.top - pad + trace),
+                turn * pya.Box(left, upper.bottom + pad - trace, right, upper.bottom + pad))
+
+
+class Capacitor:
+    """The cmim PCell's outline is its Metal5 bottom plate, with the TopMetal1 top plate inside."""
+
+    def __init__(self, sheet, cell):
+        self.plate = sheet.shapes(cell, "TopMetal1").bbox()
+        self.outline = cell.bbox()
+        self.cell = cell
+
+    def put(self, sheet, x, bottom):
+        """Places the capacitor centred on x with its bottom plate's lower edge on bottom. Gives its top plate."""
+        shift = pya.Trans(snap(x - self.outline.center().x), bottom - self.outline.bottom)
+        sheet.place(self.cell, shift.disp.x, shift.disp.y)
+        return shift * self.plate
+
+    def put_in(self, sheet, outline, mirror=False):
+        """Places the capacitor on the outline box given in the top cell, mirrored about its y axis if asked.
+        Gives its top plate."""
+        flip = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0)
+        drawn = flip * self.outline
+        trans = sheet.place(self.cell, outline.left - drawn.left, outline.bottom - drawn.bottom, mirror)
+        return trans * self.plate
+
+
+def substrate_ring(sheet, half_width, height, rows=()):
+    """ptap1 RING wide around the box from -half_width to half_width and from 0 to height, and across it from each
+    height in rows. Gives the Metal1 of its lower left corner, for the vss pin."""
+    pieces = [
+        (2 * half_width, RING, -half_width, 0),
+        (2 * half_width, RING, -half_width, height - RING),
+        (RING, height - 2 * RING, -half_width, RING),
+        (RING, height - 2 * RING, half_width - RING, RING),
+    ]
+    pieces += [(2 * (half_width - RING), RING, -half_width + RING, y) for y in rows]
+    for width, length, x, y in pieces:
+        sheet.place(sheet.device("ptap1", w=micrometres(width / 1000), l=micrometres(length / 1000)), x, y)
+
+    # The PCell's Metal1 is one contact wide and stops short where the pieces meet, so lay a wider strip over all.
+    ring = pya.Box(-half_width, 0, half_width, height).enlarged(-70, -70)
+    inner = ring.enlarged(-(RING - 140), -(RING - 140))
+    strips = [pya.Box(ring.left, ring.bottom, ring.right, inner.bottom), pya.Box(ring.left, inner.top, ring.right, ring.top),
+              pya.Box(ring.left, ring.bottom, inner.left, ring.top), pya.Box(inner.right, ring.bottom, ring.right, ring.top)]
+    strips += [pya.Box(ring.left, y + 70, ring.right, y + RING - 70) for y in rows]
+    for box in strips:
+        sheet.rect("Metal1", box)
+    return pya.Box(ring.left, ring.bottom, inner.left, inner.bottom)

@@ -4,7 +4,8 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import GRID, PIN, LayoutError, Sheet, mirrored, read_sizes, resistor_heads, snap  # noqa: E402
+from altbeam.layout.drawing import (GRID, RING, Capacitor, LayoutError, Resistor, Sheet, Spiral, mirrored,  # noqa: E402
+                                    read_sizes, snap, substrate_ring)
 from altbeam.units import micrometres  # noqa: E402
 
 # in nm
@@ -13,84 +14,13 @@ PAIR_GAP = 2000  # between the two traces of a pair (TM2.b)
 TOP_GAP = 1640  # TopMetal1 space (TM1.b)
 GAP = 2000
 KEEP = 2000  # from a spiral's IND keep-out to anything but its own leads
-RING = 600  # substrate ring, one column of contacts 220 nm in from each edge
 PAD = 6000  # Metal1 from a resistor head to the far edge of the stack on it, so that two stacks keep TM2.b
 LEAD_DROP = 6000  # TopMetal1 along a lead on TopMetal1 from the keep-out's edge, which holds its TopVia2 cuts
 TAB_OVERLAP = 1000  # strap or lane laid over a capacitor plate
 BRIDGE = 8000  # inner edge of the TopMetal1 bridge that takes inn under inp, right of the centre
-COIL_TOLERANCE = 20  # the PCell truncates half the diameter to 5 nm
 
 QAF_KEYS = ["spiral.width_um", "spiral.space_um", "spiral.diameter_um", "spiral.turns", "capacitor.side_um",
             "resistor_i.width_um", "resistor_i.length_um", "resistor_q.width_um", "resistor_q.length_um"]
-
-
-class Spiral:
-    """The inductor2 PCell draws its coil above y = 0 inside the IND octagon, whose bounding box starts at y = 0,
-    and two leads that reach 1 um below it. The pins lie on TopMetal2 for one turn and on TopMetal1 for more."""
-
-    def __init__(self, sheet, cell, coil):
-        pins = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "IND", PIN).each()), key=lambda box: box.left)
-        if len(pins) != 2:
-            raise LayoutError(f"inductor2 shows {len(pins)} lead pins, not two")
-        self.leads = pins
-        self.lead_metal = "TopMetal2" if not sheet.shapes(cell, "TopMetal2", PIN).is_empty() else "TopMetal1"
-        self.keep_out = sheet.shapes(cell, "IND")
-        self.outline = self.keep_out.bbox()
-        self.cell = cell
-
-        # The PCell raises a diameter below its least one for the turns without a word, and LVS would then
-        # read the drawn one.
-        width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
-        turns = coil["turns"]
-        expected = diameter + 2 * turns * width + 2 * (turns - 1) * (space + 10)
-        drawn = sheet.shapes(cell, "TopMetal2").bbox().width()
-        if abs(drawn - expected) > COIL_TOLERANCE:
-            raise LayoutError(f"inductor2 drew a coil {drawn / 1000:g} um across for d = {coil['diameter_um']:g} um "
-                              f"and {turns} turns, not {expected / 1000:g} um; the diameter is below the kit's least")
-
-    def put(self, sheet, trans):
-        """Places the spiral. Gives its two lead pins in the top cell, nearer the centre line first."""
-        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
-        return sorted((trans * pin for pin in self.leads), key=lambda box: abs(box.center().x))
-
-
-class Resistor:
-    def __init__(self, sheet, cell):
-        self.lower, self.upper = resistor_heads(sheet, cell)
-        self.span = self.upper.bottom - self.lower.top
-        self.pad_width = max(self.lower.width(), TRACE)
-        self.cell = cell
-
-    def put(self, sheet, across, start, lying=False):
-        """Places the resistor across the centre line across, with its lower head ending at start towards the body.
-        Lying, the resistor is mirrored about the diagonal, so that x and y change places and the lower head is the
-        left one. Draws a Metal1 pad from each head away from the body and gives the pads' far ends, each TRACE
-        long and at least TRACE wide, for the stacks: the lower or left one first."""
-        shift = pya.Trans(snap(across - self.lower.center().x), start - self.lower.top)
-        turn = pya.Trans(pya.Trans.M45 if lying else pya.Trans.R0)
-        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), turn * shift))
-        lower, upper = shift * self.lower, shift * self.upper
-        left = lower.left if lower.width() >= TRACE else snap(lower.center().x - TRACE / 2)
-        right = left + self.pad_width
-        for pad in (pya.Box(left, lower.top - PAD, right, lower.top), pya.Box(left, upper.bottom, right, upper.bottom + PAD)):
-            sheet.rect("Metal1", turn * pad)
-        return (turn * pya.Box(left, lower.top - PAD, right, lower.top - PAD + TRACE),
-                turn * pya.Box(left, upper.bottom + PAD - TRACE, right, upper.bottom + PAD))
-
-
-class Capacitor:
-    def __init__(self, sheet, cell):
-        self.plate = sheet.shapes(cell, "TopMetal1").bbox()
-        self.outline = cell.bbox()
-        self.cell = cell
-
-    def put(self, sheet, outline, mirror=False):
-        """Places the capacitor on the outline box given in the top cell, mirrored about its y axis if asked.
-        Gives its top plate."""
-        flip = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0)
-        drawn = flip * self.outline
-        trans = sheet.place(self.cell, outline.left - drawn.left, outline.bottom - drawn.bottom, mirror)
-        return trans * self.plate
 
 
 def left_of_centre(inner, outer, y_low, y_high):
@@ -134,7 +64,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     # as low as the strap from the lower capacitor allows.
     resistor_top = upper_row[1] + PAD - TRACE + resistor_i.span + PAD
     lane_low = resistor_top + GAP
-    lane_high = lane_low + resistor_q.pad_width
+    lane_high = lane_low + resistor_q.pad_width(TRACE)
     cap_low = max(upper_row[1] + TOP_GAP, lane_high - cap_height)
     half_channel = max(cap_low + cap_height, lane_high) + KEEP
     if spiral.lead_metal == "TopMetal1":
@@ -148,7 +78,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     inner_lead = (axis - offset - lead_half, axis - offset + lead_half)
     outer_lead = (axis + offset - lead_half, axis + offset + lead_half)
     lane_reach = inner_lead[0] + PAD + resistor_q.span + PAD
-    cap_inner = max(outer_lead[0] + resistor_i.pad_width, outer_lead[1], lane_reach) + GAP
+    cap_inner = max(outer_lead[0] + resistor_i.pad_width(TRACE), outer_lead[1], lane_reach) + GAP
     room_inner = cap_inner + cap_width + GAP
     half_width = max(axis + radius + KEEP, room_inner + cap_width + GAP) + RING
 
@@ -194,12 +124,12 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
         lead(sheet, spiral, leads[name][0], y_end)
 
     # R_I between the outer leads of the I spirals and the output rows
-    centre = -(outer_lead[0] + resistor_i.pad_width // 2)
-    row_stack, lead_stack = resistor_i.put(sheet, centre, upper[1] + PAD - TRACE)
+    centre = -(outer_lead[0] + resistor_i.pad_width(TRACE) // 2)
+    row_stack, lead_stack = resistor_i.put_with_pads(sheet, centre, upper[1] + PAD - TRACE, TRACE, PAD)
     sheet.stack(row_stack, "Metal1", "TopMetal2", flush=True)
     sheet.stack(lead_stack, "Metal1", "TopMetal2", flush=True)
     lead(sheet, spiral, leads["upper_i"][1], lead_stack.bottom)
-    lead_stack, row_stack = resistor_i.put(sheet, centre, lower[0] - PAD + TRACE - resistor_i.span)
+    lead_stack, row_stack = resistor_i.put_with_pads(sheet, centre, lower[0] - PAD + TRACE - resistor_i.span, TRACE, PAD)
     sheet.stack(row_stack, "Metal1", "TopMetal2", flush=True)
     sheet.stack(lead_stack, "Metal1", "TopMetal2", flush=True)
     lead(sheet, spiral, leads["lower_i"][1], lead_stack.top)
@@ -221,7 +151,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     caps = {"upper_i": upper_cap, "lower_i": flipped(upper_cap, middle),
             "upper_q": mirrored(upper_cap), "lower_q": flipped(mirrored(upper_cap), middle)}
     rooms = [room, flipped(room, middle), mirrored(room), flipped(mirrored(room), middle)]
-    plates = {name: capacitor.put(sheet, box, name.endswith("_q")) for name, box in caps.items()}
+    plates = {name: capacitor.put_in(sheet, box, name.endswith("_q")) for name, box in caps.items()}
 
     # bottom plates of the I capacitors on Metal5 lanes from the inner leads
     lane_box = left_of_centre(inner_lead[0], cap_inner + TAB_OVERLAP, *lane)
@@ -231,7 +161,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
 
     # R_Q lying in the lanes of the Q half, from the inner leads to the bottom plates
     for across in ((lane[0] + lane[1]) / 2, 2 * middle - (lane[0] + lane[1]) / 2):
-        lead_stack, plate_stack = resistor_q.put(sheet, across, inner_lead[0] + PAD, lying=True)
+        lead_stack, plate_stack = resistor_q.put_with_pads(sheet, across, inner_lead[0] + PAD, TRACE, PAD, lying=True)
         sheet.stack(lead_stack, "Metal1", "TopMetal2", flush=True)
         sheet.stack(plate_stack, "Metal1", "Metal5")
         sheet.rect("Metal5", pya.Box(plate_stack.left, plate_stack.bottom, cap_inner + TAB_OVERLAP, plate_stack.top))
@@ -247,20 +177,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     sheet.twin_stack(pya.Box(strap.left, upper[0], strap.right, upper[1]), "TopMetal1", "TopMetal2")
 
     # substrate ring
-    pieces = [
-        (2 * half_width, RING, -half_width, 0),
-        (2 * half_width, RING, -half_width, height - RING),
-        (RING, height - 2 * RING, -half_width, RING),
-        (RING, height - 2 * RING, half_width - RING, RING),
-    ]
-    for width, length, x, y in pieces:
-        sheet.place(sheet.device("ptap1", w=micrometres(width / 1000), l=micrometres(length / 1000)), x, y)
-    # The PCell's Metal1 is one contact wide and stops short where the pieces meet, so lay a wider strip over all.
-    ring = pya.Box(-half_width, 0, half_width, height).enlarged(-70, -70)
-    inner = ring.enlarged(-(RING - 140), -(RING - 140))
-    for box in (pya.Box(ring.left, ring.bottom, ring.right, inner.bottom), pya.Box(ring.left, inner.top, ring.right, ring.top),
-                pya.Box(ring.left, ring.bottom, inner.left, ring.top), pya.Box(inner.right, ring.bottom, ring.right, ring.top)):
-        sheet.rect("Metal1", box)
+    corner = substrate_ring(sheet, half_width, height)
 
     # nothing but the leads in a keep-out, nothing at all in a fine-tune room
     drawn = pya.Region()
@@ -281,7 +198,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
         box = pya.Box(row.left, row.bottom, row.left + TRACE, row.top)
         sheet.port(name, "TopMetal2", box)
         sheet.port(twin, "TopMetal2", mirrored(box))
-    sheet.port("vss", "Metal1", pya.Box(ring.left, ring.bottom, inner.left, inner.bottom))
+    sheet.port("vss", "Metal1", corner)
 
 
 def main(sizes, output):

@@ -4,7 +4,8 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import PIN, LayoutError, Sheet, mirrored, read_sizes, resistor_heads, snap, top_landing  # noqa: E402
+from altbeam.layout.drawing import (PIN, RING, Capacitor, LayoutError, Resistor, Sheet, mirrored, read_sizes,  # noqa: E402
+                                    snap, substrate_ring, top_landing)
 from altbeam.units import micrometres  # noqa: E402
 
 # in nm
@@ -13,7 +14,6 @@ BUS = 1600  # select buses under the cascode row, two rows of TopVia1 high
 GAP = 400
 CLEAR = 300  # from a device outline to the first track beside it
 IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor, over pSD.b and EXTB.c
-RING = 600  # substrate ring and rows, one column of contacts 220 nm in from each edge
 WIDE_GAP = 700  # Metal5 islands beside a capacitor sheet, which is over 10 um wide (Mn.f)
 TOP_GAP = 1640  # TopMetal1 space (TM1.b)
 BLOCK_GAP = 420  # SalBlock space (Sal.b), between neighbouring output stoppers
@@ -46,42 +46,6 @@ class Bipolar:
         centre = -self.emitter.center().x if mirror else self.emitter.center().x
         trans = sheet.place(self.cell, snap(x - centre), y, mirror)
         return {"C": trans * self.collector, "B": trans * self.base, "E": trans * self.emitter}
-
-
-class Resistor:
-    def __init__(self, sheet, cell):
-        self.lower, self.upper = resistor_heads(sheet, cell)
-        self.outline = cell.bbox()
-        self.cell = cell
-
-    def put(self, sheet, x, top):
-        """Places the resistor centred on x with its outline's top on top. Gives its heads in the top cell."""
-        shift = pya.Trans(snap(x - self.outline.center().x), top - self.outline.top)
-        sheet.place(self.cell, shift.disp.x, shift.disp.y)
-        return shift * self.lower, shift * self.upper
-
-    def stand(self, sheet, left, top):
-        """Places the resistor upright, its left head's outer edge on left and its outline's top on top.
-        Gives its left and right heads in the top cell."""
-        turn = pya.Trans(pya.Trans.R90)
-        heads = sorted((turn * self.lower, turn * self.upper), key=lambda box: box.left)
-        shift = pya.Trans(left - heads[0].left, top - (turn * self.outline).top)
-        sheet.place(self.cell, shift.disp.x, shift.disp.y, upright=True)
-        return [shift * head for head in heads]
-
-
-class Capacitor:
-    def __init__(self, sheet, cell):
-        self.mim = sheet.shapes(cell, "MIM").bbox()
-        self.plate = sheet.shapes(cell, "TopMetal1").bbox()
-        self.outline = cell.bbox()
-        self.cell = cell
-
-    def put(self, sheet, x, bottom):
-        """Places the capacitor centred on x with its bottom plate's lower edge on bottom. Gives its top plate."""
-        shift = pya.Trans(snap(x - self.outline.center().x), bottom - self.outline.bottom)
-        sheet.place(self.cell, shift.disp.x, shift.disp.y)
-        return shift * self.plate
 
 
 def column(x, y_low, y_high, width=TRACK):
@@ -325,24 +289,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     supply = sheet.rect("Metal2", pya.Box(-half_width, vcc_low, half_width, vcc_high))
 
     # substrate ring, the tail's row and the input row
-    pieces = [
-        (2 * half_width, RING, -half_width, 0),
-        (2 * half_width, RING, -half_width, height - RING),
-        (RING, height - 2 * RING, -half_width, RING),
-        (RING, height - 2 * RING, half_width - RING, RING),
-        (2 * (half_width - RING), RING, -half_width + RING, tail_row),
-        (2 * (half_width - RING), RING, -half_width + RING, input_row),
-    ]
-    for width, length, x, y in pieces:
-        sheet.place(sheet.device("ptap1", w=micrometres(width / 1000), l=micrometres(length / 1000)), x, y)
-    # The PCell's Metal1 is one contact wide and stops short where the pieces meet, so lay a wider strip over all.
-    ring = pya.Box(-half_width, 0, half_width, height).enlarged(-70, -70)
-    inner = ring.enlarged(-(RING - 140), -(RING - 140))
-    for box in (pya.Box(ring.left, ring.bottom, ring.right, inner.bottom), pya.Box(ring.left, inner.top, ring.right, ring.top),
-                pya.Box(ring.left, ring.bottom, inner.left, ring.top), pya.Box(inner.right, ring.bottom, ring.right, ring.top),
-                pya.Box(ring.left, tail_row + 70, ring.right, tail_row + RING - 70),
-                pya.Box(ring.left, input_row + 70, ring.right, input_row + RING - 70)):
-        sheet.rect("Metal1", box)
+    corner = substrate_ring(sheet, half_width, height, (tail_row, input_row))
 
     # Metal5 down to the substrate
     # The rows under the select sheet give each bypass a return a few um from the pair; the sides carry the rest.
@@ -363,7 +310,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     sheet.port("sel_neg", "TopMetal1", neg_tab)
     sheet.port("sel_dump", "TopMetal1", dump_tab)
     sheet.port("tail_bias", "Metal2", gate_pad)
-    sheet.port("vss", "Metal1", pya.Box(ring.left, ring.bottom, inner.left, inner.bottom))
+    sheet.port("vss", "Metal1", corner)
 
 
 def main(sizes, output):
