@@ -8,16 +8,17 @@ import klayout.db as db
 import pytest
 
 from altbeam import kit
+from altbeam.layout import drawing
+from altbeam.layout.qaf import QAF_KEYS
+from altbeam.layout.vga_unit import UNIT_KEYS
 from conftest import CASES, ROOT, SIZES
 
 SCRIPT = ROOT / "altbeam" / "layout" / "vga_unit.py"
 QAF_SCRIPT = ROOT / "altbeam" / "layout" / "qaf.py"
 QAF_SIZES = CASES / "qaf_sizes.json"
 OUTPUT = ROOT / "build" / "tests" / "layout"
-METALS = {8, 10, 30, 50, 67, 126, 134}
+METALS = {drawing.LAYERS[name] for name in drawing.METALS}
 KIT = kit.pdk_root() / "libs.tech" / "klayout"
-QAF_KEYS = ["spiral.width_um", "spiral.space_um", "spiral.diameter_um", "spiral.turns", "capacitor.side_um",
-            "resistor_i.width_um", "resistor_i.length_um", "resistor_q.width_um", "resistor_q.length_um"]
 
 
 def ports(cell="vga_unit"):
@@ -80,10 +81,7 @@ def test_missing_library_fails_without_gds(sizes, tmp_path):
     assert list(output.parent.glob("vga_unit.gds*")) == []
 
 
-@pytest.mark.parametrize("key", ["emitter_um", "emitter_fingers", "tail.width_um", "tail.length_um", "tail.fingers",
-                                 "bypass.side_um", "input_stopper.width_um", "input_stopper.length_um",
-                                 "damper.resistor.width_um", "damper.resistor.length_um", "damper.side_um",
-                                 "output_stopper.width_um", "output_stopper.length_um"])
+@pytest.mark.parametrize("key", UNIT_KEYS)
 def test_missing_sizes_key_fails_without_gds(sizes, tmp_path, key):
     broken = copy.deepcopy(sizes)
     *parents, last = key.split(".")

@@ -223,8 +223,10 @@ def main(sizes, output):
     sheet.write(output)
 
 
-try:
-    main(globals().get("sizes"), globals().get("output"))
-except Exception as error:
-    print(f"qaf layout failed: {type(error).__name__}: {error}", file=sys.stderr)
-    sys.exit(1)
+# KLayout runs the script as __main__, and a test imports it only for QAF_KEYS.
+if __name__ == "__main__":
+    try:
+        main(globals().get("sizes"), globals().get("output"))
+    except Exception as error:
+        print(f"qaf layout failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

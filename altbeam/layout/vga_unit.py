@@ -338,8 +338,10 @@ def main(sizes, output):
     sheet.write(output)
 
 
-try:
-    main(globals().get("sizes"), globals().get("output"))
-except Exception as error:
-    print(f"vga_unit layout failed: {type(error).__name__}: {error}", file=sys.stderr)
-    sys.exit(1)
+# KLayout runs the script as __main__, and a test imports it only for UNIT_KEYS.
+if __name__ == "__main__":
+    try:
+        main(globals().get("sizes"), globals().get("output"))
+    except Exception as error:
+        print(f"vga_unit layout failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
