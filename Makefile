@@ -1,15 +1,22 @@
 DESIGN ?= k24
+DESIGN_FILE ?= designs/$(DESIGN).toml
+NAME := $(basename $(notdir $(DESIGN_FILE)))
 PYTHON ?= python3
 KLAYOUT ?= klayout
-BUILD := build
+FOLDER := build/$(NAME)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-SIZES := $(BUILD)/$(DESIGN)/sizes.json
-NETLISTS := $(BUILD)/netlists/vga_unit.spice $(BUILD)/netlists/qaf.spice
-LAYOUTS := $(BUILD)/gds/vga_unit.gds $(BUILD)/gds/qaf.gds
+
+CELLS := vga_unit qaf
+# cells with inductor2 spirals, which signoff's Magic extraction refuses
 SPIRAL_CELLS := qaf
-EXTRACTED := $(SPIRAL_CELLS:%=$(BUILD)/extracted/%.spice)
-BENCHES := $(BUILD)/benches/vga_unit_tb_states.spice $(BUILD)/benches/vga_unit_tb_stability.spice \
-	$(BUILD)/benches/qaf_tb_ac.spice $(BUILD)/benches/qaf_tb_stability.spice
+MAGIC_CELLS := $(filter-out $(SPIRAL_CELLS),$(CELLS))
+SIZES := $(FOLDER)/sizes.json
+PARAMS := $(FOLDER)/bench_params.spice
+NETLISTS := $(CELLS:%=$(FOLDER)/netlists/%.spice)
+LAYOUTS := $(CELLS:%=$(FOLDER)/gds/%.gds)
+EXTRACTED := $(CELLS:%=$(FOLDER)/extracted/%.spice)
+BENCHES := $(addprefix $(FOLDER)/benches/,vga_unit_tb_states.spice vga_unit_tb_stability.spice \
+	qaf_tb_ac.spice qaf_tb_stability.spice)
 
 export PDK := ihp-sg13g2
 
@@ -26,36 +33,46 @@ test-requirements: requirements
 
 size: $(SIZES)
 
-$(SIZES) $(NETLISTS) $(BUILD)/$(DESIGN)/bench_params.spice &: designs/$(DESIGN).toml models/inductor2.lib \
-		$(filter-out altbeam/requirements.py,$(wildcard altbeam/*.py altbeam/templates/*)) | requirements
-	$(PYTHON) -m altbeam size designs/$(DESIGN).toml
+$(SIZES) $(NETLISTS) $(PARAMS) &: $(DESIGN_FILE) models/inductor2.lib \
+		$(filter-out altbeam/requirements.py,$(wildcard altbeam/*.py altbeam/blocks/*.py altbeam/templates/*)) \
+		| requirements
+	$(PYTHON) -m altbeam size $(DESIGN_FILE)
 
 netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: altbeam/layout/%.py altbeam/layout/drawing.py $(SIZES)
-	mkdir -p $(BUILD)/gds
+$(FOLDER)/gds/%.gds: altbeam/layout/%.py altbeam/layout/drawing.py $(SIZES)
+	mkdir -p $(@D)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r $< -rd sizes=$(SIZES) -rd output=$@
 
-# cells with inductor2 spirals, which signoff's Magic extraction refuses
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlists/%.spice altbeam/extraction.py \
-		altbeam/templates/extraction.tcl.j2 | requirements
-	$(PYTHON) -m altbeam.extraction $* --gds $(BUILD)/gds/$*.gds --schematic $(BUILD)/netlists/$*.spice \
-		--output $@ --parasitics c --work $(BUILD)/extraction/$*
+$(SPIRAL_CELLS:%=$(FOLDER)/extracted/%.spice): $(FOLDER)/extracted/%.spice: $(FOLDER)/gds/%.gds \
+		$(FOLDER)/netlists/%.spice altbeam/extraction.py altbeam/spice.py altbeam/layout/drawing.py \
+		altbeam/templates/extraction.tcl.j2 \
+		| requirements
+	$(PYTHON) -m altbeam.extraction $* --gds $(FOLDER)/gds/$*.gds --schematic $(FOLDER)/netlists/$*.spice \
+		--output $@ --parasitics c --work $(FOLDER)/extraction/$*
+
+# signoff's own extraction, the one it judges, which it writes into build/extracted
+$(MAGIC_CELLS:%=$(FOLDER)/extracted/%.spice): $(FOLDER)/extracted/%.spice: $(FOLDER)/gds/%.gds \
+		$(FOLDER)/netlists/%.spice signoff/phase_shifter.toml
+	signoff extract signoff/phase_shifter.toml -D design=$(NAME) $*
+	mkdir -p $(@D)
+	mv build/extracted/$*.spice $@
 
 benches: $(BENCHES)
 
-$(BUILD)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wildcard xschem/*.sym)
-	mkdir -p $(BUILD)/benches $(HOME)/.xschem
-	cd xschem && xschem --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x \
-		-o $(CURDIR)/$(BUILD)/benches -N $*.spice tb/$*.sch
+$(FOLDER)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wildcard xschem/*.sym)
+	mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem --rcfile xschemrc --tcl 'set undo_type memory; set altbeam_design $(NAME)' -n -s -q -x \
+		-o $(CURDIR)/$(@D) -N $*.spice tb/$*.sch
 
-typical: $(BENCHES) $(SIZES) $(NETLISTS)
-	$(PYTHON) -m altbeam bench vga_unit_tb_states --corner typical
-	$(PYTHON) -m altbeam bench qaf_tb_ac --corner typical
+# the benches of the main command on the netlists that signoff judges
+typical: $(BENCHES) $(EXTRACTED) $(PARAMS)
+	$(PYTHON) -m altbeam bench vga_unit_tb_states --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam bench qaf_tb_ac --design $(NAME) --corner typical
 
 test: size layouts extracted benches | test-requirements
 	$(PYTHON) -m pytest -q tests
@@ -64,8 +81,8 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 signoff: $(LAYOUTS) $(EXTRACTED) $(BENCHES) $(NETLISTS)
-	signoff run signoff/phase_shifter.toml
+	signoff run signoff/phase_shifter.toml -D design=$(NAME)
 	signoff run signoff/efuse_bank.toml
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf build

@@ -1,16 +1,12 @@
 from pathlib import Path
 
-from . import kit, spice
-
-NETLISTS = kit.ROOT / "build" / "netlists"
-SPIRAL_LIBRARY = kit.ROOT / "models" / "inductor2.lib"
-BENCHES = kit.ROOT / "build" / "benches"
+from . import blocks, kit, spice, spiral
 
 
-def header(corner_name):
-    entry = kit.corner(corner_name)
+def header(corner_name, limits):
+    entry = kit.corner(corner_name, limits)
     lines = kit.model_lines(entry)
-    lines.append(f".include {SPIRAL_LIBRARY}")
+    lines.append(f".include {spiral.LIBRARY}")
     lines.append(f".param vdd={entry['vdd']}")
     for name, value in entry.get("params", {}).items():
         lines.append(f".param {name}={value}")
@@ -29,23 +25,25 @@ def compose(deck, header_lines, cells):
     for cell in cells:
         path = Path(cell)
         if not path.is_file():
-            raise spice.SpiceError(f"{path}: no such netlist; run altbeam size first")
+            raise spice.SpiceError(f"{path}: no such netlist; run make first")
         body.append(f".include {path.resolve()}")
     body.extend(lines[1:])
     return "\n".join(body) + "\n"
 
 
-def assemble(deck, corner_name, cells):
-    """The plain-run form of a netlisted bench: the corner's models and the cells after the title."""
-    return compose(deck, header(corner_name), cells)
+def netlists(folder, extracted):
+    """Each cell's netlist, the extracted ones as signoff judges them or the schematic ones."""
+    kind = "extracted" if extracted else "netlists"
+    return {cell: Path(folder) / kind / f"{cell}.spice" for cell in blocks.cells()}
 
 
-def log(name, corner_name, folder):
-    return Path(folder) / f"{name}_{corner_name}" / f"{name}.log"
+def work(name, corner_name, folder):
+    return Path(folder) / "benches" / f"{name}_{corner_name}"
 
 
-def run(name, corner_name, folder, cells=None, deck=None):
-    deck = Path(deck) if deck else BENCHES / f"{name}.spice"
-    cells = cells if cells is not None else sorted(NETLISTS.glob("*.spice"))
-    text = assemble(deck, corner_name, cells)
-    return spice.run(text, log(name, corner_name, folder).parent, name)
+def run(name, corner_name, folder, cells, work_folder=None):
+    """The plain run of a netlisted bench of the design folder, at a corner of its block's limits file."""
+    limits = blocks.owner(blocks.bench_cell(name)).LIMITS
+    deck = Path(folder) / "benches" / f"{name}.spice"
+    text = compose(deck, header(corner_name, limits), cells)
+    return spice.run(text, work_folder or work(name, corner_name, folder), name)

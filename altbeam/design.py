@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -6,8 +7,9 @@ class DesignError(Exception):
     pass
 
 
-# every key of a design file, with its type and the open interval it must lie in
-SCHEMA = {
+# Each key of a design file with its type and the open interval it must lie in. A nested table
+# has its own keys, and a function reads a table whose keys are free.
+COMMON = {
     "design": {
         "name": (str, None),
         "f0_ghz": (float, (1.0, 200.0)),
@@ -19,76 +21,77 @@ SCHEMA = {
         "select_on_v": (float, (0.5, 5.0)),
         "select_off_v": (float, (0.0, 5.0)),
     },
-    "unit": {
-        "gm_ms": (float, (0.1, 1000.0)),
-        "ft_ratio_min": (float, (1.0, 50.0)),
-        "tail_length_um": (float, (0.13, 10.0)),
-        "tail_finger_um": (float, (0.15, 10.0)),
-        "tail_vds_v": (float, (0.05, 1.0)),
-        "tail_vds_min_v": (float, (0.05, 1.0)),
-        "bypass_ohm": (float, (0.1, 1000.0)),
-        "input_stopper_ohm": (float, (1.0, 1000.0)),
-        "output_stopper_ohm": (float, (1.0, 1000.0)),
-        "damper_ohm": (float, (1.0, 1000.0)),
-        "damper_ff": (float, (10.0, 2000.0)),
-        "resistor_length_um": (float, (0.4, 20.0)),
-        "output_swing_v": (float, (0.05, 1.5)),
-        "trough_vce_v": (float, (0.1, 1.5)),
-    },
     "stability": {
         "driver_ohm": (float, (1.0, 1e6)),
         "bypass_branch_ph": (float, (0.1, 1000.0)),
         "damper_branch_ph": (float, (0.1, 1000.0)),
         "tail_branch_ph": (float, (0.1, 1000.0)),
     },
-    "qaf": {
-        "units_per_output": (int, (0, 20)),
-        "base_wiring_ff": (float, (-50.0, 50.0)),
-        "base_wiring_us": (float, (-1000.0, 1000.0)),
-        "capacitance_least_ff": (float, (10.0, 5000.0)),
-        "capacitance_most_ff": (float, (10.0, 5000.0)),
-        "capacitance_steps": (int, (1, 200)),
-        "resistance_least_ohm": (float, (1.0, 1000.0)),
-        "resistor_length_um": (float, (0.4, 20.0)),
-        "band_low_ghz": (float, (1.0, 200.0)),
-        "band_high_ghz": (float, (1.0, 200.0)),
-        "band_quadrature_deg": (float, (0.1, 45.0)),
-    },
-    "spiral": {
-        "width_um": (float, (2.0, 30.0)),
-        "space_um": (float, (2.0, 30.0)),
-        "turns": (int, (0, 10)),
-        "diameter_most_um": (float, (10.0, 300.0)),
-    },
 }
 
-
-# nodes of the qaf template that [wiring] may name, vss among them
-WIRING_NODES = ("inp", "inn", "ip", "in", "qp", "qn", "i_pos_mid", "i_neg_mid", "q_pos_mid", "q_neg_mid", "vss")
-
-
-def wiring_table(raw, path):
-    """[wiring]: capacitance in fF between two qaf nodes, keyed FIRST-SECOND."""
-    table = raw.get("wiring")
-    if not isinstance(table, dict):
-        raise DesignError(f"{path}: missing table [wiring]")
-    pairs = {}
-    for key, value in table.items():
-        ends = key.split("-")
-        if len(ends) != 2 or any(end not in WIRING_NODES for end in ends) or ends[0] == ends[1]:
-            raise DesignError(f"{path}: key wiring.{key} does not name two nodes of the qaf cell")
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise DesignError(f"{path}: key wiring.{key} must be a number, not {value!r}")
-        if not 0 < value < 1000:
-            raise DesignError(f"{path}: key wiring.{key} = {value} lies outside (0, 1000)")
-        pair = tuple(sorted(ends))
-        if pair in pairs:
-            raise DesignError(f"{path}: key wiring.{key} names a pair twice")
-        pairs[pair] = float(value)
-    return pairs
+BUILD = Path(__file__).resolve().parent.parent / "build"
+DEFAULT = "k24"
+# the design's build folder takes its name
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_-]*")
 
 
-def load(path):
+def folder(name, build=BUILD):
+    if not NAME.fullmatch(name):
+        raise DesignError(f"the design name {name!r} is not a plain file name")
+    return Path(build) / name
+
+
+def schema(blocks):
+    tables = dict(COMMON)
+    for block in blocks:
+        for section, keys in getattr(block, "SCHEMA", {}).items():
+            if section in tables:
+                raise DesignError(f"the design-file section [{section}] has two owners")
+            tables[section] = keys
+    return tables
+
+
+def value(table, key, kind, interval, name, path):
+    if key not in table:
+        raise DesignError(f"{path}: missing key {name}")
+    found = table[key]
+    if kind is float:
+        if isinstance(found, bool) or not isinstance(found, (int, float)):
+            raise DesignError(f"{path}: key {name} must be a number, not {found!r}")
+        found = float(found)
+    elif kind is int:
+        if isinstance(found, bool) or not isinstance(found, int):
+            raise DesignError(f"{path}: key {name} must be a whole number, not {found!r}")
+    elif not isinstance(found, kind) or not found:
+        raise DesignError(f"{path}: key {name} must be a non-empty string")
+    if interval is not None:
+        low, high = interval
+        if not low < found < high:
+            raise DesignError(f"{path}: key {name} = {found} lies outside ({low}, {high})")
+    return found
+
+
+def section(table, keys, name, path):
+    if callable(keys):
+        return keys(table, name, path)
+    for key in table:
+        if key not in keys:
+            raise DesignError(f"{path}: unknown key {name}.{key}")
+    values = {}
+    for key, kind in keys.items():
+        inner = f"{name}.{key}"
+        if isinstance(kind, dict) or callable(kind):
+            if not isinstance(table.get(key), dict):
+                raise DesignError(f"{path}: missing table [{inner}]")
+            values[key] = section(table[key], kind, inner, path)
+        else:
+            values[key] = value(table, key, *kind, inner, path)
+    return values
+
+
+def load(path, blocks=None):
+    if blocks is None:
+        from .blocks import BLOCKS as blocks
     path = Path(path)
     try:
         text = path.read_text()
@@ -99,52 +102,33 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})")
 
+    # the file's tables in its own order, then the first that it lacks
+    tables = schema(blocks)
     design = {}
-    for section, keys in SCHEMA.items():
-        table = raw.get(section)
+    for name, table in raw.items():
+        if name not in tables:
+            raise DesignError(f"{path}: unknown table [{name}]")
         if not isinstance(table, dict):
-            raise DesignError(f"{path}: missing table [{section}]")
-        for key in table:
-            if key not in keys:
-                raise DesignError(f"{path}: unknown key {section}.{key}")
-        values = {}
-        for key, (kind, interval) in keys.items():
-            name = f"{section}.{key}"
-            if key not in table:
-                raise DesignError(f"{path}: missing key {name}")
-            value = table[key]
-            if kind is float:
-                if isinstance(value, bool) or not isinstance(value, (int, float)):
-                    raise DesignError(f"{path}: key {name} must be a number, not {value!r}")
-                value = float(value)
-            elif kind is int:
-                if isinstance(value, bool) or not isinstance(value, int):
-                    raise DesignError(f"{path}: key {name} must be a whole number, not {value!r}")
-            elif not isinstance(value, kind) or not value:
-                raise DesignError(f"{path}: key {name} must be a non-empty string")
-            if interval is not None:
-                low, high = interval
-                if not low < value < high:
-                    raise DesignError(f"{path}: key {name} = {value} lies outside ({low}, {high})")
-            values[key] = value
-        design[section] = values
-    design["wiring"] = wiring_table(raw, path)
-    for section in raw:
-        if section not in SCHEMA and section != "wiring":
-            raise DesignError(f"{path}: unknown table [{section}]")
+            raise DesignError(f"{path}: {name} must be a table")
+        design[name] = section(table, tables[name], name, path)
+    for name in tables:
+        if name not in design:
+            raise DesignError(f"{path}: missing table [{name}]")
 
-    unit = design["unit"]
-    if unit["tail_vds_v"] < unit["tail_vds_min_v"]:
-        raise DesignError(f"{path}: key unit.tail_vds_v is below unit.tail_vds_min_v")
+    # the name is the build folder's, so it must be the file's own
+    name = design["design"]["name"]
+    if not NAME.fullmatch(name):
+        raise DesignError(f"{path}: design.name = {name!r} is not a plain file name")
+    if name != path.stem:
+        raise DesignError(f"{path}: design.name = {name!r} differs from the file's name, {path.stem!r}")
+
     supply = design["supply"]
     if supply["select_off_v"] >= supply["select_on_v"]:
         raise DesignError(f"{path}: key supply.select_off_v must lie below supply.select_on_v")
     if supply["select_on_v"] >= supply["vcc_v"]:
         raise DesignError(f"{path}: key supply.select_on_v = {supply['select_on_v']} must lie below "
                           f"supply.vcc_v = {supply['vcc_v']}, or the on cascodes saturate")
-    qaf = design["qaf"]
-    if qaf["capacitance_least_ff"] >= qaf["capacitance_most_ff"]:
-        raise DesignError(f"{path}: key qaf.capacitance_least_ff must lie below qaf.capacitance_most_ff")
-    if not qaf["band_low_ghz"] < design["design"]["f0_ghz"] < qaf["band_high_ghz"]:
-        raise DesignError(f"{path}: design.f0_ghz must lie between qaf.band_low_ghz and qaf.band_high_ghz")
+    for block in blocks:
+        if hasattr(block, "check"):
+            block.check(design, path)
     return design

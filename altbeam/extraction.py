@@ -13,14 +13,15 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit, netlist, spice
+from .layout.drawing import DRAWING, LAYERS, PIN
 
 SPIRAL = "inductor2"
 # the class that the kit's LVS deck gives an inductor2, and the prefix of every inductor class it has
 DECK_CLASS = "inductor"
-# gds layer and datatype: IND pin, and the top-metal pins under it with the Magic types that carry them
-IND_PIN = (27, 2)
-TOP_PINS = {(134, 2): "metal7,via6", (126, 2): "metal6,via5,via6"}
-TEXT = (63, 0)
+# pin layers, with the Magic types of the top-metal pins under the IND pin
+IND_PIN = (LAYERS["IND"], PIN)
+TOP_PINS = {(LAYERS["TopMetal2"], PIN): "metal7,via6", (LAYERS["TopMetal1"], PIN): "metal6,via5,via6"}
+TEXT = (LAYERS["TEXT"], DRAWING)
 TIMEOUT_S = 600
 # The kit's deck read one-turn spirals exactly, and two turns of d = 60 um with s 3 nm short and d 26 nm long.
 # Two turns of d = 25 um came out as d = 34.122 um, a misreading that this bound has to catch.
@@ -33,8 +34,6 @@ INSTANCE = re.compile(r"^\*\s*device instance \$(\d+) (\S+) \*(\S+) (\S+),(\S+) 
 PIN_LINE = re.compile(r"^pin (\d+):(.*)$")
 RNODE = re.compile(r'^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)\b')
 SCALE = re.compile(r"^scale \S+ \S+ (\S+)")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnumk]?)", re.IGNORECASE)
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 # extresist names the pieces of a net NET.n3 or NET.t0, and drops the # of Magic's own names
 PIECE = re.compile(r"\.[nt]\d+$")
 BODY = re.compile(r'^device rsubckt (\S+) .*?"([^"]+)" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"')
@@ -49,38 +48,15 @@ class ExtractionError(Exception):
     pass
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def value(text, source):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ExtractionError(f"{source}: unreadable value {text!r}")
-    number = float(match.group(1)) * SUFFIX[match.group(2).lower()]
-    if not math.isfinite(number):
-        raise ExtractionError(f"{source}: value {text!r} is not finite")
-    return number
-
-
 def wiring_capacitance(text, source="netlist"):
     """Sum of the netlist's C elements in farads."""
     total = 0.0
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         if line[0] in "Cc":
             words = line.split()
             if len(words) < 4:
                 raise ExtractionError(f"{source}: unreadable capacitor {line!r}")
-            total += value(words[3], source)
+            total += spice.value(words[3], source)
     return total
 
 
@@ -93,30 +69,21 @@ def read_text(path, what):
         raise ExtractionError(f"cannot read the {what} {path} ({reason})") from None
 
 
-def positional(words):
-    found = []
-    for word in words:
-        if "=" in word or word.lower() == "params:":
-            break
-        found.append(word)
-    return found
-
-
 def read_schematic(path, cell):
     """The ports of cell and the (P, M) nets of each of its inductor2 instances."""
     ports = None
     spirals = []
-    for line in logical_lines(read_text(path, "schematic")):
+    for line in spice.logical_lines(read_text(path, "schematic")):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and words[1:2] == [cell]:
-            ports = positional(words[2:])
+            ports = spice.positional(words[2:])
             if not ports:
                 raise ExtractionError(f"{path}: .subckt {cell} has no ports")
         elif ports is not None and keyword == ".ends":
             return ports, spirals
         elif ports is not None and keyword[0] == "x":
-            names = positional(words)
+            names = spice.positional(words)
             if names[-1] == SPIRAL and len(names) == 5:
                 spirals.append(tuple(names[1:3]))
     if ports is None:
@@ -249,7 +216,7 @@ def deck_geometry(words, source, number):
     missing = [key for key in ("w", "s", "d", "nr_r") if key not in parameters]
     if missing:
         raise ExtractionError(f"{source}: inductor ${number} has no {', '.join(missing)}")
-    lengths = [round(value(parameters[key], source) * 1e6, 6) for key in ("w", "s", "d")]
+    lengths = [round(spice.value(parameters[key], source) * 1e6, 6) for key in ("w", "s", "d")]
     if not parameters["nr_r"].isdigit():
         raise ExtractionError(f"{source}: inductor ${number} has turns {parameters['nr_r']!r}")
     return Geometry(*lengths, int(parameters["nr_r"]))
@@ -272,7 +239,7 @@ def read_report(text, source, cell):
         if not match:
             raise ExtractionError(f"{source}:{index + 1}: unreadable device comment {line!r}")
         number, kind = match.group(1), match.group(6)
-        x, y = (value(match.group(group), source) for group in (4, 5))
+        x, y = (spice.value(match.group(group), source) for group in (4, 5))
         if not kind.lower().startswith(DECK_CLASS):
             continue
         following = lines[index + 1].split() if index + 1 < len(lines) else []
@@ -350,7 +317,7 @@ def read_magic(path, cell):
     """The ports and the element lines of Magic's flat netlist."""
     ports = None
     body = []
-    for line in logical_lines(read_text(path, "Magic netlist")):
+    for line in spice.logical_lines(read_text(path, "Magic netlist")):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -387,7 +354,7 @@ def capacitors(body, source):
             words = line.split()
             if len(words) < 4:
                 raise ExtractionError(f"{source}: unreadable capacitor {line!r}")
-            found.append((index, words[0], words[1], words[2], value(words[3], source)))
+            found.append((index, words[0], words[1], words[2], spice.value(words[3], source)))
     return found
 
 
@@ -449,7 +416,7 @@ def spread_bodies(body, bodies, ports, source):
         if line[0] in "Cc":
             reached.update(words[1:3])
         elif line[0] in "Xx":
-            joined.update(positional(words)[1:-1])
+            joined.update(spice.positional(words)[1:-1])
         else:
             joined.update(words[1:3])
     floating = reached - joined
@@ -506,16 +473,24 @@ def assemble(cell, ports, body, spirals, geometries, pin_nets, substrate):
     return "\n".join(lines) + "\n"
 
 
-def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
-    times = {}
+def inputs(cell, gds, schematic, substrate):
+    """The cell's ports and the nets of its spirals in the schematic, once every input is found."""
     if not NAME.match(cell):
         raise ExtractionError(f"cell name {cell!r} is not a plain identifier")
     for tool in ("magic", "klayout"):
         if shutil.which(tool) is None:
             raise ExtractionError(f"{tool} is not on PATH")
+    if not Path(gds).is_file():
+        raise ExtractionError(f"cannot read the layout {gds} (no such file)")
     ports, expected = read_schematic(schematic, cell)
     if substrate not in ports:
         raise ExtractionError(f"the substrate net {substrate} is not a port of {cell} in {schematic}")
+    return ports, expected
+
+
+def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
+    times = {}
+    ports, expected = inputs(cell, gds, schematic, substrate)
     # a report or netlist left by an earlier run must not stand in for one that a tool failed to write
     work.mkdir(parents=True, exist_ok=True)
     for name in ("capacitance.spice", "resistance.spice", f"{cell}.ext", f"{cell}.res.ext",
@@ -600,14 +575,17 @@ def main(argv=None):
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds for each tool run")
     arguments = parser.parse_args(argv)
 
+    # The previous output stays while an input is missing, and goes once a tool runs, so that a
+    # failed run leaves no netlist of an older layout behind.
     output = Path(arguments.output)
-    output.unlink(missing_ok=True)
     work = Path(arguments.work) if arguments.work else Path("build") / "extraction" / arguments.cell
     try:
+        inputs(arguments.cell, Path(arguments.gds), Path(arguments.schematic), arguments.substrate)
+        output.unlink(missing_ok=True)
         text, spirals, times = extract(arguments.cell, Path(arguments.gds), Path(arguments.schematic),
                                        arguments.parasitics, arguments.substrate, work, arguments.timeout)
         write(output, text)
-    except (ExtractionError, kit.KitError) as error:
+    except (ExtractionError, kit.KitError, spice.SpiceError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
     print(f"wrote {output}: {spirals} {SPIRAL}, wiring capacitance {wiring_capacitance(text) * 1e15:.2f} fF")

@@ -5,7 +5,10 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "phase_shifter.limits.toml"
+
+# the corners of each delivered block
+SHIFTER = ROOT / "signoff" / "phase_shifter.limits.toml"
+FUSES = ROOT / "signoff" / "efuse_bank.limits.toml"
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -65,8 +68,14 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
-def corners(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
+def corners(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the limits file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not valid TOML ({error})") from None
     table = {}
     for corner in data.get("corner", []):
         table[corner["name"]] = corner
@@ -75,7 +84,7 @@ def corners(path=LIMITS):
     return table
 
 
-def corner(name, path=LIMITS):
+def corner(name, path):
     table = corners(path)
     if name not in table:
         raise KitError(f"unknown corner {name}; {path} has {', '.join(table)}")

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 from . import kit
@@ -12,7 +13,13 @@ class SpiceError(Exception):
     pass
 
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+VALUE = re.compile(rf"({NUMBER})([afpnumk]?)", re.IGNORECASE)
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+# a logical line and the physical lines it spans; text is None for a comment or a blank line
+Line = namedtuple("Line", "number text physical")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|no such vector|failed!|simulation interrupted|Timestep too small", re.IGNORECASE)
 
 
@@ -64,3 +71,48 @@ def need(figures, names, source):
     if missing:
         raise SpiceError(f"{source}: ngspice printed no value for {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def lines(text, source="netlist"):
+    groups = []
+    element = None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if element is None:
+                raise SpiceError(f"{source}:{number}: continuation line with nothing to continue")
+            element["physical"].append(line)
+            element["text"] += " " + stripped[1:].strip()
+            continue
+        group = {"number": number, "text": None, "physical": [line]}
+        if stripped and not stripped.startswith("*"):
+            if not (stripped[0].isalpha() or stripped[0] == "."):
+                raise SpiceError(f"{source}:{number}: unreadable line {stripped!r}")
+            group["text"] = stripped
+            element = group
+        groups.append(group)
+    return [Line(**group) for group in groups]
+
+
+def logical_lines(text, source="netlist"):
+    return [line.text for line in lines(text, source) if line.text]
+
+
+def value(text, source):
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise SpiceError(f"{source}: unreadable value {text!r}")
+    number = float(match.group(1)) * SUFFIX[match.group(2).lower()]
+    if not math.isfinite(number):
+        raise SpiceError(f"{source}: value {text!r} is not finite")
+    return number
+
+
+def positional(words):
+    """The words of an element line before its first parameter."""
+    found = []
+    for word in words:
+        if "=" in word or word.lower() == "params:":
+            break
+        found.append(word)
+    return found

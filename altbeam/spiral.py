@@ -37,6 +37,7 @@ TOP_METAL2_HEIGHT = TOP_METAL1_HEIGHT + TOP_METAL1_THICKNESS + TOP_METAL2_ISOLAT
 LEAST_WIDTH_UM = 2.0
 LEAST_SPACE_UM = 2.1
 GRID_UM = 0.005
+DIAMETER_GRID_UM = 2 * GRID_UM
 # w and d are drawn on twice the grid, and each turn's space is widened by this step
 STEP_UM = 0.01
 # the leads run from 1 um below the pins to the bottom of the innermost turn, the outermost turn starts 30 um up
@@ -52,7 +53,6 @@ BAR_CONSTANT = 0.50049
 # series of the geometric mean distance of two equal bars side by side, in powers of (width/pitch)^2
 DISTANCE_SERIES = (12.0, 60.0, 168.0, 360.0, 660.0)
 
-SKIN_FREQUENCY = 24e9
 # 8·tan(pi/8), and the area over the square of the diameter
 OCTAGON_PERIMETER = 8 * (math.sqrt(2) - 1)
 OCTAGON_AREA = 2 * (math.sqrt(2) - 1)
@@ -233,10 +233,10 @@ def resistance(geometry, frequency):
     return _resistances(geometry, frequency)[1]
 
 
-def elements(geometry, frequency=SKIN_FREQUENCY):
-    """Element values of the pi model whose skin branch meets the resistance at frequency.
-    models/inductor2.lib holds the network of SKIN_FREQUENCY."""
-    frequency = _number("frequency", frequency)
+def elements(geometry, frequency):
+    """Element values of the pi model whose skin branch meets the resistance at frequency, the
+    design's f0, which the bench parameters give models/inductor2.lib as inductor2_skin_frequency."""
+    frequency = _number("skin frequency", frequency)
     shape = _shape(geometry)
     n, w, d = shape["n"], shape["w"], shape["d"]
     omega = 2 * math.pi * frequency
@@ -269,10 +269,10 @@ def elements(geometry, frequency=SKIN_FREQUENCY):
     )
 
 
-def admittance(geometry, frequency):
+def admittance(geometry, frequency, skin_frequency):
     """Two-port admittance matrix of the .lib network with bn grounded, ports p and m."""
     frequency = _number("frequency", frequency)
-    values = elements(geometry)
+    values = elements(geometry, skin_frequency)
     jw = 2j * math.pi * frequency
     skin = 1 / (1 / values.skin_resistance + 1 / (jw * values.skin_inductance))
     series = 1 / (values.resistance + jw * values.inductance + skin) + jw * values.series_capacitance
@@ -281,14 +281,14 @@ def admittance(geometry, frequency):
     return np.array([[series + shunt, -series], [-series, series + shunt]], dtype=complex)
 
 
-def quality(geometry, frequency):
+def quality(geometry, frequency, skin_frequency):
     """Q seen from one port with the other grounded."""
-    impedance = 1 / admittance(geometry, frequency)[0, 0]
+    impedance = 1 / admittance(geometry, frequency, skin_frequency)[0, 0]
     return impedance.imag / impedance.real
 
 
 def _diameter_grid(value_um):
-    return math.ceil(round(value_um / (2 * GRID_UM), 6))
+    return math.ceil(round(value_um / DIAMETER_GRID_UM, 6))
 
 
 def pick(target_h, width_um, space_um, turns):
@@ -297,7 +297,7 @@ def pick(target_h, width_um, space_um, turns):
     width = _number("width", width_um)
     space = _number("space", space_um)
     turns = _turns(turns)
-    step = 2 * GRID_UM
+    step = DIAMETER_GRID_UM
 
     def geometry(index):
         return Geometry(width, space, round(index * step, 2), turns)

@@ -1,24 +1,32 @@
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
-from . import extraction
-from .design import WIRING_NODES
-
-PORTS = ("inp", "inn", "ip", "in", "qp", "qn", "vss")
-# the ideal differential drive holds inp and inn, so these pairs cannot move the balance
-DRIVEN = {frozenset(pair) for pair in (("inp", "vss"), ("inn", "vss"), ("inp", "inn"))}
-# inner node of each branch: the two devices that meet there and the output the second one reaches
-INNER = {
-    ("inductor2", "rppd", "ip"): "i_pos_mid",
-    ("inductor2", "rppd", "in"): "i_neg_mid",
-    ("rppd", "cap_cmim", "qp"): "q_pos_mid",
-    ("rppd", "cap_cmim", "qn"): "q_neg_mid",
-}
+from . import blocks, netlist, spice
 
 
 class WiringError(Exception):
     pass
+
+
+def describe(cell):
+    try:
+        return blocks.description("WIRING", cell)
+    except blocks.BlockError as error:
+        raise WiringError(str(error)) from None
+
+
+def template_devices(cell):
+    """(model, terminal nets) of each device line of the cell's template."""
+    path = netlist.TEMPLATES / f"{cell}.spice.j2"
+    found = []
+    for line in spice.logical_lines(path.read_text(), path):
+        words = line.split()
+        if words[0][0] in "Xx":
+            terminals = spice.positional(words)
+            found.append((terminals[-1].lower(), terminals[1:-1]))
+    return found
 
 
 def devices(lines, source):
@@ -30,19 +38,19 @@ def devices(lines, source):
             if len(words) < 4:
                 raise WiringError(f"{source}: unreadable capacitor {line!r}")
             try:
-                farads = extraction.value(words[3], source)
-            except extraction.ExtractionError as error:
-                raise WiringError(str(error))
+                farads = spice.value(words[3], source)
+            except spice.SpiceError as error:
+                raise WiringError(str(error)) from None
             capacitors.append((words[1], words[2], farads))
         elif line[0] in "Xx":
-            terminals = extraction.positional(words)
+            terminals = spice.positional(words)
             found.append((terminals[-1].lower(), terminals[1:-1]))
         else:
             raise WiringError(f"{source}: unexpected element {line!r}")
     return found, capacitors
 
 
-def inner_names(found, source):
+def inner_names(found, description, source):
     """Template names of the extraction's inner nodes, from the devices that meet at each."""
     touching = {}
     for model, terminals in found:
@@ -50,10 +58,10 @@ def inner_names(found, source):
             touching.setdefault(node, []).append((model, terminals))
     names = {}
     for node, attached in touching.items():
-        if node in PORTS:
+        if node in description["ports"]:
             continue
         models = sorted(model for model, _ in attached)
-        for (first, second, output), name in INNER.items():
+        for (first, second, output), name in description["inner"].items():
             if models != sorted([first, second]):
                 continue
             far = [terminal for model, terminals in attached if model == second
@@ -65,33 +73,51 @@ def inner_names(found, source):
     return names
 
 
-def table(path):
+def signature(model, terminals):
+    # the two ends of a device in either order, its substrate terminal after them
+    return model, frozenset(terminals[:2]), tuple(terminals[2:])
+
+
+def table(path, cell):
+    """Wiring capacitance in farads between two template nodes of the cell, keyed FIRST-SECOND."""
+    description = describe(cell)
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise WiringError(f"{path}: cannot read the extraction ({error.strerror})")
-    lines = extraction.logical_lines(text)
+        raise WiringError(f"{path}: cannot read the extraction ({error.strerror})") from None
     try:
-        start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt qaf "))
+        lines = spice.logical_lines(text, path)
+    except spice.SpiceError as error:
+        raise WiringError(str(error)) from None
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
         stop = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
     except StopIteration:
-        raise WiringError(f"{path}: no .subckt qaf with its .ends")
+        raise WiringError(f"{path}: no .subckt {cell} with its .ends") from None
     found, capacitors = devices(lines[start + 1:stop], path)
-    names = inner_names(found, path)
-    missing = sorted(set(INNER.values()) - set(names.values()))
+    names = inner_names(found, description, path)
+    missing = sorted(set(description["inner"].values()) - set(names.values()))
     if missing:
         raise WiringError(f"{path}: no node for {', '.join(missing)}")
+
+    # every device of the template, and no other
+    named = Counter(signature(model, [names.get(node, node) for node in terminals]) for model, terminals in found)
+    expected = Counter(signature(model, terminals) for model, terminals in template_devices(cell))
+    for (model, ends, rest), count in (expected - named).items():
+        raise WiringError(f"{path}: no {model} between {' and '.join(sorted(ends))} as the {cell} template has it")
+    for (model, ends, rest), count in (named - expected).items():
+        raise WiringError(f"{path}: a {model} between {' and '.join(sorted(ends))} that the {cell} template lacks")
 
     pairs = {}
     for first, second, farads in capacitors:
         ends = []
         for node in (first, second):
-            name = node if node in PORTS else names.get(node)
+            name = node if node in description["ports"] else names.get(node)
             if name is None:
-                raise WiringError(f"{path}: the node {node} is no node of the qaf template")
+                raise WiringError(f"{path}: the node {node} is no node of the {cell} template")
             ends.append(name)
-        if ends[0] == ends[1] or frozenset(ends) in DRIVEN:
+        if ends[0] == ends[1] or frozenset(ends) in description["driven"]:
             continue
         pair = "-".join(sorted(ends))
         pairs[pair] = pairs.get(pair, 0.0) + farads
@@ -99,17 +125,18 @@ def table(path):
 
 
 def lines(pairs, least_ff=0.01):
-    """The [wiring] entries of the design file, each rounded to 0.01 fF; smaller ones are left out."""
+    """The wiring entries of the design file, each rounded to 0.01 fF; smaller ones are left out."""
     return [f"{pair} = {farads * 1e15:.2f}" for pair, farads in sorted(pairs.items()) if farads * 1e15 >= least_ff]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m altbeam.wiring",
-                                     description="the [wiring] table of the design file from an extracted qaf")
+                                     description="the wiring table of the design file from an extracted cell")
     parser.add_argument("extraction")
+    parser.add_argument("--cell", required=True)
     arguments = parser.parse_args(argv)
     try:
-        report = lines(table(arguments.extraction))
+        report = lines(table(arguments.extraction, arguments.cell))
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

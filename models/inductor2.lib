@@ -18,7 +18,6 @@
 .param mu0={4e-7*pi}
 .param epsilon0=8.8541878128e-12
 .param silicon_permittivity=11.9
-.param skin_frequency=24e9
 .param sheet_c1=1.07
 .param sheet_c2=2.29
 .param sheet_c3=0.0
@@ -61,7 +60,8 @@
 .param parallel={mu0/(2*pi)*lead*(ln(lead/distance + sqrt(1 + (lead/distance)*(lead/distance))) - sqrt(1 + (distance/lead)*(distance/lead)) + distance/lead)}
 .param total_l={sheet_l + thickness_l + 2*(bar - parallel)}
 
-* resistance, direct and at skin_frequency
+* resistance, direct and at the design's f0, which the bench parameters give as inductor2_skin_frequency
+.param skin_frequency={inductor2_skin_frequency}
 .param omega={2*pi*skin_frequency}
 .param depth={sqrt(tm2_sheet*tm2_thickness/(pi*skin_frequency*mu0))}
 .param lead_depth={sqrt(lead_sheet*lead_thickness/(pi*skin_frequency*mu0))}

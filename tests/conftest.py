@@ -9,7 +9,8 @@ from altbeam import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIZES = ROOT / "build" / "k24" / "sizes.json"
+FOLDER = ROOT / "build" / "k24"
+SIZES = FOLDER / "sizes.json"
 
 
 @pytest.fixture(scope="session")

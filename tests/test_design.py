@@ -122,16 +122,16 @@ def test_band_must_hold_the_centre_frequency(design_copy):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("ip-nowhere = 1.0", r"wiring\.ip-nowhere does not name two nodes"),
-    ("ip-ip = 1.0", r"wiring\.ip-ip does not name two nodes"),
-    ("ip-vss-qp = 1.0", r"wiring\.ip-vss-qp does not name two nodes"),
-    ("vss-ip = 1.0", r"wiring\.ip-vss names a pair twice"),
-    ("qp-qn = 0.0", r"wiring\.qp-qn = 0\.0 lies outside"),
-    ("qp-qn = 'x'", r"wiring\.qp-qn must be a number"),
+    ("ip-nowhere = 1.0", r"qaf\.wiring\.ip-nowhere does not name two nodes"),
+    ("ip-ip = 1.0", r"qaf\.wiring\.ip-ip does not name two nodes"),
+    ("ip-vss-qp = 1.0", r"qaf\.wiring\.ip-vss-qp does not name two nodes"),
+    ("vss-ip = 1.0", r"qaf\.wiring\.ip-vss names a pair twice"),
+    ("qp-qn = 0.0", r"qaf\.wiring\.qp-qn = 0\.0 lies outside"),
+    ("qp-qn = 'x'", r"qaf\.wiring\.qp-qn must be a number"),
 ])
 def test_garbled_wiring_entry_is_named(design_copy, line, message):
     text = design_copy.read_text()
-    text = text.replace("[wiring]\n", "[wiring]\n" + line + "\n")
+    text = text.replace("[qaf.wiring]\n", "[qaf.wiring]\n" + line + "\n")
     if line.startswith("qp-qn"):
         text = "\n".join(entry for entry in text.splitlines() if not entry.startswith("qn-qp")) + "\n"
     design_copy.write_text(text)
@@ -141,6 +141,40 @@ def test_garbled_wiring_entry_is_named(design_copy, line, message):
 
 def test_missing_wiring_table_is_named(design_copy):
     text = design_copy.read_text()
-    design_copy.write_text(text[:text.index("[wiring]")])
-    with pytest.raises(design.DesignError, match=r"missing table \[wiring\]"):
+    design_copy.write_text(text[:text.index("[qaf.wiring]")])
+    with pytest.raises(design.DesignError, match=r"missing table \[qaf\.wiring\]"):
         design.load(design_copy)
+
+
+def test_spiral_turns_too_wide_for_the_diameter_bound_are_named(design_copy):
+    # two turns of 5 um at 2.1 um space are at least 50.585 um across
+    text = design_copy.read_text().replace("turns = 1", "turns = 2")
+    design_copy.write_text(text.replace("diameter_most_um = 150.0", "diameter_most_um = 50.58"))
+    with pytest.raises(design.DesignError, match=r"qaf\.spiral\.turns = 2 turns is 50\.59 um across"):
+        design.load(design_copy)
+    design_copy.write_text(text.replace("diameter_most_um = 150.0", "diameter_most_um = 50.59"))
+    assert design.load(design_copy)["qaf"]["spiral"]["turns"] == 2
+
+
+@pytest.mark.parametrize("name, message", [
+    ("../escaped", "is not a plain file name"),
+    ("k24/escaped", "is not a plain file name"),
+    ("k25", "differs from the file's name"),
+])
+def test_design_name_must_be_the_plain_file_name(tmp_path, design_copy, name, message):
+    design_copy.write_text(design_copy.read_text().replace('name = "k24"', f'name = "{name}"'))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(design_copy)
+    build = tmp_path / "work" / "build"
+    result = subprocess.run([sys.executable, "-m", "altbeam", "size", str(design_copy), "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "work").exists()
+
+
+def test_build_folder_name_must_be_plain():
+    assert design.folder("k24", "build").as_posix() == "build/k24"
+    for name in ("..", "../escaped", "", ".hidden"):
+        with pytest.raises(design.DesignError, match="not a plain file name"):
+            design.folder(name)

@@ -7,8 +7,8 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from altbeam import extraction, kit
-from conftest import CASES, ROOT, SIZES
+from altbeam import extraction, kit, spice
+from conftest import CASES, FOLDER, ROOT, SIZES
 
 OUTPUT = ROOT / "build" / "tests" / "extraction"
 KIT = kit.pdk_root() / "libs.tech" / "klayout"
@@ -57,7 +57,7 @@ def signoff_vga(sizes):
     config = folder / "signoff.toml"
     config.write_text(f'include = "{ROOT / "signoff" / "phase_shifter.limits.toml"}"\n'
                       'name = "extraction_test"\n\n[[cell]]\nname = "vga_unit"\n'
-                      f'layout = "{gds.relative_to(ROOT)}"\nschematic = "build/netlists/vga_unit.spice"\n'
+                      f'layout = "{gds.relative_to(ROOT)}"\nschematic = "{(FOLDER / "netlists" / "vga_unit.spice").relative_to(ROOT)}"\n'
                       f'ports = "{vga_ports()}"\nparasitics = "rc"\n')
     run = subprocess.run(["signoff", "extract", str(config), "vga_unit"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -73,7 +73,7 @@ def one_spiral():
 def test_wiring_capacitance_of_vga_unit_agrees_with_signoff(signoff_vga, parasitics):
     gds, reference = signoff_vga
     output = OUTPUT / "vga_unit" / f"vga_unit_{parasitics}.spice"
-    run = generate("vga_unit", gds, ROOT / "build" / "netlists" / "vga_unit.spice", output, "--parasitics", parasitics)
+    run = generate("vga_unit", gds, FOLDER / "netlists" / "vga_unit.spice", output, "--parasitics", parasitics)
     assert run.returncode == 0, run.stderr
     text = output.read_text()
     assert text.splitlines()[1] == f".subckt vga_unit {vga_ports()}"
@@ -146,13 +146,21 @@ def test_pin_without_net_fails(tmp_path):
 
 
 @pytest.mark.parametrize("missing, what", [("gds", "layout"), ("schematic", "schematic")])
-def test_missing_input_fails_and_leaves_no_output(tmp_path, one_spiral, missing, what):
+def test_missing_input_fails_and_keeps_the_previous_output(tmp_path, one_spiral, missing, what):
     output = tmp_path / "one_spiral.spice"
-    output.write_text("stale\n")
+    output.write_text("previous\n")
     paths = {"gds": one_spiral, "schematic": SPIRAL_SCHEMATIC, missing: tmp_path / f"absent.{missing}"}
     run = generate("one_spiral", paths["gds"], paths["schematic"], output)
     assert run.returncode != 0
     assert f"cannot read the {what} {paths[missing]}" in run.stderr
+    assert output.read_text() == "previous\n"
+
+
+def test_failed_tool_run_leaves_no_output(tmp_path, one_spiral):
+    output = tmp_path / "one_spiral.spice"
+    output.write_text("previous\n")
+    run = generate("one_spiral", one_spiral, SPIRAL_SCHEMATIC, output, "--timeout", "0.5")
+    assert run.returncode != 0
     assert not output.exists()
 
 
@@ -258,7 +266,7 @@ def test_pair_missing_from_the_resistance_run_is_put_back():
 
 
 def test_unreadable_capacitor_fails():
-    with pytest.raises(extraction.ExtractionError, match="unreadable value '2x'"):
+    with pytest.raises(spice.SpiceError, match="unreadable value '2x'"):
         extraction.wiring_capacitance("C0 a b 2x\n", "case")
 
 

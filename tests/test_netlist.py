@@ -5,7 +5,7 @@ import jinja2
 import pytest
 
 from altbeam import netlist
-from conftest import ROOT
+from conftest import FOLDER, ROOT
 
 
 def devices(text):
@@ -20,7 +20,7 @@ def devices(text):
 
 def test_every_device_carries_its_size(sizes):
     unit = sizes["unit"]
-    table = devices((ROOT / "build" / "netlists" / "vga_unit.spice").read_text())
+    table = devices((FOLDER / "netlists" / "vga_unit.spice").read_text())
     assert sorted(table) == sorted([f"XQ{n}" for n in range(1, 9)] + ["XM1"] + [f"XC{n}" for n in range(1, 8)]
                                    + [f"XR{n}" for n in range(1, 10)])
     for n in range(1, 9):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from altbeam import qaf, spice, unit_cell
+from altbeam import devices, spice
+from altbeam.blocks import qaf
 from altbeam.runner import SizingError
 from conftest import CASES
 
@@ -108,22 +109,22 @@ def test_worst_vector_picks_either_extreme():
 
 
 def test_resistor_width_interpolates_in_conductance():
-    assert qaf.resistor_width(TABLE, 100.0) == pytest.approx(2.0)
-    assert qaf.resistor_width(TABLE, 66.6667) == pytest.approx(3.0, abs=qaf.GRID_UM)
-    assert qaf.resistance_at(TABLE, 3.0) == pytest.approx(66.6667, rel=1e-4)
+    assert devices.rppd_width(TABLE, 100.0) == pytest.approx(2.0)
+    assert devices.rppd_width(TABLE, 66.6667) == pytest.approx(3.0, abs=devices.RPPD_GRID_UM)
+    assert devices.rppd_value(TABLE, 3.0) == pytest.approx(66.6667, rel=1e-4)
 
 
 def test_resistor_width_fails_just_outside_the_table():
     with pytest.raises(SizingError, match="gives 49.99 ohm"):
-        qaf.resistor_width(TABLE, 49.99)
+        devices.rppd_width(TABLE, 49.99)
     with pytest.raises(SizingError, match="gives 200.01 ohm"):
-        qaf.resistor_width(TABLE, 200.01)
+        devices.rppd_width(TABLE, 200.01)
 
 
 def test_capacitor_side_round_trip():
     fit = (1.5e-15, 0.04e-15)
-    side = qaf.capacitor_side(fit, 400e-15)
-    assert unit_cell.cmim_capacitance(fit, side) == pytest.approx(400e-15, rel=2e-3)
+    side = devices.cmim_side_on_grid(fit, 400e-15)
+    assert devices.cmim_capacitance(fit, side) == pytest.approx(400e-15, rel=2e-3)
 
 
 def test_wiring_to_vss_acts_as_load():

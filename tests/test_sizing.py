@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from altbeam import bias, cli, kit, spice, unit_cell
+from altbeam import blocks, devices, kit, spice
+from altbeam.blocks import bias, unit_cell
 from conftest import CASES
 
 
@@ -34,9 +35,9 @@ def test_ptat_factor_against_hand_value(sizes):
 
 
 def test_bias_block_scales_each_corner_by_its_own_run():
-    runner = RecordedRunner({"resistor_typical": {"resistance": 2000.0},
-                             "resistor_slow_hot": {"resistance": 2200.0},
-                             "resistor_fast_cold": {"resistance": 1800.0}})
+    runner = RecordedRunner({"resistor_typical": {"resistance_0": 2000.0},
+                             "resistor_slow_hot": {"resistance_0": 2200.0},
+                             "resistor_fast_cold": {"resistance_0": 1800.0}})
     section = bias.size({}, runner, {})
     assert runner.names == ["resistor_typical", "resistor_slow_hot", "resistor_fast_cold"]
     assert section["rppd_ohm"] == {"typical": 2000.0, "slow_hot": 2200.0, "fast_cold": 1800.0}
@@ -46,18 +47,18 @@ def test_bias_block_scales_each_corner_by_its_own_run():
 
 
 def test_bias_block_fails_on_a_run_without_its_figure():
-    runner = RecordedRunner({"resistor_typical": {"resistance": 2000.0},
+    runner = RecordedRunner({"resistor_typical": {"resistance_0": 2000.0},
                              "resistor_slow_hot": {"current": 1e-3},
-                             "resistor_fast_cold": {"resistance": 1800.0}})
-    with pytest.raises(spice.SpiceError, match="resistor_slow_hot: ngspice printed no value for resistance"):
+                             "resistor_fast_cold": {"resistance_0": 1800.0}})
+    with pytest.raises(spice.SpiceError, match="resistor_slow_hot: ngspice printed no value for resistance_0"):
         bias.size({}, runner, {})
 
 
 def test_sizes_hold_one_section_per_block(sizes):
-    for block in cli.BLOCKS:
+    for block in blocks.BLOCKS:
         assert block.SECTION in sizes
     assert "ptat_factor" not in sizes["unit"]
-    assert cli.cells() == ["vga_unit", "qaf"]
+    assert blocks.cells() == ["vga_unit", "qaf"]
     assert sizes["kit"]["name"] == "ihp-sg13g2"
     assert sizes["kit"]["release"] and sizes["kit"]["date"]
 
@@ -91,11 +92,11 @@ def test_least_current_meeting_ft_in_both_orders():
 
 def test_narrowest_resistor_in_both_orders():
     table = {1.0: 200.0, 2.0: 100.0, 4.0: 50.2, 4.1: 49.0, 5.0: 40.0}
-    assert unit_cell.narrowest_resistor(table, 50.0) == 4.1
-    assert unit_cell.narrowest_resistor(dict(reversed(list(table.items()))), 50.0) == 4.1
-    assert unit_cell.narrowest_resistor(table, 50.2) == 4.0
-    with pytest.raises(unit_cell.SizingError, match="comes down to 39.9 ohm"):
-        unit_cell.narrowest_resistor(table, 39.9)
+    assert devices.narrowest_width(table, 50.0) == 4.1
+    assert devices.narrowest_width(dict(reversed(list(table.items()))), 50.0) == 4.1
+    assert devices.narrowest_width(table, 50.2) == 4.0
+    with pytest.raises(devices.SizingError, match="comes down to 39.9 ohm"):
+        devices.narrowest_width(table, 39.9)
 
 
 def test_stoppers_and_damper_against_their_targets(sizes):
@@ -107,11 +108,11 @@ def test_stoppers_and_damper_against_their_targets(sizes):
 
 
 def test_card_vce_max():
-    assert unit_cell.card_vce_max() == 1.6
-    with pytest.raises(unit_cell.SizingError, match="no vce_max"):
-        unit_cell.card_vce_max(CASES / "hbt_card_garbled.lib")
-    with pytest.raises(unit_cell.SizingError, match="absent.lib: cannot read the HBT card"):
-        unit_cell.card_vce_max(CASES / "absent.lib")
+    assert devices.card_vce_max() == 1.6
+    with pytest.raises(devices.SizingError, match="no vce_max"):
+        devices.card_vce_max(CASES / "hbt_card_garbled.lib")
+    with pytest.raises(devices.SizingError, match="absent.lib: cannot read the HBT card"):
+        devices.card_vce_max(CASES / "absent.lib")
 
 
 def test_select_on_rail_tracks_vcc(sizes):
@@ -161,17 +162,17 @@ def test_tail_saturates_at_slow_hot(sizes):
 
 def test_peak_current_picks_highest_ft_in_both_orders():
     rising = [(1e-3, 300e9, 0.9), (2e-3, 420e9, 0.95), (3e-3, 400e9, 1.0)]
-    assert unit_cell.peak_current(rising) == 2e-3
+    assert devices.peak_current(rising) == 2e-3
     shuffled = [rising[2], rising[0], rising[1], (0.5e-3, 200e9, 0.85)]
-    assert unit_cell.peak_current(shuffled) == 2e-3
-    assert unit_cell.peak_current([(1e-3, 400e9, 0.9), (2e-3, 399e9, 0.95), (3e-3, 300e9, 1.0)]) == 1e-3
+    assert devices.peak_current(shuffled) == 2e-3
+    assert devices.peak_current([(1e-3, 400e9, 0.9), (2e-3, 399e9, 0.95), (3e-3, 300e9, 1.0)]) == 1e-3
 
 
 def test_peak_current_at_the_sweep_end_fails():
-    with pytest.raises(unit_cell.SizingError, match="still rises"):
-        unit_cell.peak_current([(1e-3, 300e9, 0.9), (2e-3, 420e9, 0.95)])
-    with pytest.raises(unit_cell.SizingError, match="no transit-frequency points"):
-        unit_cell.peak_current([])
+    with pytest.raises(devices.SizingError, match="still rises"):
+        devices.peak_current([(1e-3, 300e9, 0.9), (2e-3, 420e9, 0.95)])
+    with pytest.raises(devices.SizingError, match="no transit-frequency points"):
+        devices.peak_current([])
 
 
 def test_largest_current_takes_the_highest_corner_in_both_orders():
@@ -201,20 +202,21 @@ def test_bypass_side_recovers_a_known_capacitor():
     area, edge = 1.5e-15, 0.04e-15
     small = area * 100 + 4 * edge * 10
     large = area * 400 + 4 * edge * 20
-    side, fitted_area, fitted_edge = unit_cell.bypass_side(small, large, area * 225 + 4 * edge * 15)
+    fitted_area, fitted_edge = devices.cmim_fit(small, large)
     assert fitted_area == pytest.approx(area)
     assert fitted_edge == pytest.approx(edge)
-    assert side == pytest.approx(15.0)
+    assert unit_cell.bypass_side((fitted_area, fitted_edge), area * 225 + 4 * edge * 15) == pytest.approx(15.0)
+    assert unit_cell.bypass_side((fitted_area, fitted_edge), area * 225 + 4 * edge * 15.01) == pytest.approx(15.1)
 
 
 def test_emitter_resistance_from_the_kit_card():
-    assert unit_cell.emitter_resistance(1) == pytest.approx(28.52)
-    assert unit_cell.emitter_resistance(2) == pytest.approx(14.26)
+    assert devices.emitter_resistance(1) == pytest.approx(28.52)
+    assert devices.emitter_resistance(2) == pytest.approx(14.26)
 
 
 def test_garbled_kit_card_fails():
-    with pytest.raises(unit_cell.SizingError, match="no emitter resistance"):
-        unit_cell.emitter_resistance(1, CASES / "hbt_card_garbled.lib")
+    with pytest.raises(devices.SizingError, match="no emitter resistance"):
+        devices.emitter_resistance(1, CASES / "hbt_card_garbled.lib")
 
 
 def test_hand_transconductance():

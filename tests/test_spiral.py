@@ -20,6 +20,9 @@ TEXT = (27, 25)
 # w, s, d, turns: about 141 pH and 323 pH in one turn, 450 pH in two
 GREENHOUSE_CASES = [(5.0, 2.1, 58.68, 1), (5.0, 2.1, 121.75, 1), (5.0, 2.1, 56.12, 2)]
 
+# the design's f0
+F0 = 24e9
+
 
 def draw(width_um, space_um, diameter_um, turns):
     output = OUTPUT / f"inductor2_{width_um:g}_{space_um:g}_{diameter_um:g}_{turns}.gds"
@@ -129,15 +132,16 @@ def test_square_loop_against_its_closed_form():
     assert greenhouse.inductance(bars) == pytest.approx(closed, rel=1e-4)
 
 
-def ac_run(folder, geometry, library=spiral.LIBRARY):
+def ac_run(folder, geometry, library=spiral.LIBRARY, skin=F0, frequency=F0):
     deck = f"""* inductor2 against altbeam.spiral
+.param inductor2_skin_frequency={skin}
 .include {library}
 X1 p m 0 inductor2 w={geometry.width_um:g}u s={geometry.space_um:g}u d={geometry.diameter_um:g}u nr_r={geometry.turns} m=1
 V1 p 0 dc 0 ac 1
 V2 m 0 dc 0 ac 0
 .control
 set num_threads=1
-ac lin 1 24e9 24e9
+ac lin 1 {frequency} {frequency}
 let y11 = -i(v1)
 let y21 = -i(v2)
 let y11_real = real(y11)
@@ -161,9 +165,25 @@ echo "y21_imag = $&y21_imag"
 def test_library_mirrors_the_module_in_ngspice(tmp_path, case):
     geometry = spiral.Geometry(*case)
     y11, y21 = ac_run(tmp_path, geometry)
-    matrix = spiral.admittance(geometry, 24e9)
+    matrix = spiral.admittance(geometry, F0, F0)
     assert abs(y11 - matrix[0, 0]) <= 0.01 * abs(matrix[0, 0])
     assert abs(y21 - matrix[1, 0]) <= 0.01 * abs(matrix[1, 0])
+
+
+def test_library_takes_its_skin_frequency_from_the_bench(tmp_path):
+    # at 60 GHz the network of a 24 GHz skin branch misses Y11 by about 10%
+    geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
+    y11, _ = ac_run(tmp_path / "60", geometry, skin=60e9, frequency=60e9)
+    matrix = spiral.admittance(geometry, 60e9, 60e9)
+    assert abs(y11 - matrix[0, 0]) <= 0.01 * abs(matrix[0, 0])
+    fixed = spiral.admittance(geometry, 60e9, F0)
+    assert abs(y11 - fixed[0, 0]) > 0.05 * abs(fixed[0, 0])
+
+
+def test_library_without_the_skin_frequency_fails(tmp_path):
+    geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
+    with pytest.raises(spice.SpiceError):
+        ac_run(tmp_path, geometry, skin="{no_such_parameter}")
 
 
 def test_library_without_its_feed_pair_breaks_the_mirror(tmp_path):
@@ -174,7 +194,7 @@ def test_library_without_its_feed_pair_breaks_the_mirror(tmp_path):
     planted.write_text(text.replace(whole, ".param total_l={sheet_l + thickness_l}"))
     geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
     y11, _ = ac_run(tmp_path / "run", geometry, planted)
-    matrix = spiral.admittance(geometry, 24e9)
+    matrix = spiral.admittance(geometry, F0, F0)
     assert abs(y11 - matrix[0, 0]) > 0.01 * abs(matrix[0, 0])
 
 
@@ -195,7 +215,7 @@ def test_library_constants_are_the_modules():
         "oxide_permittivity": spiral.OXIDE_PERMITTIVITY, "substrate_resistivity": spiral.SUBSTRATE_RESISTIVITY,
         "tm1_height": spiral.TOP_METAL1_HEIGHT, "tm2_height": spiral.TOP_METAL2_HEIGHT,
         "pi": math.pi, "epsilon0": spiral.EPSILON0, "silicon_permittivity": spiral.SILICON_PERMITTIVITY,
-        "skin_frequency": spiral.SKIN_FREQUENCY, "bar_constant": spiral.BAR_CONSTANT,
+        "bar_constant": spiral.BAR_CONSTANT,
         "sheet_c1": spiral.SHEET_COEFFICIENTS[0], "sheet_c2": spiral.SHEET_COEFFICIENTS[1],
         "sheet_c3": spiral.SHEET_COEFFICIENTS[2], "sheet_c4": spiral.SHEET_COEFFICIENTS[3],
         "step": spiral.STEP_UM * 1e-6, "lead_start": (spiral.LEAD_START_UM + spiral.TURN_BOTTOM_UM) * 1e-6,
@@ -210,22 +230,22 @@ def test_library_constants_are_the_modules():
 
 def test_skin_branch_meets_the_resistance_and_inductance_at_its_frequency():
     geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
-    values = spiral.elements(geometry)
-    omega = 2 * math.pi * spiral.SKIN_FREQUENCY
+    values = spiral.elements(geometry, F0)
+    omega = 2 * math.pi * F0
     series = values.resistance + 1j * omega * values.inductance + 1 / (
         1 / values.skin_resistance + 1 / (1j * omega * values.skin_inductance))
-    assert series.real == pytest.approx(spiral.resistance(geometry, spiral.SKIN_FREQUENCY), rel=1e-12)
+    assert series.real == pytest.approx(spiral.resistance(geometry, F0), rel=1e-12)
     assert series.imag / omega == pytest.approx(spiral.inductance(geometry), rel=1e-12)
     assert spiral.resistance(geometry, 1.0) == pytest.approx(values.resistance, rel=1e-4)
 
 
 def test_quality_at_low_frequency_against_hand_value():
     geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
-    values = spiral.elements(geometry)
+    values = spiral.elements(geometry, F0)
     frequency = 10e6
     hand = 2 * math.pi * frequency * (values.inductance + values.skin_inductance) / values.resistance
-    assert spiral.quality(geometry, frequency) == pytest.approx(hand, rel=1e-3)
-    matrix = spiral.admittance(geometry, frequency)
+    assert spiral.quality(geometry, frequency, F0) == pytest.approx(hand, rel=1e-3)
+    matrix = spiral.admittance(geometry, frequency, F0)
     assert matrix.shape == (2, 2) and matrix.dtype == complex
     assert matrix[0, 1] == matrix[1, 0] and matrix[0, 0] == matrix[1, 1]
 
@@ -305,18 +325,22 @@ def test_garbled_frequency_fails():
     geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
     for frequency in (0.0, -24e9, math.nan, "24e9"):
         with pytest.raises(spiral.SpiralError, match="frequency"):
-            spiral.quality(geometry, frequency)
+            spiral.quality(geometry, frequency, F0)
+        with pytest.raises(spiral.SpiralError, match="skin frequency"):
+            spiral.quality(geometry, F0, frequency)
 
 
 def test_command_prints_the_model_of_a_picked_spiral(capsys):
-    assert cli.main(["spiral", "--width-um", "5", "--space-um", "2.1", "--turns", "1", "--target-ph", "141"]) == 0
+    assert cli.main(["spiral", "--width-um", "5", "--space-um", "2.1", "--turns", "1", "--target-ph", "141",
+                     "--f0-ghz", "24"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()[1:])
     assert float(printed["diameter_um"]) == pytest.approx(58.68)
     assert float(printed["inductance_ph"]) == pytest.approx(141.0, abs=0.05)
     geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
-    assert float(printed["quality"]) == pytest.approx(spiral.quality(geometry, 24e9), rel=1e-5)
+    assert float(printed["quality"]) == pytest.approx(spiral.quality(geometry, F0, F0), rel=1e-5)
 
 
 def test_command_refuses_a_garbled_spiral(capsys):
-    assert cli.main(["spiral", "--width-um", "5", "--space-um", "2.1", "--turns", "2", "--diameter-um", "50"]) == 1
+    assert cli.main(["spiral", "--width-um", "5", "--space-um", "2.1", "--turns", "2", "--diameter-um", "50",
+                     "--f0-ghz", "24"]) == 1
     assert "altbeam: diameter 50.0 um is below 50.585 um" in capsys.readouterr().err

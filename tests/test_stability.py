@@ -1,13 +1,24 @@
 import shutil
+import subprocess
+import sys
 
 import numpy
 import pytest
 
-from altbeam import bench, stability
-from conftest import CASES, ROOT, planted
+from altbeam import bench, kit
+from altbeam.checks import stability
+from conftest import CASES, FOLDER, ROOT, planted
 
-DECK = ROOT / "build" / "benches" / "vga_unit_tb_stability.spice"
+DECK = FOLDER / "benches" / "vga_unit_tb_stability.spice"
+CELL = FOLDER / "netlists" / "vga_unit.spice"
+UNIT = stability.describe("vga_unit")
+COMMON_FIGURES = [f"input_{figure}" for figure in stability.COMMON_FIGURES.values()]
 FREQUENCY = numpy.array([1e9, 1e10, 1e11])
+
+
+def run(header, cell, folder):
+    stability.simulate(DECK, header, cell, folder, UNIT)
+    return stability.judge(folder, UNIT)
 
 
 def diagonal(*conductances):
@@ -20,9 +31,9 @@ def spread(matrix):
 
 def write_runs(folder, matrix, scale=1):
     """The data files that the bench would write for a cell of this admittance at every frequency."""
-    for state in stability.STATES:
-        for column, port in enumerate(stability.PORTS):
-            lines = [" ".join(stability.HEADER)]
+    for state in UNIT["states"]:
+        for column, port in enumerate(UNIT["ports"]):
+            lines = [" ".join(UNIT["header"])]
             for frequency in FREQUENCY:
                 currents = -matrix[:, column]
                 lines.append(" ".join(f"{value:.8e}" for value in [frequency, *numpy.column_stack([currents.real, currents.imag]).ravel()]))
@@ -36,7 +47,7 @@ def test_least_wins_wherever_it_lies(first):
     point = 0 if first else -1
     low[point, 3, 3] = -20e-6
     matrices = {"positive": low, "negative": high} if first else {"positive": high, "negative": low}
-    value, name, state, frequency = stability.least(FREQUENCY, matrices)
+    value, name, state, frequency = stability.least(FREQUENCY, matrices, UNIT)
     assert value == pytest.approx(-20e-6)
     assert name == "outn"
     assert state == ("positive" if first else "negative")
@@ -51,22 +62,22 @@ def test_modes_against_hand_matrix():
         [0, 0, 200, -50],
         [0, 0, -30, 100],
     ], dtype=complex) * 1e-6
-    table = {name: value[0].real for name, value in stability.quantities(spread(matrix)).items()}
+    table = {name: value[0].real for name, value in stability.quantities(spread(matrix), UNIT).items()}
     assert table["inp"] == pytest.approx(100e-6) and table["inn"] == pytest.approx(100e-6)
     assert table["input differential mode"] == pytest.approx(-25e-6)
     assert table["input common mode"] == pytest.approx(500e-6)
     assert table["output differential mode"] == pytest.approx(95e-6)
     assert table["output common mode"] == pytest.approx(220e-6)
-    value, name, _, _ = stability.least(FREQUENCY, {"positive": spread(matrix)})
+    value, name, _, _ = stability.least(FREQUENCY, {"positive": spread(matrix)}, UNIT)
     assert (value, name) == (pytest.approx(-25e-6), "input differential mode")
-    value, name, _, _ = stability.least(FREQUENCY, {"positive": spread(matrix)}, ["inp", "output common mode"])
+    value, name, _, _ = stability.least(FREQUENCY, {"positive": spread(matrix)}, UNIT, ["inp", "output common mode"])
     assert (value, name) == (pytest.approx(100e-6), "inp")
     with pytest.raises(stability.StabilityError, match="no admittance named input mode"):
-        stability.least(FREQUENCY, {"positive": spread(matrix)}, ["input mode"])
+        stability.least(FREQUENCY, {"positive": spread(matrix)}, UNIT, ["input mode"])
 
 
 def test_branches_on_pieces_and_continued_lines():
-    lines = stability.insert_branches((CASES / "stability_cell_pieces.spice").read_text()).splitlines()
+    lines = stability.insert_branches((CASES / "stability_cell_pieces.spice").read_text(), UNIT["branches"]).splitlines()
     assert "LXC1 sel_pos__1 XC1_branch {branch_scale*bypass_branch_l}" in lines
     assert "XC1 XC1_branch vss cap_cmim w=17.2u l=17.2u m=1" in lines
     assert "LXC5 damp_neg__2 XC5_branch {branch_scale*damper_branch_l}" in lines
@@ -81,27 +92,27 @@ def test_branches_on_pieces_and_continued_lines():
 ])
 def test_cell_without_known_branches_fails(case, message):
     with pytest.raises(stability.StabilityError, match=message):
-        stability.insert_branches((CASES / case).read_text(), case)
+        stability.insert_branches((CASES / case).read_text(), UNIT["branches"], case)
 
 
 def test_data_round_trip_then_garbled_and_missing_fail(tmp_path):
     matrix = diagonal(10e-6, 20e-6, 30e-6, 40e-6)
     write_runs(tmp_path, matrix)
-    frequency, matrices = stability.admittances(tmp_path, 1)
+    frequency, matrices = stability.admittances(tmp_path, 1, UNIT)
     assert numpy.allclose(matrices["dump"][1], matrix)
 
     target = tmp_path / "stability_negative_1_outp.data"
     shutil.copy(CASES / "stability_garbled.data", target)
     with pytest.raises(stability.StabilityError, match="stability_negative_1_outp.data"):
-        stability.admittances(tmp_path, 1)
+        stability.admittances(tmp_path, 1, UNIT)
     target.unlink()
     with pytest.raises(stability.StabilityError, match="cannot read"):
-        stability.admittances(tmp_path, 1)
+        stability.admittances(tmp_path, 1, UNIT)
 
 
 def test_passive_cell_reads_its_hand_conductances(tmp_path):
     assert DECK.is_file(), f"{DECK} is missing; run make benches"
-    results = stability.run(DECK, bench.header("typical"), CASES / "stability_cell_passive.spice", tmp_path)
+    results = run(bench.header("typical", kit.SHIFTER), CASES / "stability_cell_passive.spice", tmp_path)
 
     # a floating source across the inputs sees the two 4 kohm in series
     for figure in stability.FIGURES.values():
@@ -109,11 +120,11 @@ def test_passive_cell_reads_its_hand_conductances(tmp_path):
         assert value == pytest.approx(125e-6, rel=0.01)
         assert name == "input differential mode"
     # both bases driven together see the two 4 kohm in parallel
-    for figure in stability.COMMON_FIGURES.values():
+    for figure in COMMON_FIGURES:
         value, name, _, _ = results[figure]
         assert value == pytest.approx(500e-6, rel=0.01)
         assert name == "input common mode"
-    _, matrices = stability.admittances(tmp_path, 2)
+    _, matrices = stability.admittances(tmp_path, 2, UNIT)
     for index, resistance in enumerate((4e3, 4e3, 2e3, 3e3)):
         conductance = matrices["dump"][:, index, index].real
         assert conductance == pytest.approx(numpy.full_like(conductance, 1 / resistance), rel=0.01)
@@ -122,10 +133,10 @@ def test_passive_cell_reads_its_hand_conductances(tmp_path):
 def test_input_admittance_against_the_sizing_run(tmp_path, sizes):
     # a second simulation of the sizing's per-base admittance: the differential mode is half of it, the
     # common mode twice it, and the grid point nearest f0 lies within 1% of it
-    stability.run(DECK, bench.header("typical"), stability.CELL, tmp_path)
-    frequency, matrices = stability.admittances(tmp_path, 1)
+    run(bench.header("typical", kit.SHIFTER), CELL, tmp_path)
+    frequency, matrices = stability.admittances(tmp_path, 1, UNIT)
     index = int(numpy.argmin(abs(frequency - sizes["f0_hz"])))
-    table = stability.quantities(matrices["positive"])
+    table = stability.quantities(matrices["positive"], UNIT)
     omega = 2 * numpy.pi * frequency[index]
     for mode, scale, drive in (("input differential mode", 2, "differential"), ("input common mode", 0.5, "common_mode")):
         admittance = table[mode][index] * scale
@@ -136,9 +147,27 @@ def test_input_admittance_against_the_sizing_run(tmp_path, sizes):
 
 def test_cell_without_dampers_fails_at_twice_the_inductance(tmp_path, sizes):
     cell = planted(tmp_path, "vga_unit_dampers_removed.patch", sizes)
-    header = bench.header("fast_cold")
-    clean = stability.run(DECK, header, stability.CELL, tmp_path / "clean")
-    faulty = stability.run(DECK, header, cell, tmp_path / "planted")
+    header = bench.header("fast_cold", kit.SHIFTER)
+    clean = run(header, CELL, tmp_path / "clean")
+    faulty = run(header, cell, tmp_path / "planted")
     assert clean["least_conductance_double_us"][0] >= 0
     assert faulty["least_conductance_double_us"][0] < 0
     assert faulty["least_conductance_double_us"][1] == "output common mode"
+
+
+def test_command_without_its_bench_writes_nothing(tmp_path):
+    missing = tmp_path / "benches" / "vga_unit_tb_stability.spice"
+    with pytest.raises(stability.StabilityError, match="no such bench"):
+        stability.simulate(missing, [], CELL, tmp_path / "work", UNIT)
+    assert not (tmp_path / "work").exists()
+    with pytest.raises(stability.StabilityError, match="cannot read the cell netlist"):
+        stability.simulate(DECK, [], tmp_path / "absent.spice", tmp_path / "work", UNIT)
+    assert not (tmp_path / "work").exists()
+
+
+def test_command_for_a_design_that_was_not_built_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "altbeam.checks.stability", "--cell", "vga_unit", "--design",
+                             "nokit"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such bench" in result.stderr
+    assert not (ROOT / "build" / "nokit").exists()

@@ -3,11 +3,15 @@ import tomllib
 
 import pytest
 
-from altbeam import bench, design, headroom, kit, unit_cell
-from conftest import ROOT, planted
+from altbeam import bench, design, devices, kit
+from altbeam.blocks import unit_cell
+from altbeam.checks import headroom
+from conftest import FOLDER, ROOT, planted
 
 CONFIG = ROOT / "signoff" / "phase_shifter.toml"
-PARAMS = ROOT / "build" / "k24" / "bench_params.spice"
+PARAMS = FOLDER / "bench_params.spice"
+CELL = FOLDER / "netlists" / "vga_unit.spice"
+TYPICAL = kit.corner("typical", kit.SHIFTER)
 
 
 def row(name):
@@ -28,25 +32,25 @@ def bench_param(name):
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    return bench.run("vga_unit_tb_states", "typical", tmp_path_factory.mktemp("unit"))
+    return bench.run("vga_unit_tb_states", "typical", FOLDER, [CELL], tmp_path_factory.mktemp("unit"))
 
 
 def test_transconductance_against_degenerated_hand_value(typical, sizes):
     collector = typical["collector_ma"] * 1e-3
-    resistance = unit_cell.emitter_resistance(sizes["unit"]["emitter_fingers"])
-    _, hand = unit_cell.hand_transconductance(collector, kit.corner("typical")["temp"], resistance)
+    resistance = devices.emitter_resistance(sizes["unit"]["emitter_fingers"])
+    _, hand = unit_cell.hand_transconductance(collector, TYPICAL["temp"], resistance)
     assert typical["gm_pos_ms"] * 1e-3 == pytest.approx(hand, rel=0.2)
 
 
 @pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: one finger's 28.5 ohm emitter resistance")
 def test_transconductance_against_ic_over_vt(typical):
     collector = typical["collector_ma"] * 1e-3
-    hand = collector / kit.thermal_voltage(kit.corner("typical")["temp"])
+    hand = collector / kit.thermal_voltage(TYPICAL["temp"])
     assert typical["gm_pos_ms"] * 1e-3 == pytest.approx(hand, rel=0.2)
 
 
 def test_headroom_against_hand_values(typical, sizes):
-    vcc = kit.corner("typical")["vdd"]
+    vcc = TYPICAL["vdd"]
     select_on = vcc - bench_param("select_on_drop")
     vbe = typical["vbe_replica_v"]
     cascode = vcc - (select_on - vbe)
@@ -54,8 +58,8 @@ def test_headroom_against_hand_values(typical, sizes):
     # an on signal cascode also drops its collector current across its output stopper
     drop = typical["collector_ma"] * 1e-3 * sizes["unit"]["output_stopper"]["resistance_ohm"]
     on = {"pos": ("q3", "q4"), "neg": ("q5", "q6"), "dump": ()}
-    for state in headroom.STATES:
-        for device in headroom.DEVICES:
+    for state in unit_cell.HEADROOM["vga_unit"]:
+        for device in headroom.devices(CELL.read_text(), "vga_unit"):
             hand = pair if device in ("q1", "q2") else cascode - (drop if device in on[state] else 0)
             assert typical[f"vce_{device}_{state}_v"] == pytest.approx(hand, abs=0.01), f"{device} {state}"
 
@@ -69,7 +73,7 @@ def test_clean_cell_holds_its_rows(typical):
 
 def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):
     cell = planted(tmp_path, "vga_unit_negative_swapped.patch", sizes)
-    figures = bench.run("vga_unit_tb_states", "typical", tmp_path / "runs", cells=[cell])
+    figures = bench.run("vga_unit_tb_states", "typical", FOLDER, [cell], tmp_path / "runs")
     assert figures["negative_ratio"] == pytest.approx(-1.0, abs=0.05)
     assert not holds(row("unit_negative_state"), figures["negative_ratio"])
     assert holds(row("unit_transconductance"), figures["gm_pos_ms"])
@@ -77,7 +81,7 @@ def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):
 
 def test_headroom_rows_follow_the_card_and_the_swing_budget(sizes):
     budget = design.load(ROOT / "designs" / "k24.toml")["unit"]
-    ceiling = unit_cell.card_vce_max() - budget["output_swing_v"]
+    ceiling = devices.card_vce_max() - budget["output_swing_v"]
     floor = budget["trough_vce_v"] + budget["output_swing_v"]
     for name in ("unit_vce_largest", "unit_vce_largest_crossings"):
         assert row(name)["max"] == pytest.approx(ceiling)

@@ -4,21 +4,22 @@ import sys
 
 import pytest
 
-from altbeam import design, kit, unit_cell, wiring
+from altbeam import design, kit, wiring
+from altbeam.blocks import unit_cell
 from altbeam.runner import Runner
-from conftest import CASES, ROOT
+from conftest import CASES, FOLDER, ROOT
 
-EXTRACTED = ROOT / "build" / "extracted" / "qaf.spice"
+EXTRACTED = FOLDER / "extracted" / "qaf.spice"
 
 
 def test_hand_written_extraction():
-    pairs = {pair: farads * 1e15 for pair, farads in wiring.table(CASES / "wiring_qaf.spice").items()}
+    pairs = {pair: farads * 1e15 for pair, farads in wiring.table(CASES / "wiring_qaf.spice", "qaf").items()}
     assert pairs == pytest.approx({"ip-vss": 10.0, "in-vss": 9.0, "in-ip": 5.0, "i_pos_mid-vss": 3.5,
                                    "q_pos_mid-qn": 0.25, "i_neg_mid-q_neg_mid": 0.5, "qp-vss": 0.004})
 
 
 def test_driven_pairs_are_left_out():
-    pairs = wiring.table(CASES / "wiring_qaf.spice")
+    pairs = wiring.table(CASES / "wiring_qaf.spice", "qaf")
     assert not any(pair in pairs for pair in ("inp-vss", "inn-inp", "inp-inn"))
 
 
@@ -33,16 +34,22 @@ def test_lines_round_and_drop_what_is_below_a_hundredth():
     ("X0 ip a_1# vss rppd l=0.5u w=8u", "X0 ip a_9# vss rppd l=0.5u w=8u", "no node for i_pos_mid"),
     (".ends qaf", "", "no .subckt qaf with its .ends"),
     ("C0 ip vss 10f", "R0 ip vss 10", "unexpected element"),
+    ("Xspiral4 inn qn vss inductor2 w=5u s=2.1u d=77.1u nr_r=1", "Xspiral4 inn qn vss induc",
+     "no inductor2 between inn and qn"),
+    ("Xspiral4 inn qn vss inductor2 w=5u s=2.1u d=77.1u nr_r=1", "", "no inductor2 between inn and qn"),
+    ("X7 qn a_4# cap_cmim l=14u w=14u", "X7 qn a_4# cap_cmim l=14u w=14u\nX8 qp qn cap_cmim l=1u w=1u",
+     "a cap_cmim between qn and qp that the qaf template lacks"),
 ])
 def test_garbled_extraction_fails(tmp_path, old, new, message):
     case = tmp_path / "qaf.spice"
     case.write_text((CASES / "wiring_qaf.spice").read_text().replace(old, new))
     with pytest.raises(wiring.WiringError, match=message):
-        wiring.table(case)
+        wiring.table(case, "qaf")
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "altbeam.wiring", str(tmp_path / "absent.spice")], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "altbeam.wiring", str(tmp_path / "absent.spice"), "--cell", "qaf"],
+                            cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "cannot read the extraction" in result.stderr
@@ -51,8 +58,8 @@ def test_command_fails_on_a_missing_file(tmp_path):
 def test_design_file_holds_the_current_extraction():
     # the QAF was solved on the wiring of its own drawing; a redrawn cell must be solved again
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; make test extracts the qaf first"
-    committed = design.load(ROOT / "designs" / "k24.toml")["wiring"]
-    current = {tuple(pair.split("-")): farads * 1e15 for pair, farads in wiring.table(EXTRACTED).items()
+    committed = design.load(ROOT / "designs" / "k24.toml")["qaf"]["wiring"]
+    current = {tuple(pair.split("-")): farads * 1e15 for pair, farads in wiring.table(EXTRACTED, "qaf").items()
                if farads * 1e15 >= 0.01}
     assert set(committed) == {tuple(sorted(pair)) for pair in current}
     for pair, farads in current.items():
@@ -60,12 +67,11 @@ def test_design_file_holds_the_current_extraction():
 
 
 def test_design_file_holds_the_extracted_unit_input(tmp_path, sizes):
-    result = subprocess.run(["signoff", "extract", "signoff/phase_shifter.toml", "vga_unit"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    # signoff's extraction, which make extracted writes into the design's folder
     inputs = design.load(ROOT / "designs" / "k24.toml")
     extracted = unit_cell.ac_run(Runner(tmp_path), sizes["unit"], inputs["supply"], inputs["stability"], sizes["f0_hz"],
-                                 cell_text=(ROOT / "build" / "extracted" / "vga_unit.spice").read_text())
+                                 kit.corner("typical", kit.SHIFTER),
+                                 cell_text=(FOLDER / "extracted" / "vga_unit.spice").read_text())
     schematic = sizes["unit"]["ac"]["input"]["differential"]
     added = extracted["input"]["differential"]
     assert (added["capacitance_f"] - schematic["capacitance_f"]) * 1e15 == pytest.approx(

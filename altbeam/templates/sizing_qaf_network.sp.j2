@@ -1,6 +1,7 @@
 * qaf cell driven differentially at f0, each output loaded by the vga_unit bases it feeds
 {% for line in models %}{{ line }}
 {% endfor %}
+.param inductor2_skin_frequency={{ frequency }}
 .include {{ spiral_library }}
 .include {{ netlist }}
 

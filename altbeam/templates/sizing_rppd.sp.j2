@@ -1,4 +1,4 @@
-* rppd value against width at one length, typical
+* rppd value against width at one length
 {% for line in models %}{{ line }}
 {% endfor %}
 {% for width in widths %}V{{ loop.index0 }} top_{{ loop.index0 }} 0 1.0

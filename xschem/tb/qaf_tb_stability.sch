@@ -260,10 +260,10 @@ N 3020 70 3020 50 {lab=vss}
 C {devices/lab_pin.sym} 3020 50 1 0 {name=p47 sig_type=std_logic lab=vss}
 N 3020 130 3020 150 {lab=GND}
 C {devices/gnd.sym} 3020 150 0 0 {name=l48 lab=GND}
-C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="
-.include $ROOT/build/k24/bench_params.spice
+C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="tcleval(
+.include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
 .param positive=1 negative=0 dump=0
 .csparam frequency=\{f0\}
-"}
+)"}
 C {devices/code_shown.sym} 600 520 0 0 {name=control only_toplevel=false
 value="tcleval([read_data_nonewline [file rootname [xschem get schname]].ctl])"}

@@ -150,11 +150,11 @@ N 1820 130 1820 150 {lab=GND}
 C {devices/gnd.sym} 1820 150 0 0 {name=l48 lab=GND}
 T {altbeam.stability runs this bench on a copy of the cell netlist with an inductor in series
 with each cap_cmim, scaled by branch_scale. Without that copy the bench has no branch inductance.} 0 480 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="
-.include $ROOT/build/k24/bench_params.spice
+C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="tcleval(
+.include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
 .param positive=1 negative=0 dump=0
 .param branch_scale=1
 .param ac_inp=0 ac_inn=0 ac_outp=0 ac_outn=0
-"}
+)"}
 C {devices/code_shown.sym} 600 520 0 0 {name=control only_toplevel=false
 value="tcleval([read_data_nonewline [file rootname [xschem get schname]].ctl])"}

@@ -1,79 +1,70 @@
 import math
-import re
-from pathlib import Path
 
-from . import kit, netlist, spice
-from .runner import SizingError
+from .. import devices, kit, netlist, spice
+from ..design import DesignError
+from ..runner import SizingError
 
 SECTION = "unit"
 CELLS = ["vga_unit"]
-EMITTER_LENGTH_UM = 0.90
-EMITTER_WIDTH_UM = 0.07
+LIMITS = kit.SHIFTER
 PEAK_SEARCH_CURRENTS = [0.25e-3, 0.4e-3, 0.6e-3, 0.8e-3, 1.0e-3, 1.3e-3, 1.6e-3, 2.0e-3, 2.5e-3, 3.0e-3]
 TAIL_FINGER_COUNTS = list(range(8, 81, 2))
 FINGER_LIMIT = 10
-# fT is |h21|·f read inside the -20 dB/decade region of one finger, checked an octave higher
-FT_READING_HZ = 20e9
-FT_CHECK_HZ = 40e9
 # the slow_hot current search, in 5% steps from the transconductance's current
 CURRENT_STEP = 1.05
 CURRENT_STEPS = 16
 # bottom-device Vce for the fT runs: cascode base less one diode drop and the tail voltage
 VBE_NOMINAL = 0.9
-# cmim sides of the two-point fit of area and fringe capacitance
-CMIM_SIDES_UM = (10.0, 20.0)
-RPPD_WIDTHS_UM = [round(0.5 + 0.1 * step, 1) for step in range(116)]
+
+SCHEMA = {
+    "unit": {
+        "gm_ms": (float, (0.1, 1000.0)),
+        "ft_ratio_min": (float, (1.0, 50.0)),
+        "tail_length_um": (float, (0.13, 10.0)),
+        "tail_finger_um": (float, (0.15, 10.0)),
+        "tail_vds_v": (float, (0.05, 1.0)),
+        "tail_vds_min_v": (float, (0.05, 1.0)),
+        "bypass_ohm": (float, (0.1, 1000.0)),
+        "input_stopper_ohm": (float, (1.0, 1000.0)),
+        "output_stopper_ohm": (float, (1.0, 1000.0)),
+        "damper_ohm": (float, (1.0, 1000.0)),
+        "damper_ff": (float, (10.0, 2000.0)),
+        "resistor_length_um": (float, (0.4, 20.0)),
+        "output_swing_v": (float, (0.05, 1.5)),
+        "trough_vce_v": (float, (0.1, 1.5)),
+    },
+}
+
+# the stability bench: its driven ports in pairs, its states, and the branch inductance of each
+# cap_cmim by the net of its top plate
+STABILITY = {
+    "vga_unit": {
+        "bench": "vga_unit_tb_stability",
+        "ports": ("inp", "inn", "outp", "outn"),
+        "pairs": {"input": ("inp", "inn"), "output": ("outp", "outn")},
+        "states": ("positive", "negative", "dump"),
+        "common_mode": "input",
+        "branches": {r"sel_\w+": "bypass_branch_l", r"damp_\w+": "damper_branch_l", "tail_bias": "tail_branch_l"},
+    },
+}
+
+# the states of the states bench, as its Vce readings name them
+HEADROOM = {"vga_unit": {"pos": "positive", "neg": "negative", "dump": "dump"}}
 
 
-def transit_frequency(runner, name, corner, currents, fingers, vce, purpose):
-    figures = runner.run(name, "sizing_ft.sp.j2", corner, purpose, currents=currents, fingers=fingers,
-                         vce=vce, reading=FT_READING_HZ, check=FT_CHECK_HZ)
-    points = []
-    for index, current in enumerate(currents):
-        names = [f"ft_{index}", f"vbe_{index}", f"ft_check_{index}"]
-        ft, vbe, check = spice.need(figures, names, name)
-        points.append((current, ft, vbe, check))
-    return points
+def check(design, path):
+    unit = design["unit"]
+    if unit["tail_vds_v"] < unit["tail_vds_min_v"]:
+        raise DesignError(f"{path}: key unit.tail_vds_v is below unit.tail_vds_min_v")
 
 
 def least_current(points, target):
-    """Lowest current of a sweep whose fT meets the target, with that fT."""
     meeting = [point for point in points if point[1] >= target]
     if not meeting:
         largest = max((point[0] for point in points), default=0.0)
         raise SizingError(f"fT stays below {target / 1e9:.0f} GHz up to {largest * 1e3:.3f} mA")
     best = min(meeting, key=lambda point: point[0])
     return best[0], best[1]
-
-
-def narrowest_resistor(resistances, target):
-    """Narrowest rppd width whose value does not exceed the target."""
-    for width in sorted(resistances):
-        if resistances[width] <= target:
-            return width
-    raise SizingError(f"no rppd up to {max(resistances, default=0)} um wide comes down to {target} ohm")
-
-
-def card_vce_max(library=None):
-    """The npn13G2 card's own limit, vce_max, from the kit's typical card."""
-    text = hbt_card(library)
-    match = re.search(r"\+\s*vce_max\s*=\s*([0-9.Ee+-]+)", text)
-    if not match:
-        raise SizingError("no vce_max in the npn13G2 card")
-    return float(match.group(1))
-
-
-def hbt_card(library=None):
-    library = Path(library) if library else kit.models_dir() / "sg13g2_hbt_mod.lib"
-    try:
-        text = library.read_text(errors="replace")
-    except OSError as error:
-        raise SizingError(f"{library}: cannot read the HBT card ({error.strerror})") from None
-    start = text.find(".subckt npn13G2 ")
-    end = text.find(".ends", start)
-    if start < 0 or end < 0:
-        raise SizingError(f"{library}: no npn13G2 card")
-    return text[start:end]
 
 
 def select_levels(supply, vcc):
@@ -104,19 +95,6 @@ def headroom_estimate(supply, unit, vce_max):
             "vce_max_v": vce_max}
 
 
-def peak_current(points):
-    """Collector current of the highest transit frequency; ties go to the lower current."""
-    if not points:
-        raise SizingError("no transit-frequency points to search")
-    best = points[0]
-    for point in points[1:]:
-        if point[1] > best[1]:
-            best = point
-    if best is points[-1]:
-        raise SizingError("the transit frequency still rises at the largest current searched")
-    return best[0]
-
-
 def largest_current(collector, factors):
     if not factors:
         raise SizingError("no corner factors for the PTAT current")
@@ -137,37 +115,9 @@ def tail_fingers(saturation, vds_min):
     raise SizingError(f"no tail leg of up to {max(saturation)} fingers saturates below {vds_min} V")
 
 
-def cmim_fit(small, large):
-    """Area and edge coefficients of C(s) = a*s^2 + 4*p*s from the two sides of the fit."""
-    s1, s2 = CMIM_SIDES_UM
-    a = (large / s2 - small / s1) / (s2 - s1)
-    p = (small / s1 - a * s1) / 4
-    if a <= 0:
-        raise SizingError("cmim capacitance does not grow with area")
-    return a, p
-
-
-def cmim_capacitance(fit, side):
-    area, edge = fit
-    return area * side * side + 4 * edge * side
-
-
-def cmim_side(fit, target):
-    area, edge = fit
-    return (-4 * edge + math.sqrt(16 * edge * edge + 4 * area * target)) / (2 * area)
-
-
-def bypass_side(small, large, target):
-    fit = cmim_fit(small, large)
-    return math.ceil(cmim_side(fit, target) * 10) / 10, *fit
-
-
-def emitter_resistance(fingers, library=None):
-    """Emitter resistance of npn13G2 from the kit's typical card, re = r0*(4/Nx)."""
-    match = re.search(r"\+\s*re\s*=\s*'([0-9.Ee+-]+)\*\(4/Nx\)\*\*1\*vbic_re'", hbt_card(library))
-    if not match:
-        raise SizingError("no emitter resistance in the npn13G2 card")
-    return float(match.group(1)) * 4 / fingers
+def bypass_side(fit, target):
+    """The side that reaches the target, rounded up to whole 100 nm steps of the cmim grid."""
+    return math.ceil(devices.cmim_side(fit, target) * 10) / 10
 
 
 def hand_transconductance(collector_current, temp_c, resistance):
@@ -175,28 +125,28 @@ def hand_transconductance(collector_current, temp_c, resistance):
     return gm, gm / (1 + gm * resistance)
 
 
-def collector_current(unit):
-    return unit["gm_ms"] * 1e-3 * kit.thermal_voltage(kit.corner("typical")["temp"])
+def collector_current(unit, corners):
+    return unit["gm_ms"] * 1e-3 * kit.thermal_voltage(corners["typical"]["temp"])
 
 
-def finger_count(runner, largest, vce):
-    sweep = transit_frequency(runner, "ft_peak", "typical", PEAK_SEARCH_CURRENTS, 1, vce,
-                              "npn13G2 fT against Ic, one finger, for the peak-fT density")
-    peak = peak_current(sweep)
+def finger_count(runner, corners, largest, vce):
+    sweep = devices.transit_frequency(runner, "ft_peak", corners["typical"], PEAK_SEARCH_CURRENTS, 1, vce,
+                                      "npn13G2 fT against Ic, one finger, for the peak-fT density")
+    peak = devices.peak_current(sweep)
     return peak, emitter_fingers(largest, peak)
 
 
-def slow_hot_current(runner, unit, start, fingers, vce, frequency):
+def slow_hot_current(runner, corners, unit, start, fingers, vce, frequency):
     currents = [start * CURRENT_STEP ** step for step in range(CURRENT_STEPS)]
-    sweep = transit_frequency(runner, "ft_slow_hot", "slow_hot", currents, fingers, vce,
-                              "npn13G2 fT at slow_hot from the transconductance's current upward")
+    sweep = devices.transit_frequency(runner, "ft_slow_hot", corners["slow_hot"], currents, fingers, vce,
+                                      "npn13G2 fT at slow_hot from the transconductance's current upward")
     current, ft = least_current(sweep, unit["ft_ratio_min"] * frequency)
     check = next(point[3] for point in sweep if point[0] == current)
     return current, ft, check
 
 
-def tail_leg(runner, unit, current):
-    figures = runner.run("tail_slow_hot", "sizing_tail.sp.j2", "slow_hot",
+def tail_leg(runner, corners, unit, current):
+    figures = runner.run("tail_slow_hot", "sizing_tail.sp.j2", corners["slow_hot"],
                          "tail leg saturation voltage against finger count",
                          counts=TAIL_FINGER_COUNTS, current=current, vds=unit["tail_vds_min_v"],
                          finger_um=unit["tail_finger_um"], length_um=unit["tail_length_um"])
@@ -213,30 +163,25 @@ def tail_leg(runner, unit, current):
     }
 
 
-def capacitors(runner, unit, frequency):
-    figures = runner.run("cmim", "sizing_cmim.sp.j2", "typical", "cap_cmim capacitance per area at f0",
-                         small=CMIM_SIDES_UM[0], large=CMIM_SIDES_UM[1], frequency=frequency)
-    small, large = spice.need(figures, ["c_small", "c_large"], "cmim")
+def capacitors(runner, corners, unit, frequency):
+    fit = devices.cmim_run(runner, "cmim", corners["typical"], "cap_cmim capacitance per area at f0", frequency)
     sized = {}
     for name, target in (("bypass", 1 / (2 * math.pi * frequency * unit["bypass_ohm"])),
                          ("damper", unit["damper_ff"] * 1e-15)):
-        side, area_cap, edge_cap = bypass_side(small, large, target)
-        sized[name] = {"side_um": side, "target_f": target,
-                       "capacitance_f": cmim_capacitance((area_cap, edge_cap), side)}
+        side = bypass_side(fit, target)
+        sized[name] = {"side_um": side, "target_f": target, "capacitance_f": devices.cmim_capacitance(fit, side)}
     return sized
 
 
-def resistors(runner, unit):
+def resistors(runner, corners, unit):
     length = unit["resistor_length_um"]
-    figures = runner.run("rppd_width", "sizing_rppd.sp.j2", "typical", "rppd value against width at the stopper length",
-                         widths=RPPD_WIDTHS_UM, length_um=length)
-    values = spice.need(figures, [f"resistance_{index}" for index in range(len(RPPD_WIDTHS_UM))], "rppd_width")
-    table = dict(zip(RPPD_WIDTHS_UM, values))
+    table = devices.rppd_table(runner, "rppd_width", corners["typical"],
+                               "rppd value against width at the stopper length", length)
     sized = {}
     targets = (("input_stopper", unit["input_stopper_ohm"]), ("output_stopper", unit["output_stopper_ohm"]),
                ("damper", unit["damper_ohm"]))
     for name, target in targets:
-        width = narrowest_resistor(table, target)
+        width = devices.narrowest_width(table, target)
         sized[name] = {"width_um": width, "length_um": length, "resistance_ohm": table[width], "target_ohm": target}
     return sized
 
@@ -245,23 +190,23 @@ def admittance(real, imaginary, frequency):
     return {"conductance_s": real, "capacitance_f": imaginary / (2 * math.pi * frequency)}
 
 
-def ac_run(runner, section, supply, stability, frequency, corner="typical", factor=1.0, cell_text=None, name=None):
+def ac_run(runner, section, supply, stability, frequency, corner, factor=1.0, cell_text=None, name=None):
     """factor scales the designed currents, as the PTAT bias does at the corner. cell_text, an
     extracted vga_unit for instance, takes the place of the rendered cell."""
-    # the cell rendered into the run's own folder; the netlists come after the last block
-    name = name or ("unit_ac" if corner == "typical" else f"unit_ac_{corner}")
+    # the cell in the run's own folder
+    name = name or ("unit_ac" if corner["name"] == "typical" else f"unit_ac_{corner['name']}")
     folder = runner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "vga_unit.spice"
     cell.write_text(cell_text if cell_text is not None else netlist.render("vga_unit", {SECTION: section}))
 
     tail = section["tail"]
-    vcc = kit.corner(corner)["vdd"]
+    vcc = corner["vdd"]
     select_on, select_off = select_levels(supply, vcc)
     figures = runner.run(
         name, "sizing_unit_ac.sp.j2", corner,
         "vga_unit at f0, positive state: gm, input admittance in differential and common-mode drive, output capacitance",
-        netlist=cell.resolve(), collector_current=section["collector_current_a"] * factor,
+        netlist=cell.name, collector_current=section["collector_current_a"] * factor,
         tail_current=section["tail_current_a"] * factor, fingers=section["emitter_fingers"], tail_vds=tail["vds_v"],
         tail_width_um=tail["width_um"], tail_length_um=tail["length_um"], tail_fingers=tail["fingers"],
         vcc=vcc, select_on=select_on, select_off=select_off,
@@ -289,51 +234,52 @@ def ac_run(runner, section, supply, stability, frequency, corner="typical", fact
     }
 
 
-def hand_values(fingers, collector):
-    resistance = emitter_resistance(fingers)
-    bare, degenerated = hand_transconductance(collector, kit.corner("typical")["temp"], resistance)
+def hand_values(fingers, collector, corners):
+    resistance = devices.emitter_resistance(fingers)
+    bare, degenerated = hand_transconductance(collector, corners["typical"]["temp"], resistance)
     return {"emitter_resistance_ohm": resistance, "gm_s": bare, "gm_degenerated_s": degenerated}
 
 
 def size(design, runner, sizes):
     unit = design["unit"]
     supply = design["supply"]
-    frequency = design["design"]["f0_ghz"] * 1e9
+    frequency = sizes["f0_hz"]
     factors = sizes["bias"]["ptat_factor"]
+    corners = kit.corners(LIMITS)
 
-    # step 1: select levels and headroom
-    headroom = headroom_estimate(supply, unit, card_vce_max())
-    levels = {name: select_levels(supply, kit.corner(name)["vdd"])[0] for name in factors}
+    # select levels and headroom
+    headroom = headroom_estimate(supply, unit, devices.card_vce_max())
+    levels = {name: select_levels(supply, corners[name]["vdd"])[0] for name in factors}
 
-    # step 2: emitter fingers
-    start = collector_current(unit)
+    # emitter fingers
+    start = collector_current(unit, corners)
     typical_vce = supply["select_on_v"] - VBE_NOMINAL - unit["tail_vds_v"]
-    peak, fingers = finger_count(runner, largest_current(start, factors), typical_vce)
+    peak, fingers = finger_count(runner, corners, largest_current(start, factors), typical_vce)
 
-    # step 3: collector current for fT at slow_hot
+    # collector current for fT at slow_hot
     slow_vce = levels["slow_hot"] - VBE_NOMINAL - unit["tail_vds_v"]
-    slow_current, ft_slow, ft_check = slow_hot_current(runner, unit, start * factors["slow_hot"], fingers,
+    slow_current, ft_slow, ft_check = slow_hot_current(runner, corners, unit, start * factors["slow_hot"], fingers,
                                                        slow_vce, frequency)
     collector = slow_current / factors["slow_hot"]
     if emitter_fingers(largest_current(collector, factors), peak) != fingers:
         raise SizingError(f"the current that fT asks for, {collector * 1e3:.3f} mA, needs another finger count")
 
-    # step 4: tail leg
-    tail = tail_leg(runner, unit, 2 * slow_current)
+    # tail leg
+    tail = tail_leg(runner, corners, unit, 2 * slow_current)
 
-    # step 5: capacitors and resistors
-    sized_capacitors = capacitors(runner, unit, frequency)
-    sized_resistors = resistors(runner, unit)
+    # capacitors and resistors
+    sized_capacitors = capacitors(runner, corners, unit, frequency)
+    sized_resistors = resistors(runner, corners, unit)
 
     section = {
         "collector_current_a": collector,
         "tail_current_a": 2 * collector,
         "emitter_fingers": fingers,
-        "emitter_um": [EMITTER_WIDTH_UM, EMITTER_LENGTH_UM],
+        "emitter_um": [devices.EMITTER_WIDTH_UM, devices.EMITTER_LENGTH_UM],
         "peak_ft_current_a": peak,
         "ft_slow_hot_hz": ft_slow,
         "ft_slow_hot_check_hz": ft_check,
-        "ft_reading_hz": [FT_READING_HZ, FT_CHECK_HZ],
+        "ft_reading_hz": [devices.FT_READING_HZ, devices.FT_CHECK_HZ],
         "select": {"on_v": levels, "off_v": supply["select_off_v"]},
         "headroom": headroom,
         "tail": tail,
@@ -343,7 +289,7 @@ def size(design, runner, sizes):
         "output_stopper": sized_resistors["output_stopper"],
     }
 
-    # step 6: one AC run of the rendered cell
-    section["ac"] = ac_run(runner, section, supply, design["stability"], frequency)
-    section["hand"] = hand_values(fingers, section["ac"]["collector_current_a"])
+    # one AC run of the rendered cell
+    section["ac"] = ac_run(runner, section, supply, design["stability"], frequency, corners["typical"])
+    section["hand"] = hand_values(fingers, section["ac"]["collector_current_a"], corners)
     return section

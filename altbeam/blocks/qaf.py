@@ -1,24 +1,21 @@
 import math
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import sympy
 from scipy import optimize
 
-from . import netlist, spice, spiral, unit_cell
-from .runner import SizingError
+from .. import devices, kit, netlist, spice, spiral
+from ..design import DesignError
+from ..runner import SizingError
+from . import unit_cell
 
 SECTION = "qaf"
 CELLS = ["qaf"]
+LIMITS = kit.SHIFTER
 CORNERS = ("typical", "slow_hot", "fast_cold")
 EXTREMES = ("slow_hot", "fast_cold")
-SPIRAL_LIBRARY = Path(__file__).resolve().parent.parent / "models" / "inductor2.lib"
-RPPD_WIDTHS_UM = unit_cell.RPPD_WIDTHS_UM
-GRID_UM = 0.01
-# the search over the spiral diameter at each capacitance, and the resistor solve inside it
-DIAMETER_SCAN = 21
-DIAMETER_STEPS = 20
+# the resistor solve at each spiral diameter
 RESISTOR_EVALUATIONS = 200
 RESISTANCE_RANGE_OHM = (1.0, 10000.0)
 FEASIBILITY_STEPS = 100
@@ -26,9 +23,87 @@ FEASIBILITY_STEPS = 100
 RESIDUAL_DB = 0.01
 RESIDUAL_DEG = 0.05
 
-# nodes of the template netlist; inp and inn are driven
-NODES = ["inp", "inn", "ip", "in", "qp", "qn", "i_pos_mid", "i_neg_mid", "q_pos_mid", "q_neg_mid"]
-OUTPUTS = ["ip", "in", "qp", "qn"]
+# template nodes
+PORTS = ("inp", "inn", "ip", "in", "qp", "qn", "vss")
+INPUTS = ("inp", "inn")
+OUTPUTS = ("ip", "in", "qp", "qn")
+INNER = ("i_pos_mid", "i_neg_mid", "q_pos_mid", "q_neg_mid")
+NODES = [*INPUTS, *OUTPUTS, *INNER]
+
+# branch inner nodes, by the two devices that meet there and the output that the second one reaches
+INNER_DEVICES = {
+    ("inductor2", "rppd", "ip"): "i_pos_mid",
+    ("inductor2", "rppd", "in"): "i_neg_mid",
+    ("rppd", "cap_cmim", "qp"): "q_pos_mid",
+    ("rppd", "cap_cmim", "qn"): "q_neg_mid",
+}
+# the QAF bench's figures, each with the name of its difference from the sizing's prediction
+PREDICTION = {"qaf": {"ratio_db": "ratio_difference_db", "quadrature_error_deg": "quadrature_difference_deg"}}
+
+# The ideal differential drive holds the inputs, so wiring between them or to vss cannot move the balance.
+DRIVEN = {frozenset(pair) for pair in (("inp", "vss"), ("inn", "vss"), ("inp", "inn"))}
+WIRING = {"qaf": {"ports": PORTS, "inner": INNER_DEVICES, "driven": DRIVEN}}
+
+
+def wiring_table(table, name, path):
+    """Wiring capacitance in fF between two qaf nodes, keyed FIRST-SECOND."""
+    nodes = [*NODES, "vss"]
+    pairs = {}
+    for key, value in table.items():
+        ends = key.split("-")
+        if len(ends) != 2 or any(end not in nodes for end in ends) or ends[0] == ends[1]:
+            raise DesignError(f"{path}: key {name}.{key} does not name two nodes of the qaf cell")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: key {name}.{key} must be a number, not {value!r}")
+        if not 0 < value < 1000:
+            raise DesignError(f"{path}: key {name}.{key} = {value} lies outside (0, 1000)")
+        pair = tuple(sorted(ends))
+        if pair in pairs:
+            raise DesignError(f"{path}: key {name}.{key} names a pair twice")
+        pairs[pair] = float(value)
+    return pairs
+
+
+SCHEMA = {
+    "qaf": {
+        "units_per_output": (int, (0, 20)),
+        "base_wiring_ff": (float, (-50.0, 50.0)),
+        "base_wiring_us": (float, (-1000.0, 1000.0)),
+        "capacitance_least_ff": (float, (10.0, 5000.0)),
+        "capacitance_most_ff": (float, (10.0, 5000.0)),
+        "capacitance_steps": (int, (1, 200)),
+        "resistance_least_ohm": (float, (1.0, 1000.0)),
+        "resistor_length_um": (float, (0.4, 20.0)),
+        "band_low_ghz": (float, (1.0, 200.0)),
+        "band_high_ghz": (float, (1.0, 200.0)),
+        "band_quadrature_deg": (float, (0.1, 45.0)),
+        "spiral": {
+            "width_um": (float, (2.0, 30.0)),
+            "space_um": (float, (2.0, 30.0)),
+            "turns": (int, (0, 10)),
+            "diameter_most_um": (float, (10.0, 300.0)),
+            "diameter_scan": (int, (1, 200)),
+            "diameter_steps": (int, (0, 200)),
+        },
+        "wiring": wiring_table,
+    },
+}
+
+
+def check(design, path):
+    qaf = design["qaf"]
+    if qaf["capacitance_least_ff"] >= qaf["capacitance_most_ff"]:
+        raise DesignError(f"{path}: key qaf.capacitance_least_ff must lie below qaf.capacitance_most_ff")
+    if not qaf["band_low_ghz"] < design["design"]["f0_ghz"] < qaf["band_high_ghz"]:
+        raise DesignError(f"{path}: design.f0_ghz must lie between qaf.band_low_ghz and qaf.band_high_ghz")
+    coil = qaf["spiral"]
+    try:
+        least = spiral.least_diameter(coil["width_um"], coil["space_um"], coil["turns"])
+    except spiral.SpiralError as error:
+        raise DesignError(f"{path}: keys qaf.spiral.width_um, space_um and turns give no inductor2 ({error})")
+    if least >= coil["diameter_most_um"]:
+        raise DesignError(f"{path}: the least inductor2 of qaf.spiral.turns = {coil['turns']} turns is "
+                          f"{least:.2f} um across, not below qaf.spiral.diameter_most_um = {coil['diameter_most_um']}")
 
 
 @lru_cache(maxsize=1)
@@ -147,14 +222,15 @@ def corner_network(values, corner, frequency, geometry):
         "r_i": values["r_i"] * values["resistance_scale"][corner],
         "r_q": values["r_q"] * values["resistance_scale"][corner],
         "c": values["c"] * values["capacitance_scale"][corner],
-        "spiral": spiral.admittance(geometry, frequency),
+        "spiral": spiral.admittance(geometry, frequency, values["skin_frequency"]),
         "load": values["load"][corner](frequency),
         "wiring": values["wiring"],
     }
 
 
 def on_grid(value_um):
-    return round(round(value_um / GRID_UM) * GRID_UM, 2)
+    grid = spiral.DIAMETER_GRID_UM
+    return round(round(value_um / grid) * grid, 2)
 
 
 def geometry(design, diameter):
@@ -223,10 +299,12 @@ def point(values, frequency, design, band, least_resistance, band_limit):
     """At one capacitance: the spiral diameter that least spreads the corners while R_I and R_Q stay
     drawable and the band stays within its limit, with its resistors. A larger spiral lowers the
     corner spread and R_I together, so the least resistance usually binds."""
-    least = math.ceil(spiral.least_diameter(design["width_um"], design["space_um"], design["turns"]) / GRID_UM) * GRID_UM
+    step = spiral.DIAMETER_GRID_UM
+    least = math.ceil(spiral.least_diameter(design["width_um"], design["space_um"], design["turns"]) / step) * step
     most = design["diameter_most_um"]
     if most <= least:
-        raise SizingError(f"spiral.diameter_most_um = {most} lies below the least inductor2 diameter, {least:.2f} um")
+        raise SizingError(f"qaf.spiral.diameter_most_um = {most} lies below the least inductor2 diameter, "
+                          f"{least:.2f} um")
 
     def penalised(diameter):
         entry = evaluate(values, frequency, design, band, diameter)
@@ -236,22 +314,22 @@ def point(values, frequency, design, band, least_resistance, band_limit):
         excess = max(0.0, entry["band_deg"] - band_limit)
         return entry["worst_deg"] + 100 * shortfall / least_resistance + 10 * excess
 
-    # a coarse scan first: past the point where R_I would have to vanish the solve fails, and a
-    # bounded search over the whole range gets lost on that plateau
-    grid = np.linspace(least, most, DIAMETER_SCAN)
-    scores = [penalised(diameter) for diameter in grid]
+    # Scan coarsely before the bounded search. Past the point where R_I would vanish the solve fails,
+    # and the search gets lost on that plateau.
+    scan = np.linspace(least, most, design["diameter_scan"])
+    scores = [penalised(diameter) for diameter in scan]
     best = int(np.argmin(scores))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    low, high = scan[max(best - 1, 0)], scan[min(best + 1, len(scan) - 1)]
     result = optimize.minimize_scalar(penalised, bounds=(low, high), method="bounded",
-                                      options={"maxiter": DIAMETER_STEPS, "xatol": GRID_UM})
-    diameter = on_grid(result.x if result.fun <= scores[best] else grid[best])
+                                      options={"maxiter": design["diameter_steps"], "xatol": step})
+    diameter = on_grid(result.x if result.fun <= scores[best] else scan[best])
     entry = evaluate(values, frequency, design, band, diameter)
 
     # the bounded search can end a grid step or two past the resistance bound
     for _ in range(FEASIBILITY_STEPS):
-        if feasible(entry, least_resistance, band_limit) or diameter - GRID_UM < least:
+        if feasible(entry, least_resistance, band_limit) or diameter - step < least:
             break
-        diameter = on_grid(diameter - GRID_UM)
+        diameter = on_grid(diameter - step)
         entry = evaluate(values, frequency, design, band, diameter)
     return entry
 
@@ -263,7 +341,8 @@ def choose(points, least_resistance, band_limit):
     usable = [entry for entry in points if feasible(entry, least_resistance, band_limit)]
     if not usable:
         raise SizingError(f"no QAF point of {len(points)} keeps R_I and R_Q at {least_resistance} ohm or more "
-                          f"and the band's quadrature error within {band_limit} degrees")
+                          f"(qaf.resistance_least_ohm) and the band's quadrature error within {band_limit} degrees "
+                          f"(qaf.band_quadrature_deg)")
     return min(usable, key=lambda entry: entry["vector_deg"])
 
 
@@ -271,52 +350,20 @@ def load_function(conductance, capacitance):
     return lambda frequency: conductance + 2j * math.pi * frequency * capacitance
 
 
-def resistor_tables(runner, length):
-    tables = {}
-    for corner in CORNERS:
-        name = f"qaf_rppd_{corner}"
-        figures = runner.run(name, "sizing_rppd.sp.j2", corner, "rppd value against width at the QAF length",
-                             widths=RPPD_WIDTHS_UM, length_um=length)
-        values = spice.need(figures, [f"resistance_{index}" for index in range(len(RPPD_WIDTHS_UM))], name)
-        tables[corner] = dict(zip(RPPD_WIDTHS_UM, values))
-    return tables
+def resistor_tables(runner, corners, length):
+    return {corner: devices.rppd_table(runner, f"qaf_rppd_{corner}", corners[corner],
+                                       "rppd value against width at the QAF length", length)
+            for corner in CORNERS}
 
 
-def resistor_width(table, target):
-    """Width on the 10 nm grid whose value is nearest the target. Conductance is close to linear in
-    width, so the table is interpolated in conductance."""
-    widths = sorted(table)
-    conductances = [1 / table[width] for width in widths]
-    goal = 1 / target
-    if not conductances[0] <= goal <= conductances[-1]:
-        raise SizingError(f"no rppd between {widths[0]} and {widths[-1]} um wide gives {target:.2f} ohm")
-    width = float(np.interp(goal, conductances, widths))
-    return round(width / GRID_UM) * GRID_UM
+def capacitor_fits(runner, corners, frequency):
+    return {corner: devices.cmim_run(runner, f"qaf_cmim_{corner}", corners[corner],
+                                     "cap_cmim capacitance per area at f0", frequency)
+            for corner in CORNERS}
 
 
-def resistance_at(table, width):
-    widths = sorted(table)
-    return 1 / float(np.interp(width, widths, [1 / table[value] for value in widths]))
-
-
-def capacitor_fits(runner, frequency):
-    fits = {}
-    for corner in CORNERS:
-        name = f"qaf_cmim_{corner}"
-        small_side, large_side = unit_cell.CMIM_SIDES_UM
-        figures = runner.run(name, "sizing_cmim.sp.j2", corner, "cap_cmim capacitance per area at f0",
-                             small=small_side, large=large_side, frequency=frequency)
-        small, large = spice.need(figures, ["c_small", "c_large"], name)
-        fits[corner] = unit_cell.cmim_fit(small, large)
-    return fits
-
-
-def capacitor_side(fit, target):
-    return round(unit_cell.cmim_side(fit, target) / GRID_UM) * GRID_UM
-
-
-def loads(runner, sizes, design, frequency):
-    """Three bases per output, each in differential drive, from the unit cell's AC run at each corner."""
+def loads(runner, corners, sizes, design, frequency):
+    """The bases of each output, each in differential drive, from the unit cell's AC run at each corner."""
     unit = sizes["unit"]
     count = design["qaf"]["units_per_output"]
     factors = sizes["bias"]["ptat_factor"]
@@ -325,7 +372,7 @@ def loads(runner, sizes, design, frequency):
         if corner == "typical":
             run = unit["ac"]
         else:
-            run = unit_cell.ac_run(runner, unit, design["supply"], design["stability"], frequency, corner,
+            run = unit_cell.ac_run(runner, unit, design["supply"], design["stability"], frequency, corners[corner],
                                    factors[corner])
         base = run["input"]["differential"]
         inputs = design["qaf"]
@@ -345,7 +392,7 @@ def annotated(text, wiring):
     return "\n".join([stripped[: -len(end)].rstrip(), *lines, end]) + "\n"
 
 
-def network_run(runner, section, load_table, frequency, corner):
+def network_run(runner, corners, section, load_table, frequency, corner):
     """The rendered qaf cell in ngspice, driven differentially, each output loaded as the sizing assumes."""
     name = f"qaf_network_{corner}"
     folder = runner.folder / name
@@ -353,9 +400,9 @@ def network_run(runner, section, load_table, frequency, corner):
     cell = folder / "qaf.spice"
     cell.write_text(annotated(netlist.render("qaf", {SECTION: section}), section["wiring_ff"]))
     load = load_table[corner]
-    figures = runner.run(name, "sizing_qaf_network.sp.j2", corner,
+    figures = runner.run(name, "sizing_qaf_network.sp.j2", corners[corner],
                          "qaf cell with ideal loads at f0: I/Q amplitude ratio and quadrature error",
-                         netlist=cell.resolve(), spiral_library=SPIRAL_LIBRARY,
+                         netlist=cell.name, spiral_library=spiral.LIBRARY,
                          conductance=load["conductance_s"], capacitance=load["capacitance_f"], frequency=frequency)
     ratio, quadrature = spice.need(figures, ["ratio_db", "quadrature_error_deg"], name)
     return {"ratio_db": ratio, "quadrature_error_deg": quadrature}
@@ -364,45 +411,54 @@ def network_run(runner, section, load_table, frequency, corner):
 def size(design, runner, sizes):
     frequency = sizes["f0_hz"]
     inputs = design["qaf"]
-    shape_inputs = design["spiral"]
+    shape_inputs = inputs["spiral"]
     band = [inputs["band_low_ghz"] * 1e9, frequency, inputs["band_high_ghz"] * 1e9]
+    corners = kit.corners(LIMITS)
 
-    # step 1: device data at the three corners
-    load_table = loads(runner, sizes, design, frequency)
-    resistors = resistor_tables(runner, inputs["resistor_length_um"])
-    fits = capacitor_fits(runner, frequency)
-    reference = resistor_width(resistors["typical"], 50.0)
-    resistance_scale = {corner: resistance_at(resistors[corner], reference) / resistance_at(resistors["typical"], reference)
-                        for corner in CORNERS}
-    side_guess = capacitor_side(fits["typical"], 300e-15)
-    typical_capacitance = unit_cell.cmim_capacitance(fits["typical"], side_guess)
-    capacitance_scale = {corner: unit_cell.cmim_capacitance(fits[corner], side_guess) / typical_capacitance
+    # device data
+    load_table = loads(runner, corners, sizes, design, frequency)
+    resistors = resistor_tables(runner, corners, inputs["resistor_length_um"])
+    fits = capacitor_fits(runner, corners, frequency)
+    reference = devices.rppd_width(resistors["typical"], 50.0)
+    resistance_scale = {corner: devices.rppd_value(resistors[corner], reference)
+                        / devices.rppd_value(resistors["typical"], reference) for corner in CORNERS}
+    side_guess = devices.cmim_side_on_grid(fits["typical"], 300e-15)
+    typical_capacitance = devices.cmim_capacitance(fits["typical"], side_guess)
+    capacitance_scale = {corner: devices.cmim_capacitance(fits[corner], side_guess) / typical_capacitance
                          for corner in CORNERS}
-    load = {corner: load_function(entry["conductance_s"], entry["capacitance_f"]) for corner, entry in load_table.items()}
-    wiring = {pair: farads * 1e-15 for pair, farads in design["wiring"].items()}
 
-    # step 2: the loaded solve over the capacitance scan
+    # load
+    load = {corner: load_function(entry["conductance_s"], entry["capacitance_f"]) for corner, entry in load_table.items()}
+    wiring = {pair: farads * 1e-15 for pair, farads in inputs["wiring"].items()}
+
+    # solve, spiral and capacitance
     scan = np.linspace(inputs["capacitance_least_ff"], inputs["capacitance_most_ff"], inputs["capacitance_steps"])
     points = []
     for capacitance in scan:
         values = {"c": capacitance * 1e-15, "r_i": 50.0, "r_q": 50.0, "resistance_scale": resistance_scale,
-                  "capacitance_scale": capacitance_scale, "load": load, "wiring": wiring}
+                  "capacitance_scale": capacitance_scale, "load": load, "wiring": wiring, "skin_frequency": frequency}
         entry = point(values, frequency, shape_inputs, band, inputs["resistance_least_ohm"],
                       inputs["band_quadrature_deg"])
         entry["capacitance_ff"] = float(capacitance)
         points.append(entry)
-    chosen = choose(points, inputs["resistance_least_ohm"], inputs["band_quadrature_deg"])
+    try:
+        chosen = choose(points, inputs["resistance_least_ohm"], inputs["band_quadrature_deg"])
+    except SizingError as error:
+        raise SizingError(f"{error}, with spirals of qaf.spiral.turns = {shape_inputs['turns']} and "
+                          f"qaf.spiral.width_um = {shape_inputs['width_um']} up to qaf.spiral.diameter_most_um = "
+                          f"{shape_inputs['diameter_most_um']}") from None
 
-    # step 3: drawn sizes, then the balance with the drawn values
+    # drawn values
     values = chosen["values"]
     shape = geometry(shape_inputs, chosen["diameter_um"])
-    side = capacitor_side(fits["typical"], values["c"])
-    width_i = resistor_width(resistors["typical"], values["r_i"])
-    width_q = resistor_width(resistors["typical"], values["r_q"])
+    side = devices.cmim_side_on_grid(fits["typical"], values["c"])
+    width_i = devices.rppd_width(resistors["typical"], values["r_i"])
+    width_q = devices.rppd_width(resistors["typical"], values["r_q"])
     drawn = {}
     for corner in CORNERS:
-        network = {"r_i": resistance_at(resistors[corner], width_i), "r_q": resistance_at(resistors[corner], width_q),
-                   "c": unit_cell.cmim_capacitance(fits[corner], side), "spiral": spiral.admittance(shape, frequency),
+        network = {"r_i": devices.rppd_value(resistors[corner], width_i),
+                   "r_q": devices.rppd_value(resistors[corner], width_q),
+                   "c": devices.cmim_capacitance(fits[corner], side), "spiral": spiral.admittance(shape, frequency, frequency),
                    "load": load[corner](frequency), "wiring": wiring}
         ratio, quadrature = balance(network, frequency)
         drawn[corner] = {"ratio_db": ratio, "quadrature_error_deg": quadrature}
@@ -414,14 +470,14 @@ def size(design, runner, sizes):
         "resistance_q_ohm": values["r_q"],
         "spiral": {"width_um": shape.width_um, "space_um": shape.space_um, "diameter_um": shape.diameter_um,
                    "turns": shape.turns, "inductance_h": spiral.inductance(shape),
-                   "quality_f0": spiral.quality(shape, frequency)},
-        "capacitor": {"side_um": side, "capacitance_f": unit_cell.cmim_capacitance(fits["typical"], side)},
+                   "quality_f0": spiral.quality(shape, frequency, frequency)},
+        "capacitor": {"side_um": side, "capacitance_f": devices.cmim_capacitance(fits["typical"], side)},
         "resistor_i": {"width_um": width_i, "length_um": length,
-                       "resistance_ohm": resistance_at(resistors["typical"], width_i)},
+                       "resistance_ohm": devices.rppd_value(resistors["typical"], width_i)},
         "resistor_q": {"width_um": width_q, "length_um": length,
-                       "resistance_ohm": resistance_at(resistors["typical"], width_q)},
+                       "resistance_ohm": devices.rppd_value(resistors["typical"], width_q)},
         "load": load_table,
-        "wiring_ff": {"-".join(pair): farads for pair, farads in design["wiring"].items()},
+        "wiring_ff": {"-".join(pair): farads for pair, farads in inputs["wiring"].items()},
         "corner_scale": {"resistance": resistance_scale, "capacitance": capacitance_scale},
         "scan": [{"capacitance_ff": entry["capacitance_ff"], "diameter_um": entry["diameter_um"],
                   "r_i_ohm": entry["values"]["r_i"], "r_q_ohm": entry["values"]["r_q"],
@@ -433,6 +489,7 @@ def size(design, runner, sizes):
         "prediction": drawn,
     }
 
-    # step 4: the drawn cell in ngspice beside the prediction
-    section["schematic"] = {corner: network_run(runner, section, load_table, frequency, corner) for corner in CORNERS}
+    # the drawn cell in ngspice beside the prediction
+    section["schematic"] = {corner: network_run(runner, corners, section, load_table, frequency, corner)
+                            for corner in CORNERS}
     return section

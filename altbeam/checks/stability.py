@@ -7,26 +7,11 @@ from pathlib import Path
 
 import numpy
 
-from . import bench, kit, spice
+from .. import bench, blocks, design, kit, spice
 
-BENCH = "vga_unit_tb_stability"
-CELL = kit.ROOT / "build" / "netlists" / "vga_unit.spice"
-STATES = ("positive", "negative", "dump")
-PORTS = ("inp", "inn", "outp", "outn")
-PAIRS = (("input", 0, 1), ("output", 2, 3))
+# the two runs of the bench, with the branch inductances once and twice
 FIGURES = {1: "least_conductance_us", 2: "least_conductance_double_us"}
-COMMON_FIGURES = {1: "input_common_mode_us", 2: "input_common_mode_double_us"}
-# The pair's emitters follow a common-mode drive into the tail capacitance, so the input common mode
-# is judged on its own: the network that drives the bases has to hold it.
-COMMON_MODE = "input common mode"
-HEADER = ["frequency"] + [f"i(v{port})" for port in PORTS for _ in ("real", "imaginary")]
-
-# top-plate net of each cap_cmim and the parameter of its branch inductance
-BRANCHES = (
-    (re.compile(r"sel_\w+"), "bypass_branch_l"),
-    (re.compile(r"damp_\w+"), "damper_branch_l"),
-    (re.compile(r"tail_bias"), "tail_branch_l"),
-)
+COMMON_FIGURES = {1: "common_mode_us", 2: "common_mode_double_us"}
 # Magic names the other pieces of a net NET__1 or NET__label3xt0
 PIECE = re.compile(r"__.*$")
 INLINE_COMMENT = re.compile(r"\s+(\$|;|//).*$")
@@ -36,25 +21,17 @@ class StabilityError(Exception):
     pass
 
 
-def logical_lines(text, source):
-    groups = []
-    element = None
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+"):
-            if element is None:
-                raise StabilityError(f"{source}:{number}: continuation line with nothing to continue")
-            element["physical"].append(line)
-            element["text"] += " " + stripped[1:].strip()
-            continue
-        group = {"number": number, "physical": [line], "text": None}
-        if stripped and not stripped.startswith("*"):
-            if not (stripped[0].isalpha() or stripped[0] == "."):
-                raise StabilityError(f"{source}:{number}: unreadable line {stripped!r}")
-            group["text"] = stripped
-            element = group
-        groups.append(group)
-    return groups
+def describe(cell):
+    """The cell's stability bench: its driven ports in pairs, its states and its branch table."""
+    try:
+        found = blocks.description("STABILITY", cell)
+    except blocks.BlockError as error:
+        raise StabilityError(str(error)) from None
+    ports = list(found["ports"])
+    pairs = [(name, ports.index(a), ports.index(b)) for name, (a, b) in found["pairs"].items()]
+    branches = [(re.compile(pattern), parameter) for pattern, parameter in found["branches"].items()]
+    return {**found, "ports": ports, "pairs": pairs, "branches": branches,
+            "header": ["frequency"] + [f"i(v{port})" for port in ports for _ in ("real", "imaginary")]}
 
 
 def capacitor(text, number, source):
@@ -69,11 +46,7 @@ def capacitor(text, number, source):
         if mentioned:
             raise StabilityError(f"{source}:{number}: cap_cmim outside a subcircuit instance: {text!r}")
         return None
-    positional = []
-    for word in words:
-        if "=" in word:
-            break
-        positional.append(word)
+    positional = spice.positional(words)
     if len(positional) < 2:
         raise StabilityError(f"{source}:{number}: instance without a subcircuit name: {text!r}")
     model = positional[-1].lower()
@@ -88,32 +61,35 @@ def capacitor(text, number, source):
     return None
 
 
-def branch_parameter(name, net, number, source):
+def branch_parameter(branches, name, net, number, source):
     family = PIECE.sub("", net).lower()
-    for pattern, parameter in BRANCHES:
+    for pattern, parameter in branches:
         if pattern.fullmatch(family):
             return parameter
     raise StabilityError(f"{source}:{number}: {name} is a cap_cmim on {net}, which has no branch inductance")
 
 
-def insert_branches(text, source="netlist"):
+def insert_branches(text, branches, source="netlist"):
     """The netlist with an inductor in series with the top plate of every cap_cmim, scaled by branch_scale."""
-    groups = logical_lines(text, source)
-    words = {word.lower() for group in groups if group["text"] for word in group["text"].split()}
+    try:
+        groups = spice.lines(text, source)
+    except spice.SpiceError as error:
+        raise StabilityError(str(error)) from None
+    words = {word.lower() for group in groups if group.text for word in group.text.split()}
     lines = []
     inserted = 0
     for group in groups:
-        found = group["text"] and capacitor(group["text"], group["number"], source)
+        found = group.text and capacitor(group.text, group.number, source)
         if not found:
-            lines.extend(group["physical"])
+            lines.extend(group.physical)
             continue
         name, top, bottom, parameters = found
-        parameter = branch_parameter(name, top, group["number"], source)
+        parameter = branch_parameter(branches, name, top, group.number, source)
         stem = re.sub(r"\W", "_", name)
         inductor, branch = f"L{stem}", f"{stem}_branch"
         taken = [word for word in (inductor, branch) if word.lower() in words]
         if taken:
-            raise StabilityError(f"{source}:{group['number']}: the netlist already uses {taken[0]}")
+            raise StabilityError(f"{source}:{group.number}: the netlist already uses {taken[0]}")
         lines.append(f"{inductor} {top} {branch} {{branch_scale*{parameter}}}")
         lines.append(f"{name} {branch} {bottom} cap_cmim {parameters}".rstrip())
         inserted += 1
@@ -122,14 +98,14 @@ def insert_branches(text, source="netlist"):
     return "\n".join(lines) + "\n"
 
 
-def read_currents(path):
-    """Frequencies and the complex currents of the four port sources, one row per frequency."""
+def read_currents(path, header):
+    """Frequencies and the complex currents of the port sources, one row per frequency."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise StabilityError(f"{path}: cannot read the data file ({error.strerror})")
-    if not lines or lines[0].split() != HEADER:
-        raise StabilityError(f"{path}: the first line is not {' '.join(HEADER)}")
+    if not lines or lines[0].split() != header:
+        raise StabilityError(f"{path}: the first line is not {' '.join(header)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -138,8 +114,8 @@ def read_currents(path):
             row = [float(word) for word in line.split()]
         except ValueError:
             raise StabilityError(f"{path}:{number}: unreadable row {line.strip()!r}") from None
-        if len(row) != len(HEADER) or not all(map(math.isfinite, row)):
-            raise StabilityError(f"{path}:{number}: expected {len(HEADER)} finite numbers in {line.strip()!r}")
+        if len(row) != len(header) or not all(map(math.isfinite, row)):
+            raise StabilityError(f"{path}:{number}: expected {len(header)} finite numbers in {line.strip()!r}")
         rows.append(row)
     if len(rows) < 2:
         raise StabilityError(f"{path}: fewer than two frequencies")
@@ -150,15 +126,15 @@ def read_currents(path):
     return frequency, data[:, 1::2] + 1j * data[:, 2::2]
 
 
-def admittances(folder, scale):
-    """Frequencies and the 4x4 admittance matrix of each state, in the order of PORTS."""
+def admittances(folder, scale, description):
+    """Frequencies and the admittance matrix of each state, in the order of the ports."""
     frequency = None
     matrices = {}
-    for state in STATES:
+    for state in description["states"]:
         columns = []
-        for port in PORTS:
+        for port in description["ports"]:
             path = Path(folder) / f"stability_{state}_{scale}_{port}.data"
-            found, currents = read_currents(path)
+            found, currents = read_currents(path, description["header"])
             if frequency is None:
                 frequency = found
             elif found.shape != frequency.shape or not numpy.allclose(found, frequency, rtol=1e-9, atol=0):
@@ -169,22 +145,22 @@ def admittances(folder, scale):
     return frequency, matrices
 
 
-def quantities(matrix):
+def quantities(matrix, description):
     """Each port's own admittance, and the differential-mode (vd = va - vb, id = (ia - ib)/2) and common-mode
     (vc = (va + vb)/2, ic = ia + ib) admittances of each pair."""
-    table = {port: matrix[:, index, index] for index, port in enumerate(PORTS)}
-    for pair, a, b in PAIRS:
+    table = {port: matrix[:, index, index] for index, port in enumerate(description["ports"])}
+    for pair, a, b in description["pairs"]:
         table[f"{pair} differential mode"] = (matrix[:, a, a] - matrix[:, a, b] - matrix[:, b, a] + matrix[:, b, b]) / 4
         table[f"{pair} common mode"] = matrix[:, a, a] + matrix[:, a, b] + matrix[:, b, a] + matrix[:, b, b]
     return table
 
 
-def least(frequency, matrices, names=None):
+def least(frequency, matrices, description, names=None):
     """(conductance, port or mode, state, frequency) of the least real part over states and frequencies,
     among the named ports and modes, or all of them."""
     found = None
     for state, matrix in matrices.items():
-        for name, admittance in quantities(matrix).items():
+        for name, admittance in quantities(matrix, description).items():
             if names is not None and name not in names:
                 continue
             index = int(numpy.argmin(admittance.real))
@@ -195,55 +171,76 @@ def least(frequency, matrices, names=None):
     return found
 
 
-def run(deck, header, cell, folder, spiceinit=True):
-    folder = Path(folder)
+def simulate(deck, header, netlist, folder, description, spiceinit=True):
+    """Runs the bench on the cell with its branch inductances; the bench writes one data file per state,
+    branch scale and driven port."""
+    deck, netlist, folder = Path(deck), Path(netlist), Path(folder)
+    if not deck.is_file():
+        raise StabilityError(f"{deck}: no such bench; run make benches first")
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise StabilityError(f"{netlist}: cannot read the cell netlist ({error.strerror})") from None
+    cell = insert_branches(text, description["branches"], netlist)
+
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("stability_*.data"):
         stale.unlink()
+    branched = folder / f"{netlist.stem}_branches.spice"
+    branched.write_text(cell)
+    spice.run(bench.compose(deck, header, [branched]), folder, description["bench"], spiceinit)
 
-    # cell with its branch inductances
-    try:
-        text = Path(cell).read_text()
-    except OSError as error:
-        raise StabilityError(f"{cell}: cannot read the cell netlist ({error.strerror})")
-    netlist = folder / "vga_unit_branches.spice"
-    netlist.write_text(insert_branches(text, cell))
 
-    spice.run(bench.compose(deck, header, [netlist]), folder, BENCH, spiceinit)
+def judge(folder, description):
+    """The least conductance over the ports and modes, and the common mode of the named pair on its own,
+    with the branch inductances once and twice."""
+    # A pair's common mode is judged apart where the network that drives the pair has to hold it.
+    common = f"{description['common_mode']} common mode"
     results = {}
-    for scale in FIGURES:
-        frequency, matrices = admittances(folder, scale)
-        names = [name for name in quantities(matrices[STATES[0]]) if name != COMMON_MODE]
-        results[FIGURES[scale]] = least(frequency, matrices, names)
-        results[COMMON_FIGURES[scale]] = least(frequency, matrices, [COMMON_MODE])
+    for scale, figure in FIGURES.items():
+        frequency, matrices = admittances(folder, scale, description)
+        names = [name for name in quantities(matrices[description["states"][0]], description) if name != common]
+        results[figure] = least(frequency, matrices, description, names)
+        results[f"{description['common_mode']}_{COMMON_FIGURES[scale]}"] = least(frequency, matrices, description,
+                                                                               [common])
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m altbeam.stability",
-        description="least port and mode conductance of vga_unit, with its bypass branch inductances once and twice",
+        prog="python3 -m altbeam.checks.stability",
+        description="least port and mode conductance of a cell, with its bypass branch inductances once and twice",
     )
-    parser.add_argument("deck", help="the netlisted bench, build/benches/vga_unit_tb_stability.spice")
-    parser.add_argument("--corner", help="a corner of the limits file for a plain run; typical unless given")
-    parser.add_argument("--netlist", help=f"the cell netlist for a plain run; {CELL} unless given")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--design", default=design.DEFAULT, help="the design whose build folder holds the bench")
+    parser.add_argument("--corner", help="a corner of the block's limits file for a plain run; typical unless given")
+    parser.add_argument("--schematic", action="store_true",
+                        help="a plain run on the schematic netlist instead of the extracted one that signoff judges")
     arguments = parser.parse_args(argv)
     try:
+        description = describe(arguments.cell)
+        folder = design.folder(arguments.design)
+        deck = folder / "benches" / f"{description['bench']}.spice"
         if "SIGNOFF_DIR" in os.environ:
-            if arguments.corner or arguments.netlist:
+            if arguments.corner or arguments.schematic:
                 raise StabilityError("under signoff the corner and the netlist come from SIGNOFF_HEADER and SIGNOFF_NETLIST")
             missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
             if missing:
                 raise StabilityError(f"SIGNOFF_DIR is set but {' and '.join(missing)} is not")
             header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-            results = run(arguments.deck, header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], spiceinit=False)
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            work = Path(os.environ["SIGNOFF_DIR"])
+            simulate(deck, header, netlist, work, description, spiceinit=False)
         else:
             corner = arguments.corner or "typical"
-            folder = Path(arguments.build) / "runs" / f"{BENCH}_{corner}"
-            results = run(arguments.deck, bench.header(corner), arguments.netlist or CELL, folder)
-    except (StabilityError, spice.SpiceError, kit.KitError) as error:
-        print(f"altbeam.stability: {error}", file=sys.stderr)
+            kind = "schematic" if arguments.schematic else "extracted"
+            netlist = bench.netlists(folder, not arguments.schematic)[arguments.cell]
+            work = folder / "benches" / f"{description['bench']}_{corner}"
+            print(f"{description['bench']}: {arguments.cell}, {kind}, {netlist}")
+            simulate(deck, bench.header(corner, blocks.owner(arguments.cell).LIMITS), netlist, work, description)
+        results = judge(work, description)
+    except (StabilityError, spice.SpiceError, kit.KitError, design.DesignError) as error:
+        print(f"stability: {error}", file=sys.stderr)
         return 1
 
     for figure, (value, _, _, _) in results.items():

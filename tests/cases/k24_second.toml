@@ -1,0 +1,94 @@
+[design]
+name = "k24_second"
+f0_ghz = 24.0
+port_ohm = 100.0
+
+[supply]
+vcc_v = 2.5
+vdd_v = 1.2
+# The select-on rail sits a fixed drop below VCC and follows it over the corners.
+# This is its level at the nominal VCC.
+select_on_v = 2.2
+select_off_v = 1.0
+
+[unit]
+# least transconductance of one bottom device at 27 C; the sizing raises the current where fT asks for it
+gm_ms = 19.3
+ft_ratio_min = 8.0
+tail_length_um = 0.3
+tail_finger_um = 2.0
+tail_vds_v = 0.30
+tail_vds_min_v = 0.25
+bypass_ohm = 15.0
+input_stopper_ohm = 100.0
+output_stopper_ohm = 80.0
+damper_ohm = 25.0
+damper_ff = 100.0
+resistor_length_um = 0.5
+# peak tank swing per output, and the least Vce left at its trough
+output_swing_v = 0.3
+trough_vce_v = 0.3
+
+[stability]
+driver_ohm = 1000.0
+bypass_branch_ph = 37.5
+damper_branch_ph = 22.0
+tail_branch_ph = 13.0
+
+[qaf]
+# three vga_unit bases hang on each QAF output
+units_per_output = 3
+# what the extracted vga_unit adds to each base in differential drive at f0, typical
+base_wiring_ff = 6.42
+base_wiring_us = 107.0
+capacitance_least_ff = 150.0
+capacitance_most_ff = 600.0
+capacitance_steps = 10
+# the least R_I or R_Q that rppd draws with its head resistance a small part of the value
+resistance_least_ohm = 25.0
+resistor_length_um = 0.5
+band_low_ghz = 22.0
+band_high_ghz = 26.0
+band_quadrature_deg = 10.0
+
+[qaf.spiral]
+width_um = 5.0
+space_um = 2.1
+turns = 1
+# the largest inner diameter the solve tries, the scan over the diameter at each capacitance and the
+# bounded search after it
+diameter_most_um = 150.0
+diameter_scan = 21
+diameter_steps = 20
+
+# Wiring capacitance of the drawn qaf in fF, between two of its nodes, from its extraction.
+# The inputs are driven, so pairs of inp, inn and vss alone are left out.
+[qaf.wiring]
+i_neg_mid-in = 2.33
+i_neg_mid-inp = 2.31
+i_neg_mid-ip = 0.42
+i_neg_mid-vss = 6.33
+i_pos_mid-in = 0.40
+i_pos_mid-inn = 2.31
+i_pos_mid-ip = 2.33
+i_pos_mid-vss = 6.33
+in-inn = 1.53
+in-inp = 0.58
+in-ip = 9.82
+in-vss = 10.56
+inn-ip = 0.58
+inn-q_pos_mid = 0.87
+inn-qn = 1.44
+inp-ip = 1.53
+inp-q_neg_mid = 0.87
+inp-qp = 1.44
+ip-vss = 10.24
+q_neg_mid-qn = 1.53
+q_neg_mid-qp = 0.57
+q_neg_mid-vss = 7.36
+q_pos_mid-qn = 0.57
+q_pos_mid-qp = 1.53
+q_pos_mid-vss = 7.36
+qn-qp = 8.29
+qn-vss = 7.01
+qp-vss = 7.01
