@@ -19,7 +19,7 @@ def qaf_post(text, source, corner, cells, folder):
     return prediction.lines(text, sizes, "qaf", corner, source)
 
 
-# the post scripts of signoff/*.toml, run here on the plain run's log
+# post scripts of the plain runs
 POST = {"vga_unit_tb_states": states_post, "qaf_tb_ac": qaf_post}
 
 
@@ -35,7 +35,7 @@ def size(arguments):
         "kit": kit.version(),
     }
 
-    # sizing runs, kept apart until every block is sized
+    # sizing runs
     runner = Runner(folder / "runs.partial", folder / "runs")
     if runner.folder.exists():
         shutil.rmtree(runner.folder)
@@ -44,7 +44,7 @@ def size(arguments):
     sizes["runs"] = runner.records
     runner.publish()
 
-    # sizes, bench parameters, netlists
+    # sizes, parameters and netlists
     target = folder / "sizes.json"
     partial = target.with_suffix(".json.partial")
     partial.write_text(json.dumps(sizes, indent=2) + "\n")

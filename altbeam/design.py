@@ -31,7 +31,7 @@ COMMON = {
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 DEFAULT = "k24"
-# the design's build folder takes its name
+# plain design names
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_-]*")
 
 
@@ -102,7 +102,7 @@ def load(path, blocks=None):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})")
 
-    # the file's tables in its own order, then the first that it lacks
+    # tables in file order
     tables = schema(blocks)
     design = {}
     for name, table in raw.items():
@@ -115,7 +115,7 @@ def load(path, blocks=None):
         if name not in design:
             raise DesignError(f"{path}: missing table [{name}]")
 
-    # the name is the build folder's, so it must be the file's own
+    # name of the build folder
     name = design["design"]["name"]
     if not NAME.fullmatch(name):
         raise DesignError(f"{path}: design.name = {name!r} is not a plain file name")

@@ -11,7 +11,7 @@ from .runner import SizingError
 EMITTER_WIDTH_UM = 0.07
 EMITTER_LENGTH_UM = 0.90
 
-# fT is |h21|·f read inside the -20 dB/decade region, checked an octave higher
+# fT reading frequencies
 FT_READING_HZ = 20e9
 FT_CHECK_HZ = 40e9
 
@@ -20,7 +20,7 @@ RPPD_GRID_UM = 0.01
 CMIM_GRID_UM = 0.01
 
 RPPD_WIDTHS_UM = [round(0.5 + 0.1 * step, 1) for step in range(116)]
-# cmim sides of the two-point fit of area and fringe capacitance
+# sides of the cmim fit
 CMIM_SIDES_UM = (10.0, 20.0)
 
 

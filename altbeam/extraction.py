@@ -16,9 +16,9 @@ from . import kit, netlist, spice
 from .layout.drawing import DRAWING, LAYERS, PIN
 
 SPIRAL = "inductor2"
-# the class that the kit's LVS deck gives an inductor2, and the prefix of every inductor class it has
+# the deck's inductor class
 DECK_CLASS = "inductor"
-# pin layers, with the Magic types of the top-metal pins under the IND pin
+# pin layers
 IND_PIN = (LAYERS["IND"], PIN)
 TOP_PINS = {(LAYERS["TopMetal2"], PIN): "metal7,via6", (LAYERS["TopMetal1"], PIN): "metal6,via5,via6"}
 TEXT = (LAYERS["TEXT"], DRAWING)
@@ -34,7 +34,7 @@ INSTANCE = re.compile(r"^\*\s*device instance \$(\d+) (\S+) \*(\S+) (\S+),(\S+) 
 PIN_LINE = re.compile(r"^pin (\d+):(.*)$")
 RNODE = re.compile(r'^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)\b')
 SCALE = re.compile(r"^scale \S+ \S+ (\S+)")
-# extresist names the pieces of a net NET.n3 or NET.t0, and drops the # of Magic's own names
+# extresist names the pieces of a net NET.n3 or NET.t0 and drops the # of Magic's own names.
 PIECE = re.compile(r"\.[nt]\d+$")
 BODY = re.compile(r'^device rsubckt (\S+) .*?"([^"]+)" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"')
 
@@ -491,7 +491,7 @@ def inputs(cell, gds, schematic, substrate):
 def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
     times = {}
     ports, expected = inputs(cell, gds, schematic, substrate)
-    # a report or netlist left by an earlier run must not stand in for one that a tool failed to write
+    # A report or netlist of an earlier run must not stand in for one that a tool failed to write.
     work.mkdir(parents=True, exist_ok=True)
     for name in ("capacitance.spice", "resistance.spice", f"{cell}.ext", f"{cell}.res.ext",
                  f"klayout/{Path(gds).stem}_extracted.cir"):
@@ -571,14 +571,15 @@ def main(argv=None):
     parser.add_argument("--output", required=True)
     parser.add_argument("--parasitics", choices=("c", "rc"), default="c")
     parser.add_argument("--substrate", default="vss", help="net of the spirals' substrate terminal, a port of the cell")
-    parser.add_argument("--work", help="folder for the copy, the scripts and the logs (default build/extraction/CELL)")
+    parser.add_argument("--work", help="folder for the copy, the scripts and the logs; extraction/CELL beside the "
+                                       "output's folder unless given")
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds for each tool run")
     arguments = parser.parse_args(argv)
 
     # The previous output stays while an input is missing, and goes once a tool runs, so that a
     # failed run leaves no netlist of an older layout behind.
     output = Path(arguments.output)
-    work = Path(arguments.work) if arguments.work else Path("build") / "extraction" / arguments.cell
+    work = Path(arguments.work) if arguments.work else output.parent.parent / "extraction" / arguments.cell
     try:
         inputs(arguments.cell, Path(arguments.gds), Path(arguments.schematic), arguments.substrate)
         output.unlink(missing_ok=True)

@@ -6,7 +6,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 
-# the corners of each delivered block
+# limits of each block
 SHIFTER = ROOT / "signoff" / "phase_shifter.limits.toml"
 FUSES = ROOT / "signoff" / "efuse_bank.limits.toml"
 

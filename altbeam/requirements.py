@@ -10,7 +10,7 @@ from pathlib import Path
 
 PYPROJECT = Path(__file__).resolve().parent.parent / "pyproject.toml"
 
-# environment markers and URL requirements are refused rather than guessed at
+# Environment markers and URL requirements are refused rather than guessed at.
 REQUIREMENT = re.compile(r"\s*([A-Za-z0-9](?:[A-Za-z0-9._-]*[A-Za-z0-9])?)\s*(?:\[[\w\s,.-]*\])?\s*(?:[~=!<>][^;@]*)?")
 
 

@@ -18,7 +18,7 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 VALUE = re.compile(rf"({NUMBER})([afpnumk]?)", re.IGNORECASE)
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
-# a logical line and the physical lines it spans; text is None for a comment or a blank line
+# logical lines
 Line = namedtuple("Line", "number text physical")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|no such vector|failed!|simulation interrupted|Timestep too small", re.IGNORECASE)
 

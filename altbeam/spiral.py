@@ -33,27 +33,27 @@ BELOW_TOP_METAL1_UM = (0.40, 0.64, 0.42, 0.54, 0.49, 0.54, 0.49, 0.54, 0.49, 0.5
 TOP_METAL1_HEIGHT = round(sum(BELOW_TOP_METAL1_UM), 6) * 1e-6
 TOP_METAL2_HEIGHT = TOP_METAL1_HEIGHT + TOP_METAL1_THICKNESS + TOP_METAL2_ISOLATOR
 
-# the inductor2 PCell of the kit's SG13_dev library
+# inductor2 PCell
 LEAST_WIDTH_UM = 2.0
 LEAST_SPACE_UM = 2.1
 GRID_UM = 0.005
 DIAMETER_GRID_UM = 2 * GRID_UM
-# w and d are drawn on twice the grid, and each turn's space is widened by this step
+# The PCell draws w and d on twice the grid and widens each turn's space by this step.
 STEP_UM = 0.01
-# the leads run from 1 um below the pins to the bottom of the innermost turn, the outermost turn starts 30 um up
+# lead and turn heights
 LEAD_START_UM = 1.0
 TURN_BOTTOM_UM = 30.0
 VIA_PITCH_UM = 1.96
 VIA_ALLOWANCE_UM = 0.06
 
-# Mohan, Hershenson, Boyd and Lee, current-sheet coefficients of the octagon
+# Mohan current-sheet coefficients
 SHEET_COEFFICIENTS = (1.07, 2.29, 0.0, 0.19)
-# Greenhouse's self-inductance constant of a rectangular bar
+# Greenhouse bar constant
 BAR_CONSTANT = 0.50049
-# series of the geometric mean distance of two equal bars side by side, in powers of (width/pitch)^2
+# mean distance series of a bar pair
 DISTANCE_SERIES = (12.0, 60.0, 168.0, 360.0, 660.0)
 
-# 8·tan(pi/8), and the area over the square of the diameter
+# octagon perimeter and area
 OCTAGON_PERIMETER = 8 * (math.sqrt(2) - 1)
 OCTAGON_AREA = 2 * (math.sqrt(2) - 1)
 
@@ -65,7 +65,7 @@ Elements = namedtuple("Elements", "resistance inductance skin_resistance skin_in
 
 
 def _grid_fix(value):
-    # GridFix of the PCell library: down to the 5 nm grid after a 0.001 grid allowance
+    # GridFix of the PCell library, down to the 5 nm grid after a 0.001 grid allowance.
     return math.floor(value * (1 / GRID_UM) + 0.001) * GRID_UM
 
 
@@ -218,7 +218,7 @@ def _resistances(geometry, frequency):
     if n == 1:
         vias = 0.0
     else:
-        # square arrays, two at the leads and two at each underpass
+        # square via arrays
         cuts = math.floor((geometry.width_um + VIA_ALLOWANCE_UM) / VIA_PITCH_UM)
         vias = 2 * n * TOP_VIA2_RESISTANCE / (cuts * cuts)
     direct = coil + leads + vias
@@ -251,7 +251,7 @@ def elements(geometry, frequency):
     _, lead_thickness, lead_height = _lead_metal(n)
     turn_space = shape["turn_space"]
     gaps = OCTAGON_PERIMETER * ((n - 1) * (d - turn_space) + n * (n - 1) * (w + turn_space))
-    # neighbouring turns and the crossings sit 1/n of the port voltage apart, the leads the whole of it
+    # Neighbouring turns and the crossings sit 1/n of the port voltage apart, the leads the whole of it.
     turns_part = (TOP_METAL_OVERLAP * 3 * (n - 1) * w * w + oxide * TOP_METAL2_THICKNESS * gaps / turn_space) / (n * n)
     feed_part = oxide * lead_thickness * shape["lead"] / (shape["pitch"] - w)
     length = OCTAGON_PERIMETER * n * shape["mean"]

@@ -74,7 +74,7 @@ def inner_names(found, description, source):
 
 
 def signature(model, terminals):
-    # the two ends of a device in either order, its substrate terminal after them
+    # ends in either order
     return model, frozenset(terminals[:2]), tuple(terminals[2:])
 
 
@@ -101,7 +101,7 @@ def table(path, cell):
     if missing:
         raise WiringError(f"{path}: no node for {', '.join(missing)}")
 
-    # every device of the template, and no other
+    # template devices
     named = Counter(signature(model, [names.get(node, node) for node in terminals]) for model, terminals in found)
     expected = Counter(signature(model, terminals) for model, terminals in template_devices(cell))
     for (model, ends, rest), count in (expected - named).items():

@@ -15,11 +15,11 @@ CELLS = ["qaf"]
 LIMITS = kit.SHIFTER
 CORNERS = ("typical", "slow_hot", "fast_cold")
 EXTREMES = ("slow_hot", "fast_cold")
-# the resistor solve at each spiral diameter
+# resistor solve
 RESISTOR_EVALUATIONS = 200
 RESISTANCE_RANGE_OHM = (1.0, 10000.0)
 FEASIBILITY_STEPS = 100
-# a solve that leaves more than this of either residual has not converged
+# convergence residuals
 RESIDUAL_DB = 0.01
 RESIDUAL_DEG = 0.05
 
@@ -30,14 +30,14 @@ OUTPUTS = ("ip", "in", "qp", "qn")
 INNER = ("i_pos_mid", "i_neg_mid", "q_pos_mid", "q_neg_mid")
 NODES = [*INPUTS, *OUTPUTS, *INNER]
 
-# branch inner nodes, by the two devices that meet there and the output that the second one reaches
+# branch inner nodes
 INNER_DEVICES = {
     ("inductor2", "rppd", "ip"): "i_pos_mid",
     ("inductor2", "rppd", "in"): "i_neg_mid",
     ("rppd", "cap_cmim", "qp"): "q_pos_mid",
     ("rppd", "cap_cmim", "qn"): "q_neg_mid",
 }
-# the QAF bench's figures, each with the name of its difference from the sizing's prediction
+# predicted bench figures
 PREDICTION = {"qaf": {"ratio_db": "ratio_difference_db", "quadrature_error_deg": "quadrature_difference_deg"}}
 
 # The ideal differential drive holds the inputs, so wiring between them or to vss cannot move the balance.
@@ -128,7 +128,7 @@ def unloaded_forms():
     in_phase = sympy.simplify(solution[vip] - solution[vin])
     quadrature = sympy.simplify(solution[vqp] - solution[vqn])
     closed = 2 * sympy.atan((w * l + 1 / (w * c)) / r)
-    # the R that puts the bare network at 90 degrees
+    # R at 90 degrees
     square = sympy.solve(sympy.Eq((w * l + 1 / (w * c)) / r, 1), r)[0]
     symbols = (r, l, c, w)
     return (sympy.lambdify(symbols, in_phase, "numpy"), sympy.lambdify(symbols, quadrature, "numpy"),
@@ -325,7 +325,7 @@ def point(values, frequency, design, band, least_resistance, band_limit):
     diameter = on_grid(result.x if result.fun <= scores[best] else scan[best])
     entry = evaluate(values, frequency, design, band, diameter)
 
-    # the bounded search can end a grid step or two past the resistance bound
+    # The bounded search can end a grid step or two past the resistance bound.
     for _ in range(FEASIBILITY_STEPS):
         if feasible(entry, least_resistance, band_limit) or diameter - step < least:
             break
@@ -489,7 +489,7 @@ def size(design, runner, sizes):
         "prediction": drawn,
     }
 
-    # the drawn cell in ngspice beside the prediction
+    # drawn cell in ngspice
     section["schematic"] = {corner: network_run(runner, corners, section, load_table, frequency, corner)
                             for corner in CORNERS}
     return section

@@ -10,10 +10,10 @@ LIMITS = kit.SHIFTER
 PEAK_SEARCH_CURRENTS = [0.25e-3, 0.4e-3, 0.6e-3, 0.8e-3, 1.0e-3, 1.3e-3, 1.6e-3, 2.0e-3, 2.5e-3, 3.0e-3]
 TAIL_FINGER_COUNTS = list(range(8, 81, 2))
 FINGER_LIMIT = 10
-# the slow_hot current search, in 5% steps from the transconductance's current
+# slow_hot current search
 CURRENT_STEP = 1.05
 CURRENT_STEPS = 16
-# bottom-device Vce for the fT runs: cascode base less one diode drop and the tail voltage
+# diode drop of the fT runs
 VBE_NOMINAL = 0.9
 
 SCHEMA = {
@@ -35,8 +35,7 @@ SCHEMA = {
     },
 }
 
-# the stability bench: its driven ports in pairs, its states, and the branch inductance of each
-# cap_cmim by the net of its top plate
+# stability bench
 STABILITY = {
     "vga_unit": {
         "bench": "vga_unit_tb_stability",
@@ -48,7 +47,7 @@ STABILITY = {
     },
 }
 
-# the states of the states bench, as its Vce readings name them
+# states bench readings
 HEADROOM = {"vga_unit": {"pos": "positive", "neg": "negative", "dump": "dump"}}
 
 
@@ -193,7 +192,7 @@ def admittance(real, imaginary, frequency):
 def ac_run(runner, section, supply, stability, frequency, corner, factor=1.0, cell_text=None, name=None):
     """factor scales the designed currents, as the PTAT bias does at the corner. cell_text, an
     extracted vga_unit for instance, takes the place of the rendered cell."""
-    # the cell in the run's own folder
+    # cell in the run folder
     name = name or ("unit_ac" if corner["name"] == "typical" else f"unit_ac_{corner['name']}")
     folder = runner.folder / name
     folder.mkdir(parents=True, exist_ok=True)

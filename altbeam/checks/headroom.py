@@ -12,7 +12,7 @@ NUMBER = re.compile(spice.NUMBER)
 NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 BIPOLAR = "npn13g2"
 
-# the cascodes of one side share an emitter node, so many readings tie with an extreme
+# The cascodes of one side share an emitter node, so many readings tie with an extreme.
 TIE_V = 1e-3
 
 

@@ -9,10 +9,10 @@ import numpy
 
 from .. import bench, blocks, design, kit, spice
 
-# the two runs of the bench, with the branch inductances once and twice
+# figures by branch scale
 FIGURES = {1: "least_conductance_us", 2: "least_conductance_double_us"}
 COMMON_FIGURES = {1: "common_mode_us", 2: "common_mode_double_us"}
-# Magic names the other pieces of a net NET__1 or NET__label3xt0
+# Magic names the other pieces of a net NET__1 or NET__label3xt0.
 PIECE = re.compile(r"__.*$")
 INLINE_COMMENT = re.compile(r"\s+(\$|;|//).*$")
 
@@ -139,7 +139,7 @@ def admittances(folder, scale, description):
                 frequency = found
             elif found.shape != frequency.shape or not numpy.allclose(found, frequency, rtol=1e-9, atol=0):
                 raise StabilityError(f"{path}: its frequencies differ from those of the other runs")
-            # i(v) flows into the source's positive terminal, which sits on the port
+            # i(v) flows into the source's positive terminal, which sits on the port.
             columns.append(-currents)
         matrices[state] = numpy.stack(columns, axis=2)
     return frequency, matrices

@@ -11,7 +11,7 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 GRID = 5
 
-# gds numbers from the kit's sg13g2.map, with pins on datatype 2 and their labels on 25
+# gds numbers of sg13g2.map
 # TEXT holds the labels that the PCells write themselves, such as the inductor2 geometry.
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
@@ -114,7 +114,7 @@ class Sheet:
         return self.layout.layer(LAYERS[name], datatype)
 
     def device(self, pcell, **parameters):
-        # KLayout hands back an empty cell when the PCell's own code fails
+        # KLayout hands back an empty cell when the PCell's own code fails.
         cell = self.layout.create_cell(pcell, LIBRARY, parameters)
         if cell is None:
             raise LayoutError(f"{LIBRARY} has no PCell {pcell}")

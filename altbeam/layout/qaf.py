@@ -51,14 +51,14 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     size = spiral.outline.height()
     radius = spiral.outline.right
     cap_width, cap_height = capacitor.outline.width(), capacitor.outline.height()
-    # two straps side by side on each top plate
+    # straps on each top plate
     strap_width = (capacitor.plate.width() - TOP_GAP) // 2 // GRID * GRID
 
-    # rows of the input and output pairs, from the middle of the channel between the spiral rows
+    # pair rows from the channel middle
     upper_row = (PAIR_GAP // 2, PAIR_GAP // 2 + TRACE)
     lower_row = (-upper_row[1], -upper_row[0])
 
-    # heights in the upper half of the channel, from its middle
+    # upper channel heights
     # R_I hangs from the upper row on its pads. Over it a lane carries the capacitor's bottom plate in from the
     # inner lead, on Metal5 in the I half and through R_Q in the Q half, and the capacitor sits beside the lane
     # as low as the strap from the lower capacitor allows.
@@ -71,7 +71,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
         half_channel = max(half_channel, lane_high + TOP_GAP + LEAD_DROP)
     half_channel = snap(half_channel)
 
-    # distances from the centre line, the same on both halves
+    # distances from the centre line
     # From the centre out: the input risers and the bridge, the spiral leads, R_I under the outer lead and R_Q in
     # the lane, the capacitors and their fine-tune rooms.
     axis = snap(max(radius + upper_row[1] + KEEP, BRIDGE + TRACE + GAP + offset + lead_half))
@@ -94,7 +94,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     if bridge_low < channel_low + KEEP:
         raise LayoutError("the input bridge reaches the lower spirals")
 
-    # spirals, the Q half the mirror image of the I half
+    # spirals
     # The upper spirals hang their leads down into the channel, the lower ones are their mirror images about it.
     keep_out = pya.Region()
     leads = {}
@@ -105,7 +105,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
         leads[name] = spiral.put(sheet, trans)
         keep_out.insert(spiral.keep_out.transformed(trans))
 
-    # input risers from the bottom edge, inn left and inp right
+    # input risers
     # The I half takes inp on the upper row and inn on the lower one, the Q half the other way round, so inn
     # crosses under inp on a TopMetal1 bridge right of the centre line.
     inn_riser = sheet.rect("TopMetal2", pya.Box(-upper_row[1], 0, -upper_row[0], lower[1]))
@@ -119,11 +119,11 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     sheet.rect("TopMetal1", pya.Box(BRIDGE, bridge_low, BRIDGE + TRACE, upper[1]))
     sheet.stack(pya.Box(BRIDGE, upper[0], BRIDGE + TRACE, upper[1]), "TopMetal1", "TopMetal2")
 
-    # inner leads through the lanes to the input rows
+    # inner leads to the inputs
     for name, y_end in (("upper_i", upper[0]), ("lower_i", lower[1]), ("upper_q", upper[0]), ("lower_q", lower[1])):
         lead(sheet, spiral, leads[name][0], y_end)
 
-    # R_I between the outer leads of the I spirals and the output rows
+    # R_I at the outer I leads
     centre = -(outer_lead[0] + resistor_i.pad_width(TRACE) // 2)
     row_stack, lead_stack = resistor_i.put_with_pads(sheet, centre, upper[1] + PAD - TRACE, TRACE, PAD)
     sheet.stack(row_stack, "Metal1", "TopMetal2", flush=True)
@@ -134,15 +134,15 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     sheet.stack(lead_stack, "Metal1", "TopMetal2", flush=True)
     lead(sheet, spiral, leads["lower_i"][1], lead_stack.top)
 
-    # outer leads of the Q spirals straight to the output rows
+    # outer Q leads to the outputs
     lead(sheet, spiral, leads["upper_q"][1], upper[0])
     lead(sheet, spiral, leads["lower_q"][1], lower[1])
 
-    # output rows, the upper one in and qn, the lower one ip and qp
+    # output rows
     outputs = {name: sheet.twin("TopMetal2", left_of_centre(outer_lead[0], half_width, *row))
                for name, row in (("upper", upper), ("lower", lower))}
 
-    # capacitors over and under the output pair
+    # capacitors and fine-tune rooms
     # Each capacitor's fine-tune room is the box beside it on the far side from the spiral leads, as wide as its
     # outline and reaching from the output row to the capacitor's far edge. The trim puts two MIM capacitors and
     # an NMOS switch there, fed from the bottom plate on Metal5 and from the top plate on TopMetal1.
@@ -153,20 +153,20 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     rooms = [room, flipped(room, middle), mirrored(room), flipped(mirrored(room), middle)]
     plates = {name: capacitor.put_in(sheet, box, name.endswith("_q")) for name, box in caps.items()}
 
-    # bottom plates of the I capacitors on Metal5 lanes from the inner leads
+    # I bottom plates on Metal5
     lane_box = left_of_centre(inner_lead[0], cap_inner + TAB_OVERLAP, *lane)
     for box in (lane_box, flipped(lane_box, middle)):
         sheet.rect("Metal5", box)
         sheet.stack(pya.Box(-inner_lead[1], box.bottom, -inner_lead[0], box.top), "Metal5", "TopMetal2", flush=True)
 
-    # R_Q lying in the lanes of the Q half, from the inner leads to the bottom plates
+    # R_Q in the Q lanes
     for across in ((lane[0] + lane[1]) / 2, 2 * middle - (lane[0] + lane[1]) / 2):
         lead_stack, plate_stack = resistor_q.put_with_pads(sheet, across, inner_lead[0] + PAD, TRACE, PAD, lying=True)
         sheet.stack(lead_stack, "Metal1", "TopMetal2", flush=True)
         sheet.stack(plate_stack, "Metal1", "Metal5")
         sheet.rect("Metal5", pya.Box(plate_stack.left, plate_stack.bottom, cap_inner + TAB_OVERLAP, plate_stack.top))
 
-    # straps from the top plates to the far output row
+    # straps to the far outputs
     # The upper capacitor feeds the lower row from the inner part of its plate, the lower one the upper row from
     # the outer part, each strap crossing under the near output on TopMetal1.
     plate, plate_low = plates["upper_i"], plates["lower_i"]
@@ -179,7 +179,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     # substrate ring
     corner = substrate_ring(sheet, half_width, height)
 
-    # nothing but the leads in a keep-out, nothing at all in a fine-tune room
+    # empty keep-outs and rooms
     drawn = pya.Region()
     for index in sheet.layout.layer_indexes():
         drawn.insert(sheet.top.shapes(index))

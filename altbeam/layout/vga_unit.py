@@ -115,7 +115,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     gate_pad = sheet.stack(column(0, gate.bottom, gate.top), "Metal1", "Metal2")
     sheet.rect("Metal2", column(0, bias_low, gate.top))
 
-    # sources up to the tail's substrate row
+    # sources to the substrate row
     tail_row = tail_y + active.height() + RING
     for strip in strips[0::2]:
         sheet.rect("Metal1", pya.Box(strip.left, strip.top - 100, strip.right, tail_row + RING // 2))
@@ -125,12 +125,12 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     drains = strips[1::2]
     sheet.rect("Metal2", pya.Box(drains[0].center().x - DRAIN_PAD // 2, plate_low, drains[-1].center().x + DRAIN_PAD // 2, plate_high))
     for strip in drains:
-        # the PCell's strips are one contact wide, too narrow to hold a Via1
+        # The PCell's strips are one contact wide, too narrow for a Via1.
         pad = column(strip.center().x, strip.bottom + 200, strip.top - 200, DRAIN_PAD)
         sheet.stack(pad, "Metal1", "Metal2")
         sheet.rect("Metal2", pya.Box(pad.left, pad.bottom, pad.right, plate_low))
 
-    # channel under the cascode row, measured down from the row's outline
+    # channel under the cascode row
     # The stacks that climb to TopMetal1 from Metal1 share the band right under the row, the buses run below it.
     landing_low, landing_high = band(-GAP - LANDING, LANDING)
     dump_low, dump_high = band(landing_low - GAP - BUS, BUS)
@@ -148,16 +148,16 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     sheet.rect("Metal5", pya.Box(-half_width, sheet_low, half_width, sheet_high))
     sheet.twin("Metal5", pya.Box(-half_width, tail_top - RING, -FEED // 2 - WIDE_GAP, sheet_low))
 
-    # input pair, its outline touching the cascode row's
+    # input pair
     pair_y = row_bottom - outline.top
     left = device.put(sheet, -pitch, pair_y)
     device.put(sheet, pitch, pair_y, mirror=True)
 
-    # pair emitters down to the tail plate
+    # emitters to the tail plate
     sheet.twin("Metal2", column(-pitch, plate_low, pair_y + emitter.top))
     sheet.rect("Metal2", pya.Box(-pitch - TRACK // 2, plate_low, pitch + TRACK // 2, plate_high))
 
-    # input stoppers right under the pair bases
+    # input stoppers under the bases
     stopper_top = pair_y + outline.bottom - IMPLANT_GAP
     lower, upper = stopper.put(sheet, -pitch, stopper_top)
     sheet.twin("Metal1", pya.Box(left["B"].left, upper.bottom, left["B"].right, left["B"].top))
@@ -176,13 +176,13 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     base_top = cascodes["neg"]["B"].top
     dump_x, pos_x, neg_x = (cascodes[name]["B"].center().x for name in ("dump", "pos", "neg"))
 
-    # pair collectors straight up to the cascode emitters
+    # collectors up to the cascodes
     # Each half rises midway between its two signal cascodes, so that both see the same emitter line.
     sheet.twin("Metal2", pya.Box(cascodes["dump"]["E"].left, row + emitter.bottom, cascodes["neg"]["E"].right, row + emitter.top))
     rise = sheet.twin_stack(column(-pitch, left["C"].bottom, left["C"].bottom + LANDING // 2), "Metal1", "Metal2")
     sheet.twin("Metal2", column(-pitch, rise.bottom, row + emitter.top))
 
-    # select drops from the cascode bases
+    # select drops from the bases
     for x, y_low in ((dump_x, dump_low), (pos_x, pos_low), (neg_x, landing_low)):
         sheet.twin("Metal1", column(x, row_bottom + y_low, base_top, SELECT_DROP))
     sheet.rect("Metal1", pya.Box(neg_x, cascodes["neg"]["B"].bottom, -neg_x, base_top))
@@ -211,7 +211,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
         damp_stacks[name] = box
         damp_landings[name] = sheet.stack(box, "Metal1", "TopMetal1")
 
-    # sel_neg stacks under their drops, straight down onto their bypass plate
+    # sel_neg stacks onto their bypass
     neg_right = damp_landings["neg"].left - TOP_GAP - (top_landing(pya.Box(0, 0, FEED, LANDING)).width() - FEED) // 2
     neg_box = pya.Box(neg_right - FEED, landing[0], neg_right, landing[1])
     neg_landing = sheet.stack(neg_box, "Metal1", "TopMetal1")
@@ -219,7 +219,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     neg_tab = feed(sheet, neg_landing, top_plates["sel_neg"], "sel_neg")
     feed(sheet, mirrored(neg_landing), top_plates["sel_neg"], "sel_neg")
 
-    # sel_pos and sel_dump buses on Metal3, doubled on Metal4
+    # sel_pos and sel_dump buses
     buses = {"pos": (pos_low, pos_high), "dump": (dump_low, dump_high)}
     for name, (y_low, y_high) in buses.items():
         x = cascodes[name]["B"].center().x
@@ -230,7 +230,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     sheet.stack(pya.Box(dump_x - SELECT_DROP // 2, row_bottom + dump_low, -dump_x + SELECT_DROP // 2, row_bottom + dump_high),
                 "Metal3", "Metal4")
 
-    # sel_dump feeds its bypass from the left base, sel_pos from the right one
+    # sel_dump and sel_pos feeds
     # The sel_dump stack keeps TM1.b from the sel_dump damper's, which overlaps its row.
     dump_right = damp_landings["dump"].left - TOP_GAP - (top_landing(pya.Box(0, 0, FEED, BUS)).width() - FEED) // 2
     dump_box = pya.Box(dump_right - FEED, row_bottom + dump_low, dump_right, row_bottom + dump_high)
@@ -241,7 +241,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     pos_landing = sheet.stack(pos_box, "Metal4", "TopMetal1")
     pos_tab = feed(sheet, pos_landing, pos_plate, "sel_pos")
 
-    # damper capacitors over the cascode row, each above its stack
+    # damper capacitors over the row
     # Their top plates keep TM1.b from the sel_neg stacks below them.
     band_low = neg_landing.top + TOP_GAP - (damper.plate.bottom - damper.outline.bottom)
     for name, box in damp_stacks.items():
@@ -249,14 +249,14 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
         feed(sheet, damp_landings[name], plate, f"damp_{name}")
     band_high = band_low + damper.outline.height()
 
-    # VSS sheet from the select capacitors up over the channel and the row to the damper capacitors
+    # VSS sheet on Metal5
     # Each stack through it sits in an island.
     islands = pya.Region()
     for box in [*damp_stacks.values(), neg_box, mirrored(neg_box), dump_box, pos_box]:
         islands.insert(box.enlarged(WIDE_GAP, WIDE_GAP))
     sheet.fill("Metal5", pya.Region(pya.Box(-half_width, sheet_high - WIDE_GAP, half_width, band_high)) - islands)
 
-    # output stoppers right over the signal cascodes
+    # output stoppers over the cascodes
     # A stopper costs loss in proportion to the capacitance behind it, so only the collector pin and a stub up to
     # the lower head lie on that side. Everything from the upper head on is outp or outn.
     stopper_top = row + outline.top + IMPLANT_GAP + output_stopper.outline.height()
@@ -288,7 +288,7 @@ def draw(sheet, npn, nmos, bypass, stopper, damper_resistor, damper, output_stop
     sheet.twin_stack(column(-2.5 * pitch, vcc_low, vcc_high), "Metal1", "Metal2")
     supply = sheet.rect("Metal2", pya.Box(-half_width, vcc_low, half_width, vcc_high))
 
-    # substrate ring, the tail's row and the input row
+    # substrate ring and rows
     corner = substrate_ring(sheet, half_width, height, (tail_row, input_row))
 
     # Metal5 down to the substrate
