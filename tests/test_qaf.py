@@ -124,7 +124,7 @@ def test_resistor_width_fails_just_outside_the_table():
 def test_capacitor_side_round_trip():
     fit = (1.5e-15, 0.04e-15)
     side = devices.cmim_side_on_grid(fit, 400e-15)
-    assert devices.cmim_capacitance(fit, side) == pytest.approx(400e-15, rel=2e-3)
+    assert devices.cmim_capacitance(fit, side) == pytest.approx(400e-15, rel=2e-3, abs=0)
 
 
 def test_wiring_to_vss_acts_as_load():

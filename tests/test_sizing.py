@@ -65,7 +65,7 @@ def test_sizes_hold_one_section_per_block(sizes):
 
 def test_bypass_target_against_hand_value(sizes):
     # 1/(2 pi 24 GHz 15 ohm) = 442 fF
-    assert sizes["unit"]["bypass"]["target_f"] == pytest.approx(442.1e-15, rel=1e-3)
+    assert sizes["unit"]["bypass"]["target_f"] == pytest.approx(442.1e-15, rel=1e-3, abs=0)
     assert sizes["unit"]["bypass"]["capacitance_f"] >= sizes["unit"]["bypass"]["target_f"]
 
 
@@ -104,7 +104,7 @@ def test_stoppers_and_damper_against_their_targets(sizes):
     for resistor in (unit["input_stopper"], unit["output_stopper"], unit["damper"]["resistor"]):
         assert resistor["resistance_ohm"] <= resistor["target_ohm"]
         assert resistor["resistance_ohm"] == pytest.approx(resistor["target_ohm"], rel=0.05)
-    assert unit["damper"]["capacitance_f"] == pytest.approx(100e-15, rel=0.05)
+    assert unit["damper"]["capacitance_f"] == pytest.approx(100e-15, rel=0.05, abs=0)
 
 
 def test_card_vce_max():
@@ -203,8 +203,8 @@ def test_bypass_side_recovers_a_known_capacitor():
     small = area * 100 + 4 * edge * 10
     large = area * 400 + 4 * edge * 20
     fitted_area, fitted_edge = devices.cmim_fit(small, large)
-    assert fitted_area == pytest.approx(area)
-    assert fitted_edge == pytest.approx(edge)
+    assert fitted_area == pytest.approx(area, rel=1e-9, abs=0)
+    assert fitted_edge == pytest.approx(edge, rel=1e-9, abs=0)
     assert unit_cell.bypass_side((fitted_area, fitted_edge), area * 225 + 4 * edge * 15) == pytest.approx(15.0)
     assert unit_cell.bypass_side((fitted_area, fitted_edge), area * 225 + 4 * edge * 15.01) == pytest.approx(15.1)
 
