@@ -3,12 +3,19 @@ import math
 import numpy as np
 import pytest
 
-from altbeam import devices, spice
+from altbeam import devices, spice, spiral
 from altbeam.blocks import qaf
+from altbeam.design import load as load_design
 from altbeam.runner import SizingError
-from conftest import CASES
+from conftest import CASES, ROOT
 
+# the hand cases' own frequency, at which tests/cases/qaf_bare.sp also runs
 FREQUENCY = 24e9
+
+
+@pytest.fixture(scope="module")
+def design(sizes):
+    return load_design(ROOT / "designs" / f"{sizes['design']}.toml")
 
 
 def ideal_spiral(inductance, frequency=FREQUENCY):
@@ -47,16 +54,48 @@ def test_load_breaks_the_bare_balance():
     assert abs(ratio) > 0.1 or abs(error) > 1
 
 
-def test_loaded_solve_balances_at_typical(sizes):
-    for table in (sizes["qaf"]["solve"], sizes["qaf"]["prediction"]):
-        assert abs(table["typical"]["ratio_db"]) < 0.1
-        assert abs(table["typical"]["quadrature_error_deg"]) < 1
+def test_solve_of_the_bare_network_against_hand_value(sizes, design, monkeypatch):
+    # lossless spiral, no load or wiring, every corner scale 1
+    frequency = design["design"]["f0_ghz"] * 1e9
+    shape = qaf.geometry(design["qaf"]["spiral"], sizes["qaf"]["spiral"]["diameter_um"])
+    inductance = spiral.inductance(shape)
+    capacitance = sizes["qaf"]["capacitance_f"]
+    monkeypatch.setattr(qaf.spiral, "admittance",
+                        lambda geometry, at, skin_frequency: ideal_spiral(spiral.inductance(geometry), at))
+    ones = {corner: 1.0 for corner in qaf.CORNERS}
+    values = {"c": capacitance, "r_i": 50.0, "r_q": 50.0, "resistance_scale": ones, "capacitance_scale": ones,
+              "load": {corner: (lambda at: 0.0) for corner in qaf.CORNERS}, "wiring": {},
+              "skin_frequency": frequency}
+
+    solved, table, converged = qaf.solve_resistors(values, frequency, shape)
+
+    # 2·atan((wL + 1/(wC))/R) is 90 degrees at R = wL + 1/(wC)
+    omega = 2 * math.pi * frequency
+    hand = omega * inductance + 1 / (omega * capacitance)
+    assert converged
+    assert solved["r_i"] == pytest.approx(hand, rel=1e-6)
+    assert solved["r_q"] == pytest.approx(hand, rel=1e-6)
+    for corner in qaf.CORNERS:
+        assert table[corner] == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
-def test_solve_centres_the_extreme_corners(sizes):
-    solve = sizes["qaf"]["solve"]
-    assert solve["slow_hot"]["quadrature_error_deg"] == pytest.approx(
-        -solve["fast_cold"]["quadrature_error_deg"], abs=2 * qaf.RESIDUAL_DEG)
+def test_schematic_run_balances_at_typical(sizes):
+    typical = sizes["qaf"]["schematic"]["typical"]
+    assert abs(typical["ratio_db"]) <= 0.1
+    assert abs(typical["quadrature_error_deg"]) <= 1.0
+
+
+def test_schematic_run_centres_the_extreme_corners(sizes):
+    # Larger R and C at slow_hot both lower 2·atan((wL + 1/(wC))/R), so slow_hot lags and fast_cold leads.
+    schematic = sizes["qaf"]["schematic"]
+    slow = schematic["slow_hot"]["quadrature_error_deg"]
+    fast = schematic["fast_cold"]["quadrature_error_deg"]
+    assert slow < 0 < fast
+
+    # The solve centres its own prediction, and ngspice may stray from the prediction by 0.5 degree at
+    # each corner (test_prediction_against_the_schematic_run), so their mean by as much. A solve that
+    # nulled one corner instead would leave half the spread, about 3.6 degrees.
+    assert abs((slow + fast) / 2) <= 0.5
 
 
 def test_prediction_against_the_schematic_run(sizes):
