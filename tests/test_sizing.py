@@ -1,10 +1,23 @@
 import math
 
+import numpy as np
 import pytest
 
 from altbeam import blocks, devices, kit, spice
 from altbeam.blocks import bias, unit_cell
-from conftest import CASES
+from altbeam.design import load as load_design
+from conftest import CASES, ROOT
+
+# fT read from the -20 dB/decade line of |h21|, fitted over these frequencies
+FIT_FREQUENCIES_HZ = np.geomspace(10e9, 60e9, 7)
+# The most current the tail leg may lose to its knee at unit.tail_vds_min_v. The pair's gm follows the
+# tail current at most in proportion, so 5% costs the unit at most 0.45 dB of gain.
+KNEE_LOSS = 0.05
+
+
+@pytest.fixture(scope="module")
+def design(sizes):
+    return load_design(ROOT / "designs" / f"{sizes['design']}.toml")
 
 
 class RecordedRunner:
@@ -17,11 +30,11 @@ class RecordedRunner:
         return self.figures[name]
 
 
-def test_collector_current_against_hand_value(sizes):
-    # gm = Ic/VT at 27 C: 19.3 mS x 25.85 mV, raised in 5% steps until fT at slow_hot is met
+def test_collector_current_against_hand_value(sizes, design):
+    # gm = Ic/VT at 27 C, raised in 5% steps until fT at slow_hot is met
     vt = 1.380649e-23 * 300.15 / 1.602176634e-19
     assert vt == pytest.approx(0.025865, abs=1e-5)
-    steps = math.log(sizes["unit"]["collector_current_a"] / (19.3e-3 * vt)) / math.log(1.05)
+    steps = math.log(sizes["unit"]["collector_current_a"] / (design["unit"]["gm_ms"] * 1e-3 * vt)) / math.log(1.05)
     assert steps == pytest.approx(round(steps), abs=1e-6)
     assert 0 <= round(steps) < unit_cell.CURRENT_STEPS
     assert sizes["unit"]["tail_current_a"] == pytest.approx(2 * sizes["unit"]["collector_current_a"], rel=1e-9)
@@ -63,14 +76,59 @@ def test_sizes_hold_one_section_per_block(sizes):
     assert sizes["kit"]["release"] and sizes["kit"]["date"]
 
 
-def test_bypass_target_against_hand_value(sizes):
-    # 1/(2 pi 24 GHz 15 ohm) = 442 fF
-    assert sizes["unit"]["bypass"]["target_f"] == pytest.approx(442.1e-15, rel=1e-3, abs=0)
+def test_bypass_target_against_hand_value(sizes, design):
+    hand = 1 / (2 * math.pi * design["design"]["f0_ghz"] * 1e9 * design["unit"]["bypass_ohm"])
+    assert sizes["unit"]["bypass"]["target_f"] == pytest.approx(hand, rel=1e-3, abs=0)
     assert sizes["unit"]["bypass"]["capacitance_f"] >= sizes["unit"]["bypass"]["target_f"]
 
 
-def test_slow_hot_ft_clears_eight_f0(sizes):
-    assert sizes["unit"]["ft_slow_hot_hz"] >= 8 * sizes["f0_hz"]
+def h21_deck(corner, fingers, vce, current):
+    lines = ["* npn13G2 |h21| at one collector current", *kit.model_lines(corner),
+             "Vb b 0 dc 0.8 ac 1", f"Vc c 0 dc {vce}", f"XQ1 c b 0 0 npn13G2 Nx={fingers}",
+             ".control", "set num_threads=1"]
+
+    # base voltage for the current
+    lines += ["dc vb 0.6 1.0 0.0002", "let ic = -i(vc)", f"meas dc vbe find v(b) when ic={current}",
+              'set vbe_value = "$&vbe"', "alter vb dc = $vbe_value", "op", "let collector = -i(vc)",
+              'echo "collector = $&collector"']
+
+    # |h21| at each fit frequency
+    for index, frequency in enumerate(FIT_FREQUENCIES_HZ):
+        lines += [f"ac lin 1 {frequency:.6e} {frequency:.6e}", f"let h21_{index} = mag(i(vc)/i(vb))",
+                  f'echo "h21_{index} = $&h21_{index}"']
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def extrapolated_ft(folder, sizes, design, current):
+    """fT where the line fitted to log |h21| against log f crosses |h21| = 1, with the fitted slope."""
+    unit = sizes["unit"]
+    vce = unit["select"]["on_v"]["slow_hot"] - unit_cell.VBE_NOMINAL - design["unit"]["tail_vds_v"]
+    deck = h21_deck(kit.corner("slow_hot", kit.SHIFTER), unit["emitter_fingers"], vce, current)
+    figures = spice.run(deck, folder, "h21")
+    assert figures["collector"] == pytest.approx(current, rel=1e-3)
+    gains = spice.need(figures, [f"h21_{index}" for index in range(len(FIT_FREQUENCIES_HZ))], "h21")
+    slope, intercept = np.polyfit(np.log10(FIT_FREQUENCIES_HZ), np.log10(gains), 1)
+    return 10 ** (-intercept / slope), slope
+
+
+def slow_hot_collector_current(sizes):
+    return sizes["unit"]["collector_current_a"] * sizes["bias"]["ptat_factor"]["slow_hot"]
+
+
+def test_slow_hot_ft_by_extrapolation(sizes, design, tmp_path):
+    # The fitted line reads about 2% above the sizing's |h21|·f at 20 GHz, as |h21|·f creeps up
+    # from 10 to 60 GHz.
+    ft, slope = extrapolated_ft(tmp_path, sizes, design, slow_hot_collector_current(sizes))
+    assert slope == pytest.approx(-1, abs=0.02)
+    assert ft == pytest.approx(sizes["unit"]["ft_slow_hot_hz"], rel=0.03)
+    assert ft >= design["unit"]["ft_ratio_min"] * design["design"]["f0_ghz"] * 1e9
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed in tests/misses.md")
+def test_one_current_step_less_misses_ft_at_slow_hot(sizes, design, tmp_path):
+    current = slow_hot_collector_current(sizes) / unit_cell.CURRENT_STEP
+    ft, _ = extrapolated_ft(tmp_path, sizes, design, current)
+    assert ft < design["unit"]["ft_ratio_min"] * design["design"]["f0_ghz"] * 1e9
 
 
 def test_ft_reading_against_a_second_frequency(sizes):
@@ -99,12 +157,16 @@ def test_narrowest_resistor_in_both_orders():
         devices.narrowest_width(table, 39.9)
 
 
-def test_stoppers_and_damper_against_their_targets(sizes):
+def test_stoppers_and_damper_against_their_targets(sizes, design):
     unit = sizes["unit"]
-    for resistor in (unit["input_stopper"], unit["output_stopper"], unit["damper"]["resistor"]):
-        assert resistor["resistance_ohm"] <= resistor["target_ohm"]
-        assert resistor["resistance_ohm"] == pytest.approx(resistor["target_ohm"], rel=0.05)
-    assert unit["damper"]["capacitance_f"] == pytest.approx(100e-15, rel=0.05, abs=0)
+    targets = design["unit"]
+    for resistor, target in ((unit["input_stopper"], targets["input_stopper_ohm"]),
+                             (unit["output_stopper"], targets["output_stopper_ohm"]),
+                             (unit["damper"]["resistor"], targets["damper_ohm"])):
+        assert resistor["target_ohm"] == target
+        assert resistor["resistance_ohm"] <= target
+        assert resistor["resistance_ohm"] == pytest.approx(target, rel=0.05)
+    assert unit["damper"]["capacitance_f"] == pytest.approx(targets["damper_ff"] * 1e-15, rel=0.05, abs=0)
 
 
 def test_card_vce_max():
@@ -115,11 +177,14 @@ def test_card_vce_max():
         devices.card_vce_max(CASES / "absent.lib")
 
 
-def test_select_on_rail_tracks_vcc(sizes):
-    supply = {"vcc_v": 2.5, "select_on_v": 2.2, "select_off_v": 1.0}
-    assert unit_cell.select_levels(supply, 2.375) == (pytest.approx(2.075), 1.0)
-    assert unit_cell.select_levels(supply, 2.625) == (pytest.approx(2.325), 1.0)
-    assert sizes["unit"]["select"]["on_v"]["fast_cold"] == pytest.approx(2.325)
+def test_select_on_rail_tracks_vcc(sizes, design):
+    supply = design["supply"]
+    drop = supply["vcc_v"] - supply["select_on_v"]
+    for name, level in sizes["unit"]["select"]["on_v"].items():
+        vcc = kit.corner(name, kit.SHIFTER)["vdd"]
+        assert level == pytest.approx(vcc - drop)
+        assert unit_cell.select_levels(supply, vcc) == (pytest.approx(vcc - drop), supply["select_off_v"])
+    assert sizes["unit"]["select"]["off_v"] == supply["select_off_v"]
 
 
 UNIT_HEADROOM = {"output_swing_v": 0.3, "trough_vce_v": 0.3, "tail_vds_v": 0.3}
@@ -154,10 +219,46 @@ def test_common_mode_rejection_against_its_transconductances(sizes):
         assert set(ac["input"][drive]) == {"conductance_s", "capacitance_f"}
 
 
-def test_tail_saturates_at_slow_hot(sizes):
+def tail_deck(corner, fingers, tail, current, vds_min):
+    lines = ["* tail leg drain current against Vds", *kit.model_lines(corner),
+             f"Vd d 0 {2 * vds_min}", "Vg g 0 0.7",
+             f"XM1 d g 0 0 sg13_lv_nmos w={fingers * tail['finger_um']}u l={tail['length_um']}u ng={fingers} m=1",
+             ".control", "set num_threads=1"]
+
+    # gate for the current at twice the least Vds
+    lines += ["dc vg 0.2 1.5 0.0005", "let id = -i(vd)", f"meas dc vgs find v(g) when id={current}",
+              'set vgs_value = "$&vgs"', "alter vg dc = $vgs_value"]
+
+    # drain current at one, two and three times the least Vds
+    for multiple in (1, 2, 3):
+        lines += [f"alter vd dc = {multiple * vds_min}", "op", f"let drain_{multiple} = -i(vd)",
+                  f'echo "drain_{multiple} = $&drain_{multiple}"']
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def knee_loss(folder, sizes, design, fingers):
+    """How far the current at the least Vds falls below the saturation line through the currents at
+    two and three times it. The line carries the channel-length modulation, about 9% of the current of
+    this 0.3 um leg between 0.5 V and 0.25 V, so that only the knee is left."""
+    vds_min = design["unit"]["tail_vds_min_v"]
+    current = 2 * sizes["unit"]["collector_current_a"] * sizes["bias"]["ptat_factor"]["slow_hot"]
+    deck = tail_deck(kit.corner("slow_hot", kit.SHIFTER), fingers, sizes["unit"]["tail"], current, vds_min)
+    low, middle, high = spice.need(spice.run(deck, folder, "tail"), ["drain_1", "drain_2", "drain_3"], "tail")
+    assert middle == pytest.approx(current, rel=1e-3)
+    return 1 - low / (2 * middle - high)
+
+
+def test_tail_leg_holds_its_current_at_the_least_vds(sizes, design, tmp_path):
     tail = sizes["unit"]["tail"]
-    assert tail["vdss_slow_hot_v"] <= 0.25
     assert tail["width_um"] == pytest.approx(tail["fingers"] * tail["finger_um"])
+    assert knee_loss(tmp_path, sizes, design, tail["fingers"]) <= KNEE_LOSS
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed in tests/misses.md")
+def test_next_smaller_tail_leg_loses_its_current(sizes, design, tmp_path):
+    fingers = sizes["unit"]["tail"]["fingers"]
+    smaller = max(count for count in unit_cell.TAIL_FINGER_COUNTS if count < fingers)
+    assert knee_loss(tmp_path, sizes, design, smaller) > KNEE_LOSS
 
 
 def test_peak_current_picks_highest_ft_in_both_orders():
