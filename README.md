@@ -8,12 +8,33 @@ Two commands do everything, from the repository's root with `PDK_ROOT` pointing 
 
 | command | what it does |
 |---|---|
-| `make` | sizes `designs/k24.toml`, writes the netlists, draws and extracts the layouts built so far and runs the typical benches |
+| `make` | sizes `designs/k24.toml` into `build/k24/`, writes the netlists, draws and extracts the layouts built so far, netlists the benches and runs the typical benches on the extracted netlists that signoff judges |
 | `make test` | runs the tests |
 
 Both commands first install the Python packages named in `pyproject.toml` that are missing, and `make test` adds its `test` extra. They use the pip of the Python that runs them (`PYTHON`, `python3` unless given). Besides Python 3.11 with pip, a machine then needs only the EDA tools and the kit.
 
 `.ci/run` checks the system and EDA tools, runs `make test`, builds every netlist, layout and bench from source and runs `signoff` on both configurations.
+
+## Designs
+
+A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell and `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
+
+`make DESIGN=NAME` sizes `designs/NAME.toml` into `build/NAME/` and builds and runs everything that `make` does for k24. `make DESIGN_FILE=path/NAME.toml` takes a design file from elsewhere. To size a second design, copy `designs/k24.toml` to `designs/NAME.toml`, set `design.name` to NAME, change the inputs and run `make DESIGN=NAME`. `make signoff DESIGN=NAME` signs off that design. The tests read `build/k24/`.
+
+A failed sizing leaves the sizes, netlists and sizing runs of the last good sizing in place. The runs of the failed sizing stay in `runs.partial/`.
+
+| path in `build/NAME/` | contents |
+|---|---|
+| `sizes.json` | every size, the QAF's prediction of its bench figures and the list of sizing runs |
+| `bench_params.spice` | the bench parameters, which every xschem bench includes |
+| `runs/` | the ngspice decks and logs of the sizing |
+| `netlists/` | the schematic netlists of the cells |
+| `gds/` | the layouts |
+| `extracted/` | the extracted netlists that signoff judges, `qaf.spice` from the project's extraction and `vga_unit.spice` from `signoff extract`, which writes it into `build/extracted/` and make moves here |
+| `extraction/` | the work folders of the project's extraction |
+| `benches/` | the netlisted benches and the work folders of their plain runs |
+
+make sets the xschem variable `altbeam_design` to the design's name, so the netlisted benches include that design's `bench_params.spice`. xschem started by hand takes k24.
 
 ## Tools
 
@@ -27,21 +48,43 @@ Both commands first install the Python packages named in `pyproject.toml` that a
 | OpenVAF | the behavioural model, when it is built |
 | `signoff` | sign-off of every block |
 
-The process kit is `ihp-sg13g2` under `$PDK_ROOT`. Every bench also runs as a plain ngspice deck through `python3 -m altbeam bench NAME --corner CORNER`, which supplies the corner's models and the cell netlists as signoff does. The stability bench `vga_unit_tb_stability` needs the branch inductances that `python3 -m altbeam.stability` adds to the cell, so it runs through that command instead, with the same `--corner`. Benches are named BLOCK_tb_ANALYSIS, such as `vga_unit_tb_states`. `python3 -m altbeam spiral` prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes. Magic cannot extract a cell with an inductor2, so `make extracted` writes `build/extracted/qaf.spice` with `python3 -m altbeam.extraction`, and signoff signs off on that netlist. `python3 -m altbeam.wiring build/extracted/qaf.spice` prints the `[wiring]` table of the design file, on which the QAF is solved. The CACE datasheet comes with the hand-over views.
+The process kit is `ihp-sg13g2` under `$PDK_ROOT`. The CACE datasheet comes with the hand-over views.
+
+## Commands
+
+Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block reads the corners of its own limits file, so a bench runs at the corners of the block that owns its cell. The commands below take `--design NAME` where they read a build folder, k24 unless given.
+
+| command | what it does |
+|---|---|
+| `python3 -m altbeam size designs/NAME.toml` | sizes the blocks in order and writes `build/NAME/` up to the netlists |
+| `python3 -m altbeam bench BENCH --corner CORNER` | runs a netlisted bench as a plain ngspice deck with the corner's models and the extracted netlists that signoff judges, or the schematic ones with `--schematic`, and runs the bench's post script on its log |
+| `python3 -m altbeam.checks.stability --cell vga_unit --corner CORNER` | runs `vga_unit_tb_stability` with a branch inductance in series with every cap_cmim and prints the least conductance of the cell's ports and modes |
+| `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log |
+| `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
+| `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes |
+| `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 spirals, which Magic cannot, through `make extracted` |
+| `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
+
+`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the headroom and prediction checks run as the post scripts of their benches.
 
 ## Sign-off
 
-`signoff` is the project's sign-off. `signoff run signoff/phase_shifter.toml` and `signoff run signoff/efuse_bank.toml` judge the two blocks against the specification's limits, which are copied unchanged into `signoff/*.limits.toml` by `make lock`. Only `SIGNOFF PASS` on the last line of a run means that a block is signed off. Every row that is not met yet, and every cell, bench, fault and view not built yet, is listed with its reason in `signoff/pending`.
+`signoff` is the project's sign-off. `signoff run signoff/phase_shifter.toml` and `signoff run signoff/efuse_bank.toml` judge the two blocks against the specification's limits, which are copied unchanged into `signoff/*.limits.toml` by `make lock`. The shifter's configuration judges the build folder of k24, and `signoff run signoff/phase_shifter.toml -D design=NAME` judges that of another design. Only `SIGNOFF PASS` on the last line of a run means that a block is signed off. Every row that is not met yet, and every cell, bench, fault and view not built yet, is listed with its reason in `signoff/pending`.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `altbeam/` | the tool: one sizing module per block, the run recorder, templates, layout scripts, benches runner, CLI |
-| `designs/` | design inputs |
+| `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction and the wiring table |
+| `altbeam/blocks/` | one sizing module per block, bias, unit cell and QAF, and the sizing order |
+| `altbeam/checks/` | the project's own measurements, headroom, stability and prediction, each taking the cell it judges |
+| `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
+| `altbeam/spice.py` | SPICE text helpers and the ngspice runner |
+| `altbeam/layout/` | the layout scripts |
+| `designs/` | design inputs, one file per design |
 | `models/` | the lumped model of the kit's inductor2 spiral |
 | `xschem/` | symbols and testbenches with their control scripts |
 | `signoff/` | sign-off configurations, limits copies and the pending list |
-| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
+| `tests/` | pytest, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | cell documents, design review table |
-| `build/` | everything generated, never committed |
+| `build/NAME/` | everything generated for the design NAME, never committed |
