@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries the findings of the plan review and of the second review into the project. Each row gives the failing case, how severe it is, the fix that the design takes, and the test or run that covers it. Where that test comes with a block that is not built yet, the row names the block, and the matching item stands on ``signoff/pending``.
+The shifter's review table lists each failing case found before and during design, how severe it is, the fix that the design takes and the test or run that covers it. Where that test comes with a block that is not built yet, the row names the block, and the matching item stands on ``signoff/pending``. A row that gives a figure names the run that made it.
 
 Plan review
 -----------
@@ -34,7 +34,7 @@ Plan review
      - Extracted wiring on the QAF outputs costs most of the corner phase budget, and rsil would cost more.
      - medium
      - R_I and R_Q are rppd, the spiral model includes the inductor2 feed pair, and the QAF is solved on the extracted load, the wiring of its own drawing and the extracted unit input (rows Q1 and Q2 below).
-     - ``tests/test_spiral.py`` holds the model's L to a Greenhouse sum over the PCell's shapes within 5%. The QAF bench on the extracted cell reads 3.49 and 3.32 degrees of quadrature error at slow_hot and fast_cold, within 0.33 degrees of the prediction. The extracted states bench at slow_hot and fast_cold comes with the whole shifter.
+     - ``tests/test_spiral.py`` holds the model's L to a Greenhouse sum over the PCell's shapes within 5%. In ``signoff run signoff/phase_shifter.toml`` the QAF bench on the extracted cell reads 3.49 and 3.32 degrees of quadrature error at slow_hot and fast_cold, within 0.33 degrees of the prediction. The extracted states bench at slow_hot and fast_cold comes with the whole shifter.
    * - R5
      - Doubling a unit that also carries weights 2 and 3 mirrors the errors and leaves the RMS phase unchanged.
      - high
@@ -131,8 +131,8 @@ The unit-cell work added these cases.
    * - U2
      - One npn13G2 finger has 28.5 ohm of emitter resistance in the kit's card (ihp-sg13g2, changelog entry Unreleased of 2024-10-14), so the unit's transconductance is well below Ic/VT at the chosen current.
      - low
-     - None. More fingers at the same current would lower fT below 8 f0 at slow_hot. The sizing records the degenerated hand value beside the simulated one.
-     - ``tests/test_unit_bench.py`` holds both hand values; the bare Ic/VT comparison is a listed miss in ``tests/misses.md``.
+     - None. More fingers at the same current would lower fT below ``unit.ft_ratio_min`` times f0 at slow_hot. The sizing records the degenerated hand value beside the simulated one.
+     - ``tests/test_unit_bench.py`` holds both hand values. The bare Ic/VT comparison is an entry of "Listed misses".
 
 Unit cell repairs
 -----------------
@@ -149,25 +149,25 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - Fix
      - Covered by
    * - L1
-     - fT was read where \|h21\| crosses one, 224 GHz for one finger at 0.538 mA and slow_hot. In the −20 dB/decade region \|h21\|·f is about 186 GHz, below 8 f0, so the sizing rule was not met.
+     - fT was read where \|h21\| crosses one, and the ft_slow_hot sizing run read 224 GHz for one finger at 0.538 mA and slow_hot. In the −20 dB/decade region \|h21\|·f is about 186 GHz, below ``unit.ft_ratio_min`` times f0, so the sizing rule was not met.
      - high
-     - fT is \|h21\|·f at 20 GHz wherever the sizing reads it. The sizing raises the collector current in 5% steps from the design's transconductance until fT at slow_hot reaches 8 f0.
+     - fT is \|h21\|·f at 20 GHz wherever the sizing reads it. The sizing raises the collector current in 5% steps from the design's transconductance until fT at slow_hot reaches ``unit.ft_ratio_min`` times f0.
      - ``tests/test_sizing.py`` compares the 20 GHz reading with a second one at 40 GHz within 3%, holds the result at 8 f0 or above, and tests the current search in both orders.
    * - L2
      - Every bench drove the selects from ideal sources, which short the bypasses, and the cap_cmim card has no inductance. With about 65 pH in each bypass branch the output conductance turns negative near 150 GHz.
      - high
-     - An RC damper on each select line, an rppd of 25 ohm in series with 100 fF, which holds the cascode bases resistive where the bypass branch turns inductive. Stoppers in the cascode bases made the output conductance worse and were not taken. Base stoppers of 100 ohm on the inputs hold the single-ended input conductance.
+     - An RC damper on each select line, an rppd of ``unit.damper_ohm`` in series with ``unit.damper_ff``, which holds the cascode bases resistive where the bypass branch turns inductive. Stoppers in the cascode bases made the output conductance worse and were not taken. Base stoppers of ``unit.input_stopper_ohm`` on the inputs hold the single-ended input conductance. In the stability bench on signoff's extraction of the drawing without output stoppers, with ideal base stoppers inserted, 60 ohm left −4.6 uS on each input near 18 GHz at fast_cold and 80 ohm gave a positive least.
      - The stability bench on the extracted cell with the branch inductances of the hand estimate, once and twice, the rows ``unit_stability`` and ``unit_stability_double``, and the planted removal of the dampers in ``tests/test_stability.py``.
    * - L3
      - The on cascodes sat at 1.50 V of Vce at fast_cold against the card's 1.6 V, and at 1.69 to 2.00 V with 0.5 V of output swing.
      - high
-     - The select-on rail tracks VCC at 0.3 V below it, so an on cascode keeps 0.3 V plus one Vbe. The swing budget is 0.3 V peak. The sizing refuses supplies that leave no headroom, naming the design keys.
+     - The select-on rail tracks VCC at the drop from ``supply.vcc_v`` to ``supply.select_on_v``, so an on cascode keeps that drop plus one Vbe. The swing budget is ``unit.output_swing_v`` peak. The sizing refuses supplies that leave no headroom, naming the design keys.
      - The rows ``unit_vce_largest`` and ``unit_vce_least`` at the three corners and their crossing rows over −40 and 85 C and both supply ends, the post script's tests, and the refusal tests in ``tests/test_design.py`` and ``tests/test_sizing.py``.
    * - L4
      - Each pair collector climbed about 43 um past the capacitor row to its cascodes, 5.3 fF to VSS, which moved the gm phase by −4.1 degrees.
      - medium
      - The cascode row sits directly over the input pair, and the capacitors above them.
-     - The extracted node capacitance in the vga_unit document and the extracted unit rows.
+     - The extracted node capacitance in "vga_unit", section "Layout", and the extracted unit rows.
    * - L5
      - The tail leg is no current source at 24 GHz, so the input capacitance per base differs between differential and common-mode drive.
      - medium
@@ -179,10 +179,10 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - Not fixed in the cell. On the extraction the common-mode conductance is negative from about 1 GHz to 45 to 63 GHz, at worst −380 uS per base at fast_cold. The QAF drives three bases from each output, so it must give each output more than 1.1 mS of common-mode conductance over that band, or a tail inductor must take the place of the capacitance.
      - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list. The QAF does not hold it. With both QAF inputs tied, the loaded QAF shows −1047 uS at slow_hot on the extraction (row ``qaf_input_common_mode``, pending), so the input network of the bias block must present more common-mode conductance at the QAF inputs, or the units need a tail inductor.
    * - L7
-     - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it.
+     - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it. The stability bench on signoff's extraction of the drawing without output stoppers read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH.
      - high
-     - An 80 ohm rppd at each signal cascode's collector, which adds R·(ωC)² of output conductance and rises with frequency as the negative part does. At the collector only the cascode's own pin lies behind it, so its loss at f0 is 74 uS per output against 117 uS for 20 ohm at the port. With ideal resistors at the collectors 40 ohm cleared every corner and 20 ohm did not.
-     - The rows ``unit_stability`` and ``unit_stability_double`` on the extracted cell, and the study in the Stability section of the vga_unit document.
+     - An rppd of ``unit.output_stopper_ohm`` at each signal cascode's collector, which adds R·(ωC)² of output conductance and rises with frequency as the negative part does. Ideal resistors at the two output ports of that extraction cleared the outputs from 10 ohm up, but the 20 ohm port stoppers drawn next had all the collector wiring behind them and loaded each output at f0 with 117 uS. At the collector only the cascode's own pin lies behind the stopper, and ``signoff run signoff/phase_shifter.toml`` shows a loss at f0 of 74 uS per output. With ideal resistors at the four collectors of that extraction, 40 ohm cleared every corner and 20 ohm failed at twice the branch inductance.
+     - The rows ``unit_stability`` and ``unit_stability_double`` on the extracted cell.
    * - L8
      - A tail-gate source that is itself a feedback loop, as the stability bench's servo was in its first form, turned the single-ended input conductance negative near 12 GHz at slow_hot (−14 uS).
      - medium
@@ -204,10 +204,10 @@ The QAF work added these cases.
      - Fix
      - Covered by
    * - Q1
-     - Sized on the schematic load alone, with two-turn spirals and 600 fF, the extracted QAF with extracted units read 50.3 degrees of quadrature error at typical. Each extracted base holds 6.4 fF more than the schematic one, the cell's own wiring adds about 10 fF to each output and 10 fF between the two outputs of a pair, and a scratch run of the nodal model showed that point moving by 0.7 degrees per fF of output load.
+     - Sized on the schematic load alone, with two-turn spirals and 600 fF, the extracted QAF with extracted units read 50.3 degrees of quadrature error at typical in an ngspice run of the QAF bench deck. Each extracted base holds 6.4 fF more than the schematic one, the cell's own wiring adds about 10 fF to each output and 10 fF between the two outputs of a pair, and a scratch run of the nodal model showed that point moving by 0.7 degrees per fF of output load.
      - high
-     - The solve takes the extracted unit input (``qaf.base_wiring_ff`` and ``qaf.base_wiring_us``) and the ``[wiring]`` table of the design file, which ``python3 -m altbeam.wiring`` prints from the extraction. Sizing, drawing and extraction were repeated until the table settled. With the extracted load, two-turn spirals cannot balance, and the design takes one turn at 300 fF.
-     - ``tests/test_wiring.py`` fails when the committed table or the base figures drift from the current extractions. The QAF bench on the extracted cell agrees with the prediction within 0.04 dB and 0.33 degrees at the three corners.
+     - The solve takes the extracted unit input (``qaf.base_wiring_ff`` and ``qaf.base_wiring_us``) and the ``[qaf.wiring]`` table of the design file, which ``python3 -m altbeam.wiring --cell qaf`` prints from the extraction. Sizing, drawing and extraction were repeated until the table settled. With the extracted load, two-turn spirals cannot balance at any C of the scan, because their least inductance at w 5 um, 401 pH from ``python3 -m altbeam spiral --width-um 5 --space-um 2.1 --turns 2 --diameter-um 50.59 --f0-ghz 24``, is too large. The design takes one turn at 300 fF.
+     - ``tests/test_wiring.py`` fails when the committed table or the base figures drift from the current extractions. In ``signoff run signoff/phase_shifter.toml`` the QAF bench on the extracted cell agrees with the prediction within 0.04 dB and 0.33 degrees at the three corners.
    * - Q2
      - Magic gives each rppd body a node that only capacitors reach. The first own extraction of the QAF left four such nodes, and no operating point of the QAF bench converged.
      - high
@@ -217,5 +217,5 @@ The QAF work added these cases.
      - Route inductance is not extracted. A scratch study with Grover's bar formula on the drawn QAF found 57 to 66 pH in the input row that feeds each half from the point where inp and inn split. In series in the nodal model they move the I/Q ratio by about −2.6 dB and the quadrature by −4.1 to −4.9 degrees, more than the gain trim's reach.
      - high
      - Not fixed. A floorplan that splits the inputs at the devices, or a solve that takes the estimated feed inductance, is needed before the QAF is fit for silicon.
-     - The limits section of the QAF document, and ``unbuilt:check:qaf_route_inductance`` on the pending list.
+     - The Limits section of "Quadrature all-pass filter", and ``unbuilt:check:qaf_route_inductance`` on the pending list.
 

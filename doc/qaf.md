@@ -22,18 +22,20 @@ Unloaded and with R_I = R_Q = R, the I and Q outputs have equal magnitude, Q lag
 | qp, qn | out | Q drive, to the inputs of the Q VGA |
 | vss | supply | substrate, the third terminal of each spiral and rppd |
 
-The cell holds no npn13G2, so it has no Vce of its own to judge. Its stability is judged with its load, in the Stability section.
+The cell holds no npn13G2, so it has no Vce of its own to judge. Its stability is judged with its load, as the Stability section describes.
 
 ## Sizing
 
-`python3 -m altbeam size designs/k24.toml` sizes the QAF after the unit cell. Every figure in this section comes from that run and is recorded in `build/k24/sizes.json` under `qaf`.
+`python3 -m altbeam size designs/k24.toml`, which `make` runs, sizes the QAF after the unit cell from the `[qaf]` section of the design file. Every figure in this section comes from that run and is recorded in `build/k24/sizes.json` under `qaf`. The code labels these steps by their names.
 
 1. Device data. ngspice gives the rppd value against width at the QAF's resistor length and the cap_cmim capacitance at two sides, at typical, slow_hot and fast_cold. It also gives the vga_unit input admittance in differential drive at the two extreme corners, with the PTAT current of each corner. The typical admittance is the unit-cell run of the sizing.
-2. Load. Each output carries three bases. To each base the design file adds what the extracted vga_unit adds at typical (`qaf.base_wiring_ff` and `qaf.base_wiring_us`), and the cell's own wiring capacitance comes from the `[wiring]` table of the design file.
+2. Load. Each output carries `qaf.units_per_output` bases. To each base the design file adds what the extracted vga_unit adds at typical (`qaf.base_wiring_ff` and `qaf.base_wiring_us`), and the cell's own wiring capacitance comes from the `[qaf.wiring]` table of the design file.
 3. Solve. A nodal analysis with numpy drives inp and inn with ±0.5 V. The I/Q ratio does not depend on the source impedance, because the network is symmetric. The spirals enter through the admittance of their lumped model. For a given C and spiral diameter, scipy's least_squares finds R_I and R_Q so that the amplitudes balance at typical and the quadrature errors of slow_hot and fast_cold are equal and opposite. The corners scale every rppd and cap_cmim by the ratio that ngspice gave, and take the load of their own corner. The starting R is the sympy closed form of the bare network at 90 degrees, R = ωL + 1/(ωC).
-4. Spiral. At each C, a scan of 21 diameters and a bounded search over the best bracket (at most 20 steps) choose the diameter with the least worse-corner quadrature error. R_I and R_Q may not fall below `qaf.resistance_least_ohm` (25 ohm), and the largest quadrature error at typical at 22, 24 and 26 GHz may not pass `qaf.band_quadrature_deg` (10 degrees).
-5. Capacitance. C is scanned from 150 to 600 fF in 10 steps. The choice is the point of least error vector |I/(jQ) − 1| at the worse extreme corner, which weighs the amplitude and the quadrature error together.
+4. Spiral. At each C, a scan of `qaf.spiral.diameter_scan` diameters from the least that the PCell draws up to `qaf.spiral.diameter_most_um`, and then a bounded search of at most `qaf.spiral.diameter_steps` steps between the neighbours of the best of them, choose the diameter with the least worse-corner quadrature error. The spiral's width, space and turns are `qaf.spiral.width_um`, `qaf.spiral.space_um` and `qaf.spiral.turns`. R_I and R_Q may not fall below `qaf.resistance_least_ohm`, and the largest quadrature error at typical at `qaf.band_low_ghz`, f0 and `qaf.band_high_ghz` may not pass `qaf.band_quadrature_deg`.
+5. Capacitance. C takes `qaf.capacitance_steps` evenly spaced values from `qaf.capacitance_least_ff` to `qaf.capacitance_most_ff`, both included. The choice is the point of least error vector |I/(jQ) − 1| at the worse extreme corner, which weighs the amplitude and the quadrature error together.
 6. Drawn values. The capacitor side, the resistor widths (10 nm grid, interpolated in conductance) and the spiral diameter (10 nm grid) are set, and the balance is computed again with the drawn values. That is the prediction that the bench prints.
+
+The scan of k24, recorded under `qaf.scan`, gives these points.
 
 | C scanned (fF) | spiral d (um) | R_I (ohm) | R_Q (ohm) | worse-corner quadrature (deg) | error vector (deg) | band (deg) |
 |---|---|---|---|---|---|---|
@@ -44,7 +46,7 @@ The cell holds no npn13G2, so it has no Vce of its own to judge. Its stability i
 | 350 | 67.48 | 25.0 | 68.4 | 4.10 | 4.79 | 0.61 |
 | 400 to 600 | 57.90 to 56.77 | 24.4 to 22.0 | 55.2 to 42.2 | 4.51 to 4.01 | 4.94 to 4.24 | 0.54 to 1.67 |
 
-From 400 fF up, R_I falls below 25 ohm, so those points are not drawable. The chosen point is 300 fF.
+From 400 fF up, R_I falls below `qaf.resistance_least_ohm`, so those points are not drawable. The chosen point is 300 fF.
 
 | element | value | drawn as |
 |---|---|---|
@@ -54,8 +56,6 @@ From 400 fF up, R_I falls below 25 ohm, so those points are not drawable. The ch
 | R_Q (XR3, XR4) | 85.2 ohm | rppd 2.34 × 0.5 um |
 
 Each output is loaded at typical by 1.359 mS and 46.1 fF. rppd at this length moves by +5.4% at slow_hot and −4.8% at fast_cold, and cap_cmim by ±9.9%.
-
-Two-turn spirals were tried first. Once the extracted load was in the solve, their least inductance (401 pH at w 5 um) was too large to balance it at any C of the scan, so the design takes one turn.
 
 ## Layout
 
@@ -67,15 +67,17 @@ The drawn GDS measures 315.5 × 349.4 um. `signoff run signoff/phase_shifter.tom
 
 ## Extraction
 
-Magic cannot extract a cell with an inductor2, so `make extracted` runs `python3 -m altbeam.extraction qaf`, and signoff takes its netlist through `extracted = "build/extracted/qaf.spice"`. The generator removes the spirals from a copy of the GDS and extracts the rest with Magic. It reads each spiral's geometry from the kit's KLayout LVS deck and asks Magic for the node under each spiral pin, and then adds one inductor2 line per spiral. Magic gives each rppd body a node that only capacitors reach, and the generator moves half of each such capacitor to either end of the resistor. The extracted cell holds 184.1 fF of wiring, as `make extracted` and signoff's pex report.
+Magic cannot extract a cell with an inductor2, so `make extracted` runs `python3 -m altbeam.extraction qaf`, which writes `build/k24/extracted/qaf.spice`, and signoff takes that netlist through the cell's `extracted` key. The generator removes the spirals from a copy of the GDS and extracts the rest with Magic. It reads each spiral's geometry from the kit's KLayout LVS deck and asks Magic for the node under each spiral pin, and then adds one inductor2 line per spiral. Magic gives each rppd body a node that only capacitors reach, and the generator moves half of each such capacitor to either end of the resistor. The extracted cell holds 184.1 fF of wiring, as `make extracted` and signoff's pex report.
 
-The QAF was solved on the wiring of its own drawing. `python3 -m altbeam.wiring build/extracted/qaf.spice` prints the `[wiring]` table of the design file, with each inner node named after the template by the devices that meet there. Sizing, drawing and extraction were repeated until the table changed by no more than 0.01 fF. A test fails when the committed table and the current extraction differ by more than 5% and 0.05 fF in any entry. Another test holds `qaf.base_wiring_ff` (6.42 fF) and `qaf.base_wiring_us` (107 uS) to an AC run of signoff's extracted vga_unit within 10%. The first drawing was sized without any of this wiring, with two-turn spirals and 600 fF. An ngspice run of the same bench deck on its extraction and the extracted units read 50.3 degrees of quadrature error at typical.
+While an input is missing (a plain cell name, Magic or KLayout on the path, the GDS, the schematic, or the substrate net among the schematic's ports), the command fails and keeps its previous output. Once a tool runs it removes that output, so that a failed run leaves no netlist of an older layout behind.
+
+The QAF is solved on the wiring of its own drawing. `python3 -m altbeam.wiring build/k24/extracted/qaf.spice --cell qaf` prints the `[qaf.wiring]` table of the design file, with each inner node named after the template by the devices that meet there. It fails unless the extraction holds every device of the cell's template and no other. On the extraction that `make` wrote from the committed design file, it gives every entry of the committed table within 0.01 fF. A test fails when the committed table and the current extraction differ by more than 5% and 0.05 fF in any entry. Another test holds `qaf.base_wiring_ff` and `qaf.base_wiring_us` to an AC run of signoff's extracted vga_unit within 10%. The runs that led to this solve are listed in the "Design review table", section "Quadrature all-pass filter", row Q1.
 
 Route inductance is not extracted, and the spiral leads drawn by the PCell are the only wire inductance in the model.
 
 ## Bench
 
-`qaf_tb_ac` (xschem testbench and control script) drives the extracted qaf from ideal sources at the base bias, which a replica npn13G2 sets, and loads each output with three biased vga_unit instances in the positive state. The selects come through the driver resistance and the tail gate from the servo of the unit bench. It prints the I/Q amplitude ratio and the quadrature error at 24 GHz, and the post script `python3 -m altbeam.prediction` prints the sizing's prediction for the same corner and the differences.
+`qaf_tb_ac` (xschem testbench and control script) drives the extracted qaf from ideal sources at the base bias, which a replica npn13G2 sets, and loads each output with three biased vga_unit instances in the positive state. The selects come through the driver resistance and the tail gate from the servo of the unit bench. It prints the I/Q amplitude ratio and the quadrature error at f0, and the post script `python3 -m altbeam.checks.prediction --cell qaf --sizes build/k24/sizes.json` prints the sizing's prediction for the same corner and the differences.
 
 | corner | ratio (dB) | predicted (dB) | quadrature error (deg) | predicted (deg) |
 |---|---|---|---|---|
@@ -83,7 +85,7 @@ Route inductance is not extracted, and the spiral leads drawn by the PCell are t
 | slow_hot | −0.386 | −0.356 | −3.49 | −3.66 |
 | fast_cold | 0.391 | 0.427 | 3.32 | 3.64 |
 
-These figures come from `signoff run signoff/phase_shifter.toml` on the extracted netlists of qaf and vga_unit. Two own rows hold the extracted QAF to its prediction at every corner, `qaf_quadrature_prediction` within 1 degree and `qaf_ratio_prediction` within 0.2 dB, so a QAF that is redrawn without being solved again on its new wiring fails them. The same run gives an input impedance of 12.4 ohm at typical and 3.5 dB from the input voltage to each output pair.
+These figures come from `signoff run signoff/phase_shifter.toml` on the extracted netlists of qaf and vga_unit. `python3 -m altbeam bench qaf_tb_ac --corner typical`, the last command of `make`, runs the same deck on the same netlists in plain ngspice and prints the typical row with the same post script. Two own rows hold the extracted QAF to its prediction at every corner, `qaf_quadrature_prediction` within 1 degree and `qaf_ratio_prediction` within 0.2 dB, so a QAF that is redrawn without being solved again on its new wiring fails them. The same run gives an input impedance of 12.4 ohm at typical and 3.5 dB from the input voltage to each output pair.
 
 The sizing also runs the rendered cell in ngspice with the ideal loads of the solve (`qaf_network_CORNER` in `build/k24/runs`). Those runs agree with the prediction within 0.03 dB and 0.17 degrees. The tests hold them to 0.1 dB and 0.5 degrees.
 
@@ -97,7 +99,7 @@ The sizing also runs the rendered cell in ngspice with the ideal loads of the so
 | slow_hot | 1219.7 | −1046.7 |
 | fast_cold | 692.0 | −200.1 |
 
-These figures come from `signoff run signoff/phase_shifter.toml`, which judges them in the rows `qaf_input_stability` and `qaf_input_common_mode`, both at least 0. The differential row is met. In common mode the spirals tie every output to the inputs, so the negative common-mode conductance of the twelve bases (design review L6) shows through the QAF, and the row stands on the pending list. The input network must give the QAF inputs more common-mode conductance than that, or the unit cells need a tail inductor. On the schematic netlists, `python3 -m altbeam bench qaf_tb_stability` reads −5098 uS at typical. `tests/test_qaf_bench.py` replaces the units by ±2 kohm from each base to vss and holds the common-mode figure to twelve bases' conductance within 5%.
+These figures come from `signoff run signoff/phase_shifter.toml`, which judges them in the rows `qaf_input_stability` and `qaf_input_common_mode`, both at least 0. The differential row is met. In common mode the spirals tie every output to the inputs, so the negative common-mode conductance of the twelve bases ("Design review table", section "Unit cell repairs", row L6) shows through the QAF, and the row stands on the pending list. The input network must give the QAF inputs more common-mode conductance than that, or the unit cells need a tail inductor. On the schematic netlists, `python3 -m altbeam bench qaf_tb_stability --schematic` reads −5098 uS at typical. `tests/test_qaf_bench.py` replaces the units by ±2 kohm from each base to vss and holds the common-mode figure to twelve bases' conductance within 5%.
 
 ## Limits
 
@@ -109,4 +111,4 @@ The corner error of about 3.5 degrees is what the res and cap corners leave once
 
 The QAF's inputs are driven by ideal sources in the bench. The input match, the AC coupling and the base-bias feed come with the bias block.
 
-The common-mode conductance that the QAF gives the unit inputs has not been measured, so finding L6 of the design review stays open.
+The common-mode conductance that the QAF gives the unit inputs has not been measured, so row L6 of the design review table stays open.

@@ -4,33 +4,35 @@
 
 The kit ships the inductor2 PCell but no simulation model for it. `models/inductor2.lib` defines the subcircuit `inductor2 p m bn` with the PCell's own parameters: the trace width `w`, the space `s`, the inner diameter `d` (the PCell's "distance in the center of the inductor") and the number of turns `nr_r`. Lengths are in metres, as in the kit's xschem symbol, and KLayout's LVS deck extracts the same four values from the drawn shapes. One instance line therefore serves the schematic, the extracted netlist and LVS. Every element value is a `.param` expression of the four parameters inside the subcircuit.
 
+The skin branch sits at the design's f0. The subcircuit reads it from the parameter `inductor2_skin_frequency`, which `build/NAME/bench_params.spice` sets from `design.f0_ghz` for the benches and the QAF sizing sets in its own network runs. A deck that leaves it undefined fails.
+
 The model is a single pi section.
 
 | element | nodes | what it stands for |
 |---|---|---|
 | R1 | p, a | resistance of the turns, the leads and the TopVia2 arrays at DC |
 | L1 | a, b | inductance at f0 less the part that the skin branch shows |
-| R2, L2 in parallel | b, m | skin branch, which brings the series resistance to its skin-effect value at f0 = 24 GHz |
+| R2, L2 in parallel | b, m | skin branch, which brings the series resistance to its skin-effect value at f0 |
 | C1 | p, m | capacitance between turns, at the crossings and between the leads |
 | C2, C3 | p, sp and m, sm | oxide capacitance from each end to its substrate node |
 | R3 with C4, R4 with C5 | sp, bn and sm, bn | substrate resistance and capacitance under each half |
 
-The Python module `altbeam.spiral` computes the same elements with the same formulas and constants and gives the network's admittance for nodal solves. `tests/test_spiral.py` runs an ngspice AC analysis of the `.lib` at 24 GHz for one, two and three turns and holds Y11 and Y21 to the module's within 1%, and it holds every constant of the `.lib` to the module's.
+The Python module `altbeam.spiral` computes the same elements with the same formulas and constants and gives the network's admittance for nodal solves. `tests/test_spiral.py` runs an ngspice AC analysis of the `.lib` at 24 GHz, with the skin branch there, for one, two and three turns and holds Y11 and Y21 to the module's within 1%. It holds every constant of the `.lib` to the module's, and it runs the `.lib` with its skin branch at 60 GHz to show that it takes the frequency from the deck.
 
 | function | returns |
 |---|---|
 | `Geometry(width_um, space_um, diameter_um, turns)` | a checked geometry, or SpiralError for anything the PCell would not draw as given |
 | `inductance(geometry)` | L in H, the current sheet with its thickness term plus the feed pair |
-| `elements(geometry, frequency=SKIN_FREQUENCY)` | the eight element values, with the skin branch set at frequency (the `.lib` holds the network of 24 GHz) |
+| `elements(geometry, frequency)` | the eight element values, with the skin branch set at frequency, the design's f0 |
 | `resistance(geometry, frequency)` | series resistance with the skin effect at a frequency |
-| `admittance(geometry, frequency)` | 2 by 2 complex admittance matrix of p and m with bn grounded, as a numpy array |
-| `quality(geometry, frequency)` | Im(1/Y11)/Re(1/Y11), Q seen from one port with the other grounded |
+| `admittance(geometry, frequency, skin_frequency)` | 2 by 2 complex admittance matrix of p and m with bn grounded at frequency, as a numpy array, with the skin branch at skin_frequency |
+| `quality(geometry, frequency, skin_frequency)` | Im(1/Y11)/Re(1/Y11), Q seen from one port with the other grounded, with the skin branch at skin_frequency |
 | `pick(target_h, width_um, space_um, turns)` | the Geometry on the PCell's 10 nm diameter grid whose L lies nearest the target |
 | `least_diameter(width_um, space_um, turns)` | the PCell's least inner diameter, in um |
 
 `pick` bisects the 10 nm grid between the least diameter, rounded up to the grid, and 300 um in at most 16 steps, which close any bracket of that span. A target below the inductance of the first or above that of the last is a SpiralError, and so is a garbled argument.
 
-`python3 -m altbeam spiral --width-um W --space-um S --turns N` with `--diameter-um D` or `--target-ph L` prints the elements, L and Q of one spiral.
+`python3 -m altbeam spiral --width-um W --space-um S --turns N --f0-ghz F` with `--diameter-um D` or `--target-ph L` prints the elements, L and Q of one spiral, with the skin branch at F. It reads Q at F, or at `--frequency-ghz` where that is given.
 
 ## What the PCell draws
 
@@ -107,7 +109,7 @@ The process figures are the targets of the kit's "SG13G2 Process Specification",
 | bottom of TopMetal2 above the silicon, h2 | 11.23 um | h1 + TTM1 + TILTM2 (2.8 um), section 2.16 |
 | substrate resistivity ρsi | 50 ohm·cm | section 2.13, RSBLK |
 | silicon relative permittivity εsi | 11.9 | physical constant, not in the kit |
-| f0 of the skin branch | 24 GHz | the design's centre frequency |
+| f0 of the skin branch | `design.f0_ghz` | the design file, through `inductor2_skin_frequency` in the bench parameters |
 
 The heights start at the silicon under the shallow trench, because the PCell keeps active area and its fill out from under the spiral. The kit's typical parasitic-extraction stack gives the same metal thicknesses and sheet resistances. The area capacitance C_A agrees with εox·ε0/TILTM2, 12.96 aF/um².
 
@@ -127,7 +129,7 @@ The PCell figures come from the inductor2 code of the kit's SG13_dev library. Th
 
 ## Q at 24 GHz for each spiral used
 
-Each row was printed by `python3 -m altbeam spiral --width-um 5 --space-um 2.1 --turns N --diameter-um D`, and the inductance of each Greenhouse case is in the table above. A spiral that the design adopts gets a row from the same command, with the block and the inductance it serves.
+Each row was printed by `python3 -m altbeam spiral --width-um 5 --space-um 2.1 --turns N --diameter-um D --f0-ghz 24`, and the inductance of each Greenhouse case is in the table above. A spiral that the design adopts gets a row from the same command, with the block and the inductance it serves.
 
 | use | w (um) | s (um) | d (um) | turns | R at DC (ohm) | R at 24 GHz (ohm) | Q at 24 GHz |
 |---|---|---|---|---|---|---|---|
@@ -142,7 +144,7 @@ No field solver is used. The inductance rests on the current sheet and the Green
 
 The wire inductance of the routes to the spiral is not extracted. The extracted netlist carries the spiral as one `inductor2` line, and the routes between its pins and the circuit add only their capacitance and, where extracted, their resistance.
 
-The skin branch is exact at 24 GHz only. Far below f0 the resistance falls towards R_dc, far above it settles at 2·R(f0) − R_dc, so Q away from the band is a rough figure.
+The skin branch is exact at f0 only. Far below f0 the resistance falls towards R_dc, far above it settles at 2·R(f0) − R_dc, so Q away from the band is a rough figure.
 
 The current sheet takes the turns as closed octagons. The model ignores the gap between the lead ends of the innermost turn, and counts the underpasses as TopMetal2 in R_dc.
 

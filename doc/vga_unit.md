@@ -21,28 +21,30 @@ Each select node has its own cap_cmim to VSS, which makes the cascode base an RF
 
 ## Select levels
 
-A select line is on at the level of the select-on rail and off at the fixed off level. The on rail keeps a fixed drop below VCC over the supply and temperature corners, so the Vce of an on cascode, VCC less the on level plus one Vbe, does not follow VCC. The design gives the on level at nominal VCC as `supply.select_on_v` and the off level as `supply.select_off_v`. `sizes.json` records the on level at each corner under `unit.select`, and the benches take the drop from `select_on_drop` in `build/k24/bench_params.spice`. The positive state sends the current of the inp device to outp.
+A select line is on at the level of the select-on rail and off at the fixed off level. The on rail keeps a fixed drop below VCC over the supply and temperature corners, so the Vce of an on cascode, VCC less the on level plus one Vbe, does not follow VCC. The design gives the on level at the nominal VCC, `supply.vcc_v`, as `supply.select_on_v` and the off level as `supply.select_off_v`. The benches take the drop from `select_on_drop` in `build/k24/bench_params.spice`. The positive state sends the current of the inp device to outp.
 
-| level | k24 |
-|---|---|
-| on, at VCC 2.5 V | 2.2 V |
-| on, at slow_hot and fast_cold | 2.075 V and 2.325 V |
-| off | 1.0 V |
+The sizing of k24 recorded these levels under `unit.select` in `sizes.json`.
 
-The tank may swing each output by 0.3 V peak (`unit.output_swing_v`), and the npn13G2 card's vce_max is 1.6 V. Every device therefore needs a DC Vce of at most 1.3 V, and at least 0.6 V so that 0.3 V (`unit.trough_vce_v`) is left at the trough. The sizing refuses an on level at or above VCC, and a supply whose hand Vce of the cascodes (VCC − on level + 0.9 V) or of the input pair (on level − 0.9 V − tail Vds) falls outside that window, with an error that names the design keys.
+| corner | on level | off level |
+|---|---|---|
+| typical | 2.2 V | 1.0 V |
+| slow_hot | 2.075 V | 1.0 V |
+| fast_cold | 2.325 V | 1.0 V |
+
+The tank may swing each output by `unit.output_swing_v` peak, and the npn13G2 card's vce_max is 1.6 V. Every device therefore needs a DC Vce of at most vce_max less the swing, and at least the swing plus `unit.trough_vce_v`, the Vce left at the trough. The sizing refuses an on level at or above VCC, and a supply whose hand Vce of the cascodes (VCC − on level + 0.9 V) or of the input pair (on level − 0.9 V − tail Vds) falls outside that window, with an error that names the design keys.
 
 ## Sizing
 
-`python3 -m altbeam size designs/k24.toml` runs the sizing blocks in order and writes each block's section of `build/k24/sizes.json`. The bias block comes first. It runs an rppd at the three corners and records the value and the PTAT factor of each corner in the `bias` section, which the unit cell and the later blocks read. The unit cell then takes these steps, each from an ngspice run that the `runs` list of `sizes.json` records, and writes the `unit` section.
+`python3 -m altbeam size designs/k24.toml`, which `make` runs, sizes the blocks in order and writes each block's section of `build/k24/sizes.json`. The bias block comes first. It runs an rppd at the three corners and records the value and the PTAT factor of each corner in the `bias` section, which the unit cell and the later blocks read. The unit cell then takes these steps from the `[unit]` section of the design file, each from an ngspice run that the `runs` list of `sizes.json` records, and writes the `unit` section.
 
 1. The select levels and the hand headroom check of the section above.
 2. A sweep of fT against collector current for one finger at typical finds the peak-fT current. One emitter finger is used unless the largest corner current passes half of it.
-3. The collector current starts at gm·VT at 27 C, from the design's least transconductance, scaled to slow_hot by the PTAT factor. A sweep at slow_hot raises it in 5% steps, at most 16, until fT reaches 8·f0. The typical collector current is the current found, divided by the slow_hot PTAT factor.
-4. The tail leg takes the fewest fingers whose saturation voltage at slow_hot, at the scaled tail current, stays at or below 0.25 V. The base bias holds the tail Vds at 0.30 V at every corner, because it sits one replica diode drop above that voltage.
-5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is 15 ohm, and each damper capacitor the one of 100 fF, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of 0.5 um length that do not exceed 100 ohm, 80 ohm and 25 ohm at typical.
-6. One AC run of the rendered cell in the positive state records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance and the output capacitance per collector at f0. The selects and the tail gate are fed through the driver resistance of the stability bench.
+3. The collector current starts at gm·VT at 27 C, from the least transconductance `unit.gm_ms`, scaled to slow_hot by the PTAT factor. A sweep at slow_hot raises it in 5% steps, at most 16, until fT reaches `unit.ft_ratio_min` times f0. The typical collector current is the current found, divided by the slow_hot PTAT factor.
+4. The tail leg takes the fewest fingers of `unit.tail_finger_um` and length `unit.tail_length_um` whose saturation voltage at slow_hot, at the scaled tail current, stays at or below `unit.tail_vds_min_v`. The base bias holds the tail Vds at `unit.tail_vds_v` at every corner, because it sits one replica diode drop above that voltage.
+5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is `unit.bypass_ohm`, and each damper capacitor the one of `unit.damper_ff`, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of length `unit.resistor_length_um` that do not exceed `unit.input_stopper_ohm`, `unit.output_stopper_ohm` and `unit.damper_ohm` at typical.
+6. One AC run of the rendered cell in the positive state records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance and the output capacitance per collector at f0. The selects and the tail gate are fed through the driver resistance `stability.driver_ohm` of the stability bench.
 
-fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. The sizing before this reading took fT where |h21| crosses one, and its ft_slow_hot run read 224 GHz for one finger at 0.538 mA. There the roll-off is already steeper than 20 dB/decade, so the crossing overstates fT, and the same device gives 186 GHz by |h21|·f at 20 GHz.
+fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. Where |h21| crosses one the roll-off is already steeper than 20 dB/decade, so that crossing overstates fT ("Design review table", section "Unit cell repairs", row L1).
 
 Every figure below that comes from a simulation rests on the model cards of ihp-sg13g2 as installed here, whose newest changelog entry is "Unreleased" of 2024-10-14. The `kit` section of `sizes.json` records that entry and the tool versions that the kit lists as tested.
 
@@ -72,11 +74,11 @@ These are the sizes that `python3 -m altbeam size designs/k24.toml` wrote for th
 
 The common-mode rejection at f0 is 13.7 dB, the differential transconductance over the common-mode one, (i_outp + i_outn)/2 over the common input voltage. The tail leg is no current source at 24 GHz, because its drain capacitance shunts it, so the QAF must drive the pair differentially. The common-mode input admittance is negative, which the Stability section takes up.
 
-The transconductance is 53% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 13.2 mS. More fingers at the same current would lower the current density and with it fT below 8·f0 at slow_hot.
+The transconductance is 53% of Ic/VT. One npn13G2 finger carries 28.5 ohm of emitter resistance in the card of that ihp-sg13g2 snapshot, and the degenerated hand value, gm/(1 + gm·re), is 13.2 mS. More fingers at the same current would lower the current density and with it fT below `unit.ft_ratio_min` times f0 at slow_hot.
 
 ### States bench
 
-The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo holds at that voltage. Each select comes from its source through the driver resistance of the stability bench. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
+The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_unit_tb_states.ctl` step the positive, negative and dump states by alterparam and reset, with an operating point and one AC point at f0 each. The base bias is a replica npn13G2 diode one drop above the designed tail voltage. The tail gate comes from a reference leg of the tail's size whose drain a servo holds at that voltage. Each select comes from its source through the driver resistance `stability.driver_ohm`. Both reference currents rise in proportion to absolute temperature, which stands in for the PTAT bias block that is not built yet, so the rppd spread is not in these currents.
 
 | figure | meaning |
 |---|---|
@@ -92,17 +94,21 @@ The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_uni
 
 Each output holds one off cascode from each side of the pair, so in the schematic the dump-state leakage cancels exactly. It shows only through layout asymmetry or mismatch.
 
-The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.headroom` reads the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state. signoff runs it as the `post` script of the unit bench on `$SIGNOFF_DIR/run.log`, and `python3 -m altbeam bench vga_unit_tb_states` runs it on the plain run's log. A missing log, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes it exit with an error.
+The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.checks.headroom --cell vga_unit` finds every npn13G2 of the cell in its netlist, reads their Vce from the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state. signoff runs it as the `post` script of the unit bench, on `$SIGNOFF_DIR/run.log` and the netlist `$SIGNOFF_NETLIST`. `python3 -m altbeam bench vga_unit_tb_states` runs it on the plain run's log and the netlist of that run. A log or netlist given as arguments (`LOG --netlist NETLIST`) takes the place of the environment.
+
+A missing log or netlist, a cell without npn13G2, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes the check exit with an error.
 
 All outputs sit at VCC in the bench and the cascodes of a side share one emitter node, so every cascode has a Vce of VCC − (on level − Vbe), the drop of the on rail plus one Vbe, less the drop across its output stopper where it carries current, 44 mV for an on signal cascode. The input pair's Vce is the on level − Vbe − tail Vds and follows VCC one for one. `tests/test_unit_bench.py` holds every reading within 10 mV of these hand values at typical, with Vbe from the replica diode and the collector current of the same run.
 
-The selects must not come straight from ideal sources. With the sources on the cascode bases, the first Newton steps of an operating point gave the cascodes a volt or more of Vbe, the self-heating of the npn13G2 card returned NaN, and the operating point failed or hung at fast_cold and at several crossings. Through the driver resistance it converges at every corner and crossing.
+The selects must not come straight from ideal sources. With ideal sources on the cascode bases, the first Newton steps of an operating point give the cascodes a volt or more of Vbe, the self-heating of the npn13G2 card returns NaN, and the operating point fails or hangs at fast_cold and at several crossings. Through the driver resistance it converges at every corner and crossing.
 
 ### Stability
 
-The testbench `xschem/tb/vga_unit_tb_stability.sch` and its control script `vga_unit_tb_stability.ctl` hold the cell at the bias of the states bench, with the outputs at VCC and the inputs at the base bias. Each select line and the tail gate come from ideal sources through the driver resistance `stability.driver_ohm` of the design, 1 kohm, since an ideal source on the line would short its bypass. Each of inp, inn, outp and outn has its own AC source. For each state and each branch scale, the control script drives one port at a time from 1 to 300 GHz, 40 points a decade, with the other three at AC zero, and writes the four port currents to a data file in the run folder.
+The testbench `xschem/tb/vga_unit_tb_stability.sch` and its control script `vga_unit_tb_stability.ctl` hold the cell at the bias of the states bench, with the outputs at VCC and the inputs at the base bias. Each select line and the tail gate come from ideal sources through the driver resistance `stability.driver_ohm`, since an ideal source on the line would short its bypass. Each of inp, inn, outp and outn has its own AC source. For each state and each branch scale, the control script drives one port at a time from 1 to 300 GHz, 40 points a decade, with the other three at AC zero, and writes the four port currents to a data file in the run folder.
 
-The kit's cap_cmim card has no inductance. `python3 -m altbeam.stability build/benches/vga_unit_tb_stability.spice` therefore copies the cell netlist into the run folder with an inductor in series with the top plate of every cap_cmim, as the table below gives, and runs the bench on that copy. Pieces of a net, such as sel_pos__1 in an extracted netlist, count as the net. A cap_cmim on any other net, a netlist with no cap_cmim and a line it cannot read stop the run. Under signoff it takes the corner from `$SIGNOFF_HEADER` and the cell from `$SIGNOFF_NETLIST`. Without signoff it takes `--corner` and the schematic netlist in `build/netlists`.
+The kit's cap_cmim card has no inductance. `python3 -m altbeam.checks.stability --cell vga_unit` therefore copies the cell netlist into the run folder with an inductor in series with the top plate of every cap_cmim, as the table below gives, and runs the bench `build/k24/benches/vga_unit_tb_stability.spice` on that copy. Without signoff it runs at `--corner` (typical unless given) on the extracted netlist `build/k24/extracted/vga_unit.spice` that signoff judges, or on the schematic netlist in `build/k24/netlists` with `--schematic`, and `--design NAME` takes another design's build folder. Under signoff it takes the corner from `$SIGNOFF_HEADER` and the cell from `$SIGNOFF_NETLIST`.
+
+Pieces of a net, such as sel_pos__1 in an extracted netlist, count as the net. A cap_cmim on any other net, a netlist with no cap_cmim and a line it cannot read stop the run.
 
 | top plate on | series inductance |
 |---|---|
@@ -120,13 +126,13 @@ From the four runs of a state the script builds the 4 × 4 admittance matrix at 
 
 A line after the figures names the admittance, state and frequency of each least value.
 
-`tests/test_stability.py` checks the bench three ways. A passive cell of known resistors reads back 1/R on each port within 1%. The differential and common-mode input admittance near f0 agree with the sizing run's per-base figures within 5% in capacitance and 10% in conductance. A copy of the cell with the dampers left out, a deliberate test bug in `tests/faults`, must turn least_conductance_double_us negative on the schematic at fast_cold, where `python3 -m altbeam.stability` reads −2759 uS in output common mode near 169 GHz for it.
+`tests/test_stability.py` checks the bench three ways. A passive cell of known resistors reads back 1/R on each port within 1%. The differential and common-mode input admittance near f0 agree with the sizing run's per-base figures within 5% in capacitance and 10% in conductance. A copy of the cell with the dampers left out, a planted fault in `tests/faults`, must turn least_conductance_double_us negative on the schematic at fast_cold. The run of `test_cell_without_dampers_fails_at_twice_the_inductance` reads −2759 uS there, in output common mode near 169 GHz.
 
-The output stoppers and the value of the base stoppers come from the extraction. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch. On the extraction of the drawing without output stoppers, `python3 -m altbeam.stability` with `--netlist build/extracted/vga_unit.spice` read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH.
+The output stoppers and the base stoppers keep the real part of every port and output-mode admittance of the extracted cell positive. In the schematic every output admittance keeps a positive real part. The extracted cascode node carries 4.7 fF of wiring, and each signal cascode's collector metal couples 0.18 fF to its emitter line. A capacitive emitter node behind the internal base resistance of a one-finger npn13G2, about 108 ohm in the card, turns a cascode's output conductance negative, most of all in common mode, where both on cascodes draw their base current through the shared bypass branch.
 
-A resistance R in series with a collector of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does, and costs the same R·(ωC)² as loss at f0. Ideal resistors at the two output ports of that extraction cleared the outputs from 10 ohm up, but the 20 ohm port stoppers drawn next had all the collector wiring behind them and loaded each output at f0 with 117 uS. The stoppers therefore sit at the collectors, where only the cascode's own pin lies behind them. With ideal resistors inserted at the four collectors of that drawing's extraction, 20 ohm failed at twice the branch inductance and 40 ohm cleared every corner, so the stoppers are 80 ohm. On the final extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 74 uS and 12.9 fF at typical, which the combiner's tank has to carry. The same study read −4.6 uS on each input near 18 GHz at fast_cold with base stoppers of 60 ohm and a positive least with 80 ohm, so the base stoppers are 100 ohm.
+A resistance R in series with a collector of capacitance C adds R·(ωC)² of conductance, which rises with frequency as the negative part does, and costs the same R·(ωC)² as loss at f0. The output stoppers therefore sit at the collectors, where only the cascode's own pin lies behind them. On the extraction, the stability data of `signoff run signoff/phase_shifter.toml` show each output at f0 with 74 uS and 12.9 fF at typical, which the combiner's tank has to carry. The base stoppers hold the single-ended input conductance positive. The runs that set both values are listed in the "Design review table", section "Unit cell repairs", rows L2 and L7.
 
-The tail gate must see a passive source. In a first form of this bench the servo loop closed through the cell's own tail gate, and the inputs read −14 uS near 12 GHz at slow_hot, so the bias block has to feed tail_bias through a passive network, as the driver resistance does here.
+The tail gate must see a passive source, so the bias block has to feed tail_bias through a passive network, as the driver resistance does here (row L8 of the same section).
 
 The input common mode has figures of its own. Driven in common mode, the pair's emitters follow the bases into the capacitance of the tail node, which gives a negative input conductance from about 1 GHz up to 45 to 63 GHz on the extraction, as in any emitter-coupled pair. The base stoppers cannot cancel it, and the network that drives the bases has to.
 
@@ -164,7 +170,7 @@ The totals are rounded up to the values in the `stability` table of `designs/k24
 
 ### Figures
 
-Schematic, from `python3 -m altbeam bench vga_unit_tb_states --corner typical --corner slow_hot --corner fast_cold`:
+Schematic, from `python3 -m altbeam bench vga_unit_tb_states --schematic --corner typical --corner slow_hot --corner fast_cold`:
 
 | corner | gm_pos_ms | negative_ratio | dump_rejection_db | idc_ma | vce_largest_v | vce_least_v |
 |---|---|---|---|---|---|---|
@@ -172,7 +178,7 @@ Schematic, from `python3 -m altbeam bench vga_unit_tb_states --corner typical --
 | slow_hot | 9.97 | 1.000 | 120 | 1.309 | 1.126 | 0.949 |
 | fast_cold | 12.43 | 1.000 | 120 | 0.853 | 1.184 | 1.140 |
 
-Schematic, from `python3 -m altbeam.stability build/benches/vga_unit_tb_stability.spice --corner CORNER`, in uS:
+Schematic, from `python3 -m altbeam.checks.stability --cell vga_unit --schematic --corner CORNER`, in uS:
 
 | corner | least_conductance_us | least_conductance_double_us | input_common_mode_us | input_common_mode_double_us |
 |---|---|---|---|---|
@@ -208,7 +214,7 @@ Each output stopper sits 0.4 um above its cascode, joined to the collector pin b
 
 Only the transistors, the stoppers, the inputs, the outputs and the cascode node are mirror images. One capacitor serves each select line, so the select buses, capacitors and dampers are not.
 
-The extraction by `signoff extract signoff/phase_shifter.toml vga_unit` gives these wiring capacitances, summed over the pieces of each net.
+The extraction by `signoff extract signoff/phase_shifter.toml -D design=k24 vga_unit`, which `make` runs and moves to `build/k24/extracted/vga_unit.spice`, gives these wiring capacitances, summed over the pieces of each net.
 
 | net | total | to VSS | largest to other nets |
 |---|---|---|---|
@@ -217,4 +223,4 @@ The extraction by `signoff extract signoff/phase_shifter.toml vga_unit` gives th
 | outp | 4.79 fF | 2.86 fF | 1.21 fF to outn, 0.23 fF to vcc |
 | outn | 5.29 fF | 2.87 fF | 1.21 fF to outp, 0.80 fF to vcc |
 
-The cascode node carries 2.6 fF to VSS, against 5.3 fF in the earlier drawing with the capacitor row between the pair and the cascodes. The outn track runs beside the VCC track, so outn carries 0.57 fF more to VCC than outp.
+The cascode node carries 2.6 fF to VSS with the cascodes directly over the pair ("Design review table", section "Unit cell repairs", row L4). The outn track runs beside the VCC track, so outn carries 0.57 fF more to VCC than outp.
