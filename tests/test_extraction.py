@@ -253,16 +253,16 @@ def test_resistance_run_keeps_the_plain_pair_totals():
     resistive = ["X0 m.t0 vss cap_cmim l=10u w=10u", "R0 m m.t0 1.1", "C0 p m 0.9f", "C1 p vss 2f",
                  "C2 m vss 5f", "C3 m.t0 vss 0.9f"]
     settled = extraction.settle(resistive, plain, "case")
-    assert extraction.wiring_capacitance("\n".join(settled)) == pytest.approx(7.9e-15)
+    assert extraction.wiring_capacitance("\n".join(settled)) == pytest.approx(7.9e-15, rel=1e-5, abs=0)
     piece = [line for line in settled if " m.t0 " in line and line.startswith("C")]
-    assert extraction.wiring_capacitance("\n".join(piece)) == pytest.approx(0.9e-15 * 5 / 5.9)
+    assert extraction.wiring_capacitance("\n".join(piece)) == pytest.approx(0.9e-15 * 5 / 5.9, rel=1e-5, abs=0)
 
 
 def test_pair_missing_from_the_resistance_run_is_put_back():
     plain = ["C0 p m 0.9f", "C1 p vss 2f"]
     settled = extraction.settle(["R0 p p.n0 1.1", "C1 p.n0 vss 2f", "R1 m m.t0 0.5"], plain, "case")
     assert "Csettled0 m p 0.9f" in settled
-    assert extraction.wiring_capacitance("\n".join(settled)) == pytest.approx(2.9e-15)
+    assert extraction.wiring_capacitance("\n".join(settled)) == pytest.approx(2.9e-15, rel=1e-5, abs=0)
 
 
 def test_unreadable_capacitor_fails():

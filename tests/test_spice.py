@@ -81,7 +81,7 @@ def test_garbled_netlist_lines_fail(text, message):
 def test_logical_lines_join_continuations_past_comments():
     text = "* title\nX1 a b\n* note\n+ c sub\n\nC1 a 0 2.5f\n"
     assert spice.logical_lines(text) == ["X1 a b c sub", "C1 a 0 2.5f"]
-    assert spice.value("2.5f", "case") == pytest.approx(2.5e-15)
+    assert spice.value("2.5f", "case") == pytest.approx(2.5e-15, rel=1e-9, abs=0)
     assert spice.value("3k", "case") == pytest.approx(3e3)
     with pytest.raises(spice.SpiceError, match="unreadable value"):
         spice.value("2.5x", "case")

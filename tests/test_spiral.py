@@ -225,7 +225,7 @@ def test_library_constants_are_the_modules():
     found = library_constants()
     assert set(found) == set(expected)
     for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=1e-12), name
+        assert found[name] == pytest.approx(value, rel=1e-12, abs=0), name
 
 
 def test_skin_branch_meets_the_resistance_and_inductance_at_its_frequency():
@@ -235,7 +235,7 @@ def test_skin_branch_meets_the_resistance_and_inductance_at_its_frequency():
     series = values.resistance + 1j * omega * values.inductance + 1 / (
         1 / values.skin_resistance + 1 / (1j * omega * values.skin_inductance))
     assert series.real == pytest.approx(spiral.resistance(geometry, F0), rel=1e-12)
-    assert series.imag / omega == pytest.approx(spiral.inductance(geometry), rel=1e-12)
+    assert series.imag / omega == pytest.approx(spiral.inductance(geometry), rel=1e-12, abs=0)
     assert spiral.resistance(geometry, 1.0) == pytest.approx(values.resistance, rel=1e-4)
 
 

@@ -141,7 +141,7 @@ def test_input_admittance_against_the_sizing_run(tmp_path, sizes):
     for mode, scale, drive in (("input differential mode", 2, "differential"), ("input common mode", 0.5, "common_mode")):
         admittance = table[mode][index] * scale
         recorded = sizes["unit"]["ac"]["input"][drive]
-        assert admittance.imag / omega == pytest.approx(recorded["capacitance_f"], rel=0.05), mode
+        assert admittance.imag / omega == pytest.approx(recorded["capacitance_f"], rel=0.05, abs=0), mode
         assert admittance.real == pytest.approx(recorded["conductance_s"], rel=0.1), mode
 
 

@@ -402,7 +402,7 @@ def network_run(runner, corners, section, load_table, frequency, corner):
     load = load_table[corner]
     figures = runner.run(name, "sizing_qaf_network.sp.j2", corners[corner],
                          "qaf cell with ideal loads at f0: I/Q amplitude ratio and quadrature error",
-                         netlist=cell.name, spiral_library=spiral.LIBRARY,
+                         netlist=cell.name, spiral_library=spiral.LIBRARY, ports=PORTS, outputs=OUTPUTS,
                          conductance=load["conductance_s"], capacitance=load["capacitance_f"], frequency=frequency)
     ratio, quadrature = spice.need(figures, ["ratio_db", "quadrature_error_deg"], name)
     return {"ratio_db": ratio, "quadrature_error_deg": quadrature}

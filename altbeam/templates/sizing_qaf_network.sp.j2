@@ -8,8 +8,8 @@
 Vinp inp 0 dc 0 ac 0.5
 Vinn inn 0 dc 0 ac 0.5 180
 Vvss vss 0 dc 0
-Xdut inp inn ip in qp qn vss qaf
-{% for output in ["ip", "in", "qp", "qn"] %}Rload_{{ output }} {{ output }} 0 {{ 1 / conductance }}
+Xdut {{ ports | join(" ") }} qaf
+{% for output in outputs %}Rload_{{ output }} {{ output }} 0 {{ 1 / conductance }}
 Cload_{{ output }} {{ output }} 0 {{ capacitance }}
 {% endfor %}
 .control
