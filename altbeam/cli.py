@@ -19,7 +19,7 @@ def qaf_post(text, source, corner, cells, folder):
     return prediction.lines(text, sizes, "qaf", corner, source)
 
 
-# post scripts of the plain runs
+# plain-run post scripts
 POST = {"vga_unit_tb_states": states_post, "qaf_tb_ac": qaf_post}
 
 

@@ -50,7 +50,7 @@ VIA_ALLOWANCE_UM = 0.06
 SHEET_COEFFICIENTS = (1.07, 2.29, 0.0, 0.19)
 # Greenhouse bar constant
 BAR_CONSTANT = 0.50049
-# mean distance series of a bar pair
+# bar-pair distance series
 DISTANCE_SERIES = (12.0, 60.0, 168.0, 360.0, 660.0)
 
 # octagon perimeter and area

@@ -18,7 +18,7 @@ def digest(folder):
 
 
 def without_paths(sizes):
-    # the design's name and the run folders are all that a renamed copy may change
+    # fields of the renamed copy
     sizes = dict(sizes)
     sizes.pop("design")
     sizes["runs"] = [{key: value for key, value in run.items() if key != "deck"} for run in sizes["runs"]]
@@ -45,7 +45,7 @@ def test_second_design_sizes_beside_the_first(sizes):
     assert f"design {second['design']}" in (folder / "bench_params.spice").read_text()
     assert SIZES.is_file()
 
-    # make checks the second design's own sizes, so a second call sizes nothing
+    # nothing left to size
     again = subprocess.run(["make", "-n", f"DESIGN_FILE={SECOND.relative_to(ROOT)}", "size"], cwd=ROOT,
                            capture_output=True, text=True)
     assert again.returncode == 0, again.stderr

@@ -147,7 +147,7 @@ def test_missing_wiring_table_is_named(design_copy):
 
 
 def test_spiral_turns_too_wide_for_the_diameter_bound_are_named(design_copy):
-    # two turns of 5 um at 2.1 um space are at least 50.585 um across
+    # Two turns of 5 um at 2.1 um space are at least 50.585 um across.
     text = design_copy.read_text().replace("turns = 1", "turns = 2")
     design_copy.write_text(text.replace("diameter_most_um = 150.0", "diameter_most_um = 50.58"))
     with pytest.raises(design.DesignError, match=r"qaf\.spiral\.turns = 2 turns is 50\.59 um across"):

@@ -59,7 +59,7 @@ def test_post_script_fails_without_log(tmp_path, monkeypatch, capsys):
 
 
 def test_every_npn13g2_of_the_netlist_needs_its_readings():
-    # a ninth device in the cell, which the bench's readings do not cover
+    # a ninth, unread device
     text = NETLIST.read_text().replace(".ends vga_unit", "XQ9 vcc sel_dump bottom_p vss npn13G2 Nx=1\n.ends vga_unit")
     with pytest.raises(headroom.HeadroomError, match="the positive state has no Vce for q9"):
         headroom.lines(headroom.read(CASES / "headroom_rising.txt"), text, "vga_unit")

@@ -1,7 +1,7 @@
 import pytest
 
 from altbeam import bench, kit, spice
-from conftest import CASES, FOLDER, ROOT
+from conftest import CASES, FOLDER
 
 DECK = FOLDER / "benches" / "qaf_tb_stability.spice"
 QAF = FOLDER / "netlists" / "qaf.spice"

@@ -171,7 +171,7 @@ def test_library_mirrors_the_module_in_ngspice(tmp_path, case):
 
 
 def test_library_takes_its_skin_frequency_from_the_bench(tmp_path):
-    # at 60 GHz the network of a 24 GHz skin branch misses Y11 by about 10%
+    # At 60 GHz the network of a 24 GHz skin branch misses Y11 by about 10%.
     geometry = spiral.Geometry(5.0, 2.1, 58.68, 1)
     y11, _ = ac_run(tmp_path / "60", geometry, skin=60e9, frequency=60e9)
     matrix = spiral.admittance(geometry, 60e9, 60e9)

@@ -1,4 +1,3 @@
-import json
 import subprocess
 import sys
 
@@ -67,7 +66,7 @@ def test_design_file_holds_the_current_extraction():
 
 
 def test_design_file_holds_the_extracted_unit_input(tmp_path, sizes):
-    # signoff's extraction, which make extracted writes into the design's folder
+    # signoff's extraction
     inputs = design.load(ROOT / "designs" / "k24.toml")
     extracted = unit_cell.ac_run(Runner(tmp_path), sizes["unit"], inputs["supply"], inputs["stability"], sizes["f0_hz"],
                                  kit.corner("typical", kit.SHIFTER),

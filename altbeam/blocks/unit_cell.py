@@ -13,7 +13,7 @@ FINGER_LIMIT = 10
 # slow_hot current search
 CURRENT_STEP = 1.05
 CURRENT_STEPS = 16
-# diode drop of the fT runs
+# diode drop of fT runs
 VBE_NOMINAL = 0.9
 
 SCHEMA = {
@@ -255,7 +255,7 @@ def size(design, runner, sizes):
     typical_vce = supply["select_on_v"] - VBE_NOMINAL - unit["tail_vds_v"]
     peak, fingers = finger_count(runner, corners, largest_current(start, factors), typical_vce)
 
-    # collector current for fT at slow_hot
+    # current for fT at slow_hot
     slow_vce = levels["slow_hot"] - VBE_NOMINAL - unit["tail_vds_v"]
     slow_current, ft_slow, ft_check = slow_hot_current(runner, corners, unit, start * factors["slow_hot"], fingers,
                                                        slow_vce, frequency)
@@ -288,7 +288,7 @@ def size(design, runner, sizes):
         "output_stopper": sized_resistors["output_stopper"],
     }
 
-    # one AC run of the rendered cell
+    # AC run of the cell
     section["ac"] = ac_run(runner, section, supply, design["stability"], frequency, corners["typical"])
     section["hand"] = hand_values(fingers, section["ac"]["collector_current_a"], corners)
     return section

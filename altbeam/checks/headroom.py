@@ -1,11 +1,10 @@
 import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from .. import blocks, spice
+from . import signoff_input
 
 READING = re.compile(r"^\s*(vce_\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(spice.NUMBER)
@@ -110,16 +109,13 @@ def main(argv=None):
     parser.add_argument("--netlist", help="the netlist that holds the cell; $SIGNOFF_NETLIST unless given")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.log:
-            log = Path(arguments.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
+        log = signoff_input(arguments.log, "SIGNOFF_DIR", "run.log")
+        if log is None:
             raise HeadroomError("no log given and SIGNOFF_DIR is not set")
-        netlist = arguments.netlist or os.environ.get("SIGNOFF_NETLIST")
-        if not netlist:
+        netlist = signoff_input(arguments.netlist, "SIGNOFF_NETLIST")
+        if netlist is None:
             raise HeadroomError("no netlist given and SIGNOFF_NETLIST is not set")
-        report = lines(read(log), read(netlist), arguments.cell, str(log), netlist)
+        report = lines(read(log), read(netlist), arguments.cell, str(log), str(netlist))
     except HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

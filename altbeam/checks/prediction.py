@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .. import blocks, spice
+from . import signoff_input
 
 READING = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(spice.NUMBER)
@@ -82,11 +83,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
     try:
-        if arguments.log:
-            log = Path(arguments.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
+        log = signoff_input(arguments.log, "SIGNOFF_DIR", "run.log")
+        if log is None:
             raise PredictionError("no log given and SIGNOFF_DIR is not set")
         if not arguments.corner:
             raise PredictionError("no corner given and SIGNOFF_CORNER is not set")

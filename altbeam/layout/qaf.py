@@ -54,7 +54,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     # straps on each top plate
     strap_width = (capacitor.plate.width() - TOP_GAP) // 2 // GRID * GRID
 
-    # pair rows from the channel middle
+    # pair rows
     upper_row = (PAIR_GAP // 2, PAIR_GAP // 2 + TRACE)
     lower_row = (-upper_row[1], -upper_row[0])
 
@@ -134,7 +134,7 @@ def draw(sheet, spiral, capacitor, resistor_i, resistor_q):
     sheet.stack(lead_stack, "Metal1", "TopMetal2", flush=True)
     lead(sheet, spiral, leads["lower_i"][1], lead_stack.top)
 
-    # outer Q leads to the outputs
+    # outer Q leads
     lead(sheet, spiral, leads["upper_q"][1], upper[0])
     lead(sheet, spiral, leads["lower_q"][1], lower[1])
 
