@@ -9,18 +9,17 @@ from .checks import headroom, prediction
 from .runner import Runner, SizingError
 
 
-def states_post(text, source, corner, cells, folder):
-    netlist_path = cells["vga_unit"]
-    return headroom.lines(text, headroom.read(netlist_path), "vga_unit", source)
+def headroom_post(cell, text, source, corner, cells, folder):
+    return headroom.lines(text, headroom.read(cells[cell]), cell, source)
 
 
-def qaf_post(text, source, corner, cells, folder):
+def prediction_post(cell, text, source, corner, cells, folder):
     sizes = prediction.read_sizes(Path(folder) / "sizes.json")
-    return prediction.lines(text, sizes, "qaf", corner, source)
+    return prediction.lines(text, sizes, cell, corner, source)
 
 
 # plain-run post scripts
-POST = {"vga_unit_tb_states": states_post, "qaf_tb_ac": qaf_post}
+POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post}
 
 
 def size(arguments):
@@ -68,7 +67,8 @@ def simulate(arguments):
         lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
         if arguments.bench in POST:
             log = bench.work(arguments.bench, corner, folder) / f"{arguments.bench}.log"
-            lines += POST[arguments.bench](headroom.read(log), str(log), corner, cells, folder)
+            cell = blocks.bench_cell(arguments.bench)
+            lines += POST[arguments.bench](cell, headroom.read(log), str(log), corner, cells, folder)
         for line in lines:
             print(f"{arguments.bench} {corner} {kind} {line}")
     return 0
