@@ -41,6 +41,14 @@ def work(name, corner_name, folder):
     return Path(folder) / "benches" / f"{name}_{corner_name}"
 
 
+def log(name, corner_name, folder):
+    path = work(name, corner_name, folder) / f"{name}.log"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise spice.SpiceError(f"{path}: cannot read the bench log ({error.strerror})") from None
+
+
 def run(name, corner_name, folder, cells, work_folder=None):
     """The plain run of a netlisted bench of the design folder, at a corner of its block's limits file."""
     limits = blocks.owner(blocks.bench_cell(name)).LIMITS

@@ -68,7 +68,8 @@ def simulate(arguments):
         if arguments.bench in POST:
             log = bench.work(arguments.bench, corner, folder) / f"{arguments.bench}.log"
             cell = blocks.bench_cell(arguments.bench)
-            lines += POST[arguments.bench](cell, headroom.read(log), str(log), corner, cells, folder)
+            text = bench.log(arguments.bench, corner, folder)
+            lines += POST[arguments.bench](cell, text, str(log), corner, cells, folder)
         for line in lines:
             print(f"{arguments.bench} {corner} {kind} {line}")
     return 0

@@ -148,7 +148,7 @@ N 1820 70 1820 50 {lab=vss}
 C {devices/lab_pin.sym} 1820 50 1 0 {name=p47 sig_type=std_logic lab=vss}
 N 1820 130 1820 150 {lab=GND}
 C {devices/gnd.sym} 1820 150 0 0 {name=l48 lab=GND}
-T {altbeam.stability runs this bench on a copy of the cell netlist with an inductor in series
+T {altbeam.checks.stability runs this bench on a copy of the cell netlist with an inductor in series
 with each cap_cmim, scaled by branch_scale. Without that copy the bench has no branch inductance.} 0 480 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="tcleval(
 .include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
