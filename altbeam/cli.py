@@ -61,7 +61,8 @@ def simulate(arguments):
     cells = bench.netlists(folder, not arguments.schematic)
     kind = "schematic" if arguments.schematic else "extracted"
     for cell, path in cells.items():
-        print(f"{arguments.bench}: {cell}, {kind}, {path}")
+        netlist_kind = "extracted" if path.parent.name == "extracted" else "schematic"
+        print(f"{arguments.bench}: {cell}, {netlist_kind}, {path}")
     for corner in arguments.corner or ["typical"]:
         figures = bench.run(arguments.bench, corner, folder, cells.values())
         lines = [f"{name} = {value:.6g}" for name, value in figures.items()]

@@ -1,7 +1,7 @@
-from . import bias, qaf, unit_cell
+from . import bias, qaf, unit_cell, vga
 
 # sizing order
-BLOCKS = (bias, unit_cell, qaf)
+BLOCKS = (bias, unit_cell, qaf, vga)
 
 
 class BlockError(Exception):
@@ -10,6 +10,11 @@ class BlockError(Exception):
 
 def cells():
     return [cell for block in BLOCKS for cell in block.CELLS]
+
+
+def drawn():
+    """The cells with a layout, whose extracted netlists the benches take."""
+    return [cell for block in BLOCKS for cell in getattr(block, "DRAWN", block.CELLS)]
 
 
 def owner(cell):

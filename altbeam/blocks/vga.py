@@ -1,0 +1,67 @@
+from .. import kit
+
+SECTION = "vga"
+CELLS = ["vga"]
+# not drawn yet, so every bench takes their schematic netlists
+DRAWN = []
+LIMITS = kit.SHIFTER
+CODES = range(16)
+UNITS = (1, 2, 3)
+STATES = ("pos", "neg", "dump")
+
+# in-phase and quadrature parts of the first four codes
+QUADRANT = ((3, 0), (3, 1), (2, 2), (1, 3))
+# Q lags I by 90 degrees in the QAF, so the Q VGA takes the negative of the quadrature part
+# for the phase to rise with the code.
+Q_SIGN = -1
+
+
+class WeightError(ValueError):
+    pass
+
+
+def parts(code):
+    """In-phase and quadrature parts of a code's ideal vector, 22.5 degrees per step."""
+    if isinstance(code, bool) or code not in CODES:
+        raise WeightError(f"code {code!r} is not one of 0 to 15")
+    quadrant, step = divmod(code, 4)
+    real, imaginary = QUADRANT[step]
+    for _ in range(quadrant):
+        real, imaginary = -imaginary, real
+    return real, imaginary
+
+
+def weights(code, q_sign=Q_SIGN):
+    """The signed weights of the I and Q VGAs, each -3 to 3."""
+    if q_sign not in (1, -1):
+        raise WeightError(f"the Q sign must be 1 or -1, not {q_sign!r}")
+    real, imaginary = parts(code)
+    return real, q_sign * imaginary
+
+
+def unit_states(weight):
+    """Thermometer code: units 1 to |weight| steer to the weight's sign and the rest dump."""
+    if isinstance(weight, bool) or weight not in range(-3, 4):
+        raise WeightError(f"weight {weight!r} is not one of -3 to 3")
+    state = "pos" if weight > 0 else "neg"
+    return tuple(state if unit <= abs(weight) else "dump" for unit in UNITS)
+
+
+def select_lines():
+    """The decoder's 18 outputs in port order."""
+    return [f"{vga}_sel_{state}{unit}" for vga in ("i", "q") for unit in UNITS for state in STATES]
+
+
+def selects(code, q_sign=Q_SIGN):
+    """Each select line of both VGAs at a code, 1 for the on rail."""
+    levels = {}
+    for vga, weight in zip(("i", "q"), weights(code, q_sign)):
+        for unit, state in zip(UNITS, unit_states(weight)):
+            for name in STATES:
+                levels[f"{vga}_sel_{name}{unit}"] = int(name == state)
+    return levels
+
+
+def size(design, runner, sizes):
+    table = [list(weights(code)) for code in CODES]
+    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table}
