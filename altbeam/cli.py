@@ -29,6 +29,7 @@ def size(arguments):
     sizes = {
         "design": name,
         "f0_hz": inputs["design"]["f0_ghz"] * 1e9,
+        "port_ohm": inputs["design"]["port_ohm"],
         "supply": dict(inputs["supply"]),
         "stability": dict(inputs["stability"]),
         "kit": kit.version(),
