@@ -65,3 +65,18 @@ def selects(code, q_sign=Q_SIGN):
 def size(design, runner, sizes):
     table = [list(weights(code)) for code in CODES]
     return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table}
+
+
+def vectors(q_sign=Q_SIGN, i_scales=(1, 1, 1), q_scales=(1, 1, 1), q_over_i=-1j):
+    """The summed output of each code, a unit's share being its scale with the sign of its state. q_over_i is
+    the Q VGA's input over the I VGA's, -1j where Q lags I by exactly 90 degrees."""
+    for scales in (i_scales, q_scales):
+        if len(scales) != len(UNITS):
+            raise WeightError(f"{len(scales)} unit scales given for {len(UNITS)} units")
+    signs = {"pos": 1, "neg": -1, "dump": 0}
+    outputs = []
+    for code in CODES:
+        in_phase, quadrature = [sum(scale * signs[state] for scale, state in zip(scales, unit_states(weight)))
+                                for weight, scales in zip(weights(code, q_sign), (i_scales, q_scales))]
+        outputs.append(in_phase + q_over_i * quadrature)
+    return outputs
