@@ -7,3 +7,4 @@ Test cases that fail and stay in. Each is marked `xfail(strict=True)`, so CI sta
 | `tests/test_unit_bench.py::test_transconductance_against_ic_over_vt` | the unit cell's transconductance at 24 GHz within 20% of Ic/VT | about 53% of Ic/VT at typical (11.1 mS against 21.2 mS in the sizing run of `altbeam size designs/k24.toml`) | one npn13G2 finger carries 28.5 ohm of emitter resistance in the kit's card (ihp-sg13g2, changelog entry Unreleased of 2024-10-14), which degenerates gm by 1/(1 + gm·re). Reaching 80% of Ic/VT needs at most about 0.23 mA per finger, where fT at slow_hot falls below 8 f0. The degenerated hand value is held within 20% by `test_transconductance_against_degenerated_hand_value` |
 | `tests/test_sizing.py::test_one_current_step_less_misses_ft_at_slow_hot` | fT at slow_hot below ft_ratio_min·f0 (192 GHz) at one search step (1/1.05) less than the sized collector current, with fT read where the line fitted to log \|h21\| against log f from 10 to 60 GHz crosses \|h21\| = 1 | 194.5 GHz at 0.5645 mA, against 197.9 GHz at the sized 0.5928 mA, in the test's own ngspice runs of one npn13G2 at Vce = 0.875 V | \|h21\|·f creeps up from 193.0 to 196.4 GHz between 10 and 60 GHz, so the fitted slope is -0.991 and the extrapolation reads 2.2% above the sizing's \|h21\|·f at 20 GHz (193.7 GHz). The sized current clears 192 GHz by 0.9% on the sizing's reading, which is less than the gap between the two readings. On the fitted line the least current is one step lower |
 | `tests/test_sizing.py::test_next_smaller_tail_leg_loses_its_current` | the 26-finger tail leg at slow_hot, its gate set for the sized tail current at 0.5 V, loses more than 5% of its current to the knee at unit.tail_vds_min_v (0.25 V), measured from the saturation line through 0.5 V and 0.75 V | it loses 4.69%, against 4.49% for the sized 28 fingers | the knee loss falls smoothly with the finger count (4.94% at 24, 4.32% at 30), and at 0.25 V both legs keep 86.8% of their current at 0.5 V. Only the model's own vdss, 0.2523 V at 26 fingers against 0.2460 V at 28 in the sizing run `tail_slow_hot`, puts the 0.25 V limit between them |
+| `tests/test_metrics.py::test_ideal_weight_table_phase` | the RMS phase error of the ideal weight table (`vga.vectors()`) at 2.88 degrees to two decimals, the figure of the architecture's VGA section | 2.874 degrees, which rounds to 2.87 | the errors are 0, -4.065, 0 and +4.065 degrees in every quadrant (atan(1/3) against 22.5 degrees), so the RMS is 4.065/sqrt(2) = 2.8744. The same figure holds for a unit doubled in both VGAs, where `test_unit_doubled_in_both_vgas_mirrors_the_errors` reads 2.87 |
