@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction
+from .checks import headroom, prediction, states
 from .runner import Runner, SizingError
 
 
@@ -18,8 +18,13 @@ def prediction_post(cell, text, source, corner, cells, folder):
     return prediction.lines(text, sizes, cell, corner, source)
 
 
+def states_post(cell, text, source, corner, cells, folder):
+    sizes = prediction.read_sizes(Path(folder) / "sizes.json")
+    return states.lines(text, sizes, corner, source)
+
+
 # plain-run post scripts
-POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post}
+POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post}
 
 
 def size(arguments):
@@ -135,6 +140,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (blocks.BlockError, design.DesignError, headroom.HeadroomError, kit.KitError,
-            prediction.PredictionError, spice.SpiceError, spiral.SpiralError, SizingError) as error:
+            prediction.PredictionError, states.StatesError, spice.SpiceError, spiral.SpiralError, SizingError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,8 @@
+import cmath
+import math
+
 from .. import kit
+from ..checks import metrics
 
 SECTION = "vga"
 CELLS = ["vga"]
@@ -62,9 +66,26 @@ def selects(code, q_sign=Q_SIGN):
     return levels
 
 
+def q_over_i(ratio_db, quadrature_error_deg):
+    """The Q VGA's input over the I VGA's from the QAF's I/Q ratio and quadrature error as its bench
+    reads them, the phase of I over Q less 90 degrees."""
+    return 10 ** (-ratio_db / 20) * cmath.exp(-1j * math.radians(90 + quadrature_error_deg))
+
+
+def predict(qaf_prediction):
+    """The states figures at each corner from the weight set and the QAF's predicted balance. The unit's
+    transconductance, the QAF's loss and the load scale every state alike, so no RMS figure holds them."""
+    predicted = {}
+    for corner, balance in qaf_prediction.items():
+        gains = vectors(q_over_i=q_over_i(balance["ratio_db"], balance["quadrature_error_deg"]))
+        predicted[corner] = {name: function(gains) for name, function in metrics.PREDICTED.items()}
+    return predicted
+
+
 def size(design, runner, sizes):
     table = [list(weights(code)) for code in CODES]
-    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table}
+    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table,
+            "prediction": predict(sizes["qaf"]["prediction"])}
 
 
 def vectors(q_sign=Q_SIGN, i_scales=(1, 1, 1), q_scales=(1, 1, 1), q_over_i=-1j):

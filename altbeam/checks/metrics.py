@@ -17,6 +17,8 @@ IN_PHASE = (0, 8)
 QUADRATURE = (4, 12)
 
 QUANTITIES = ("gain_real", "gain_imag", "zin_real", "zin_imag", "power_mw")
+# printed beside them, read and checked here but judged elsewhere
+SUPPLIES = ("vcc_ma", "vdd_ma", "vce_largest_v", "vce_least_v")
 READING = re.compile(r"^\s*state(\d+)_(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(spice.NUMBER)
 NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
@@ -127,6 +129,15 @@ def figures(states):
     }
 
 
+# figures that the sizing predicts from the weight set
+PREDICTED = {
+    "phase_rms_deg": phase_rms_deg,
+    "gain_rms_db": gain_rms_db,
+    "quadrature_error_deg": quadrature_error_deg,
+    "iq_ratio_db": iq_ratio_db,
+}
+
+
 def lines(values):
     return [f"{name} = {value:.6g}" for name, value in values.items()]
 
@@ -142,7 +153,7 @@ def states(text, source="bench log"):
         if number != str(int(number)) or int(number) >= STATES:
             raise MetricsError(f"{source}: state{number}_{quantity} names no state of 0 to {STATES - 1}")
         where = f"{source}, state {int(number)}"
-        if quantity not in QUANTITIES:
+        if quantity not in QUANTITIES + SUPPLIES:
             raise MetricsError(f"{where}: unknown reading {quantity}")
         if (int(number), quantity) in readings:
             raise MetricsError(f"{where}: {quantity} is printed twice")
