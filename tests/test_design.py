@@ -178,3 +178,37 @@ def test_build_folder_name_must_be_plain():
     for name in ("..", "../escaped", "", ".hidden"):
         with pytest.raises(design.DesignError, match="not a plain file name"):
             design.folder(name)
+
+
+@pytest.mark.parametrize("key, least", [("nmos_width_um", 0.15), ("pmos_width_um", 0.15), ("length_um", 0.13)])
+def test_decoder_sizes_down_to_the_kit_least(design_copy, key, least):
+    text = design_copy.read_text()
+    start = text.index("[vga.decoder]")
+    table = text[start:]
+    old = next(line for line in table.splitlines() if line.startswith(f"{key} ="))
+    design_copy.write_text(text[:start] + table.replace(old, f"{key} = {least - 0.001:.3f}"))
+    with pytest.raises(design.DesignError, match=rf"vga\.decoder\.{key} = {least - 0.001:.3f} lies below"):
+        design.load(design_copy)
+    design_copy.write_text(text[:start] + table.replace(old, f"{key} = {least}"))
+    assert design.load(design_copy)["vga"]["decoder"][key] == least
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("length_um = 0.13\n", "", r"missing key vga\.decoder\.length_um"),
+    ("length_um = 0.13\n", "length_um = 0.13\nfinger_um = 1.0\n", r"unknown key vga\.decoder\.finger_um"),
+    ("length_um = 0.13\n", "length_um = 'short'\n", r"vga\.decoder\.length_um must be a number"),
+    ("[vga.decoder]", "[vga.coder]", r"unknown key vga\.coder"),
+])
+def test_decoder_table_faults_are_named(design_copy, old, new, message):
+    text = design_copy.read_text()
+    start = text.index("[vga.decoder]")
+    design_copy.write_text(text[:start] + text[start:].replace(old, new))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(design_copy)
+
+
+def test_missing_decoder_table_is_named(design_copy):
+    text = design_copy.read_text()
+    design_copy.write_text(text[:text.index("[vga.decoder]")])
+    with pytest.raises(design.DesignError, match=r"missing table \[vga\]"):
+        design.load(design_copy)

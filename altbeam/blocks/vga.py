@@ -1,4 +1,5 @@
 from .. import kit
+from ..design import DesignError, section
 
 SECTION = "vga"
 CELLS = ["vga"]
@@ -16,8 +17,29 @@ QUADRANT = ((3, 0), (3, 1), (2, 2), (1, 3))
 Q_SIGN = -1
 
 
+# sg13_lv drawing limits
+DECODER_LEAST_WIDTH_UM = 0.15
+DECODER_LEAST_LENGTH_UM = 0.13
+
+
 class WeightError(ValueError):
     pass
+
+
+# The schema's intervals are open, and the least width and length are sizes the decoder may take.
+def decoder_table(table, name, path):
+    keys = {key: (float, (0.0, 100.0)) for key in ("nmos_width_um", "pmos_width_um", "length_um")}
+    values = section(table, keys, name, path)
+    least = {"nmos_width_um": DECODER_LEAST_WIDTH_UM, "pmos_width_um": DECODER_LEAST_WIDTH_UM,
+             "length_um": DECODER_LEAST_LENGTH_UM}
+    for key, limit in least.items():
+        if values[key] < limit:
+            raise DesignError(f"{path}: key {name}.{key} = {values[key]} lies below the sg13_lv least "
+                              f"of {limit} um")
+    return values
+
+
+SCHEMA = {"vga": {"decoder": decoder_table}}
 
 
 def parts(code):
@@ -64,4 +86,4 @@ def selects(code, q_sign=Q_SIGN):
 
 def size(design, runner, sizes):
     table = [list(weights(code)) for code in CODES]
-    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table}
+    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table, "decoder": dict(design["vga"]["decoder"])}

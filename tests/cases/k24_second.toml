@@ -92,3 +92,9 @@ q_pos_mid-vss = 7.36
 qn-qp = 8.29
 qn-vss = 7.01
 qp-vss = 7.01
+
+[vga.decoder]
+# width of every nmos and of every pmos in the decoder gates, and the length of both
+nmos_width_um = 0.5
+pmos_width_um = 1.0
+length_um = 0.13
