@@ -4,7 +4,8 @@ import re
 import jinja2
 import pytest
 
-from altbeam import netlist
+from altbeam import netlist, spice
+from altbeam.blocks import vga
 from conftest import FOLDER, ROOT
 
 
@@ -86,12 +87,67 @@ def test_missing_size_fails(sizes):
         netlist.render("vga_unit", broken)
 
 
+def subcircuits(text):
+    """Each subcircuit's ports and the positional words of its elements."""
+    table = {}
+    for line in spice.logical_lines(text):
+        words = spice.positional(line.split())
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            table[name] = (words[2:], [])
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        else:
+            table[name][1].append(words)
+    return table
+
+
+def test_decoder_is_built_of_its_own_gates(sizes):
+    size = sizes["vga"]["decoder"]
+    width = {"sg13_lv_nmos": netlist.micrometres(size["nmos_width_um"]),
+             "sg13_lv_pmos": netlist.micrometres(size["pmos_width_um"])}
+    text = (FOLDER / "netlists" / "decoder.spice").read_text()
+    table = subcircuits(text)
+    assert table["decoder"][0] == ["code0", "code1", "code2", "code3", *vga.select_lines(), "vdd", "vss"]
+    gates = {name for name in table if name != "decoder"}
+    assert gates == {"decoder_inverter", "decoder_nand", "decoder_nor", "decoder_sign"}
+    for name in gates - {"decoder_sign"}:
+        # every port but the output and the supplies is a gate input
+        assert len(table[name][0]) - 3 <= 3, name
+    for name, (_, elements) in table.items():
+        for words in elements:
+            assert words[0].startswith("X") and (words[-1] in gates or words[-1] in width), f"{name}: {words}"
+    for line in spice.logical_lines(text):
+        fields = line.split()
+        model = spice.positional(fields)[-1]
+        if model in width:
+            parameters = dict(field.split("=") for field in fields if "=" in field)
+            assert parameters == {"w": width[model], "l": netlist.micrometres(size["length_um"]), "ng": "1", "m": "1"}
+
+
+def test_decoder_sizes_reach_the_netlist_unchanged(sizes):
+    altered = copy.deepcopy(sizes)
+    altered["vga"]["decoder"] = {"nmos_width_um": 0.75, "pmos_width_um": 2.5, "length_um": 0.25}
+    lines = spice.logical_lines(netlist.render("decoder", altered))
+    assert {" ".join(line.split()[-5:]) for line in lines if "sg13_lv_" in line} == {
+        "sg13_lv_nmos w=0.75u l=0.25u ng=1 m=1", "sg13_lv_pmos w=2.5u l=0.25u ng=1 m=1"}
+
+
+def test_missing_decoder_size_fails(sizes):
+    broken = copy.deepcopy(sizes)
+    del broken["vga"]["decoder"]["length_um"]
+    with pytest.raises(jinja2.UndefinedError):
+        netlist.render("decoder", broken)
+
+
 def test_no_size_is_typed_into_a_template():
-    for template in (ROOT / "altbeam" / "templates").glob("vga_*.spice.j2"):
+    templates = ROOT / "altbeam" / "templates"
+    for template in [*templates.glob("vga_*.spice.j2"), templates / "decoder.spice.j2"]:
         for line in template.read_text().splitlines():
             for key, value in re.findall(r"(\w+)=(\S+)", line):
-                # m=1 and straight resistors (b=0) are the drawing's, not sizes
-                assert value.startswith("{{") or (key, value) in {("m", "1"), ("b", "0")}, f"{template.name}: {key}={value}"
+                # m=1, one finger (ng=1) and straight resistors (b=0) are the drawing's, not sizes
+                drawing = {("m", "1"), ("ng", "1"), ("b", "0")}
+                assert value.startswith("{{") or (key, value) in drawing, f"{template.name}: {key}={value}"
 
 
 def test_micrometres_rounds_to_the_grid():

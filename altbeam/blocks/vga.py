@@ -2,7 +2,7 @@ from .. import kit
 from ..design import DesignError, section
 
 SECTION = "vga"
-CELLS = ["vga"]
+CELLS = ["vga", "decoder"]
 # not drawn yet, so every bench takes their schematic netlists
 DRAWN = []
 LIMITS = kit.SHIFTER
