@@ -27,11 +27,11 @@ def design_copy(tmp_path):
     return target
 
 
-def planted(folder, patch, sizes):
-    """Renders vga_unit from a copy of the templates with a fault patch of tests/faults applied."""
+def planted(folder, patch, sizes, cell="vga_unit"):
+    """Renders a cell from a copy of the templates with a fault patch of tests/faults applied."""
     templates = folder / "altbeam" / "templates"
     shutil.copytree(ROOT / "altbeam" / "templates", templates)
     subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
-    path = folder / "vga_unit.spice"
-    path.write_text(netlist.render("vga_unit", sizes, templates))
+    path = folder / f"{cell}.spice"
+    path.write_text(netlist.render(cell, sizes, templates))
     return path
