@@ -3,9 +3,10 @@ import math
 
 from .. import kit
 from ..checks import metrics
+from ..design import DesignError, section
 
 SECTION = "vga"
-CELLS = ["vga"]
+CELLS = ["vga", "decoder"]
 # not drawn yet, so every bench takes their schematic netlists
 DRAWN = []
 LIMITS = kit.SHIFTER
@@ -20,8 +21,29 @@ QUADRANT = ((3, 0), (3, 1), (2, 2), (1, 3))
 Q_SIGN = -1
 
 
+# sg13_lv drawing limits
+DECODER_LEAST_WIDTH_UM = 0.15
+DECODER_LEAST_LENGTH_UM = 0.13
+
+
 class WeightError(ValueError):
     pass
+
+
+# The schema's intervals are open, and the least width and length are sizes the decoder may take.
+def decoder_table(table, name, path):
+    keys = {key: (float, (0.0, 100.0)) for key in ("nmos_width_um", "pmos_width_um", "length_um")}
+    values = section(table, keys, name, path)
+    least = {"nmos_width_um": DECODER_LEAST_WIDTH_UM, "pmos_width_um": DECODER_LEAST_WIDTH_UM,
+             "length_um": DECODER_LEAST_LENGTH_UM}
+    for key, limit in least.items():
+        if values[key] < limit:
+            raise DesignError(f"{path}: key {name}.{key} = {values[key]} lies below the sg13_lv least "
+                              f"of {limit} um")
+    return values
+
+
+SCHEMA = {"vga": {"decoder": decoder_table}}
 
 
 def parts(code):
@@ -66,7 +88,7 @@ def selects(code, q_sign=Q_SIGN):
     return levels
 
 
-def q_over_i(ratio_db, quadrature_error_deg):
+def input_ratio(ratio_db, quadrature_error_deg):
     """The Q VGA's input over the I VGA's from the QAF's I/Q ratio and quadrature error as its bench
     reads them, the phase of I over Q less 90 degrees."""
     return 10 ** (-ratio_db / 20) * cmath.exp(-1j * math.radians(90 + quadrature_error_deg))
@@ -77,14 +99,14 @@ def predict(qaf_prediction):
     transconductance, the QAF's loss and the load scale every state alike, so no RMS figure holds them."""
     predicted = {}
     for corner, balance in qaf_prediction.items():
-        gains = vectors(q_over_i=q_over_i(balance["ratio_db"], balance["quadrature_error_deg"]))
+        gains = vectors(q_over_i=input_ratio(balance["ratio_db"], balance["quadrature_error_deg"]))
         predicted[corner] = {name: function(gains) for name, function in metrics.PREDICTED.items()}
     return predicted
 
 
 def size(design, runner, sizes):
     table = [list(weights(code)) for code in CODES]
-    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table,
+    return {"q_sign": Q_SIGN, "units": len(UNITS), "weights": table, "decoder": dict(design["vga"]["decoder"]),
             "prediction": predict(sizes["qaf"]["prediction"])}
 
 
