@@ -1,0 +1,79 @@
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import FOLDER, ROOT
+
+CONFIG = ROOT / "signoff" / "phase_shifter.toml"
+CORNERS = ("typical", "slow_hot", "fast_cold")
+FIGURE = re.compile(r"^vga_tb_states (\w+) extracted phase_rms_deg = (\S+)$", re.MULTILINE)
+
+
+def phase_limit():
+    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == "vga_phase_rms"]
+    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named vga_phase_rms"
+    return rows[0]["max"]
+
+
+def planted_project(folder, patch):
+    """A copy of the tracked project and its k24 build with a fault patch of tests/faults applied and
+    rebuilt. Copies keep their times, so make remakes only what the patch touches."""
+    tracked = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    for name in filter(None, tracked.decode().split("\0")):
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    shutil.copytree(FOLDER, folder / "build" / FOLDER.name, symlinks=True,
+                    ignore=shutil.ignore_patterns("runs.partial", "vga_tb_states_*", "qaf_tb_*_*"))
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
+    build = subprocess.run(["make", "extracted", "benches"], cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, f"make failed on the planted copy:\n{build.stdout[-2000:]}\n{build.stderr[-2000:]}"
+    return folder
+
+
+def phase_rms(folder, corner):
+    run = subprocess.run([sys.executable, "-m", "altbeam", "bench", "vga_tb_states", "--corner", corner],
+                         cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, f"the states bench failed at {corner}:\n{run.stderr[-2000:]}"
+    found = dict(FIGURE.findall(run.stdout))
+    assert corner in found, f"no phase_rms_deg at {corner} in:\n{run.stdout[-2000:]}"
+    return float(found[corner])
+
+
+@pytest.fixture(scope="module")
+def weight1_doubled(tmp_path_factory):
+    return planted_project(tmp_path_factory.mktemp("weight1"), "q_weight1_unit_doubled.patch")
+
+
+@pytest.fixture(scope="module")
+def capacitors_halved(tmp_path_factory):
+    return planted_project(tmp_path_factory.mktemp("capacitors"), "qaf_cap_halved.patch")
+
+
+def test_weight1_patch_reaches_the_netlists(weight1_doubled):
+    extracted = (weight1_doubled / "build" / "k24" / "extracted" / "vga_unit.spice").read_text()
+    assert extracted.count("m={scale}") == 34, "28 tail fingers and 6 cascodes should carry the scale"
+    deck = (weight1_doubled / "build" / "k24" / "benches" / "vga_tb_states.spice").read_text()
+    assert re.search(r"^\+?.* vga weight1_scale=2$", deck, re.MULTILINE), "the Q VGA does not set the scale"
+
+
+def test_capacitor_patch_reaches_the_extraction(capacitors_halved, sizes):
+    side = sizes["qaf"]["capacitor"]["side_um"]
+    extracted = (capacitors_halved / "build" / "k24" / "extracted" / "qaf.spice").read_text()
+    sides = [float(value) for value in re.findall(r"cap_cmim l=([\d.]+)u", extracted)]
+    assert len(sides) == 4
+    assert all(value == pytest.approx(side / 2 ** 0.5, abs=0.01) for value in sides)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_weight1_doubled_fails_phase_rms(weight1_doubled, corner):
+    assert phase_rms(weight1_doubled, corner) > phase_limit()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_capacitors_halved_fail_phase_rms(capacitors_halved, corner):
+    assert phase_rms(capacitors_halved, corner) > phase_limit()
