@@ -32,11 +32,10 @@ def compose(deck, header_lines, cells):
 
 
 def netlists(folder, extracted):
-    """Each cell's netlist, the extracted ones as signoff judges them or the schematic ones.
-    A cell without a layout has only its schematic netlist."""
-    drawn = blocks.drawn() if extracted else []
-    return {cell: Path(folder) / ("extracted" if cell in drawn else "netlists") / f"{cell}.spice"
-            for cell in blocks.cells()}
+    """Each drawn cell's netlist, the extracted one as signoff judges it or the schematic one. A bench
+    includes the schematic netlists of the cells that are not drawn yet itself."""
+    kind = "extracted" if extracted else "netlists"
+    return {cell: Path(folder) / kind / f"{cell}.spice" for cell in blocks.drawn()}
 
 
 def work(name, corner_name, folder):

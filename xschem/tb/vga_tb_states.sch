@@ -271,6 +271,8 @@ C {devices/lab_pin.sym} 2820 670 0 0 {name=p190 sig_type=std_logic lab=vss}
 C {devices/gnd.sym} 2820 730 0 0 {name=l191 lab=GND}
 C {devices/code_shown.sym} 0 900 0 0 {name=setup only_toplevel=false value="tcleval(
 .include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
+.include \\\\$ROOT/build/[set altbeam_design]/netlists/vga.spice
+.include \\\\$ROOT/build/[set altbeam_design]/netlists/decoder.spice
 .param code=0 tuned=0 load_l=1 load_ohm=200
 .csparam frequency=\{f0\}
 .csparam supply=\{vdd\}
