@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from altbeam import blocks, devices, kit, spice
-from altbeam.blocks import bias, unit_cell
+from altbeam.blocks import bias, qaf, unit_cell
 from altbeam.design import load as load_design
 from conftest import CASES, ROOT
 
@@ -217,6 +217,31 @@ def test_common_mode_rejection_against_its_transconductances(sizes):
     assert ac["common_mode_rejection_db"] == pytest.approx(20 * math.log10(ac["gm_s"] / ac["common_mode_gm_s"]))
     for drive in ("differential", "common_mode"):
         assert set(ac["input"][drive]) == {"conductance_s", "capacitance_f"}
+
+
+def test_each_corner_records_its_output_admittance(sizes):
+    names = [record["name"] for record in sizes["runs"]]
+    for corner in unit_cell.AC_CORNERS:
+        ac = sizes["unit"][unit_cell.ac_key(corner)]
+        assert names.count(f"unit_{unit_cell.ac_key(corner)}") == 1
+        assert ac["gm_s"] > 0
+        assert ac["output"]["conductance_s"] > 0
+        # the output capacitance per collector is half of what the output shows
+        assert ac["output"]["capacitance_f"] == pytest.approx(2 * ac["output_capacitance_f"], rel=1e-5)
+
+
+def test_qaf_loads_take_the_unit_record_of_each_corner(sizes, design):
+    count = design["qaf"]["units_per_output"]
+    table = qaf.loads(sizes, design)
+    for corner in unit_cell.AC_CORNERS:
+        base = sizes["unit"][unit_cell.ac_key(corner)]["input"]["differential"]
+        wiring = design["qaf"]["base_wiring_ff"] * 1e-15
+        assert table[corner]["capacitance_f"] == pytest.approx(count * (base["capacitance_f"] + wiring))
+
+
+def test_unit_record_of_an_unknown_corner_fails():
+    with pytest.raises(unit_cell.SizingError, match="no AC run at the slow_cold corner"):
+        unit_cell.ac_key("slow_cold")
 
 
 def tail_deck(corner, fingers, tail, current, vds_min):

@@ -362,19 +362,13 @@ def capacitor_fits(runner, corners, frequency):
             for corner in CORNERS}
 
 
-def loads(runner, corners, sizes, design, frequency):
+def loads(sizes, design):
     """The bases of each output, each in differential drive, from the unit cell's AC run at each corner."""
     unit = sizes["unit"]
     count = design["qaf"]["units_per_output"]
-    factors = sizes["bias"]["ptat_factor"]
     table = {}
     for corner in CORNERS:
-        if corner == "typical":
-            run = unit["ac"]
-        else:
-            run = unit_cell.ac_run(runner, unit, design["supply"], design["stability"], frequency, corners[corner],
-                                   factors[corner])
-        base = run["input"]["differential"]
+        base = unit[unit_cell.ac_key(corner)]["input"]["differential"]
         inputs = design["qaf"]
         table[corner] = {"conductance_s": count * (base["conductance_s"] + inputs["base_wiring_us"] * 1e-6),
                          "capacitance_f": count * (base["capacitance_f"] + inputs["base_wiring_ff"] * 1e-15)}
@@ -416,7 +410,7 @@ def size(design, runner, sizes):
     corners = kit.corners(LIMITS)
 
     # device data
-    load_table = loads(runner, corners, sizes, design, frequency)
+    load_table = loads(sizes, design)
     resistors = resistor_tables(runner, corners, inputs["resistor_length_um"])
     fits = capacitor_fits(runner, corners, frequency)
     reference = devices.rppd_width(resistors["typical"], 50.0)

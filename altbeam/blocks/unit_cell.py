@@ -50,6 +50,9 @@ STABILITY = {
 # states bench readings
 HEADROOM = {"vga_unit": {"pos": "positive", "neg": "negative", "dump": "dump"}}
 
+# corners of the AC runs
+AC_CORNERS = ("typical", "slow_hot", "fast_cold")
+
 
 def check(design, path):
     unit = design["unit"]
@@ -211,7 +214,7 @@ def ac_run(runner, section, supply, stability, frequency, corner, factor=1.0, ce
         vcc=vcc, select_on=select_on, select_off=select_off,
         driver_ohm=stability["driver_ohm"], frequency=frequency)
     names = ["collector_current", "tail_current", "base_bias", "gm_real", "gm_imag", "yin_dm_real", "yin_dm_imag",
-             "yin_cm_real", "yin_cm_imag", "gm_cm_real", "gm_cm_imag", "cout"]
+             "yin_cm_real", "yin_cm_imag", "gm_cm_real", "gm_cm_imag", "cout", "yout_real", "yout_imag"]
     values = dict(zip(names, spice.need(figures, names, name)))
     gm = math.hypot(values["gm_real"], values["gm_imag"])
     common = math.hypot(values["gm_cm_real"], values["gm_cm_imag"])
@@ -230,7 +233,15 @@ def ac_run(runner, section, supply, stability, frequency, corner, factor=1.0, ce
         "common_mode_gm_s": common,
         "common_mode_rejection_db": 20 * math.log10(gm / common),
         "output_capacitance_f": values["cout"],
+        "output": admittance(values["yout_real"], values["yout_imag"], frequency),
     }
+
+
+def ac_key(corner):
+    """Where the unit section keeps the AC run of a corner, named as the run is."""
+    if corner not in AC_CORNERS:
+        raise SizingError(f"the unit cell has no AC run at the {corner} corner; it has {', '.join(AC_CORNERS)}")
+    return "ac" if corner == "typical" else f"ac_{corner}"
 
 
 def hand_values(fingers, collector, corners):
@@ -288,7 +299,9 @@ def size(design, runner, sizes):
         "output_stopper": sized_resistors["output_stopper"],
     }
 
-    # AC run of the cell
-    section["ac"] = ac_run(runner, section, supply, design["stability"], frequency, corners["typical"])
+    # AC runs of the cell
+    for corner in AC_CORNERS:
+        section[ac_key(corner)] = ac_run(runner, section, supply, design["stability"], frequency, corners[corner],
+                                         factors[corner])
     section["hand"] = hand_values(fingers, section["ac"]["collector_current_a"], corners)
     return section

@@ -73,13 +73,17 @@ echo "gm_cm_imag = $&gm_cm_imag"
 echo "yin_cm_real = $&yin_cm_real"
 echo "yin_cm_imag = $&yin_cm_imag"
 
-* output capacitance
+* output admittance
 alter vinp acmag = 0
 alter vinn acmag = 0
 alter voutp acmag = 1
 ac lin 1 {{ frequency }} {{ frequency }}
 let yout = -i(voutp)
 let cout = imag(yout)/(2*pi*{{ frequency }})/2
+let yout_real = real(yout)
+let yout_imag = imag(yout)
 echo "cout = $&cout"
+echo "yout_real = $&yout_real"
+echo "yout_imag = $&yout_imag"
 .endc
 .end
