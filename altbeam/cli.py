@@ -5,12 +5,13 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction
+from .checks import headroom, prediction, recorded, states
 from .runner import Runner, SizingError
 
 
-def headroom_post(cell, text, source, corner, cells, folder):
-    return headroom.lines(text, headroom.read(cells[cell]), cell, source)
+def states_post(cell, text, source, corner, cells, folder):
+    sizes = recorded.read_sizes(Path(folder) / "sizes.json")
+    return states.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
 
 
 def prediction_post(cell, text, source, corner, cells, folder):
@@ -19,7 +20,7 @@ def prediction_post(cell, text, source, corner, cells, folder):
 
 
 # plain-run post scripts
-POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post}
+POST = {"vga_unit_tb_states": states_post, "qaf_tb_ac": prediction_post}
 
 
 def size(arguments):
@@ -134,6 +135,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (blocks.BlockError, design.DesignError, headroom.HeadroomError, kit.KitError,
-            prediction.PredictionError, spice.SpiceError, spiral.SpiralError, SizingError) as error:
+            prediction.PredictionError, recorded.RecordedError, spice.SpiceError, spiral.SpiralError,
+            SizingError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

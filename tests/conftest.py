@@ -1,6 +1,7 @@
 import json
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FOLDER = ROOT / "build" / "k24"
 SIZES = FOLDER / "sizes.json"
+CONFIG = ROOT / "signoff" / "phase_shifter.toml"
 
 
 @pytest.fixture(scope="session")
@@ -35,3 +37,13 @@ def planted(folder, patch, sizes):
     path = folder / "vga_unit.spice"
     path.write_text(netlist.render("vga_unit", sizes, templates))
     return path
+
+
+def row(name):
+    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == name]
+    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named {name}"
+    return rows[0]
+
+
+def holds(spec, value):
+    return spec.get("min", value) <= value <= spec.get("max", value)

@@ -1,27 +1,15 @@
 import re
-import tomllib
 
 import pytest
 
 from altbeam import bench, design, devices, kit
 from altbeam.blocks import unit_cell
 from altbeam.checks import headroom
-from conftest import FOLDER, ROOT, planted
+from conftest import FOLDER, ROOT, holds, planted, row
 
-CONFIG = ROOT / "signoff" / "phase_shifter.toml"
 PARAMS = FOLDER / "bench_params.spice"
 CELL = FOLDER / "netlists" / "vga_unit.spice"
 TYPICAL = kit.corner("typical", kit.SHIFTER)
-
-
-def row(name):
-    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == name]
-    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named {name}"
-    return rows[0]
-
-
-def holds(spec, value):
-    return spec.get("min", value) <= value <= spec.get("max", value)
 
 
 def bench_param(name):
@@ -69,6 +57,13 @@ def test_clean_cell_holds_its_rows(typical):
         spec = row(name)
         figure = spec["figure"].split(".")[1]
         assert holds(spec, typical[figure]), f"{figure} = {typical[figure]}"
+
+
+def test_output_admittance_as_the_sizing_measures_it(typical, sizes):
+    output = sizes["unit"]["ac"]["output"]
+    assert typical["output_conductance_us"] == pytest.approx(output["conductance_s"] * 1e6, rel=0.01)
+    assert typical["output_capacitance_ff"] == pytest.approx(output["capacitance_f"] * 1e15, rel=0.01)
+    assert typical["gm_pos_ms"] == pytest.approx(sizes["unit"]["ac"]["gm_s"] * 1e3, rel=1e-4)
 
 
 def test_swapped_negative_sign_fails_its_row(tmp_path, sizes):

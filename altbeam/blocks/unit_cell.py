@@ -53,6 +53,11 @@ HEADROOM = {"vga_unit": {"pos": "positive", "neg": "negative", "dump": "dump"}}
 # corners of the AC runs
 AC_CORNERS = ("typical", "slow_hot", "fast_cold")
 
+# states bench figures held to the AC runs, each with the name of its ratio
+RECORDED = {"vga_unit": {"gm_pos_ms": "gm_over_recorded",
+                         "output_conductance_us": "output_conductance_over_recorded",
+                         "output_capacitance_ff": "output_capacitance_over_recorded"}}
+
 
 def check(design, path):
     unit = design["unit"]
@@ -242,6 +247,13 @@ def ac_key(corner):
     if corner not in AC_CORNERS:
         raise SizingError(f"the unit cell has no AC run at the {corner} corner; it has {', '.join(AC_CORNERS)}")
     return "ac" if corner == "typical" else f"ac_{corner}"
+
+
+def recorded_figures(section, corner):
+    """The AC run of a corner in the units that the states bench prints."""
+    run = section[ac_key(corner)]
+    return {"gm_pos_ms": run["gm_s"] * 1e3, "output_conductance_us": run["output"]["conductance_s"] * 1e6,
+            "output_capacitance_ff": run["output"]["capacitance_f"] * 1e15}
 
 
 def hand_values(fingers, collector, corners):

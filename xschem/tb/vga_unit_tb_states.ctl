@@ -26,6 +26,20 @@ echo "gm_pos_ms = $&gm_pos_ms"
 set positive_ms = "$&gm_pos_ms"
 set positive_real = "$&gm_pos_real"
 
+* output admittance, input drive off
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter voutp acmag = 1
+ac lin 1 $&frequency $&frequency
+let yout = i(voutp)/v(outp)
+let output_conductance_us = 1e6*real(yout)
+let output_capacitance_ff = 1e15*imag(yout)/(2*pi*real(frequency))
+echo "output_conductance_us = $&output_conductance_us"
+echo "output_capacitance_ff = $&output_capacitance_ff"
+alter voutp acmag = 0
+alter vinp acmag = 0.5
+alter vinn acmag = 0.5
+
 * negative state
 alterparam positive = 0
 alterparam negative = 1
