@@ -1,15 +1,23 @@
+import json
+import os
 import re
+import shutil
+import subprocess
+import tomllib
 
 import pytest
 
-from altbeam import bench, design, devices, kit
+from altbeam import bench, design, devices, kit, netlist
 from altbeam.blocks import unit_cell
-from altbeam.checks import headroom
-from conftest import FOLDER, ROOT, holds, planted, row
+from altbeam.checks import headroom, recorded
+from conftest import CONFIG, FOLDER, ROOT, SIZES, holds, planted, row
 
 PARAMS = FOLDER / "bench_params.spice"
 CELL = FOLDER / "netlists" / "vga_unit.spice"
+EXTRACTED = FOLDER / "extracted" / "vga_unit.spice"
 TYPICAL = kit.corner("typical", kit.SHIFTER)
+KIT_KLAYOUT = kit.pdk_root() / "libs.tech" / "klayout"
+RECORDED_ROWS = ("unit_gm_recorded", "unit_output_conductance_recorded")
 
 
 def bench_param(name):
@@ -84,3 +92,68 @@ def test_headroom_rows_follow_the_card_and_the_swing_budget(sizes):
         assert row(name)["min"] == pytest.approx(floor)
     assert sizes["unit"]["headroom"]["ceiling_v"] == pytest.approx(ceiling)
     assert sizes["unit"]["headroom"]["floor_v"] == pytest.approx(floor)
+
+
+def extracted_copy(folder, patch):
+    """vga_unit drawn and netlisted from a copy of the package with a fault patch applied, and extracted by
+    signoff in that copy."""
+    shutil.copytree(ROOT / "altbeam", folder / "altbeam", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
+    sizes = json.loads(SIZES.read_text())
+    (folder / "vga_unit.spice").write_text(netlist.render("vga_unit", sizes, folder / "altbeam" / "templates"))
+    draw = subprocess.run(["klayout", "-zz", "-r", str(folder / "altbeam" / "layout" / "vga_unit.py"),
+                           "-rd", f"sizes={SIZES}", "-rd", f"output={folder / 'vga_unit.gds'}"],
+                          env=os.environ | {"KLAYOUT_PATH": str(KIT_KLAYOUT)}, capture_output=True, text=True)
+    assert draw.returncode == 0, draw.stderr
+
+    # signoff's extraction with the project's cell entry
+    cell = next(cell for cell in tomllib.loads(CONFIG.read_text())["cell"] if cell["name"] == "vga_unit")
+    (folder / "signoff.toml").write_text(
+        f'include = "{ROOT / "signoff" / "phase_shifter.limits.toml"}"\nname = "planted"\n\n[[cell]]\n'
+        f'name = "vga_unit"\nlayout = "vga_unit.gds"\nschematic = "vga_unit.spice"\nports = "{cell["ports"]}"\n'
+        f'parasitics = "{cell["parasitics"]}"\n')
+    run = subprocess.run(["signoff", "extract", "signoff.toml", "vga_unit"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    extracted = folder / "build" / "extracted" / "vga_unit.spice"
+    assert extracted.is_file(), run.stdout
+    return extracted
+
+
+def corner_figures(cell, folder, sizes):
+    """The states bench and its recorded ratios at each corner of the AC runs."""
+    found = {}
+    for corner in unit_cell.AC_CORNERS:
+        work = folder / corner
+        figures = bench.run("vga_unit_tb_states", corner, FOLDER, [cell], work)
+        report = recorded.lines((work / "vga_unit_tb_states.log").read_text(), sizes, "vga_unit", corner)
+        figures.update((name, float(value)) for name, _, value in (line.partition(" = ") for line in report))
+        found[corner] = figures
+    return found
+
+
+def failing(found, name):
+    spec = row(name)
+    figure = spec["figure"].split(".")[1]
+    return [corner for corner, figures in found.items() if not holds(spec, figures[figure])]
+
+
+def test_extracted_cell_holds_the_recorded_rows(tmp_path, sizes):
+    found = corner_figures(EXTRACTED, tmp_path, sizes)
+    for name in RECORDED_ROWS:
+        assert failing(found, name) == [], found
+
+
+# The rows judge signoff's extraction, whose output conductance is 1.5 to 1.8 times the schematic's, so a
+# schematic run of a planted cell says nothing about their bounds. Each fault goes into the layout script and the
+# template together, so the copy passes signoff's match and only the rows can catch it.
+def test_doubled_output_stopper_fails_its_row(tmp_path, sizes):
+    found = corner_figures(extracted_copy(tmp_path, "vga_unit_output_stopper_doubled.patch"), tmp_path, sizes)
+    assert failing(found, "unit_output_conductance_recorded"), found
+    assert failing(found, "unit_gm_recorded") == []
+
+
+def test_doubled_tail_length_fails_its_row(tmp_path, sizes):
+    found = corner_figures(extracted_copy(tmp_path, "vga_unit_tail_doubled.patch"), tmp_path, sizes)
+    assert failing(found, "unit_gm_recorded"), found
+    assert failing(found, "unit_output_conductance_recorded") == []
+    assert failing(found, "unit_transconductance") == []
