@@ -42,7 +42,7 @@ The tank may swing each output by `unit.output_swing_v` peak, and the npn13G2 ca
 3. The collector current starts at gm·VT at 27 C, from the least transconductance `unit.gm_ms`, scaled to slow_hot by the PTAT factor. A sweep at slow_hot raises it in 5% steps, at most 16, until fT reaches `unit.ft_ratio_min` times f0. The typical collector current is the current found, divided by the slow_hot PTAT factor.
 4. The tail leg takes the fewest fingers of `unit.tail_finger_um` and length `unit.tail_length_um` whose saturation voltage at slow_hot, at the scaled tail current, stays at or below `unit.tail_vds_min_v`. The base bias holds the tail Vds at `unit.tail_vds_v` at every corner, because it sits one replica diode drop above that voltage.
 5. Each bypass capacitor, on the select lines and the tail gate, is the square cap_cmim whose reactance at f0 is `unit.bypass_ohm`, and each damper capacitor the one of `unit.damper_ff`, from a two-point fit of the kit's area and edge capacitance. The base stoppers, the output stoppers and the damper resistors are the narrowest rppd of length `unit.resistor_length_um` that do not exceed `unit.input_stopper_ohm`, `unit.output_stopper_ohm` and `unit.damper_ohm` at typical.
-6. One AC run of the rendered cell in the positive state records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance and the output capacitance per collector at f0. The selects and the tail gate are fed through the driver resistance `stability.driver_ohm` of the stability bench.
+6. One AC run of the rendered cell in the positive state at each of typical, slow_hot and fast_cold, with the designed currents scaled by the PTAT factor of the corner, records the transconductance, the input admittance per base in differential and in common-mode drive, the common-mode transconductance, the output capacitance per collector and the admittance of one output at f0. The selects and the tail gate are fed through the driver resistance `stability.driver_ohm` of the stability bench. `sizes.json` keeps the typical run under `unit.ac` and the others under `unit.ac_slow_hot` and `unit.ac_fast_cold`, and the QAF takes its unit loads from them.
 
 fT is read as |h21|·f at 20 GHz, inside the −20 dB/decade region of one finger, wherever the sizing reads it. The run also reads it at 40 GHz, and `sizes.json` keeps both. Where |h21| crosses one the roll-off is already steeper than 20 dB/decade, so that crossing overstates fT ("Design review table", section "Unit cell repairs", row L1).
 
@@ -71,6 +71,7 @@ These are the sizes that `python3 -m altbeam size designs/k24.toml` wrote for th
 | input admittance per base, differential drive | 346 uS and 8.95 fF |
 | input admittance per base, common-mode drive | −179 uS and 3.18 fF |
 | output capacitance per collector, half of what each output shows through its stoppers | 3.21 fF |
+| admittance of one output, input drive off | 43.9 uS and 6.41 fF |
 
 The common-mode rejection at f0 is 13.7 dB, the differential transconductance over the common-mode one, (i_outp + i_outn)/2 over the common input voltage. The tail leg is no current source at 24 GHz, because its drain capacitance shunts it, so the QAF must drive the pair differentially. The common-mode input admittance is negative, which the Stability section takes up.
 
@@ -91,12 +92,17 @@ The testbench `xschem/tb/vga_unit_tb_states.sch` and its control script `vga_uni
 | vbe_replica_v | base-emitter voltage of the replica diode |
 | vce_qN_pos_v, vce_qN_neg_v, vce_qN_dump_v | DC collector-emitter voltage of XQN, N from 1 to 8, in the positive, negative and dump states |
 | vce_largest_v, vce_least_v | largest and least of the 24 Vce readings |
+| output_conductance_us, output_capacitance_ff | admittance into outp in the positive state with the input drive off, its real part and its imaginary part over ω |
+| recorded_gm_pos_ms, recorded_output_conductance_us, recorded_output_capacitance_ff | the same figures from the sizing's AC run at the bench's corner |
+| gm_over_recorded, output_conductance_over_recorded, output_capacitance_over_recorded | each bench figure over the recorded one |
 
 Each output holds one off cascode from each side of the pair, so in the schematic the dump-state leakage cancels exactly. It shows only through layout asymmetry or mismatch.
 
-The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.checks.headroom --cell vga_unit` finds every npn13G2 of the cell in its netlist, reads their Vce from the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state. signoff runs it as the `post` script of the unit bench, on `$SIGNOFF_DIR/run.log` and the netlist `$SIGNOFF_NETLIST`. `python3 -m altbeam bench vga_unit_tb_states` runs it on the plain run's log and the netlist of that run. A log or netlist given as arguments (`LOG --netlist NETLIST`) takes the place of the environment.
+The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.checks.headroom --cell vga_unit` finds every npn13G2 of the cell in its netlist, reads their Vce from the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state.
 
-A missing log or netlist, a cell without npn13G2, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes the check exit with an error.
+In the positive state the control script also drives outp alone, with both input sources at AC zero, as the sizing's AC run does. The post script of the unit bench, `python3 -m altbeam.checks.states --cell vga_unit --sizes build/k24/sizes.json`, prints the headroom figures and then the recorded figures and ratios of the table above. signoff runs it on `$SIGNOFF_DIR/run.log`, the netlist `$SIGNOFF_NETLIST` and the corner `$SIGNOFF_CORNER`. `python3 -m altbeam bench vga_unit_tb_states` runs the same checks on the plain run's log, the netlist of that run and its corner. A log, netlist or corner given as arguments (`LOG --netlist NETLIST --corner CORNER`) takes the place of the environment.
+
+A missing log, netlist, sizes file or corner, a cell without npn13G2, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes the check exit with an error. So does a bench figure that is missing or printed twice, and a corner whose recorded figure is missing or not positive.
 
 All outputs sit at VCC in the bench and the cascodes of a side share one emitter node, so every cascode has a Vce of VCC − (on level − Vbe), the drop of the on rail plus one Vbe, less the drop across its output stopper where it carries current, 44 mV for an on signal cascode. The input pair's Vce is the on level − Vbe − tail Vds and follows VCC one for one. `tests/test_unit_bench.py` holds every reading within 10 mV of these hand values at typical, with Vbe from the replica diode and the collector current of the same run.
 
@@ -172,11 +178,11 @@ The totals are rounded up to the values in the `stability` table of `designs/k24
 
 Schematic, from `python3 -m altbeam bench vga_unit_tb_states --schematic --corner typical --corner slow_hot --corner fast_cold`:
 
-| corner | gm_pos_ms | negative_ratio | dump_rejection_db | idc_ma | vce_largest_v | vce_least_v |
-|---|---|---|---|---|---|---|
-| typical | 11.12 | 1.000 | 120 | 1.098 | 1.149 | 1.050 |
-| slow_hot | 9.97 | 1.000 | 120 | 1.309 | 1.126 | 0.949 |
-| fast_cold | 12.43 | 1.000 | 120 | 0.853 | 1.184 | 1.140 |
+| corner | gm_pos_ms | output_conductance_us | output_capacitance_ff | negative_ratio | dump_rejection_db | idc_ma | vce_largest_v | vce_least_v |
+|---|---|---|---|---|---|---|---|---|
+| typical | 11.12 | 43.81 | 6.413 | 1.000 | 120 | 1.098 | 1.149 | 1.050 |
+| slow_hot | 9.97 | 58.22 | 7.034 | 1.000 | 120 | 1.309 | 1.126 | 0.949 |
+| fast_cold | 12.43 | 32.75 | 5.826 | 1.000 | 120 | 0.853 | 1.184 | 1.140 |
 
 Schematic, from `python3 -m altbeam.checks.stability --cell vga_unit --schematic --corner CORNER`, in uS:
 
@@ -193,6 +199,8 @@ Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`
 | unit_transconductance (mS) | ≥ 8 | 10.88 | 9.72 | 12.20 |
 | unit_negative_state | 0.95 to 1.05 | 0.9994 | 0.9992 | 0.9996 |
 | unit_dump_rejection (dB) | ≥ 30 | 81.2 | 80.5 | 82.1 |
+| unit_gm_recorded | 0.9 to 1.1 | 0.978 | 1.032 | 0.917 |
+| unit_output_conductance_recorded | 1.3 to 2.2 | 1.667 | 1.547 | 1.830 |
 | unit_vce_largest (V) | ≤ 1.3 | 1.148 | 1.125 | 1.183 |
 | unit_vce_least (V) | ≥ 0.6 | 1.050 | 0.949 | 1.140 |
 | unit_stability (uS) | ≥ 0 | 0.087 | 0.099 | 0.078 |
@@ -203,6 +211,27 @@ Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`
 The crossing rows run the same bench at −40 C and 85 C with VCC at 2.375 V and 2.625 V, at each of the three corners, twelve runs in all. The largest Vce of the twelve is 1.227 V, on the input pair at fast_cold models, 85 C and 2.625 V, the fast_hot_high crossing. The least is 0.872 V, on the input pair at slow_hot models, −40 C and 2.375 V, the slow_cold crossing.
 
 The stability rows hold their least value at 1 GHz on the output differential mode, where the cascode's output conductance is smallest. The input common-mode rows stand on the pending list.
+
+### Recorded figures
+
+The rows unit_gm_recorded and unit_output_conductance_recorded hold the extracted cell to the schematic that the sizing ran. Each divides a figure of the states bench by the same figure of the sizing's AC run at the bench's corner, the transconductance and the conductance of one output in the positive state. The bench measures both as the sizing does, and on the schematic it reads the recorded output conductance within 0.3% at every corner and the typical transconductance exactly.
+
+The extraction puts the collector pin's wiring and the stub up to each output stopper behind the stopper, which raises the conductance that the stopper adds at f0. The extracted output conductance is 1.5 to 1.8 times the schematic's. The extracted output capacitance is about twice the schematic's. `python3 -m altbeam bench vga_unit_tb_states --corner typical --corner slow_hot --corner fast_cold` on the extraction prints output_capacitance_over_recorded as 2.006, 1.921 and 2.106 at the three corners. Most of it is the output tracks beyond the stoppers, which move the conductance little, so that ratio is printed and has no row.
+
+The transconductance ratio also moves with the corner for a reason outside the layout. The bench's reference currents follow absolute temperature alone, while the sizing scales its currents by the PTAT factor of the bias block, which carries the rppd spread. The bench's tail current is thus 11% above the sizing's at slow_hot and 10% below it at fast_cold. On the schematic, from the schematic run above, gm_over_recorded reads 1.059 at slow_hot and 0.935 at fast_cold. The extraction alone costs 1.9% to 2.5% of the transconductance at every corner against the schematic bench.
+
+Planted faults, from the copies that `extracted_copy` in `tests/test_unit_bench.py` draws, netlists and extracts with signoff for each patch of `tests/faults`, run at the three corners by `corner_figures` of the same file. A figure in bold lies outside its row.
+
+| patch | figure | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| `vga_unit_output_stopper_doubled.patch`, each output stopper twice as long | gm_over_recorded | 0.976 | 1.030 | 0.916 |
+| | output_conductance_over_recorded | **2.613** | **2.456** | **2.813** |
+| `vga_unit_tail_doubled.patch`, the tail leg twice as long | gm_over_recorded | **0.891** | **0.892** | 0.910 |
+| | output_conductance_over_recorded | 1.661 | 1.550 | 1.817 |
+
+The doubled tail leg still meets unit_transconductance at every corner, with 8.41 mS at slow_hot. Its tail current falls by 14% at typical and 22% at slow_hot, but by 1.2% only at fast_cold. The lower bound of unit_gm_recorded leaves the extraction 1.9% of room at fast_cold and catches the doubled tail leg by about 1% at typical and slow_hot. That margin is thin because of the bench's stand-in currents. The bounds of unit_output_conductance_recorded lie 16% below the least extracted ratio and 20% above the greatest, and the doubled stoppers pass the upper bound by 11% or more at every corner.
+
+`test_extracted_cell_holds_the_recorded_rows` holds the extraction that `make` writes to both rows at the three corners. `test_doubled_output_stopper_fails_its_row` and `test_doubled_tail_length_fails_its_row` plant each fault in the layout script and the template of a copy, so that the copy passes signoff's match, and fail unless the fault's row fails at one corner at least while the other recorded row holds at all three.
 
 ## Layout
 
