@@ -28,7 +28,7 @@ The cell holds no npn13G2, so it has no Vce of its own to judge. Its stability i
 
 `python3 -m altbeam size designs/k24.toml`, which `make` runs, sizes the QAF after the unit cell from the `[qaf]` section of the design file. Every figure in this section comes from that run and is recorded in `build/k24/sizes.json` under `qaf`. The code labels these steps by their names.
 
-1. Device data. ngspice gives the rppd value against width at the QAF's resistor length and the cap_cmim capacitance at two sides, at typical, slow_hot and fast_cold. It also gives the vga_unit input admittance in differential drive at the two extreme corners, with the PTAT current of each corner. The typical admittance is the unit-cell run of the sizing.
+1. Device data. ngspice gives the rppd value against width at the QAF's resistor length and the cap_cmim capacitance at two sides, at typical, slow_hot and fast_cold. The vga_unit input admittance in differential drive at each corner comes from the unit cell's AC run of that corner, with the PTAT current of the corner (`unit.ac`, `unit.ac_slow_hot` and `unit.ac_fast_cold` in `sizes.json`).
 2. Load. Each output carries `qaf.units_per_output` bases. To each base the design file adds what the extracted vga_unit adds at typical (`qaf.base_wiring_ff` and `qaf.base_wiring_us`), and the cell's own wiring capacitance comes from the `[qaf.wiring]` table of the design file.
 3. Solve. A nodal analysis with numpy drives inp and inn with ±0.5 V. The I/Q ratio does not depend on the source impedance, because the network is symmetric. The spirals enter through the admittance of their lumped model. For a given C and spiral diameter, scipy's least_squares finds R_I and R_Q so that the amplitudes balance at typical and the quadrature errors of slow_hot and fast_cold are equal and opposite. The corners scale every rppd and cap_cmim by the ratio that ngspice gave, and take the load of their own corner. The starting R is the sympy closed form of the bare network at 90 degrees, R = ωL + 1/(ωC).
 4. Spiral. At each C, a scan of `qaf.spiral.diameter_scan` diameters from the least that the PCell draws up to `qaf.spiral.diameter_most_um`, and then a bounded search of at most `qaf.spiral.diameter_steps` steps between the neighbours of the best of them, choose the diameter with the least worse-corner quadrature error. The spiral's width, space and turns are `qaf.spiral.width_um`, `qaf.spiral.space_um` and `qaf.spiral.turns`. R_I and R_Q may not fall below `qaf.resistance_least_ohm`, and the largest quadrature error at typical at `qaf.band_low_ghz`, f0 and `qaf.band_high_ghz` may not pass `qaf.band_quadrature_deg`.
