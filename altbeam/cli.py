@@ -5,13 +5,13 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction, recorded, states
+from .checks import headroom, prediction, recorded, unit_states
 from .runner import Runner, SizingError
 
 
-def states_post(cell, text, source, corner, cells, folder):
+def unit_states_post(cell, text, source, corner, cells, folder):
     sizes = recorded.read_sizes(Path(folder) / "sizes.json")
-    return states.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
+    return unit_states.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
 
 
 def prediction_post(cell, text, source, corner, cells, folder):
@@ -20,7 +20,7 @@ def prediction_post(cell, text, source, corner, cells, folder):
 
 
 # plain-run post scripts
-POST = {"vga_unit_tb_states": states_post, "qaf_tb_ac": prediction_post}
+POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post}
 
 
 def size(arguments):

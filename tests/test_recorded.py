@@ -8,7 +8,7 @@ import pytest
 
 from altbeam import cli
 from altbeam.blocks import unit_cell
-from altbeam.checks import recorded, states
+from altbeam.checks import recorded, unit_states
 from conftest import CASES, CONFIG, FOLDER, ROOT, holds, row
 
 NETLIST = FOLDER / "netlists" / "vga_unit.spice"
@@ -90,7 +90,7 @@ def test_cell_without_a_record_fails():
 
 def test_post_script_prints_both_checks(tmp_path):
     (tmp_path / "run.log").write_text(LOG)
-    result = subprocess.run([sys.executable, "-m", "altbeam.checks.states", "--cell", "vga_unit", "--sizes",
+    result = subprocess.run([sys.executable, "-m", "altbeam.checks.unit_states", "--cell", "vga_unit", "--sizes",
                              str(CASES / "recorded_sizes.json")], cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(NETLIST),
                                      SIGNOFF_CORNER="fast_cold"))
@@ -110,7 +110,7 @@ def test_post_script_fails_when_either_check_fails(tmp_path, text, message, caps
     log.write_text(text)
     arguments = [str(log), "--cell", "vga_unit", "--netlist", str(NETLIST), "--sizes", str(CASES / "recorded_sizes.json"),
                  "--corner", "typical"]
-    assert states.main(arguments) == 1
+    assert unit_states.main(arguments) == 1
     assert message in capsys.readouterr().err
 
 
@@ -122,7 +122,7 @@ def test_post_script_fails_when_either_check_fails(tmp_path, text, message, caps
      "cannot read run.log"),
 ])
 def test_post_script_fails_without_its_inputs(environment, message):
-    result = subprocess.run([sys.executable, "-m", "altbeam.checks.states", "--cell", "vga_unit", "--sizes",
+    result = subprocess.run([sys.executable, "-m", "altbeam.checks.unit_states", "--cell", "vga_unit", "--sizes",
                              str(CASES / "recorded_sizes.json")], cwd=ROOT, capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin", **environment})
     assert result.returncode != 0
@@ -132,14 +132,14 @@ def test_post_script_fails_without_its_inputs(environment, message):
 def test_unreadable_sizes_fail(tmp_path, capsys):
     (tmp_path / "run.log").write_text(LOG)
     arguments = [str(tmp_path / "run.log"), "--cell", "vga_unit", "--netlist", str(NETLIST), "--corner", "typical"]
-    assert states.main([*arguments, "--sizes", str(CASES / "sizes_garbled.json")]) == 1
+    assert unit_states.main([*arguments, "--sizes", str(CASES / "sizes_garbled.json")]) == 1
     assert "not valid JSON" in capsys.readouterr().err
-    assert states.main([*arguments, "--sizes", str(tmp_path / "sizes.json")]) == 1
+    assert unit_states.main([*arguments, "--sizes", str(tmp_path / "sizes.json")]) == 1
     assert "cannot read the sizes file" in capsys.readouterr().err
 
 
 def test_signoff_and_plain_runs_take_the_same_post():
     benches = tomllib.loads(CONFIG.read_text())["bench"]
     unit = next(bench for bench in benches if bench["name"] == "unit")
-    assert unit["post"].startswith("python3 -m altbeam.checks.states --cell vga_unit --sizes ")
-    assert cli.POST["vga_unit_tb_states"] is cli.states_post
+    assert unit["post"].startswith("python3 -m altbeam.checks.unit_states --cell vga_unit --sizes ")
+    assert cli.POST["vga_unit_tb_states"] is cli.unit_states_post

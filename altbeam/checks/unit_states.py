@@ -12,8 +12,8 @@ def lines(text, netlist_text, sizes, cell, corner, source="bench log", netlist_s
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m altbeam.checks.states",
-                                     description="the states bench's Vce extremes and its figures over the sizing's")
+    parser = argparse.ArgumentParser(prog="python3 -m altbeam.checks.unit_states",
+                                     description="a cell's states bench, its Vce extremes and its figures over the sizing's")
     parser.add_argument("--cell", required=True)
     parser.add_argument("log", nargs="?", help="the bench's log; $SIGNOFF_DIR/run.log unless given")
     parser.add_argument("--netlist", help="the netlist that holds the cell; $SIGNOFF_NETLIST unless given")
@@ -32,7 +32,7 @@ def main(argv=None):
         report = lines(headroom.read(log), headroom.read(netlist), recorded.read_sizes(arguments.sizes),
                        arguments.cell, arguments.corner, str(log), str(netlist), arguments.sizes)
     except (headroom.HeadroomError, recorded.RecordedError) as error:
-        print(f"states: {error}", file=sys.stderr)
+        print(f"unit_states: {error}", file=sys.stderr)
         return 1
     print("\n".join(report))
     return 0

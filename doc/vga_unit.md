@@ -100,7 +100,7 @@ Each output holds one off cascode from each side of the pair, so in the schemati
 
 The control script prints the Vce of all eight devices from their node voltages after each state's operating point. `python3 -m altbeam.checks.headroom --cell vga_unit` finds every npn13G2 of the cell in its netlist, reads their Vce from the bench log and prints vce_largest_v and vce_least_v, each followed by a line that names the device and state.
 
-In the positive state the control script also drives outp alone, with both input sources at AC zero, as the sizing's AC run does. The post script of the unit bench, `python3 -m altbeam.checks.states --cell vga_unit --sizes build/k24/sizes.json`, prints the headroom figures and then the recorded figures and ratios of the table above. signoff runs it on `$SIGNOFF_DIR/run.log`, the netlist `$SIGNOFF_NETLIST` and the corner `$SIGNOFF_CORNER`. `python3 -m altbeam bench vga_unit_tb_states` runs the same checks on the plain run's log, the netlist of that run and its corner. A log, netlist or corner given as arguments (`LOG --netlist NETLIST --corner CORNER`) takes the place of the environment.
+In the positive state the control script also drives outp alone, with both input sources at AC zero, as the sizing's AC run does. The post script of the unit bench, `python3 -m altbeam.checks.unit_states --cell vga_unit --sizes build/k24/sizes.json`, prints the headroom figures and then the recorded figures and ratios of the table above. signoff runs it on `$SIGNOFF_DIR/run.log`, the netlist `$SIGNOFF_NETLIST` and the corner `$SIGNOFF_CORNER`. `python3 -m altbeam bench vga_unit_tb_states` runs the same checks on the plain run's log, the netlist of that run and its corner. A log, netlist or corner given as arguments (`LOG --netlist NETLIST --corner CORNER`) takes the place of the environment.
 
 A missing log, netlist, sizes file or corner, a cell without npn13G2, a state without readings, a device missing from a state, or a value that is unreadable or not finite makes the check exit with an error. So does a bench figure that is missing or printed twice, and a corner whose recorded figure is missing or not positive.
 
