@@ -5,12 +5,13 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction, states
+from .checks import headroom, prediction, recorded, states, unit_states
 from .runner import Runner, SizingError
 
 
-def headroom_post(cell, text, source, corner, cells, folder):
-    return headroom.lines(text, headroom.read(cells[cell]), cell, source)
+def unit_states_post(cell, text, source, corner, cells, folder):
+    sizes = recorded.read_sizes(Path(folder) / "sizes.json")
+    return unit_states.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
 
 
 def prediction_post(cell, text, source, corner, cells, folder):
@@ -24,7 +25,7 @@ def states_post(cell, text, source, corner, cells, folder):
 
 
 # plain-run post scripts
-POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post}
+POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post}
 
 
 def size(arguments):
@@ -140,6 +141,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (blocks.BlockError, design.DesignError, headroom.HeadroomError, kit.KitError,
-            prediction.PredictionError, states.StatesError, spice.SpiceError, spiral.SpiralError, SizingError) as error:
+            prediction.PredictionError, recorded.RecordedError, states.StatesError, spice.SpiceError,
+            spiral.SpiralError, SizingError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1
