@@ -73,6 +73,7 @@ $(FOLDER)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wil
 typical: $(BENCHES) $(EXTRACTED) $(PARAMS)
 	$(PYTHON) -m altbeam bench vga_unit_tb_states --design $(NAME) --corner typical
 	$(PYTHON) -m altbeam bench qaf_tb_ac --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam bench vga_tb_states --design $(NAME) --corner typical
 
 test: size layouts extracted benches | test-requirements
 	$(PYTHON) -m pytest -q tests

@@ -29,7 +29,7 @@ Plan review
      - With Q lagging I, the natural decoder steps the phase downwards and monotonic_states reads 0.
      - medium
      - The decoder gives the Q weight the sign that makes the phase rise.
-     - The opposite-sign test comes with the decoder. The unit cell's own sign is held now by the ``unit_negative_state`` row and the swapped-sign test.
+     - ``tests/test_metrics.py::test_opposite_q_sign_is_not_monotonic`` reads monotonic_states 0 with the opposite Q sign. ``tests/test_decoder.py`` holds the decoder's 18 selects to the weight set at the three corners, and in ``signoff run signoff/phase_shifter.toml`` the row ``vga_phase_states`` reads 16 at each. The unit cell's own sign is held by the ``unit_negative_state`` row and the swapped-sign test.
    * - R4
      - Extracted wiring on the QAF outputs costs most of the corner phase budget, and rsil would cost more.
      - medium
@@ -39,7 +39,7 @@ Plan review
      - Doubling a unit that also carries weights 2 and 3 mirrors the errors and leaves the RMS phase unchanged.
      - high
      - The fault doubles the unit that alone carries weight 1 in the Q VGA, with its tail leg and cascodes.
-     - The weight-set test and the fault run come with the VGAs.
+     - ``tests/test_metrics.py`` reproduces the finding on the weight set, 9.01 degrees with unit 1 of the Q VGA doubled and 2.87 with the same unit doubled in both VGAs. ``tests/test_vga_faults.py`` runs the fault through ``vga_tb_states``, where it reads only 4.33 to 4.95 degrees at the three corners, because twice the tail current raises the degenerated pair's gm by about 1.4 times. The fault is a listed miss.
    * - R6
      - Removing one TopVia2 cut of a 2 by 2 array leaves the net connected, so LVS passes.
      - medium
@@ -107,7 +107,7 @@ Second review
      - Quadrature taken from the 45-degree state reads half the error (1.75 degrees for a 3.5-degree error) or none, and reads an I/Q imbalance as quadrature.
      - high
      - Quadrature error is wrap(phi4 - phi0 - 90). The trim estimate and quad_residual_deg both use it, from one function in the metrics.
-     - Not built yet. The case stands on the pending list as ``unbuilt:case:quadrature_definition`` until the metrics and their tests carry the definition.
+     - ``altbeam.checks.metrics`` defines quadrature_error_deg and iq_ratio_db once, for the states bench and the trim. ``tests/test_metrics.py::test_quadrature_error_reads_the_whole_rotation`` reads a pure 3.5-degree error as 3.5 and the 45-degree state as 1.75, and ``test_imbalance_reads_as_ratio_not_quadrature`` reads a pure 1 dB imbalance as 0 degrees.
 
 Unit cell
 ---------
@@ -218,4 +218,39 @@ The QAF work added these cases.
      - high
      - Not fixed. A floorplan that splits the inputs at the devices, or a solve that takes the estimated feed inductance, is needed before the QAF is fit for silicon.
      - The Limits section of "Quadrature all-pass filter", and ``unbuilt:check:qaf_route_inductance`` on the pending list.
+
+VGAs and decoder
+----------------
+
+The VGA work added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A bench load tuned on the schematic's output capacitance, 38.5 fF per side in ``sizes.json``, would resonate near 17 GHz with the extracted units, which carry about 87 fF per side at typical.
+     - medium
+     - ``vga_tb_states`` measures the node capacitance at code 0 and tunes its inductors on it at each corner.
+     - The node capacitance and load inductance that the bench prints, in "VGAs and decoder", section "States bench".
+   * - V2
+     - Listed as cells without a layout, the vga and the decoder make ``signoff run`` hold every row of their bench to the schematic, whose units and QAF differ from the extraction (5.36 degrees of RMS phase error against 3.74 at fast_cold in a trial run).
+     - medium
+     - The states bench includes the two schematic netlists itself, so that signoff supplies the QAF and the units as extracted. Their layouts stand on the pending list.
+     - The rows ``vga_phase_rms``, ``vga_gain_rms``, ``vga_zin_variation`` and ``vga_phase_states`` in ``signoff run signoff/phase_shifter.toml``.
+   * - V3
+     - A random draw of six netlist mutations at review (seed 20261220) left two that no row caught, a doubled output stopper of vga_unit and its tail leg drawn twice as long (gm at slow_hot 9.97 to 8.64 mS, still above the 8 mS row).
+     - medium
+     - The rows ``unit_gm_recorded`` and ``unit_output_conductance_recorded`` hold the extracted unit's gm and output conductance at f0 to the sizing's own runs at each corner.
+     - ``tests/test_recorded.py`` plants both in the layout and template of a copy, re-extracts it, and requires each row to fail. The gm row has about 2% of room at fast_cold, because the bench's PTAT current follows the temperature alone while the sizing's also follows the rppd spread ("vga_unit", section "Recorded figures").
+   * - V4
+     - The fault that doubles the weight-1 unit of the Q VGA was expected to give 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's gm by only about 1.4 times.
+     - medium
+     - None yet. The bench reads 4.33 to 4.95 degrees, short of the 8 degrees of the row.
+     - ``tests/test_vga_faults.py::test_weight1_doubled_fails_phase_rms``, a listed miss.
 

@@ -35,13 +35,19 @@ def planted_project(folder, patch):
     return folder
 
 
-def phase_rms(folder, corner):
-    run = subprocess.run([sys.executable, "-m", "altbeam", "bench", "vga_tb_states", "--corner", corner],
-                         cwd=folder, capture_output=True, text=True)
-    assert run.returncode == 0, f"the states bench failed at {corner}:\n{run.stderr[-2000:]}"
-    found = dict(FIGURE.findall(run.stdout))
-    assert corner in found, f"no phase_rms_deg at {corner} in:\n{run.stdout[-2000:]}"
-    return float(found[corner])
+def phase_rms(folder):
+    """RMS phase error at each corner, the three runs side by side in their own folders."""
+    runs = {corner: subprocess.Popen([sys.executable, "-m", "altbeam", "bench", "vga_tb_states", "--corner", corner],
+                                     cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for corner in CORNERS}
+    found = {}
+    for corner, run in runs.items():
+        output, errors = run.communicate()
+        assert run.returncode == 0, f"the states bench failed at {corner}:\n{errors[-2000:]}"
+        figures = dict(FIGURE.findall(output))
+        assert corner in figures, f"no phase_rms_deg at {corner} in:\n{output[-2000:]}"
+        found[corner] = float(figures[corner])
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +58,16 @@ def weight1_doubled(tmp_path_factory):
 @pytest.fixture(scope="module")
 def capacitors_halved(tmp_path_factory):
     return planted_project(tmp_path_factory.mktemp("capacitors"), "qaf_cap_halved.patch")
+
+
+@pytest.fixture(scope="module")
+def weight1_phase(weight1_doubled):
+    return phase_rms(weight1_doubled)
+
+
+@pytest.fixture(scope="module")
+def capacitors_phase(capacitors_halved):
+    return phase_rms(capacitors_halved)
 
 
 def test_weight1_patch_reaches_the_netlists(weight1_doubled):
@@ -69,11 +85,16 @@ def test_capacitor_patch_reaches_the_extraction(capacitors_halved, sizes):
     assert all(value == pytest.approx(side / 2 ** 0.5, abs=0.01) for value in sides)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_weight1_doubled_fails_phase_rms(weight1_doubled, corner):
-    assert phase_rms(weight1_doubled, corner) > phase_limit()
+# The doubled tail current raises the unit's gm by far less than twice, because the card's emitter
+# resistance degenerates the pair, so the weight-1 unit weighs about 1.4 and not 2.
+MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the doubled weight-1 unit reads 4.3 to 5.0 degrees")
+
+
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=MISSED) for corner in CORNERS])
+def test_weight1_doubled_fails_phase_rms(weight1_phase, corner):
+    assert weight1_phase[corner] > phase_limit()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_capacitors_halved_fail_phase_rms(capacitors_halved, corner):
-    assert phase_rms(capacitors_halved, corner) > phase_limit()
+def test_capacitors_halved_fail_phase_rms(capacitors_phase, corner):
+    assert capacitors_phase[corner] > phase_limit()

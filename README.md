@@ -8,7 +8,7 @@ Two commands do everything, from the repository's root with `PDK_ROOT` pointing 
 
 | command | what it does |
 |---|---|
-| `make` | sizes `designs/k24.toml` into `build/k24/`, writes the netlists, draws and extracts the layouts built so far, netlists the benches and runs the typical benches on the extracted netlists that signoff judges |
+| `make` | sizes `designs/k24.toml` into `build/k24/`, writes the netlists, draws and extracts the layouts built so far, netlists the benches and runs the typical benches on the extracted netlists that signoff judges, the VGA states bench among them |
 | `make test` | runs the tests |
 
 Both commands first install the Python packages named in `pyproject.toml` that are missing, and `make test` adds its `test` extra. They use the pip of the Python that runs them (`PYTHON`, `python3` unless given). Besides Python 3.11 with pip, a machine then needs only the EDA tools and the kit.
@@ -17,7 +17,7 @@ Both commands first install the Python packages named in `pyproject.toml` that a
 
 ## Designs
 
-A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell and `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
+A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell, `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`, and `[vga.decoder]` for the decoder's transistors. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
 
 `make DESIGN=NAME` sizes `designs/NAME.toml` into `build/NAME/` and builds and runs everything that `make` does for k24. `make DESIGN_FILE=path/NAME.toml` takes a design file from elsewhere. To size a second design, copy `designs/k24.toml` to `designs/NAME.toml`, set `design.name` to NAME, change the inputs and run `make DESIGN=NAME`. `make signoff DESIGN=NAME` signs off that design. The tests read `build/k24/`.
 
@@ -60,12 +60,15 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam bench BENCH --corner CORNER` | runs a netlisted bench as a plain ngspice deck with the corner's models and the extracted netlists that signoff judges, or the schematic ones with `--schematic`, and runs the bench's post script on its log |
 | `python3 -m altbeam.checks.stability --cell vga_unit --corner CORNER` | runs `vga_unit_tb_stability` with a branch inductance in series with every cap_cmim and prints the least conductance of the cell's ports and modes |
 | `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log |
+| `python3 -m altbeam.checks.unit_states --cell vga_unit --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the unit bench's post script, which prints the headroom figures and the bench's gm and output admittance over the sizing's record at the corner |
+| `python3 -m altbeam.checks.metrics LOG` | prints the states figures of the specification's definitions from the per-state lines of a states bench |
+| `python3 -m altbeam.checks.states --sizes build/NAME/sizes.json LOG --corner CORNER` | the VGA states bench's post script, which prints the states figures, the Vce extremes of both VGAs and the sizing's prediction beside them |
 | `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
 | `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes |
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 spirals, which Magic cannot, through `make extracted` |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
 
-`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the headroom and prediction checks run as the post scripts of their benches.
+`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction and states checks run as the post scripts of their benches.
 
 ## Sign-off
 
@@ -76,8 +79,8 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | path | contents |
 |---|---|
 | `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction and the wiring table |
-| `altbeam/blocks/` | one sizing module per block, bias, unit cell and QAF, and the sizing order |
-| `altbeam/checks/` | the project's own measurements, headroom, stability and prediction, each taking the cell it judges |
+| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF and VGA with its decoder, and the sizing order |
+| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability and prediction, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
 | `altbeam/spice.py` | SPICE text helpers and the ngspice runner |
 | `altbeam/layout/` | the layout scripts |

@@ -1,3 +1,32 @@
+# VGAs and decoder
+
+## Design
+
+Each VGA is the `vga` cell, three `vga_unit` cells in parallel on the same inputs and outputs. The I VGA takes ip and in of the QAF, the Q VGA takes qp and qn, and both drive the one differential output, where their currents sum. Each unit steers its pair's current to the outputs with positive or negative sign or dumps it to VCC, as "vga_unit" describes, so a VGA takes the weights −3 to 3. The cell brings out the three selects and the tail bias of each unit, so that the decoder drives the units one by one and the trim can later add its legs per unit. The cell has no device of its own.
+
+The decoder turns the 4-bit code into the 18 selects of both VGAs at VDD logic levels. Bench-only level translation and the driver resistance of the stability bench stand in for the select drivers and rails until the bias block brings them.
+
+Neither cell is drawn yet. The states bench therefore includes their schematic netlists itself and takes the QAF and the units as extracted, which is what `signoff run` judges.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | input | differential drive from the QAF, to the bases of all three units |
+| outp, outn | output | differential output current, summed with the other VGA's at the tank |
+| vcc | supply | the dump collectors |
+| sel_pos1, sel_neg1, sel_dump1 | input | selects of unit 1, one of them on the select-on rail and two on the off rail |
+| sel_pos2, sel_neg2, sel_dump2 | input | selects of unit 2 |
+| sel_pos3, sel_neg3, sel_dump3 | input | selects of unit 3 |
+| tail_bias1, tail_bias2, tail_bias3 | input | tail gate bias of each unit |
+| vss | supply | ground and substrate |
+
+## Weight set
+
+`vga.weights` gives the signed weights of both VGAs for each code. Codes 0 to 3 take the I and Q parts 3/0, 3/1, 2/2 and 1/3, and each further quadrant turns them by 90 degrees. Q lags I in the QAF, so the Q VGA takes the negative of the quadrature part (`vga.Q_SIGN` is −1), which makes the phase rise by 22.5 degrees per code. Each VGA steers its weight in thermometer code: units 1 to |w| take the weight's sign and the others dump. Unit 1 is therefore the unit that alone carries weight 1. The truth table below lists every code.
+
+With ideal units and an ideal QAF the weight set alone leaves 2.874 degrees of RMS phase error and 0.400 dB of RMS gain error over the 16 codes (`tests/test_metrics.py`). The errors are 0, −4.07, 0 and +4.07 degrees in every quadrant, from atan(1/3) against 22.5 degrees.
+
 ## Decoder
 
 `decoder` turns the 4-bit phase code into the 18 select lines of the I and Q VGAs at VDD logic levels. It is static CMOS of sg13_lv_nmos and sg13_lv_pmos transistors, drawn as three gates of its own, `decoder_inverter`, `decoder_nand` and `decoder_nor`, the last two with two inputs. No kit standard cell is used. Every nmos has the width `vga.decoder.nmos_width_um`, every pmos the width `vga.decoder.pmos_width_um`, and all of them the length `vga.decoder.length_um` of the design file. The cell holds 53 gates (9 inverters, 38 NAND and 6 NOR gates) with 194 transistors.
@@ -60,3 +89,59 @@ The decoder draws only leakage from VDD. These are the largest supply currents o
 | typical | 3.14 nA |
 | slow_hot | 2.60 nA |
 | fast_cold | 5.34 nA |
+
+## States bench
+
+`vga_tb_states` holds one instance of the extracted QAF, the two VGAs of extracted units and the decoder. A 100 ohm differential source, two ideal sources of 0.5 V each behind `port_ohm`/2, drives the QAF inputs at the replica base bias, which the QAF carries to the bases. The outputs go to an ideal bench load, one inductor and one resistor per side from VCC, which stands in for the tank until the tank and combiner exist. The decoder's outputs reach the selects through bench-only level translation to the rails of `sizes.json`, the on rail `supply.vcc_v` − `supply.select_on_v` below VCC and the off rail at `supply.select_off_v`, and through the driver resistance `stability.driver_ohm`. All six tails take the PTAT current of the corner through the bench's reference leg and its servo. The servo has a right-half-plane pole and runs away in a transient ("vga_unit", section "Benches"), so this bench runs only operating points and AC points.
+
+The bench first measures the capacitance of the output node. A probe current drives the outputs differentially with the source off and the load open, at code 0. The inductor of each side is then set to resonate at f0 with that capacitance, and the resistor is 200 ohm per side. The schematic figure of `sizes.json`, 38.5 fF per side, would put the peak near 17 GHz, because the extracted units carry about twice that. The bench then steps the code from 0 to 15 by alterparam and reset, with an operating point and one AC point at f0 each, and prints the complex gain 2·(Vout+ − Vout−)/Vs, the input impedance at the QAF inputs, the VCC and VDD currents and power, and the largest and least Vce of the 48 npn13G2 of each code. The post script `python3 -m altbeam.checks.states` computes the figures with `altbeam.checks.metrics`, the one place where their definitions live, and prints the sizing's prediction beside them.
+
+| corner | node capacitance per side | node conductance per side | load inductance per side |
+|---|---|---|---|
+| typical | 87.1 fF | 553 uS | 505 pH |
+| slow_hot | 90.6 fF | 679 uS | 485 pH |
+| fast_cold | 83.7 fF | 454 uS | 526 pH |
+
+## Results
+
+These figures come from `signoff run signoff/phase_shifter.toml --only spec -v` on the extracted QAF and units of k24. The plain runs of `python3 -m altbeam bench vga_tb_states --corner CORNER` give the same values. The QAF's input rows carry about 60 pH each that no extraction sees ("Design review table", row Q3), and these figures leave them out. The section "Route inductance" gives the same bench with them.
+
+| figure | typical | slow_hot | fast_cold | row | least margin |
+|---|---|---|---|---|---|
+| RMS phase error (deg) | 2.89 | 3.57 | 3.74 | `vga_phase_rms`, at most 8 | 4.26 deg |
+| RMS gain error (dB) | 0.403 | 0.464 | 0.458 | `vga_gain_rms`, at most 1.0 | 0.536 dB |
+| input impedance variation (%) | 0.047 | 0.064 | 0.032 | `vga_zin_variation`, at most 10 | 9.94 |
+| distinct rising steps | 16 | 16 | 16 | `vga_phase_states`, at least 16 | 0 |
+| prediction, worst ratio | 1.006 | 1.060 | 1.023 | `vga_prediction`, at most 2 | 0.94 |
+| largest Vce (V) | 1.148 | 1.125 | 1.183 | `vga_vce_largest`, at most 1.3 | 0.117 V |
+| least Vce (V) | 1.050 | 0.949 | 1.140 | `vga_vce_least`, at least 0.6 | 0.349 V |
+| quadrature error (deg) | 0.29 | 3.39 | −3.41 | | |
+| I/Q ratio (dB) | −0.04 | −0.39 | 0.38 | | |
+| mean gain into the bench load (dB) | 5.83 | 4.64 | 7.03 | | |
+| largest power of the VGAs (mW) | 16.2 | 18.3 | 13.3 | | |
+
+The rows are the block's own, on the ideal bench load. The specification's rows wait for the whole shifter. The input impedance of the QAF is about 12.3 ohm at every code, because every unit keeps its pair's current in every state. The power counts the six units and the decoder, not the bench's reference leg.
+
+## Prediction
+
+The sizing predicts the figures of each corner from its own records. The QAF's predicted I/Q ratio and quadrature error give the Q VGA's input over the I VGA's, and the weight set gives each code's output (`vga.predict`). The unit's transconductance, the QAF's loss and the load scale every code alike, so they drop out of every RMS figure and the mean gain is not predicted. The bench's quadrature error is the QAF's with its sign turned, because the Q VGA takes the negative weight.
+
+| figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| RMS phase error, bench and prediction (deg) | 2.89, 2.88 | 3.57, 3.78 | 3.74, 3.77 |
+| RMS gain error, bench and prediction (dB) | 0.403, 0.400 | 0.464, 0.460 | 0.458, 0.468 |
+| quadrature error, bench and prediction (deg) | 0.29, 0.30 | 3.39, 3.66 | −3.41, −3.64 |
+| I/Q ratio, bench and prediction (dB) | −0.04, 0.00 | −0.39, −0.36 | 0.38, 0.43 |
+
+The RMS figures agree within 6%. The row `vga_prediction` fails where either of them is off by more than a factor of 2.
+
+## Faults
+
+Two planted faults, patches in `tests/faults/` that `tests/test_vga_faults.py` applies to a copy of the project and its build, run through the states bench at the three corners. Both become faults on the specification's phase_rms row once the whole shifter exists.
+
+| fault | what it changes | RMS phase error, typical, slow_hot, fast_cold (deg) | caught by vga_phase_rms |
+|---|---|---|---|
+| `qaf_cap_halved` | every QAF capacitor drawn at half its area | 15.80, 13.48, 18.58 | at every corner |
+| `q_weight1_unit_doubled` | tail leg and six cascodes of unit 1 of the Q VGA doubled in its extracted netlist, not its input pair | 4.33, 4.95, 4.60 | at no corner |
+
+The weight-1 fault is a listed miss. The design review expected 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's transconductance by only about 1.4 times, and the weight set with unit 1 of the Q VGA at 1.4 gives 4.2 degrees and −1.09 dB of I/Q ratio, close to the bench's 4.33 degrees and −1.14 dB at typical. Its gain error of 0.51 dB stays under its row as well.
