@@ -171,3 +171,12 @@ def test_command_for_a_design_that_was_not_built_fails(tmp_path):
     assert result.returncode != 0
     assert "no such bench" in result.stderr
     assert not (ROOT / "build" / "nokit").exists()
+
+
+def test_gathered_netlists_keep_their_order_and_need_every_file(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text("* first")
+    second.write_text("* second\n")
+    assert stability.gather([second, first], tmp_path / "run").read_text() == "* second\n* first\n"
+    with pytest.raises(stability.StabilityError, match="absent.spice: cannot read the cell netlist"):
+        stability.gather([first, tmp_path / "absent.spice"], tmp_path / "run")

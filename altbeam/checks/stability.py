@@ -22,14 +22,21 @@ class StabilityError(Exception):
 
 
 def describe(cell):
-    """The cell's stability bench: its driven ports in pairs, its states and its branch table."""
+    """The cell's stability bench: its driven ports in pairs, its states, its branch table and branch scales,
+    and the cells whose netlists it takes."""
     try:
         found = blocks.description("STABILITY", cell)
     except blocks.BlockError as error:
         raise StabilityError(str(error)) from None
+    # A cell without bypass capacitors has no branches and needs branch scale 1 alone.
+    found = {"cells": (cell,), "pairs": {}, "common_mode": None, "branches": {}, "scales": tuple(FIGURES), **found}
     ports = list(found["ports"])
     pairs = [(name, ports.index(a), ports.index(b)) for name, (a, b) in found["pairs"].items()]
     branches = [(re.compile(pattern), parameter) for pattern, parameter in found["branches"].items()]
+    unknown = [scale for scale in found["scales"] if scale not in FIGURES]
+    if unknown or not found["scales"]:
+        raise StabilityError(f"the stability description of {cell} asks for branch scales {found['scales']}, "
+                             f"not some of {tuple(FIGURES)}")
     return {**found, "ports": ports, "pairs": pairs, "branches": branches,
             "header": ["frequency"] + [f"i(v{port})" for port in ports for _ in ("real", "imaginary")]}
 
@@ -181,7 +188,7 @@ def simulate(deck, header, netlist, folder, description, spiceinit=True):
         text = netlist.read_text()
     except OSError as error:
         raise StabilityError(f"{netlist}: cannot read the cell netlist ({error.strerror})") from None
-    cell = insert_branches(text, description["branches"], netlist)
+    cell = insert_branches(text, description["branches"], netlist) if description["branches"] else text
 
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("stability_*.data"):
@@ -193,17 +200,33 @@ def simulate(deck, header, netlist, folder, description, spiceinit=True):
 
 def judge(folder, description):
     """The least conductance over the ports and modes, and the common mode of the named pair on its own,
-    with the branch inductances once and twice."""
+    at each branch scale of the description."""
     # A pair's common mode is judged apart where the network that drives the pair has to hold it.
-    common = f"{description['common_mode']} common mode"
+    pair = description["common_mode"]
+    common = f"{pair} common mode" if pair else None
     results = {}
-    for scale, figure in FIGURES.items():
+    for scale in description["scales"]:
         frequency, matrices = admittances(folder, scale, description)
         names = [name for name in quantities(matrices[description["states"][0]], description) if name != common]
-        results[figure] = least(frequency, matrices, description, names)
-        results[f"{description['common_mode']}_{COMMON_FIGURES[scale]}"] = least(frequency, matrices, description,
-                                                                               [common])
+        results[FIGURES[scale]] = least(frequency, matrices, description, names)
+        if common:
+            results[f"{pair}_{COMMON_FIGURES[scale]}"] = least(frequency, matrices, description, [common])
     return results
+
+
+def gather(paths, folder):
+    """One netlist of the given cells in the run folder, in their order."""
+    texts = []
+    for path in paths:
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise StabilityError(f"{path}: cannot read the cell netlist ({error.strerror})") from None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "cells.spice"
+    target.write_text("".join(text if text.endswith("\n") else text + "\n" for text in texts))
+    return target
 
 
 def main(argv=None):
@@ -233,10 +256,14 @@ def main(argv=None):
             simulate(deck, header, netlist, work, description, spiceinit=False)
         else:
             corner = arguments.corner or "typical"
-            kind = "schematic" if arguments.schematic else "extracted"
-            netlist = bench.netlists(folder, not arguments.schematic)[arguments.cell]
+            netlists = bench.netlists(folder, not arguments.schematic)
             work = folder / "benches" / f"{description['bench']}_{corner}"
-            print(f"{description['bench']}: {arguments.cell}, {kind}, {netlist}")
+            for cell in description["cells"]:
+                kind = "extracted" if netlists[cell].parent.name == "extracted" else "schematic"
+                print(f"{description['bench']}: {cell}, {kind}, {netlists[cell]}")
+            if not deck.is_file():
+                raise StabilityError(f"{deck}: no such bench; run make benches first")
+            netlist = gather([netlists[cell] for cell in description["cells"]], work)
             simulate(deck, bench.header(corner, blocks.owner(arguments.cell).LIMITS), netlist, work, description)
         results = judge(work, description)
     except (StabilityError, spice.SpiceError, kit.KitError, design.DesignError) as error:
