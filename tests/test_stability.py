@@ -6,12 +6,14 @@ import numpy
 import pytest
 
 from altbeam import bench, kit
+from altbeam.blocks import vga
 from altbeam.checks import stability
 from conftest import CASES, FOLDER, ROOT, planted
 
 DECK = FOLDER / "benches" / "vga_unit_tb_stability.spice"
 CELL = FOLDER / "netlists" / "vga_unit.spice"
 UNIT = stability.describe("vga_unit")
+VGA = stability.describe("vga")
 COMMON_FIGURES = [f"input_{figure}" for figure in stability.COMMON_FIGURES.values()]
 FREQUENCY = numpy.array([1e9, 1e10, 1e11])
 
@@ -29,11 +31,11 @@ def spread(matrix):
     return numpy.repeat(matrix[numpy.newaxis], len(FREQUENCY), axis=0)
 
 
-def write_runs(folder, matrix, scale=1):
+def write_runs(folder, matrix, scale=1, description=UNIT):
     """The data files that the bench would write for a cell of this admittance at every frequency."""
-    for state in UNIT["states"]:
-        for column, port in enumerate(UNIT["ports"]):
-            lines = [" ".join(UNIT["header"])]
+    for state in description["states"]:
+        for column, port in enumerate(description["ports"]):
+            lines = [" ".join(description["header"])]
             for frequency in FREQUENCY:
                 currents = -matrix[:, column]
                 lines.append(" ".join(f"{value:.8e}" for value in [frequency, *numpy.column_stack([currents.real, currents.imag]).ravel()]))
@@ -171,6 +173,21 @@ def test_command_for_a_design_that_was_not_built_fails(tmp_path):
     assert result.returncode != 0
     assert "no such bench" in result.stderr
     assert not (ROOT / "build" / "nokit").exists()
+
+
+def test_vga_bench_sets_the_thermometer_code(tmp_path, sizes):
+    # Each stand-in unit loads outp, outn and inp with 100 uS per volt on its sel_pos, sel_neg and sel_dump.
+    cell = stability.gather([CASES / "stability_vga_unit_selects.spice", FOLDER / "netlists" / "vga.spice"], tmp_path)
+    deck = FOLDER / "benches" / "vga_tb_stability.spice"
+    stability.simulate(deck, bench.header("typical", kit.SHIFTER), cell, tmp_path, VGA)
+    _, matrices = stability.admittances(tmp_path, 1, VGA)
+    on, off = sizes["unit"]["select"]["on_v"]["typical"], sizes["unit"]["select"]["off_v"]
+    for weight, state in zip(vga.WEIGHTS, VGA["states"]):
+        states = vga.unit_states(weight)
+        table = stability.quantities(matrices[state], VGA)
+        for port, select in (("outp", "pos"), ("outn", "neg"), ("inp", "dump")):
+            expected = sum(100e-6 * (on if unit == select else off) for unit in states)
+            assert table[port][0].real == pytest.approx(expected, rel=1e-3), (state, port)
 
 
 def test_gathered_netlists_keep_their_order_and_need_every_file(tmp_path):

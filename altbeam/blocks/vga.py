@@ -4,6 +4,7 @@ import math
 from .. import kit
 from ..checks import metrics
 from ..design import DesignError, section
+from . import unit_cell
 
 SECTION = "vga"
 CELLS = ["vga", "decoder"]
@@ -86,6 +87,21 @@ def selects(code, q_sign=Q_SIGN):
             for name in STATES:
                 levels[f"{vga}_sel_{name}{unit}"] = int(name == state)
     return levels
+
+
+# stability benches
+WEIGHTS = (3, 2, 1, 0, -1, -2, -3)
+STABILITY = {
+    "vga": {
+        "bench": "vga_tb_stability",
+        "cells": ("vga_unit", "vga"),
+        "ports": ("inp", "inn", "outp", "outn"),
+        "pairs": {"input": ("inp", "inn"), "output": ("outp", "outn")},
+        "states": tuple(f"weight{weight}" for weight in WEIGHTS),
+        "common_mode": "input",
+        "branches": unit_cell.STABILITY["vga_unit"]["branches"],
+    },
+}
 
 
 def input_ratio(ratio_db, quadrature_error_deg):
