@@ -14,6 +14,7 @@ DECK = FOLDER / "benches" / "vga_unit_tb_stability.spice"
 CELL = FOLDER / "netlists" / "vga_unit.spice"
 UNIT = stability.describe("vga_unit")
 VGA = stability.describe("vga")
+DECODER = stability.describe("decoder")
 COMMON_FIGURES = [f"input_{figure}" for figure in stability.COMMON_FIGURES.values()]
 FREQUENCY = numpy.array([1e9, 1e10, 1e11])
 
@@ -188,6 +189,46 @@ def test_vga_bench_sets_the_thermometer_code(tmp_path, sizes):
         for port, select in (("outp", "pos"), ("outn", "neg"), ("inp", "dump")):
             expected = sum(100e-6 * (on if unit == select else off) for unit in states)
             assert table[port][0].real == pytest.approx(expected, rel=1e-3), (state, port)
+
+
+def test_decoder_bench_reads_passive_ports(tmp_path):
+    cell = CASES / "stability_decoder_passive.spice"
+    deck = FOLDER / "benches" / "decoder_tb_stability.spice"
+    stability.simulate(deck, bench.header("typical", kit.SHIFTER), cell, tmp_path, DECODER)
+    results = stability.judge(tmp_path, DECODER)
+    assert list(results) == ["least_conductance_us"]
+    _, matrices = stability.admittances(tmp_path, 1, DECODER)
+    for state in DECODER["states"]:
+        for index, port in enumerate(DECODER["ports"]):
+            conductance = matrices[state][:, index, index].real
+            assert conductance == pytest.approx(numpy.full_like(conductance, 1 / (1000 + 100 * index)), rel=0.01), port
+    value, name, _, _ = results["least_conductance_us"]
+    assert (value, name) == (pytest.approx(1 / 3100, rel=0.01), "q_sel_dump3")
+
+
+def test_stability_codes_set_every_input_and_select_both_ways():
+    for bit in range(4):
+        assert {code >> bit & 1 for code in vga.STABILITY_CODES} == {0, 1}, f"code{bit}"
+    for line in vga.select_lines():
+        assert {vga.selects(code)[line] for code in vga.STABILITY_CODES} == {0, 1}, line
+    assert DECODER["states"] == tuple(f"code{code}" for code in vga.STABILITY_CODES)
+
+
+def test_decoder_needs_no_second_scale_but_its_first(tmp_path):
+    matrix = numpy.diag(numpy.linspace(10e-6, 20e-6, len(DECODER["ports"]))).astype(complex)
+    matrix[5, 5] = -1e-12
+    write_runs(tmp_path, matrix, description=DECODER)
+    value, name, _, _ = stability.judge(tmp_path, DECODER)["least_conductance_us"]
+    assert (value, name) == (pytest.approx(-1e-12), DECODER["ports"][5])
+    (tmp_path / "stability_code8_1_i_sel_neg2.data").unlink()
+    with pytest.raises(stability.StabilityError, match="stability_code8_1_i_sel_neg2.data: cannot read"):
+        stability.judge(tmp_path, DECODER)
+
+
+def test_unknown_branch_scale_fails(monkeypatch):
+    monkeypatch.setitem(vga.STABILITY["decoder"], "scales", (3,))
+    with pytest.raises(stability.StabilityError, match="asks for branch scales"):
+        stability.describe("decoder")
 
 
 def test_gathered_netlists_keep_their_order_and_need_every_file(tmp_path):

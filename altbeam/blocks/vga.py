@@ -91,6 +91,8 @@ def selects(code, q_sign=Q_SIGN):
 
 # stability benches
 WEIGHTS = (3, 2, 1, 0, -1, -2, -3)
+# Each of these codes sets every code bit and every select line high at one code and low at another.
+STABILITY_CODES = (0, 3, 8, 12)
 STABILITY = {
     "vga": {
         "bench": "vga_tb_stability",
@@ -100,6 +102,12 @@ STABILITY = {
         "states": tuple(f"weight{weight}" for weight in WEIGHTS),
         "common_mode": "input",
         "branches": unit_cell.STABILITY["vga_unit"]["branches"],
+    },
+    "decoder": {
+        "bench": "decoder_tb_stability",
+        "ports": (*(f"code{bit}" for bit in range(4)), *select_lines()),
+        "states": tuple(f"code{code}" for code in STABILITY_CODES),
+        "scales": (1,),
     },
 }
 
