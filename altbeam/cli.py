@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction, states
+from .checks import headroom, prediction, states, terminals
 from .runner import Runner, SizingError
 
 
@@ -23,8 +23,15 @@ def states_post(cell, text, source, corner, cells, folder):
     return states.lines(text, sizes, corner, source)
 
 
+def terminals_post(cell, text, source, corner, cells, folder):
+    deck = Path(folder) / "benches" / f"{Path(source).stem}.spice"
+    return terminals.lines(cell, terminals.read(deck, "bench"), terminals.read(cells[cell], "netlist"),
+                           Path(source).parent, str(deck), str(cells[cell]))
+
+
 # plain-run post scripts
-POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post}
+POST = {"vga_unit_tb_states": headroom_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post,
+        "decoder_tb_logic": terminals_post}
 
 
 def size(arguments):
@@ -140,6 +147,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (blocks.BlockError, design.DesignError, headroom.HeadroomError, kit.KitError,
-            prediction.PredictionError, states.StatesError, spice.SpiceError, spiral.SpiralError, SizingError) as error:
+            prediction.PredictionError, states.StatesError, spice.SpiceError, spiral.SpiralError, SizingError,
+            terminals.TerminalError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

@@ -111,6 +111,9 @@ STABILITY = {
     },
 }
 
+# logic bench data files by state
+TERMINALS = {"decoder": {f"code {code}": f"logic_code{code}.data" for code in CODES}}
+
 
 def input_ratio(ratio_db, quadrature_error_deg):
     """The Q VGA's input over the I VGA's from the QAF's I/Q ratio and quadrature error as its bench
