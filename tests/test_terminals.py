@@ -76,6 +76,7 @@ def test_bench_without_one_instance_fails(bench, message):
     (CELL.replace("XM", "* XM").replace("sg13_hv_", ""), "cell holds no sg13_lv device"),
     (CELL.replace(".ends pair", ""), "unreadable subcircuit line"),
     (CELL.replace("XP1 a b y vss pair", "XP1 a b y pair"), "xdut.xp1 has 3 nodes for the 4 ports of pair"),
+    (CELL.replace("XM3 y", "M3 y"), "an sg13_lv device outside a subcircuit instance"),
 ])
 def test_unreadable_cell_fails(cell, message):
     name, nodes = terminals.instance(BENCH, "cell")

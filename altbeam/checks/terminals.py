@@ -54,6 +54,8 @@ def subcircuits(text, source="netlist"):
             if len(names) < 2:
                 raise TerminalError(f"{source}: instance without a subcircuit name: {line!r}")
             current[1].append((names[0], names[1:-1], names[-1]))
+        elif any(word.lower() in DEVICES for word in words):
+            raise TerminalError(f"{source}: an sg13_lv device outside a subcircuit instance: {line!r}")
     if current is not None:
         raise TerminalError(f"{source}: a subcircuit has no .ends")
     return found
