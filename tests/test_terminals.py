@@ -99,7 +99,7 @@ def test_decoder_run_reads_its_logic_supply(tmp_path):
 
 def test_command_without_a_run_folder_fails(tmp_path):
     environment = {"PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "altbeam.checks.terminals", "--cell", "decoder", "--deck", str(DECK)],
-                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    command = [sys.executable, "-m", "altbeam.checks.terminals", "--cell", "decoder", "--deck", str(DECK)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr

@@ -173,7 +173,8 @@ def main(argv=None):
                                      description="largest voltage across two terminals of a cell's sg13_lv devices")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--deck", required=True, help="the netlisted bench that instantiates the cell once")
-    parser.add_argument("folder", nargs="?", help="the run folder with the bench's data files; $SIGNOFF_DIR unless given")
+    parser.add_argument("folder", nargs="?",
+                        help="the run folder with the bench's data files; $SIGNOFF_DIR unless given")
     parser.add_argument("--netlist", help="the netlist that holds the cell; $SIGNOFF_NETLIST unless given")
     arguments = parser.parse_args(argv)
     try:
