@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction, recorded, states, unit_states
+from .checks import headroom, prediction, recorded, states, terminals, unit_states
 from .runner import Runner, SizingError
 
 
@@ -24,8 +24,16 @@ def states_post(cell, text, source, corner, cells, folder):
     return states.lines(text, sizes, corner, source)
 
 
+def terminals_post(cell, text, source, corner, cells, folder):
+    deck = Path(folder) / "benches" / f"{Path(source).stem}.spice"
+    netlist = Path(folder) / "netlists" / f"{cell}.spice"
+    return terminals.lines(cell, terminals.read(deck, "bench"), terminals.read(netlist, "netlist"),
+                           Path(source).parent, str(deck), str(netlist))
+
+
 # plain-run post scripts
-POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post}
+POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post,
+        "decoder_tb_logic": terminals_post}
 
 
 def size(arguments):
@@ -142,6 +150,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (blocks.BlockError, design.DesignError, headroom.HeadroomError, kit.KitError,
             prediction.PredictionError, recorded.RecordedError, states.StatesError, spice.SpiceError,
-            spiral.SpiralError, SizingError) as error:
+            spiral.SpiralError, SizingError, terminals.TerminalError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ import math
 from .. import kit
 from ..checks import metrics
 from ..design import DesignError, section
+from . import unit_cell
 
 SECTION = "vga"
 CELLS = ["vga", "decoder"]
@@ -86,6 +87,32 @@ def selects(code, q_sign=Q_SIGN):
             for name in STATES:
                 levels[f"{vga}_sel_{name}{unit}"] = int(name == state)
     return levels
+
+
+# stability benches
+WEIGHTS = (3, 2, 1, 0, -1, -2, -3)
+# Each of these codes sets every code bit and every select line high at one code and low at another.
+STABILITY_CODES = (0, 3, 8, 12)
+STABILITY = {
+    "vga": {
+        "bench": "vga_tb_stability",
+        "cells": ("vga_unit", "vga"),
+        "ports": ("inp", "inn", "outp", "outn"),
+        "pairs": {"input": ("inp", "inn"), "output": ("outp", "outn")},
+        "states": tuple(f"weight{weight}" for weight in WEIGHTS),
+        "common_mode": "input",
+        "branches": unit_cell.STABILITY["vga_unit"]["branches"],
+    },
+    "decoder": {
+        "bench": "decoder_tb_stability",
+        "ports": (*(f"code{bit}" for bit in range(4)), *select_lines()),
+        "states": tuple(f"code{code}" for code in STABILITY_CODES),
+        "scales": (1,),
+    },
+}
+
+# logic bench data files by state
+TERMINALS = {"decoder": {f"code {code}": f"logic_code{code}.data" for code in CODES}}
 
 
 def input_ratio(ratio_db, quadrature_error_deg):
