@@ -1,0 +1,38 @@
+import re
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+
+CONFIG = ROOT / "signoff" / "phase_shifter.toml"
+CORNERS = ("typical", "slow_hot", "fast_cold")
+
+
+def row(name):
+    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == name]
+    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named {name}"
+    return rows[0]
+
+
+def figure(command, name):
+    run = subprocess.run([sys.executable, "-m", *command], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, f"{' '.join(command)} failed:\n{run.stderr[-2000:]}"
+    found = re.findall(rf"(?:^| ){name} = (\S+)$", run.stdout, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times in:\n{run.stdout[-2000:]}"
+    return float(found[0])
+
+
+# The decoder is no listed cell until it is drawn, so signoff cannot run these rows yet; the plain runs stand in.
+@pytest.mark.parametrize("corner", CORNERS)
+def test_decoder_stability_row(corner):
+    value = figure(["altbeam.checks.stability", "--cell", "decoder", "--corner", corner], "least_conductance_us")
+    assert value >= row("decoder_stability")["min"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_decoder_terminal_voltage_row(corner):
+    value = figure(["altbeam", "bench", "decoder_tb_logic", "--corner", corner], "terminal_largest_v")
+    assert value <= row("decoder_terminal_voltage")["max"]

@@ -58,7 +58,8 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 |---|---|
 | `python3 -m altbeam size designs/NAME.toml` | sizes the blocks in order and writes `build/NAME/` up to the netlists |
 | `python3 -m altbeam bench BENCH --corner CORNER` | runs a netlisted bench as a plain ngspice deck with the corner's models and the extracted netlists that signoff judges, or the schematic ones with `--schematic`, and runs the bench's post script on its log |
-| `python3 -m altbeam.checks.stability --cell vga_unit --corner CORNER` | runs `vga_unit_tb_stability` with a branch inductance in series with every cap_cmim and prints the least conductance of the cell's ports and modes |
+| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability`, `vga_tb_stability` or `decoder_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any, and prints the least conductance of the cell's ports and modes |
+| `python3 -m altbeam.checks.terminals --cell decoder --deck build/NAME/benches/decoder_tb_logic.spice FOLDER --netlist NETLIST` | prints the largest voltage across two terminals of any sg13_lv device of the cell from the data files that `decoder_tb_logic` wrote in FOLDER |
 | `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log |
 | `python3 -m altbeam.checks.unit_states --cell vga_unit --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the unit bench's post script, which prints the headroom figures and the bench's gm and output admittance over the sizing's record at the corner |
 | `python3 -m altbeam.checks.metrics LOG` | prints the states figures of the specification's definitions from the per-state lines of a states bench |
@@ -68,7 +69,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 spirals, which Magic cannot, through `make extracted` |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
 
-`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction and states checks run as the post scripts of their benches.
+`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction, states and terminals checks run as the post scripts of their benches. The vga and the decoder are not drawn yet, so the benches include their schematic netlists around the extracted QAF and units.
 
 ## Sign-off
 
@@ -80,7 +81,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 |---|---|
 | `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction and the wiring table |
 | `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF and VGA with its decoder, and the sizing order |
-| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability and prediction, each taking the cell or bench it judges |
+| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals and prediction, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
 | `altbeam/spice.py` | SPICE text helpers and the ngspice runner |
 | `altbeam/layout/` | the layout scripts |

@@ -27,6 +27,18 @@ Neither cell is drawn yet. The states bench therefore includes their schematic n
 
 With ideal units and an ideal QAF the weight set alone leaves 2.874 degrees of RMS phase error and 0.400 dB of RMS gain error over the 16 codes (`tests/test_metrics.py`). The errors are 0, −4.07, 0 and +4.07 degrees in every quadrant, from atan(1/3) against 22.5 degrees.
 
+## Stability
+
+`vga_tb_stability` holds the vga at the bias of the unit's stability bench, with the outputs at VCC and the inputs at the replica base bias. Each unit's three selects and its tail gate come from ideal sources through the driver resistance `stability.driver_ohm`. The parameter `weight` sets the selects by the thermometer code, and the control script steps the seven weights from 3 to −3 at both branch scales and drives inp, inn, outp and outn one at a time from 1 to 300 GHz at 40 points a decade. `python3 -m altbeam.checks.stability --cell vga` judges it as the unit's bench is judged ("vga_unit", section "Stability"). The check puts the vga's schematic netlist after the extracted units, which signoff supplies, and inserts the branch inductances into the units. These figures come from `signoff run signoff/phase_shifter.toml --only spec -v`, in uS.
+
+| corner | least conductance | with twice the branch inductance | input common mode | input common mode, twice the branch inductance |
+|---|---|---|---|---|
+| typical | 0.261 | 0.261 | −2218 | −2245 |
+| slow_hot | 0.298 | 0.298 | −1992 | −2018 |
+| fast_cold | 0.234 | 0.234 | −2302 | −2328 |
+
+The least values lie at 1 GHz in output differential mode. The input common mode is three units' worth of the unit's figure, at 30 to 42 GHz. It has no row of its own, because the rows `unit_input_common_mode` and `qaf_input_common_mode` already stand pending for it ("Design review table", row L6).
+
 ## Decoder
 
 `decoder` turns the 4-bit phase code into the 18 select lines of the I and Q VGAs at VDD logic levels. It is static CMOS of sg13_lv_nmos and sg13_lv_pmos transistors, drawn as three gates of its own, `decoder_inverter`, `decoder_nand` and `decoder_nor`, the last two with two inputs. No kit standard cell is used. Every nmos has the width `vga.decoder.nmos_width_um`, every pmos the width `vga.decoder.pmos_width_um`, and all of them the length `vga.decoder.length_um` of the design file. The cell holds 53 gates (9 inverters, 38 NAND and 6 NOR gates) with 194 transistors.
@@ -89,6 +101,19 @@ The decoder draws only leakage from VDD. These are the largest supply currents o
 | typical | 3.14 nA |
 | slow_hot | 2.60 nA |
 | fast_cold | 5.34 nA |
+
+
+### Stability and terminal voltage
+
+`decoder_tb_stability` runs the decoder on the corner's `vdd_logic`, with each code bit fed from an ideal source through `stability.driver_ohm`. Each code bit and select line has an AC source between the pin and a feed node that a 1 uF capacitor holds at AC ground, so the operating point is the decoder's own. The select lines carry no other load until the select drivers exist. The codes 0, 3, 8 and 12 drive every code bit and every select line high at one code and low at another, and the bench drives the 22 pins one at a time from 1 to 300 GHz. The decoder has no cap_cmim, so there is one branch scale. `decoder_tb_logic` writes every node voltage at each of the 16 codes, and `python3 -m altbeam.checks.terminals` prints the largest voltage across two terminals of any sg13_lv device, against the 1.32 V that sg13_lv may see. These figures come from the same signoff run.
+
+| corner | vdd_logic | least conductance | largest terminal voltage |
+|---|---|---|---|
+| typical | 1.2 V | 0.113 uS | 1.19999998 V |
+| slow_hot | 1.08 V | 0.146 uS | 1.08 V |
+| fast_cold | 1.32 V | 0.087 uS | 1.31999997 V |
+
+Every gate swings rail to rail, so the terminal figure is the logic supply. At fast_cold it meets the limit of the row `decoder_terminal_voltage` with 30 nV to spare. The row judges DC levels only, so an overshoot of VDD or of a code input at fast_cold would pass it.
 
 ## States bench
 
