@@ -105,7 +105,7 @@ The decoder draws only leakage from VDD. These are the largest supply currents o
 
 ### Stability and terminal voltage
 
-`decoder_tb_stability` runs the decoder on the corner's `vdd_logic`, with each code bit fed from an ideal source through `stability.driver_ohm`. Each code bit and select line has an AC source between the pin and a feed node that a 1 uF capacitor holds at AC ground, so the operating point is the decoder's own. The select lines carry no other load until the select drivers exist. The codes 0, 3, 8 and 12 drive every code bit and every select line high at one code and low at another, and the bench drives the 22 pins one at a time from 1 to 300 GHz. The decoder has no cap_cmim, so there is one branch scale. `decoder_tb_logic` writes every node voltage at each of the 16 codes, and `python3 -m altbeam.checks.terminals` prints the largest voltage across two terminals of any sg13_lv device, against the 1.32 V that sg13_lv may see. These figures come from the same signoff run.
+`decoder_tb_stability` runs the decoder on the corner's `vdd_logic`, with each code bit fed from an ideal source through `stability.driver_ohm`. Each code bit and select line has an AC source between the pin and a feed node that a 1 uF capacitor holds at AC ground, so the operating point is the decoder's own. The select lines carry no other load until the select drivers exist. The codes 0, 3, 8 and 12 drive every code bit and every select line high at one code and low at another, and the bench drives the 22 pins one at a time from 1 to 300 GHz. The decoder has no cap_cmim, so there is one branch scale. `decoder_tb_logic` writes every node voltage at each of the 16 codes, and `python3 -m altbeam.checks.terminals` prints the largest voltage across two terminals of any sg13_lv device, against the 1.32 V that sg13_lv may see. The decoder is not drawn, so it is no listed cell, and signoff has no cell to run these two benches around. `tests/test_decoder_rows.py` makes the plain runs `python3 -m altbeam.checks.stability --cell decoder --corner CORNER` and `python3 -m altbeam bench decoder_tb_logic --corner CORNER` at the three corners and holds them to the rows, which stand on the pending list. These figures come from those runs.
 
 | corner | vdd_logic | least conductance | largest terminal voltage |
 |---|---|---|---|
