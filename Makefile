@@ -20,7 +20,8 @@ BENCHES := $(addprefix $(FOLDER)/benches/,vga_unit_tb_states.spice vga_unit_tb_s
 
 export PDK := ihp-sg13g2
 
-.PHONY: all requirements test-requirements size netlists layouts extracted benches typical test lock signoff clean
+.PHONY: all requirements test-requirements size netlists layouts extracted benches typical copies input-rows test lock \
+	signoff clean
 
 all: size layouts extracted benches typical
 
@@ -73,6 +74,16 @@ $(FOLDER)/benches/%.spice: xschem/tb/%.sch xschem/tb/%.ctl xschem/xschemrc $(wil
 typical: $(BENCHES) $(EXTRACTED) $(PARAMS)
 	$(PYTHON) -m altbeam bench vga_unit_tb_states --design $(NAME) --corner typical
 	$(PYTHON) -m altbeam bench qaf_tb_ac --design $(NAME) --corner typical
+
+# one instance against 16 copies, run outside CI (finding R11)
+copies: $(BENCHES) $(EXTRACTED) $(PARAMS)
+	$(PYTHON) -m altbeam bench vga_tb_states --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam.checks.copies --design $(NAME) --corner typical
+
+# the states bench with an inductor in each QAF input row and without, run outside CI (review Q3)
+ROW_PH ?= 60
+input-rows: $(BENCHES) $(EXTRACTED) $(PARAMS)
+	$(PYTHON) -m altbeam.checks.input_rows --design $(NAME) --corner typical --inductance-ph $(ROW_PH) --inductance-ph 0
 
 test: size layouts extracted benches | test-requirements
 	$(PYTHON) -m pytest -q tests
