@@ -69,7 +69,7 @@ Plan review
      - Sixteen copies in one deck make every state a separate chip under mismatch.
      - high
      - One instance per run, with the code stepped by alterparam and reset. The unit bench already steps its three states this way.
-     - The stepped against 16-copy comparison comes with the states bench.
+     - ``make copies`` runs ``vga_tb_states`` stepped and as 16 copies in one deck at typical without mismatch. At commit 24c8c11 every state agreed to the last printed digit, 0 degrees and 0 dB apart against the 0.01 degree and 0.01 dB of ``altbeam.checks.copies`` ("VGAs and decoder", section "One instance against 16 copies").
    * - R12
      - The implied sign-off runs do not fit 60 minutes on 2 cores.
      - medium
@@ -217,7 +217,7 @@ The QAF work added these cases.
      - Route inductance is not extracted. A scratch study with Grover's bar formula on the drawn QAF found 57 to 66 pH in the input row that feeds each half from the point where inp and inn split. In series in the nodal model they move the I/Q ratio by about −2.6 dB and the quadrature by −4.1 to −4.9 degrees, more than the gain trim's reach.
      - high
      - Not fixed. A floorplan that splits the inputs at the devices, or a solve that takes the estimated feed inductance, is needed before the QAF is fit for silicon.
-     - The Limits section of "Quadrature all-pass filter", and ``unbuilt:check:qaf_route_inductance`` on the pending list.
+     - The Limits section of "Quadrature all-pass filter", and ``unbuilt:check:qaf_route_inductance`` on the pending list. ``make input-rows`` puts 60 pH in each input row of the extracted QAF under the states bench, which then reads 6.78 degrees and 1.006 dB of RMS error and −2.36 dB of I/Q ratio at typical ("VGAs and decoder", section "Input row inductance").
 
 VGAs and decoder
 ----------------

@@ -9,7 +9,7 @@ from conftest import planted
 
 CORNERS = ("typical", "slow_hot", "fast_cold")
 LINES = vga.select_lines()
-# level limits as parts of VDD
+# level limits over VDD
 HIGH = 0.9
 LOW = 0.1
 RUN = "decoder_codes"
@@ -110,7 +110,7 @@ def test_ideal_levels_pass():
     assert judge(ideal_log(1.2), 1.2) == []
 
 
-# code 0 turns every I unit positive and dumps every Q unit
+# thresholds at code 0
 @pytest.mark.parametrize("line, factor, fails", [
     ("i_sel_pos1", HIGH * (1 - 1e-6), True),
     ("i_sel_pos1", HIGH * (1 + 1e-6), False),
@@ -145,6 +145,6 @@ def test_empty_log_names_every_line():
 def test_swapped_outputs_are_caught_at_typical(tmp_path, sizes):
     cell = planted(tmp_path, "decoder_outputs_swapped.patch", sizes, "decoder")
     log, _ = run("typical", cell, tmp_path / "run")
-    # units 2 and 3 differ only where the I weight is 2
+    # weight 2 codes only
     wrong = {(code, f"i_sel_{state}{unit}") for code in (2, 14) for state in ("pos", "dump") for unit in (2, 3)}
     assert places(judge(log, logic_supply("typical"))) == wrong

@@ -11,7 +11,7 @@ from altbeam.blocks import vga
 from altbeam.checks import metrics
 from conftest import CASES, ROOT
 
-# I and Q parts of each code, the first quadrant rotated by 90 degrees per quadrant
+# parts of every code
 TABLE = [(3, 0), (3, 1), (2, 2), (1, 3),
          (0, 3), (-1, 3), (-2, 2), (-3, 1),
          (-3, 0), (-3, -1), (-2, -2), (-1, -3),
@@ -69,7 +69,7 @@ def test_largest_power_in_both_orders(powers):
 
 @pytest.mark.parametrize("turn", [3.5, -3.5])
 def test_quadrature_error_reads_the_whole_rotation(turn):
-    # Q lagging I by 86.5 degrees reads +3.5
+    # 86.5 degrees reads +3.5
     gains = vga.vectors(q_over_i=-1j * turned(turn))
     assert metrics.quadrature_error_deg(gains) == pytest.approx(turn)
     assert metrics.phase_errors(gains)[2] == pytest.approx(turn / 2)

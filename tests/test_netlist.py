@@ -112,7 +112,7 @@ def test_decoder_is_built_of_its_own_gates(sizes):
     gates = {name for name in table if name != "decoder"}
     assert gates == {"decoder_inverter", "decoder_nand", "decoder_nor", "decoder_sign"}
     for name in gates - {"decoder_sign"}:
-        # every port but the output and the supplies is a gate input
+        # at most three inputs
         assert len(table[name][0]) - 3 <= 3, name
     for name, (_, elements) in table.items():
         for words in elements:

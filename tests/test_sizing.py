@@ -226,7 +226,7 @@ def test_each_corner_records_its_output_admittance(sizes):
         assert names.count(f"unit_{unit_cell.ac_key(corner)}") == 1
         assert ac["gm_s"] > 0
         assert ac["output"]["conductance_s"] > 0
-        # the output capacitance per collector is half of what the output shows
+        # two collectors per output
         assert ac["output"]["capacitance_f"] == pytest.approx(2 * ac["output_capacitance_f"], rel=1e-5)
 
 

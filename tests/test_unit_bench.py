@@ -106,7 +106,7 @@ def extracted_copy(folder, patch):
                           env=os.environ | {"KLAYOUT_PATH": str(KIT_KLAYOUT)}, capture_output=True, text=True)
     assert draw.returncode == 0, draw.stderr
 
-    # signoff's extraction with the project's cell entry
+    # signoff's extraction of the cell
     cell = next(cell for cell in tomllib.loads(CONFIG.read_text())["cell"] if cell["name"] == "vga_unit")
     (folder / "signoff.toml").write_text(
         f'include = "{ROOT / "signoff" / "phase_shifter.limits.toml"}"\nname = "planted"\n\n[[cell]]\n'

@@ -22,6 +22,7 @@ def phase_limit():
 def planted_project(folder, patch):
     """A copy of the tracked project and its k24 build with a fault patch of tests/faults applied and
     rebuilt. Copies keep their times, so make remakes only what the patch touches."""
+    # tracked files and the build
     tracked = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
     for name in filter(None, tracked.decode().split("\0")):
         target = folder / name
@@ -29,7 +30,11 @@ def planted_project(folder, patch):
         shutil.copy2(ROOT / name, target)
     shutil.copytree(FOLDER, folder / "build" / FOLDER.name, symlinks=True,
                     ignore=shutil.ignore_patterns("runs.partial", "vga_tb_states_*", "qaf_tb_*_*"))
+
+    # planted fault
     subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(ROOT / "tests" / "faults" / patch)], check=True)
+
+    # rebuild what it touches
     build = subprocess.run(["make", "extracted", "benches"], cwd=folder, capture_output=True, text=True)
     assert build.returncode == 0, f"make failed on the planted copy:\n{build.stdout[-2000:]}\n{build.stderr[-2000:]}"
     return folder

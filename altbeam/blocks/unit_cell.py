@@ -53,7 +53,7 @@ HEADROOM = {"vga_unit": {"pos": "positive", "neg": "negative", "dump": "dump"}}
 # corners of the AC runs
 AC_CORNERS = ("typical", "slow_hot", "fast_cold")
 
-# states bench figures held to the AC runs, each with the name of its ratio
+# recorded figures and their ratios
 RECORDED = {"vga_unit": {"gm_pos_ms": "gm_over_recorded",
                          "output_conductance_us": "output_conductance_over_recorded",
                          "output_capacitance_ff": "output_capacitance_over_recorded"}}
@@ -311,7 +311,7 @@ def size(design, runner, sizes):
         "output_stopper": sized_resistors["output_stopper"],
     }
 
-    # AC runs of the cell
+    # corner AC runs
     for corner in AC_CORNERS:
         section[ac_key(corner)] = ac_run(runner, section, supply, design["stability"], frequency, corners[corner],
                                          factors[corner])

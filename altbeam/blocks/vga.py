@@ -8,14 +8,14 @@ from . import unit_cell
 
 SECTION = "vga"
 CELLS = ["vga", "decoder"]
-# not drawn yet, so every bench takes their schematic netlists
+# no layouts yet
 DRAWN = []
 LIMITS = kit.SHIFTER
 CODES = range(16)
 UNITS = (1, 2, 3)
 STATES = ("pos", "neg", "dump")
 
-# in-phase and quadrature parts of the first four codes
+# first quadrant parts
 QUADRANT = ((3, 0), (3, 1), (2, 2), (1, 3))
 # Q lags I by 90 degrees in the QAF, so the Q VGA takes the negative of the quadrature part
 # for the phase to rise with the code.
@@ -91,7 +91,7 @@ def selects(code, q_sign=Q_SIGN):
 
 # stability benches
 WEIGHTS = (3, 2, 1, 0, -1, -2, -3)
-# Each of these codes sets every code bit and every select line high at one code and low at another.
+# codes that toggle every pin
 STABILITY_CODES = (0, 3, 8, 12)
 STABILITY = {
     "vga": {
@@ -111,7 +111,7 @@ STABILITY = {
     },
 }
 
-# logic bench data files by state
+# logic bench data files
 TERMINALS = {"decoder": {f"code {code}": f"logic_code{code}.data" for code in CODES}}
 
 

@@ -14,13 +14,13 @@ COPY = "states_copy"
 PHASE_LIMIT_DEG = 0.01
 GAIN_LIMIT_DB = 0.01
 
-# xschem's markers around the code block
+# xschem code block markers
 BEGIN = "**** begin user architecture code"
 END = "**** end user architecture code"
 LOAD = re.compile(r"^\s*load_inductance_ph\s*=\s*(.*?)\s*$")
 ASSIGNMENTS = re.compile(r"(?:\s*\w+\s*=\s*\S+)*\s*")
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
-# settings that the copies' control reads
+# settings for the copies
 CONTROL_PARAMETERS = ("frequency", "supply", "logic_supply")
 
 # The readings mirror xschem/tb/vga_tb_states.ctl, with every node and source inside copy k.

@@ -12,7 +12,7 @@ CELL = "qaf"
 STATES = "vga_tb_states"
 SUBSTRATE = "vss"
 HALVES = {"I": qaf.OUTPUTS[:2], "Q": qaf.OUTPUTS[2:]}
-# nets that a half's search does not cross
+# nets a search stops at
 STOPS = (*qaf.INPUTS, SUBSTRATE)
 REPORTED = ("phase_rms_deg", "gain_rms_db", "quadrature_error_deg", "iq_ratio_db")
 
@@ -86,7 +86,7 @@ def halves(text, source="netlist"):
         if not any(net in qaf.INPUTS for net in nets):
             continue
 
-        # outputs reached around the inputs and the substrate
+        # outputs reached past the inputs
         seen = {number}
         frontier = [net for net in nets if net not in STOPS]
         visited = set()

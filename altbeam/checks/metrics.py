@@ -12,12 +12,12 @@ STATES = 16
 STEP_DEG = 360 / STATES
 # a quarter LSB
 DISTINCT_DEG = STEP_DEG / 4
-# pure I and pure Q codes
+# pure I and Q codes
 IN_PHASE = (0, 8)
 QUADRATURE = (4, 12)
 
 QUANTITIES = ("gain_real", "gain_imag", "zin_real", "zin_imag", "power_mw")
-# printed beside them, read and checked here but judged elsewhere
+# read but judged elsewhere
 SUPPLIES = ("vcc_ma", "vdd_ma", "vce_largest_v", "vce_least_v")
 READING = re.compile(r"^\s*state(\d+)_(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(spice.NUMBER)
@@ -129,7 +129,7 @@ def figures(states):
     }
 
 
-# figures that the sizing predicts from the weight set
+# figures the sizing predicts
 PREDICTED = {
     "phase_rms_deg": phase_rms_deg,
     "gain_rms_db": gain_rms_db,

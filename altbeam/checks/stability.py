@@ -252,7 +252,7 @@ def main(argv=None):
                 raise StabilityError(f"SIGNOFF_DIR is set but {' and '.join(missing)} is not")
             header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
             work = Path(os.environ["SIGNOFF_DIR"])
-            # signoff supplies the drawn cells; the bench takes the schematic of a cell not drawn yet
+            # schematics of undrawn cells
             undrawn = [folder / "netlists" / f"{cell}.spice" for cell in description["cells"]
                        if cell not in blocks.drawn()]
             netlist = gather([Path(os.environ["SIGNOFF_NETLIST"]), *undrawn], work)

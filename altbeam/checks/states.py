@@ -9,7 +9,7 @@ from . import metrics, prediction, signoff_input
 
 VCE = re.compile(r"^\s*state(\d+)_(vce_largest_v|vce_least_v)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(spice.NUMBER)
-# figures whose prediction must agree within a factor
+# figures held to the prediction
 COMPARED = ("phase_rms_deg", "gain_rms_db")
 AGREEMENT = 2.0
 
@@ -20,6 +20,7 @@ class StatesError(Exception):
 
 def headroom(text, source="bench log"):
     """The largest and least npn13G2 Vce over the 16 states, from each state's extremes."""
+    # extremes of each state
     found = {}
     for line in text.splitlines():
         match = VCE.match(line)
@@ -29,6 +30,8 @@ def headroom(text, source="bench log"):
         if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
             raise StatesError(f"{source}, state {number}: unreadable value {value!r} for {name}")
         found.setdefault(name, {})[int(number)] = float(value)
+
+    # every state present
     for name in ("vce_largest_v", "vce_least_v"):
         missing = [state for state in range(metrics.STATES) if state not in found.get(name, {})]
         if missing:
@@ -66,8 +69,12 @@ def lines(text, sizes, corner, source="bench log", sizes_source="sizes file"):
     except metrics.MetricsError as error:
         raise StatesError(str(error)) from None
     tool = predicted(sizes, corner, sizes_source)
+
+    # figures and headroom
     report = metrics.lines(figures)
     report += [f"{name} = {value:.6g}" for name, value in headroom(text, source).items()]
+
+    # prediction beside them
     report += [f"predicted_{name} = {value:.6g}" for name, value in tool.items()]
     report.append(f"prediction_ratio_worst = {disagreement(figures, tool):.6g}")
     return report

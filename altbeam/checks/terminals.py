@@ -151,8 +151,11 @@ def lines(cell, deck_text, netlist_text, folder, deck_source="bench", netlist_so
         files = blocks.description("TERMINALS", cell)
     except blocks.BlockError as error:
         raise TerminalError(str(error)) from None
+    # devices under the instance
     name, nodes = instance(deck_text, cell, deck_source)
     found = devices(subcircuits(netlist_text, netlist_source), cell, name, nodes)
+
+    # node voltages per state
     states = {}
     for state, file in files.items():
         path = Path(folder) / file

@@ -67,6 +67,9 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
 | `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes |
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 spirals, which Magic cannot, through `make extracted` |
+| `make copies` | runs the states bench at typical and the same circuit as 16 copies in one deck, and fails where a state's phase or gain differs by more than 0.01 degree or 0.01 dB. It runs outside CI and takes about 18 minutes |
+| `make input-rows` | runs the states bench at typical on a copy of the extracted QAF with `ROW_PH` (60 unless given) in series in each input row and again with 0 pH, and prints the figures of both. It runs outside CI and takes about 6 minutes |
+| `python3 -m altbeam.checks.copies --stepped LOG --copies LOG` | compares a stepped log with a log of the 16 copies without running either |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
 
 `python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction, states and terminals checks run as the post scripts of their benches. The vga and the decoder are not drawn yet, so the benches include their schematic netlists around the extracted QAF and units.

@@ -129,7 +129,7 @@ The bench first measures the capacitance of the output node. A probe current dri
 
 ## Results
 
-These figures come from `signoff run signoff/phase_shifter.toml --only spec -v` on the extracted QAF and units of k24. The plain runs of `python3 -m altbeam bench vga_tb_states --corner CORNER` give the same values. The QAF's input rows carry about 60 pH each that no extraction sees ("Design review table", row Q3), and these figures leave them out. The section "Route inductance" gives the same bench with them.
+These figures come from `signoff run signoff/phase_shifter.toml --only spec -v` on the extracted QAF and units of k24. The plain runs of `python3 -m altbeam bench vga_tb_states --corner CORNER` give the same values. The QAF's input rows carry about 60 pH each that no extraction sees ("Design review table", row Q3), and these figures leave them out. The section "Input row inductance" gives the same bench with them.
 
 | figure | typical | slow_hot | fast_cold | row | least margin |
 |---|---|---|---|---|---|
@@ -170,3 +170,29 @@ Two planted faults, patches in `tests/faults/` that `tests/test_vga_faults.py` a
 | `q_weight1_unit_doubled` | tail leg and six cascodes of unit 1 of the Q VGA doubled in its extracted netlist, not its input pair | 4.33, 4.95, 4.60 | at no corner |
 
 The weight-1 fault is a listed miss. The design review expected 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's transconductance by only about 1.4 times, and the weight set with unit 1 of the Q VGA at 1.4 gives 4.2 degrees and −1.09 dB of I/Q ratio, close to the bench's 4.33 degrees and −1.14 dB at typical. Its gain error of 0.51 dB stays under its row as well.
+
+## Input row inductance
+
+The rows that feed each half of the QAF from the point where inp and inn split carry inductance that no extraction sees ("Design review table", row Q3). `make input-rows` runs the states bench at typical on a copy of the extracted QAF with an ideal inductor of `ROW_PH` (60 pH unless given) in series in each of the four input rows, and again with 0 pH. The copy assigns each device on inp and inn to the half whose outputs it reaches, and leaves Magic's wiring capacitors on the input nets. Mutual inductance between the rows is not modelled, and only typical was run.
+
+| figure (make input-rows, commit 24c8c11) | 0 pH | 60 pH |
+|---|---|---|
+| RMS phase error (deg) | 2.886 | 6.783 |
+| RMS gain error (dB) | 0.403 | 1.006 |
+| quadrature error (deg) | 0.289 | 5.763 |
+| I/Q ratio (dB) | −0.043 | −2.356 |
+
+With 60 pH per row the RMS gain error goes past the 1.0 dB of the row `vga_gain_rms`, and the phase error keeps 1.2 degrees to its row. The 0 pH copy reproduces the plain states run in every printed digit. The quadrature error here is that of the states bench, whose sign is opposite to that of the QAF bench, so its +5.5 degrees is −5.5 degrees in the QAF bench's terms. The I/Q ratio has the same sign in both. The route inductance estimate from the drawing stays on the pending list as `unbuilt:check:qaf_route_inductance`.
+
+## One instance against 16 copies
+
+The states bench steps the code on one instance, because the kit draws mismatch per instance ("Design review table", row R11). `make copies` shows at typical, without mismatch, that stepping gives what 16 separate copies give. It runs the stepped bench and then `python3 -m altbeam.checks.copies`, which wraps the netlisted bench's circuit in a subcircuit with the code as its parameter and places 16 instances. The check fixes the load inductance at the stepped run's figure and runs one operating point and one AC point at f0 with the same models and cells. It compares each state's phase from code 0 and its gain in dB, and fails beyond 0.01 degree or 0.01 dB.
+
+| figure (make copies, commit 24c8c11) | value |
+|---|---|
+| load inductance | 505.01 pH |
+| worst phase difference | 0 degrees |
+| worst gain difference | 0 dB |
+
+Both logs print six significant digits, so the comparison resolves about 0.0002 degree and 0.00002 dB. Every reading agrees to the last printed digit, apart from the VDD current of code 15 (2.97627E-06 against 2.97628E-06 mA). The 16 copies took 814 s of ngspice time.
+
