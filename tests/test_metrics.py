@@ -138,6 +138,7 @@ def test_unit_doubled_in_both_vgas_mirrors_the_errors():
     lambda: vga.unit_states(4), lambda: vga.unit_states(-4), lambda: vga.unit_states(1.5),
     lambda: vga.unit_states(True), lambda: vga.selects(16), lambda: vga.selects(-1), lambda: vga.selects(2.5),
     lambda: vga.selects(True), lambda: vga.selects(1, q_sign=0), lambda: vga.vectors(q_scales=(1, 1)),
+    lambda: vga.selects(2.0), lambda: vga.unit_states(2.0),
 ])
 def test_bad_codes_and_weights_are_refused(call):
     with pytest.raises(vga.WeightError):

@@ -49,7 +49,7 @@ SCHEMA = {"vga": {"decoder": decoder_table}}
 
 def parts(code):
     """In-phase and quadrature parts of a code's ideal vector, 22.5 degrees per step."""
-    if isinstance(code, bool) or code not in CODES:
+    if not isinstance(code, int) or isinstance(code, bool) or code not in CODES:
         raise WeightError(f"code {code!r} is not one of 0 to 15")
     quadrant, step = divmod(code, 4)
     real, imaginary = QUADRANT[step]
@@ -68,7 +68,7 @@ def weights(code, q_sign=Q_SIGN):
 
 def unit_states(weight):
     """Thermometer code: units 1 to |weight| steer to the weight's sign and the rest dump."""
-    if isinstance(weight, bool) or weight not in range(-3, 4):
+    if not isinstance(weight, int) or isinstance(weight, bool) or weight not in range(-3, 4):
         raise WeightError(f"weight {weight!r} is not one of -3 to 3")
     state = "pos" if weight > 0 else "neg"
     return tuple(state if unit <= abs(weight) else "dump" for unit in UNITS)
