@@ -27,7 +27,7 @@ def test_other_corner_takes_its_own_prediction():
 
 @pytest.mark.parametrize("text, message", [
     ("ratio_db = 0.25\n", "no quadrature_error_deg"),
-    ("ratio_db = 0.25\nquadrature_error_deg = nan\n", "unreadable value 'nan'"),
+    ("ratio_db = 0.25\nquadrature_error_deg = nan\n", "quadrature_error_deg is not finite"),
     ("ratio_db = 0.25\nquadrature_error_deg = 1.1\nratio_db = 0.3\n", "ratio_db is printed twice"),
     ("", "no ratio_db, quadrature_error_deg"),
 ])

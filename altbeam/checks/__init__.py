@@ -1,5 +1,13 @@
+import json
 import os
+import re
 from pathlib import Path
+
+from .. import spice
+
+READING = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(spice.NUMBER)
+NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 
 def signoff_input(given, variable, name=None):
@@ -11,3 +19,35 @@ def signoff_input(given, variable, name=None):
     if not value:
         return None
     return Path(value) / name if name else Path(value)
+
+
+def readings(text, names, error, source="bench log"):
+    """The named readings of a log, each printed once as "name = number"; error is the caller's exception."""
+    values = {}
+    for line in text.splitlines():
+        match = READING.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if NOT_FINITE.fullmatch(value):
+            raise error(f"{source}: {name} is not finite")
+        if not NUMBER.fullmatch(value):
+            raise error(f"{source}: unreadable value {value!r} for {name}")
+        if name in values:
+            raise error(f"{source}: {name} is printed twice")
+        values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise error(f"{source}: no {', '.join(missing)}")
+    return values
+
+
+def sizes_file(path, error):
+    """The parsed sizes.json of a design; error is the caller's exception."""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{path}: cannot read the sizes file ({failure.strerror})") from None
+    except json.JSONDecodeError as failure:
+        raise error(f"{path}: not valid JSON ({failure})") from None

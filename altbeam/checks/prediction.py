@@ -1,16 +1,10 @@
 import argparse
-import json
 import math
 import os
-import re
 import sys
-from pathlib import Path
 
-from .. import blocks, spice
-from . import signoff_input
-
-READING = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(spice.NUMBER)
+from .. import blocks
+from . import readings, signoff_input, sizes_file
 
 
 class PredictionError(Exception):
@@ -26,21 +20,7 @@ def figures(cell):
 
 
 def measured(text, names, source="bench log"):
-    values = {}
-    for line in text.splitlines():
-        match = READING.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if not NUMBER.fullmatch(value):
-            raise PredictionError(f"{source}: unreadable value {value!r} for {name}")
-        if name in values:
-            raise PredictionError(f"{source}: {name} is printed twice")
-        values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise PredictionError(f"{source}: no {', '.join(missing)}")
-    return values
+    return readings(text, names, PredictionError, source)
 
 
 def predicted(sizes, cell, names, corner, source="sizes file"):
@@ -65,13 +45,7 @@ def lines(log_text, sizes, cell, corner, source="bench log", sizes_source="sizes
 
 
 def read_sizes(path):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise PredictionError(f"{path}: cannot read the sizes file ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise PredictionError(f"{path}: not valid JSON ({error})") from None
+    return sizes_file(path, PredictionError)
 
 
 def main(argv=None):

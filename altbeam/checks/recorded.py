@@ -1,14 +1,8 @@
-import json
 import math
-import re
-from pathlib import Path
 
-from .. import blocks, spice
+from .. import blocks
 from ..runner import SizingError
-
-READING = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(spice.NUMBER)
-NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
+from . import readings, sizes_file
 
 
 class RecordedError(Exception):
@@ -24,23 +18,7 @@ def figures(cell):
 
 
 def measured(text, names, source="bench log"):
-    values = {}
-    for line in text.splitlines():
-        match = READING.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if NOT_FINITE.fullmatch(value):
-            raise RecordedError(f"{source}: {name} is not finite")
-        if not NUMBER.fullmatch(value):
-            raise RecordedError(f"{source}: unreadable value {value!r} for {name}")
-        if name in values:
-            raise RecordedError(f"{source}: {name} is printed twice")
-        values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RecordedError(f"{source}: no {', '.join(missing)}")
-    return values
+    return readings(text, names, RecordedError, source)
 
 
 def recorded(sizes, cell, names, corner, source="sizes file"):
@@ -71,10 +49,4 @@ def lines(log_text, sizes, cell, corner, source="bench log", sizes_source="sizes
 
 
 def read_sizes(path):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except OSError as error:
-        raise RecordedError(f"{path}: cannot read the sizes file ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise RecordedError(f"{path}: not valid JSON ({error})") from None
+    return sizes_file(path, RecordedError)

@@ -42,13 +42,9 @@ def headroom(text, source="bench log"):
 
 def predicted(sizes, corner, source="sizes file"):
     try:
-        entry = sizes["vga"]["prediction"][corner]
-        values = {name: float(entry[name]) for name in metrics.PREDICTED}
-    except (KeyError, TypeError, ValueError):
-        raise StatesError(f"{source}: no vga prediction for the {corner} corner") from None
-    if not all(math.isfinite(value) for value in values.values()):
-        raise StatesError(f"{source}: the vga prediction for the {corner} corner is not finite")
-    return values
+        return prediction.predicted(sizes, "vga", list(metrics.PREDICTED), corner, source)
+    except prediction.PredictionError as error:
+        raise StatesError(str(error)) from None
 
 
 def disagreement(simulated, tool):
