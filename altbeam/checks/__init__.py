@@ -51,3 +51,18 @@ def sizes_file(path, error):
         raise error(f"{path}: cannot read the sizes file ({failure.strerror})") from None
     except json.JSONDecodeError as failure:
         raise error(f"{path}: not valid JSON ({failure})") from None
+
+
+def post_log(given, corner, error):
+    """The log of a post script and its corner, given or from signoff's environment."""
+    log = signoff_input(given, "SIGNOFF_DIR", "run.log")
+    if log is None:
+        raise error("no log given and SIGNOFF_DIR is not set")
+    if not corner:
+        raise error("no corner given and SIGNOFF_CORNER is not set")
+    try:
+        return log, log.read_text()
+    except OSError as failure:
+        raise error(f"{log}: cannot read the bench log ({failure.strerror})") from None
+    except UnicodeDecodeError:
+        raise error(f"{log}: the bench log is not text") from None

@@ -4,7 +4,7 @@ import os
 import sys
 
 from .. import blocks
-from . import readings, signoff_input, sizes_file
+from . import post_log, readings, sizes_file
 
 
 class PredictionError(Exception):
@@ -57,15 +57,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
     try:
-        log = signoff_input(arguments.log, "SIGNOFF_DIR", "run.log")
-        if log is None:
-            raise PredictionError("no log given and SIGNOFF_DIR is not set")
-        if not arguments.corner:
-            raise PredictionError("no corner given and SIGNOFF_CORNER is not set")
-        try:
-            text = log.read_text()
-        except OSError as error:
-            raise PredictionError(f"{log}: cannot read the bench log ({error.strerror})") from None
+        log, text = post_log(arguments.log, arguments.corner, PredictionError)
         report = lines(text, read_sizes(arguments.sizes), arguments.cell, arguments.corner, str(log),
                        arguments.sizes)
     except PredictionError as error:

@@ -5,7 +5,7 @@ import re
 import sys
 
 from .. import spice
-from . import metrics, prediction, signoff_input
+from . import metrics, post_log, prediction, sizes_file
 
 VCE = re.compile(r"^\s*state(\d+)_(vce_largest_v|vce_least_v)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(spice.NUMBER)
@@ -84,16 +84,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
     try:
-        log = signoff_input(arguments.log, "SIGNOFF_DIR", "run.log")
-        if log is None:
-            raise StatesError("no log given and SIGNOFF_DIR is not set")
-        if not arguments.corner:
-            raise StatesError("no corner given and SIGNOFF_CORNER is not set")
-        try:
-            text = metrics.read(log)
-            sizes = prediction.read_sizes(arguments.sizes)
-        except (metrics.MetricsError, prediction.PredictionError) as error:
-            raise StatesError(str(error)) from None
+        log, text = post_log(arguments.log, arguments.corner, StatesError)
+        sizes = sizes_file(arguments.sizes, StatesError)
         report = lines(text, sizes, arguments.corner, str(log), arguments.sizes)
     except StatesError as error:
         print(f"states: {error}", file=sys.stderr)
