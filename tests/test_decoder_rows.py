@@ -1,20 +1,12 @@
 import re
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, row
 
-CONFIG = ROOT / "signoff" / "phase_shifter.toml"
 CORNERS = ("typical", "slow_hot", "fast_cold")
-
-
-def row(name):
-    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == name]
-    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named {name}"
-    return rows[0]
 
 
 def figure(command, name):

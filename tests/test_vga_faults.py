@@ -2,21 +2,17 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
-from conftest import FOLDER, ROOT
+from conftest import FOLDER, ROOT, row
 
-CONFIG = ROOT / "signoff" / "phase_shifter.toml"
 CORNERS = ("typical", "slow_hot", "fast_cold")
 FIGURE = re.compile(r"^vga_tb_states (\w+) extracted phase_rms_deg = (\S+)$", re.MULTILINE)
 
 
 def phase_limit():
-    rows = [spec for spec in tomllib.loads(CONFIG.read_text())["spec"] if spec["name"] == "vga_phase_rms"]
-    assert len(rows) == 1, f"{CONFIG} has {len(rows)} rows named vga_phase_rms"
-    return rows[0]["max"]
+    return row("vga_phase_rms")["max"]
 
 
 def planted_project(folder, patch):
