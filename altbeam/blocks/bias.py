@@ -28,4 +28,5 @@ def size(design, runner, sizes):
     reference = corners["typical"]["temp"]
     factors = {name: ptat_factor(corners[name]["temp"], reference, value, resistances["typical"])
                for name, value in resistances.items()}
-    return {"ptat_factor": factors, "rppd_ohm": resistances}
+    return {"ptat_factor": factors, "rppd_ohm": resistances,
+            "resistor": {"width_um": RESISTOR_WIDTH_UM, "length_um": RESISTOR_LENGTH_UM}}

@@ -6,6 +6,9 @@
 .param select_off={{ supply.select_off_v }}
 .param unit_collector_current={{ unit.collector_current_a }}
 .param unit_tail_current={{ unit.tail_current_a }}
+.param bias_rppd_width={{ bias.resistor.width_um | um }}
+.param bias_rppd_length={{ bias.resistor.length_um | um }}
+.param bias_rppd_ohm={{ bias.rppd_ohm.typical }}
 .param unit_tail_vds={{ unit.tail.vds_v }}
 .param unit_emitter_fingers={{ unit.emitter_fingers }}
 .param unit_tail_width={{ unit.tail.width_um | um }}
