@@ -102,10 +102,9 @@ The decoder draws only leakage from VDD. These are the largest supply currents o
 | slow_hot | 2.60 nA |
 | fast_cold | 5.34 nA |
 
-
 ### Stability and terminal voltage
 
-`decoder_tb_stability` runs the decoder on the corner's `vdd_logic`, with each code bit fed from an ideal source through `stability.driver_ohm`. Each code bit and select line has an AC source between the pin and a feed node that a 1 uF capacitor holds at AC ground, so the operating point is the decoder's own. The select lines carry no other load until the select drivers exist. The codes 0, 3, 8 and 12 drive every code bit and every select line high at one code and low at another, and the bench drives the 22 pins one at a time from 1 to 300 GHz. The decoder has no cap_cmim, so there is one branch scale. `decoder_tb_logic` writes every node voltage at each of the 16 codes, and `python3 -m altbeam.checks.terminals` prints the largest voltage across two terminals of any sg13_lv device, against the 1.32 V that sg13_lv may see. The decoder is not drawn, so it is no listed cell, and signoff has no cell to run these two benches around. `tests/test_decoder_rows.py` makes the plain runs `python3 -m altbeam.checks.stability --cell decoder --corner CORNER` and `python3 -m altbeam bench decoder_tb_logic --corner CORNER` at the three corners and holds them to the rows, which stand on the pending list. These figures come from those runs.
+`decoder_tb_stability` runs the decoder on the corner's `vdd_logic`, with each code bit fed from an ideal source through `stability.driver_ohm`. Each code bit and select line has an AC source between the pin and a feed node that a 1 uF capacitor holds at AC ground, so the operating point is the decoder's own. The select lines carry no other load until the select drivers exist. The codes 0, 3, 8 and 12 drive every code bit and every select line high at one code and low at another, and the bench drives the 22 pins one at a time from 1 to 300 GHz. The decoder has no cap_cmim, so there is one branch scale. `decoder_tb_logic` writes every node voltage at each of the 16 codes, and `python3 -m altbeam.checks.terminals` prints the largest voltage across two terminals of any sg13_lv device, against the 1.32 V that sg13_lv may see. signoff runs a bench only around a listed cell, and the decoder becomes one with its layout, so the two benches are not in its configuration yet. `tests/test_decoder_rows.py` makes the plain runs `python3 -m altbeam.checks.stability --cell decoder --corner CORNER` and `python3 -m altbeam bench decoder_tb_logic --corner CORNER` at the three corners and holds them to the rows, which stand on the pending list. These figures come from those runs.
 
 | corner | vdd_logic | least conductance | largest terminal voltage |
 |---|---|---|---|
@@ -117,7 +116,7 @@ Every gate swings rail to rail, so the terminal figure is the logic supply. At f
 
 ## States bench
 
-`vga_tb_states` holds one instance of the extracted QAF, the two VGAs of extracted units and the decoder. A 100 ohm differential source, two ideal sources of 0.5 V each behind `port_ohm`/2, drives the QAF inputs at the replica base bias, which the QAF carries to the bases. The outputs go to an ideal bench load, one inductor and one resistor per side from VCC, which stands in for the tank until the tank and combiner exist. The decoder's outputs reach the selects through bench-only level translation to the rails of `sizes.json`, the on rail `supply.vcc_v` − `supply.select_on_v` below VCC and the off rail at `supply.select_off_v`, and through the driver resistance `stability.driver_ohm`. All six tails take the PTAT current of the corner through the bench's reference leg and its servo. The servo has a right-half-plane pole and runs away in a transient ("vga_unit", section "Benches"), so this bench runs only operating points and AC points.
+`vga_tb_states` holds one instance of the extracted QAF, the two VGAs of extracted units and the decoder. A 100 ohm differential source, two ideal sources of 0.5 V each behind `port_ohm`/2, drives the QAF inputs at the replica base bias, which the QAF carries to the bases. The outputs go to an ideal bench load, one inductor and one resistor per side from VCC, which stands in for the tank until the tank and combiner exist. The decoder's outputs reach the selects through bench-only level translation to the rails of `sizes.json`, the on rail `supply.vcc_v` − `supply.select_on_v` below VCC and the off rail at `supply.select_off_v`, and through the driver resistance `stability.driver_ohm`. All six tails take the PTAT current of the corner through the bench's reference leg and its servo. The reference reads an rppd of the bias block's sizing at 1.0 V, as the sizing's rppd runs do, and scales the design current by T/300.15 K and by that rppd's typical value over its present one, which is the PTAT factor that `sizes.json` records under `bias.ptat_factor`. The unit and QAF benches still scale by the temperature alone. The servo has a right-half-plane pole and runs away in a transient ("vga_unit", section "Benches"), so this bench runs only operating points and AC points.
 
 The bench first measures the capacitance of the output node. A probe current drives the outputs differentially with the source off and the load open, at code 0. The inductor of each side is then set to resonate at f0 with that capacitance, and the resistor is 200 ohm per side. The schematic figure of `sizes.json`, 38.5 fF per side, would put the peak near 17 GHz, because the extracted units carry about twice that. The bench then steps the code from 0 to 15 by alterparam and reset, with an operating point and one AC point at f0 each, and prints the complex gain 2·(Vout+ − Vout−)/Vs, the input impedance at the QAF inputs, the VCC and VDD currents and power, and the largest and least Vce of the 48 npn13G2 of each code. The post script `python3 -m altbeam.checks.states` computes the figures with `altbeam.checks.metrics`, the one place where their definitions live, and prints the sizing's prediction beside them.
 
