@@ -33,9 +33,9 @@ With ideal units and an ideal QAF the weight set alone leaves 2.874 degrees of R
 
 | corner | least conductance | with twice the branch inductance | input common mode | input common mode, twice the branch inductance |
 |---|---|---|---|---|
-| typical | 0.261 | 0.261 | −2218 | −2245 |
-| slow_hot | 0.298 | 0.298 | −1992 | −2018 |
-| fast_cold | 0.234 | 0.234 | −2302 | −2328 |
+| typical | 0.262 | 0.262 | −2214 | −2242 |
+| slow_hot | 0.298 | 0.298 | −1989 | −2015 |
+| fast_cold | 0.234 | 0.234 | −2298 | −2324 |
 
 The least values lie at 1 GHz in output differential mode. The input common mode is three units' worth of the unit's figure, at 30 to 42 GHz. It has no row of its own, because the rows `unit_input_common_mode` and `qaf_input_common_mode` already stand pending for it ("Design review table", row L6).
 
@@ -124,7 +124,7 @@ The bench first measures the capacitance of the output node. A probe current dri
 |---|---|---|---|
 | typical | 87.1 fF | 553 uS | 505 pH |
 | slow_hot | 90.6 fF | 679 uS | 485 pH |
-| fast_cold | 83.7 fF | 454 uS | 526 pH |
+| fast_cold | 83.7 fF | 454 uS | 525 pH |
 
 ## Results
 
@@ -132,17 +132,17 @@ These figures come from `signoff run signoff/phase_shifter.toml --only spec -v` 
 
 | figure | typical | slow_hot | fast_cold | row | least margin |
 |---|---|---|---|---|---|
-| RMS phase error (deg) | 2.89 | 3.57 | 3.74 | `vga_phase_rms`, at most 8 | 4.26 deg |
-| RMS gain error (dB) | 0.403 | 0.464 | 0.458 | `vga_gain_rms`, at most 1.0 | 0.536 dB |
-| input impedance variation (%) | 0.047 | 0.064 | 0.032 | `vga_zin_variation`, at most 10 | 9.94 |
+| RMS phase error (deg) | 2.89 | 3.62 | 3.77 | `vga_phase_rms`, at most 8 | 4.23 deg |
+| RMS gain error (dB) | 0.403 | 0.466 | 0.457 | `vga_gain_rms`, at most 1.0 | 0.534 dB |
+| input impedance variation (%) | 0.047 | 0.061 | 0.034 | `vga_zin_variation`, at most 10 | 9.94 |
 | distinct rising steps | 16 | 16 | 16 | `vga_phase_states`, at least 16 | 0 |
-| prediction, worst ratio | 1.006 | 1.060 | 1.023 | `vga_prediction`, at most 2 | 0.94 |
-| largest Vce (V) | 1.148 | 1.125 | 1.183 | `vga_vce_largest`, at most 1.3 | 0.117 V |
-| least Vce (V) | 1.050 | 0.949 | 1.140 | `vga_vce_least`, at least 0.6 | 0.349 V |
-| quadrature error (deg) | 0.29 | 3.39 | −3.41 | | |
-| I/Q ratio (dB) | −0.04 | −0.39 | 0.38 | | |
-| mean gain into the bench load (dB) | 5.83 | 4.64 | 7.03 | | |
-| largest power of the VGAs (mW) | 16.2 | 18.3 | 13.3 | | |
+| prediction, worst ratio | 1.006 | 1.044 | 1.025 | `vga_prediction`, at most 2 | 0.96 |
+| largest Vce (V) | 1.148 | 1.119 | 1.187 | `vga_vce_largest`, at most 1.3 | 0.113 V |
+| least Vce (V) | 1.050 | 0.950 | 1.140 | `vga_vce_least`, at least 0.6 | 0.350 V |
+| quadrature error (deg) | 0.29 | 3.57 | −3.52 | | |
+| I/Q ratio (dB) | −0.04 | −0.37 | 0.36 | | |
+| mean gain into the bench load (dB) | 5.83 | 4.15 | 7.61 | | |
+| largest power of the VGAs (mW) | 16.2 | 16.6 | 14.7 | | |
 
 The rows are the block's own, on the ideal bench load. The specification's rows wait for the whole shifter. The input impedance of the QAF is about 12.3 ohm at every code, because every unit keeps its pair's current in every state. The power counts the six units and the decoder, not the bench's reference leg.
 
@@ -152,12 +152,12 @@ The sizing predicts the figures of each corner from its own records. The QAF's p
 
 | figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| RMS phase error, bench and prediction (deg) | 2.89, 2.88 | 3.57, 3.78 | 3.74, 3.77 |
-| RMS gain error, bench and prediction (dB) | 0.403, 0.400 | 0.464, 0.460 | 0.458, 0.468 |
-| quadrature error, bench and prediction (deg) | 0.29, 0.30 | 3.39, 3.66 | −3.41, −3.64 |
-| I/Q ratio, bench and prediction (dB) | −0.04, 0.00 | −0.39, −0.36 | 0.38, 0.43 |
+| RMS phase error, bench and prediction (deg) | 2.89, 2.88 | 3.62, 3.78 | 3.77, 3.77 |
+| RMS gain error, bench and prediction (dB) | 0.403, 0.400 | 0.466, 0.460 | 0.457, 0.468 |
+| quadrature error, bench and prediction (deg) | 0.29, 0.30 | 3.57, 3.66 | −3.52, −3.64 |
+| I/Q ratio, bench and prediction (dB) | −0.04, 0.00 | −0.37, −0.36 | 0.36, 0.43 |
 
-The RMS figures agree within 6%. The row `vga_prediction` fails where either of them is off by more than a factor of 2.
+The RMS figures agree within 5%. The row `vga_prediction` fails where either of them is off by more than a factor of 2.
 
 ## Faults
 
