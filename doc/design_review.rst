@@ -239,7 +239,7 @@ The VGA work added these cases.
      - ``vga_tb_states`` measures the node capacitance at code 0 and tunes its inductors on it at each corner.
      - The node capacitance and load inductance that the bench prints, in "VGAs and decoder", section "States bench".
    * - V2
-     - Listed as cells without a layout, the vga and the decoder make ``signoff run`` hold every row of their bench to the schematic, whose units and QAF differ from the extraction (5.36 degrees of RMS phase error at slow_hot against 3.62 on the extraction, in a run of ``signoff run signoff/phase_shifter.toml --only spec`` with the two cells listed).
+     - Listed as cells without a layout, the vga and the decoder make ``signoff run`` hold every row of their bench to the schematic, whose units and QAF differ from the extraction (at slow_hot 5.36 degrees of RMS phase error on the schematic against 3.57 on the extraction, in runs of ``signoff run signoff/phase_shifter.toml --only spec`` with the temperature-only reference that the bench first had).
      - medium
      - The states bench includes the two schematic netlists itself, so that signoff supplies the QAF and the units as extracted. Their layouts stand on the pending list.
      - The rows ``vga_phase_rms``, ``vga_gain_rms``, ``vga_zin_variation`` and ``vga_phase_states`` in ``signoff run signoff/phase_shifter.toml``.
