@@ -39,7 +39,7 @@ Plan review
      - Doubling a unit that also carries weights 2 and 3 mirrors the errors and leaves the RMS phase unchanged.
      - high
      - The fault doubles the unit that alone carries weight 1 in the Q VGA, with its tail leg and cascodes.
-     - ``tests/test_metrics.py`` reproduces the finding on the weight set, 9.01 degrees with unit 1 of the Q VGA doubled and 2.87 with the same unit doubled in both VGAs. ``tests/test_vga_faults.py`` runs the fault through ``vga_tb_states``, where it reads only 4.33 to 4.95 degrees at the three corners, because twice the tail current raises the degenerated pair's gm by about 1.4 times. The fault is a listed miss.
+     - ``tests/test_metrics.py`` reproduces the finding on the weight set, 9.01 degrees with unit 1 of the Q VGA doubled and 2.87 with the same unit doubled in both VGAs. ``tests/test_vga_faults.py`` runs the fault through ``vga_tb_states``, where it reads only 4.33 to 5.14 degrees at the three corners, because twice the tail current raises the degenerated pair's gm by about 1.4 times. The fault is a listed miss.
    * - R6
      - Removing one TopVia2 cut of a 2 by 2 array leaves the net connected, so LVS passes.
      - medium
@@ -251,6 +251,6 @@ The VGA work added these cases.
    * - V4
      - The fault that doubles the weight-1 unit of the Q VGA was expected to give 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's gm by only about 1.4 times.
      - medium
-     - None yet. The bench reads 4.33 to 4.95 degrees, short of the 8 degrees of the row.
+     - None yet. The bench reads 4.33 to 5.14 degrees, short of the 8 degrees of the row.
      - ``tests/test_vga_faults.py::test_weight1_doubled_fails_phase_rms``, a listed miss.
 

@@ -88,7 +88,7 @@ def test_capacitor_patch_reaches_the_extraction(capacitors_halved, sizes):
 
 # The doubled tail current raises the unit's gm by far less than twice, because the card's emitter
 # resistance degenerates the pair, so the weight-1 unit weighs about 1.4 and not 2.
-MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the doubled weight-1 unit reads 4.3 to 5.0 degrees")
+MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the doubled weight-1 unit reads 4.3 to 5.1 degrees")
 
 
 @pytest.mark.parametrize("corner", [pytest.param(corner, marks=MISSED) for corner in CORNERS])

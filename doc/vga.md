@@ -161,12 +161,12 @@ The RMS figures agree within 5%. The row `vga_prediction` fails where either of 
 
 ## Faults
 
-Two planted faults, patches in `tests/faults/` that `tests/test_vga_faults.py` applies to a copy of the project and its build, run through the states bench at the three corners. Both become faults on the specification's phase_rms row once the whole shifter exists.
+Two planted faults, patches in `tests/faults/` that `tests/test_vga_faults.py` applies to a copy of the project and its build, run through the states bench at the three corners, and the figures below come from those runs. Both become faults on the specification's phase_rms row once the whole shifter exists.
 
 | fault | what it changes | RMS phase error, typical, slow_hot, fast_cold (deg) | caught by vga_phase_rms |
 |---|---|---|---|
-| `qaf_cap_halved` | every QAF capacitor drawn at half its area | 15.80, 13.48, 18.58 | at every corner |
-| `q_weight1_unit_doubled` | tail leg and six cascodes of unit 1 of the Q VGA doubled in its extracted netlist, not its input pair | 4.33, 4.95, 4.60 | at no corner |
+| `qaf_cap_halved` | every QAF capacitor drawn at half its area | 15.80, 13.37, 18.61 | at every corner |
+| `q_weight1_unit_doubled` | tail leg and six cascodes of unit 1 of the Q VGA doubled in its extracted netlist, not its input pair | 4.33, 5.14, 4.57 | at no corner |
 
 The weight-1 fault is a listed miss. The design review expected 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's transconductance by only about 1.4 times, and the weight set with unit 1 of the Q VGA at 1.4 gives 4.2 degrees and −1.09 dB of I/Q ratio, close to the bench's 4.33 degrees and −1.14 dB at typical. Its gain error of 0.51 dB stays under its row as well.
 
