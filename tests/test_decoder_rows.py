@@ -17,7 +17,7 @@ def figure(command, name):
     return float(found[0])
 
 
-# The decoder is no listed cell until it is drawn, so signoff cannot run these rows yet; the plain runs stand in.
+# signoff runs these benches once the decoder is drawn; until then the plain runs stand in.
 @pytest.mark.parametrize("corner", CORNERS)
 def test_decoder_stability_row(corner):
     value = figure(["altbeam.checks.stability", "--cell", "decoder", "--corner", corner], "least_conductance_us")

@@ -23,8 +23,7 @@ def unit_run(tmp_path_factory):
 
 
 def test_node_capacitance_against_six_unit_outputs(states_run, unit_run):
-    # The differential probe also counts the capacitance between the outputs, which the unit bench leaves
-    # at AC ground, so the bench reads somewhat more than six single outputs.
+    # The probe also counts the capacitance between the outputs, which the unit bench grounds.
     figures, _ = states_run
     six = UNITS_PER_SIDE * unit_run["output_capacitance_ff"]
     assert six <= figures["node_capacitance_ff"] <= 1.25 * six
@@ -38,7 +37,7 @@ def test_load_resonates_at_f0(states_run, sizes):
 
 
 def test_power_against_the_tail_currents(states_run, sizes):
-    # at 27 C the PTAT reference gives each tail its design current; the collectors take alpha of it
+    # design tail currents at 27 C
     figures, text = states_run
     report = dict(line.split(" = ") for line in states.lines(text, sizes, "typical"))
     hand = 2 * 3 * sizes["unit"]["tail_current_a"] * 1e3 * 2.5

@@ -143,9 +143,8 @@ def test_extracted_cell_holds_the_recorded_rows(tmp_path, sizes):
         assert failing(found, name) == [], found
 
 
-# The rows judge signoff's extraction, whose output conductance is 1.5 to 1.8 times the schematic's, so a
-# schematic run of a planted cell says nothing about their bounds. Each fault goes into the layout script and the
-# template together, so the copy passes signoff's match and only the rows can catch it.
+# The extraction's output conductance is 1.5 to 1.8 times the schematic's, so only an extracted copy tests the
+# bounds. Each fault goes into the layout script and the template, so that the copy passes signoff's match.
 def test_doubled_output_stopper_fails_its_row(tmp_path, sizes):
     found = corner_figures(extracted_copy(tmp_path, "vga_unit_output_stopper_doubled.patch"), tmp_path, sizes)
     assert failing(found, "unit_output_conductance_recorded"), found

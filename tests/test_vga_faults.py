@@ -38,9 +38,12 @@ def planted_project(folder, patch):
 
 def phase_rms(folder):
     """RMS phase error at each corner, the three runs side by side in their own folders."""
+    # three corners side by side
     runs = {corner: subprocess.Popen([sys.executable, "-m", "altbeam", "bench", "vga_tb_states", "--corner", corner],
                                      cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
             for corner in CORNERS}
+
+    # figures of each run
     found = {}
     for corner, run in runs.items():
         output, errors = run.communicate()
@@ -86,8 +89,7 @@ def test_capacitor_patch_reaches_the_extraction(capacitors_halved, sizes):
     assert all(value == pytest.approx(side / 2 ** 0.5, abs=0.01) for value in sides)
 
 
-# The doubled tail current raises the unit's gm by far less than twice, because the card's emitter
-# resistance degenerates the pair, so the weight-1 unit weighs about 1.4 and not 2.
+# The card's emitter resistance degenerates the pair, so the doubled unit weighs about 1.4, not 2.
 MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the doubled weight-1 unit reads 4.3 to 5.1 degrees")
 
 

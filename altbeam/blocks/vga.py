@@ -17,8 +17,7 @@ STATES = ("pos", "neg", "dump")
 
 # first quadrant parts
 QUADRANT = ((3, 0), (3, 1), (2, 2), (1, 3))
-# Q lags I by 90 degrees in the QAF, so the Q VGA takes the negative of the quadrature part
-# for the phase to rise with the code.
+# Q lags I in the QAF, so the Q VGA takes the negative quadrature part for a rising phase.
 Q_SIGN = -1
 
 

@@ -237,8 +237,12 @@ def run(folder, corner, stepped_text, stepped_source):
     work = bench.work(COPIES, corner, folder)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{COPIES}.log").unlink(missing_ok=True)
+
+    # deck of the copies
     made = work / f"{COPIES}.netlisted.spice"
     made.write_text(deck(read(netlisted, "netlisted bench"), inductance, str(netlisted)))
+
+    # run on the plain run's cells
     limits = blocks.owner(blocks.bench_cell(STEPPED)).LIMITS
     cells = bench.netlists(folder, True).values()
     text = bench.compose(made, bench.header(corner, limits), cells)
@@ -260,6 +264,8 @@ def main(argv=None):
         folder = design.folder(arguments.design, arguments.build)
         stepped_log = Path(arguments.stepped or bench.work(STEPPED, arguments.corner, folder) / f"{STEPPED}.log")
         stepped_text = read(stepped_log, "stepped bench log")
+
+        # copies given or run
         if arguments.copies:
             copies_log = Path(arguments.copies)
         else:

@@ -173,6 +173,8 @@ def states_run(folder, corner, inductance_ph, extracted):
     work = bench.work(f"{STATES}_rows_{inductance_ph:g}ph", corner, folder)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{STATES}.log").unlink(missing_ok=True)
+
+    # QAF copy in place
     copy = work / f"{CELL}.spice"
     copy.write_text(planted(read(extracted, "extracted netlist"), inductance_ph, str(extracted)))
     cells = bench.netlists(folder, True)
@@ -181,6 +183,8 @@ def states_run(folder, corner, inductance_ph, extracted):
     figures = bench.run(STATES, corner, folder, cells.values(), work)
     seconds = time.monotonic() - start
     log = work / f"{STATES}.log"
+
+    # figures of each state
     try:
         states = metrics.states(read(log, "bench log"), str(log))
         results = metrics.figures(states)
@@ -209,8 +213,12 @@ def main(argv=None):
     try:
         folder = design.folder(arguments.design, arguments.build)
         extracted = bench.netlists(folder, True)[CELL]
+
+        # rows of each half
         for (net, half), members in rows(read(extracted, "extracted netlist"), str(extracted)).items():
             print(f"{net} to the {half} half: {' '.join(members)}")
+
+        # one run per inductance
         results = {}
         for inductance in arguments.inductance_ph:
             copy, figures, seconds = states_run(folder, arguments.corner, inductance, extracted)
@@ -218,6 +226,8 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{inductance:g} pH {name} = {value:.6g}")
             results[inductance] = figures
+
+        # change against 0 pH
         if 0 in results:
             for inductance, figures in results.items():
                 if inductance != 0:
