@@ -42,6 +42,17 @@ def readings(text, names, error, source="bench log"):
     return values
 
 
+def text_file(path, what, error):
+    """A text input of a check; error is the caller's exception."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as failure:
+        raise error(f"{path}: cannot read the {what} ({failure.strerror})") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: the {what} is not text") from None
+
+
 def sizes_file(path, error):
     """The parsed sizes.json of a design; error is the caller's exception."""
     path = Path(path)
@@ -60,9 +71,4 @@ def post_log(given, corner, error):
         raise error("no log given and SIGNOFF_DIR is not set")
     if not corner:
         raise error("no corner given and SIGNOFF_CORNER is not set")
-    try:
-        return log, log.read_text()
-    except OSError as failure:
-        raise error(f"{log}: cannot read the bench log ({failure.strerror})") from None
-    except UnicodeDecodeError:
-        raise error(f"{log}: the bench log is not text") from None
+    return log, text_file(log, "bench log", error)

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from .. import bench, blocks, design, kit, spice
-from . import metrics
+from . import metrics, text_file
 
 STEPPED = "vga_tb_states"
 COPIES = "vga_tb_states_copies"
@@ -222,12 +222,7 @@ def verdict(stepped_text, copies_text, stepped_source, copies_source):
 
 
 def read(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CopiesError(f"{path}: cannot read the {what} ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise CopiesError(f"{path}: the {what} is not text") from None
+    return text_file(path, what, CopiesError)
 
 
 def run(folder, corner, stepped_text, stepped_source):

@@ -2,11 +2,10 @@ import argparse
 import math
 import sys
 import time
-from pathlib import Path
 
 from .. import bench, blocks, design, kit, spice
 from ..blocks import qaf
-from . import metrics
+from . import metrics, text_file
 
 CELL = "qaf"
 STATES = "vga_tb_states"
@@ -160,12 +159,7 @@ def planted(text, inductance_ph, source="netlist"):
 
 
 def read(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise RowsError(f"{path}: cannot read the {what} ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise RowsError(f"{path}: the {what} is not text") from None
+    return text_file(path, what, RowsError)
 
 
 def states_run(folder, corner, inductance_ph, extracted):

@@ -6,7 +6,7 @@ import sys
 from collections import namedtuple
 
 from .. import spice
-from . import signoff_input
+from . import signoff_input, text_file
 
 STATES = 16
 STEP_DEG = 360 / STATES
@@ -178,12 +178,7 @@ def states(text, source="bench log"):
 
 
 def read(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise MetricsError(f"{path}: cannot read the bench log ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MetricsError(f"{path}: the bench log is not text") from None
+    return text_file(path, "bench log", MetricsError)
 
 
 def main(argv=None):

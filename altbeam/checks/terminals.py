@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .. import blocks, spice
-from . import signoff_input
+from . import signoff_input, text_file
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PINS = ("d", "g", "s", "b")
@@ -16,11 +16,7 @@ class TerminalError(Exception):
 
 
 def read(path, what):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise TerminalError(f"{path}: cannot read the {what} ({error.strerror})") from None
+    return text_file(path, what, TerminalError)
 
 
 def logical(text, source):
