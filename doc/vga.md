@@ -118,7 +118,7 @@ Every gate swings rail to rail, so the terminal figure is the logic supply. At f
 
 `vga_tb_states` holds one instance of the extracted QAF, the two VGAs of extracted units and the decoder. A 100 ohm differential source, two ideal sources of 0.5 V each behind `port_ohm`/2, drives the QAF inputs at the replica base bias, which the QAF carries to the bases. The outputs go to an ideal bench load, one inductor and one resistor per side from VCC, which stands in for the tank until the tank and combiner exist. The decoder's outputs reach the selects through bench-only level translation to the rails of `sizes.json`, the on rail `supply.vcc_v` − `supply.select_on_v` below VCC and the off rail at `supply.select_off_v`, and through the driver resistance `stability.driver_ohm`. All six tails take the PTAT current of the corner through the bench's reference leg and its servo. The reference reads an rppd of the bias block's sizing at 1.0 V, as the sizing's rppd runs do, and scales the design current by T/300.15 K and by that rppd's typical value over its present one, which is the PTAT factor that `sizes.json` records under `bias.ptat_factor`. The unit and QAF benches still scale by the temperature alone. The servo has a right-half-plane pole and runs away in a transient ("vga_unit", section "Benches"), so this bench runs only operating points and AC points.
 
-The bench first measures the capacitance of the output node. A probe current drives the outputs differentially with the source off and the load open, at code 0. The inductor of each side is then set to resonate at f0 with that capacitance, and the resistor is 200 ohm per side. The schematic figure of `sizes.json`, 38.5 fF per side, would put the peak near 17 GHz, because the extracted units carry about twice that. The bench then steps the code from 0 to 15 by alterparam and reset, with an operating point and one AC point at f0 each, and prints the complex gain 2·(Vout+ − Vout−)/Vs, the input impedance at the QAF inputs, the VCC and VDD currents and power, and the largest and least Vce of the 48 npn13G2 of each code. The post script `python3 -m altbeam.checks.states` computes the figures with `altbeam.checks.metrics`, the one place where their definitions live, and prints the sizing's prediction beside them.
+The bench first measures the capacitance of the output node. A probe current drives the outputs differentially with the source off and the load open, at code 0. The inductor of each side is then set to resonate at f0 with that capacitance, and the resistor is 200 ohm per side. The schematic figure of `sizes.json`, 38.5 fF per side, would put the peak near 17 GHz, because the extracted units carry about twice that. The bench then steps the code from 0 to 15 by alterparam and reset, with an operating point and one AC point at f0 each, and prints the complex gain 2·(Vout+ − Vout−)/Vs, the input impedance at the QAF inputs, the VCC and VDD currents and power, and the largest and least Vce of the 48 npn13G2 of each code. The post script `python3 -m altbeam.checks.states` computes the figures with `altbeam.checks.metrics`, the one place where their definitions live, and prints the sizing's prediction beside them. The bench printed the values below in the signoff run of the section "Results".
 
 | corner | node capacitance per side | node conductance per side | load inductance per side |
 |---|---|---|---|
@@ -168,7 +168,7 @@ Two planted faults, patches in `tests/faults/` that `tests/test_vga_faults.py` a
 | `qaf_cap_halved` | every QAF capacitor drawn at half its area | 15.80, 13.37, 18.61 | at every corner |
 | `q_weight1_unit_doubled` | tail leg and six cascodes of unit 1 of the Q VGA doubled in its extracted netlist, not its input pair | 4.33, 5.14, 4.57 | at no corner |
 
-The weight-1 fault is a listed miss. The design review expected 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's transconductance by only about 1.4 times, and the weight set with unit 1 of the Q VGA at 1.4 gives 4.2 degrees and −1.09 dB of I/Q ratio, close to the bench's 4.33 degrees and −1.14 dB at typical. Its gain error of 0.51 dB stays under its row as well.
+The weight-1 fault is a listed miss. The design review expected 9.0 degrees, the figure of a unit that weighs twice as much. Twice the tail current raises the degenerated pair's transconductance by only about 1.4 times, and the weight set with unit 1 of the Q VGA at 1.4 (`vga.vectors(q_scales=(1.4, 1, 1))`) gives 4.2 degrees and −1.09 dB of I/Q ratio, close to the bench's 4.33 degrees and −1.14 dB at typical. Its gain error of 0.51 dB stays under its row as well.
 
 ## Input row inductance
 
