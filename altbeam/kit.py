@@ -68,14 +68,28 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
-def corners(path):
+def limits(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise KitError(f"{path}: cannot read the limits file ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: not valid TOML ({error})") from None
+
+
+def bound(path, row, side):
+    """The min or max of a row of the specification."""
+    for entry in limits(path).get("spec", []):
+        if entry.get("name") == row:
+            if side not in entry:
+                raise KitError(f"{path}: the row {row} has no {side}")
+            return entry[side]
+    raise KitError(f"{path}: no row named {row}")
+
+
+def corners(path):
+    data = limits(path)
     table = {}
     for corner in data.get("corner", []):
         table[corner["name"]] = corner

@@ -148,8 +148,8 @@ def starting_resistance(inductance, capacitance, frequency):
     return float(unloaded_forms()[3](inductance, capacitance, 2 * math.pi * frequency))
 
 
-def voltages(network, frequency):
-    """Output voltages for 1 V across the inputs. network holds r_i, r_q, c, spiral (2x2 Y at the
+def nodal_matrix(network, frequency):
+    """Nodal admittance matrix of the network over NODES. network holds r_i, r_q, c, spiral (2x2 Y at the
     frequency) and load (admittance at each output to ground)."""
     index = {name: position for position, name in enumerate(NODES)}
     matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
@@ -195,15 +195,48 @@ def voltages(network, frequency):
             matrix[index[second], index[second]] += 1j * omega * farads
         else:
             branch(first, second, 1j * omega * farads)
+    return matrix
 
+
+def solved(network, frequency):
+    """The matrix and every node voltage for 1 V across the inputs."""
+    matrix = nodal_matrix(network, frequency)
     known = np.array([0.5, -0.5])
     free = matrix[2:, 2:]
     drive = -matrix[2:, :2] @ known
     try:
-        solved = np.linalg.solve(free, drive)
+        inner = np.linalg.solve(free, drive)
     except np.linalg.LinAlgError as error:
         raise SizingError(f"the QAF network cannot be solved: {error}")
-    return dict(zip(NODES[2:], solved))
+    return matrix, np.concatenate([known, inner])
+
+
+def voltages(network, frequency):
+    """Output voltages for 1 V across the inputs."""
+    return dict(zip(NODES[2:], solved(network, frequency)[1][2:]))
+
+
+def input_impedance(network, frequency):
+    """Differential impedance between inp and inn with the outputs loaded."""
+    matrix, nodes = solved(network, frequency)
+    current = matrix[0] @ nodes
+    if abs(current) == 0:
+        raise SizingError("the QAF network draws no input current")
+    return 1 / current
+
+
+def drawn_network(section, corner, frequency):
+    """The drawn QAF of a sizes section at a corner, its loads as the sizing assumed them."""
+    scale = section["corner_scale"]
+    coil = section["spiral"]
+    shape = spiral.Geometry(coil["width_um"], coil["space_um"], coil["diameter_um"], coil["turns"])
+    load = section["load"][corner]
+    return {"r_i": section["resistor_i"]["resistance_ohm"] * scale["resistance"][corner],
+            "r_q": section["resistor_q"]["resistance_ohm"] * scale["resistance"][corner],
+            "c": section["capacitor"]["capacitance_f"] * scale["capacitance"][corner],
+            "spiral": spiral.admittance(shape, frequency, frequency),
+            "load": load_function(load["conductance_s"], load["capacitance_f"])(frequency),
+            "wiring": {tuple(pair.split("-")): farads * 1e-15 for pair, farads in section["wiring_ff"].items()}}
 
 
 def balance(network, frequency):

@@ -152,13 +152,13 @@ def slow_hot_current(runner, corners, unit, start, fingers, vce, frequency):
     return current, ft, check
 
 
-def tail_leg(runner, corners, unit, current):
-    figures = runner.run("tail_slow_hot", "sizing_tail.sp.j2", corners["slow_hot"],
+def tail_leg(runner, corners, unit, current, name="tail_slow_hot"):
+    figures = runner.run(name, "sizing_tail.sp.j2", corners["slow_hot"],
                          "tail leg saturation voltage against finger count",
                          counts=TAIL_FINGER_COUNTS, current=current, vds=unit["tail_vds_min_v"],
                          finger_um=unit["tail_finger_um"], length_um=unit["tail_length_um"])
     names = [f"vdss_{count}" for count in TAIL_FINGER_COUNTS]
-    saturation = dict(zip(TAIL_FINGER_COUNTS, spice.need(figures, names, "tail_slow_hot")))
+    saturation = dict(zip(TAIL_FINGER_COUNTS, spice.need(figures, names, name)))
     count = tail_fingers(saturation, unit["tail_vds_min_v"])
     return {
         "fingers": count,
