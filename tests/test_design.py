@@ -212,3 +212,21 @@ def test_missing_decoder_table_is_named(design_copy):
     design_copy.write_text(text[:text.index("[vga.decoder]")])
     with pytest.raises(design.DesignError, match=r"missing table \[vga\]"):
         design.load(design_copy)
+
+
+def test_collector_resistance_at_half_the_port_is_refused(design_copy):
+    text = design_copy.read_text()
+    design_copy.write_text(text.replace("collector_ohm = 300.0", "collector_ohm = 51.0\n# raised\n", 1)
+                           .replace("port_ohm = 100.0", "port_ohm = 102.0", 1))
+    with pytest.raises(design.DesignError, match=r"combiner\.collector_ohm must lie above half"):
+        design.load(design_copy)
+    design_copy.write_text(text.replace("collector_ohm = 300.0", "collector_ohm = 51.0", 1))
+    assert design.load(design_copy)["combiner"]["collector_ohm"] == 51.0
+
+
+def test_one_turn_tank_spiral_is_refused(design_copy):
+    text = design_copy.read_text()
+    start = text.index("[combiner.tank_spiral]")
+    design_copy.write_text(text[:start] + text[start:].replace("turns = 2", "turns = 1", 1))
+    with pytest.raises(design.DesignError, match=r"combiner\.tank_spiral\.turns = 1 lies outside"):
+        design.load(design_copy)

@@ -36,7 +36,7 @@ SCHEMA = {
         "feed_ohm": (float, (10.0, 100000.0)),
         "feed_length_um": (float, (0.4, 50.0)),
         "coupling_ratio": (float, (0.1, 20.0)),
-        "collector_ohm": (float, (51.0, 5000.0)),
+        "collector_ohm": (float, (1.0, 5000.0)),
         "collector_wiring_ff": (float, (-50.0, 50.0)),
         "collector_wiring_us": (float, (-1000.0, 1000.0)),
         "input_dbm": (float, (-60.0, 10.0)),
@@ -47,12 +47,12 @@ SCHEMA = {
         "tank_spiral": {
             "width_um": (float, (2.0, 30.0)),
             "space_um": (float, (2.0, 30.0)),
-            "turns": (int, (2, 10)),
+            "turns": (int, (1, 10)),
         },
         "load_spiral": {
             "width_um": (float, (2.0, 30.0)),
             "space_um": (float, (2.0, 30.0)),
-            "turns": (int, (2, 10)),
+            "turns": (int, (1, 10)),
         },
     },
 }
