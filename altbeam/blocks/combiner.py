@@ -39,6 +39,8 @@ SCHEMA = {
         "collector_ohm": (float, (1.0, 5000.0)),
         "collector_wiring_ff": (float, (-50.0, 50.0)),
         "collector_wiring_us": (float, (-1000.0, 1000.0)),
+        "tank_wiring_ff": (float, (0.0, 500.0)),
+        "load_wiring_ff": (float, (0.0, 500.0)),
         "input_dbm": (float, (-60.0, 10.0)),
         "match_quality": (float, (0.5, 100.0)),
         "gain_margin_db": (float, (0.0, 30.0)),
@@ -398,7 +400,10 @@ def size(design, runner, sizes):
                            "corners_f": coupling}
 
     # tank on the whole node
-    loads = unit_loads(sizes, inputs)
+    units = unit_loads(sizes, inputs)
+    loads = {corner: {"conductance_s": units[corner]["conductance_s"],
+                      "capacitance_f": units[corner]["capacitance_f"] + inputs["tank_wiring_ff"] * 1e-15}
+             for corner in CORNERS}
     nodes = {corner: loads[corner]["capacitance_f"] for corner in CORNERS}
     shape, own = pick_tank(inputs, nodes, coupling, combiner_input, frequency)
     side_inductance = spiral.inductance(shape) / 2
@@ -408,7 +413,8 @@ def size(design, runner, sizes):
                    "quality_f0": spiral.quality(shape, frequency, frequency)},
         "side_inductance_h": side_inductance,
         "spiral_capacitance_f": own,
-        "units": loads,
+        "units": units,
+        "node": loads,
         "resonance_hz": {corner: node_resonance(side_inductance, nodes[corner] + own, coupling[corner],
                                                 combiner_input[corner]) for corner in CORNERS},
         "series_loading_hz": {corner: series_resonance(side_inductance, coupling[corner], combiner_input[corner])
@@ -419,7 +425,7 @@ def size(design, runner, sizes):
     load_ohm = sizes["port_ohm"] / 2
     quality, series, parallel = l_section(load_ohm, inputs["collector_ohm"], frequency)
     load_side = devices.cmim_side_on_grid(fits["typical"], series)
-    output = section["ac"]["typical"]["output"]["capacitance_f"]
+    output = section["ac"]["typical"]["output"]["capacitance_f"] + inputs["load_wiring_ff"] * 1e-15
     coil = inputs["load_spiral"]
     own_load = 0.0
     load_shape = None
@@ -468,8 +474,8 @@ def size(design, runner, sizes):
         load_spiral = side_admittance(spiral.admittance(load_shape, frequency, frequency))
         capacitor = devices.cmim_capacitance(fits[corner], load_side)
         branch = 1 / (load_ohm + 1 / (1j * omega * capacitor))
-        collector_y = (figures["output"]["conductance_s"] + 1j * omega * figures["output"]["capacitance_f"]
-                       + load_spiral + branch)
+        collector_y = (figures["output"]["conductance_s"] + load_spiral + branch
+                       + 1j * omega * (figures["output"]["capacitance_f"] + inputs["load_wiring_ff"] * 1e-15))
         collector_ohm = abs(1 / collector_y)
         tank_db = 20 * math.log10(share)
         combiner_db = 20 * math.log10(figures["gm_s"] * collector_ohm)
