@@ -16,7 +16,7 @@ EXTREMES = ("slow_hot", "fast_cold")
 # the crossing of largest power, which CI does not run
 CROSSING = {"name": "fast_hot_high", "process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "temp": 85}
 # tank spiral picks before the node capacitance settles
-PICK_ROUNDS = 8
+PICK_ROUNDS = 30
 # tank peak search
 PEAK_SPAN_HZ = (18e9, 30e9)
 PEAK_SCAN = 121
@@ -24,6 +24,9 @@ PEAK_SCAN = 121
 COMPRESSION_POINTS = 256
 COMPRESSION_STEPS = 60
 COMPRESSION_DB = 1.0
+# tank shunt search, in ohm at typical
+SHUNT_RANGE_OHM = (50.0, 100000.0)
+SHUNT_STEPS = 100
 # matched L-section with a lossy series spiral
 MATCH_ROUNDS = 50
 DBM_REFERENCE_W = 1e-3
@@ -41,6 +44,8 @@ SCHEMA = {
         "collector_wiring_us": (float, (-1000.0, 1000.0)),
         "tank_wiring_ff": (float, (0.0, 500.0)),
         "load_wiring_ff": (float, (0.0, 500.0)),
+        "tank_swing_v": (float, (0.01, 1.5)),
+        "shunt_length_um": (float, (0.4, 50.0)),
         "input_dbm": (float, (-60.0, 10.0)),
         "match_quality": (float, (0.5, 100.0)),
         "gain_margin_db": (float, (0.0, 30.0)),
@@ -109,25 +114,32 @@ def spiral_capacitance(geometry, frequency):
     return (side.imag + 1 / (omega * spiral.inductance(geometry) / 2)) / omega
 
 
-def pick_tank(inputs, nodes, coupling, combiner_input, frequency):
-    """The centre-tapped spiral whose resonance on the whole node is centred between the extremes. The
-    spiral's own capacitance joins the node, so the pick repeats until it settles."""
-    coil = inputs["tank_spiral"]
+def settled_pick(coil, side_inductance, frequency, name):
+    """The centre-tapped spiral of the inductance per side that side_inductance gives for the spiral's own
+    capacitance. That capacitance moves the pick, so it is picked again until two picks lie within a
+    diameter grid step, which a pick and its neighbour can otherwise swap for ever."""
     own = 0.0
     shape = None
     for _ in range(PICK_ROUNDS):
-        totals = [nodes[corner] + own + coupling[corner] * combiner_input[corner]
-                  / (coupling[corner] + combiner_input[corner]) for corner in EXTREMES]
-        side = centred_inductance(totals, frequency)
+        side = side_inductance(own)
         try:
             picked = spiral.pick(2 * side, coil["width_um"], coil["space_um"], coil["turns"], model="inductor3")
         except spiral.SpiralError as error:
-            raise SizingError(f"no inductor3 of combiner.tank_spiral serves the tank: {error}") from None
-        if picked == shape:
-            return shape, own
+            raise SizingError(f"no inductor3 of combiner.{name} serves it: {error}") from None
+        if shape is not None and abs(picked.diameter_um - shape.diameter_um) <= spiral.DIAMETER_GRID_UM * 1.001:
+            return picked, spiral_capacitance(picked, frequency)
         shape = picked
         own = spiral_capacitance(shape, frequency)
-    raise SizingError(f"the tank spiral did not settle in {PICK_ROUNDS} picks")
+    raise SizingError(f"the spiral of combiner.{name} did not settle in {PICK_ROUNDS} picks")
+
+
+def pick_tank(inputs, nodes, coupling, combiner_input, frequency):
+    """The tank spiral whose resonance on the whole node is centred between the extremes."""
+    totals = [nodes[corner] + coupling[corner] * combiner_input[corner] / (coupling[corner] + combiner_input[corner])
+              for corner in EXTREMES]
+    return settled_pick(inputs["tank_spiral"], lambda own: centred_inductance([total + own for total in totals],
+                                                                              frequency),
+                        frequency, "tank_spiral")
 
 
 def tank_admittance(corner_load, shape, coupling, base, frequency, skin_frequency):
@@ -426,21 +438,9 @@ def size(design, runner, sizes):
     quality, series, parallel = l_section(load_ohm, inputs["collector_ohm"], frequency)
     load_side = devices.cmim_side_on_grid(fits["typical"], series)
     output = section["ac"]["typical"]["output"]["capacitance_f"] + inputs["load_wiring_ff"] * 1e-15
-    coil = inputs["load_spiral"]
-    own_load = 0.0
-    load_shape = None
-    for _ in range(PICK_ROUNDS):
-        target = 1 / (omega * omega * (parallel + output + own_load))
-        try:
-            picked = spiral.pick(2 * target, coil["width_um"], coil["space_um"], coil["turns"], model="inductor3")
-        except spiral.SpiralError as error:
-            raise SizingError(f"no inductor3 of combiner.load_spiral serves the load: {error}") from None
-        if picked == load_shape:
-            break
-        load_shape = picked
-        own_load = spiral_capacitance(load_shape, frequency)
-    else:
-        raise SizingError(f"the load spiral did not settle in {PICK_ROUNDS} picks")
+    load_shape, own_load = settled_pick(inputs["load_spiral"],
+                                        lambda own: 1 / (omega * omega * (parallel + output + own)),
+                                        frequency, "load_spiral")
     section["load"] = {
         "spiral": {"model": "inductor3", "width_um": load_shape.width_um, "space_um": load_shape.space_um,
                    "diameter_um": load_shape.diameter_um, "turns": load_shape.turns,
@@ -453,19 +453,21 @@ def size(design, runner, sizes):
     }
 
     # predictions and stage table
-    qaf_section = sizes["qaf"]
     mean_db = mean_weight(sizes["vga"]["weights"], sizes["vga"]["units"])
-    prediction = {}
-    plan = {}
-    for corner in CORNERS:
+    scale = {corner: sizes["bias"]["rppd_ohm"][corner] / sizes["bias"]["rppd_ohm"]["typical"] for corner in CORNERS}
+
+    def evaluate(corner, shunt_ohm):
+        """The predicted bench figures and the stage table of one corner with a tank shunt of shunt_ohm
+        at typical, which follows the rppd spread."""
         figures = section["ac"][corner]
         conductance = figures["input"]["conductance_s"] + 1 / section["feed"]["resistance_ohm"]
         base = conductance + 1j * omega * figures["input"]["capacitance_f"]
         coupling_c = coupling[corner]
+        node = dict(loads[corner], conductance_s=loads[corner]["conductance_s"] + 2 / (shunt_ohm * scale[corner]))
 
-        def impedance(at, corner=corner, conductance=conductance, coupling_c=coupling_c):
-            base_at = conductance + 2j * math.pi * at * section["ac"][corner]["input"]["capacitance_f"]
-            return 1 / tank_admittance(loads[corner], shape, coupling_c, base_at, at, frequency)
+        def impedance(at):
+            base_at = conductance + 2j * math.pi * at * figures["input"]["capacitance_f"]
+            return 1 / tank_admittance(node, shape, coupling_c, base_at, at, frequency)
 
         tank_ohm = abs(impedance(frequency))
         share = abs(1 / (1 + base / (1j * omega * coupling_c)))
@@ -476,16 +478,14 @@ def size(design, runner, sizes):
         branch = 1 / (load_ohm + 1 / (1j * omega * capacitor))
         collector_y = (figures["output"]["conductance_s"] + load_spiral + branch
                        + 1j * omega * (figures["output"]["capacitance_f"] + inputs["load_wiring_ff"] * 1e-15))
-        collector_ohm = abs(1 / collector_y)
         tank_db = 20 * math.log10(share)
-        combiner_db = 20 * math.log10(figures["gm_s"] * collector_ohm)
+        combiner_db = 20 * math.log10(figures["gm_s"] * abs(1 / collector_y))
         load_db = 20 * math.log10(abs(load_ohm * branch))
-        prediction[corner] = {"tank_peak_hz": tank_peak(impedance), "tank_impedance_ohm": tank_ohm,
-                              "gain_db": tank_db + combiner_db + load_db,
-                              "input_capacitance_f": figures["input"]["capacitance_f"]}
+        predicted = {"tank_peak_hz": tank_peak(impedance), "tank_impedance_ohm": tank_ohm,
+                     "gain_db": tank_db + combiner_db + load_db, "input_capacitance_f": figures["input"]["capacitance_f"]}
 
         # stage table at the plan's input
-        network = qaf.drawn_network(qaf_section, corner, frequency)
+        network = qaf.drawn_network(sizes["qaf"], corner, frequency)
         outputs = qaf.voltages(network, frequency)
         zin = qaf.input_impedance(network, frequency)
         thermal = kit.thermal_voltage(corners[corner]["temp"])
@@ -504,14 +504,34 @@ def size(design, runner, sizes):
         lossy = match_gain_db(zin, sizes["port_ohm"], inputs["match_quality"])
         swing = stage_table(dict(values, match_db=lossless))
         gain = stage_table(dict(values, match_db=lossy))
-        plan[corner] = {"match_db": {"lossless": lossless, "spiral": lossy},
-                        "qaf_impedance_ohm": [zin.real, zin.imag],
-                        "gain_db": gain["gain_db"], "mean_gain_db": gain["gain_db"] + mean_db,
-                        "stages": [{"stage": row["stage"], "gain_db": gain_row["gain_db"], "swing_v": row["swing_v"]}
-                                   for row, gain_row in zip(swing["rows"], gain["rows"])],
-                        "loads": swing["loads"], "compresses_first": swing["compresses_first"],
-                        "compression_v": {"unit": values["unit_compression_v"],
-                                          "combiner": values["combiner_compression_v"]}}
+        entry = {"match_db": {"lossless": lossless, "spiral": lossy}, "qaf_impedance_ohm": [zin.real, zin.imag],
+                 "gain_db": gain["gain_db"], "mean_gain_db": gain["gain_db"] + mean_db,
+                 "stages": [{"stage": row["stage"], "gain_db": gain_row["gain_db"], "swing_v": row["swing_v"]}
+                            for row, gain_row in zip(swing["rows"], gain["rows"])],
+                 "loads": swing["loads"], "compresses_first": swing["compresses_first"],
+                 "compression_v": {"unit": values["unit_compression_v"], "combiner": values["combiner_compression_v"]}}
+        return predicted, entry
+
+    def tank_swing(corner, shunt_ohm):
+        return evaluate(corner, shunt_ohm)[1]["stages"][STAGES.index("vga")]["swing_v"]
+
+    # tank shunt for the swing at fast_cold
+    target = inputs["tank_swing_v"]
+    low, high = SHUNT_RANGE_OHM
+    if tank_swing("fast_cold", low) > target:
+        raise SizingError(f"even {low:g} ohm across the tank leaves more than combiner.tank_swing_v = {target:g} V "
+                          f"at fast_cold")
+    if tank_swing("fast_cold", high) <= target:
+        shunt_ohm = high
+    else:
+        shunt_ohm = optimize.brentq(lambda value: tank_swing("fast_cold", value) - target, low, high,
+                                    xtol=1e-3, maxiter=SHUNT_STEPS)
+    section["shunt"] = resistor(runner, corners, "shunt", shunt_ohm, inputs["shunt_length_um"])
+    drawn_shunt = section["shunt"]["resistance_ohm"]
+    prediction = {}
+    plan = {}
+    for corner in CORNERS:
+        prediction[corner], plan[corner] = evaluate(corner, drawn_shunt)
     section["prediction"] = prediction
     section["plan"] = plan
     section["plan_input_dbm"] = inputs["input_dbm"]
@@ -528,7 +548,7 @@ def size(design, runner, sizes):
         raise SizingError(f"the mean gain at slow_hot, {slow:.2f} dB with the match at Q "
                           f"{inputs['match_quality']:g}, lies below combiner.gain_margin_db = "
                           f"{inputs['gain_margin_db']:g} dB")
-    tank_swing = plan["fast_cold"]["stages"][STAGES.index("tank")]["swing_v"]
+    tank_swing = plan["fast_cold"]["stages"][STAGES.index("vga")]["swing_v"]
     if tank_swing > design["unit"]["output_swing_v"]:
         raise SizingError(f"the tank swings {tank_swing:.3f} V peak per side at fast_cold with a lossless match, "
                           f"over unit.output_swing_v = {design['unit']['output_swing_v']:g} V")

@@ -2,6 +2,7 @@
 {%- set load = combiner.load.spiral %}
 .subckt combiner tankp tankn outp outn vcc cascode_bias base_bias tail_bias vss
 XL1 tankp vcc tankn vss inductor3 w={{ tank.width_um | um }} s={{ tank.space_um | um }} d={{ tank.diameter_um | um }} nr_r={{ tank.turns }}
+XR6 tankp tankn vss rppd w={{ combiner.shunt.width_um | um }} l={{ combiner.shunt.length_um | um }} b=0 m=1
 XC1 tankp base_p cap_cmim w={{ combiner.coupling.side_um | um }} l={{ combiner.coupling.side_um | um }} m=1
 XC2 tankn base_n cap_cmim w={{ combiner.coupling.side_um | um }} l={{ combiner.coupling.side_um | um }} m=1
 XR1 base_bias base_p vss rppd w={{ combiner.feed.width_um | um }} l={{ combiner.feed.length_um | um }} b=0 m=1
