@@ -7,7 +7,7 @@ FOLDER := build/$(NAME)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := vga_unit qaf
-# cells with inductor2 spirals, which signoff's Magic extraction refuses
+# cells with inductor2 or inductor3 spirals, which signoff's Magic extraction refuses
 SPIRAL_CELLS := qaf
 MAGIC_CELLS := $(filter-out $(SPIRAL_CELLS),$(CELLS))
 SIZES := $(FOLDER)/sizes.json

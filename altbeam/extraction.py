@@ -7,24 +7,32 @@ import signal
 import subprocess
 import sys
 import time
-from collections import namedtuple
+from collections import Counter, namedtuple
 from pathlib import Path
 
 import klayout.db as db
 
 from . import kit, netlist, spice
-from .layout.drawing import DRAWING, LAYERS, PIN
+from .layout.drawing import DRAWING, LAYERS, NAME as LABEL_TYPE, PIN
 
-SPIRAL = "inductor2"
-# the deck's inductor class
-DECK_CLASS = "inductor"
+MODELS = ("inductor2", "inductor3")
+# the deck's device classes
+DECK_CLASSES = {"inductor2": "inductor", "inductor3": "inductor3"}
+# pins in the order of an instance line
+TERMINALS = {"inductor2": ("P", "M"), "inductor3": ("LA", "LC", "LB")}
+# The kit's deck misread every inductor3 of 3 or 5 turns in the survey of the "Spiral extraction" document.
+READ_TURNS = {"inductor3": (2, 4)}
 # pin layers
 IND_PIN = (LAYERS["IND"], PIN)
-TOP_PINS = {(LAYERS["TopMetal2"], PIN): "metal7,via6", (LAYERS["TopMetal1"], PIN): "metal6,via5,via6"}
+IND_TEXT = (LAYERS["IND"], LABEL_TYPE)
+TOP_PINS = {(LAYERS["TopMetal2"], PIN): "TopMetal2", (LAYERS["TopMetal1"], PIN): "TopMetal1"}
+# The kit's deck joins every IND pin to TopMetal1 and to TopMetal2, so Magic is asked for both.
+PIN_TYPES = "metal6,metal7,via5,via6"
 TEXT = (LAYERS["TEXT"], DRAWING)
 TIMEOUT_S = 600
 # The kit's deck read one-turn spirals exactly, and two turns of d = 60 um with s 3 nm short and d 26 nm long.
-# Two turns of d = 25 um came out as d = 34.122 um, a misreading that this bound has to catch.
+# Two turns of w = 3 um and d = 25 um came out as d = 34.122 um, because the PCell draws its least diameter
+# for those turns in place of a smaller one and keeps the smaller one in its label. This bound has to catch that.
 AGREEMENT = 0.01
 PLACE_TOLERANCE_UM = 0.01
 
@@ -38,9 +46,9 @@ SCALE = re.compile(r"^scale \S+ \S+ (\S+)")
 PIECE = re.compile(r"\.[nt]\d+$")
 BODY = re.compile(r'^device rsubckt (\S+) .*?"([^"]+)" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"')
 
-Pin = namedtuple("Pin", "left bottom right top types")
+Pin = namedtuple("Pin", "left bottom right top types name")
 Geometry = namedtuple("Geometry", "width space diameter turns")
-Spiral = namedtuple("Spiral", "bbox pins drawn cell")
+Spiral = namedtuple("Spiral", "bbox pins drawn cell model")
 Device = namedtuple("Device", "number kind x y geometry")
 
 
@@ -70,9 +78,9 @@ def read_text(path, what):
 
 
 def read_schematic(path, cell):
-    """The ports of cell and the (P, M) nets of each of its inductor2 instances."""
+    """The ports of cell and, for each spiral model, the nets of each of its instances in TERMINALS order."""
     ports = None
-    spirals = []
+    spirals = {model: [] for model in MODELS}
     for line in spice.logical_lines(read_text(path, "schematic")):
         words = line.split()
         keyword = words[0].lower()
@@ -84,37 +92,57 @@ def read_schematic(path, cell):
             return ports, spirals
         elif ports is not None and keyword[0] == "x":
             names = spice.positional(words)
-            if names[-1] == SPIRAL and len(names) == 5:
-                spirals.append(tuple(names[1:3]))
+            model = names[-1]
+            if model in spirals:
+                count = len(TERMINALS[model])
+                if len(names) != count + 3:
+                    raise ExtractionError(f"{path}: {names[0]} is an {model} on {len(names) - 2} nodes, not {count + 1}")
+                spirals[model].append(tuple(names[1:1 + count]))
     if ports is None:
         raise ExtractionError(f"{path} has no .subckt {cell}")
     raise ExtractionError(f"{path}: .subckt {cell} has no .ends")
 
 
-def oriented(pair, expected, ports):
-    """The kit's deck matched spirals drawn the other way round, but the compare of an extracted netlist holds
-    the schematic's P and M. Where the port nets of the pair fit a schematic inductor2 only the other way round,
-    the pair is turned."""
+def oriented(nets, expected, ports):
+    """The kit's deck matches a spiral drawn the other way round, inductor2's P and M or inductor3's LA and LB
+    exchanged, but the compare of an extracted netlist holds the schematic's order. Where the port nets fit a
+    schematic instance of the model only the other way round, the nets are turned, which keeps LC in the middle."""
     def signature(names):
         return tuple(name if name in ports else None for name in names)
 
-    ours = signature(base(name) for name in pair)
-    forward = any(signature(nets) == ours for nets in expected)
-    backward = any(signature(nets) == ours[::-1] for nets in expected)
-    return pair[::-1] if backward and not forward else pair
+    ours = signature(base(name) for name in nets)
+    forward = any(signature(found) == ours for found in expected)
+    backward = any(signature(found) == ours[::-1] for found in expected)
+    return nets[::-1] if backward and not forward else nets
 
 
-def drawn_geometry(cell, text_layer):
+def spiral_model(name):
+    """The model of a PCell cell named after it, such as inductor3 or inductor3$2, or None."""
+    for model in MODELS:
+        if name == model or name.startswith(model + "$"):
+            return model
+    return None
+
+
+def drawn_geometry(cell, text_layer, model):
     labels = [shape.text.string for shape in cell.shapes(text_layer).each()] if text_layer is not None else []
     for label in labels:
         match = LABEL.search(label)
         if match:
             return Geometry(*(match.group(index) for index in range(1, 5)))
-    raise ExtractionError(f"the spiral cell {cell.name} has no inductor2 PCell label with its geometry")
+    raise ExtractionError(f"the spiral cell {cell.name} has no {model} PCell label with its geometry")
 
 
-def spiral_pins(layout, cell, placement):
-    """The IND pins in the top cell's coordinates, in the deck's terminal order (by left, then bottom edge)."""
+def check_turns(model, drawn, where):
+    turns = READ_TURNS.get(model)
+    if turns is not None and int(drawn.turns) not in turns:
+        raise ExtractionError(f"the {model} at {where} has {drawn.turns} turns, and the kit's KLayout LVS deck reads "
+                              f"an {model} right only with {' or '.join(str(count) for count in turns)}")
+
+
+def spiral_pins(layout, cell, placement, model):
+    """The IND pins in the top cell's coordinates. An inductor2's come in the deck's terminal order (by left, then
+    bottom edge) as P and M, an inductor3's as LA, LC and LB by the PCell's IND texts."""
     def region(layer):
         index = layout.find_layer(*layer)
         if index is None:
@@ -123,16 +151,38 @@ def spiral_pins(layout, cell, placement):
 
     boxes = sorted((polygon.bbox() for polygon in region(IND_PIN).merged().each()), key=lambda box: (box.left, box.bottom))
     where = placement.disp
-    if len(boxes) != 2:
+    names = TERMINALS[model]
+    if len(boxes) != len(names):
         raise ExtractionError(f"the spiral {cell.name} at ({where.x * layout.dbu:g}, {where.y * layout.dbu:g}) um "
-                              f"shows {len(boxes)} IND pins, not two")
-    pins = []
+                              f"shows {len(boxes)} IND pins, not {len(names)}")
+    metals = []
     for box in boxes:
-        types = [name for layer, name in TOP_PINS.items() if not region(layer).interacting(db.Region(box)).is_empty()]
-        if len(types) != 1:
-            raise ExtractionError(f"the IND pin {box} of {cell.name} lies on {len(types)} top-metal pins, not one")
+        found = [metal for layer, metal in TOP_PINS.items() if not region(layer).interacting(db.Region(box)).is_empty()]
+        if len(found) != 1:
+            raise ExtractionError(f"the IND pin {box} of {cell.name} lies on {len(found)} top-metal pins, not one")
+        metals.append(found[0])
+
+    if model == "inductor3":
+        index = layout.find_layer(*IND_TEXT)
+        labels = [] if index is None else [(shape.text.string, placement * shape.text.trans.disp)
+                                           for shape in cell.shapes(index).each(db.Shapes.STexts)]
+        named = {}
+        for box, metal in zip(boxes, metals):
+            found = [text for text, point in labels if box.contains(point)]
+            if len(found) != 1 or found[0] not in names or found[0] in named:
+                raise ExtractionError(f"the IND pin {box} of {cell.name} carries the IND texts {found}, "
+                                      f"not one of {', '.join(names)}")
+            named[found[0]] = (box, metal)
+        for name, metal in (("LA", "TopMetal1"), ("LC", "TopMetal2"), ("LB", "TopMetal1")):
+            if named[name][1] != metal:
+                raise ExtractionError(f"the {name} pin of {cell.name} lies on {named[name][1]}, not {metal}")
+        boxes = [named[name][0] for name in names]
+
+    pins = []
+    for box, name in zip(boxes, names):
         dbox = box.to_dtype(layout.dbu)
-        pins.append(Pin(round(dbox.left, 4), round(dbox.bottom, 4), round(dbox.right, 4), round(dbox.top, 4), types[0]))
+        pins.append(Pin(round(dbox.left, 4), round(dbox.bottom, 4), round(dbox.right, 4), round(dbox.top, 4),
+                        PIN_TYPES, name))
     return pins
 
 
@@ -155,10 +205,13 @@ def strip_spirals(gds, cell, copy):
     iterator = top.begin_instances_rec()
     while not iterator.at_end():
         child = iterator.inst_cell()
-        if child.name.startswith(SPIRAL):
+        model = spiral_model(child.name)
+        if model is not None:
             placement = iterator.trans() * iterator.inst_trans()
             bbox = child.bbox().transformed(placement).to_dtype(layout.dbu)
-            spirals.append(Spiral(bbox, spiral_pins(layout, child, placement), drawn_geometry(child, text_layer), child.name))
+            drawn = drawn_geometry(child, text_layer, model)
+            check_turns(model, drawn, f"({bbox.left:g}, {bbox.bottom:g}) um")
+            spirals.append(Spiral(bbox, spiral_pins(layout, child, placement, model), drawn, child.name, model))
             cells.add(child.cell_index())
         iterator.next()
     for index in cells:
@@ -240,7 +293,7 @@ def read_report(text, source, cell):
             raise ExtractionError(f"{source}:{index + 1}: unreadable device comment {line!r}")
         number, kind = match.group(1), match.group(6)
         x, y = (spice.value(match.group(group), source) for group in (4, 5))
-        if not kind.lower().startswith(DECK_CLASS):
+        if not kind.lower().startswith("inductor"):
             continue
         following = lines[index + 1].split() if index + 1 < len(lines) else []
         if kind not in following or not following[0].endswith(f"${number}"):
@@ -265,12 +318,15 @@ def match_spirals(spirals, devices):
     for spiral in spirals:
         box = spiral.bbox.enlarged(PLACE_TOLERANCE_UM, PLACE_TOLERANCE_UM)
         where = f"({spiral.bbox.left:g}, {spiral.bbox.bottom:g}) um"
-        inside = [device for device in devices if device.kind == DECK_CLASS and box.contains(db.DPoint(device.x, device.y))]
+        inside = [device for device in devices if box.contains(db.DPoint(device.x, device.y))]
         if not inside:
-            raise ExtractionError(f"the KLayout LVS deck reports no inductor2 for the spiral {spiral.cell} at {where}")
+            raise ExtractionError(f"the KLayout LVS deck reports no {spiral.model} for the spiral {spiral.cell} at {where}")
         if len(inside) > 1:
             raise ExtractionError(f"the KLayout LVS deck reports {len(inside)} inductors in the spiral at {where}")
         device = inside[0]
+        if device.kind != DECK_CLASSES[spiral.model]:
+            raise ExtractionError(f"the KLayout LVS deck reads the {spiral.model} {spiral.cell} at {where} as an "
+                                  f"{device.kind}, not an {DECK_CLASSES[spiral.model]}")
         if not agrees(spiral.drawn, device.geometry):
             drawn, reported = spiral.drawn, device.geometry
             raise ExtractionError(
@@ -282,8 +338,9 @@ def match_spirals(spirals, devices):
     stray = [device for device in devices if device.number not in used]
     if stray:
         device = stray[0]
+        models = [model for model, kind in DECK_CLASSES.items() if kind == device.kind]
         raise ExtractionError(f"the KLayout LVS deck reports an {device.kind} at ({device.x:g}, {device.y:g}) um "
-                              f"where the layout has no {SPIRAL} cell")
+                              f"where the layout has no {models[0] if models else device.kind} cell")
     return found
 
 
@@ -405,20 +462,35 @@ def resistor_bodies(path):
     return bodies
 
 
+def wired(body):
+    """The nodes that an element other than a capacitor reaches."""
+    found = set()
+    for line in body:
+        words = line.split()
+        if line[0] in "Xx":
+            found.update(spice.positional(words)[1:-1])
+        elif line[0] not in "Cc":
+            found.update(words[1:3])
+    return found
+
+
+def floating_pins(body, ports, pin_nets):
+    """The indices of the spiral pins whose net no port, no other spiral pin and no element but a capacitor reaches."""
+    reached = set(ports) | {base(node) for node in wired(body)}
+    counts = Counter(base(net) for net in pin_nets)
+    return [index for index, net in enumerate(pin_nets) if base(net) not in reached and counts[base(net)] == 1]
+
+
 def spread_bodies(body, bodies, ports, source):
     """Magic gives a resistor's body a node of its own that only capacitors reach, which leaves the
     operating point without a solution. Each such capacitor goes half to either terminal. A node that
-    only capacitors reach and that is no resistor body is an error."""
-    joined = set(ports)
+    only capacitors reach and that is no resistor body is an error. ports also holds the nets of the
+    spiral pins, which the spiral lines reach later."""
+    joined = set(ports) | wired(body)
     reached = set()
     for line in body:
-        words = line.split()
         if line[0] in "Cc":
-            reached.update(words[1:3])
-        elif line[0] in "Xx":
-            joined.update(spice.positional(words)[1:-1])
-        else:
-            joined.update(words[1:3])
+            reached.update(line.split()[1:3])
     floating = reached - joined
     stray = sorted(node for node in floating if node not in bodies)
     if stray:
@@ -462,13 +534,12 @@ def pin_node(net, pin, places, present):
 
 
 def assemble(cell, ports, body, spirals, geometries, pin_nets, substrate):
-    lines = [f"* {cell}, extracted by Magic, its {SPIRAL} spirals as KLayout's LVS deck reads them",
+    lines = [f"* {cell}, extracted by Magic, its spirals as KLayout's LVS deck reads them",
              f".subckt {cell} {' '.join(ports)}"]
     lines += body
-    for number, (spiral, geometry) in enumerate(zip(spirals, geometries), 1):
-        plus, minus = pin_nets[number - 1]
-        lines.append(f"Xspiral{number} {plus} {minus} {substrate} {SPIRAL} w={geometry.width:g}u s={geometry.space:g}u "
-                     f"d={geometry.diameter:g}u nr_r={geometry.turns}")
+    for number, (spiral, geometry, nets) in enumerate(zip(spirals, geometries, pin_nets), 1):
+        lines.append(f"Xspiral{number} {' '.join(nets)} {substrate} {spiral.model} w={geometry.width:g}u "
+                     f"s={geometry.space:g}u d={geometry.diameter:g}u nr_r={geometry.turns}")
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -507,18 +578,40 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
     times["KLayout LVS deck"] = time.monotonic() - start
 
     start = time.monotonic()
-    pins = [pin for spiral in spirals for pin in spiral.pins]
-    nets = run_magic(cell, pins, work, parasitics == "rc", timeout)
+    pins = [(number, pin) for number, spiral in enumerate(spirals) for pin in spiral.pins]
+    nets = run_magic(cell, [pin for _, pin in pins], work, parasitics == "rc", timeout)
     magic_ports, plain = read_magic(work / "capacitance.spice", cell)
+
+    # pin nets
+    places = []
+    found_nets = []
+    for index, (number, pin) in enumerate(pins):
+        spiral = spirals[number]
+        where = f"{pin.name} pin of the spiral {spiral.cell} at ({spiral.bbox.left:g}, {spiral.bbox.bottom:g}) um"
+        found = nets.get(index)
+        if found is None:
+            raise ExtractionError(f"magic gave no answer for the {where}")
+        if not found:
+            raise ExtractionError(f"no net touches the {where}")
+        if len(found) > 1:
+            raise ExtractionError(f"the {where} touches {len(found)} nets: {', '.join(found)}")
+        places.append(where)
+        found_nets.append(found[0])
+    floating = floating_pins(plain, magic_ports, found_nets)
+    if floating:
+        index = floating[0]
+        raise ExtractionError(f"the {places[index]} is on {found_nets[index]}, which reaches nothing but capacitors")
+
     bodies = resistor_bodies(work / f"{cell}.ext")
-    plain = spread_bodies(plain, bodies, magic_ports, work / "capacitance.spice")
+    joined = list(magic_ports) + found_nets
+    plain = spread_bodies(plain, bodies, joined, work / "capacitance.spice")
     body = plain
-    places = {}
+    pieces = {}
     if parasitics == "rc":
         _, resistive = read_magic(work / "resistance.spice", cell)
-        resistive = spread_bodies(resistive, bodies, magic_ports, work / "resistance.spice")
+        resistive = spread_bodies(resistive, bodies, joined, work / "resistance.spice")
         body = settle(resistive, plain, work / "resistance.spice")
-        places = rnodes(work / f"{cell}.res.ext")
+        pieces = rnodes(work / f"{cell}.res.ext")
     times["Magic"] = time.monotonic() - start
 
     missing = [port for port in ports if port not in magic_ports]
@@ -528,27 +621,18 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
     if extra:
         raise ExtractionError(f"the layout of {cell} labels {', '.join(extra)}, which the schematic does not list")
 
+    # pin nodes
     present = nodes(body) | set(ports)
-    pin_nets = []
-    for number, spiral in enumerate(spirals):
-        pair = []
-        for side, (index, pin) in zip(("P", "M"), enumerate(spiral.pins, 2 * number)):
-            where = f"{side} pin of the spiral at ({spiral.bbox.left:g}, {spiral.bbox.bottom:g}) um"
-            found = nets.get(index)
-            if found is None:
-                raise ExtractionError(f"magic gave no answer for the {where}")
-            if not found:
-                raise ExtractionError(f"no net touches the {where}")
-            if len(found) > 1:
-                raise ExtractionError(f"the {where} touches {len(found)} nets: {', '.join(found)}")
-            node = pin_node(found[0], pin, places, present)
-            if node not in present:
-                raise ExtractionError(f"the net {node} at the {where} is not in Magic's netlist")
-            pair.append(node)
-        pin_nets.append(oriented(pair, expected, ports))
+    spiral_nets = [[] for _ in spirals]
+    for index, (number, pin) in enumerate(pins):
+        node = pin_node(found_nets[index], pin, pieces, present)
+        if node not in present:
+            raise ExtractionError(f"the net {node} at the {places[index]} is not in Magic's netlist")
+        spiral_nets[number].append(node)
+    spiral_nets = [oriented(nets, expected[spiral.model], ports) for spiral, nets in zip(spirals, spiral_nets)]
 
-    text = assemble(cell, ports, body, spirals, geometries, pin_nets, substrate)
-    return text, len(spirals), times
+    text = assemble(cell, ports, body, spirals, geometries, spiral_nets, substrate)
+    return text, spirals, times
 
 
 def write(output, text):
@@ -564,7 +648,7 @@ def write(output, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altbeam.extraction",
-                                     description="extracted netlist of a cell with inductor2 spirals")
+                                     description="extracted netlist of a cell with inductor2 and inductor3 spirals")
     parser.add_argument("cell")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--schematic", required=True)
@@ -589,7 +673,9 @@ def main(argv=None):
     except (ExtractionError, kit.KitError, spice.SpiceError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {output}: {spirals} {SPIRAL}, wiring capacitance {wiring_capacitance(text) * 1e15:.2f} fF")
+    counts = Counter(spiral.model for spiral in spirals)
+    summary = ", ".join(f"{counts[model]} {model}" for model in MODELS if counts[model]) or "no spiral"
+    print(f"wrote {output}: {summary}, wiring capacitance {wiring_capacitance(text) * 1e15:.2f} fF")
     for step, seconds in times.items():
         print(f"{step}: {seconds:.1f} s")
     return 0

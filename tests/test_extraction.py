@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from altbeam import extraction, kit, spice
+from altbeam.layout import drawing
 from conftest import CASES, FOLDER, ROOT, SIZES
 
 OUTPUT = ROOT / "build" / "tests" / "extraction"
@@ -227,7 +228,7 @@ def test_garbled_report_fails(case, message):
 
 def spiral(left, bottom):
     drawn = extraction.Geometry("3.0", "2.1", "25.00", "1")
-    return extraction.Spiral(db.DBox(left, bottom, left + 91.02, bottom + 92.02), [], drawn, "inductor2")
+    return extraction.Spiral(db.DBox(left, bottom, left + 91.02, bottom + 92.02), [], drawn, "inductor2", "inductor2")
 
 
 def test_spiral_the_deck_does_not_report_fails():
@@ -241,7 +242,7 @@ def test_spiral_the_deck_does_not_report_fails():
 
 @pytest.mark.parametrize("near", ["m", "m.t0"])
 def test_pin_takes_the_nearest_piece(near):
-    pin = extraction.Pin(1, -1, 4, 1, "metal7,via6")
+    pin = extraction.Pin(1, -1, 4, 1, extraction.PIN_TYPES, "M")
     far = "m.t0" if near == "m" else "m"
     places = {near: (3.0, -5.0), far: (17.0, -21.0), "p": (2.5, 0.0)}
     assert extraction.pin_node("m", pin, places, {"m", "m.t0", "p"}) == near
@@ -293,3 +294,269 @@ def test_bodies_read_from_magic(tmp_path):
     ext.write_text('device rsubckt rppd 16702 40355 16703 40356 w=294 l=100 "vss" "a_1#" 0 0 "inn" 294 25284,760 '
                    '"a_2#" 294 25284,760\n')
     assert extraction.resistor_bodies(ext) == {"a_1#": ("inn", "a_2#")}
+
+
+TAPPED_CELL = CASES / "tapped_spiral.py"
+TAPPED_SCHEMATIC = CASES / "tapped_spiral.spice"
+MIXED_SCHEMATIC = CASES / "two_spirals.spice"
+
+
+def model_lines(text, model):
+    return [line.split() for line in text.splitlines() if not line.startswith("*") and model in line.split()]
+
+
+def edited(gds, output, change):
+    layout = db.Layout()
+    layout.read(str(gds))
+    change(layout)
+    layout.write(str(output))
+    return output
+
+
+def tapped_pin(layout, name):
+    """The IND pin of the inductor3 that carries the IND text name, in the top cell."""
+    top = layout.top_cell()
+    instance = next(instance for instance in top.each_inst() if extraction.spiral_model(instance.cell.name) == "inductor3")
+    cell = instance.cell
+    texts = cell.shapes(layout.find_layer(*extraction.IND_TEXT)).each(db.Shapes.STexts)
+    point = next(shape.text.trans.disp for shape in texts if shape.text.string == name)
+    pins = db.Region(cell.shapes(layout.find_layer(*extraction.IND_PIN)))
+    box = next(polygon.bbox() for polygon in pins.each() if polygon.bbox().contains(point))
+    return box.transformed(instance.trans)
+
+
+def without_cuts(name):
+    """Removes every TopVia2 cut of the top cell in the lead of the pin name, which runs straight out of it."""
+    def change(layout):
+        pin = tapped_pin(layout, name)
+        shapes = layout.top_cell().shapes(layout.find_layer(drawing.LAYERS["TopVia2"], 0))
+        doomed = [shape for shape in shapes.each() if pin.left <= shape.bbox().center().x <= pin.right]
+        assert doomed
+        for shape in doomed:
+            shapes.erase(shape)
+    return change
+
+
+@pytest.fixture(scope="module")
+def tapped_spiral():
+    return draw(TAPPED_CELL, OUTPUT / "tapped_spiral" / "tapped_spiral.gds")
+
+
+@pytest.mark.parametrize("parasitics", ["c", "rc"])
+def test_tapped_spiral_gets_one_inductor3_line_on_its_labelled_nets(tapped_spiral, parasitics):
+    output = OUTPUT / "tapped_spiral" / f"tapped_spiral_{parasitics}.spice"
+    run = generate("tapped_spiral", tapped_spiral, TAPPED_SCHEMATIC, output, "--parasitics", parasitics)
+    assert run.returncode == 0, run.stderr
+    assert "1 inductor3," in run.stdout
+    text = output.read_text()
+    assert text.splitlines()[1] == ".subckt tapped_spiral la lb vcc vss"
+    assert model_lines(text, "inductor2") == []
+    lines = model_lines(text, "inductor3")
+    assert len(lines) == 1
+    assert lines[0][1:6] == ["la", "vcc", "lb", "vss", "inductor3"]
+    drawn = {key: value for key, _, value in (word.partition("=") for word in lines[0][6:])}
+    for key, length in (("w", 5), ("s", 2.1), ("d", 60)):
+        assert float(drawn[key].removesuffix("u")) == pytest.approx(length, abs=0.03)
+    assert drawn["nr_r"] == "2"
+
+
+def test_mirrored_tapped_spiral_keeps_la_and_lb(tmp_path, tapped_spiral):
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds",
+                 lambda layout: layout.top_cell().transform(db.Trans(db.Trans.M90)))
+    output = tmp_path / "tapped_spiral.spice"
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, output)
+    assert run.returncode == 0, run.stderr
+    assert [words[1:5] for words in model_lines(output.read_text(), "inductor3")] == [["la", "vcc", "lb", "vss"]]
+
+
+def test_tapped_spiral_follows_a_schematic_with_la_and_lb_exchanged(tmp_path, tapped_spiral):
+    schematic = tmp_path / "tapped_spiral.spice"
+    schematic.write_text(TAPPED_SCHEMATIC.read_text().replace("XL1 la vcc lb", "XL1 lb vcc la"))
+    output = tmp_path / "extracted.spice"
+    run = generate("tapped_spiral", tapped_spiral, schematic, output)
+    assert run.returncode == 0, run.stderr
+    assert [words[1:5] for words in model_lines(output.read_text(), "inductor3")] == [["lb", "vcc", "la", "vss"]]
+
+
+@pytest.mark.parametrize("terminal, port", [("LC", "vcc"), ("LA", "la"), ("LB", "lb")])
+def test_terminal_without_its_cuts_floats(tmp_path, tapped_spiral, terminal, port):
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds", without_cuts(terminal))
+    output = tmp_path / "tapped_spiral.spice"
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, output)
+    assert run.returncode != 0
+    assert f"the {terminal} pin of the spiral inductor3 at (-72.12, -1) um is on " in run.stderr
+    assert "which reaches nothing but capacitors" in run.stderr
+    assert not output.exists()
+
+    # the kit's deck, which signoff's LVS runs, sees the same pin on a net of its own
+    report = (tmp_path / "tapped_spiral.work" / "klayout" / "tapped_spiral_extracted.cir").read_text()
+    words = next(line.split() for line in report.splitlines() if " inductor3 " in line)
+    nets = dict(zip(("LA", "LC", "LB"), words[1:4]))
+    assert nets[terminal] == terminal
+    assert all(net == f"{name}|{wired}" for (name, net), wired in zip(nets.items(), ("la", "vcc", "lb"))
+               if name != terminal)
+    assert port not in nets[terminal]
+
+
+def test_pin_without_lead_fails(tmp_path, tapped_spiral):
+    def shorten(layout):
+        pin = tapped_pin(layout, "LC")
+        shapes = layout.top_cell().shapes(layout.find_layer(drawing.LAYERS["TopMetal2"], 0))
+        lead = next(shape for shape in shapes.each() if shape.bbox().touches(pin))
+        box = lead.bbox()
+        shapes.erase(lead)
+        shapes.insert(db.Box(box.left, box.bottom, box.right, pin.bottom - 2000))
+
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds", shorten)
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, tmp_path / "tapped_spiral.spice")
+    assert run.returncode != 0
+    assert "no net touches the LC pin of the spiral inductor3 at (-72.12, -1) um" in run.stderr
+
+
+def test_pin_without_its_name_fails(tmp_path, tapped_spiral):
+    def unname(layout):
+        cell = next(cell for cell in layout.each_cell() if extraction.spiral_model(cell.name) == "inductor3")
+        shapes = cell.shapes(layout.find_layer(*extraction.IND_TEXT))
+        shapes.erase(next(shape for shape in shapes.each() if shape.text.string == "LC"))
+
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds", unname)
+    output = tmp_path / "tapped_spiral.spice"
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, output)
+    assert run.returncode != 0
+    assert "carries the IND texts [], not one of LA, LC, LB" in run.stderr
+    assert not output.exists()
+
+
+def test_spiral_in_a_plain_cell_is_a_stray(tmp_path, tapped_spiral):
+    # the inductor3's shapes copied into a cell of another name, which the extraction does not take for a spiral
+    def rename(layout):
+        top = layout.top_cell()
+        instance = next(instance for instance in top.each_inst()
+                        if extraction.spiral_model(instance.cell.name) == "inductor3")
+        coil = layout.create_cell("coil")
+        coil.copy_shapes(instance.cell)
+        instance.cell_index = coil.cell_index()
+
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds", rename)
+    output = tmp_path / "tapped_spiral.spice"
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, output)
+    assert run.returncode != 0
+    assert "the KLayout LVS deck reports an inductor3 at (-72.121, -0.001) um where the layout has no inductor3 cell" \
+        in run.stderr
+    assert not output.exists()
+
+
+def test_three_turn_inductor3_is_refused(tmp_path):
+    gds = draw(TAPPED_CELL, tmp_path / "tapped_spiral.gds", turns=3, diameter=100)
+    schematic = tmp_path / "tapped_spiral.spice"
+    schematic.write_text(TAPPED_SCHEMATIC.read_text().replace("d=60u nr_r=2", "d=100u nr_r=3"))
+    output = tmp_path / "extracted.spice"
+    run = generate("tapped_spiral", gds, schematic, output)
+    assert run.returncode != 0
+    assert ("the inductor3 at (-99.23, -1) um has 3 turns, and the kit's KLayout LVS deck reads an inductor3 right "
+            "only with 2 or 4") in run.stderr
+    assert not output.exists()
+
+
+def test_inductor2_and_inductor3_in_one_cell(tmp_path):
+    gds = draw(TAPPED_CELL, tmp_path / "two_spirals.gds", mixed=1)
+    output = tmp_path / "two_spirals.spice"
+    run = generate("two_spirals", gds, MIXED_SCHEMATIC, output)
+    assert run.returncode == 0, run.stderr
+    assert "1 inductor2, 1 inductor3," in run.stdout
+    text = output.read_text()
+    assert [words[1:5] for words in model_lines(text, "inductor3")] == [["la", "vcc", "lb", "vss"]]
+    assert [words[1:4] for words in model_lines(text, "inductor2")] == [["p", "m", "vss"]]
+
+
+def tapped(left, bottom, right, top, turns="2", diameter="60.00"):
+    drawn = extraction.Geometry("5.0", "2.1", diameter, turns)
+    return extraction.Spiral(db.DBox(left, bottom, right, top), [], drawn, "inductor3", "inductor3")
+
+
+def test_inductor3_the_deck_reads_right_matches():
+    devices = extraction.read_report((CASES / "extraction_report_inductor3.cir").read_text(), "clean", "tapped_spiral")
+    assert [device.kind for device in devices] == ["inductor3"]
+    assert extraction.match_spirals([tapped(-72.12, -1, 72.12, 144.24)], devices) == [
+        extraction.Geometry(5, 2.097, 60.026, 2)]
+
+
+def test_inductor3_the_deck_misreads_fails():
+    # the deck's report of the tapped spiral drawn with three turns and d = 100 um
+    case = CASES / "extraction_report_inductor3_misread.cir"
+    devices = extraction.read_report(case.read_text(), case, "tapped_spiral")
+    with pytest.raises(extraction.ExtractionError, match="is drawn w=5.0 s=2.1 d=100.00 nr_r=3 but the KLayout LVS "
+                                                         "deck reads w=4.158 s=0 d=113.492 nr_r=3"):
+        extraction.match_spirals([tapped(-99.23, -1, 99.23, 197.46, "3", "100.00")], devices)
+
+
+def test_deck_class_must_fit_the_model():
+    devices = extraction.read_report((CASES / "extraction_report_inductor3.cir").read_text(), "clean", "tapped_spiral")
+    inductor2 = tapped(-72.12, -1, 72.12, 144.24)._replace(cell="inductor2", model="inductor2")
+    with pytest.raises(extraction.ExtractionError, match=r"reads the inductor2 inductor2 at \(-72.12, -1\) um as an "
+                                                         r"inductor3, not an inductor$"):
+        extraction.match_spirals([inductor2], devices)
+    with pytest.raises(extraction.ExtractionError, match=r"reports an inductor3 at \(-72.121, -0.001\) um where the "
+                                                         r"layout has no inductor3 cell"):
+        extraction.match_spirals([], devices)
+
+
+@pytest.mark.parametrize("nets, turned", [
+    (("la", "vcc", "lb"), ("la", "vcc", "lb")),
+    (("lb", "vcc", "la"), ("la", "vcc", "lb")),
+    (("a_1_2#", "vcc", "lb"), ("lb", "vcc", "a_1_2#")),
+    (("a_1_2#", "vcc", "a_3_4#"), ("a_1_2#", "vcc", "a_3_4#")),
+])
+def test_inductor3_follows_the_schematic_where_its_ports_tell(nets, turned):
+    expected = [("la", "vcc", "lb"), ("lb", "vcc", "la_mid")]
+    assert extraction.oriented(nets, expected, ["la", "lb", "vcc", "vss"]) == turned
+
+
+def test_schematic_lists_inductor3_nets(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(".subckt cell a b c vss\nXL1 a c b vss inductor3 w=5u s=2.1u d=60u nr_r=2\n"
+                         "XL2 a b vss inductor2 w=3u s=2.1u d=25u nr_r=1\n.ends cell\n")
+    ports, spirals = extraction.read_schematic(schematic, "cell")
+    assert ports == ["a", "b", "c", "vss"]
+    assert spirals == {"inductor2": [("a", "b")], "inductor3": [("a", "c", "b")]}
+
+
+@pytest.mark.parametrize("line, count", [("XL1 a c vss inductor3 w=5u", 3), ("XL1 a c b b2 vss inductor3", 5),
+                                         ("XL1 a vss inductor2", 2)])
+def test_spiral_instance_on_the_wrong_node_count_fails(tmp_path, line, count):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(f".subckt cell a b c vss\n{line}\n.ends cell\n")
+    with pytest.raises(extraction.ExtractionError, match=f"XL1 is an inductor. on {count} nodes, not"):
+        extraction.read_schematic(schematic, "cell")
+
+
+@pytest.mark.parametrize("name, model", [("inductor3", "inductor3"), ("inductor3$2", "inductor3"),
+                                         ("inductor2$1", "inductor2"), ("inductor2_probe", None), ("coil", None)])
+def test_spiral_cells_are_known_by_name(name, model):
+    assert extraction.spiral_model(name) == model
+
+
+@pytest.mark.parametrize("pin_nets, floating", [
+    (["p", "a_1#"], [1]),
+    (["a_1#", "p"], [0]),
+    (["a_1#", "a_1#"], []),
+    (["p", "mid"], []),
+    (["p", "vss"], []),
+])
+def test_pin_that_only_capacitors_reach_floats(pin_nets, floating):
+    body = ["X0 mid vss cap_cmim l=10u w=10u", "C0 a_1# vss 0.2f", "C1 p vss 1f"]
+    assert extraction.floating_pins(body, ["p", "vss"], pin_nets) == floating
+
+
+def test_metal_inside_the_octagon_is_misread(tmp_path, tapped_spiral):
+    # TopMetal2 over the LA pin into the IND octagon, which the deck counts as coil
+    def intrude(layout):
+        pin = tapped_pin(layout, "LA")
+        layout.top_cell().shapes(layout.find_layer(drawing.LAYERS["TopMetal2"], 0)).insert(pin)
+
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds", intrude)
+    output = tmp_path / "tapped_spiral.spice"
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, output)
+    assert run.returncode != 0
+    assert "is drawn w=5.0 s=2.1 d=60.00 nr_r=2 but the KLayout LVS deck reads" in run.stderr
+    assert not output.exists()

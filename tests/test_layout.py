@@ -171,3 +171,49 @@ def test_qaf_planted_crossing_fails_without_gds(tmp_path, patch, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert list(tmp_path.glob("qaf.gds*")) == []
+
+
+TAPPED_SCRIPT = CASES / "tapped_spiral.py"
+
+
+def draw_tapped(output, **values):
+    defines = [word for key, value in values.items() for word in ("-rd", f"{key}={value}")]
+    return subprocess.run(["klayout", "-zz", "-r", str(TAPPED_SCRIPT), *defines, "-rd", f"output={output}"],
+                          env=os.environ | {"KLAYOUT_PATH": str(KIT)}, capture_output=True, text=True)
+
+
+# The kit's least diameter for two turns of 5 um at 2.1 um draws a coil of d = 50.59 um, as for inductor2.
+@pytest.mark.parametrize("diameter, drawn", [(50.55, False), (50.6, True)])
+def test_inductor3_needs_the_kit_least_diameter(tmp_path, diameter, drawn):
+    run = draw_tapped(tmp_path / "tapped_spiral.gds", diameter=diameter)
+    assert (run.returncode == 0) == drawn, run.stderr
+    assert (tmp_path / "tapped_spiral.gds").exists() == drawn
+    if not drawn:
+        assert "inductor3 drew a coil" in run.stderr
+        assert "the diameter is below the kit's least" in run.stderr
+
+
+def test_inductor3_leads_land_on_cuts_clear_of_the_pins(tmp_path):
+    output = tmp_path / "tapped_spiral.gds"
+    run = draw_tapped(output)
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    assert labelled_on_metal(layout) == {"la", "lb", "vcc", "vss"}
+
+    # the leads leave LA and LB on TopMetal1 and LC on TopMetal2, and land on the other metal
+    top = layout.top_cell()
+    cuts = db.Region(top.shapes(layout.find_layer(drawing.LAYERS["TopVia2"], 0)))
+    for name, left, right in (("LA", -9600, -4600), ("LC", -2500, 2500), ("LB", 4600, 9600)):
+        column = cuts & db.Region(db.Box(left, -20000, right, 0))
+        assert column.count() == 4, name
+        assert column.bbox().top < -1000, name
+
+
+# A landing that reaches the pin's box, which ends 1 um out of the octagon, would join the route without the cuts.
+@pytest.mark.parametrize("landing, drawn", [(8995, True), (9000, False)])
+def test_inductor3_landing_keeps_off_its_pin(tmp_path, landing, drawn):
+    run = draw_tapped(tmp_path / "tapped_spiral.gds", landing=landing)
+    assert (run.returncode == 0) == drawn, run.stderr
+    if not drawn:
+        assert "the LA landing of inductor3 reaches its IND pin" in run.stderr

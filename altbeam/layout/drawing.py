@@ -208,6 +208,23 @@ class Sheet:
         return path
 
 
+def coil_width(width, space, diameter, turns):
+    """How wide the inductor2 and inductor3 PCells draw their TopMetal2 for these sizes, all in nm."""
+    return diameter + 2 * turns * width + 2 * (turns - 1) * (space + 10)
+
+
+def check_diameter(sheet, cell, coil, model):
+    # The PCell raises a diameter below its least one for the turns without a word, keeps the asked-for one in
+    # its label, and LVS would then read the drawn one.
+    width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
+    turns = coil["turns"]
+    expected = coil_width(width, space, diameter, turns)
+    drawn = sheet.shapes(cell, "TopMetal2").bbox().width()
+    if abs(drawn - expected) > COIL_TOLERANCE:
+        raise LayoutError(f"{model} drew a coil {drawn / 1000:g} um across for d = {coil['diameter_um']:g} um "
+                          f"and {turns} turns, not {expected / 1000:g} um; the diameter is below the kit's least")
+
+
 class Spiral:
     """The inductor2 PCell draws its coil above y = 0 inside the IND octagon, whose bounding box starts at y = 0,
     and two leads that reach 1 um below it. The pins lie on TopMetal2 for one turn and on TopMetal1 for more."""
@@ -221,21 +238,67 @@ class Spiral:
         self.keep_out = sheet.shapes(cell, "IND")
         self.outline = self.keep_out.bbox()
         self.cell = cell
-
-        # The PCell raises a diameter below its least one for the turns without a word, and LVS would then
-        # read the drawn one.
-        width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
-        turns = coil["turns"]
-        expected = diameter + 2 * turns * width + 2 * (turns - 1) * (space + 10)
-        drawn = sheet.shapes(cell, "TopMetal2").bbox().width()
-        if abs(drawn - expected) > COIL_TOLERANCE:
-            raise LayoutError(f"inductor2 drew a coil {drawn / 1000:g} um across for d = {coil['diameter_um']:g} um "
-                              f"and {turns} turns, not {expected / 1000:g} um; the diameter is below the kit's least")
+        check_diameter(sheet, cell, coil, "inductor2")
 
     def put(self, sheet, trans):
         """Places the spiral. Gives its two lead pins in the top cell, nearer the centre line first."""
         sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
         return sorted((trans * pin for pin in self.leads), key=lambda box: abs(box.center().x))
+
+
+class TappedSpiral:
+    """The inductor3 PCell draws its coil like inductor2, above y = 0 inside the IND octagon, and three leads that
+    reach 1 um below it. LA on the left and LB on the right lie on TopMetal1, and the centre tap LC runs between
+    them on TopMetal2, one coil space from each. The IND texts of the PCell name the three pins."""
+
+    LEAD_METALS = {"LA": "TopMetal1", "LC": "TopMetal2", "LB": "TopMetal1"}
+
+    def __init__(self, sheet, cell, coil):
+        boxes = [polygon.bbox() for polygon in sheet.shapes(cell, "IND", PIN).each()]
+        labels = [(text.text.string, text.text.trans.disp) for text in cell.shapes(sheet.layer("IND", NAME)).each()
+                  if text.is_text()]
+        self.pins = {}
+        for box in boxes:
+            names = [name for name, point in labels if box.contains(point)]
+            if len(names) != 1 or names[0] not in self.LEAD_METALS or names[0] in self.pins:
+                raise LayoutError(f"the inductor3 pin {box} carries the IND texts {names}, not one of LA, LC and LB")
+            self.pins[names[0]] = box
+        if len(self.pins) != len(self.LEAD_METALS):
+            raise LayoutError(f"inductor3 shows the pins {sorted(self.pins)}, not LA, LC and LB")
+        for name, box in self.pins.items():
+            if sheet.shapes(cell, self.LEAD_METALS[name], PIN).interacting(pya.Region(box)).is_empty():
+                raise LayoutError(f"the inductor3 pin {name} lies off {self.LEAD_METALS[name]}")
+        self.keep_out = sheet.shapes(cell, "IND")
+        self.outline = self.keep_out.bbox()
+        self.cell = cell
+        check_diameter(sheet, cell, coil, "inductor3")
+
+    def put(self, sheet, trans):
+        """Places the spiral. Gives its LA, LC and LB pins in the top cell, by name."""
+        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+        return {name: trans * box for name, box in self.pins.items()}
+
+    def lead(self, sheet, trans, name, length, landing):
+        """Draws the lead of the pin name of the spiral that trans placed: the pin's own metal from the edge of the
+        IND octagon length nm outwards, and over its last landing nm the other top metal, joined to it by TopVia2
+        cuts. Gives the landing in the top cell, from which the route goes on in the other metal.
+
+        The kit's LVS deck joins every IND pin, LA, LB and LC alike, to TopMetal1 and to TopMetal2 wherever either
+        touches the pin's box, which reaches 1 um out of the octagon. The landing keeps clear of that box, so that
+        the cuts are the only joint between the route and the pin, and a pin without them floats. The lead stops
+        at the octagon, because the deck counts top metal inside it as coil and then misreads the spiral."""
+        pin = self.pins[name]
+        own = self.LEAD_METALS[name]
+        other = "TopMetal1" if own == "TopMetal2" else "TopMetal2"
+        edge = self.outline.bottom
+        end = pya.Box(pin.left, edge - length, pin.right, edge - length + landing)
+        if end.top >= pin.bottom:
+            raise LayoutError(f"the {name} landing of inductor3 reaches its IND pin, where the kit's deck joins "
+                              f"{other} without the TopVia2 cuts")
+        sheet.rect(own, trans * pya.Box(pin.left, edge - length, pin.right, edge))
+        sheet.rect(other, trans * end)
+        sheet.cuts("TopVia2", trans * end)
+        return trans * end
 
 
 class Resistor:

@@ -34,9 +34,9 @@ def flipped(box, y_middle):
 
 
 def lead(sheet, spiral, pin, y_end):
-    """TopMetal2 from the keep-out's edge along a lead's pin to y_end.
-    The kit's LVS deck joins a lead's pin to TopMetal2 alone, so a lead on TopMetal1 gets this TopMetal2 over
-    the part of its pin outside the keep-out, and TopVia2 cuts down to it just beyond."""
+    """TopMetal2 from the keep-out's edge along a lead's pin to y_end. A lead on TopMetal1 also gets TopMetal1
+    under the part of its pin outside the keep-out, and TopVia2 cuts between the two just beyond. The kit's LVS
+    deck joins the pin to both metals there."""
     upward = pin.center().y < y_end
     edge = pin.top - 1000 if upward else pin.bottom + 1000
     if spiral.lead_metal == "TopMetal1":

@@ -66,7 +66,8 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.checks.states --sizes build/NAME/sizes.json LOG --corner CORNER` | the VGA states bench's post script, which prints the states figures, the Vce extremes of both VGAs and the sizing's prediction beside them |
 | `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
 | `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes |
-| `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 spirals, which Magic cannot, through `make extracted` |
+| `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 or inductor3 spirals, which Magic cannot, through `make extracted` |
+| `python3 -m altbeam.deck_survey --work FOLDER` | runs the kit's KLayout LVS deck on a grid of spiral PCells and prints the geometries it reads right, as "Spiral extraction" describes |
 | `make copies` | runs the states bench at typical and the same circuit as 16 copies in one deck, and fails where a state's phase or gain differs by more than 0.01 degree or 0.01 dB. It runs outside CI and takes about 18 minutes |
 | `make input-rows` | runs the states bench at typical on a copy of the extracted QAF with `ROW_PH` (60 unless given) in series in each input row and again with 0 pH, and prints the figures of both. It runs outside CI and takes about 6 minutes |
 | `python3 -m altbeam.checks.copies --stepped LOG --copies LOG` | compares a stepped log with a log of the 16 copies without running either |
@@ -82,7 +83,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 
 | path | contents |
 |---|---|
-| `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction and the wiring table |
+| `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction with its deck survey and the wiring table |
 | `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF and VGA with its decoder, and the sizing order |
 | `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals and prediction, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |

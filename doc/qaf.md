@@ -67,7 +67,7 @@ The drawn GDS measures 315.5 × 349.4 um. `signoff run signoff/phase_shifter.tom
 
 ## Extraction
 
-Magic cannot extract a cell with an inductor2, so `make extracted` runs `python3 -m altbeam.extraction qaf`, which writes `build/k24/extracted/qaf.spice`, and signoff takes that netlist through the cell's `extracted` key. The generator removes the spirals from a copy of the GDS and extracts the rest with Magic. It reads each spiral's geometry from the kit's KLayout LVS deck and asks Magic for the node under each spiral pin, and then adds one inductor2 line per spiral. Magic gives each rppd body a node that only capacitors reach, and the generator moves half of each such capacitor to either end of the resistor. The extracted cell holds 184.1 fF of wiring, as `make extracted` and signoff's pex report.
+Magic cannot extract a cell with an inductor2, so `make extracted` runs `python3 -m altbeam.extraction qaf`, which writes `build/k24/extracted/qaf.spice`, and signoff takes that netlist through the cell's `extracted` key. The generator removes the spirals from a copy of the GDS and extracts the rest with Magic. It reads each spiral's geometry from the kit's KLayout LVS deck and asks Magic for the node under each spiral pin, and then adds one inductor2 line per spiral. The "Spiral extraction" document describes the generator for inductor2 and inductor3 and the geometries that the deck reads right. Magic gives each rppd body a node that only capacitors reach, and the generator moves half of each such capacitor to either end of the resistor. The extracted cell holds 184.1 fF of wiring, as `make extracted` and signoff's pex report.
 
 While an input is missing (a plain cell name, Magic or KLayout on the path, the GDS, the schematic, or the substrate net among the schematic's ports), the command fails and keeps its previous output. Once a tool runs it removes that output, so that a failed run leaves no netlist of an older layout behind.
 
