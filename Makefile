@@ -35,7 +35,7 @@ test-requirements: requirements
 
 size: $(SIZES)
 
-$(SIZES) $(NETLISTS) $(PARAMS) &: $(DESIGN_FILE) models/inductor2.lib \
+$(SIZES) $(NETLISTS) $(PARAMS) &: $(DESIGN_FILE) models/inductor2.lib models/inductor3.lib \
 		$(filter-out altbeam/requirements.py,$(wildcard altbeam/*.py altbeam/blocks/*.py altbeam/templates/*)) \
 		| requirements
 	$(PYTHON) -m altbeam size $(DESIGN_FILE)

@@ -6,7 +6,7 @@ from . import blocks, kit, spice, spiral
 def header(corner_name, limits):
     entry = kit.corner(corner_name, limits)
     lines = kit.model_lines(entry)
-    lines.append(f".include {spiral.LIBRARY}")
+    lines.extend(f".include {library}" for library in spiral.LIBRARIES.values())
     lines.append(f".param vdd={entry['vdd']}")
     for name, value in entry.get("params", {}).items():
         lines.append(f".param {name}={value}")

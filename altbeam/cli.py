@@ -92,10 +92,13 @@ def simulate(arguments):
 
 
 def spiral_figures(arguments):
+    model = arguments.model
     if arguments.diameter_um is not None:
-        geometry = spiral.Geometry(arguments.width_um, arguments.space_um, arguments.diameter_um, arguments.turns)
+        geometry = spiral.Geometry(arguments.width_um, arguments.space_um, arguments.diameter_um, arguments.turns,
+                                   model)
     else:
-        geometry = spiral.pick(arguments.target_ph * 1e-12, arguments.width_um, arguments.space_um, arguments.turns)
+        geometry = spiral.pick(arguments.target_ph * 1e-12, arguments.width_um, arguments.space_um, arguments.turns,
+                               model)
     skin = arguments.f0_ghz * 1e9
     frequency = arguments.frequency_ghz * 1e9 if arguments.frequency_ghz is not None else skin
     values = spiral.elements(geometry, skin)
@@ -103,18 +106,39 @@ def spiral_figures(arguments):
         ("width_um", geometry.width_um), ("space_um", geometry.space_um),
         ("diameter_um", geometry.diameter_um), ("turns", geometry.turns),
         ("inductance_ph", spiral.inductance(geometry) * 1e12),
-        ("sheet_ph", spiral.sheet_inductance(geometry) * 1e12),
-        ("thickness_ph", spiral.thickness_inductance(geometry) * 1e12),
-        ("feed_ph", spiral.feed_inductance(geometry) * 1e12),
-        ("resistance_ohm", values.resistance),
-        ("resistance_skin_ohm", spiral.resistance(geometry, skin)),
-        ("series_capacitance_ff", values.series_capacitance * 1e15),
-        ("oxide_capacitance_ff", values.oxide_capacitance * 1e15),
-        ("substrate_resistance_ohm", values.substrate_resistance),
-        ("substrate_capacitance_ff", values.substrate_capacitance * 1e15),
-        ("quality", spiral.quality(geometry, frequency, skin)),
     ]
-    print(f"inductor2 at {frequency / 1e9:g} GHz, skin branch at {arguments.f0_ghz:g} GHz")
+    if model == "inductor3":
+        figures += [
+            ("half_inductance_ph", spiral.half_inductance(geometry) * 1e12),
+            ("coupling", spiral.coupling(geometry)),
+            ("sheet_ph", spiral.sheet_inductance(geometry) * 1e12),
+            ("thickness_ph", spiral.thickness_inductance(geometry) * 1e12),
+            ("gap_ph", spiral.gap_inductance(geometry) * 1e12),
+            ("feed_ph", spiral.feed_inductance(geometry) * 1e12),
+            ("common_ph", spiral.common_inductance(geometry) * 1e12),
+            ("resistance_ohm", 2 * values.resistance),
+            ("resistance_skin_ohm", spiral.resistance(geometry, skin)),
+            ("tap_resistance_ohm", values.tap_resistance),
+            ("series_capacitance_ff", values.series_capacitance * 1e15),
+            ("oxide_capacitance_ff", values.oxide_capacitance * 1e15),
+            ("tap_oxide_capacitance_ff", values.tap_oxide_capacitance * 1e15),
+            ("substrate_resistance_ohm", values.substrate_resistance),
+            ("substrate_capacitance_ff", values.substrate_capacitance * 1e15),
+        ]
+    else:
+        figures += [
+            ("sheet_ph", spiral.sheet_inductance(geometry) * 1e12),
+            ("thickness_ph", spiral.thickness_inductance(geometry) * 1e12),
+            ("feed_ph", spiral.feed_inductance(geometry) * 1e12),
+            ("resistance_ohm", values.resistance),
+            ("resistance_skin_ohm", spiral.resistance(geometry, skin)),
+            ("series_capacitance_ff", values.series_capacitance * 1e15),
+            ("oxide_capacitance_ff", values.oxide_capacitance * 1e15),
+            ("substrate_resistance_ohm", values.substrate_resistance),
+            ("substrate_capacitance_ff", values.substrate_capacitance * 1e15),
+        ]
+    figures.append(("quality", spiral.quality(geometry, frequency, skin)))
+    print(f"{model} at {frequency / 1e9:g} GHz, skin branch at {arguments.f0_ghz:g} GHz")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
@@ -135,7 +159,10 @@ def main(argv=None):
                          help="run on the schematic netlists instead of the extracted ones that signoff judges")
     running.add_argument("--build", default="build")
     running.set_defaults(handler=simulate)
-    coil = commands.add_parser("spiral", help="the lumped model of one inductor2, given its diameter or a target")
+    coil = commands.add_parser("spiral", help="the lumped model of one inductor2 or inductor3, given its diameter or "
+                                              "a target")
+    coil.add_argument("--model", choices=spiral.MODELS, default="inductor2",
+                      help="inductor2, or inductor3 with its centre tap, whose inductance and Q are differential")
     coil.add_argument("--width-um", type=float, required=True)
     coil.add_argument("--space-um", type=float, required=True)
     coil.add_argument("--turns", type=int, required=True)

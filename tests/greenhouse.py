@@ -65,11 +65,49 @@ def _meeting(line, other):
     return distinct[0]
 
 
-def current_path(pieces, joins, start, end):
+def _reached(line, other, reach):
+    """line with one end carried straight on, by at most reach, onto the centreline of other, where a trace
+    ends against the side of a wider junction such as a T; None where no end reaches."""
+    for index, outward in ((0, line[0] - line[1]), (-1, line[-1] - line[-2])):
+        unit = outward / np.linalg.norm(outward)
+        tip = line[index]
+        for a, b in zip(other, other[1:]):
+            t = b - a
+            denominator = unit[0] * t[1] - unit[1] * t[0]
+            if abs(denominator) < 1e-12:
+                continue
+            offset = a - tip
+            ahead = (offset[0] * t[1] - offset[1] * t[0]) / denominator
+            across = (offset[0] * unit[1] - offset[1] * unit[0]) / denominator
+            if TOLERANCE_UM < ahead <= reach + TOLERANCE_UM and 0 <= across <= 1:
+                carried = [np.array(point) for point in line]
+                carried[index] = tip + unit * ahead
+                return carried
+    return None
+
+
+def current_path(pieces, joins, start, end, reach=0.0):
     """Segments (start, end, layer) that carry the current, in order from start to end.
 
     pieces are (layer, centre points), joins pairs of piece indexes that touch, start and end the
-    (piece, point) of the two pins. Stubs past a junction carry no current and drop out."""
+    (piece, point) of the two pins. Stubs past a junction carry no current and drop out. Where two joined
+    centrelines do not meet, an end of one is carried on by at most reach, in um, onto the other: a trace
+    that ends against the side of another, as the centre tap meets the outer turn, reaches half a width."""
+    pieces = [(layer, [np.asarray(point, dtype=float) for point in line]) for layer, line in pieces]
+    for first, second in joins:
+        try:
+            _meeting(pieces[first][1], pieces[second][1])
+            continue
+        except GreenhouseError:
+            if reach <= 0:
+                raise
+        for one, other in ((first, second), (second, first)):
+            carried = _reached(pieces[one][1], pieces[other][1], reach)
+            if carried is not None:
+                pieces[one] = (pieces[one][0], carried)
+                break
+        else:
+            raise GreenhouseError(f"joined centrelines {first} and {second} neither meet nor reach within {reach} um")
     breaks = {index: [(0.0, ("vertex", index, 0))] for index in range(len(pieces))}
     points = {}
     for index, (_, line) in enumerate(pieces):

@@ -1,6 +1,7 @@
 * bench parameters of design {{ design }}, written by altbeam size from sizes.json
 .param f0={{ f0_hz }}
 .param inductor2_skin_frequency={{ f0_hz }}
+.param inductor3_skin_frequency={{ f0_hz }}
 .param port_ohm={{ port_ohm }}
 .param select_on_drop={{ '%.6g' % (supply.vcc_v - supply.select_on_v) }}
 .param select_off={{ supply.select_off_v }}

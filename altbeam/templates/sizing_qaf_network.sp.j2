@@ -2,6 +2,7 @@
 {% for line in models %}{{ line }}
 {% endfor %}
 .param inductor2_skin_frequency={{ frequency }}
+.param inductor3_skin_frequency={{ frequency }}
 .include {{ spiral_library }}
 .include {{ netlist }}
 

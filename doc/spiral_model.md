@@ -2,7 +2,7 @@
 
 ## Design
 
-The kit ships the inductor2 PCell but no simulation model for it. `models/inductor2.lib` defines the subcircuit `inductor2 p m bn` with the PCell's own parameters: the trace width `w`, the space `s`, the inner diameter `d` (the PCell's "distance in the center of the inductor") and the number of turns `nr_r`. Lengths are in metres, as in the kit's xschem symbol, and KLayout's LVS deck extracts the same four values from the drawn shapes. One instance line therefore serves the schematic, the extracted netlist and LVS. Every element value is a `.param` expression of the four parameters inside the subcircuit.
+The kit ships the inductor2 and inductor3 PCells but no simulation model for either. The inductor2 model comes first here; the centre-tapped inductor3, which the tank and the combiner use, has its own section below. `models/inductor2.lib` defines the subcircuit `inductor2 p m bn` with the PCell's own parameters: the trace width `w`, the space `s`, the inner diameter `d` (the PCell's "distance in the center of the inductor") and the number of turns `nr_r`. Lengths are in metres, as in the kit's xschem symbol, and KLayout's LVS deck extracts the same four values from the drawn shapes. One instance line therefore serves the schematic, the extracted netlist and LVS. Every element value is a `.param` expression of the four parameters inside the subcircuit.
 
 The skin branch sits at the design's f0. The subcircuit reads it from the parameter `inductor2_skin_frequency`, which `build/NAME/bench_params.spice` sets from `design.f0_ghz` for the benches and the QAF sizing sets in its own network runs. A deck that leaves it undefined fails.
 
@@ -21,18 +21,22 @@ The Python module `altbeam.spiral` computes the same elements with the same form
 
 | function | returns |
 |---|---|
-| `Geometry(width_um, space_um, diameter_um, turns)` | a checked geometry, or SpiralError for anything the PCell would not draw as given |
-| `inductance(geometry)` | L in H, the current sheet with its thickness term plus the feed pair |
-| `elements(geometry, frequency)` | the eight element values, with the skin branch set at frequency, the design's f0 |
-| `resistance(geometry, frequency)` | series resistance with the skin effect at a frequency |
-| `admittance(geometry, frequency, skin_frequency)` | 2 by 2 complex admittance matrix of p and m with bn grounded at frequency, as a numpy array, with the skin branch at skin_frequency |
-| `quality(geometry, frequency, skin_frequency)` | Im(1/Y11)/Re(1/Y11), Q seen from one port with the other grounded, with the skin branch at skin_frequency |
-| `pick(target_h, width_um, space_um, turns)` | the Geometry on the PCell's 10 nm diameter grid whose L lies nearest the target |
-| `least_diameter(width_um, space_um, turns)` | the PCell's least inner diameter, in um |
+| `Geometry(width_um, space_um, diameter_um, turns, model="inductor2")` | a checked geometry, or SpiralError for anything the PCell would not draw as given or the model does not hold; `model` is `"inductor2"` or `"inductor3"` |
+| `inductance(geometry)` | L in H, the current sheet with its thickness term plus the feed pair; for inductor3 the differential inductance between LA and LB, with the gap term |
+| `half_inductance(geometry)` | inductor3: L in H from LA to LC with LB open |
+| `coupling(geometry)` | inductor3: k of the two halves, with `inductance` = 2·L_half·(1 + k) |
+| `common_inductance(geometry)` | inductor3: L in H from LA and LB tied to LC, (pair + tap)/2 |
+| `sheet_inductance`, `thickness_inductance`, `gap_inductance`, `feed_inductance`, `pair_inductance`, `tap_inductance` (each of `geometry`) | the terms below, in H; the gap term is 0 for inductor2, and the last two are for inductor3 only |
+| `elements(geometry, frequency)` | the element values with the skin branches set at frequency, the design's f0: an `Elements` of eight for inductor2, a `TappedElements` of fifteen for inductor3 |
+| `resistance(geometry, frequency)` | series resistance with the skin effect at a frequency; for inductor3 from LA to LB |
+| `admittance(geometry, frequency, skin_frequency)` | complex admittance matrix with bn grounded at frequency, as a numpy array, with the skin branches at skin_frequency: 2 by 2 of p and m for inductor2, 3 by 3 of LA, LC and LB, in that order, for inductor3 |
+| `quality(geometry, frequency, skin_frequency)` | for inductor2 Im(1/Y11)/Re(1/Y11), Q seen from one port with the other grounded; for inductor3 the differential Q between LA and LB with LC at AC ground, from Z = 2/(Y_LA,LA − Y_LA,LB) |
+| `pick(target_h, width_um, space_um, turns, model="inductor2")` | the Geometry on the PCell's 10 nm diameter grid whose L (for inductor3 the differential L) lies nearest the target |
+| `least_diameter(width_um, space_um, turns, model="inductor2")` | the PCell's least inner diameter, in um; SpiralError for an inductor3 of fewer than two turns |
 
-`pick` bisects the 10 nm grid between the least diameter, rounded up to the grid, and 300 um in at most 16 steps, which close any bracket of that span. A target below the inductance of the first or above that of the last is a SpiralError, and so is a garbled argument.
+`pick` bisects the 10 nm grid between the least diameter, rounded up to the grid, and 300 um in at most 16 steps, which close any bracket of that span. A target below the inductance of the first or above that of the last is a SpiralError, and so is a garbled argument. Below the first, the message names the smallest spiral of the model, width, space and turns, its inductance and its diameter.
 
-`python3 -m altbeam spiral --width-um W --space-um S --turns N --f0-ghz F` with `--diameter-um D` or `--target-ph L` prints the elements, L and Q of one spiral, with the skin branch at F. It reads Q at F, or at `--frequency-ghz` where that is given.
+`python3 -m altbeam spiral --width-um W --space-um S --turns N --f0-ghz F` with `--diameter-um D` or `--target-ph L` prints the elements, L and Q of one spiral, with the skin branch at F. It reads Q at F, or at `--frequency-ghz` where that is given. `--model inductor3` takes the centre-tapped spiral, whose target, L, resistance and Q are differential, and adds its half inductance, k and terms.
 
 ## What the PCell draws
 
@@ -151,3 +155,134 @@ The current sheet takes the turns as closed octagons. The model ignores the gap 
 The kit's LVS deck, run alone with `--net_only` on the drawn two-turn case of w 5 um, s 2.1 um and d 56.12 um, reported s = 2.097 um and d = 56.146 um. The one-turn case came back as drawn. The `.lib` takes such values as given, and they move L by 0.05%, but `Geometry` refuses the off-grid space.
 
 Where (w/um + 0.06)/1.96 is an odd whole number, as at w = 5.82 um and 9.74 um, the PCell rounds the cut count half to even and draws one cut a side fewer than the model counts.
+
+## inductor3, the centre-tapped spiral
+
+The tank and the combiner take their VCC feed at a centre tap, so they use the kit's inductor3 PCell. `models/inductor3.lib` defines the subcircuit `inductor3 la lc lb bn` with the same four parameters as inductor2, in metres, and its pins in the order of the kit's xschem symbol inductor3.sym: LA, LC, LB and the substrate. Every element value is a `.param` expression of the four parameters. The skin branches sit at the parameter `inductor3_skin_frequency`, which `build/NAME/bench_params.spice` and the QAF sizing's network runs set beside `inductor2_skin_frequency`, from the same f0. A deck that leaves it undefined fails. `signoff/phase_shifter.toml` includes the `.lib` with inductor2's, and so does the header of the project's own bench runs.
+
+### What the PCell draws
+
+inductor3 is drawn by the same code as inductor2 (inductors_code.py of the kit's SG13_dev library), with these differences for two turns:
+
+- The two turns are the same octagons as inductor2's, with the same top crossing: a TopMetal2 bridge and a TopMetal1 underpass with a TopVia2 array at each end.
+- The outer turn's bottom is closed by a TopMetal2 bar from −x_via to x_via, and the centre tap, a TopMetal2 trace of width w, runs from y = −1 um up to that bar at x = 0. Pin LC is on TopMetal2 at its foot.
+- The leads are TopMetal1 at x = ±(w + s), from y = −1 um to the top of the innermost turn's bottom side, so their pitch is p = 2(w + s) instead of inductor2's w + s. LA is the lead at −(w + s), LB the one at +(w + s). The innermost turn stops at ±(s + w/2), and a TopVia2 array joins each end to its lead.
+- The PCell's least diameter is inductor_minD, as for inductor2: 25.84 um at w 2 um and s 2.1 um (the kit's Dmin for inductor3) and 50.585 um at w 5 um, s 2.1 um. `test_tapped_least_diameter_is_what_the_pcell_draws_for_a_smaller_d` draws d = 1 um and finds that value.
+
+The current path from LA runs up its lead, round the left half of the inner turn, over the crossing to the right half of the outer turn, down to the bar and the tap. The path from LB is its mirror image, except that it takes the TopMetal1 underpass and its two via arrays. The halves' Greenhouse sums below differ by 0.04 to 0.6%.
+
+**Three turns are not drawn cleanly, and the model refuses odd turn counts.** For an odd count the PCell draws the outer turn's bottom bar and also the bottom crossing between the outer and second turns, so both ends of the outer turn's bottom, the centre tap and both ends of the second turn become one junction. At the top it gives each half of the outer turn a crossing to a fourth turn that it does not draw. The outer turn then hangs from the centre tap's junction and carries no current; the three-turn inductor3 is a two-turn centre-tapped coil with a dead outer ring. `test_tapped_three_turns_leave_the_outer_turn_out_of_the_path` draws it at w 5, s 2.1, d 80 um and shows that each half of the outer turn meets the rest only within a width of its bottom, and that its top crossings lead nowhere. Four or more turns are drawn cleanly, but the model holds two turns only (see Limits), so `Geometry` refuses every count but 2 and for any other `nr_r` the `.lib` gives its elements no finite value, which ngspice refuses.
+
+### Model
+
+| element | nodes | what it stands for |
+|---|---|---|
+| R1, R4 | la, a1 and b1, lb | resistance of one half at DC: half the turns, one lead and half the TopVia2 arrays |
+| L1, L3 | a1, a2 and b2, b1 | main inductance of each half, L3 named from its centre end so that the differential current enters both at the dot |
+| K1 | L1, L3 | their coupling |
+| R2 with L2, R3 with L4 | a2, x and x, b2 | skin branch of each half |
+| R5, R6 with L5 | x, t and t, lc | the centre tap's resistance at DC and its skin branch |
+| C1 | la, lb | capacitance between the halves' traces, at the crossing and between the leads |
+| C2, C4 | la, sa and lb, sb | oxide capacitance at LA and LB |
+| C3 | lc, sc | oxide capacitance at LC |
+| R7 with C5, R9 with C7 | sa, bn and sb, bn | substrate under a quarter of the spiral each |
+| R8 with C6 | sc, bn | substrate under the other half |
+
+A symmetric three-terminal inductance has two values. With LC as reference its inductance matrix is [[L_half, M], [M, L_half]], so that the differential inductance between LA and LB is L_diff = 2(L_half + M) = 2·L_half·(1 + k), and LA and LB tied against LC show L_common = (L_half − M)/2. The model computes L_diff and L_common from the drawn geometry, and from them
+
+L_half = L_diff/4 + L_common, k = (L_diff/4 − L_common)/(L_diff/4 + L_common).
+
+The tap's own inductance and its mutual inductance to the leads are part of both, so the tap's branch holds only resistance.
+
+### Equations
+
+n = 2, and s', d_out, d_avg, ρ and ℓ are as for inductor2. p = 2(w + s) is the pitch of the leads, ℓf = 31 um + (w + s) + w/2 the length of each lead up to the innermost turn's centre line and ℓt = 31 um + w/2 the length of the tap up to the outer turn's centre line.
+
+**Differential inductance.** The current sheet and its thickness term are inductor2's. The sheet closes the innermost turn, which the PCell leaves open over the pitch p between the leads; the model takes the sheet's share of that length out:
+
+L_gap = −(L_sheet + L_thick)·p/ℓ
+
+The feed pair is inductor2's with the pitch p, length ℓf and TopMetal1, and
+
+L_diff = L_sheet + L_thick + L_gap + L_feed.
+
+Without the gap term the model reads 1.8 to 3.2% above the Greenhouse sums below, with it −1.2 to +1.4%. The inductor2 model keeps its closed turns.
+
+**Common inductance.** With LA and LB tied, the currents of both halves run towards the tap. On either side of the coil the trace of one half lies beside the trace of the other at the pitch w + s', carrying the opposite current: a pair of length ℓs = 4·tan(π/8)·d_avg, half of one mean turn, for which inductor2's bar and parallel-filament formulas with the geometric mean distance g(w + s') give
+
+L_pair = 2·[L_bar(ℓs, w, t2) − M(ℓs, g(w + s'))].
+
+At the bottom the two leads carry I each up and the tap 2I down between them. The leads' mutual inductance uses g(p), as in the feed pair. Lead and tap lie on different metals, (h2 + t2/2) − (h1 + t1/2) = 5.3 um apart in height, and their filaments are r = √((p/2)² + 5.3 um²) apart. They start side by side and the lead runs w + s further, so their mutual inductance is Grover's for parallel filaments of unequal length:
+
+M'(a, b) = μ0/(4π)·[F(a) + F(b) − F(a − b) − F(0)], F(u) = u·asinh(u/r) − √(u² + r²)
+
+The energy W = I²·L_tap/2 of the three gives
+
+L_tap = L_bar(ℓf, w, t1) + 2·L_bar(ℓt, w, t2) + M(ℓf, g(p)) − 4·M'(ℓf, ℓt)
+
+and L_common = (L_pair + L_tap)/2. The two pairs and the three lines hold the field close to themselves, so their partial mutual inductances with one another are left out; the Greenhouse sum of the drawn shapes at w 5, s 2.1, d 80 um puts them at 0.14 pH of the common inductance's 57 pH.
+
+**Resistance.** Each half takes half the turns less the gap, one lead and half the TopVia2 arrays; the tap is TopMetal2.
+
+R_half = Rs2·(ℓ − p)/(2w) + Rs1·ℓf/w + n·R_TV2/k², R_tap = Rs2·ℓt/w
+
+Their values at f0 carry inductor2's skin factors F2 and F1 (the vias none). R2 = 2·(R_half(f0) − R_half) and R_t2 = 2·(R_tap(f0) − R_tap) are the two skin branches' resistances, L2 = R2/ω0 and L_t2 = R_t2/ω0. Each branch shows R/(2ω0) of inductance at f0, so
+
+L1 = L_half − R2/(2ω0) − R_t2/(2ω0), M1 = M + R_t2/(2ω0), K1 = M1/L1
+
+and at f0 the half from LA to LC shows R_half(f0) + R_tap(f0) + jω0·L_half and the differential path 2·R_half(f0) + jω0·L_diff. `test_tapped_skin_branches_meet_the_half_and_the_differential_inductance_at_their_frequency` checks both.
+
+**Capacitance.** Beside each other, the traces of the two halves sit half the voltage between LA and LB apart, as inductor2's two turns sit half the port voltage apart, and so do the leads where they pass under the outer turn and the crossing's underpass. C1 therefore has inductor2's form at n = 2, with the leads' side term at the pitch p:
+
+C1 = [C_A·3(n−1)w² + ε0·εox·t2·ℓ_gap/s']/n² + ε0·εox·t1·ℓf/(p − w)
+
+Each half puts half its turns' oxide capacitance at either end, so LC takes half of the coil's and LA and LB a quarter each. Each lead stays at its pin and the tap at LC.
+
+C2 = C4 = C_coil/4 + ε0·εox·w·ℓf/h1, C3 = C_coil/2 + ε0·εox·w·ℓt/h2, with C_coil = ε0·εox·w·(ℓ − p)/h2
+
+The substrate disk of inductor2, of spreading resistance ρsi/(2D) and capacitance 2·ε0·εsi·D, divides in the same shares:
+
+R7 = R9 = 2ρsi/D, C5 = C7 = ε0·εsi·D/2, R8 = ρsi/D, C6 = ε0·εsi·D
+
+The process and PCell constants are inductor2's; `test_tapped_library_constants_are_the_modules` holds every constant of the `.lib` to the module's. `test_tapped_library_mirrors_the_module_in_ngspice` runs an ngspice AC analysis of the `.lib` at 24 GHz for (w, s, d) = (3, 2.1, 40), (5, 2.1, 80) and (8, 2.1, 150) um and holds all nine entries of the 3 by 3 admittance matrix of LA, LC and LB to the module's within 1%. Run with its skin branches at 60 GHz it matches the module at 60 GHz, and misses the 24 GHz network by more than 5%, so it takes the frequency from the deck.
+
+### Comparison with a Greenhouse sum
+
+`tests/test_spiral.py::test_tapped_inductance_against_greenhouse_sum` draws the inductor3 PCell with `klayout -zz -r tests/cases/draw_inductor3.py` and sums the current path as for inductor2. The tap's centre line ends against the side of the outer turn's bar; `greenhouse.current_path` carries it on by half a width to the bar's centre line. It sums the path from LA to LB, L_diff, and the paths from LA and from LB to LC, the two halves with the other pin open, and takes k = L_diff/(2·L_half) − 1 with their mean. The test fails beyond 5% on L_diff and on L_half, and beyond 0.03 on k.
+
+`python3 -m pytest -q -s tests/test_spiral.py -k tapped_inductance_against` printed these values.
+
+| w (um) | s (um) | d (um) | model L_diff (pH) | Greenhouse (pH) | difference | model L_half (pH) | Greenhouse LA–LC, LB–LC (pH) | difference | model k | Greenhouse k |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3 | 2.1 | 40 | 314.70 | 318.52 | −1.20% | 115.00 | 117.87, 117.22 | −2.16% | 0.368 | 0.355 |
+| 5 | 2.1 | 60 | 480.49 | 482.52 | −0.42% | 166.43 | 169.24, 168.76 | −1.52% | 0.444 | 0.428 |
+| 5 | 2.1 | 80 | 667.57 | 663.50 | +0.61% | 222.05 | 223.36, 222.85 | −0.47% | 0.503 | 0.487 |
+| 5 | 2.1 | 100 | 866.77 | 856.91 | +1.15% | 280.70 | 280.58, 280.05 | +0.14% | 0.544 | 0.528 |
+| 8 | 2.1 | 150 | 1321.86 | 1304.26 | +1.35% | 419.87 | 418.44, 418.26 | +0.36% | 0.574 | 0.559 |
+| 5 | 4 | 120 | 1044.75 | 1038.75 | +0.58% | 347.53 | 347.77, 347.33 | −0.01% | 0.503 | 0.494 |
+
+The common inductance, L_half − L_diff/4, is where the model is weakest: it reads 1.5 to 2.9 pH below the sums, 1.7 to 4.3% of it. The leads' and tap's term matches its part of the sum; the pair of straight bars leaves out the crossing, the bends, the underpass and the end of the inner trace at its lead. That puts k 0.009 to 0.016 high.
+
+### Q at 24 GHz
+
+Each row was printed by `python3 -m altbeam spiral --model inductor3 --width-um 5 --space-um 2.1 --turns 2 --diameter-um D --f0-ghz 24`. L and R are differential, between LA and LB, and Q is the differential Q with LC at AC ground.
+
+| w (um) | s (um) | d (um) | turns | L_diff (pH) | L_half (pH) | k | R at DC (ohm) | R at 24 GHz (ohm) | Q at 24 GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| 5 | 2.1 | 60 | 2 | 480.49 | 166.43 | 0.444 | 2.412 | 7.31 | 9.37 |
+| 5 | 2.1 | 80 | 2 | 667.57 | 222.05 | 0.503 | 2.704 | 8.80 | 10.37 |
+| 5 | 2.1 | 100 | 2 | 866.77 | 280.70 | 0.544 | 2.996 | 10.29 | 10.87 |
+
+The tap adds 0.074 ohm at DC and 0.38 ohm at 24 GHz to the common path only.
+
+### Limits
+
+The inductor2 limits hold here too: no field solver, the one-face skin expression, parallel-plate and disk capacitances, and a skin branch exact at f0 only.
+
+The model holds two turns. The differential inductance of four turns follows from the same terms: at w 5, s 2.1, d 90 um it reads 2764.5 pH against a Greenhouse sum of 2753.3 pH, +0.4%. But with four turns each side of the coil carries four traces whose currents alternate between the halves in the common drive, and neither the pair nor the leads' and tap's term covers that, so the model refuses it rather than give a wrong k.
+
+The halves are taken as mirror images. The TopMetal1 underpass and its two via arrays are in the half from LB, and the model gives each half half of them, as it gives each half half the gap between the leads.
+
+The capacitance between each lead and the tap, on different metals beside each other over about 31 um, is left out. As a plate of the lead's thickness across the least distance between their faces, about 3.5 um, it comes to about 0.7 fF at w 5 um.
+
+The kit's LVS deck has not been run on a drawn inductor3 here, and the extraction of inductor3 instances is another change's.
