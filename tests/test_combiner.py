@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from altbeam import spice
+from altbeam import spice, spiral
 from altbeam.blocks import combiner
 from altbeam.runner import SizingError
 
@@ -165,3 +165,41 @@ def test_first_to_compress_is_the_worst_loaded_stage(stage, key, value):
     values = corner_values(300.0)
     values[key] = value
     assert combiner.stage_table(values)["compresses_first"] == stage
+
+
+TANK = {"tank_spiral": {"width_um": 5.0, "space_um": 2.1, "turns": 2}}
+
+
+def test_tank_pick_in_either_order_of_the_extremes():
+    nodes = {"slow_hot": 90e-15, "fast_cold": 80e-15}
+    coupling = {"slow_hot": 19e-15, "fast_cold": 16e-15}
+    inputs = {"slow_hot": 10e-15, "fast_cold": 7e-15}
+    first, own = combiner.pick_tank(TANK, nodes, coupling, inputs, 24e9)
+    swapped = {"slow_hot": "fast_cold", "fast_cold": "slow_hot"}
+    second, _ = combiner.pick_tank(TANK, {key: nodes[swapped[key]] for key in nodes},
+                                   {key: coupling[swapped[key]] for key in coupling},
+                                   {key: inputs[swapped[key]] for key in inputs}, 24e9)
+    assert second == first
+    assert first.model == "inductor3"
+    # the spiral's own capacitance sits in the centred node
+    side = spiral.inductance(first) / 2
+    peaks = [combiner.node_resonance(side, nodes[corner] + own, coupling[corner], inputs[corner])
+             for corner in ("slow_hot", "fast_cold")]
+    assert sum(peaks) / 2 == pytest.approx(24e9, rel=0.005)
+
+
+def test_tank_below_the_smallest_centre_tapped_spiral_is_refused():
+    nodes = {"slow_hot": 900e-15, "fast_cold": 800e-15}
+    with pytest.raises(SizingError, match=r"no inductor3 of combiner\.tank_spiral .*below the smallest inductor3"):
+        combiner.pick_tank(TANK, nodes, {"slow_hot": 19e-15, "fast_cold": 16e-15},
+                           {"slow_hot": 10e-15, "fast_cold": 7e-15}, 24e9)
+
+
+def test_spiral_capacitance_is_what_the_side_admittance_adds():
+    shape = spiral.Geometry(5.0, 2.1, 90.0, 2, model="inductor3")
+    own = combiner.spiral_capacitance(shape, 24e9)
+    assert 5e-15 < own < 30e-15
+    # at a tenth of f0, with the skin branch there, one side shows half the differential inductance
+    omega = 2 * math.pi * 2.4e9
+    side = combiner.side_admittance(spiral.admittance(shape, 2.4e9, 2.4e9))
+    assert (1 / side).imag / omega == pytest.approx(spiral.inductance(shape) / 2, rel=0.02)

@@ -93,6 +93,46 @@ qn-qp = 8.29
 qn-vss = 7.01
 qp-vss = 7.01
 
+[combiner]
+# tail current of the degenerated pair at 27 C; the bias scales it with the units' PTAT factor
+tail_current_ma = 2.5
+degeneration_ohm = 80.0
+degeneration_length_um = 0.5
+feed_ohm = 2000.0
+feed_length_um = 4.0
+# C0 over the pair's input capacitance
+coupling_ratio = 2.0
+# the resistance that the L-section of L1 and C1 presents to each collector
+collector_ohm = 300.0
+# what an extracted vga_unit adds to each output at f0, typical, over the schematic's figure:
+# vga_tb_states read 87.08 fF and 553.3 uS per side for six extracted units at b39ac93
+collector_wiring_ff = 8.10
+collector_wiring_us = 48.3
+# the combiner's own wiring per side at the tank node and at the collectors, from its extraction
+tank_wiring_ff = 10.0
+load_wiring_ff = 10.0
+# The rppd across the tank is sized for this peak swing per side at fast_cold with a lossless match,
+# below unit.output_swing_v, which the unit's headroom rows assume.
+tank_swing_v = 0.28
+shunt_length_um = 6.0
+# the plan's input, and the Q of the series spiral of the input match that it assumes
+input_dbm = -15.0
+match_quality = 6.0
+gain_margin_db = 2.0
+# gain trim at full scale over the VGA current, and the budget of references, rails, drivers and decoder
+trim_share = 0.15
+bias_allowance_mw = 2.0
+
+[combiner.tank_spiral]
+width_um = 5.0
+space_um = 2.1
+turns = 2
+
+[combiner.load_spiral]
+width_um = 5.0
+space_um = 2.1
+turns = 2
+
 [vga.decoder]
 # width of every nmos and of every pmos in the decoder gates, and the length of both
 nmos_width_um = 0.5
