@@ -18,8 +18,8 @@ Plan review
    * - R1
      - A tank sized from the series-loading formula alone ignores the twelve cascode collectors on each side and resonates at 14 to 16 GHz, so the mean gain fails everywhere.
      - high
-     - L0 is sized on the whole node capacitance, with the collector capacitance that the unit-cell AC run records (``unit.ac.output_capacitance_f`` in ``sizes.json``).
-     - The tank AC sweep and the predicted peak come with the combiner. The collector capacitance is recorded now.
+     - L0 is sized on the whole node capacitance, w0 = [L0·(Cp + C0·Cin/(C0 + Cin))]^-1/2, with the collector capacitance that the unit-cell AC run records and what the extraction adds to it, the spiral's own capacitance and the combiner's input, and centred between slow_hot and fast_cold. The sizing prints the series-loading form beside it.
+     - ``tests/test_combiner.py`` holds both forms to a hand calculation and the centring to either order of the extremes. The rows ``combiner_tank_centre`` and ``combiner_tank_prediction`` judge the tank bench on the extracted combiner with the extracted units ("Tank and combiner", section "Tank").
    * - R2
      - The plan's first wording described a quadrature network that cannot be balanced under load.
      - high
@@ -43,8 +43,8 @@ Plan review
    * - R6
      - Removing one TopVia2 cut of a 2 by 2 array leaves the net connected, so LVS passes.
      - medium
-     - The fault removes every cut at one L0 terminal.
-     - The LVS fault run comes with the shifter layout.
+     - The fault removes every cut at one L0 terminal. The combiner reaches each spiral pin only through TopVia2 arrays of its own, and no route metal touches the pin box.
+     - The [[fault]] entry ``tests/faults/l0_topvia2_removed.patch`` of ``signoff/phase_shifter.toml`` must fail lvs ("Tank and combiner", section "Faults").
    * - R7
      - A fine-tune switch tied to a QAF node at the base bias gets almost no gate drive.
      - medium
@@ -78,8 +78,8 @@ Plan review
    * - R13
      - Gain at slow_hot has little room once rppd lowers the PTAT current.
      - medium
-     - Carried by the fix of R1. The unit-cell sizing records the PTAT factor at each corner from ngspice runs of rppd.
-     - The extracted states bench at slow_hot comes with the shifter.
+     - The gain, swing and power plan of the combiner sizing takes slow_hot as the corner that bounds the trade, with the input match counted at its lossy value, and refuses a plan whose mean gain there falls below ``combiner.gain_margin_db``.
+     - The stage table of "Tank and combiner", section "Plan". The extracted states bench of the whole shifter comes with the top cell.
    * - R14
      - The largest power is at a crossing, not at a CI corner.
      - low

@@ -203,3 +203,17 @@ def test_spiral_capacitance_is_what_the_side_admittance_adds():
     omega = 2 * math.pi * 2.4e9
     side = combiner.side_admittance(spiral.admittance(shape, 2.4e9, 2.4e9))
     assert (1 / side).imag / omega == pytest.approx(spiral.inductance(shape) / 2, rel=0.02)
+
+
+def test_power_plan_counts_six_units():
+    # two VGAs of three units, each unit's tail at 1.1 mA
+    sizes = {"vga": {"units": 3}, "unit": {"tail_current_a": 1.1e-3}}
+    inputs = {"trim_share": 0.15, "bias_allowance_mw": 2.0}
+    plan = combiner.power_plan(inputs, sizes, {"tail_current_a": 2.5e-3},
+                               {"typical": (2.5, 1.0), "fast_hot_high": (2.625, 1.31)}, 40)
+    assert plan["typical"]["units_mw"] == pytest.approx(16.5)
+    assert plan["typical"]["trim_mw"] == pytest.approx(2.475)
+    assert plan["typical"]["combiner_mw"] == pytest.approx(6.25)
+    assert plan["typical"]["total_mw"] == pytest.approx(27.225)
+    assert plan["fast_hot_high"]["units_mw"] == pytest.approx(16.5 * 1.31 * 1.05)
+    assert plan["fast_hot_high"]["margin_mw"] == pytest.approx(40 - plan["fast_hot_high"]["total_mw"])
