@@ -1,0 +1,78 @@
+# Tank and combiner
+
+## Design
+
+The `combiner` cell sums the currents of both VGAs and drives the stated load, 100 ohm differential. The twelve cascode collectors of the six units on each side meet at the tank node, tankp and tankn. The tank spiral L0 is an inductor3 between the two nodes with its centre tap on VCC, so the collectors sit at VCC and the tap carries the VGA current. An rppd across the tank sets its impedance. Two MIM capacitors C0 couple the tank to the bases of a degenerated npn13G2 pair, whose bias comes through two rppd feeds from base_bias. A cascode pair on cascode_bias carries the current to the collectors, where the load spiral L1, a second inductor3 with its tap on VCC, and two series MIM capacitors C1 form an L-section that raises the 50 ohm of each load side to `combiner.collector_ohm` at the collector. The pair's tail is an sg13_lv_nmos leg on tail_bias. The base_bias, tail_bias and cascode_bias nodes each carry a MIM bypass inside the cell, and cascode_bias carries the unit's RC damper as well.
+
+The cell holds no ideal element. Until the bias block exists, the benches feed base_bias, tail_bias and cascode_bias from bench-only sources.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| tankp, tankn | input | the tank node, where the collectors of both VGAs meet |
+| outp, outn | output | the load, 50 ohm per side to AC ground through C1 |
+| vcc | supply | the centre taps of L0 and L1 |
+| cascode_bias | input | cascode bases, at the select-on level |
+| base_bias | input | pair bases, through the rppd feeds |
+| tail_bias | input | gate of the tail leg |
+| vss | supply | ground and substrate |
+
+## Sizing
+
+`altbeam/blocks/combiner.py` is sizing step 4, the `[combiner]` table of the design file and the `combiner` section of `sizes.json`. Its steps follow.
+
+1. The tail leg takes `combiner.tail_current_ma` at 27 C and the units' PTAT factor at each corner. The emitter count follows the unit's rule, at most half the peak-fT current per finger at the largest corner current, which gives two fingers. The degeneration and feed resistors are rppd at their design-file values.
+2. One ngspice AC run of the pair with its cascodes at each corner (`combiner_ac_*`) gives the transconductance to the collectors, the input admittance per base and the output admittance per collector. The base bias comes from a replica leg that puts the tail at the unit's tail_vds_v.
+3. C0 is `combiner.coupling_ratio` times the typical input capacitance.
+4. The node capacitance per side is the output capacitance of six unit outputs from the unit's AC runs, plus what the extraction adds to each output (`combiner.collector_wiring_ff` and `collector_wiring_us`, from the node capacitance that `vga_tb_states` measures) and the cell's own wiring (`combiner.tank_wiring_ff`). L0 is sized on the whole node, w0 = [L0·(Cp + C0·Cin/(C0 + Cin))]^-1/2 per side, with the inductance centred so that the resonances at slow_hot and fast_cold lie equally far either side of f0. The spiral's own capacitance joins Cp, so the pick repeats until two picks lie within one diameter step. The sizing records the series-loading form w0 = (L0·C0)^-1/2·(1 + C0/Cin)^1/2, the case Cp = 0, beside it.
+5. L1 and C1 form the L-section. C1 = 1/(ω0·Q·50 ohm) with Q = (collector_ohm/50 − 1)^1/2, and L1 resonates the collector capacitance, the cell's wiring there and the parallel equivalent of C1 at f0.
+6. The shunt across the tank is solved so that the tank swings `combiner.tank_swing_v` peak per side at fast_cold in the plan below. It follows the rppd spread, so it loads the tank more at fast_cold and less at slow_hot, which narrows the gain spread of the corners.
+
+Each inductor3 is a two-turn spiral of `combiner.tank_spiral` and `combiner.load_spiral`. The kit's PCell draws odd turn counts with the outer turn hanging from the tap, and the kit's LVS deck misreads three turns, as "Spiral model" and "Spiral extraction" describe.
+
+## Plan
+
+The plan chains the stages from the 100 ohm source to the load at the plan's input, `combiner.input_dbm` (−15 dBm, the specification's compression row), at code 0. The input match is not built yet. It stands in the table as a stage whose gain is the mismatch loss it gives back, 10·log10(1/(1 − |Γ|²)) for a lossless section, and less for an L-section whose series element is a spiral of Q `combiner.match_quality` (6). The table takes the lossless figure for the swing and the spiral's figure for the gain, so that each is the worse case. The QAF stage is the drawn QAF's nodal model at the corner, the VGA stage is three unit transconductances into the tank impedance, the tank stage is the C0 divider into the base, the combiner stage is the pair's transconductance into the collector impedance, and the load stage is the C1 divider into 50 ohm. The mean gain adds the weight set's mean over the 16 codes to the code-0 gain, +0.10 dB.
+
+The plan refuses a mean gain at slow_hot below `combiner.gain_margin_db` (2 dB) and a tank swing at fast_cold over `unit.output_swing_v` (0.3 V), the budget of the unit's headroom rows.
+
+Each stage's load is its swing over what it takes. For the two pairs that is the peak input at which a degenerated pair's fundamental has fallen by 1 dB, from the pair's law v = VT·ln((I + i)/(I − i)) + R·i. For the tank and the collectors it is the swing budget. The stage with the largest load compresses first.
+
+The table below is from `make size` at commit 69367f6, `sizes.json` section `combiner.plan`. Swing is peak per side at the stage's output.
+
+| stage | typical gain (dB) | typical swing (mV) | slow_hot gain (dB) | slow_hot swing (mV) | fast_cold gain (dB) | fast_cold swing (mV) |
+|---|---|---|---|---|---|---|
+| source | 0 | 39.8 | 0 | 39.8 | 0 | 39.8 |
+| input, 100 ohm into the QAF | −13.22 | 8.7 | −12.90 | 9.0 | −13.55 | 8.4 |
+| match | +2.41 | 14.0 | +2.33 | 14.3 | +2.49 | 13.7 |
+| QAF | +3.48 | 21.0 | +2.96 | 20.2 | +4.08 | 22.0 |
+| VGA into the tank | +20.77 | 229.0 | +19.00 | 179.7 | +22.11 | 279.8 |
+| tank, C0 into the base | −3.62 | 151.0 | −3.79 | 116.1 | −3.43 | 188.6 |
+| combiner, to the collector | +5.81 | 294.6 | +3.90 | 181.9 | +7.65 | 455.1 |
+| load, C1 into 50 ohm | −7.77 | 120.4 | −7.10 | 80.3 | −8.53 | 170.4 |
+| gain at code 0 | 7.86 | | 4.39 | | 10.82 | |
+| mean gain over the codes | 7.96 | | 4.49 | | 10.92 | |
+
+The match gives back 4.18, 4.04 and 4.31 dB lossless and 2.41, 2.33 and 2.49 dB with the spiral, on a QAF input of 12.0 + j2.4, 12.5 + j2.6 and 11.5 + j2.1 ohm. The swing column takes the lossless match, so its levels lie above the gain column's by the difference.
+
+| corner | VGA pair | tank | combiner pair | collectors | first to compress |
+|---|---|---|---|---|---|
+| typical | 0.59 | 0.76 | 0.92 | 0.98 | collectors |
+| slow_hot | 0.50 | 0.60 | 0.65 | 0.61 | combiner pair |
+| fast_cold | 0.76 | 0.93 | 1.33 | 1.52 | collectors |
+
+At −15 dBm no stage is past its limit at typical and slow_hot. At fast_cold the collectors swing 455 mV per side, past the 0.3 V budget, and the combiner pair sits past its 1 dB point. The gain spreads by 6.4 dB between slow_hot and fast_cold, and the 2 dB margin at slow_hot leaves no room to take it out of fast_cold alone, so the input compression row, a stretch row, is not reached at fast_cold by this plan.
+
+### Power
+
+The plan counts the six units of both VGAs at their tail current with the gain trim at full scale (`combiner.trim_share`, +15% of the VGA current), the combiner at its tail current, and `combiner.bias_allowance_mw` (2 mW) for the references, rails, drivers and decoder, which the bias block will replace with its own table. The currents take the PTAT factor of each corner. The fast_hot_high crossing (ff, every passive and the HBT at bcs, 2.625 V, 85 C) takes the factor of an rppd run there. From `make size` at commit 69367f6, `sizes.json` section `combiner.power`:
+
+| corner | factor | units (mW) | trim (mW) | combiner (mW) | bias (mW) | total (mW) | margin to 40 mW |
+|---|---|---|---|---|---|---|---|
+| typical | 1.000 | 16.51 | 2.48 | 6.25 | 2.0 | 27.24 | 12.76 |
+| slow_hot | 1.077 | 16.89 | 2.53 | 6.39 | 2.0 | 27.82 | 12.18 |
+| fast_cold | 0.867 | 15.03 | 2.25 | 5.69 | 2.0 | 24.97 | 15.03 |
+| fast_hot_high | 1.31 | 22.71 | 3.41 | 8.60 | 2.0 | 36.71 | 3.29 |
+
+The power row holds at every corner and at the crossing. The unit current therefore stays at the unit sizing's 0.55 mA per device. The plan review's finding N5 counted twelve units where the shifter has six, two VGAs of three, and `vga_tb_states` reads 16.2 mW for them at typical ("VGAs and decoder", section "Results").
