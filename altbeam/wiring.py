@@ -124,6 +124,66 @@ def table(path, cell):
     return pairs
 
 
+def spiral_sides(path, cell):
+    """Wiring capacitance per side of each inductor3 in differential drive, keyed by its outer nets. A
+    capacitor between the two sides counts twice, one to any other node once."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+        lines = spice.logical_lines(text, path)
+    except OSError as error:
+        raise WiringError(f"{path}: cannot read the extraction ({error.strerror})") from None
+    except spice.SpiceError as error:
+        raise WiringError(str(error)) from None
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
+        stop = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    except StopIteration:
+        raise WiringError(f"{path}: no .subckt {cell} with its .ends") from None
+    found, capacitors = devices(lines[start + 1:stop], path)
+    spirals = [tuple(terminals[0:3:2]) for model, terminals in found if model == "inductor3"]
+    if not spirals:
+        raise WiringError(f"{path}: the {cell} extraction holds no inductor3")
+    sides = {}
+    for pair in spirals:
+        totals = []
+        for node, partner in (pair, pair[::-1]):
+            total = 0.0
+            for first, second, farads in capacitors:
+                if node not in (first, second) or first == second:
+                    continue
+                other = second if first == node else first
+                total += 2 * farads if other == partner else farads
+            totals.append(total)
+        sides[pair] = sum(totals) / 2
+    return sides
+
+
+def side_keys(path, cell):
+    """The design file's per-side wiring keys of a cell from its extraction. The block names the outer nets
+    of each spiral that it knows by its ports, and one key for the spiral whose outer nets are no ports."""
+    description = describe_sides(cell)
+    sides = spiral_sides(path, cell)
+    keys = {}
+    for key, nets in description.items():
+        if nets is None:
+            chosen = [pair for pair in sides if not set(pair) & set(name for value in description.values()
+                                                                    if value for name in value)]
+        else:
+            chosen = [pair for pair in sides if set(pair) == set(nets)]
+        if len(chosen) != 1:
+            raise WiringError(f"{path}: {len(chosen)} inductor3 fit {key} of the {cell} block")
+        keys[key] = sides[chosen[0]]
+    return keys
+
+
+def describe_sides(cell):
+    try:
+        return blocks.description("SIDES", cell)
+    except blocks.BlockError as error:
+        raise WiringError(str(error)) from None
+
+
 def lines(pairs, least_ff=0.01):
     """The wiring entries of the design file, each rounded to 0.01 fF; smaller ones are left out."""
     return [f"{pair} = {farads * 1e15:.2f}" for pair, farads in sorted(pairs.items()) if farads * 1e15 >= least_ff]
@@ -134,9 +194,15 @@ def main(argv=None):
                                      description="the wiring table of the design file from an extracted cell")
     parser.add_argument("extraction")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--sides", action="store_true",
+                        help="the per-side wiring of each spiral of the cell in differential drive")
     arguments = parser.parse_args(argv)
     try:
-        report = lines(table(arguments.extraction, arguments.cell))
+        if arguments.sides:
+            report = [f"{key} = {farads * 1e15:.2f}" for key, farads in side_keys(arguments.extraction,
+                                                                                   arguments.cell).items()]
+        else:
+            report = lines(table(arguments.extraction, arguments.cell))
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

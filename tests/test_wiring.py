@@ -77,3 +77,35 @@ def test_design_file_holds_the_extracted_unit_input(tmp_path, sizes):
         inputs["qaf"]["base_wiring_ff"], rel=0.1)
     assert (added["conductance_s"] - schematic["conductance_s"]) * 1e6 == pytest.approx(
         inputs["qaf"]["base_wiring_us"], rel=0.1)
+
+
+def test_sides_of_each_spiral_against_hand_sums():
+    # tank: (4 + 2·1 + 0.5) and (6 + 2·1), averaged; load: (3 + 0.5) and 3, averaged
+    keys = wiring.side_keys(CASES / "combiner_sides.spice", "combiner")
+    assert keys["tank_wiring_ff"] == pytest.approx(7.25e-15)
+    assert keys["load_wiring_ff"] == pytest.approx(3.25e-15)
+
+
+def test_sides_print_the_design_keys(capsys):
+    assert wiring.main([str(CASES / "combiner_sides.spice"), "--cell", "combiner", "--sides"]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["tank_wiring_ff = 7.25", "load_wiring_ff = 3.25"]
+
+
+def test_sides_without_a_spiral_fail(tmp_path):
+    text = (CASES / "combiner_sides.spice").read_text().replace("inductor3", "inductor2")
+    (tmp_path / "combiner.spice").write_text(text)
+    with pytest.raises(wiring.WiringError, match="holds no inductor3"):
+        wiring.side_keys(tmp_path / "combiner.spice", "combiner")
+
+
+def test_sides_with_a_spiral_off_the_tank_fail(tmp_path):
+    text = (CASES / "combiner_sides.spice").read_text().replace("Xspiral1 tankp vcc tankn", "Xspiral1 tankp vcc net_c")
+    (tmp_path / "combiner.spice").write_text(text)
+    with pytest.raises(wiring.WiringError, match="0 inductor3 fit tank_wiring_ff"):
+        wiring.side_keys(tmp_path / "combiner.spice", "combiner")
+
+
+def test_sides_of_a_garbled_extraction_fail(tmp_path):
+    (tmp_path / "combiner.spice").write_text(".subckt combiner tankp\nC1 tankp\n.ends\n")
+    with pytest.raises(wiring.WiringError, match="unreadable capacitor"):
+        wiring.side_keys(tmp_path / "combiner.spice", "combiner")

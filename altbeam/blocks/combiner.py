@@ -68,6 +68,10 @@ SCHEMA = {
 PREDICTION = {"combiner": {"tank_peak_hz": "tank_peak_hz", "tank_impedance_ohm": "tank_impedance_ohm",
                            "gain_db": "gain_db"}}
 
+# design-file keys of the wiring per side at each spiral, by the spiral's outer nets; None for the
+# spiral whose outer nets are no ports
+SIDES = {"combiner": {"tank_wiring_ff": ("tankp", "tankn"), "load_wiring_ff": None}}
+
 # stage table
 STAGES = ("source", "input", "match", "qaf", "vga", "tank", "combiner", "load")
 
