@@ -6,9 +6,9 @@ KLAYOUT ?= klayout
 FOLDER := build/$(NAME)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := vga_unit qaf
-# cells with inductor2 spirals, which signoff's Magic extraction refuses
-SPIRAL_CELLS := qaf
+CELLS := vga_unit qaf combiner
+# cells with inductor2 or inductor3 spirals, which signoff's Magic extraction refuses
+SPIRAL_CELLS := qaf combiner
 MAGIC_CELLS := $(filter-out $(SPIRAL_CELLS),$(CELLS))
 SIZES := $(FOLDER)/sizes.json
 PARAMS := $(FOLDER)/bench_params.spice

@@ -309,6 +309,25 @@ class Capacitor:
         return trans * self.plate
 
 
+class Bipolar:
+    """The npn13G2 PCell puts the collector on the upper Metal1 pin, the base on the lower and the emitter on Metal2."""
+
+    def __init__(self, sheet, cell):
+        pins = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1", PIN).each()), key=lambda box: box.bottom)
+        if len(pins) != 2:
+            raise LayoutError(f"npn13G2 shows {len(pins)} Metal1 pins, not a collector and a base")
+        self.base, self.collector = pins
+        self.emitter = sheet.shapes(cell, "Metal2").bbox()
+        self.outline = cell.bbox()
+        self.cell = cell
+
+    def put(self, sheet, x, y, mirror=False):
+        """Places the device with its emitter centred on x and its origin on y. Gives its pins in the top cell."""
+        centre = -self.emitter.center().x if mirror else self.emitter.center().x
+        trans = sheet.place(self.cell, snap(x - centre), y, mirror)
+        return {"C": trans * self.collector, "B": trans * self.base, "E": trans * self.emitter}
+
+
 def substrate_ring(sheet, half_width, height, rows=()):
     """ptap1 RING wide around the box from -half_width to half_width and from 0 to height, and across it from each
     height in rows. Gives the Metal1 of its lower left corner, for the vss pin."""

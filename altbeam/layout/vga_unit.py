@@ -4,8 +4,8 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import (PIN, RING, Capacitor, LayoutError, Resistor, Sheet, mirrored, read_sizes,  # noqa: E402
-                                    snap, substrate_ring, top_landing)
+from altbeam.layout.drawing import (RING, Bipolar, Capacitor, LayoutError, Resistor, Sheet, mirrored,  # noqa: E402
+                                    read_sizes, snap, substrate_ring, top_landing)
 from altbeam.units import micrometres  # noqa: E402
 
 # in nm
@@ -27,25 +27,6 @@ FEED = 2600  # width of the stacks and tabs that feed the bypass top plates
 UNIT_KEYS = ["emitter_um", "emitter_fingers", "tail.width_um", "tail.length_um", "tail.fingers", "bypass.side_um",
              "input_stopper.width_um", "input_stopper.length_um", "damper.resistor.width_um",
              "damper.resistor.length_um", "damper.side_um", "output_stopper.width_um", "output_stopper.length_um"]
-
-
-class Bipolar:
-    """The npn13G2 PCell puts the collector on the upper Metal1 pin, the base on the lower and the emitter on Metal2."""
-
-    def __init__(self, sheet, cell):
-        pins = sorted((polygon.bbox() for polygon in sheet.shapes(cell, "Metal1", PIN).each()), key=lambda box: box.bottom)
-        if len(pins) != 2:
-            raise LayoutError(f"npn13G2 shows {len(pins)} Metal1 pins, not a collector and a base")
-        self.base, self.collector = pins
-        self.emitter = sheet.shapes(cell, "Metal2").bbox()
-        self.outline = cell.bbox()
-        self.cell = cell
-
-    def put(self, sheet, x, y, mirror=False):
-        """Places the device with its emitter centred on x and its origin on y. Gives its pins in the top cell."""
-        centre = -self.emitter.center().x if mirror else self.emitter.center().x
-        trans = sheet.place(self.cell, snap(x - centre), y, mirror)
-        return {"C": trans * self.collector, "B": trans * self.base, "E": trans * self.emitter}
 
 
 def column(x, y_low, y_high, width=TRACK):

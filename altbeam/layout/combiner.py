@@ -1,0 +1,482 @@
+import sys
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from altbeam.layout.drawing import (COIL_TOLERANCE, GRID, NAME, PIN, RING, Bipolar, Capacitor,  # noqa: E402
+                                    LayoutError, Resistor, Sheet, mirrored, read_sizes, snap, substrate_ring)
+from altbeam.units import micrometres  # noqa: E402
+
+# in nm
+# rf traces
+TRACE = 5000
+TRACK = 1000
+
+# spacings
+KEEP = 2000  # from a spiral's IND keep-out to anything but its own leads
+TOP_GAP = 1640  # TM1.b
+TOP2_GAP = 2000  # TM2.b
+TRUNK_GAP = 5000  # TM2.bR, between traces 5 um wide that run side by side
+WIDE_GAP = 700  # Metal5 beside a sheet over 10 um wide (Mn.f)
+GAP = 400
+IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor (pSD.b, EXTB.c)
+
+# spiral leads
+# Each lead runs on in its own metal past its pin, and the other top metal starts only PIN_CLEAR from the
+# keep-out, clear of the pin's outer half, so that the lead reaches the circuit through its TopVia2 cuts alone.
+PIN_CLEAR = 2000
+LANDING = 5000
+LEAD = PIN_CLEAR + LANDING
+HALO = 320  # how far the TopMetal1 of a stack reaches past its box
+
+# stacks and tabs
+STACK = 1500
+FEED = 2600
+TAB_OVERLAP = 1000
+GATE_STRAP = 520  # poly joining the tail fingers, one row of contacts high
+DRAIN_PAD = 290  # Metal1 widened over a tail drain to hold a Via1
+EMITTER_PAD = 1500  # Metal1 from a degeneration head to the far edge of its stack
+DAMPER_PAD = 3000  # Metal1 from a damper head to the far edge of its stack, so that the two landings keep TM1.b
+
+COMBINER_KEYS = [
+    "tank.spiral.model", "tank.spiral.width_um", "tank.spiral.space_um", "tank.spiral.diameter_um", "tank.spiral.turns",
+    "load.spiral.model", "load.spiral.width_um", "load.spiral.space_um", "load.spiral.diameter_um", "load.spiral.turns",
+    "load.capacitor.side_um", "coupling.side_um", "feed.width_um", "feed.length_um", "bypass.side_um",
+    "emitter_fingers", "degeneration.width_um", "degeneration.length_um", "tail.width_um", "tail.length_um",
+    "tail.fingers", "damper.side_um", "damper.resistor.width_um", "damper.resistor.length_um",
+]
+SPIRAL_MODEL = "inductor3"
+LEAST_TURNS = 2
+
+
+class TappedSpiral:
+    """The inductor3 PCell draws its coil above y = 0 inside the IND octagon, whose bounding box starts at y = 0,
+    and three leads that reach 1 um below it: LA on the left and LB on the right on TopMetal1, and the centre tap LC
+    between them on TopMetal2."""
+
+    def __init__(self, sheet, cell, coil):
+        pins = [polygon.bbox() for polygon in sheet.shapes(cell, "IND", PIN).each()]
+        labels = {shape.text.string: shape.text.trans.disp
+                  for shape in cell.shapes(sheet.layer("IND", NAME)).each(pya.Shapes.STexts)}
+        self.leads = {}
+        for name in ("LA", "LC", "LB"):
+            found = [box for box in pins if name in labels and box.contains(labels[name])]
+            if len(found) != 1:
+                raise LayoutError(f"inductor3 shows {len(found)} pins labelled {name}, not one")
+            self.leads[name] = found[0]
+        upper = sheet.shapes(cell, "TopMetal2", PIN)
+        self.metal = {name: "TopMetal2" if not upper.interacting(pya.Region(box)).is_empty() else "TopMetal1"
+                      for name, box in self.leads.items()}
+        self.keep_out = sheet.shapes(cell, "IND")
+        self.outline = self.keep_out.bbox()
+        self.cell = cell
+
+        # The PCell raises a diameter below its least one for the turns without a word, and LVS would then
+        # read the drawn one.
+        width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
+        turns = coil["turns"]
+        expected = diameter + 2 * turns * (width + space + 10) - 2 * space + 60000
+        if abs(self.outline.width() - expected) > COIL_TOLERANCE:
+            raise LayoutError(f"inductor3 drew a keep-out {self.outline.width() / 1000:g} um across for "
+                              f"d = {coil['diameter_um']:g} um and {turns} turns, not {expected / 1000:g} um; "
+                              f"the diameter is below the kit's least")
+
+    def put(self, sheet, trans):
+        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+        return {name: trans * box for name, box in self.leads.items()}
+
+
+class Half:
+    """Draws one half into a cell of its own, then places it and its mirror image about x = 0 and flattens both
+    into the top cell, so that the two halves cannot differ."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+        self.top = sheet.top
+
+    def __enter__(self):
+        self.cell = self.sheet.layout.create_cell("combiner_half")
+        self.sheet.top = self.cell
+        return self.sheet
+
+    def __exit__(self, kind, value, trace):
+        self.sheet.top = self.top
+        if kind is None:
+            for turn in (pya.Trans.R0, pya.Trans.M90):
+                self.top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(turn))).flatten(1)
+        self.sheet.layout.delete_cell(self.cell.cell_index())
+        return False
+
+
+def left(inner, outer, y_low, y_high):
+    """A box from inner to outer nm left of the centre line."""
+    return pya.Box(-outer, y_low, -inner, y_high)
+
+
+def column(x, y_low, y_high, width=TRACK):
+    return pya.Box(snap(x - width / 2), y_low, snap(x + width / 2), y_high)
+
+
+def band(y_low, height):
+    return y_low, y_low + height
+
+
+def lead(sheet, pin, metal, away):
+    """Runs a lead on in its own metal from the keep-out's edge, lays the other top metal over its far part and joins
+    the two with TopVia2 cuts. away is 1 where the lead points up and -1 where it points down. A lead on TopMetal1
+    widens away from the centre line to a full trace. Gives the landing on the other metal."""
+    edge = pin.center().y
+    width = max(pin.width(), TRACE) if metal == "TopMetal1" else pin.width()
+    if pin.center().x < 0:
+        x_low, x_high = pin.right - width, pin.right
+    else:
+        x_low, x_high = pin.left, pin.left + width
+    near, far = edge + away * PIN_CLEAR, edge + away * LEAD
+    other = "TopMetal2" if metal == "TopMetal1" else "TopMetal1"
+    sheet.rect(metal, pya.Box(x_low, min(edge, far), x_high, max(edge, far)))
+    landing = sheet.rect(other, pya.Box(x_low, min(near, far), x_high, max(near, far)))
+    sheet.cuts("TopVia2", landing)
+    return landing
+
+
+def bridge(sheet, landing, away):
+    """Carries a centre tap's TopMetal1 landing on past the TopMetal1 leads beside it and back up to TopMetal2, clear
+    of the tap's own TopMetal2. Gives the box of the TopVia2 cuts, where the vcc trunk starts."""
+    half = max(landing.width(), TRACE) // 2
+    if away > 0:
+        narrow = pya.Box(landing.left, landing.bottom, landing.right, landing.top + TOP_GAP)
+        cuts = pya.Box(-TRACE // 2, landing.top + TOP2_GAP, TRACE // 2, landing.top + TOP2_GAP + LANDING)
+        wide = pya.Box(-half, narrow.top, half, cuts.top)
+    else:
+        narrow = pya.Box(landing.left, landing.bottom - TOP_GAP, landing.right, landing.top)
+        cuts = pya.Box(-TRACE // 2, landing.bottom - TOP2_GAP - LANDING, TRACE // 2, landing.bottom - TOP2_GAP)
+        wide = pya.Box(-half, cuts.bottom, half, narrow.bottom)
+    sheet.rect("TopMetal1", narrow)
+    sheet.rect("TopMetal1", wide)
+    sheet.cuts("TopVia2", cuts)
+    return cuts
+
+
+def tab(sheet, landing, plate, name):
+    """A TopMetal1 tab from a stack's landing beside a top plate, left of it, straight onto it."""
+    if landing.bottom < plate.bottom or landing.top > plate.top:
+        raise LayoutError(f"the {name} stack at y = {landing.center().y} nm lies beside no part of its capacitor's "
+                          f"top plate")
+    return sheet.rect("TopMetal1", pya.Box(landing.left, landing.bottom, plate.left + TAB_OVERLAP, landing.top))
+
+
+def feed_up(sheet, landing, plate, name):
+    """A TopMetal1 tab from a stack's landing below a top plate straight up onto it."""
+    if not (plate.left <= landing.left and landing.right <= plate.right):
+        raise LayoutError(f"the {name} stack at x = {landing.center().x} nm misses its capacitor's top plate")
+    return sheet.rect("TopMetal1", pya.Box(landing.left, landing.bottom, landing.right, plate.bottom + TAB_OVERLAP))
+
+
+def feed_down(sheet, landing, plate, name):
+    if not (plate.left <= landing.left and landing.right <= plate.right):
+        raise LayoutError(f"the {name} stack at x = {landing.center().x} nm misses its capacitor's top plate")
+    return sheet.rect("TopMetal1", pya.Box(landing.left, plate.top - TAB_OVERLAP, landing.right, landing.top))
+
+
+def draw(sheet, devices, coils):
+    tank = TappedSpiral(sheet, devices["tank"], coils["tank"])
+    load = TappedSpiral(sheet, devices["load"], coils["load"])
+    npn = Bipolar(sheet, devices["npn"])
+    coupling, load_cap = Capacitor(sheet, devices["coupling"]), Capacitor(sheet, devices["load_cap"])
+    bypass, damper_cap = Capacitor(sheet, devices["bypass"]), Capacitor(sheet, devices["damper_cap"])
+    feed, degeneration = Resistor(sheet, devices["feed"]), Resistor(sheet, devices["degeneration"])
+    damper = Resistor(sheet, devices["damper"])
+    nmos = devices["nmos"]
+
+    active = sheet.shapes(nmos, "Activ").bbox()
+    strips = sorted((polygon.bbox() for polygon in sheet.shapes(nmos, "Metal1").each()), key=lambda box: box.left)
+    fingers = sorted((polygon.bbox() for polygon in sheet.shapes(nmos, "GatPoly").each()), key=lambda box: box.left)
+    if len(strips) != len(fingers) + 1 or len(fingers) % 2:
+        raise LayoutError(f"the tail leg shows {len(strips)} source and drain strips for {len(fingers)} fingers; "
+                          f"the combiner draws an even number of fingers with sources at both ends")
+
+    inset = bypass.plate.bottom - bypass.outline.bottom
+    npn_half = npn.outline.right
+    degeneration_span = degeneration.upper.bottom - degeneration.lower.top
+    damper_span = damper.upper.bottom - damper.lower.top
+
+    # centre column
+    half_column = snap(max(bypass.outline.width(), damper_cap.outline.width(), active.width() + 2 * GAP,
+                           damper.pad_width(STACK) + 2 * WIDE_GAP) / 2)
+
+    # distances from the centre line
+    # From the centre out: the bypass column, a lane with the tail riser, the degeneration and the bias stacks, the
+    # column of the pair and its cascode with the coupling and load capacitors, and the feed with its bias riser.
+    lane_inner = max(half_column + WIDE_GAP, snap(active.width() / 2) + GAP)
+    degeneration_reach = degeneration_span + 2 * EMITTER_PAD
+    lane_outer = lane_inner + max(FEED, degeneration_reach)
+    widest = max(coupling.outline.width(), load_cap.outline.width())
+    riser_half = max(TRACE, coupling.plate.width(), load_cap.plate.width()) // 2
+    reaches = [coil.leads["LB"].left + max(coil.leads["LB"].width(), TRACE) for coil in (tank, load)]
+    pair_x = snap(max(lane_outer + GAP + npn_half,
+                      lane_outer + HALO + TOP_GAP + widest // 2,
+                      max(reaches) + TOP_GAP + max(coupling.plate.width(), load_cap.plate.width()) // 2,
+                      TRACE // 2 + TRUNK_GAP + riser_half))
+    feed_x = pair_x + npn_half + IMPLANT_GAP + snap(feed.outline.width() / 2)
+    out_inner = pair_x + max(riser_half, load_cap.outline.width() // 2) + TOP2_GAP
+    channel_half = max(feed_x + FEED, out_inner + TRACE)
+    for name, coil in (("tank", tank), ("load", load)):
+        if coil.leads["LB"].left - coil.leads["LC"].right < TOP2_GAP:
+            raise LayoutError(f"the {name} spiral's leads stand closer than TM2.b beside its centre tap")
+
+    # heights from the tank spiral's keep-out
+    # The tank spiral stands at the bottom with its leads up, the load spiral at the top with its leads down.
+    # Above the tank's centre tap a TopMetal1 bridge carries vcc past the leads, so the first top plate of the
+    # column starts above it.
+    lower_row = snap(KEEP + 30)
+    bridge_top = LEAD + TOP2_GAP + LANDING
+    tail_y = lower_row + 2 * RING - active.bottom
+    gate_top = tail_y + fingers[0].top + GATE_STRAP
+    gate_stack_low = max(bridge_top + TOP_GAP + HALO, gate_top + GAP)
+    tail_bottom = gate_stack_low + STACK + WIDE_GAP
+    tail_plate_bottom = max(tail_bottom + inset, bridge_top + TOP_GAP)
+    tail_bottom = tail_plate_bottom - inset
+    cascode_bottom_least = tail_bottom + bypass.outline.height() + WIDE_GAP
+
+    # pair and cascode
+    # The cascode's base stack lies beside the lower part of its bypass plate, the cascode stands on the pair, and
+    # the coupling capacitor hangs under the pair's base.
+    base_route = npn.base.top - TRACK // 2
+    pair_pitch = npn.outline.height()
+    base_stack_height = TRACK
+    coupling_top_from_pair = npn.outline.bottom - GAP - base_stack_height
+    lowest_pair = KEEP + coupling.outline.height() - coupling_top_from_pair
+    cascode_bottom = max(cascode_bottom_least,
+                         lowest_pair + pair_pitch + base_route - STACK // 2 - HALO - inset - GAP)
+    cascode_plate = (cascode_bottom + inset, cascode_bottom + bypass.outline.height() - inset)
+    cascode_stack_low = cascode_plate[0] + HALO + GAP
+    cascode_y = cascode_stack_low + STACK // 2 - base_route
+    pair_y = cascode_y - pair_pitch
+    coupling_top = pair_y + coupling_top_from_pair
+    if coupling_top - coupling.outline.height() < KEEP:
+        raise LayoutError("the coupling capacitor reaches the tank spiral")
+
+    # damper and base bias bypass
+    damper_low = cascode_bottom + bypass.outline.height() + WIDE_GAP
+    damper_start = damper_low + DAMPER_PAD
+    damper_cap_bottom = damper_start + damper_span + DAMPER_PAD + WIDE_GAP
+    base_bottom = damper_cap_bottom + damper_cap.outline.height() + WIDE_GAP
+    base_plate_top = base_bottom + bypass.outline.height() - inset
+
+    # channel height
+    # The load's centre tap bridge needs the same room above the column as the tank's below it, and the load
+    # capacitor hangs from the collector row over the cascode's collector stack.
+    collector_stack = (cascode_y + npn.collector.bottom, cascode_y + npn.collector.bottom + TRACE)
+    channel = max(base_plate_top + TOP_GAP + bridge_top, collector_stack[1] + GAP + load_cap.outline.height() + KEEP)
+    channel = snap(channel)
+
+    # cell extent
+    half_width = max(tank.outline.width() // 2, load.outline.width() // 2, channel_half) + KEEP + RING
+    half_width = snap(half_width)
+    low = RING + KEEP + tank.outline.height()
+    high = low + channel
+    height = high + load.outline.height() + KEEP + RING
+
+    # spirals
+    tank_leads = tank.put(sheet, pya.Trans(pya.Trans.M0, 0, low))
+    load_leads = load.put(sheet, pya.Trans(pya.Trans.R0, 0, high))
+
+    # centre taps and the vcc trunk
+    tank_tap = lead(sheet, tank_leads["LC"], tank.metal["LC"], 1)
+    load_tap = lead(sheet, load_leads["LC"], load.metal["LC"], -1)
+    lower_cuts, upper_cuts = bridge(sheet, tank_tap, 1), bridge(sheet, load_tap, -1)
+    trunk = sheet.rect("TopMetal2", pya.Box(lower_cuts.left, lower_cuts.bottom, upper_cuts.right, upper_cuts.top))
+
+    # bypass column
+    tail_top_plate = bypass.put(sheet, 0, low + tail_bottom)
+    cascode_top_plate = bypass.put(sheet, 0, low + cascode_bottom)
+    damper_top_plate = damper_cap.put(sheet, 0, low + damper_cap_bottom)
+    base_top_plate = bypass.put(sheet, 0, low + base_bottom)
+
+    # tail leg
+    # The sources run down to the lower substrate row, the drains join on a Metal2 bus across the fingers, and the
+    # gate strap above them climbs to the tail bypass.
+    tail_x = -snap(active.center().x)
+    sheet.place(nmos, tail_x, low + tail_y)
+    strips = [box.moved(tail_x, low + tail_y) for box in strips]
+    fingers = [box.moved(tail_x, low + tail_y) for box in fingers]
+    row_low = low + lower_row
+    for strip in strips[0::2]:
+        sheet.rect("Metal1", pya.Box(strip.left, row_low + RING // 2, strip.right, strip.bottom + 100))
+    poly = sheet.rect("GatPoly", pya.Box(fingers[0].left, fingers[0].top, fingers[-1].right, fingers[0].top + GATE_STRAP))
+    gate = sheet.rect("Metal1", sheet.cuts("Cont", poly).enlarged(50, 95))
+    gate_pad = sheet.stack(column(0, gate.bottom, gate.top), "Metal1", "Metal2")
+    gate_stack = column(0, low + gate_stack_low, low + gate_stack_low + STACK, FEED)
+    sheet.rect("Metal2", pya.Box(gate_pad.left, gate_pad.bottom, gate_pad.right, gate_stack.top))
+    gate_landing = sheet.stack(gate_stack, "Metal2", "TopMetal1")
+    tail_tab = feed_up(sheet, gate_landing, tail_top_plate, "tail_bias")
+
+    # drain bus
+    middle = strips[1].center().y
+    bus = pya.Box(-lane_inner - TRACK, middle - TRACK // 2, lane_inner + TRACK, middle + TRACK // 2)
+    sheet.rect("Metal2", bus)
+    for strip in strips[1::2]:
+        # The PCell's strips are one contact wide, too narrow for a Via1.
+        sheet.stack(column(strip.center().x, strip.bottom + 200, strip.top - 200, DRAIN_PAD), "Metal1", "Metal2")
+
+    # damper
+    # It stands on the centre line between the cascode bypass and the damper capacitor, each head climbing to
+    # the top plate beside it.
+    lower_stack, upper_stack = damper.put_with_pads(sheet, 0, low + damper_start, STACK, DAMPER_PAD)
+    lower_landing = sheet.stack(lower_stack, "Metal1", "TopMetal1")
+    upper_landing = sheet.stack(upper_stack, "Metal1", "TopMetal1")
+    feed_down(sheet, lower_landing, cascode_top_plate, "damper")
+    feed_up(sheet, upper_landing, damper_top_plate, "damper")
+
+    # vss column
+    # The bottom plates join in one Metal5 column that reaches both substrate rows, with islands for the stacks
+    # that climb through it.
+    row_high = high - lower_row - RING
+    islands = pya.Region()
+    for box in (gate_stack, lower_stack, upper_stack):
+        islands.insert(box.enlarged(WIDE_GAP, WIDE_GAP))
+    sheet.fill("Metal5", pya.Region(pya.Box(-half_column, row_low, half_column, row_high + RING)) - islands)
+    for y in (row_low, row_high):
+        sheet.stack(pya.Box(-half_column, y + 70, half_column, y + RING - 70), "Metal1", "Metal5")
+
+    # one half
+    with Half(sheet):
+        # tank lead and row
+        tank_landing = lead(sheet, tank_leads["LA"], tank.metal["LA"], 1)
+        tank_row = sheet.rect("TopMetal2", pya.Box(-half_width, tank_landing.bottom, tank_landing.right, tank_landing.top))
+
+        # pair and cascode
+        pair = npn.put(sheet, -pair_x, low + pair_y)
+        cascode = npn.put(sheet, -pair_x, low + cascode_y)
+        rise = sheet.stack(column(-pair_x, pair["C"].bottom, pair["C"].bottom + STACK // 2), "Metal1", "Metal2")
+        sheet.rect("Metal2", column(-pair_x, rise.bottom, cascode["E"].top))
+
+        # coupling capacitor under the base
+        base_stack = column(-pair_x, low + pair_y + npn.outline.bottom - GAP - base_stack_height,
+                            low + pair_y + npn.outline.bottom - GAP)
+        sheet.stack(base_stack, "Metal1", "Metal5")
+        sheet.rect("Metal1", pya.Box(base_stack.left, base_stack.bottom, base_stack.right, pair["B"].top))
+        coupling_plate = coupling.put(sheet, -pair_x, base_stack.bottom - coupling.outline.height())
+        sheet.rect("Metal5", pya.Box(base_stack.left, base_stack.bottom - WIDE_GAP, base_stack.right, base_stack.top))
+        riser = sheet.rect("TopMetal2", pya.Box(-pair_x - riser_half, tank_row.bottom, -pair_x + riser_half,
+                                                coupling_plate.top))
+        sheet.cuts("TopVia2", coupling_plate)
+
+        # base feed
+        base_bar = sheet.rect("Metal1", pya.Box(-feed_x - feed.lower.width() // 2, pair["B"].top - TRACK,
+                                                pair["B"].right, pair["B"].top))
+        feed_top = base_bar.center().y - feed.upper.center().y + feed.outline.top
+        feed_low, feed_high = feed.put(sheet, -feed_x, feed_top)
+        feed_bottom = feed_top - feed.outline.height()
+        feed_stack = column(-feed_x, feed_bottom - GAP - STACK, feed_bottom - GAP)
+        sheet.rect("Metal1", pya.Box(feed_low.left, feed_stack.bottom, feed_low.right, feed_low.top))
+        sheet.stack(feed_stack, "Metal1", "Metal3")
+
+        # degeneration
+        emitter_y = pair["E"].center().y
+        start = -lane_inner - degeneration_span - EMITTER_PAD
+        emitter_stack, tail_stack = degeneration.put_with_pads(sheet, emitter_y, start, TRACK, EMITTER_PAD, lying=True)
+        sheet.stack(emitter_stack, "Metal1", "Metal2")
+        sheet.stack(tail_stack, "Metal1", "Metal2")
+        sheet.rect("Metal2", pya.Box(emitter_stack.left, pair["E"].bottom, pair["E"].center().x, pair["E"].top))
+        sheet.rect("Metal2", pya.Box(tail_stack.right - TRACK, min(bus.bottom, tail_stack.bottom), tail_stack.right,
+                                     max(bus.top, tail_stack.top)))
+
+        # cascode bias
+        base = cascode["B"]
+        cascode_stack = pya.Box(-lane_inner - FEED, low + cascode_stack_low, -lane_inner, low + cascode_stack_low + STACK)
+        sheet.rect("Metal1", pya.Box(cascode_stack.left, base.top - TRACK, base.right, base.top))
+        cascode_landing = sheet.stack(cascode_stack, "Metal1", "TopMetal1")
+        cascode_tab = tab(sheet, cascode_landing, cascode_top_plate, "cascode_bias")
+
+        # collector and load capacitor
+        collector = sheet.stack(column(-pair_x, low + collector_stack[0], low + collector_stack[1], TRACE),
+                                "Metal1", "TopMetal2")
+        load_landing = lead(sheet, load_leads["LA"], load.metal["LA"], -1)
+        load_plate = load_cap.put(sheet, -pair_x, high - KEEP - load_cap.outline.height())
+        sheet.rect("TopMetal2", pya.Box(-pair_x - riser_half, collector.bottom, -pair_x + riser_half, load_landing.top))
+        sheet.rect("TopMetal2", pya.Box(-pair_x, load_landing.bottom, load_landing.right, load_landing.top))
+        sheet.cuts("TopVia2", load_plate)
+
+        # output
+        out_stack = pya.Box(-out_inner - TRACE, load_landing.bottom, -out_inner, load_landing.top)
+        sheet.rect("Metal5", pya.Box(out_stack.left, out_stack.bottom, -pair_x, out_stack.top))
+        sheet.stack(out_stack, "Metal5", "TopMetal2")
+        out_row = sheet.rect("TopMetal2", pya.Box(-half_width, out_stack.bottom, out_stack.right, out_stack.top))
+
+        # base bias
+        base_stack_y = low + base_bottom + inset + HALO + GAP
+        bias_stack = pya.Box(-lane_inner - FEED, base_stack_y, -lane_inner, base_stack_y + STACK)
+        sheet.rect("Metal3", pya.Box(-feed_x - TRACK // 2, feed_stack.bottom, -feed_x + TRACK // 2, bias_stack.top))
+        sheet.rect("Metal3", pya.Box(-feed_x - TRACK // 2, bias_stack.bottom, bias_stack.right, bias_stack.top))
+        bias_landing = sheet.stack(bias_stack, "Metal3", "TopMetal1")
+        bias_tab = tab(sheet, bias_landing, base_top_plate, "base_bias")
+
+    # substrate ring and rows
+    corner = substrate_ring(sheet, half_width, height, (row_low, row_high))
+
+    # ports
+    for name, box in (("tankp", tank_row), ("outp", out_row)):
+        pin = pya.Box(box.left, box.bottom, box.left + TRACE, box.top)
+        sheet.port(name, "TopMetal2", pin)
+        sheet.port(name[:-1] + "n", "TopMetal2", mirrored(pin))
+    sheet.port("vcc", "TopMetal2", pya.Box(trunk.left, trunk.center().y - TRACE // 2, trunk.right,
+                                           trunk.center().y + TRACE // 2))
+    sheet.port("cascode_bias", "TopMetal1", cascode_tab)
+    sheet.port("base_bias", "TopMetal1", bias_tab)
+    sheet.port("tail_bias", "TopMetal1", tail_tab)
+    sheet.port("vss", "Metal1", corner)
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def main(sizes, output):
+    if not sizes or not output:
+        raise LayoutError("give -rd sizes=SIZES.json -rd output=CELL.gds")
+    combiner = read_sizes(sizes, "combiner", COMBINER_KEYS)
+    coils = {name: combiner[name]["spiral"] for name in ("tank", "load")}
+    for name, coil in coils.items():
+        if coil["model"] != SPIRAL_MODEL:
+            raise LayoutError(f"{sizes} gives combiner.{name}.spiral.model = {coil['model']!r}; the combiner draws "
+                              f"{SPIRAL_MODEL} spirals")
+        if not whole(coil["turns"]) or coil["turns"] < LEAST_TURNS:
+            raise LayoutError(f"{sizes} gives combiner.{name}.spiral.turns = {coil['turns']!r}, not a whole number "
+                              f"of at least {LEAST_TURNS} turns")
+    for key in ("emitter_fingers", "tail.fingers"):
+        *parents, last = key.split(".")
+        value = combiner
+        for part in parents:
+            value = value[part]
+        if not whole(value[last]) or value[last] < 1:
+            raise LayoutError(f"{sizes} gives combiner.{key} = {value[last]!r}, not a whole number")
+
+    sheet = Sheet("combiner")
+    devices = {}
+    for name, coil in coils.items():
+        devices[name] = sheet.device(SPIRAL_MODEL, w=micrometres(coil["width_um"]), s=micrometres(coil["space_um"]),
+                                     d=micrometres(coil["diameter_um"]), nr_r=coil["turns"])
+    devices["npn"] = sheet.device("npn13G2", Nx=combiner["emitter_fingers"])
+    tail = combiner["tail"]
+    devices["nmos"] = sheet.device("nmos", w=micrometres(tail["width_um"]), l=micrometres(tail["length_um"]),
+                                   ng=tail["fingers"])
+    for name, side in (("coupling", combiner["coupling"]["side_um"]), ("load_cap", combiner["load"]["capacitor"]["side_um"]),
+                       ("bypass", combiner["bypass"]["side_um"]), ("damper_cap", combiner["damper"]["side_um"])):
+        devices[name] = sheet.device("cmim", w=micrometres(side), l=micrometres(side))
+    for name, resistor in (("feed", combiner["feed"]), ("degeneration", combiner["degeneration"]),
+                           ("damper", combiner["damper"]["resistor"])):
+        devices[name] = sheet.device("rppd", w=micrometres(resistor["width_um"]), l=micrometres(resistor["length_um"]),
+                                     b="0")
+    draw(sheet, devices, coils)
+    sheet.write(output)
+
+
+# KLayout runs the script as __main__, and a test imports it only for COMBINER_KEYS.
+if __name__ == "__main__":
+    try:
+        main(globals().get("sizes"), globals().get("output"))
+    except Exception as error:
+        print(f"combiner layout failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
