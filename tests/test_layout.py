@@ -9,6 +9,7 @@ import pytest
 
 from altbeam import kit
 from altbeam.layout import drawing
+from altbeam.layout.combiner import COMBINER_KEYS
 from altbeam.layout.qaf import QAF_KEYS
 from altbeam.layout.vga_unit import UNIT_KEYS
 from conftest import CASES, ROOT, SIZES
@@ -22,8 +23,8 @@ KIT = kit.pdk_root() / "libs.tech" / "klayout"
 
 
 def ports(cell="vga_unit"):
-    line = (ROOT / "altbeam" / "templates" / f"{cell}.spice.j2").read_text().splitlines()[0]
-    return line.split()[2:]
+    lines = (ROOT / "altbeam" / "templates" / f"{cell}.spice.j2").read_text().splitlines()
+    return next(line for line in lines if line.startswith(".subckt")).split()[2:]
 
 
 def draw(output, kit_klayout, sizes=SIZES, script=SCRIPT):
@@ -171,3 +172,242 @@ def test_qaf_planted_crossing_fails_without_gds(tmp_path, patch, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert list(tmp_path.glob("qaf.gds*")) == []
+
+
+COMBINER_SCRIPT = ROOT / "altbeam" / "layout" / "combiner.py"
+COMBINER_SIZES = CASES / "combiner_sizes.json"
+SUBSTRATE = (40, 0)
+
+
+def combiner_sizes(folder, change):
+    """A copy of the combiner case with change applied to its combiner block."""
+    sizes = json.loads(COMBINER_SIZES.read_text())
+    change(sizes["combiner"])
+    path = folder / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    return path
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def spirals(layout):
+    """The inductor3 instances of the top cell, lowest first."""
+    found = [instance for instance in layout.top_cell().each_inst() if instance.cell.name.startswith("inductor3")]
+    return sorted(found, key=lambda instance: instance.bbox().bottom)
+
+
+def drawn_layers(layout):
+    """Each drawing layer of the top cell as one region, without the spirals' own shapes but with their keep-outs.
+    Pins and labels are left out, because a port sits on one side only."""
+    coils = {instance.cell_index for instance in spirals(layout)}
+    regions = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype in (drawing.PIN, drawing.NAME):
+            continue
+        region = db.Region()
+        shapes = layout.top_cell().begin_shapes_rec(index)
+        while not shapes.at_end():
+            inside = any(element.cell_inst().cell_index in coils for element in shapes.path())
+            if (not inside or info.layer == drawing.LAYERS["IND"]) and not shapes.shape().is_text():
+                region.insert(shapes.shape().polygon.transformed(shapes.trans()))
+            shapes.next()
+        regions[(info.layer, info.datatype)] = region
+    return regions
+
+
+def asymmetric_layers(layout):
+    return sorted(layer for layer, region in drawn_layers(layout).items()
+                  if not (region ^ region.transformed(db.Trans(db.Trans.M90))).is_empty())
+
+
+def ring_encloses(layout):
+    """Whether the merged ptap1 pieces hold every spiral and the bypass column inside one of their holes."""
+    index = layout.find_layer(*SUBSTRATE)
+    ring = db.Region(layout.top_cell().begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    holes = db.Region()
+    for polygon in ring.each():
+        for hole in range(polygon.holes()):
+            holes.insert(db.Polygon([point for point in polygon.each_point_hole(hole)]))
+    centres = [instance.bbox().center() for instance in spirals(layout)] + [db.Point(0, layout.top_cell().bbox().center().y)]
+    return all(holes.interacting(db.Region(db.Box(centre, centre).enlarged(1, 1))).count() == 1 for centre in centres)
+
+
+def tank_terminals(layout):
+    """For each pin of the tank spiral, its name, the TopVia2 cuts of the top cell on its lead, and whether the other
+    top metal of the top cell touches the pin's box, where the kit's LVS deck would join it without cuts."""
+    tank = spirals(layout)[0]
+    top = layout.top_cell()
+
+    def own(name, datatype=0):
+        index = layout.find_layer(drawing.LAYERS[name], datatype)
+        return db.Region(top.shapes(index)) if index is not None else db.Region()
+
+    def in_tank(name, datatype):
+        return db.Region(tank.cell.shapes(layout.find_layer(drawing.LAYERS[name], datatype))).transformed(tank.trans)
+
+    cuts = own("TopVia2")
+    texts = {shape.text.string: tank.trans * (db.Point() + shape.text.trans.disp)
+             for shape in tank.cell.shapes(layout.find_layer(drawing.LAYERS["IND"], drawing.NAME)).each(db.Shapes.STexts)}
+    found = {}
+    for polygon in in_tank("IND", drawing.PIN).each():
+        pin = polygon.bbox()
+        name = next(text for text, point in texts.items() if pin.contains(point))
+        reach = max(pin.width(), 5000)
+        if name == "LC":
+            left, right = pin.left, pin.right
+        elif pin.center().x < 0:
+            left, right = pin.right - reach, pin.right
+        else:
+            left, right = pin.left, pin.left + reach
+        lead = db.Box(left, pin.center().y, right, pin.center().y + 7000)
+        other = "TopMetal1" if name == "LC" else "TopMetal2"
+        found[name] = (cuts.inside(db.Region(lead)).count(), not own(other).interacting(db.Region(pin)).is_empty())
+    return found
+
+
+@pytest.fixture(scope="module")
+def combiner_layout():
+    output = OUTPUT / "combiner.gds"
+    run = draw(output, KIT, COMBINER_SIZES, COMBINER_SCRIPT)
+    assert run.returncode == 0, run.stderr
+    return read(output)
+
+
+def test_combiner_labels_every_port_on_its_metal(combiner_layout):
+    assert combiner_layout.top_cell().name == "combiner"
+    assert labelled_on_metal(combiner_layout) == set(ports("combiner"))
+
+
+def test_combiner_halves_mirror_each_other(combiner_layout):
+    assert len(spirals(combiner_layout)) == 2
+    assert asymmetric_layers(combiner_layout) == []
+
+
+def test_symmetry_check_finds_a_planted_difference(combiner_layout):
+    planted = read(OUTPUT / "combiner.gds")
+    planted.top_cell().shapes(planted.layer(drawing.LAYERS["Metal3"], 0)).insert(db.Box(-20000, 0, -19000, 5))
+    assert asymmetric_layers(planted) == [(drawing.LAYERS["Metal3"], 0)]
+
+
+def test_combiner_ring_encloses_the_cell(combiner_layout):
+    assert ring_encloses(combiner_layout)
+
+
+def test_ring_check_finds_a_missing_side(combiner_layout):
+    planted = read(OUTPUT / "combiner.gds")
+    top = planted.top_cell()
+    side = next(instance for instance in top.each_inst()
+                if instance.cell.name.startswith("ptap1") and instance.bbox().left == top.bbox().left
+                and instance.bbox().height() > instance.bbox().width())
+    side.delete()
+    assert not ring_encloses(planted)
+
+
+def test_combiner_tank_terminals_reach_the_circuit_through_cuts_alone(combiner_layout):
+    terminals = tank_terminals(combiner_layout)
+    assert sorted(terminals) == ["LA", "LB", "LC"]
+    for name, (cuts, touched) in terminals.items():
+        assert cuts >= 4, name
+        assert not touched, name
+
+
+def test_planted_via_fault_leaves_the_centre_tap_without_cuts(tmp_path):
+    shutil.copytree(ROOT / "altbeam", tmp_path / "altbeam", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "l0_topvia2_removed.patch"
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    run = draw(tmp_path / "combiner.gds", KIT, COMBINER_SIZES, tmp_path / "altbeam" / "layout" / "combiner.py")
+    assert run.returncode == 0, run.stderr
+    terminals = tank_terminals(read(tmp_path / "combiner.gds"))
+    assert terminals["LC"][0] == 0
+    assert terminals["LA"][0] >= 4 and terminals["LB"][0] >= 4
+
+
+@pytest.mark.parametrize("key", COMBINER_KEYS)
+def test_combiner_missing_sizes_key_fails_without_gds(tmp_path, key):
+    *parents, last = key.split(".")
+
+    def drop(block):
+        for part in parents:
+            block = block[part]
+        del block[last]
+
+    path = combiner_sizes(tmp_path, drop)
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert run.returncode != 0
+    assert f"combiner layout failed: LayoutError: {path} has no combiner.{key}" in run.stderr
+    assert list(tmp_path.glob("combiner.gds*")) == []
+
+
+@pytest.mark.parametrize("case, message", [
+    (CASES / "sizes_garbled.json", "is not valid JSON"),
+    (OUTPUT / "absent" / "sizes.json", "cannot read the sizes file"),
+])
+def test_combiner_unreadable_sizes_fail_without_gds(tmp_path, case, message):
+    run = draw(tmp_path / "combiner.gds", KIT, case, COMBINER_SCRIPT)
+    assert run.returncode != 0
+    assert message in run.stderr and str(case) in run.stderr
+    assert list(tmp_path.glob("combiner.gds*")) == []
+
+
+# The kit's inductor3 breaks TM2.b with an odd number of turns, and its LVS deck misreads three. The diameter is
+# above the kit's least for four turns of 5 um.
+@pytest.mark.parametrize("spiral", ["tank", "load"])
+@pytest.mark.parametrize("turns, drawn", [(2, True), (3, False), (4, True)])
+def test_combiner_takes_an_even_number_of_turns(tmp_path, spiral, turns, drawn):
+    path = combiner_sizes(tmp_path, lambda block: block[spiral]["spiral"].update(turns=turns, diameter_um=100.0))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert (run.returncode == 0) == drawn, run.stderr
+    assert (tmp_path / "combiner.gds").exists() == drawn
+    if not drawn:
+        assert f"combiner.{spiral}.spiral.turns = 3; the kit's inductor3 breaks TM2.b" in run.stderr
+
+
+@pytest.mark.parametrize("turns", [1, 1.5, "2", True])
+def test_combiner_garbled_turns_fail_without_gds(tmp_path, turns):
+    path = combiner_sizes(tmp_path, lambda block: block["tank"]["spiral"].update(turns=turns))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert run.returncode != 0
+    assert "not a whole number of at least 2 turns" in run.stderr
+    assert list(tmp_path.glob("combiner.gds*")) == []
+
+
+def test_combiner_refuses_another_spiral_model(tmp_path):
+    path = combiner_sizes(tmp_path, lambda block: block["load"]["spiral"].update(model="inductor2"))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert run.returncode != 0
+    assert "combiner.load.spiral.model = 'inductor2'; the combiner draws inductor3 spirals" in run.stderr
+    assert list(tmp_path.glob("combiner.gds*")) == []
+
+
+# The kit's least diameter for two turns of 5 um at 2.1 um is 50.585 um, as for inductor2.
+@pytest.mark.parametrize("diameter, drawn", [(50.55, False), (50.6, True)])
+def test_combiner_spirals_need_the_kit_least_diameter(tmp_path, diameter, drawn):
+    path = combiner_sizes(tmp_path, lambda block: block["tank"]["spiral"].update(diameter_um=diameter))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert (run.returncode == 0) == drawn, run.stderr
+    assert (tmp_path / "combiner.gds").exists() == drawn
+    if not drawn:
+        assert "the diameter is below the kit's least" in run.stderr
+
+
+@pytest.mark.parametrize("fingers, drawn", [(11, False), (12, True)])
+def test_combiner_tail_takes_an_even_number_of_fingers(tmp_path, fingers, drawn):
+    path = combiner_sizes(tmp_path, lambda block: block["tail"].update(fingers=fingers))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert (run.returncode == 0) == drawn, run.stderr
+    if not drawn:
+        assert "combiner.tail.fingers = 11; the tail leg stands on the centre line" in run.stderr
+
+
+@pytest.mark.parametrize("key, value", [("emitter_fingers", 0), ("emitter_fingers", 1.5), ("emitter_fingers", "1")])
+def test_combiner_garbled_fingers_fail_without_gds(tmp_path, key, value):
+    path = combiner_sizes(tmp_path, lambda block: block.update({key: value}))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert run.returncode != 0
+    assert f"combiner.{key} = {value!r}, not a whole number" in run.stderr
+    assert list(tmp_path.glob("combiner.gds*")) == []

@@ -4,7 +4,7 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import (COIL_TOLERANCE, GRID, NAME, PIN, RING, Bipolar, Capacitor,  # noqa: E402
+from altbeam.layout.drawing import (COIL_TOLERANCE, NAME, PIN, RING, Bipolar, Capacitor,  # noqa: E402
                                     LayoutError, Resistor, Sheet, mirrored, read_sizes, snap, substrate_ring)
 from altbeam.units import micrometres  # noqa: E402
 
@@ -109,17 +109,8 @@ class Half:
         return False
 
 
-def left(inner, outer, y_low, y_high):
-    """A box from inner to outer nm left of the centre line."""
-    return pya.Box(-outer, y_low, -inner, y_high)
-
-
 def column(x, y_low, y_high, width=TRACK):
     return pya.Box(snap(x - width / 2), y_low, snap(x + width / 2), y_high)
-
-
-def band(y_low, height):
-    return y_low, y_low + height
 
 
 def lead(sheet, pin, metal, away):
@@ -192,9 +183,8 @@ def draw(sheet, devices, coils):
     active = sheet.shapes(nmos, "Activ").bbox()
     strips = sorted((polygon.bbox() for polygon in sheet.shapes(nmos, "Metal1").each()), key=lambda box: box.left)
     fingers = sorted((polygon.bbox() for polygon in sheet.shapes(nmos, "GatPoly").each()), key=lambda box: box.left)
-    if len(strips) != len(fingers) + 1 or len(fingers) % 2:
-        raise LayoutError(f"the tail leg shows {len(strips)} source and drain strips for {len(fingers)} fingers; "
-                          f"the combiner draws an even number of fingers with sources at both ends")
+    if len(strips) != len(fingers) + 1:
+        raise LayoutError(f"the tail leg shows {len(strips)} source and drain strips for {len(fingers)} fingers")
 
     inset = bypass.plate.bottom - bypass.outline.bottom
     npn_half = npn.outline.right
@@ -445,13 +435,17 @@ def main(sizes, output):
         if not whole(coil["turns"]) or coil["turns"] < LEAST_TURNS:
             raise LayoutError(f"{sizes} gives combiner.{name}.spiral.turns = {coil['turns']!r}, not a whole number "
                               f"of at least {LEAST_TURNS} turns")
-    for key in ("emitter_fingers", "tail.fingers"):
-        *parents, last = key.split(".")
-        value = combiner
-        for part in parents:
-            value = value[part]
-        if not whole(value[last]) or value[last] < 1:
-            raise LayoutError(f"{sizes} gives combiner.{key} = {value[last]!r}, not a whole number")
+        if coil["turns"] % 2:
+            raise LayoutError(f"{sizes} gives combiner.{name}.spiral.turns = {coil['turns']}; the kit's {SPIRAL_MODEL} "
+                              f"breaks TM2.b at its crossings with an odd number of turns, and its LVS deck misreads "
+                              f"three")
+    fingers = {"emitter_fingers": combiner["emitter_fingers"], "tail.fingers": combiner["tail"]["fingers"]}
+    for key, value in fingers.items():
+        if not whole(value) or value < 1:
+            raise LayoutError(f"{sizes} gives combiner.{key} = {value!r}, not a whole number")
+    if fingers["tail.fingers"] % 2:
+        raise LayoutError(f"{sizes} gives combiner.tail.fingers = {fingers['tail.fingers']}; the tail leg stands on "
+                          f"the centre line with a source at each end, which takes an even number")
 
     sheet = Sheet("combiner")
     devices = {}
