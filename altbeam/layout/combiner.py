@@ -4,7 +4,7 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import (COIL_TOLERANCE, NAME, PIN, RING, Bipolar, Capacitor,  # noqa: E402
+from altbeam.layout.drawing import (COIL_TOLERANCE, NAME, PIN, RING, TOP_METAL_WIDTH, Bipolar, Capacitor,  # noqa: E402
                                     LayoutError, Resistor, Sheet, mirrored, read_sizes, snap, substrate_ring)
 from altbeam.units import micrometres  # noqa: E402
 
@@ -157,17 +157,14 @@ def tab(sheet, landing, plate, name):
     return sheet.rect("TopMetal1", pya.Box(landing.left, landing.bottom, plate.left + TAB_OVERLAP, landing.top))
 
 
-def feed_up(sheet, landing, plate, name):
-    """A TopMetal1 tab from a stack's landing below a top plate straight up onto it."""
-    if not (plate.left <= landing.left and landing.right <= plate.right):
+def feed(sheet, landing, plate, name):
+    """A TopMetal1 tab from a stack's landing straight up or down onto a top plate, as wide as the two overlap."""
+    left, right = max(landing.left, plate.left), min(landing.right, plate.right)
+    if right - left < TOP_METAL_WIDTH:
         raise LayoutError(f"the {name} stack at x = {landing.center().x} nm misses its capacitor's top plate")
-    return sheet.rect("TopMetal1", pya.Box(landing.left, landing.bottom, landing.right, plate.bottom + TAB_OVERLAP))
-
-
-def feed_down(sheet, landing, plate, name):
-    if not (plate.left <= landing.left and landing.right <= plate.right):
-        raise LayoutError(f"the {name} stack at x = {landing.center().x} nm misses its capacitor's top plate")
-    return sheet.rect("TopMetal1", pya.Box(landing.left, plate.top - TAB_OVERLAP, landing.right, landing.top))
+    if plate.bottom > landing.top:
+        return sheet.rect("TopMetal1", pya.Box(left, landing.bottom, right, plate.bottom + TAB_OVERLAP))
+    return sheet.rect("TopMetal1", pya.Box(left, plate.top - TAB_OVERLAP, right, landing.top))
 
 
 def draw(sheet, devices, coils):
@@ -176,7 +173,7 @@ def draw(sheet, devices, coils):
     npn = Bipolar(sheet, devices["npn"])
     coupling, load_cap = Capacitor(sheet, devices["coupling"]), Capacitor(sheet, devices["load_cap"])
     bypass, damper_cap = Capacitor(sheet, devices["bypass"]), Capacitor(sheet, devices["damper_cap"])
-    feed, degeneration = Resistor(sheet, devices["feed"]), Resistor(sheet, devices["degeneration"])
+    base_feed, degeneration = Resistor(sheet, devices["feed"]), Resistor(sheet, devices["degeneration"])
     damper = Resistor(sheet, devices["damper"])
     nmos = devices["nmos"]
 
@@ -208,7 +205,7 @@ def draw(sheet, devices, coils):
                       lane_outer + HALO + TOP_GAP + widest // 2,
                       max(reaches) + TOP_GAP + max(coupling.plate.width(), load_cap.plate.width()) // 2,
                       TRACE // 2 + TRUNK_GAP + riser_half))
-    feed_x = pair_x + npn_half + IMPLANT_GAP + snap(feed.outline.width() / 2)
+    feed_x = pair_x + npn_half + IMPLANT_GAP + snap(base_feed.outline.width() / 2)
     out_inner = pair_x + max(riser_half, load_cap.outline.width() // 2) + TOP2_GAP
     channel_half = max(feed_x + FEED, out_inner + TRACE)
     for name, coil in (("tank", tank), ("load", load)):
@@ -218,7 +215,8 @@ def draw(sheet, devices, coils):
     # heights from the tank spiral's keep-out
     # The tank spiral stands at the bottom with its leads up, the load spiral at the top with its leads down.
     # Above the tank's centre tap a TopMetal1 bridge carries vcc past the leads, so the first top plate of the
-    # column starts above it.
+    # column starts above it. The column holds the tail leg, the tail bypass over its gate, the base bias bypass,
+    # the cascode bypass and the damper, and the pair and its cascode stand beside the meeting of the middle two.
     lower_row = snap(KEEP + 30)
     bridge_top = LEAD + TOP2_GAP + LANDING
     tail_y = lower_row + 2 * RING - active.bottom
@@ -227,7 +225,9 @@ def draw(sheet, devices, coils):
     tail_bottom = gate_stack_low + STACK + WIDE_GAP
     tail_plate_bottom = max(tail_bottom + inset, bridge_top + TOP_GAP)
     tail_bottom = tail_plate_bottom - inset
-    cascode_bottom_least = tail_bottom + bypass.outline.height() + WIDE_GAP
+    base_bottom = tail_bottom + bypass.outline.height() + WIDE_GAP
+    base_plate_top = base_bottom + bypass.outline.height() - inset
+    cascode_bottom_least = base_bottom + bypass.outline.height() + WIDE_GAP
 
     # pair and cascode
     # The cascode's base stack lies beside the lower part of its bypass plate, the cascode stands on the pair, and
@@ -241,24 +241,27 @@ def draw(sheet, devices, coils):
                          lowest_pair + pair_pitch + base_route - STACK // 2 - HALO - inset - GAP)
     cascode_plate = (cascode_bottom + inset, cascode_bottom + bypass.outline.height() - inset)
     cascode_stack_low = cascode_plate[0] + HALO + GAP
-    cascode_y = cascode_stack_low + STACK // 2 - base_route
+    cascode_y = snap(cascode_stack_low + STACK // 2 - base_route)
     pair_y = cascode_y - pair_pitch
     coupling_top = pair_y + coupling_top_from_pair
     if coupling_top - coupling.outline.height() < KEEP:
         raise LayoutError("the coupling capacitor reaches the tank spiral")
 
-    # damper and base bias bypass
+    # base bias stack
+    # It lies beside the upper part of the base bias plate, at the pair's emitter unless that is too high.
+    bias_stack_low = min(snap(pair_y + npn.emitter.center().y - STACK // 2), base_plate_top - HALO - GAP - STACK)
+
+    # damper
     damper_low = cascode_bottom + bypass.outline.height() + WIDE_GAP
     damper_start = damper_low + DAMPER_PAD
     damper_cap_bottom = damper_start + damper_span + DAMPER_PAD + WIDE_GAP
-    base_bottom = damper_cap_bottom + damper_cap.outline.height() + WIDE_GAP
-    base_plate_top = base_bottom + bypass.outline.height() - inset
+    damper_plate_top = damper_cap_bottom + damper_cap.plate.top - damper_cap.outline.bottom
 
     # channel height
     # The load's centre tap bridge needs the same room above the column as the tank's below it, and the load
     # capacitor hangs from the collector row over the cascode's collector stack.
     collector_stack = (cascode_y + npn.collector.bottom, cascode_y + npn.collector.bottom + TRACE)
-    channel = max(base_plate_top + TOP_GAP + bridge_top, collector_stack[1] + GAP + load_cap.outline.height() + KEEP)
+    channel = max(damper_plate_top + TOP_GAP + bridge_top, collector_stack[1] + GAP + load_cap.outline.height() + KEEP)
     channel = snap(channel)
 
     # cell extent
@@ -300,7 +303,7 @@ def draw(sheet, devices, coils):
     gate_stack = column(0, low + gate_stack_low, low + gate_stack_low + STACK, FEED)
     sheet.rect("Metal2", pya.Box(gate_pad.left, gate_pad.bottom, gate_pad.right, gate_stack.top))
     gate_landing = sheet.stack(gate_stack, "Metal2", "TopMetal1")
-    tail_tab = feed_up(sheet, gate_landing, tail_top_plate, "tail_bias")
+    tail_tab = feed(sheet, gate_landing, tail_top_plate, "tail_bias")
 
     # drain bus
     middle = strips[1].center().y
@@ -316,8 +319,8 @@ def draw(sheet, devices, coils):
     lower_stack, upper_stack = damper.put_with_pads(sheet, 0, low + damper_start, STACK, DAMPER_PAD)
     lower_landing = sheet.stack(lower_stack, "Metal1", "TopMetal1")
     upper_landing = sheet.stack(upper_stack, "Metal1", "TopMetal1")
-    feed_down(sheet, lower_landing, cascode_top_plate, "damper")
-    feed_up(sheet, upper_landing, damper_top_plate, "damper")
+    feed(sheet, lower_landing, cascode_top_plate, "damper")
+    feed(sheet, upper_landing, damper_top_plate, "damper")
 
     # vss column
     # The bottom plates join in one Metal5 column that reaches both substrate rows, with islands for the stacks
@@ -349,16 +352,15 @@ def draw(sheet, devices, coils):
         sheet.rect("Metal1", pya.Box(base_stack.left, base_stack.bottom, base_stack.right, pair["B"].top))
         coupling_plate = coupling.put(sheet, -pair_x, base_stack.bottom - coupling.outline.height())
         sheet.rect("Metal5", pya.Box(base_stack.left, base_stack.bottom - WIDE_GAP, base_stack.right, base_stack.top))
-        riser = sheet.rect("TopMetal2", pya.Box(-pair_x - riser_half, tank_row.bottom, -pair_x + riser_half,
-                                                coupling_plate.top))
+        sheet.rect("TopMetal2", pya.Box(-pair_x - riser_half, tank_row.bottom, -pair_x + riser_half, coupling_plate.top))
         sheet.cuts("TopVia2", coupling_plate)
 
         # base feed
-        base_bar = sheet.rect("Metal1", pya.Box(-feed_x - feed.lower.width() // 2, pair["B"].top - TRACK,
+        base_bar = sheet.rect("Metal1", pya.Box(-feed_x - base_feed.lower.width() // 2, pair["B"].top - TRACK,
                                                 pair["B"].right, pair["B"].top))
-        feed_top = base_bar.center().y - feed.upper.center().y + feed.outline.top
-        feed_low, feed_high = feed.put(sheet, -feed_x, feed_top)
-        feed_bottom = feed_top - feed.outline.height()
+        feed_top = base_bar.center().y - base_feed.upper.center().y + base_feed.outline.top
+        feed_low = base_feed.put(sheet, -feed_x, feed_top)[0]
+        feed_bottom = feed_top - base_feed.outline.height()
         feed_stack = column(-feed_x, feed_bottom - GAP - STACK, feed_bottom - GAP)
         sheet.rect("Metal1", pya.Box(feed_low.left, feed_stack.bottom, feed_low.right, feed_low.top))
         sheet.stack(feed_stack, "Metal1", "Metal3")
@@ -396,9 +398,9 @@ def draw(sheet, devices, coils):
         out_row = sheet.rect("TopMetal2", pya.Box(-half_width, out_stack.bottom, out_stack.right, out_stack.top))
 
         # base bias
-        base_stack_y = low + base_bottom + inset + HALO + GAP
-        bias_stack = pya.Box(-lane_inner - FEED, base_stack_y, -lane_inner, base_stack_y + STACK)
-        sheet.rect("Metal3", pya.Box(-feed_x - TRACK // 2, feed_stack.bottom, -feed_x + TRACK // 2, bias_stack.top))
+        bias_stack = pya.Box(-lane_inner - FEED, low + bias_stack_low, -lane_inner, low + bias_stack_low + STACK)
+        sheet.rect("Metal3", pya.Box(-feed_x - TRACK // 2, min(feed_stack.bottom, bias_stack.bottom), -feed_x + TRACK // 2,
+                                     max(feed_stack.top, bias_stack.top)))
         sheet.rect("Metal3", pya.Box(-feed_x - TRACK // 2, bias_stack.bottom, bias_stack.right, bias_stack.top))
         bias_landing = sheet.stack(bias_stack, "Metal3", "TopMetal1")
         bias_tab = tab(sheet, bias_landing, base_top_plate, "base_bias")
