@@ -4,8 +4,8 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from altbeam.layout.drawing import (COIL_TOLERANCE, NAME, PIN, RING, TOP_METAL_WIDTH, Bipolar, Capacitor,  # noqa: E402
-                                    LayoutError, Resistor, Sheet, mirrored, read_sizes, snap, substrate_ring)
+from altbeam.layout.drawing import (RING, TOP_METAL_WIDTH, Bipolar, Capacitor, LayoutError, Resistor,  # noqa: E402
+                                    Sheet, TappedSpiral, mirrored, read_sizes, snap, substrate_ring)
 from altbeam.units import micrometres  # noqa: E402
 
 # in nm
@@ -23,8 +23,8 @@ GAP = 400
 IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor (pSD.b, EXTB.c)
 
 # spiral leads
-# Each lead runs on in its own metal past its pin, and the other top metal starts only PIN_CLEAR from the
-# keep-out, clear of the pin's outer half, so that the lead reaches the circuit through its TopVia2 cuts alone.
+# Each lead runs on in its own metal from the keep-out, and the other top metal starts only PIN_CLEAR from it,
+# clear of the pin's outer half, so that the lead reaches the circuit through its TopVia2 cuts alone.
 PIN_CLEAR = 2000
 LANDING = 5000
 LEAD = PIN_CLEAR + LANDING
@@ -48,43 +48,6 @@ COMBINER_KEYS = [
 ]
 SPIRAL_MODEL = "inductor3"
 LEAST_TURNS = 2
-
-
-class TappedSpiral:
-    """The inductor3 PCell draws its coil above y = 0 inside the IND octagon, whose bounding box starts at y = 0,
-    and three leads that reach 1 um below it: LA on the left and LB on the right on TopMetal1, and the centre tap LC
-    between them on TopMetal2."""
-
-    def __init__(self, sheet, cell, coil):
-        pins = [polygon.bbox() for polygon in sheet.shapes(cell, "IND", PIN).each()]
-        labels = {shape.text.string: shape.text.trans.disp
-                  for shape in cell.shapes(sheet.layer("IND", NAME)).each(pya.Shapes.STexts)}
-        self.leads = {}
-        for name in ("LA", "LC", "LB"):
-            found = [box for box in pins if name in labels and box.contains(labels[name])]
-            if len(found) != 1:
-                raise LayoutError(f"inductor3 shows {len(found)} pins labelled {name}, not one")
-            self.leads[name] = found[0]
-        upper = sheet.shapes(cell, "TopMetal2", PIN)
-        self.metal = {name: "TopMetal2" if not upper.interacting(pya.Region(box)).is_empty() else "TopMetal1"
-                      for name, box in self.leads.items()}
-        self.keep_out = sheet.shapes(cell, "IND")
-        self.outline = self.keep_out.bbox()
-        self.cell = cell
-
-        # The PCell raises a diameter below its least one for the turns without a word, and LVS would then
-        # read the drawn one.
-        width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
-        turns = coil["turns"]
-        expected = diameter + 2 * turns * (width + space + 10) - 2 * space + 60000
-        if abs(self.outline.width() - expected) > COIL_TOLERANCE:
-            raise LayoutError(f"inductor3 drew a keep-out {self.outline.width() / 1000:g} um across for "
-                              f"d = {coil['diameter_um']:g} um and {turns} turns, not {expected / 1000:g} um; "
-                              f"the diameter is below the kit's least")
-
-    def put(self, sheet, trans):
-        sheet.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
-        return {name: trans * box for name, box in self.leads.items()}
 
 
 class Half:
@@ -111,24 +74,6 @@ class Half:
 
 def column(x, y_low, y_high, width=TRACK):
     return pya.Box(snap(x - width / 2), y_low, snap(x + width / 2), y_high)
-
-
-def lead(sheet, pin, metal, away):
-    """Runs a lead on in its own metal from the keep-out's edge, lays the other top metal over its far part and joins
-    the two with TopVia2 cuts. away is 1 where the lead points up and -1 where it points down. A lead on TopMetal1
-    widens away from the centre line to a full trace. Gives the landing on the other metal."""
-    edge = pin.center().y
-    width = max(pin.width(), TRACE) if metal == "TopMetal1" else pin.width()
-    if pin.center().x < 0:
-        x_low, x_high = pin.right - width, pin.right
-    else:
-        x_low, x_high = pin.left, pin.left + width
-    near, far = edge + away * PIN_CLEAR, edge + away * LEAD
-    other = "TopMetal2" if metal == "TopMetal1" else "TopMetal1"
-    sheet.rect(metal, pya.Box(x_low, min(edge, far), x_high, max(edge, far)))
-    landing = sheet.rect(other, pya.Box(x_low, min(near, far), x_high, max(near, far)))
-    sheet.cuts("TopVia2", landing)
-    return landing
 
 
 def bridge(sheet, landing, away):
@@ -200,7 +145,7 @@ def draw(sheet, devices, coils):
     lane_outer = lane_inner + max(FEED, degeneration_reach)
     widest = max(coupling.outline.width(), load_cap.outline.width())
     riser_half = max(TRACE, coupling.plate.width(), load_cap.plate.width()) // 2
-    reaches = [coil.leads["LB"].left + max(coil.leads["LB"].width(), TRACE) for coil in (tank, load)]
+    reaches = [coil.pins["LB"].right for coil in (tank, load)]
     pair_x = snap(max(lane_outer + GAP + npn_half,
                       lane_outer + HALO + TOP_GAP + widest // 2,
                       max(reaches) + TOP_GAP + max(coupling.plate.width(), load_cap.plate.width()) // 2,
@@ -209,7 +154,7 @@ def draw(sheet, devices, coils):
     out_inner = pair_x + max(riser_half, load_cap.outline.width() // 2) + TOP2_GAP
     channel_half = max(feed_x + FEED, out_inner + TRACE)
     for name, coil in (("tank", tank), ("load", load)):
-        if coil.leads["LB"].left - coil.leads["LC"].right < TOP2_GAP:
+        if coil.pins["LB"].left - coil.pins["LC"].right < TOP2_GAP:
             raise LayoutError(f"the {name} spiral's leads stand closer than TM2.b beside its centre tap")
 
     # heights from the tank spiral's keep-out
@@ -272,12 +217,13 @@ def draw(sheet, devices, coils):
     height = high + load.outline.height() + KEEP + RING
 
     # spirals
-    tank_leads = tank.put(sheet, pya.Trans(pya.Trans.M0, 0, low))
-    load_leads = load.put(sheet, pya.Trans(pya.Trans.R0, 0, high))
+    tank_trans, load_trans = pya.Trans(pya.Trans.M0, 0, low), pya.Trans(pya.Trans.R0, 0, high)
+    tank.put(sheet, tank_trans)
+    load.put(sheet, load_trans)
 
     # centre taps and the vcc trunk
-    tank_tap = lead(sheet, tank_leads["LC"], tank.metal["LC"], 1)
-    load_tap = lead(sheet, load_leads["LC"], load.metal["LC"], -1)
+    tank_tap = tank.lead(sheet, tank_trans, "LC", LEAD, LANDING)
+    load_tap = load.lead(sheet, load_trans, "LC", LEAD, LANDING)
     lower_cuts, upper_cuts = bridge(sheet, tank_tap, 1), bridge(sheet, load_tap, -1)
     trunk = sheet.rect("TopMetal2", pya.Box(lower_cuts.left, lower_cuts.bottom, upper_cuts.right, upper_cuts.top))
 
@@ -336,7 +282,7 @@ def draw(sheet, devices, coils):
     # one half
     with Half(sheet):
         # tank lead and row
-        tank_landing = lead(sheet, tank_leads["LA"], tank.metal["LA"], 1)
+        tank_landing = tank.lead(sheet, tank_trans, "LA", LEAD, LANDING)
         tank_row = sheet.rect("TopMetal2", pya.Box(-half_width, tank_landing.bottom, tank_landing.right, tank_landing.top))
 
         # pair and cascode
@@ -385,7 +331,7 @@ def draw(sheet, devices, coils):
         # collector and load capacitor
         collector = sheet.stack(column(-pair_x, low + collector_stack[0], low + collector_stack[1], TRACE),
                                 "Metal1", "TopMetal2")
-        load_landing = lead(sheet, load_leads["LA"], load.metal["LA"], -1)
+        load_landing = load.lead(sheet, load_trans, "LA", LEAD, LANDING)
         load_plate = load_cap.put(sheet, -pair_x, high - KEEP - load_cap.outline.height())
         sheet.rect("TopMetal2", pya.Box(-pair_x - riser_half, collector.bottom, -pair_x + riser_half, load_landing.top))
         sheet.rect("TopMetal2", pya.Box(-pair_x, load_landing.bottom, load_landing.right, load_landing.top))
