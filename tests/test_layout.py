@@ -354,25 +354,26 @@ def test_combiner_unreadable_sizes_fail_without_gds(tmp_path, case, message):
     assert list(tmp_path.glob("combiner.gds*")) == []
 
 
-# The kit's inductor3 breaks TM2.b with an odd number of turns, and its LVS deck misreads three. The diameter is
-# above the kit's least for four turns of 5 um.
+# The kit's inductor3 breaks TM2.b with an odd number of turns, and its LVS deck misreads those. The diameter is
+# above the kit's least for every count of 5 um turns here.
 @pytest.mark.parametrize("spiral", ["tank", "load"])
-@pytest.mark.parametrize("turns, drawn", [(2, True), (3, False), (4, True)])
-def test_combiner_takes_an_even_number_of_turns(tmp_path, spiral, turns, drawn):
+@pytest.mark.parametrize("turns, drawn", [(2, True), (3, False), (4, True), (5, False), (6, False)])
+def test_combiner_takes_two_or_four_turns(tmp_path, spiral, turns, drawn):
     path = combiner_sizes(tmp_path, lambda block: block[spiral]["spiral"].update(turns=turns, diameter_um=100.0))
     run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
     assert (run.returncode == 0) == drawn, run.stderr
     assert (tmp_path / "combiner.gds").exists() == drawn
     if not drawn:
-        assert f"combiner.{spiral}.spiral.turns = 3; the kit's inductor3 breaks TM2.b" in run.stderr
+        assert f"combiner.{spiral}.spiral.turns = {turns}; the combiner draws inductor3 spirals of 2 or 4 turns" \
+            in run.stderr
 
 
-@pytest.mark.parametrize("turns", [1, 1.5, "2", True])
+@pytest.mark.parametrize("turns", [1.5, "2", True])
 def test_combiner_garbled_turns_fail_without_gds(tmp_path, turns):
     path = combiner_sizes(tmp_path, lambda block: block["tank"]["spiral"].update(turns=turns))
     run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
     assert run.returncode != 0
-    assert "not a whole number of at least 2 turns" in run.stderr
+    assert f"combiner.tank.spiral.turns = {turns!r}; the combiner draws inductor3 spirals of 2 or 4 turns" in run.stderr
     assert list(tmp_path.glob("combiner.gds*")) == []
 
 

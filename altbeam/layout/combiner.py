@@ -47,7 +47,9 @@ COMBINER_KEYS = [
     "tail.fingers", "damper.side_um", "damper.resistor.width_um", "damper.resistor.length_um",
 ]
 SPIRAL_MODEL = "inductor3"
-LEAST_TURNS = 2
+# The kit's inductor3 breaks TM2.b at its crossings with an odd number of turns, and its LVS deck misreads those.
+# Two and four turns pass both.
+TURNS = (2, 4)
 
 
 class Half:
@@ -380,13 +382,10 @@ def main(sizes, output):
         if coil["model"] != SPIRAL_MODEL:
             raise LayoutError(f"{sizes} gives combiner.{name}.spiral.model = {coil['model']!r}; the combiner draws "
                               f"{SPIRAL_MODEL} spirals")
-        if not whole(coil["turns"]) or coil["turns"] < LEAST_TURNS:
-            raise LayoutError(f"{sizes} gives combiner.{name}.spiral.turns = {coil['turns']!r}, not a whole number "
-                              f"of at least {LEAST_TURNS} turns")
-        if coil["turns"] % 2:
-            raise LayoutError(f"{sizes} gives combiner.{name}.spiral.turns = {coil['turns']}; the kit's {SPIRAL_MODEL} "
-                              f"breaks TM2.b at its crossings with an odd number of turns, and its LVS deck misreads "
-                              f"three")
+        if not whole(coil["turns"]) or coil["turns"] not in TURNS:
+            raise LayoutError(f"{sizes} gives combiner.{name}.spiral.turns = {coil['turns']!r}; the combiner draws "
+                              f"{SPIRAL_MODEL} spirals of {' or '.join(str(turns) for turns in TURNS)} turns, which "
+                              f"the kit's DRC and LVS decks pass")
     fingers = {"emitter_fingers": combiner["emitter_fingers"], "tail.fingers": combiner["tail"]["fingers"]}
     for key, value in fingers.items():
         if not whole(value) or value < 1:
