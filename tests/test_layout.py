@@ -458,3 +458,13 @@ def test_inductor3_landing_keeps_off_its_pin(tmp_path, landing, drawn):
     assert (run.returncode == 0) == drawn, run.stderr
     if not drawn:
         assert "the LA landing of inductor3 reaches its IND pin" in run.stderr
+
+
+# The tank's LA landing on TopMetal2 stands one coil space from the centre tap's TopMetal2 lead.
+@pytest.mark.parametrize("space, drawn", [(1.995, False), (2.0, True)])
+def test_combiner_tank_space_keeps_tm2_spacing_beside_the_tap(tmp_path, space, drawn):
+    path = combiner_sizes(tmp_path, lambda block: block["tank"]["spiral"].update(space_um=space))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert (run.returncode == 0) == drawn, run.stderr
+    if not drawn:
+        assert "the tank spiral's leads stand closer than TM2.b beside its centre tap" in run.stderr

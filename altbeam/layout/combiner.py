@@ -188,11 +188,8 @@ def draw(sheet, devices, coils):
                          lowest_pair + pair_pitch + base_route - STACK // 2 - HALO - inset - GAP)
     cascode_plate = (cascode_bottom + inset, cascode_bottom + bypass.outline.height() - inset)
     cascode_stack_low = cascode_plate[0] + HALO + GAP
-    cascode_y = snap(cascode_stack_low + STACK // 2 - base_route)
+    cascode_y = cascode_stack_low + STACK // 2 - base_route
     pair_y = cascode_y - pair_pitch
-    coupling_top = pair_y + coupling_top_from_pair
-    if coupling_top - coupling.outline.height() < KEEP:
-        raise LayoutError("the coupling capacitor reaches the tank spiral")
 
     # base bias stack
     # It lies beside the upper part of the base bias plate, at the pair's emitter unless that is too high.

@@ -30,7 +30,7 @@ A failed sizing leaves the sizes, netlists and sizing runs of the last good sizi
 | `runs/` | the ngspice decks and logs of the sizing |
 | `netlists/` | the schematic netlists of the cells |
 | `gds/` | the layouts |
-| `extracted/` | the extracted netlists that signoff judges, `qaf.spice` from the project's extraction and `vga_unit.spice` from `signoff extract`, which writes it into `build/extracted/` and make moves here |
+| `extracted/` | the extracted netlists that signoff judges, `qaf.spice` and `combiner.spice` from the project's extraction and `vga_unit.spice` from `signoff extract`, which writes it into `build/extracted/` and make moves here |
 | `extraction/` | the work folders of the project's extraction |
 | `benches/` | the netlisted benches and the work folders of their plain runs |
 
