@@ -9,7 +9,7 @@ import pytest
 
 from altbeam import kit
 from altbeam.layout import drawing
-from altbeam.layout.combiner import COMBINER_KEYS
+from altbeam.layout.combiner import COMBINER_KEYS, LEAD
 from altbeam.layout.qaf import QAF_KEYS
 from altbeam.layout.vga_unit import UNIT_KEYS
 from conftest import CASES, ROOT, SIZES
@@ -257,14 +257,7 @@ def tank_terminals(layout):
     for polygon in in_tank("IND", drawing.PIN).each():
         pin = polygon.bbox()
         name = next(text for text, point in texts.items() if pin.contains(point))
-        reach = max(pin.width(), 5000)
-        if name == "LC":
-            left, right = pin.left, pin.right
-        elif pin.center().x < 0:
-            left, right = pin.right - reach, pin.right
-        else:
-            left, right = pin.left, pin.left + reach
-        lead = db.Box(left, pin.center().y, right, pin.center().y + 7000)
+        lead = db.Box(pin.left, pin.center().y, pin.right, pin.center().y + LEAD)
         other = "TopMetal1" if name == "LC" else "TopMetal2"
         found[name] = (cuts.inside(db.Region(lead)).count(), not own(other).interacting(db.Region(pin)).is_empty())
     return found
