@@ -44,7 +44,8 @@ COMBINER_KEYS = [
     "load.spiral.model", "load.spiral.width_um", "load.spiral.space_um", "load.spiral.diameter_um", "load.spiral.turns",
     "load.capacitor.side_um", "coupling.side_um", "feed.width_um", "feed.length_um", "bypass.side_um",
     "emitter_fingers", "degeneration.width_um", "degeneration.length_um", "tail.width_um", "tail.length_um",
-    "tail.fingers", "damper.side_um", "damper.resistor.width_um", "damper.resistor.length_um",
+    "tail.fingers", "damper.side_um", "damper.resistor.width_um", "damper.resistor.length_um", "shunt.width_um",
+    "shunt.length_um",
 ]
 SPIRAL_MODEL = "inductor3"
 # The kit's inductor3 breaks TM2.b at its crossings with an odd number of turns, and its LVS deck misreads those.
@@ -121,7 +122,7 @@ def draw(sheet, devices, coils):
     coupling, load_cap = Capacitor(sheet, devices["coupling"]), Capacitor(sheet, devices["load_cap"])
     bypass, damper_cap = Capacitor(sheet, devices["bypass"]), Capacitor(sheet, devices["damper_cap"])
     base_feed, degeneration = Resistor(sheet, devices["feed"]), Resistor(sheet, devices["degeneration"])
-    damper = Resistor(sheet, devices["damper"])
+    damper, shunt = Resistor(sheet, devices["damper"]), Resistor(sheet, devices["shunt"])
     nmos = devices["nmos"]
 
     active = sheet.shapes(nmos, "Activ").bbox()
@@ -134,15 +135,23 @@ def draw(sheet, devices, coils):
     npn_half = npn.outline.right
     degeneration_span = degeneration.upper.bottom - degeneration.lower.top
     damper_span = damper.upper.bottom - damper.lower.top
+    shunt_span = shunt.upper.bottom - shunt.lower.top
 
     # centre column
-    half_column = snap(max(bypass.outline.width(), damper_cap.outline.width(), active.width() + 2 * GAP,
+    # The tail leg below it may be wider.
+    half_column = snap(max(bypass.outline.width(), damper_cap.outline.width(),
                            damper.pad_width(STACK) + 2 * WIDE_GAP) / 2)
+
+    # tank shunt
+    # It lies across the centre line above the tail leg, its stacks clear of the vcc bridge and trunk.
+    shunt_inner = max(tank.pins["LC"].width(), TRACE) // 2 + TOP2_GAP + HALO
+    shunt_pad = max(TRACE, snap(TRACE + shunt_inner - shunt_span / 2))
+    shunt_outer = snap(shunt_span / 2) + shunt_pad
 
     # distances from the centre line
     # From the centre out: the bypass column, a lane with the tail riser, the degeneration and the bias stacks, the
     # column of the pair and its cascode with the coupling and load capacitors, and the feed with its bias riser.
-    lane_inner = max(half_column + WIDE_GAP, snap(active.width() / 2) + GAP)
+    lane_inner = max(half_column + WIDE_GAP, snap(active.width() / 2) + GAP, shunt_outer + GAP)
     degeneration_reach = degeneration_span + 2 * EMITTER_PAD
     lane_outer = lane_inner + max(FEED, degeneration_reach)
     widest = max(coupling.outline.width(), load_cap.outline.width())
@@ -168,7 +177,8 @@ def draw(sheet, devices, coils):
     bridge_top = LEAD + TOP2_GAP + LANDING
     tail_y = lower_row + 2 * RING - active.bottom
     gate_top = tail_y + fingers[0].top + GATE_STRAP
-    gate_stack_low = max(bridge_top + TOP_GAP + HALO, gate_top + GAP)
+    shunt_low = max(LEAD + TOP2_GAP, gate_top + 2 * GAP)
+    gate_stack_low = max(bridge_top + TOP_GAP + HALO, shunt_low + TRACE + GAP)
     tail_bottom = gate_stack_low + STACK + WIDE_GAP
     tail_plate_bottom = max(tail_bottom + inset, bridge_top + TOP_GAP)
     tail_bottom = tail_plate_bottom - inset
@@ -226,6 +236,14 @@ def draw(sheet, devices, coils):
     lower_cuts, upper_cuts = bridge(sheet, tank_tap, 1), bridge(sheet, load_tap, -1)
     trunk = sheet.rect("TopMetal2", pya.Box(lower_cuts.left, lower_cuts.bottom, upper_cuts.right, upper_cuts.top))
 
+    # tank shunt
+    # Each end climbs to TopMetal2 and drops onto its tank row.
+    left_stack, right_stack = shunt.put_with_pads(sheet, low + shunt_low + TRACE // 2, -snap(shunt_span / 2), TRACE,
+                                                  shunt_pad, lying=True)
+    for box in (left_stack, right_stack):
+        sheet.stack(box, "Metal1", "TopMetal2")
+        sheet.rect("TopMetal2", pya.Box(box.left, low + LEAD - TRACE, box.right, box.top))
+
     # bypass column
     tail_top_plate = bypass.put(sheet, 0, low + tail_bottom)
     cascode_top_plate = bypass.put(sheet, 0, low + cascode_bottom)
@@ -272,7 +290,7 @@ def draw(sheet, devices, coils):
     # that climb through it.
     row_high = high - lower_row - RING
     islands = pya.Region()
-    for box in (gate_stack, lower_stack, upper_stack):
+    for box in (gate_stack, lower_stack, upper_stack, left_stack, right_stack):
         islands.insert(box.enlarged(WIDE_GAP, WIDE_GAP))
     sheet.fill("Metal5", pya.Region(pya.Box(-half_column, row_low, half_column, row_high + RING)) - islands)
     for y in (row_low, row_high):
@@ -282,7 +300,8 @@ def draw(sheet, devices, coils):
     with Half(sheet):
         # tank lead and row
         tank_landing = tank.lead(sheet, tank_trans, "LA", LEAD, LANDING)
-        tank_row = sheet.rect("TopMetal2", pya.Box(-half_width, tank_landing.bottom, tank_landing.right, tank_landing.top))
+        tank_row = sheet.rect("TopMetal2", pya.Box(-half_width, tank_landing.bottom,
+                                                   max(tank_landing.right, TRACE - shunt_outer), tank_landing.top))
 
         # pair and cascode
         pair = npn.put(sheet, -pair_x, low + pair_y)
@@ -404,7 +423,7 @@ def main(sizes, output):
                        ("bypass", combiner["bypass"]["side_um"]), ("damper_cap", combiner["damper"]["side_um"])):
         devices[name] = sheet.device("cmim", w=micrometres(side), l=micrometres(side))
     for name, resistor in (("feed", combiner["feed"]), ("degeneration", combiner["degeneration"]),
-                           ("damper", combiner["damper"]["resistor"])):
+                           ("damper", combiner["damper"]["resistor"]), ("shunt", combiner["shunt"])):
         devices[name] = sheet.device("rppd", w=micrometres(resistor["width_um"]), l=micrometres(resistor["length_um"]),
                                      b="0")
     draw(sheet, devices, coils)
