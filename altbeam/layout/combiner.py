@@ -19,6 +19,7 @@ TOP_GAP = 1640  # TM1.b
 TOP2_GAP = 2000  # TM2.b
 TRUNK_GAP = 5000  # TM2.bR, between traces 5 um wide that run side by side
 WIDE_GAP = 700  # Metal5 beside a sheet over 10 um wide (Mn.f)
+SLIVER = 100  # half of M5.a
 GAP = 400
 IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor (pSD.b, EXTB.c)
 
@@ -292,7 +293,9 @@ def draw(sheet, devices, coils):
     islands = pya.Region()
     for box in (gate_stack, lower_stack, upper_stack, left_stack, right_stack):
         islands.insert(box.enlarged(WIDE_GAP, WIDE_GAP))
-    sheet.fill("Metal5", pya.Region(pya.Box(-half_column, row_low, half_column, row_high + RING)) - islands)
+    column_metal = pya.Region(pya.Box(-half_column, row_low, half_column, row_high + RING)) - islands
+    # An island that nearly reaches the column's edge would leave a sliver under M5.a.
+    sheet.fill("Metal5", column_metal.sized(-SLIVER).sized(SLIVER))
     for y in (row_low, row_high):
         sheet.stack(pya.Box(-half_column, y + 70, half_column, y + RING - 70), "Metal1", "Metal5")
 
