@@ -29,12 +29,21 @@ TOP_PINS = {(LAYERS["TopMetal2"], PIN): "TopMetal2", (LAYERS["TopMetal1"], PIN):
 # The kit's deck joins every IND pin to TopMetal1 and to TopMetal2, so Magic is asked for both.
 PIN_TYPES = "metal6,metal7,via5,via6"
 TEXT = (LAYERS["TEXT"], DRAWING)
+# EmWind
+EMITTER_WINDOW = (33, DRAWING)
 TIMEOUT_S = 600
 # The kit's deck read one-turn spirals exactly, and two turns of d = 60 um with s 3 nm short and d 26 nm long.
 # Two turns of w = 3 um and d = 25 um came out as d = 34.122 um, because the PCell draws its least diameter
 # for those turns in place of a smaller one and keeps the smaller one in its label. This bound has to catch that.
 AGREEMENT = 0.01
 PLACE_TOLERANCE_UM = 0.01
+
+BIPOLAR = "npn13G2"
+# The schematic gives an npn13G2 its Nx alone, for one row of the PCell's emitters of we = 0.07 um and le = 0.9 um.
+EMITTER_SIZE_UM = (0.07, 0.9)
+# Magic's types at an emitter window. Its emitter contact does not reach the metal1 above it.
+EMITTER_METAL_TYPES = "metal1,via1"
+EMITTER_TYPES = "nemitter,nemitterc,gemitterc"
 
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 LABEL = re.compile(r"width=(\d+\.?\d*)\s+space=(\d+\.?\d*)\s+diameter=(\d+\.?\d*)\s+turns=(\d+)")
@@ -44,12 +53,15 @@ RNODE = re.compile(r'^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)\b')
 SCALE = re.compile(r"^scale \S+ \S+ (\S+)")
 # extresist names the pieces of a net NET.n3 or NET.t0 and drops the # of Magic's own names.
 PIECE = re.compile(r"\.[nt]\d+$")
+EMITTER_LABEL = re.compile(r"\bAe=(\d+)\*(\d+)\*(\d+\.?\d*)\*(\d+\.?\d*)")
 BODY = re.compile(r'^device rsubckt (\S+) .*?"([^"]+)" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"')
 
 Pin = namedtuple("Pin", "left bottom right top types name")
 Geometry = namedtuple("Geometry", "width space diameter turns")
 Spiral = namedtuple("Spiral", "bbox pins drawn cell model")
 Device = namedtuple("Device", "number kind x y geometry")
+Bipolar = namedtuple("Bipolar", "where windows")
+Emitter = namedtuple("Emitter", "bipolar nodes net")
 
 
 class ExtractionError(Exception):
@@ -164,7 +176,8 @@ def spiral_pins(layout, cell, placement, model):
 
     if model == "inductor3":
         index = layout.find_layer(*IND_TEXT)
-        labels = [] if index is None else [(shape.text.string, placement * shape.text.trans.disp)
+        # A vector takes a transformation's rotation and not its offset, so the text's place goes as a point.
+        labels = [] if index is None else [(shape.text.string, placement * shape.text.trans.disp.to_p())
                                            for shape in cell.shapes(index).each(db.Shapes.STexts)]
         named = {}
         for box, metal in zip(boxes, metals):
@@ -186,8 +199,58 @@ def spiral_pins(layout, cell, placement, model):
     return pins
 
 
+def emitter_count(cell, text_layer, where):
+    """Nx of an npn13G2 PCell, from its label Ae=Nx*Ny*we*le."""
+    labels = [shape.text.string for shape in cell.shapes(text_layer).each(db.Shapes.STexts)] \
+        if text_layer is not None else []
+    found = [match for match in map(EMITTER_LABEL.search, labels) if match]
+    if len(found) != 1:
+        raise ExtractionError(f"the {BIPOLAR} at {where} has {len(found)} PCell labels Ae=Nx*Ny*we*le, not one")
+    count, rows, width, length = found[0].groups()
+    if int(rows) != 1 or (float(width), float(length)) != EMITTER_SIZE_UM:
+        raise ExtractionError(f"the {BIPOLAR} at {where} is drawn with Ny={rows} we={width} le={length}, and the "
+                              f"extraction writes only one row of emitters of we={EMITTER_SIZE_UM[0]:g} and "
+                              f"le={EMITTER_SIZE_UM[1]:g} um")
+    return int(count)
+
+
+def find_bipolars(layout, top):
+    """Each npn13G2 PCell with its emitter windows in um, left to right."""
+    text_layer = layout.find_layer(*TEXT)
+    window_layer = layout.find_layer(*EMITTER_WINDOW)
+    bipolars = []
+    covered = db.Region()
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        child = iterator.inst_cell()
+        if child.name == BIPOLAR or child.name.startswith(BIPOLAR + "$"):
+            placement = iterator.trans() * iterator.inst_trans()
+            corner = child.bbox().transformed(placement).to_dtype(layout.dbu)
+            where = f"({corner.left:g}, {corner.bottom:g}) um"
+            windows = db.Region() if window_layer is None else \
+                db.Region(child.begin_shapes_rec(window_layer)).transformed(placement).merged()
+            count = emitter_count(child, text_layer, where)
+            if count < 1 or windows.count() != count:
+                raise ExtractionError(f"the {BIPOLAR} at {where} shows {windows.count()} emitter windows "
+                                      f"for Nx={count}")
+            covered += windows
+            boxes = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in windows.each()),
+                           key=lambda box: (box.left, box.bottom))
+            bipolars.append(Bipolar(where, boxes))
+        iterator.next()
+
+    # Magic's emitter of any other bipolar would go unmended.
+    stray = db.Region() if window_layer is None else db.Region(top.begin_shapes_rec(window_layer)) - covered
+    if not stray.is_empty():
+        box = stray.bbox().to_dtype(layout.dbu)
+        raise ExtractionError(f"the emitter window at ({box.left:g}, {box.bottom:g}) um lies in no {BIPOLAR} cell")
+    bipolars.sort(key=lambda bipolar: (bipolar.windows[0].left, bipolar.windows[0].bottom))
+    return bipolars
+
+
 def strip_spirals(gds, cell, copy):
-    """Writes copy flat and without the spirals. Texts of subcells go, so that a PCell's sub! names no net."""
+    """Writes copy flat and without the spirals. Texts of subcells go, so that a PCell's sub! names no net.
+    Gives the spirals and the npn13G2 devices."""
     if not Path(gds).is_file():
         raise ExtractionError(f"cannot read the layout {gds} (no such file)")
     layout = db.Layout()
@@ -199,6 +262,7 @@ def strip_spirals(gds, cell, copy):
         raise ExtractionError(f"{gds} has no cell {cell}")
     top = layout.cell(cell)
     text_layer = layout.find_layer(*TEXT)
+    bipolars = find_bipolars(layout, top)
 
     spirals = []
     cells = set()
@@ -224,7 +288,7 @@ def strip_spirals(gds, cell, copy):
     top.flatten(True)
     layout.write(str(copy))
     spirals.sort(key=lambda spiral: (spiral.bbox.left, spiral.bbox.bottom))
-    return spirals
+    return spirals, bipolars
 
 
 def run(command, folder, timeout, name, log):
@@ -462,15 +526,17 @@ def resistor_bodies(path):
     return bodies
 
 
+def terminals(line):
+    words = line.split()
+    return spice.positional(words)[1:-1] if line[0] in "Xx" else words[1:3]
+
+
 def wired(body):
     """The nodes that an element other than a capacitor reaches."""
     found = set()
     for line in body:
-        words = line.split()
-        if line[0] in "Xx":
-            found.update(spice.positional(words)[1:-1])
-        elif line[0] not in "Cc":
-            found.update(words[1:3])
+        if line[0] not in "Cc":
+            found.update(terminals(line))
     return found
 
 
@@ -479,6 +545,99 @@ def floating_pins(body, ports, pin_nets):
     reached = set(ports) | {base(node) for node in wired(body)}
     counts = Counter(base(net) for net in pin_nets)
     return [index for index, net in enumerate(pin_nets) if base(net) not in reached and counts[base(net)] == 1]
+
+
+def emitter_probes(bipolars):
+    """Two Magic queries at each emitter window, for the metal over it and for Magic's emitter under it."""
+    return [Pin(round(window.left, 4), round(window.bottom, 4), round(window.right, 4), round(window.top, 4),
+                types, "E") for bipolar in bipolars for window in bipolar.windows
+            for types in (EMITTER_METAL_TYPES, EMITTER_TYPES)]
+
+
+def emitter_nets(bipolars, answers):
+    """For each npn13G2, Magic's emitter nodes and the one net of the metal over its windows. answers holds Magic's
+    nets for emitter_probes in their order."""
+    count = sum(len(bipolar.windows) for bipolar in bipolars)
+    if len(answers) != 2 * count:
+        raise ExtractionError(f"magic gave {len(answers)} answers for {count} emitter windows, not {2 * count}")
+    found = []
+    answers = iter(answers)
+    for bipolar in bipolars:
+        nets, nodes = set(), []
+        for window in bipolar.windows:
+            metal, emitter = next(answers), next(answers)
+            where = f"emitter window at ({window.left:g}, {window.bottom:g}) um of the {BIPOLAR} at {bipolar.where}"
+            if metal is None or emitter is None:
+                raise ExtractionError(f"magic gave no answer for the {where}")
+            if not metal:
+                raise ExtractionError(f"no Metal1 covers the {where}")
+            if len(emitter) != 1:
+                raise ExtractionError(f"magic finds {len(emitter)} emitter nodes under the {where}, not one")
+            nets.update(metal)
+            nodes.append(emitter[0])
+        if len(nets) != 1:
+            raise ExtractionError(f"the emitters of the {BIPOLAR} at {bipolar.where} lie on {len(nets)} nets: "
+                                  f"{', '.join(sorted(nets))}")
+        found.append(Emitter(bipolar, nodes, nets.pop()))
+    return found
+
+
+def mend_emitters(body, emitters, source, places=None):
+    """Magic finds one emitter in an npn13G2 however many it has, leaves it off the metal above it, and writes le
+    and we exchanged. Each npn13G2 line goes onto the metal's net, or its piece nearest the first window, with
+    Nx as drawn and no sizes, and Magic's emitter nodes join that net. A capacitor between an emitter node and
+    that net goes, since both its ends are now one node."""
+    present = nodes(body)
+    joined, owners = {}, {}
+    for number, emitter in enumerate(emitters):
+        window = emitter.bipolar.windows[0]
+        probe = Pin(window.left, window.bottom, window.right, window.top, EMITTER_METAL_TYPES, "E")
+        net = pin_node(emitter.net, probe, places or {}, present)
+        for node in emitter.nodes:
+            joined[node] = net
+            owners[node] = number
+
+    mended = []
+    found = Counter()
+    for line in body:
+        words = line.split()
+        if line[0] in "Cc":
+            first, second = (joined.get(node, node) for node in words[1:3])
+            if first != second:
+                mended.append(" ".join([words[0], first, second, *words[3:]]))
+            continue
+        names = spice.positional(words)
+        if line[0] in "Xx" and names[-1].lower() == BIPOLAR.lower():
+            if len(names) != 6:
+                raise ExtractionError(f"{source}: {names[0]} is an {names[-1]} on {len(names) - 2} nodes, not 4")
+            if names[3] not in owners:
+                raise ExtractionError(f"{source}: the {names[-1]} {names[0]} has its emitter {names[3]} under no "
+                                      f"emitter window of an {BIPOLAR} cell")
+            emitter = emitters[owners[names[3]]]
+            found[owners[names[3]]] += 1
+            mended.append(f"{names[0]} {names[1]} {names[2]} {joined[names[3]]} {names[4]} {BIPOLAR} "
+                          f"Nx={len(emitter.bipolar.windows)}")
+            continue
+        touched = [node for node in terminals(line) if node in joined]
+        if touched:
+            raise ExtractionError(f"{source}: {words[0]} reaches the emitter node {touched[0]} of the {BIPOLAR} at "
+                                  f"{emitters[owners[touched[0]]].bipolar.where}")
+        mended.append(line)
+
+    for number, emitter in enumerate(emitters):
+        if found[number] != 1:
+            raise ExtractionError(f"{source}: magic finds {found[number]} npn13g2 in the {BIPOLAR} at "
+                                  f"{emitter.bipolar.where}, not one")
+    return mended
+
+
+def open_emitters(body, ports, pin_nets, emitters):
+    """The indices of the emitters whose net no port, no spiral pin and no element but their npn13G2 and
+    capacitors reach."""
+    counts = Counter(base(node) for line in body if line[0] not in "Cc" for node in terminals(line))
+    reached = set(ports) | {base(net) for net in pin_nets}
+    return [index for index, emitter in enumerate(emitters)
+            if base(emitter.net) not in reached and counts[base(emitter.net)] < 2]
 
 
 def spread_bodies(body, bodies, ports, source):
@@ -569,7 +728,7 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
         (work / name).unlink(missing_ok=True)
 
     start = time.monotonic()
-    spirals = strip_spirals(gds, cell, work / f"{cell}.gds")
+    spirals, bipolars = strip_spirals(gds, cell, work / f"{cell}.gds")
     times["copy without spirals"] = time.monotonic() - start
 
     start = time.monotonic()
@@ -579,8 +738,11 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
 
     start = time.monotonic()
     pins = [(number, pin) for number, spiral in enumerate(spirals) for pin in spiral.pins]
-    nets = run_magic(cell, [pin for _, pin in pins], work, parasitics == "rc", timeout)
+    probes = [pin for _, pin in pins] + emitter_probes(bipolars)
+    nets = run_magic(cell, probes, work, parasitics == "rc", timeout)
     magic_ports, plain = read_magic(work / "capacitance.spice", cell)
+    emitters = emitter_nets(bipolars, [nets.get(index) for index in range(len(pins), len(probes))])
+    plain = mend_emitters(plain, emitters, work / "capacitance.spice")
 
     # pin nets
     places = []
@@ -601,6 +763,11 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
     if floating:
         index = floating[0]
         raise ExtractionError(f"the {places[index]} is on {found_nets[index]}, which reaches nothing but capacitors")
+    opened = open_emitters(plain, magic_ports, found_nets, emitters)
+    if opened:
+        index = opened[0]
+        raise ExtractionError(f"the emitter of the {BIPOLAR} at {emitters[index].bipolar.where} is on "
+                              f"{emitters[index].net}, which reaches nothing but that {BIPOLAR} and capacitors")
 
     bodies = resistor_bodies(work / f"{cell}.ext")
     joined = list(magic_ports) + found_nets
@@ -609,9 +776,10 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
     pieces = {}
     if parasitics == "rc":
         _, resistive = read_magic(work / "resistance.spice", cell)
+        pieces = rnodes(work / f"{cell}.res.ext")
+        resistive = mend_emitters(resistive, emitters, work / "resistance.spice", pieces)
         resistive = spread_bodies(resistive, bodies, joined, work / "resistance.spice")
         body = settle(resistive, plain, work / "resistance.spice")
-        pieces = rnodes(work / f"{cell}.res.ext")
     times["Magic"] = time.monotonic() - start
 
     missing = [port for port in ports if port not in magic_ports]
@@ -632,7 +800,7 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
     spiral_nets = [oriented(nets, expected[spiral.model], ports) for spiral, nets in zip(spirals, spiral_nets)]
 
     text = assemble(cell, ports, body, spirals, geometries, spiral_nets, substrate)
-    return text, spirals, times
+    return text, spirals, bipolars, times
 
 
 def write(output, text):
@@ -667,14 +835,16 @@ def main(argv=None):
     try:
         inputs(arguments.cell, Path(arguments.gds), Path(arguments.schematic), arguments.substrate)
         output.unlink(missing_ok=True)
-        text, spirals, times = extract(arguments.cell, Path(arguments.gds), Path(arguments.schematic),
-                                       arguments.parasitics, arguments.substrate, work, arguments.timeout)
+        text, spirals, bipolars, times = extract(arguments.cell, Path(arguments.gds), Path(arguments.schematic),
+                                                 arguments.parasitics, arguments.substrate, work, arguments.timeout)
         write(output, text)
     except (ExtractionError, kit.KitError, spice.SpiceError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
     counts = Counter(spiral.model for spiral in spirals)
     summary = ", ".join(f"{counts[model]} {model}" for model in MODELS if counts[model]) or "no spiral"
+    if bipolars:
+        summary += f", {len(bipolars)} {BIPOLAR}"
     print(f"wrote {output}: {summary}, wiring capacitance {wiring_capacitance(text) * 1e15:.2f} fF")
     for step, seconds in times.items():
         print(f"{step}: {seconds:.1f} s")

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -7,7 +8,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from altbeam import extraction, kit, spice
+from altbeam import extraction, kit, netlist, spice
 from altbeam.layout import drawing
 from conftest import CASES, FOLDER, ROOT, SIZES
 
@@ -560,3 +561,219 @@ def test_metal_inside_the_octagon_is_misread(tmp_path, tapped_spiral):
     assert run.returncode != 0
     assert "is drawn w=5.0 s=2.1 d=60.00 nr_r=2 but the KLayout LVS deck reads" in run.stderr
     assert not output.exists()
+
+
+# the combiner's placements, the tank mirrored about the x axis and the load upright, both far from the origin
+@pytest.mark.parametrize("placement", [db.Trans(db.Trans.M0, 0, 300000), db.Trans(db.Trans.R0, 0, 400000),
+                                       db.Trans(db.Trans.M0, -150000, -250000)])
+def test_tapped_spiral_away_from_the_origin_keeps_its_pins(tmp_path, tapped_spiral, placement):
+    gds = edited(tapped_spiral, tmp_path / "tapped_spiral.gds", lambda layout: layout.top_cell().transform(placement))
+    output = tmp_path / "tapped_spiral.spice"
+    run = generate("tapped_spiral", gds, TAPPED_SCHEMATIC, output)
+    assert run.returncode == 0, run.stderr
+    assert [words[1:5] for words in model_lines(output.read_text(), "inductor3")] == [["la", "vcc", "lb", "vss"]]
+
+
+BIPOLAR_CELL = CASES / "two_bipolars.py"
+BIPOLAR_SCHEMATIC = CASES / "two_bipolars.spice"
+BIPOLAR_PORTS = "c1 b1 e1 c2 b2 e2 vss"
+LIMITS = ROOT / "signoff" / "phase_shifter.limits.toml"
+
+
+def signoff_run(name, cell, gds, schematic, ports, extracted):
+    """signoff's lvs and pex on one cell, through a configuration of the test's own beside extracted."""
+    config = extracted.with_name(f"{name}.toml")
+    config.write_text(f'include = "{LIMITS}"\nname = "{name}"\n\n[spice]\n'
+                      f'include = ["{ROOT / "models" / "inductor2.lib"}"]\n\n[[cell]]\nname = "{cell}"\n'
+                      f'layout = "{gds.relative_to(ROOT)}"\nschematic = "{schematic.relative_to(ROOT)}"\n'
+                      f'ports = "{ports}"\n'
+                      f'extracted = "{extracted.relative_to(ROOT)}"\n')
+    return subprocess.run(["signoff", "run", str(config), "--only", "lvs,pex", "-v"], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+def bipolar_lines(text):
+    return [line.split() for line in text.splitlines() if line[:1] in "Xx" and "npn13G2" in line.split()]
+
+
+@pytest.fixture(scope="module")
+def two_bipolars():
+    return draw(BIPOLAR_CELL, OUTPUT / "two_bipolars" / "two_bipolars.gds")
+
+
+@pytest.mark.parametrize("parasitics", ["c", "rc"])
+def test_bipolars_get_their_emitters_and_counts(two_bipolars, parasitics):
+    output = OUTPUT / "two_bipolars" / f"two_bipolars_{parasitics}.spice"
+    run = generate("two_bipolars", two_bipolars, BIPOLAR_SCHEMATIC, output, "--parasitics", parasitics)
+    assert run.returncode == 0, run.stderr
+    assert "no spiral, 2 npn13G2," in run.stdout
+    text = output.read_text()
+    assert sorted(words[1:] for words in bipolar_lines(text)) == [
+        ["c1", "b1", "e1", "vss", "npn13G2", "Nx=1"], ["c2", "b2", "e2", "vss", "npn13G2", "Nx=2"]]
+    assert "npn13g2" not in text
+    assert extraction.wiring_capacitance(text) > 0
+
+    run = signoff_run(f"extraction_bipolars_{parasitics}", "two_bipolars", two_bipolars, BIPOLAR_SCHEMATIC,
+                      BIPOLAR_PORTS, output)
+    assert "PASS  lvs" in run.stdout and "PASS  pex" in run.stdout, run.stdout + run.stderr
+
+
+def first_bipolar(layout):
+    top = layout.top_cell()
+    return min((instance for instance in top.each_inst() if instance.cell.name.startswith("npn13G2")),
+               key=lambda instance: instance.bbox().left)
+
+
+def cut_emitter_route(layout):
+    """Keeps of the first npn13G2's emitter route only the far end, which holds the port e1."""
+    instance = first_bipolar(layout)
+    emitter = instance.cell.bbox_per_layer(layout.find_layer(drawing.LAYERS["Metal2"], 0)).transformed(instance.trans)
+    shapes = layout.top_cell().shapes(layout.find_layer(drawing.LAYERS["Metal2"], 0))
+    route = next(shape for shape in shapes.each() if shape.bbox().touches(emitter))
+    box = route.bbox()
+    shapes.erase(route)
+    shapes.insert(db.Box(box.right - 1000, box.bottom, box.right, box.top))
+
+
+def bare_emitter(layout):
+    """Removes the PCell's Metal1 over the first npn13G2's emitter and the Via1 cuts on it."""
+    cell = first_bipolar(layout).cell
+    window = cell.bbox_per_layer(layout.find_layer(*extraction.EMITTER_WINDOW))
+    for layer in (drawing.LAYERS["Metal1"], drawing.LAYERS["Via1"]):
+        shapes = cell.shapes(layout.find_layer(layer, 0))
+        for shape in [shape for shape in shapes.each() if shape.bbox().overlaps(window.enlarged(300, 320))]:
+            shapes.erase(shape)
+
+
+@pytest.mark.parametrize("change, message", [
+    (cut_emitter_route, "the emitter of the npn13G2 at (-3.35, -3.33) um is on "),
+    (bare_emitter, "no Metal1 covers the emitter window at (-0.035, -0.45) um of the npn13G2 at (-3.35, -3.33) um"),
+])
+def test_emitter_that_no_metal_reaches_fails(tmp_path, two_bipolars, change, message):
+    gds = edited(two_bipolars, tmp_path / "two_bipolars.gds", change)
+    output = tmp_path / "two_bipolars.spice"
+    run = generate("two_bipolars", gds, BIPOLAR_SCHEMATIC, output)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not output.exists()
+
+
+def relabelled(text):
+    def change(layout):
+        cell = first_bipolar(layout).cell
+        shapes = cell.shapes(layout.find_layer(*extraction.TEXT))
+        label = next(shape for shape in shapes.each() if shape.is_text() and shape.text.string.startswith("Ae="))
+        if text is None:
+            shapes.erase(label)
+        else:
+            label.text = db.Text(text, label.text.trans)
+    return change
+
+
+def stray_window(layout):
+    layout.top_cell().shapes(layout.find_layer(*extraction.EMITTER_WINDOW)).insert(db.Box(-9000, 6000, -8930, 6900))
+
+
+@pytest.mark.parametrize("change, message", [
+    (relabelled(None), "the npn13G2 at (-3.35, -3.33) um has 0 PCell labels Ae=Nx*Ny*we*le, not one"),
+    (relabelled("Ae=2*1*0.07*0.90"), "the npn13G2 at (-3.35, -3.33) um shows 1 emitter windows for Nx=2"),
+    (relabelled("Ae=1*1*0.07*0.91"), "is drawn with Ny=1 we=0.07 le=0.91, and the extraction writes only"),
+    (relabelled("Ae=1*2*0.07*0.90"), "is drawn with Ny=2 we=0.07 le=0.90"),
+    (relabelled("Ae=1*1*0.08*0.90"), "is drawn with Ny=1 we=0.08 le=0.90"),
+    (stray_window, "the emitter window at (-9, 6) um lies in no npn13G2 cell"),
+])
+def test_bipolar_the_extraction_cannot_write_fails_before_the_tools(tmp_path, two_bipolars, change, message):
+    gds = edited(two_bipolars, tmp_path / "two_bipolars.gds", change)
+    output = tmp_path / "two_bipolars.spice"
+    run = generate("two_bipolars", gds, BIPOLAR_SCHEMATIC, output)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not (tmp_path / "two_bipolars.work" / "klayout").exists()
+    assert not output.exists()
+
+
+def bipolar(*windows):
+    return extraction.Bipolar("(0, 0) um", [db.DBox(left, -0.45, left + 0.07, 0.45) for left in windows])
+
+
+def test_emitter_nets_take_the_metal_over_every_window():
+    found = extraction.emitter_nets([bipolar(0, 1.85), bipolar(20)], [["e2"], ["a_1#"], ["e2"], ["a_2#"],
+                                                                      ["tail"], ["a_3#"]])
+    assert [(emitter.nodes, emitter.net) for emitter in found] == [(["a_1#", "a_2#"], "e2"), (["a_3#"], "tail")]
+
+
+@pytest.mark.parametrize("answers, message", [
+    ([["e2"], ["a_1#"], ["tail"], ["a_2#"]], "the emitters of the npn13G2 at .0, 0. um lie on 2 nets: e2, tail"),
+    ([["tail"], ["a_1#"], ["e2"], ["a_2#"]], "the emitters of the npn13G2 at .0, 0. um lie on 2 nets: e2, tail"),
+    ([[], ["a_1#"], ["e2"], ["a_2#"]], r"no Metal1 covers the emitter window at \(0, -0.45\) um"),
+    ([["e2"], ["a_1#", "a_9#"], ["e2"], ["a_2#"]], "magic finds 2 emitter nodes under the emitter window"),
+    ([["e2"], ["a_1#"], None, ["a_2#"]], "magic gave no answer for the emitter window at .1.85, -0.45. um"),
+    ([["e2"], ["a_1#"], ["e2"]], "magic gave 3 answers for 2 emitter windows, not 4"),
+])
+def test_emitter_nets_that_disagree_or_are_missing_fail(answers, message):
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.emitter_nets([bipolar(0, 1.85)], answers)
+
+
+MAGIC_BODY = ["X0 c1 b1 a_1# vss npn13g2 le=70n we=0.9u", "X1 c1 b1 a_2# vss npn13g2 le=70n we=0.9u",
+              "X2 e2 tail vss rppd l=0.5u w=2u", "C0 a_1# e1 0.1f", "C1 a_1# vss 0.2f", "C2 a_3# c1 0.3f"]
+
+
+def emitters():
+    return [extraction.Emitter(bipolar(0), ["a_1#"], "e1"),
+            extraction.Emitter(bipolar(20, 21.85), ["a_2#", "a_3#"], "e2")]
+
+
+def test_mended_bipolars_take_their_nets_and_counts():
+    mended = extraction.mend_emitters(MAGIC_BODY, emitters(), "case")
+    assert mended == ["X0 c1 b1 e1 vss npn13G2 Nx=1", "X1 c1 b1 e2 vss npn13G2 Nx=2",
+                      "X2 e2 tail vss rppd l=0.5u w=2u", "C1 e1 vss 0.2f", "C2 e2 c1 0.3f"]
+
+
+@pytest.mark.parametrize("body, message", [
+    (MAGIC_BODY[:1], r"magic finds 0 npn13g2 in the npn13G2 at \(0, 0\) um, not one"),
+    (MAGIC_BODY + ["X3 c2 b2 a_3# vss npn13g2 le=70n we=0.9u"], "magic finds 2 npn13g2 in the npn13G2"),
+    (MAGIC_BODY + ["X3 c2 b2 a_7# vss npn13g2 le=70n we=0.9u"],
+     "the npn13g2 X3 has its emitter a_7# under no emitter window"),
+    (MAGIC_BODY + ["R0 a_2# e2 12"], "R0 reaches the emitter node a_2# of the npn13G2"),
+    (MAGIC_BODY + ["X3 c2 b2 vss npn13g2"], "X3 is an npn13g2 on 3 nodes, not 4"),
+])
+def test_bipolars_magic_does_not_find_as_drawn_fail(body, message):
+    with pytest.raises(extraction.ExtractionError, match=f"case: {message}"):
+        extraction.mend_emitters(body, emitters(), "case")
+
+
+@pytest.mark.parametrize("body, ports, pins, open_ones", [
+    (["X0 c b e1 vss npn13G2 Nx=1", "X1 c b e2 vss npn13G2 Nx=2", "C0 e1 vss 1f"], ["c", "b", "vss"], [], [0, 1]),
+    (["X0 c b e1 vss npn13G2 Nx=1", "X1 c b e2 vss npn13G2 Nx=2", "R0 e2 vss 50"], ["c", "b", "vss"], [], [0]),
+    (["X0 c b e1 vss npn13G2 Nx=1", "X1 c b e2 vss npn13G2 Nx=2", "R0 e1 vss 50"], ["c", "b", "vss"], [], [1]),
+    (["X0 c b e1 vss npn13G2 Nx=1", "X1 c b e2 vss npn13G2 Nx=2"], ["c", "b", "e1", "vss"], ["e2"], []),
+    (["X0 c b e1 vss npn13G2 Nx=1", "X1 c b e2 vss npn13G2 Nx=2", "R0 e1.n0 e2.t1 50"], ["c", "b", "vss"], [], []),
+])
+def test_emitter_that_only_its_own_device_reaches_is_open(body, ports, pins, open_ones):
+    found = [extraction.Emitter(bipolar(0), ["a_1#"], "e1"), extraction.Emitter(bipolar(20), ["a_2#"], "e2")]
+    assert extraction.open_emitters(body, ports, pins, found) == open_ones
+
+
+COMBINER_SIZES = CASES / "combiner_sizes.json"
+COMBINER_PORTS = "tankp tankn outp outn vcc cascode_bias base_bias tail_bias vss"
+
+
+def test_combiner_extraction_passes_signoff():
+    sizes = json.loads(COMBINER_SIZES.read_text())
+    folder = OUTPUT / "combiner"
+    schematic = folder / "combiner_schematic.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(netlist.render("combiner", sizes))
+    gds = draw(ROOT / "altbeam" / "layout" / "combiner.py", folder / "combiner.gds", sizes=COMBINER_SIZES)
+    output = folder / "combiner.spice"
+    run = generate("combiner", gds, schematic, output)
+    assert run.returncode == 0, run.stderr
+    assert "2 inductor3, 4 npn13G2," in run.stdout
+    text = output.read_text()
+    fingers = sizes["combiner"]["emitter_fingers"]
+    assert [words[-2:] for words in bipolar_lines(text)] == [["npn13G2", f"Nx={fingers}"]] * 4
+    assert len(model_lines(text, "inductor3")) == 2
+
+    run = signoff_run("extraction_combiner", "combiner", gds, schematic, COMBINER_PORTS, output)
+    assert "PASS  lvs" in run.stdout and "PASS  pex" in run.stdout, run.stdout + run.stderr

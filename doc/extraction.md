@@ -2,12 +2,13 @@
 
 ## Design
 
-Magic cannot extract a cell that holds the kit's inductor2 or inductor3 PCells, so `python3 -m altbeam.extraction CELL --gds GDS --schematic NETLIST --output NETLIST` writes the extracted netlist of such a cell, and signoff takes it through the cell's `extracted` key. `make extracted` runs it for every cell in `SPIRAL_CELLS`. The generator takes these steps.
+Magic cannot extract a cell that holds the kit's inductor2 or inductor3 PCells, so `python3 -m altbeam.extraction CELL --gds GDS --schematic NETLIST --output NETLIST` writes the extracted netlist of such a cell, and signoff takes it through the cell's `extracted` key. `make extracted` runs it for every cell in `SPIRAL_CELLS`. Magic also leaves each npn13G2 emitter open, and the generator mends that too. It takes these steps.
 
-1. It reads the GDS, finds each spiral by its cell name (the model name, alone or with a `$` number), reads the geometry from the PCell's label and the pins from the IND pin layer, and writes a flat copy without the spirals.
+1. It reads the GDS, finds each spiral by its cell name (the model name, alone or with a `$` number), reads the geometry from the PCell's label and the pins from the IND pin layer, finds each npn13G2 PCell with its emitter windows, and writes a flat copy without the spirals.
 2. It runs the kit's KLayout LVS deck on the whole GDS and takes, for each spiral, the one inductor that the deck reports inside the spiral's outline.
-3. Magic extracts the copy, and at each spiral pin it gives the net of the TopMetal1 or TopMetal2 there.
-4. One line per spiral joins those nets, with the substrate net (`--substrate`, `vss` unless given) as the last terminal and the geometry as the deck reads it.
+3. Magic extracts the copy. At each spiral pin it gives the net of the TopMetal1 or TopMetal2 there, and at each emitter window the net of the Metal1 over it and its own emitter node.
+4. Each npn13G2 line goes onto the net over its emitter windows, with the drawn emitter count.
+5. One line per spiral joins the pin nets, with the substrate net (`--substrate`, `vss` unless given) as the last terminal and the geometry as the deck reads it.
 
 | model | line | pins in line order | pin metals of the PCell |
 |---|---|---|---|
@@ -15,6 +16,10 @@ Magic cannot extract a cell that holds the kit's inductor2 or inductor3 PCells, 
 | inductor3 | `Xspiral1 la lc lb vss inductor3 w= s= d= nr_r=` | LA, LC and LB, named by the PCell's IND texts | TopMetal1 for LA and LB, TopMetal2 for LC |
 
 The deck matches an inductor2 with P and M exchanged and an inductor3 with LA and LB exchanged. Where the port nets fit a schematic instance only the other way round, the line turns its outer pins to follow the schematic.
+
+| model | line | emitter net | Nx |
+|---|---|---|---|
+| npn13G2 | `X0 c b e vss npn13G2 Nx=` | the Metal1 over the PCell's EmWind windows | the count of those windows |
 
 ## Geometry check
 
@@ -24,15 +29,27 @@ The extraction refuses an inductor3 of any turn count but 2 or 4 before it runs 
 
 ## Pins and leads
 
+The pin boxes and the IND texts both go through the spiral's whole placement, offset included, so a spiral that is mirrored, turned or moved keeps its pin names. `test_tapped_spiral_away_from_the_origin_keeps_its_pins` places the tapped spiral as the combiner places its tank and its load.
+
 The kit's inductor connection rules join every IND pin to TopMetal1 and to TopMetal2, whichever touches it outside the IND octagon. The pin box reaches 1 um out of the octagon. Magic is therefore asked for both metals at each pin, and two nets there are an error.
 
 `TappedSpiral.lead` in the drawing helpers lays each inductor3 lead on its pin's own metal from the octagon out, and lands the route on the other metal over the lead's end with an array of TopVia2 cuts. The landing stays clear of the pin box, so the cuts are the lead's only joint to the route. Without them the pin floats in the deck's netlist, and the extraction fails. `tests/test_extraction.py::test_terminal_without_its_cuts_floats` removes the cuts at each of LA, LC and LB in turn and checks both.
 
 No top metal of a route may enter the octagon, because the deck counts it as coil. With TopMetal2 laid over the LA pin box of a two-turn inductor3 of w = 5 um and d = 60 um, the deck read w = 1 um, d = 69.832 um and 3 turns (`test_metal_inside_the_octagon_is_misread`).
 
+## Bipolar emitters
+
+Magic makes one npn13g2 of each npn13G2 PCell on one of its emitter windows, whatever its Nx. Magic's emitter contact does not join the metal1 above it, so that emitter node stays apart from the emitter's wiring, and the line carries le and we exchanged (`le=70n we=0.9u`).
+
+The generator asks Magic at each window for the node of its emitter types and for the net of its metal1 and via1. The Magic line whose emitter is one of a PCell's window nodes becomes that PCell's line. Its emitter moves onto the Metal1's net, its sizes give way to Nx, the count of windows, and in the capacitors every window node joins that net. With rc parasitics the emitter takes the piece of that net nearest the PCell's first window.
+
+The schematic gives an npn13G2 its Nx alone, so the generator writes only PCells of one row of emitters with we = 0.07 um and le = 0.9 um, as the PCell's label `Ae=Nx*Ny*we*le` states them. It refuses any other npn13G2 and any emitter window outside an npn13G2 cell before it runs a tool.
+
+An emitter is open when no port, no spiral pin and no element but its own npn13G2 and capacitors reach its net, and the run then fails. `tests/test_extraction.py` draws an npn13G2 of one emitter and one of two, each wired to labelled ports, and runs signoff's lvs and pex on the result. It fails the run on an emitter route cut short and on an emitter window without its Metal1. It also draws the combiner from the test case sizes and runs signoff's lvs and pex on its extraction.
+
 ## Failures
 
-A failure at a spiral names its cell and the lower left corner of its outline. A failed run leaves no output.
+A failure at a spiral names its cell and the lower left corner of its outline, and one at an npn13G2 names that corner alone. A failed run leaves no output.
 
 | condition | message starts |
 |---|---|
@@ -47,6 +64,16 @@ A failure at a spiral names its cell and the lower left corner of its outline. A
 | a pin on two nets | the ... pin of the spiral ... touches 2 nets |
 | a pin on a net that reaches nothing but capacitors, no port and no other spiral pin | the ... pin of the spiral ... is on ..., which reaches nothing but capacitors |
 | a schematic instance of a spiral model on the wrong node count | ... is an inductor3 on N nodes, not 4 |
+| an npn13G2 without one label `Ae=Nx*Ny*we*le` | the npn13G2 at ... has N PCell labels |
+| an npn13G2 of more than one row or of another emitter size | the npn13G2 at ... is drawn with Ny= |
+| an npn13G2 whose windows differ from its Nx | the npn13G2 at ... shows N emitter windows for Nx=M |
+| an emitter window outside an npn13G2 cell | the emitter window at ... lies in no npn13G2 cell |
+| an emitter window without Metal1 | no Metal1 covers the emitter window ... |
+| the windows of one npn13G2 on two nets | the emitters of the npn13G2 at ... lie on N nets |
+| Magic's npn13g2 count in an npn13G2 other than one | ...: magic finds N npn13g2 in the npn13G2 at ... |
+| a Magic npn13g2 whose emitter lies under no window | ...: the npn13g2 X has its emitter ... under no emitter window |
+| another element on Magic's emitter node | ...: X reaches the emitter node ... |
+| an emitter net that nothing but its npn13G2 and capacitors reach | the emitter of the npn13G2 at ... is on ..., which reaches nothing but |
 
 ## Deck readings
 
