@@ -26,6 +26,12 @@ COMMON = {
         "bypass_branch_ph": (float, (0.1, 1000.0)),
         "damper_branch_ph": (float, (0.1, 1000.0)),
         "tail_branch_ph": (float, (0.1, 1000.0)),
+        "combiner_coupling_branch_ph": (float, (0.1, 1000.0)),
+        "combiner_load_branch_ph": (float, (0.1, 1000.0)),
+        "combiner_vcc_feed_ph": (float, (0.1, 1000.0)),
+        "combiner_cascode_feed_ph": (float, (0.1, 1000.0)),
+        "combiner_base_feed_ph": (float, (0.1, 1000.0)),
+        "combiner_tail_feed_ph": (float, (0.1, 1000.0)),
     },
 }
 

@@ -61,6 +61,24 @@ SCHEMA = {
 PREDICTION = {"combiner": {"tank_peak_hz": "tank_peak_hz", "tank_impedance_ohm": "tank_impedance_ohm",
                            "gain_db": "gain_db"}}
 
+# stability bench
+# The bypass and damper capacitors have the unit's sides and take the unit's branches. The coupling and load
+# capacitors sit in the signal path, so either plate may face the tank or the collector.
+STABILITY = {
+    "combiner": {
+        "bench": "combiner_tb_stability",
+        "ports": ("tankp", "tankn", "outp", "outn"),
+        "pairs": {"tank": ("tankp", "tankn"), "output": ("outp", "outn")},
+        "states": ("biased",),
+        "branches": {r"cascode_bias|base_bias|tail_bias": "bypass_branch_l", "damp": "damper_branch_l",
+                     r"tank[pn]|base_[pn]": "combiner_coupling_branch_l",
+                     r"collector_[pn]|out[pn]": "combiner_load_branch_l"},
+    },
+}
+
+# gain bench readings
+HEADROOM = {"combiner": {"bias": "biased"}}
+
 # stage table
 STAGES = ("source", "input", "match", "qaf", "vga", "tank", "combiner", "load")
 

@@ -34,6 +34,18 @@ driver_ohm = 1000.0
 bypass_branch_ph = 37.5
 damper_branch_ph = 22.0
 tail_branch_ph = 13.0
+# The combiner's bypass and damper capacitors take the unit's branches. Its other branches and its feeds are
+# planning estimates until its layout gives its own: Grover's bar formula on an assumed route, plus the plate
+# and skin terms of the kit's cap_rfcmim card for a capacitor of the sized side.
+# coupling and load capacitors, 6.0 and 9.5 um sides, each on 30 um of TopMetal1 2 um wide
+combiner_coupling_branch_ph = 23.6
+combiner_load_branch_ph = 25.1
+# the centre taps' VCC, 50 um of TopMetal2 at the spirals' 5 um width
+combiner_vcc_feed_ph = 30.6
+# cascode_bias, base_bias and tail_bias, each 100 um of TopMetal1 2 um wide from a decoupled node
+combiner_cascode_feed_ph = 88.4
+combiner_base_feed_ph = 88.4
+combiner_tail_feed_ph = 88.4
 
 [qaf]
 # three vga_unit bases hang on each QAF output
@@ -92,6 +104,39 @@ q_pos_mid-vss = 7.36
 qn-qp = 8.29
 qn-vss = 7.01
 qp-vss = 7.01
+
+[combiner]
+# tail current of the degenerated pair at 27 C; the bias scales it with the units' PTAT factor
+tail_current_ma = 2.0
+degeneration_ohm = 100.0
+degeneration_length_um = 0.5
+feed_ohm = 2000.0
+feed_length_um = 4.0
+# C0 over the pair's input capacitance
+coupling_ratio = 2.0
+# the resistance that the L-section of L1 and C1 presents to each collector
+collector_ohm = 300.0
+# what an extracted vga_unit adds to each output at f0, typical, over the schematic's figure:
+# vga_tb_states read 87.08 fF and 553.3 uS per side for six extracted units at b39ac93
+collector_wiring_ff = 8.10
+collector_wiring_us = 48.3
+# the plan's input, and the Q of the series spiral of the input match that it assumes
+input_dbm = -15.0
+match_quality = 6.0
+gain_margin_db = 2.0
+# gain trim at full scale over the VGA current, and the budget of references, rails, drivers and decoder
+trim_share = 0.15
+bias_allowance_mw = 2.0
+
+[combiner.tank_spiral]
+width_um = 5.0
+space_um = 2.1
+turns = 2
+
+[combiner.load_spiral]
+width_um = 5.0
+space_um = 2.1
+turns = 2
 
 [vga.decoder]
 # width of every nmos and of every pmos in the decoder gates, and the length of both
