@@ -120,6 +120,9 @@ collector_ohm = 300.0
 # vga_tb_states read 87.08 fF and 553.3 uS per side for six extracted units at b39ac93
 collector_wiring_ff = 8.10
 collector_wiring_us = 48.3
+# the combiner's own wiring per side at the tank node and at the collectors, from its extraction
+tank_wiring_ff = 10.0
+load_wiring_ff = 10.0
 # the plan's input, and the Q of the series spiral of the input match that it assumes
 input_dbm = -15.0
 match_quality = 6.0
