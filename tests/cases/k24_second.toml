@@ -107,8 +107,8 @@ qp-vss = 7.01
 
 [combiner]
 # tail current of the degenerated pair at 27 C; the bias scales it with the units' PTAT factor
-tail_current_ma = 2.0
-degeneration_ohm = 100.0
+tail_current_ma = 2.5
+degeneration_ohm = 80.0
 degeneration_length_um = 0.5
 feed_ohm = 2000.0
 feed_length_um = 4.0
@@ -123,6 +123,10 @@ collector_wiring_us = 48.3
 # the combiner's own wiring per side at the tank node and at the collectors, from its extraction
 tank_wiring_ff = 10.0
 load_wiring_ff = 10.0
+# The rppd across the tank is sized for this peak swing per side at fast_cold with a lossless match,
+# below unit.output_swing_v, which the unit's headroom rows assume.
+tank_swing_v = 0.28
+shunt_length_um = 6.0
 # the plan's input, and the Q of the series spiral of the input match that it assumes
 input_dbm = -15.0
 match_quality = 6.0
