@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import headroom, prediction, recorded, states, terminals, unit_states
+from .checks import gain, headroom, prediction, recorded, states, tank, terminals, unit_states
 from .runner import Runner, SizingError
 
 
@@ -31,9 +31,19 @@ def terminals_post(cell, text, source, corner, cells, folder):
                            Path(source).parent, str(deck), str(netlist))
 
 
+def tank_post(cell, text, source, corner, cells, folder):
+    sizes = prediction.read_sizes(Path(folder) / "sizes.json")
+    return tank.lines(text, sizes, cell, corner, source)
+
+
+def gain_post(cell, text, source, corner, cells, folder):
+    sizes = prediction.read_sizes(Path(folder) / "sizes.json")
+    return gain.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
+
+
 # plain-run post scripts
 POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post,
-        "decoder_tb_logic": terminals_post}
+        "decoder_tb_logic": terminals_post, "combiner_tb_tank": tank_post, "combiner_tb_gain": gain_post}
 
 
 def size(arguments):
@@ -175,8 +185,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (blocks.BlockError, design.DesignError, headroom.HeadroomError, kit.KitError,
+    except (blocks.BlockError, design.DesignError, gain.GainError, headroom.HeadroomError, kit.KitError,
             prediction.PredictionError, recorded.RecordedError, states.StatesError, spice.SpiceError,
-            spiral.SpiralError, SizingError, terminals.TerminalError) as error:
+            spiral.SpiralError, SizingError, tank.TankError, terminals.TerminalError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1

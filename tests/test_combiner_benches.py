@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -6,6 +7,8 @@ import sys
 import numpy
 import pytest
 
+from altbeam import bench, devices, kit, spice, spiral
+from altbeam.blocks import combiner
 from altbeam.checks import gain, stability, tank
 from conftest import CASES, FOLDER, ROOT, holds, row
 
@@ -14,6 +17,11 @@ SIZES = {"f0_hz": 24e9,
                                      "slow_hot": {"tank_peak_hz": 23.2e9, "tank_impedance_ohm": 210.0, "gain_db": 7.5}}}}
 CELL = CASES / "combiner_cell.spice"
 COMBINER = stability.describe("combiner")
+SCHEMATIC = FOLDER / "netlists" / "combiner.spice"
+# The sizing puts the tank at f0 on the extracted units, whose wiring doubles the schematic's node
+# capacitance, so the tank bench runs the combiner's schematic on the extracted units.
+UNITS = FOLDER / "extracted" / "vga_unit.spice"
+TYPICAL = kit.corner("typical", kit.SHIFTER)
 
 
 def tank_log(peak, impedance=250.0):
@@ -231,3 +239,82 @@ def test_tank_and_output_modes_of_the_combiner():
     assert table["tank common mode"] == pytest.approx(500e-6)
     assert table["output differential mode"] == pytest.approx(9975e-6)
     assert table["output common mode"] == pytest.approx(40100e-6)
+
+
+def coil(sizes, name):
+    shape = sizes["combiner"][name]["spiral"]
+    return spiral.Geometry(shape["width_um"], shape["space_um"], shape["diameter_um"], shape["turns"],
+                           model=shape["model"])
+
+
+@pytest.fixture(scope="module")
+def tank_run(tmp_path_factory):
+    return bench.run("combiner_tb_tank", "typical", FOLDER, [UNITS, SCHEMATIC], tmp_path_factory.mktemp("tank"))
+
+
+@pytest.fixture(scope="module")
+def gain_run(tmp_path_factory):
+    return bench.run("combiner_tb_gain", "typical", FOLDER, [SCHEMATIC], tmp_path_factory.mktemp("gain"))
+
+
+@pytest.fixture(scope="module")
+def stability_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stability")
+    stability.simulate(FOLDER / "benches" / "combiner_tb_stability.spice", bench.header("typical", kit.SHIFTER),
+                       SCHEMATIC, folder, COMBINER)
+    return folder
+
+
+def test_tank_peak_against_the_node_capacitance_and_the_model(tank_run, sizes):
+    # The node figure leaves out the spiral, whose own capacitance per side the model gives.
+    geometry = coil(sizes, "tank")
+    side = spiral.inductance(geometry) / 2
+    capacitance = tank_run["node_capacitance_ff"] * 1e-15 + combiner.spiral_capacitance(geometry, sizes["f0_hz"])
+    hand = 1 / (2 * math.pi * math.sqrt(side * capacitance))
+    assert tank_run["tank_peak_hz"] == pytest.approx(hand, rel=0.03)
+
+
+def test_gain_against_transconductance_times_load(gain_run, sizes):
+    # the pair's degenerated gm at the bench's own current, on its share of the tank voltage, into the
+    # L-section's collector resistance beside the load spiral's loss, and the series capacitor's divider
+    section = sizes["combiner"]
+    omega = 2 * math.pi * sizes["f0_hz"]
+    collector = gain_run["vcc_ma"] * 1e-3 / 2
+    bare = collector / kit.thermal_voltage(TYPICAL["temp"])
+    resistance = section["degeneration"]["resistance_ohm"] + devices.emitter_resistance(section["emitter_fingers"])
+    transconductance = bare / (1 + bare * resistance)
+    base = 1 / (1 / section["feed"]["resistance_ohm"] + 1j * omega * section["prediction"]["typical"]["input_capacitance_f"])
+    share = abs(base / (base + 1 / (1j * omega * section["coupling"]["capacitance_f"])))
+    geometry = coil(sizes, "load")
+    loss = spiral.quality(geometry, sizes["f0_hz"], sizes["f0_hz"]) * omega * spiral.inductance(geometry) / 2
+    load = 1 / (1 / section["load"]["collector_ohm"] + 1 / loss)
+    side = sizes["port_ohm"] / 2
+    divider = abs(side / (side + 1 / (1j * omega * section["load"]["capacitor"]["capacitance_f"])))
+    hand = 20 * math.log10(share * transconductance * load * divider)
+    assert gain_run["gain_db"] == pytest.approx(hand, abs=1.5)
+
+
+def test_tank_inductance_in_the_stability_data(stability_run, sizes):
+    # At 1 GHz the tank's differential mode is the spiral alone. The model's own admittance there, tap grounded,
+    # gives the inductance, which the skin branches raise above the figure at f0.
+    frequency, matrices = stability.admittances(stability_run, 1, COMBINER)
+    assert frequency[0] == pytest.approx(1e9)
+    mode = stability.quantities(matrices["biased"], COMBINER)["tank differential mode"][0]
+    model = spiral.admittance(coil(sizes, "tank"), frequency[0], sizes["f0_hz"])
+    hand = (model[0, 0] - model[0, 2] - model[2, 0] + model[2, 2]) / 4
+    omega = 2 * math.pi * frequency[0]
+    assert (1 / mode).imag / omega == pytest.approx((1 / hand).imag / omega, rel=0.05)
+
+
+def test_tank_without_a_peak_in_the_sweep_fails(tmp_path):
+    # The schematic units carry half the extracted node capacitance, which puts the peak above 30 GHz.
+    with pytest.raises(spice.SpiceError, match="argument out of range for divide"):
+        bench.run("combiner_tb_tank", "typical", FOLDER, [FOLDER / "netlists" / "vga_unit.spice", SCHEMATIC], tmp_path)
+
+
+def test_plain_run_prints_the_post_figures():
+    result = subprocess.run([sys.executable, "-m", "altbeam", "bench", "combiner_tb_gain", "--schematic", "--corner",
+                             "typical"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    names = {line.split()[3] for line in result.stdout.splitlines() if line.startswith("combiner_tb_gain typical")}
+    assert {"gain_db", "vce_largest_v", "vce_least_v", "gain_over_prediction_db"} <= names

@@ -34,12 +34,12 @@ driver_ohm = 1000.0
 bypass_branch_ph = 37.5
 damper_branch_ph = 22.0
 tail_branch_ph = 13.0
-# The combiner's bypass and damper capacitors take the unit's branches. Its other branches and its feeds are
-# planning estimates until its layout gives its own: Grover's bar formula on an assumed route, plus the plate
-# and skin terms of the kit's cap_rfcmim card for a capacitor of the sized side.
-# coupling and load capacitors, 6.0 and 9.5 um sides, each on 30 um of TopMetal1 2 um wide
-combiner_coupling_branch_ph = 23.6
-combiner_load_branch_ph = 25.1
+# The combiner's bypass and damper capacitors have the unit's sides and take the unit's branches. Its other
+# branches and its feeds are planning estimates until its layout gives its own: Grover's bar formula on an
+# assumed route, plus the plate and skin terms of the kit's cap_rfcmim card for a capacitor of the sized side.
+# coupling and load capacitors, 3.35 and 6.24 um, each on 30 um of TopMetal1 2 um wide
+combiner_coupling_branch_ph = 22.5
+combiner_load_branch_ph = 23.7
 # the centre taps' VCC, 50 um of TopMetal2 at the spirals' 5 um width
 combiner_vcc_feed_ph = 30.6
 # cascode_bias, base_bias and tail_bias, each 100 um of TopMetal1 2 um wide from a decoupled node

@@ -4,7 +4,9 @@ set num_threads=1
 * operating point
 op
 let vcc_ma = -1e3*i(vvcc)
+let tail_vds_v = v(xdut.tail)
 echo "vcc_ma = $&vcc_ma"
+echo "tail_vds_v = $&tail_vds_v"
 let vce_q1_bias_v = v(xdut.bottom_p) - v(xdut.emitter_p)
 let vce_q2_bias_v = v(xdut.bottom_n) - v(xdut.emitter_n)
 let vce_q3_bias_v = v(xdut.collector_p) - v(xdut.bottom_p)

@@ -7,7 +7,7 @@ let vcc_ma = -1e3*i(vvcc)
 echo "vcc_ma = $&vcc_ma"
 
 * impedance and node admittance per side at f0
-* The lone spiral's admittance comes off the tank's, which leaves the units, the combiner input and wiring.
+* The lone spiral's admittance comes off the tank's, which leaves the units, the shunt, the combiner input and wiring.
 ac lin 1 $&frequency $&frequency
 let omega = 2*pi*real(frequency)
 let tank_impedance_ohm = mag(v(tankp) - v(tankn))/2

@@ -58,13 +58,15 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 |---|---|
 | `python3 -m altbeam size designs/NAME.toml` | sizes the blocks in order and writes `build/NAME/` up to the netlists |
 | `python3 -m altbeam bench BENCH --corner CORNER` | runs a netlisted bench as a plain ngspice deck with the corner's models and the extracted netlists that signoff judges, or the schematic ones with `--schematic`, and runs the bench's post script on its log |
-| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability`, `vga_tb_stability` or `decoder_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any, and prints the least conductance of the cell's ports and modes |
+| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability`, `vga_tb_stability`, `decoder_tb_stability` or `combiner_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any and, for the combiner, the estimated feed inductances, and prints the least conductance of the cell's ports and modes |
 | `python3 -m altbeam.checks.terminals --cell decoder --deck build/NAME/benches/decoder_tb_logic.spice FOLDER --netlist NETLIST` | prints the largest voltage across two terminals of any sg13_lv device of the cell from the data files that `decoder_tb_logic` wrote in FOLDER |
 | `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log |
 | `python3 -m altbeam.checks.unit_states --cell vga_unit --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the unit bench's post script, which prints the headroom figures and the bench's gm and output admittance over the sizing's record at the corner |
 | `python3 -m altbeam.checks.metrics LOG` | prints the states figures of the specification's definitions from the per-state lines of a states bench |
 | `python3 -m altbeam.checks.states --sizes build/NAME/sizes.json LOG --corner CORNER` | the VGA states bench's post script, which prints the states figures, the Vce extremes of both VGAs and the sizing's prediction beside them |
 | `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
+| `python3 -m altbeam.checks.tank --cell combiner --sizes build/NAME/sizes.json LOG --corner CORNER` | the tank bench's post script, which prints the peak's distance from f0 and from the sizing's prediction in percent and the impedance at f0 over the prediction |
+| `python3 -m altbeam.checks.gain --cell combiner --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the combiner gain bench's post script, which prints the largest and least Vce of the cell's npn13G2 and the gain less the sizing's prediction |
 | `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes |
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 or inductor3 spirals, which Magic cannot, through `make extracted` |
 | `python3 -m altbeam.deck_survey --work FOLDER` | runs the kit's KLayout LVS deck on a grid of spiral PCells and prints the geometries it reads right, as "Spiral extraction" describes |
@@ -73,7 +75,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.checks.copies --stepped LOG --copies LOG` | compares a stepped log with a log of the 16 copies without running either |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
 
-`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction, states and terminals checks run as the post scripts of their benches. The vga and the decoder are not drawn yet, so the benches include their schematic netlists around the extracted QAF and units.
+`python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction, states, terminals, tank and gain checks run as the post scripts of their benches. The vga and the decoder are not drawn yet, so the benches include their schematic netlists around the extracted QAF and units.
 
 ## Sign-off
 
