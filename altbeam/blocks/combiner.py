@@ -86,6 +86,10 @@ STABILITY = {
 # gain bench readings
 HEADROOM = {"combiner": {"bias": "biased"}}
 
+# design-file keys of the wiring per side at each spiral, by the spiral's outer nets; None for the
+# spiral whose outer nets are no ports
+SIDES = {"combiner": {"tank_wiring_ff": ("tankp", "tankn"), "load_wiring_ff": None}}
+
 # stage table
 STAGES = ("source", "input", "match", "qaf", "vga", "tank", "combiner", "load")
 
