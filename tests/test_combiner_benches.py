@@ -318,3 +318,37 @@ def test_plain_run_prints_the_post_figures():
     assert result.returncode == 0, result.stderr
     names = {line.split()[3] for line in result.stdout.splitlines() if line.startswith("combiner_tb_gain typical")}
     assert {"gain_db", "vce_largest_v", "vce_least_v", "gain_over_prediction_db"} <= names
+
+
+def write_runs(folder, matrix, scale):
+    """The data files that the stability bench would write for a combiner of this admittance at 1, 10 and 100 GHz."""
+    for column, port in enumerate(COMBINER["ports"]):
+        lines = [" ".join(COMBINER["header"])]
+        for frequency in (1e9, 1e10, 1e11):
+            currents = -matrix[:, column]
+            lines.append(" ".join(f"{value:.9e}" for value in
+                                  [frequency, *numpy.column_stack([currents.real, currents.imag]).ravel()]))
+        (folder / f"stability_biased_{scale}_{port}.data").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("weak, conductance, inside", [(0, 1e-9, True), (0, -1e-9, False), (2, 1e-9, True),
+                                                       (2, -1e-9, False)])
+def test_stability_just_inside_and_past_the_rows(tmp_path, weak, conductance, inside):
+    # a port of each pair the weak one in turn, the other ports strong
+    matrix = numpy.diag([500e-6, 400e-6, 300e-6, 200e-6]).astype(complex)
+    matrix[weak, weak] = conductance
+    for scale in (1, 2):
+        write_runs(tmp_path, matrix, scale)
+    results = stability.judge(tmp_path, COMBINER)
+    for name in ("combiner_stability", "combiner_stability_double"):
+        figure = row(name)["figure"].split(".")[1]
+        value, where, _, _ = results[figure]
+        assert holds(row(name), value * 1e6) == inside
+        assert where == COMBINER["ports"][weak]
+
+
+def test_stability_data_of_a_missing_port_fails(tmp_path):
+    write_runs(tmp_path, numpy.diag([500e-6, 400e-6, 300e-6, 200e-6]).astype(complex), 1)
+    (tmp_path / "stability_biased_1_outn.data").unlink()
+    with pytest.raises(stability.StabilityError, match="stability_biased_1_outn.data: cannot read"):
+        stability.judge(tmp_path, COMBINER)

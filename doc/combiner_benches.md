@@ -126,7 +126,7 @@ The negative output common mode comes mostly from the network on the cascode bas
 
 ## Tests
 
-`tests/test_combiner_benches.py` feeds both post scripts hand-made logs, with each row's figure just inside and just past its limit, the Vce extremes in both orders, and missing, garbled, non-finite and repeated readings, all of which must fail. It checks the combiner's stability description, the branch of every cap_cmim in the rendered netlist, and the modes of a hand-made admittance matrix. It then runs each bench at typical on the combiner's schematic and holds it to a hand calculation.
+`tests/test_combiner_benches.py` feeds both post scripts hand-made logs, with each row's figure just inside and just past its limit, the Vce extremes in both orders, and missing, garbled, non-finite and repeated readings, all of which must fail. Hand-made stability data put the least conductance just either side of zero on a tank port and on an output port, and a missing data file must fail. It checks the combiner's stability description, the branch of every cap_cmim in the rendered netlist, and the modes of a hand-made admittance matrix. It then runs each bench at typical on the combiner's schematic and holds it to a hand calculation.
 
 | bench | hand calculation | tolerance |
 |---|---|---|
