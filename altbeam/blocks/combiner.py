@@ -36,6 +36,8 @@ SCHEMA = {
         "tail_current_ma": (float, (0.05, 20.0)),
         "degeneration_ohm": (float, (1.0, 2000.0)),
         "degeneration_length_um": (float, (0.4, 20.0)),
+        "stopper_ohm": (float, (1.0, 1000.0)),
+        "stopper_length_um": (float, (0.4, 20.0)),
         "feed_ohm": (float, (10.0, 100000.0)),
         "feed_length_um": (float, (0.4, 50.0)),
         "coupling_ratio": (float, (0.1, 20.0)),
@@ -318,7 +320,8 @@ def ac_run(runner, corner, section, unit, frequency, factor, cascode):
         "combiner pair at f0: transconductance, input admittance per base, output admittance per collector",
         collector_current=section["collector_current_a"] * factor, tail_current=section["tail_current_a"] * factor,
         fingers=section["emitter_fingers"], degeneration_width_um=degeneration["width_um"],
-        degeneration_length_um=degeneration["length_um"], tail_vds=unit["tail"]["vds_v"],
+        degeneration_length_um=degeneration["length_um"], stopper_width_um=section["stopper"]["width_um"],
+        stopper_length_um=section["stopper"]["length_um"], tail_vds=unit["tail"]["vds_v"],
         tail_width_um=tail["width_um"], tail_length_um=tail["length_um"], tail_fingers=tail["fingers"],
         vcc=corner["vdd"], cascode=cascode, frequency=frequency)
     names = ["collector_current", "tail_current", "base_bias", "pair_vce", "cascode_vce", "tail_vds",
@@ -416,6 +419,7 @@ def size(design, runner, sizes):
         "degeneration": resistor(runner, corners, "degeneration", inputs["degeneration_ohm"],
                                  inputs["degeneration_length_um"]),
         "feed": resistor(runner, corners, "feed", inputs["feed_ohm"], inputs["feed_length_um"]),
+        "stopper": resistor(runner, corners, "stopper", inputs["stopper_ohm"], inputs["stopper_length_um"]),
         "bypass": dict(unit["bypass"]),
         "damper": dict(unit["damper"]),
     }

@@ -14,8 +14,10 @@ XR3 emitter_p tail vss rppd w={{ combiner.degeneration.width_um | um }} l={{ com
 XR4 emitter_n tail vss rppd w={{ combiner.degeneration.width_um | um }} l={{ combiner.degeneration.length_um | um }} b=0 m=1
 XM1 tail tail_bias vss vss sg13_lv_nmos w={{ combiner.tail.width_um | um }} l={{ combiner.tail.length_um | um }} ng={{ combiner.tail.fingers }} m=1
 XC4 tail_bias vss cap_cmim w={{ combiner.bypass.side_um | um }} l={{ combiner.bypass.side_um | um }} m=1
-XQ3 collector_p cascode_bias bottom_p vss npn13G2 Nx={{ combiner.emitter_fingers }}
-XQ4 collector_n cascode_bias bottom_n vss npn13G2 Nx={{ combiner.emitter_fingers }}
+XQ3 collector_p cascode_p bottom_p vss npn13G2 Nx={{ combiner.emitter_fingers }}
+XQ4 collector_n cascode_n bottom_n vss npn13G2 Nx={{ combiner.emitter_fingers }}
+XR7 cascode_bias cascode_p vss rppd w={{ combiner.stopper.width_um | um }} l={{ combiner.stopper.length_um | um }} b=0 m=1
+XR8 cascode_bias cascode_n vss rppd w={{ combiner.stopper.width_um | um }} l={{ combiner.stopper.length_um | um }} b=0 m=1
 XC5 cascode_bias vss cap_cmim w={{ combiner.bypass.side_um | um }} l={{ combiner.bypass.side_um | um }} m=1
 XR5 cascode_bias damp vss rppd w={{ combiner.damper.resistor.width_um | um }} l={{ combiner.damper.resistor.length_um | um }} b=0 m=1
 XC6 damp vss cap_cmim w={{ combiner.damper.side_um | um }} l={{ combiner.damper.side_um | um }} m=1

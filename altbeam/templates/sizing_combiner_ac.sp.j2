@@ -23,8 +23,10 @@ XR3 emitter_p tail 0 rppd w={{ degeneration_width_um }}u l={{ degeneration_lengt
 XR4 emitter_n tail 0 rppd w={{ degeneration_width_um }}u l={{ degeneration_length_um }}u b=0 m=1
 XM1 tail servo 0 0 sg13_lv_nmos w={{ tail_width_um }}u l={{ tail_length_um }}u ng={{ tail_fingers }} m=1
 Vcascode cascode 0 dc {{ cascode }}
-XQ3 collector_p cascode bottom_p 0 npn13G2 Nx={{ fingers }}
-XQ4 collector_n cascode bottom_n 0 npn13G2 Nx={{ fingers }}
+XQ3 collector_p cascode_p bottom_p 0 npn13G2 Nx={{ fingers }}
+XQ4 collector_n cascode_n bottom_n 0 npn13G2 Nx={{ fingers }}
+XR7 cascode cascode_p 0 rppd w={{ stopper_width_um }}u l={{ stopper_length_um }}u b=0 m=1
+XR8 cascode cascode_n 0 rppd w={{ stopper_width_um }}u l={{ stopper_length_um }}u b=0 m=1
 Voutp collector_p 0 dc {{ vcc }}
 Voutn collector_n 0 dc {{ vcc }}
 

@@ -110,6 +110,10 @@ qp-vss = 7.01
 tail_current_ma = 2.5
 degeneration_ohm = 80.0
 degeneration_length_um = 0.5
+# An rppd from cascode_bias to each cascode base. Without it the output common mode turned negative near
+# 250 GHz at typical and fast_cold in combiner_tb_stability, the shared base node being inductive there.
+stopper_ohm = 50.0
+stopper_length_um = 0.5
 feed_ohm = 2000.0
 feed_length_um = 4.0
 # C0 over the pair's input capacitance
