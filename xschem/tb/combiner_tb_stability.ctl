@@ -1,3 +1,6 @@
+* The tail servo is linear about 0.6 V on the gate, with a gain of 10. Its clamped form of the unit
+* benches left no operating point at slow_hot, and this one needs a start near its answer there.
+.nodeset v(combiner_reference)={combiner_tail_vds} v(tail_far)=0.6
 .control
 set num_threads=1
 set wr_singlescale

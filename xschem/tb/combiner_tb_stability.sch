@@ -15,17 +15,20 @@ C {sg13g2_pr/rppd.sym} -260 0 0 0 {name=Rptat w=\{bias_rppd_width\} l=\{bias_rpp
 C {devices/gnd.sym} -260 -30 0 0 {name=l3 lab=GND}
 C {devices/lab_pin.sym} -260 30 3 0 {name=p4 sig_type=std_logic lab=ptat_top}
 T {combiner bias} -20 -160 0 0 0.4 0.4 {}
-T {Bench-only bias until the bias block exists. The tail gate comes from a diode-connected
-replica of the combiner's tail leg carrying its tail current on the PTAT reference. The base
+T {Bench-only bias until the bias block exists. The tail gate comes from a servo that holds a
+replica of the combiner's tail leg, carrying its tail current on the PTAT reference, at the designed Vds. The base
 bias puts the tail leg at its designed Vds through a replica of one side of the pair, with its
 degeneration resistor, carrying half that current.} -20 -130 0 0 0.25 0.25 {}
 C {devices/bsource.sym} 0 0 0 0 {name=Bcombiner_tail VAR=I FUNC="\{combiner_tail_current\}*min(max(-i(vptat)*\{bias_rppd_ohm\},0.5),2)*(temper+273.15)/300.15" m=1}
 C {devices/gnd.sym} 0 -30 0 0 {name=l5 lab=GND}
-C {devices/lab_pin.sym} 0 30 3 0 {name=p6 sig_type=std_logic lab=tail_far}
+C {devices/lab_pin.sym} 0 30 3 0 {name=p6 sig_type=std_logic lab=combiner_reference}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=Mcombiner_tail model=sg13_lv_nmos spiceprefix=X w=\{combiner_tail_width\} l=\{combiner_tail_length\} ng=\{combiner_tail_fingers\} m=1}
-C {devices/lab_pin.sym} 180 -30 1 0 {name=p7 sig_type=std_logic lab=tail_far}
+C {devices/lab_pin.sym} 180 -30 1 0 {name=p7 sig_type=std_logic lab=combiner_reference}
 C {devices/lab_pin.sym} 140 0 0 0 {name=p8 sig_type=std_logic lab=tail_far}
 C {devices/gnd.sym} 180 30 0 0 {name=l9 lab=GND}
+C {devices/vsource_arith.sym} 760 0 0 0 {name=Ecombiner_servo VOL="0.6+10*(v(combiner_reference)-v(combiner_tail_vds))"}
+C {devices/lab_pin.sym} 760 -30 0 0 {name=pservo1 sig_type=std_logic lab=tail_far}
+C {devices/gnd.sym} 760 30 0 0 {name=lservo2 lab=GND}
 C {devices/gnd.sym} 180 0 0 0 {name=l10 lab=GND}
 C {devices/bsource.sym} 0 200 0 0 {name=Bcombiner_replica VAR=I FUNC="\{combiner_tail_current\}/2*min(max(-i(vptat)*\{bias_rppd_ohm\},0.5),2)*(temper+273.15)/300.15" m=1}
 C {devices/gnd.sym} 0 170 0 0 {name=l11 lab=GND}

@@ -109,17 +109,20 @@ C {devices/res.sym} 2040 200 0 0 {name=Rdriver_q_sel_dump3 value=\{driver_ohm\} 
 C {devices/lab_pin.sym} 2040 170 1 0 {name=p63 sig_type=std_logic lab=q_sel_dump3}
 C {devices/lab_pin.sym} 2040 230 3 0 {name=p64 sig_type=std_logic lab=on_rail}
 T {combiner bias} -20 840 0 0 0.4 0.4 {}
-T {Bench-only bias until the bias block exists. The tail gate comes from a diode-connected
-replica of the combiner's tail leg carrying its tail current on the PTAT reference. The base
+T {Bench-only bias until the bias block exists. The tail gate comes from a servo that holds a
+replica of the combiner's tail leg, carrying its tail current on the PTAT reference, at the designed Vds. The base
 bias puts the tail leg at its designed Vds through a replica of one side of the pair, with its
 degeneration resistor, carrying half that current.} -20 870 0 0 0.25 0.25 {}
 C {devices/bsource.sym} 0 1000 0 0 {name=Bcombiner_tail VAR=I FUNC="\{combiner_tail_current\}*min(max(-i(vptat)*\{bias_rppd_ohm\},0.5),2)*(temper+273.15)/300.15" m=1}
 C {devices/gnd.sym} 0 970 0 0 {name=l65 lab=GND}
-C {devices/lab_pin.sym} 0 1030 3 0 {name=p66 sig_type=std_logic lab=tail_bias}
+C {devices/lab_pin.sym} 0 1030 3 0 {name=p66 sig_type=std_logic lab=combiner_reference}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1000 0 0 {name=Mcombiner_tail model=sg13_lv_nmos spiceprefix=X w=\{combiner_tail_width\} l=\{combiner_tail_length\} ng=\{combiner_tail_fingers\} m=1}
-C {devices/lab_pin.sym} 180 970 1 0 {name=p67 sig_type=std_logic lab=tail_bias}
+C {devices/lab_pin.sym} 180 970 1 0 {name=p67 sig_type=std_logic lab=combiner_reference}
 C {devices/lab_pin.sym} 140 1000 0 0 {name=p68 sig_type=std_logic lab=tail_bias}
 C {devices/gnd.sym} 180 1030 0 0 {name=l69 lab=GND}
+C {devices/vsource_arith.sym} 760 1000 0 0 {name=Ecombiner_servo VOL="0.6+10*(v(combiner_reference)-v(combiner_tail_vds))"}
+C {devices/lab_pin.sym} 760 970 0 0 {name=pservo1 sig_type=std_logic lab=tail_bias}
+C {devices/gnd.sym} 760 1030 0 0 {name=lservo2 lab=GND}
 C {devices/gnd.sym} 180 1000 0 0 {name=l70 lab=GND}
 C {devices/bsource.sym} 0 1200 0 0 {name=Bcombiner_replica VAR=I FUNC="\{combiner_tail_current\}/2*min(max(-i(vptat)*\{bias_rppd_ohm\},0.5),2)*(temper+273.15)/300.15" m=1}
 C {devices/gnd.sym} 0 1170 0 0 {name=l71 lab=GND}
