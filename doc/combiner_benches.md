@@ -8,7 +8,7 @@ The bias block does not exist yet, so bench-only sources bias the cell. No ideal
 
 | pin | bench source |
 |---|---|
-| tail_bias | a servo that holds a replica of the combiner's tail leg, of the size `combiner.tail` and carrying `combiner.tail_current_a`, at the unit's tail_vds_v. It serves op and AC runs only, as the unit benches' servo does |
+| tail_bias | a servo that holds a replica of the combiner's tail leg, of the size `combiner.tail` and carrying `combiner.tail_current_a`, at the unit's tail_vds_v. It is linear about 0.6 V on the gate with a gain of 10, because the clamped servo of the unit benches left no operating point at slow_hot, and it serves op and AC runs only |
 | base_bias | a unity buffer on a replica of one side of the pair, an npn13G2 of `combiner.emitter_fingers` on a degeneration rppd over a source at `combiner.tail.vds_v`, carrying half that current |
 | cascode_bias | the select-on level, VCC less `supply.vcc_v` − `supply.select_on_v`, through `stability.driver_ohm` |
 | vcc | the corner's VCC |
