@@ -77,10 +77,14 @@ typical: $(BENCHES) $(EXTRACTED) $(PARAMS)
 	$(PYTHON) -m altbeam bench vga_unit_tb_states --design $(NAME) --corner typical
 	$(PYTHON) -m altbeam bench qaf_tb_ac --design $(NAME) --corner typical
 	$(PYTHON) -m altbeam bench vga_tb_states --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam bench combiner_tb_tank --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam bench combiner_tb_gain --design $(NAME) --corner typical
 
 # one instance against 16 copies, run outside CI (finding R11)
 copies: $(BENCHES) $(EXTRACTED) $(PARAMS)
 	$(PYTHON) -m altbeam bench vga_tb_states --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam bench combiner_tb_tank --design $(NAME) --corner typical
+	$(PYTHON) -m altbeam bench combiner_tb_gain --design $(NAME) --corner typical
 	$(PYTHON) -m altbeam.checks.copies --design $(NAME) --corner typical
 
 # the states bench with an inductor in each QAF input row and without, run outside CI (review Q3)
