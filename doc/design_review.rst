@@ -254,3 +254,48 @@ The VGA work added these cases.
      - None yet. The bench reads 4.33 to 5.14 degrees, short of the 8 degrees of the row.
      - ``tests/test_vga_faults.py::test_weight1_doubled_fails_phase_rms``, a listed miss.
 
+
+Tank and combiner
+-----------------
+
+The tank and combiner work added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The plan review's power finding counted twelve units at 33.7 mW for slow_hot. The shifter has six, two VGAs of three, which ``vga_tb_states`` reads at 16.2 mW at typical. A plan that cut the unit current for power would have spent gain at slow_hot for nothing. A run of the whole design at 0.453 mA per device (``unit.gm_ms`` 17.5, ``unit.ft_ratio_min`` 7) kept every row but left ``unit_transconductance`` 8.5% of room at slow_hot instead of 21% and lowered the gain into the bench load by about 0.9 dB.
+     - medium
+     - The power plan counts the units of the weight set, and the unit current stays at the unit sizing's 0.55 mA.
+     - ``tests/test_combiner.py::test_power_plan_counts_six_units``, and the power table of "Tank and combiner", section "Power".
+   * - T2
+     - With the tank tuned on its whole node and nothing across it, the plan put 398 mV peak per side on the tank at fast_cold with a lossless input match, over the 0.3 V budget of the unit's headroom rows.
+     - high
+     - An rppd across the tank, sized for ``combiner.tank_swing_v`` at fast_cold. It follows the rppd spread, so it loads the tank more at fast_cold than at slow_hot.
+     - The plan refuses a tank swing over the budget. ``tests/test_combiner.py::test_table_without_the_match_misses_the_swing_budget`` shows that a tank sized on a table without the match misses it.
+   * - T3
+     - With the unit's bypass and damper on the shared cascode base node and the estimated branch inductances, the combiner's output common mode read −3281 uS at fast_cold and −96716 uS near 225 GHz at typical with twice the estimates, on the schematic.
+     - high
+     - An rppd of ``combiner.stopper_ohm`` from cascode_bias to each cascode base. The stoppers damp the common mode, in which the shared base node is inductive, and leave the differential mode, in which that node is a virtual ground.
+     - The rows ``combiner_stability`` and ``combiner_stability_double`` on the extracted combiner.
+   * - T4
+     - The kit's inductor3 PCell draws odd turn counts with the outer turn hanging from the centre tap, and the kit's LVS deck misreads every three-turn inductor3 of the survey.
+     - medium
+     - Two-turn spirals. The spiral model takes two turns only, and the extraction and the layout refuse the counts that the deck misreads.
+     - ``tests/test_spiral.py``, ``tests/test_deck_survey.py``, ``tests/test_extraction.py`` and ``tests/test_layout.py`` ("Spiral model" and "Spiral extraction").
+   * - T5
+     - The project's Magic run left every npn13G2 emitter open and wrote le and we exchanged, and it found no inductor3 pin of a spiral placed away from the origin. The combiner is the first spiral cell with bipolars.
+     - high
+     - The extraction asks Magic for the Metal1 net over each emitter window and rewrites each npn13G2 with its drawn emitter count, and it places the IND texts with the spiral's placement.
+     - ``tests/test_extraction.py`` ("Spiral extraction", section "Bipolar emitters").
+   * - T6
+     - At −15 dBm the plan puts the combiner's collectors at 455 mV peak per side at fast_cold, past the 0.3 V budget, and the combiner pair past its 1 dB point. The gain spreads by 6.4 dB from slow_hot to fast_cold, and the 2 dB margin at slow_hot leaves no room to take it out of fast_cold alone.
+     - medium
+     - None. The input compression row is a stretch row, and the plan reaches it at typical and slow_hot.
+     - The stage loads of "Tank and combiner", section "Plan". The compression bench comes with the whole shifter.
