@@ -270,7 +270,7 @@ The tank and combiner work added these cases.
      - Fix
      - Covered by
    * - T1
-     - The plan review's power finding counted twelve units at 33.7 mW for slow_hot. The shifter has six, two VGAs of three, which ``vga_tb_states`` reads at 16.2 mW at typical. A plan that cut the unit current for power would have spent gain at slow_hot for nothing. A run of the whole design at 0.453 mA per device (``unit.gm_ms`` 17.5, ``unit.ft_ratio_min`` 7) kept every row but left ``unit_transconductance`` 8.5% of room at slow_hot instead of 21% and lowered the gain into the bench load by about 0.9 dB.
+     - The plan review's power finding counted twelve units at 33.7 mW for slow_hot. The shifter has six, two VGAs of three, which ``vga_tb_states`` reads at 16.2 mW at typical. A plan that cut the unit current for power would have spent gain at slow_hot for nothing. In ``signoff run signoff/phase_shifter.toml --only spec`` on a copy of the design with ``unit.gm_ms`` 17.5 and ``unit.ft_ratio_min`` 7, 0.453 mA per device, every row held, but ``unit_transconductance`` kept 8.5% of room at slow_hot instead of 21%, and the mean gain into the bench load of ``vga_tb_states`` fell by about 0.9 dB.
      - medium
      - The power plan counts the units of the weight set, and the unit current stays at the unit sizing's 0.55 mA.
      - ``tests/test_combiner.py::test_power_plan_counts_six_units``, and the power table of "Tank and combiner", section "Power".
