@@ -67,13 +67,14 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
 | `python3 -m altbeam.checks.tank --cell combiner --sizes build/NAME/sizes.json LOG --corner CORNER` | the tank bench's post script, which prints the peak's distance from f0 and from the sizing's prediction in percent and the impedance at f0 over the prediction |
 | `python3 -m altbeam.checks.gain --cell combiner --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the combiner gain bench's post script, which prints the largest and least Vce of the cell's npn13G2 and the gain less the sizing's prediction |
-| `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or picks its diameter for a target inductance, as "Spiral model" describes |
+| `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or of one inductor3 with `--model inductor3`, or picks its diameter for a target inductance, as "Spiral model" describes |
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 or inductor3 spirals, which Magic cannot, through `make extracted` |
 | `python3 -m altbeam.deck_survey --work FOLDER` | runs the kit's KLayout LVS deck on a grid of spiral PCells and prints the geometries it reads right, as "Spiral extraction" describes |
 | `make copies` | runs the states bench at typical and the same circuit as 16 copies in one deck, and fails where a state's phase or gain differs by more than 0.01 degree or 0.01 dB. It runs outside CI and takes about 18 minutes |
 | `make input-rows` | runs the states bench at typical on a copy of the extracted QAF with `ROW_PH` (60 unless given) in series in each input row and again with 0 pH, and prints the figures of both. It runs outside CI and takes about 6 minutes |
 | `python3 -m altbeam.checks.copies --stepped LOG --copies LOG` | compares a stepped log with a log of the 16 copies without running either |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
+| `python3 -m altbeam.wiring build/NAME/extracted/combiner.spice --cell combiner --sides` | prints `combiner.tank_wiring_ff` and `combiner.load_wiring_ff` of the design file, the combiner's own wiring per side at each spiral in differential drive |
 
 `python3 -m altbeam bench` prints the netlist that each cell comes from, then one line `BENCH CORNER extracted NAME = VALUE` per figure, with `schematic` in place of `extracted` under `--schematic`. Under signoff the checks read the corner, the netlist and the log from signoff's environment (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_DIR`), and the unit, prediction, states, terminals, tank and gain checks run as the post scripts of their benches. The vga and the decoder are not drawn yet, so the benches include their schematic netlists around the extracted QAF and units.
 
@@ -86,8 +87,8 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | path | contents |
 |---|---|
 | `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction with its deck survey and the wiring table |
-| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF and VGA with its decoder, and the sizing order |
-| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals and prediction, each taking the cell or bench it judges |
+| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, VGA with its decoder, and tank and combiner, and the sizing order |
+| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals, prediction, tank and gain, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
 | `altbeam/spice.py` | SPICE text helpers and the ngspice runner |
 | `altbeam/layout/` | the layout scripts |
