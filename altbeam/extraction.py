@@ -359,7 +359,12 @@ def read_report(text, source, cell):
         x, y = (spice.value(match.group(group), source) for group in (4, 5))
         if not kind.lower().startswith("inductor"):
             continue
+        # The deck wraps a long device line onto + lines, as it does once labels lengthen the net names.
         following = lines[index + 1].split() if index + 1 < len(lines) else []
+        for extra in lines[index + 2:]:
+            if not extra.startswith("+"):
+                break
+            following += extra[1:].split()
         if kind not in following or not following[0].endswith(f"${number}"):
             raise ExtractionError(f"{source}:{index + 2}: no device line for inductor ${number}")
         geometry = deck_geometry(following[following.index(kind) + 1:], source, number)

@@ -254,3 +254,28 @@ The VGA work added these cases.
      - None yet. The bench reads 4.33 to 5.14 degrees, short of the 8 degrees of the row.
      - ``tests/test_vga_faults.py::test_weight1_doubled_fails_phase_rms``, a listed miss.
 
+Tank and combiner
+-----------------
+
+The combiner's layout work added these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With each cascode's collector stack on its collector pin, 0.25 um above the emitter's Metal2, the k24 extraction put 1.22 fF between collector and emitter of each cascode, and ``python3 -m altbeam.checks.stability --cell combiner --design k24 --corner fast_cold`` read −25.8 uS in the output differential mode at 126 GHz, and −17,112 uS at 159 GHz with twice the branches.
+     - high
+     - The collector climbs on Metal1 to the device's top edge before its stack starts, which leaves 0.51 fF, about the 0.49 fF that each pair device's own metal gives.
+     - The rows ``combiner_stability`` and ``combiner_stability_double`` ("Combiner benches", section "Results").
+   * - C2
+     - With twice the estimated branch and feed inductances the extracted cell's tank differential mode turns negative near 159 GHz at fast_cold.
+     - high
+     - None yet. The layout leaves no more than the cascodes' own collector-emitter metal, and the collectors' capacitance to vss and to the outputs each matter as much ("Combiner benches", section "Results").
+     - The row ``combiner_stability_double``, which fails at fast_cold.
+

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from altbeam import extraction, kit, netlist, spice
+from altbeam.checks import stability
 from altbeam.layout import drawing
 from conftest import CASES, FOLDER, ROOT, SIZES
 
@@ -482,6 +483,19 @@ def test_inductor3_the_deck_reads_right_matches():
         extraction.Geometry(5, 2.097, 60.026, 2)]
 
 
+# Labels on the load's collectors lengthen the net names, and the deck wraps the spiral's line.
+def test_wrapped_device_line_reads_whole():
+    devices = extraction.read_report((CASES / "extraction_report_wrapped.cir").read_text(), "wrapped", "tapped_spiral")
+    assert [device.kind for device in devices] == ["inductor3"]
+    assert devices[0].geometry == extraction.Geometry(5, 2.097, 60.026, 2)
+
+
+def test_continuation_of_another_line_is_not_read():
+    case = CASES / "extraction_report_wrap_lost.cir"
+    with pytest.raises(extraction.ExtractionError, match=r"inductor \$2 has no d, nr_r"):
+        extraction.read_report(case.read_text(), case, "tapped_spiral")
+
+
 def test_inductor3_the_deck_misreads_fails():
     # the deck's report of the tapped spiral drawn with three turns and d = 100 um
     case = CASES / "extraction_report_inductor3_misread.cir"
@@ -774,6 +788,15 @@ def test_combiner_extraction_passes_signoff():
     fingers = sizes["combiner"]["emitter_fingers"]
     assert [words[-2:] for words in bipolar_lines(text)] == [["npn13G2", f"Nx={fingers}"]] * 4
     assert len(model_lines(text, "inductor3")) == 2
+
+    # the layout's net names, which make no ports
+    assert f".subckt combiner {COMBINER_PORTS}\n" in text
+    plates = [words[1:3] for words in model_lines(text, "cap_cmim")]
+    assert sorted(plates) == sorted([["tankp", "base_p"], ["tankn", "base_n"], ["collector_p", "outp"],
+                                     ["collector_n", "outn"], ["damp", "vss"], ["base_bias", "vss"],
+                                     ["tail_bias", "vss"], ["cascode_bias", "vss"]])
+    branched = stability.insert_branches(text, stability.describe("combiner")["branches"], output)
+    assert len(model_lines(branched, "cap_cmim")) == 8
 
     run = signoff_run("extraction_combiner", "combiner", gds, schematic, COMBINER_PORTS, output)
     assert "PASS  lvs" in run.stdout and "PASS  pex" in run.stdout, run.stdout + run.stderr

@@ -49,6 +49,28 @@ def labelled_on_metal(layout):
     return found
 
 
+def pinned_labels(layout):
+    """The labels on metal that lie on a pin of their metal, the ports, and those that lie on none, the net names."""
+    top = layout.top_cell()
+    ports, names = set(), set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in METALS or info.datatype != drawing.NAME:
+            continue
+        pins = db.Region(top.begin_shapes_rec(layout.layer(info.layer, drawing.PIN)))
+        for text in top.shapes(index).each(db.Shapes.STexts):
+            where = text.text.trans.disp
+            pinned = pins.interacting(db.Region(db.Box(where, where).enlarged(1, 1))).count()
+            (ports if pinned else names).add(text.text.string)
+    return ports, names
+
+
+def capacitor_nets(cell):
+    """The nets of the cell template's cap_cmim instances."""
+    lines = (ROOT / "altbeam" / "templates" / f"{cell}.spice.j2").read_text().splitlines()
+    return {net for line in lines if line.startswith("X") and "cap_cmim" in line.split() for net in line.split()[1:3]}
+
+
 def qaf_sizes(folder, change):
     """A copy of the qaf case with change applied to its qaf block."""
     sizes = json.loads(QAF_SIZES.read_text())
@@ -273,7 +295,27 @@ def combiner_layout():
 
 def test_combiner_labels_every_port_on_its_metal(combiner_layout):
     assert combiner_layout.top_cell().name == "combiner"
-    assert labelled_on_metal(combiner_layout) == set(ports("combiner"))
+    assert pinned_labels(combiner_layout)[0] == set(ports("combiner"))
+
+
+# The stability bench picks each capacitor's branch inductance by the name of its net in the extraction.
+def test_combiner_names_the_inner_net_of_each_capacitor_without_a_pin(combiner_layout):
+    names = pinned_labels(combiner_layout)[1]
+    assert names == capacitor_nets("combiner") - set(ports("combiner"))
+    assert names == {"damp", "base_p", "base_n", "collector_p", "collector_n"}
+    assert labelled_on_metal(combiner_layout) == set(ports("combiner")) | names
+
+
+def test_name_needs_its_metal_under_it():
+    sheet = drawing.Sheet.__new__(drawing.Sheet)
+    sheet.layout = db.Layout()
+    sheet.top = sheet.layout.create_cell("named")
+    sheet.rect("Metal1", db.Box(0, 0, 1000, 1000))
+    sheet.name("damp", "Metal1", db.Point(1000, 500))
+    with pytest.raises(drawing.LayoutError, match=r"no Metal1 lies under the name damp at \(1002, 500\) nm"):
+        sheet.name("damp", "Metal1", db.Point(1002, 500))
+    with pytest.raises(drawing.LayoutError, match="no Metal2 lies under the name damp"):
+        sheet.name("damp", "Metal2", db.Point(500, 500))
 
 
 def test_combiner_halves_mirror_each_other(combiner_layout):
@@ -387,6 +429,16 @@ def test_combiner_spirals_need_the_kit_least_diameter(tmp_path, diameter, drawn)
     assert (tmp_path / "combiner.gds").exists() == drawn
     if not drawn:
         assert "the diameter is below the kit's least" in run.stderr
+
+
+# The case's stopper lies 1.948 um above the degeneration at 4 um wide, and each 0.01 um of width takes 5 nm.
+@pytest.mark.parametrize("width, drawn", [(7.05, True), (7.06, False)])
+def test_combiner_stopper_keeps_sal_b_from_the_degeneration(tmp_path, width, drawn):
+    path = combiner_sizes(tmp_path, lambda block: block["stopper"].update(width_um=width))
+    run = draw(tmp_path / "combiner.gds", KIT, path, COMBINER_SCRIPT)
+    assert (run.returncode == 0) == drawn, run.stderr
+    if not drawn:
+        assert "the cascode's stopper comes 0.418 um from the degeneration below it, under Sal.b" in run.stderr
 
 
 @pytest.mark.parametrize("fingers, drawn", [(11, False), (12, True)])

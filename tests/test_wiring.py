@@ -65,6 +65,15 @@ def test_design_file_holds_the_current_extraction():
         assert committed[tuple(sorted(pair))] == pytest.approx(farads, rel=0.05, abs=0.05), pair
 
 
+def test_design_file_holds_the_combiner_sides():
+    # the sizing adds the combiner's own wiring to its nodes, so a redrawn cell is sized again until they settle
+    extracted = FOLDER / "extracted" / "combiner.spice"
+    assert extracted.is_file(), f"{extracted} is missing; make test extracts the combiner first"
+    committed = design.load(ROOT / "designs" / "k24.toml")["combiner"]
+    for key, farads in wiring.side_keys(extracted, "combiner").items():
+        assert committed[key] == pytest.approx(farads * 1e15, abs=0.1), key
+
+
 def test_design_file_holds_the_extracted_unit_input(tmp_path, sizes):
     # signoff's extraction
     inputs = design.load(ROOT / "designs" / "k24.toml")

@@ -22,6 +22,7 @@ WIDE_GAP = 700  # Metal5 beside a sheet over 10 um wide (Mn.f)
 SLIVER = 100  # half of M5.a
 GAP = 400
 IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor (pSD.b, EXTB.c)
+BLOCK_GAP = 420  # SalBlock space (Sal.b), between the stopper and the degeneration below it
 
 # spiral leads
 # Each lead runs on in its own metal from the keep-out, and the other top metal starts only PIN_CLEAR from it,
@@ -46,7 +47,7 @@ COMBINER_KEYS = [
     "load.capacitor.side_um", "coupling.side_um", "feed.width_um", "feed.length_um", "bypass.side_um",
     "emitter_fingers", "degeneration.width_um", "degeneration.length_um", "tail.width_um", "tail.length_um",
     "tail.fingers", "damper.side_um", "damper.resistor.width_um", "damper.resistor.length_um", "shunt.width_um",
-    "shunt.length_um",
+    "shunt.length_um", "stopper.width_um", "stopper.length_um",
 ]
 SPIRAL_MODEL = "inductor3"
 # The kit's inductor3 breaks TM2.b at its crossings with an odd number of turns, and its LVS deck misreads those.
@@ -124,6 +125,7 @@ def draw(sheet, devices, coils):
     bypass, damper_cap = Capacitor(sheet, devices["bypass"]), Capacitor(sheet, devices["damper_cap"])
     base_feed, degeneration = Resistor(sheet, devices["feed"]), Resistor(sheet, devices["degeneration"])
     damper, shunt = Resistor(sheet, devices["damper"]), Resistor(sheet, devices["shunt"])
+    stopper = Resistor(sheet, devices["stopper"])
     nmos = devices["nmos"]
 
     active = sheet.shapes(nmos, "Activ").bbox()
@@ -137,6 +139,7 @@ def draw(sheet, devices, coils):
     degeneration_span = degeneration.upper.bottom - degeneration.lower.top
     damper_span = damper.upper.bottom - damper.lower.top
     shunt_span = shunt.upper.bottom - shunt.lower.top
+    stopper_span = stopper.upper.bottom - stopper.lower.top
 
     # centre column
     # The tail leg below it may be wider.
@@ -150,18 +153,22 @@ def draw(sheet, devices, coils):
     shunt_outer = snap(shunt_span / 2) + shunt_pad
 
     # distances from the centre line
-    # From the centre out: the bypass column, a lane with the tail riser, the degeneration and the bias stacks, the
-    # column of the pair and its cascode with the coupling and load capacitors, and the feed with its bias riser.
+    # From the centre out: the bypass column, a lane with the tail riser, the degeneration, the bias stacks and the
+    # cascode's stopper, the column of the pair and its cascode with the coupling and load capacitors, and the feed
+    # with its bias riser.
     lane_inner = max(half_column + WIDE_GAP, snap(active.width() / 2) + GAP, shunt_outer + GAP)
     degeneration_reach = degeneration_span + 2 * EMITTER_PAD
     lane_outer = lane_inner + max(FEED, degeneration_reach)
+    stopper_reach = FEED + stopper_span + stopper.lower.top - stopper.outline.bottom
+    npn_edge = npn.outline.right - npn.emitter.center().x
     widest = max(coupling.outline.width(), load_cap.outline.width())
     riser_half = max(TRACE, coupling.plate.width(), load_cap.plate.width()) // 2
     reaches = [coil.pins["LB"].right for coil in (tank, load)]
     pair_x = snap(max(lane_outer + GAP + npn_half,
                       lane_outer + HALO + TOP_GAP + widest // 2,
                       max(reaches) + TOP_GAP + max(coupling.plate.width(), load_cap.plate.width()) // 2,
-                      TRACE // 2 + TRUNK_GAP + riser_half))
+                      TRACE // 2 + TRUNK_GAP + riser_half,
+                      lane_inner + stopper_reach + IMPLANT_GAP + npn_edge))
     feed_x = pair_x + npn_half + IMPLANT_GAP + snap(base_feed.outline.width() / 2)
     out_inner = pair_x + max(riser_half, load_cap.outline.width() // 2) + TOP2_GAP
     channel_half = max(feed_x + FEED, out_inner + TRACE)
@@ -206,6 +213,15 @@ def draw(sheet, devices, coils):
     # It lies beside the upper part of the base bias plate, at the pair's emitter unless that is too high.
     bias_stack_low = min(snap(pair_y + npn.emitter.center().y - STACK // 2), base_plate_top - HALO - GAP - STACK)
 
+    # stopper
+    # It lies across the cascode's base route between the base and the cascode bias stack, in the lane above the
+    # degeneration.
+    stopper_low = cascode_stack_low + STACK // 2 - (stopper.lower.center().x - stopper.outline.left)
+    degeneration_top = pair_y + npn.emitter.center().y + degeneration.outline.right - degeneration.lower.center().x
+    if stopper_low - degeneration_top < BLOCK_GAP:
+        raise LayoutError(f"the cascode's stopper comes {(stopper_low - degeneration_top) / 1000:g} um from the "
+                          f"degeneration below it, under Sal.b")
+
     # damper
     damper_low = cascode_bottom + bypass.outline.height() + WIDE_GAP
     damper_start = damper_low + DAMPER_PAD
@@ -215,7 +231,10 @@ def draw(sheet, devices, coils):
     # channel height
     # The load's centre tap bridge needs the same room above the column as the tank's below it, and the load
     # capacitor hangs from the collector row over the cascode's collector stack.
-    collector_stack = (cascode_y + npn.collector.bottom, cascode_y + npn.collector.bottom + TRACE)
+    # The collector climbs on Metal1 to the cascode's top edge before its stack starts. A stack on the pin, 0.25 um
+    # over the emitter's Metal2, more than doubles the capacitance across the cascode, which combiner_tb_stability
+    # does not bear at fast_cold (design review C1).
+    collector_stack = (cascode_y + npn.outline.top, cascode_y + npn.outline.top + TRACE)
     channel = max(damper_plate_top + TOP_GAP + bridge_top, collector_stack[1] + GAP + load_cap.outline.height() + KEEP)
     channel = snap(channel)
 
@@ -342,14 +361,20 @@ def draw(sheet, devices, coils):
         sheet.rect("Metal2", pya.Box(tail_stack.right - TRACK, min(bus.bottom, tail_stack.bottom), tail_stack.right,
                                      max(bus.top, tail_stack.top)))
 
-        # cascode bias
+        # cascode bias through the stopper
+        # The stopper's outer pad meets the base, and its inner pad lies in the cascode bias stack.
         base = cascode["B"]
         cascode_stack = pya.Box(-lane_inner - FEED, low + cascode_stack_low, -lane_inner, low + cascode_stack_low + STACK)
-        sheet.rect("Metal1", pya.Box(cascode_stack.left, base.top - TRACK, base.right, base.top))
+        base_pad = stopper.put_with_pads(sheet, base.top - TRACK // 2, cascode_stack.left - stopper_span, TRACK, TRACK,
+                                         lying=True)[0]
+        sheet.rect("Metal1", pya.Box(base.right, base.top - TRACK, base_pad.right, base.top))
         cascode_landing = sheet.stack(cascode_stack, "Metal1", "TopMetal1")
         cascode_tab = tab(sheet, cascode_landing, cascode_top_plate, "cascode_bias")
 
         # collector and load capacitor
+        collector_pin = cascode["C"]
+        sheet.rect("Metal1", pya.Box(collector_pin.left, collector_pin.bottom, collector_pin.right,
+                                     low + collector_stack[0]))
         collector = sheet.stack(column(-pair_x, low + collector_stack[0], low + collector_stack[1], TRACE),
                                 "Metal1", "TopMetal2")
         load_landing = load.lead(sheet, load_trans, "LA", LEAD, LANDING)
@@ -386,6 +411,15 @@ def draw(sheet, devices, coils):
     sheet.port("base_bias", "TopMetal1", bias_tab)
     sheet.port("tail_bias", "TopMetal1", tail_tab)
     sheet.port("vss", "Metal1", corner)
+
+    # net names
+    # The inner net of each MIM keeps its schematic name through the extraction, where the stability bench picks
+    # the capacitor's branch inductance by it. A name without a pin makes no port.
+    sheet.name("damp", "Metal1", pya.Point(0, upper_stack.bottom - GAP))
+    for net, metal, point in (("base", "Metal1", pya.Point(-pair_x, base_stack.top + GAP // 2)),
+                              ("collector", "TopMetal2", pya.Point(-pair_x, collector.top + GAP // 2))):
+        sheet.name(f"{net}_p", metal, point)
+        sheet.name(f"{net}_n", metal, pya.Point(-point.x, point.y))
 
 
 def whole(value):
@@ -426,7 +460,8 @@ def main(sizes, output):
                        ("bypass", combiner["bypass"]["side_um"]), ("damper_cap", combiner["damper"]["side_um"])):
         devices[name] = sheet.device("cmim", w=micrometres(side), l=micrometres(side))
     for name, resistor in (("feed", combiner["feed"]), ("degeneration", combiner["degeneration"]),
-                           ("damper", combiner["damper"]["resistor"]), ("shunt", combiner["shunt"])):
+                           ("damper", combiner["damper"]["resistor"]), ("shunt", combiner["shunt"]),
+                           ("stopper", combiner["stopper"])):
         devices[name] = sheet.device("rppd", w=micrometres(resistor["width_um"]), l=micrometres(resistor["length_um"]),
                                      b="0")
     draw(sheet, devices, coils)

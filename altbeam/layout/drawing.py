@@ -193,6 +193,13 @@ class Sheet:
         centre = box.center()
         self.top.shapes(self.layer(metal, NAME)).insert(pya.Text(name, pya.Trans(centre.x, centre.y)))
 
+    def name(self, net, metal, point):
+        """Draws a label without a pin on the metal under point, which names its net without making it a port."""
+        spot = pya.Region(pya.Box(point, point).enlarged(1, 1))
+        if pya.Region(self.top.shapes(self.layer(metal))).interacting(spot).is_empty():
+            raise LayoutError(f"no {metal} lies under the name {net} at ({point.x}, {point.y}) nm")
+        self.top.shapes(self.layer(metal, NAME)).insert(pya.Text(net, pya.Trans(point.x, point.y)))
+
     def write(self, path):
         """Write through a temporary name, so that a failed run leaves no GDS behind."""
         path = Path(path)

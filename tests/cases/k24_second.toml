@@ -124,13 +124,18 @@ collector_ohm = 300.0
 # vga_tb_states read 87.08 fF and 553.3 uS per side for six extracted units at b39ac93
 collector_wiring_ff = 8.10
 collector_wiring_us = 48.3
-# the combiner's own wiring per side at the tank node and at the collectors, from its extraction
-tank_wiring_ff = 10.0
-load_wiring_ff = 10.0
+# the combiner's own wiring per side at the tank node and at the collectors, from its extraction:
+# python3 -m altbeam.wiring build/k24/extracted/combiner.spice --cell combiner --sides after make.
+# From the guesses of 10 fF the rounds read 23.55 and 16.21, then 23.19 and 16.21 twice. With the
+# cascode's collector stack raised off its emitter they read 23.19 and 15.76, then 23.20 and 15.76 twice.
+tank_wiring_ff = 23.20
+load_wiring_ff = 15.76
 # The rppd across the tank is sized for this peak swing per side at fast_cold with a lossless match,
 # below unit.output_swing_v, which the unit's headroom rows assume.
 tank_swing_v = 0.28
-shunt_length_um = 6.0
+# The shunt takes about 3.4 kohm with the tank wiring from the extraction, which no rppd 6 um long
+# and 0.5 to 12 um wide reaches.
+shunt_length_um = 8.0
 # the plan's input, and the Q of the series spiral of the input match that it assumes
 input_dbm = -15.0
 match_quality = 6.0

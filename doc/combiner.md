@@ -76,3 +76,21 @@ The plan counts the six units of both VGAs at their tail current with the gain t
 | fast_hot_high | 1.31 | 22.71 | 3.41 | 8.60 | 2.0 | 36.71 | 3.29 |
 
 The power row holds at every corner and at the crossing. The unit current therefore stays at the unit sizing's 0.55 mA per device. The plan review's finding N5 counted twelve units where the shifter has six, two VGAs of three, and `vga_tb_states` reads 16.2 mW for them at typical ("VGAs and decoder", section "Results").
+
+## Layout
+
+`altbeam/layout/combiner.py` draws the cell with the kit's SG13_dev PCells. The tank spiral stands at the bottom with its leads up and the load spiral at the top with its leads down, and the circuit lies in the channel between them. The centre line carries, from the bottom, the tail leg, the tank shunt, the tail, base and cascode bypass capacitors, and the damper with its capacitor. Their bottom plates join on one Metal5 column on vss. One half of the rest is drawn once and placed with its mirror image, so the two halves cannot differ. In each half the pair and its cascode stand in one column, with the coupling capacitor under the pair and the load capacitor over the cascode, and the base feed stands outside them. The tank and output rows run on TopMetal2 to the ports at the side edges. A closed ptap1 ring on vss surrounds the cell.
+
+Each cascode's stopper lies across the cascode's base route, between the base and the cascode_bias stack beside the cascode bypass, so that cascode_p and cascode_n are no more than a Metal1 bar and the stopper's outer pad. The script fails where the stopper would come closer than Sal.b to the degeneration below it. The cascode's collector climbs on Metal1 to the device's top edge before its stack to TopMetal2 starts, which keeps the metal of the collector off the emitter's Metal2.
+
+A label without a pin names each MIM's inner net, so that the extraction keeps the schematic's name and the stability bench finds the capacitor's branch inductance by it. These names make no ports.
+
+| net | labelled on | capacitor |
+|---|---|---|
+| damp | Metal1 of the damper's upper pad | C6's top plate |
+| base_p, base_n | Metal1 between the coupling capacitor's stack and the pair's base | C1's and C2's bottom plates |
+| collector_p, collector_n | TopMetal2 of the collector riser | C7's and C8's top plates |
+
+The drawn k24 cell measures 204.76 × 477.83 um. `signoff run signoff/phase_shifter.toml --only drc,lvs,pex` reports combiner.area_um2 = 97,840 and 225.4 fF of wiring and passes drc, lvs (23 devices and 9 ports, through the kit's KLayout deck) and pex. The extraction puts 0.51 fF between collector and emitter of each cascode and 0.49 fF across each pair device.
+
+`combiner.tank_wiring_ff` and `combiner.load_wiring_ff` are the cell's wiring per side from `python3 -m altbeam.wiring build/k24/extracted/combiner.spice --cell combiner --sides`. The sizing adds them to the node capacitances, so the cell is sized, drawn and extracted again until they settle, and the design file names the rounds. `tests/test_wiring.py` fails when the design file and the current extraction differ by more than 0.1 fF.

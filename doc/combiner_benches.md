@@ -124,6 +124,15 @@ The replica diode runs at its Vgs and the tail leg at about 0.31 V, so the tail 
 
 The negative output common mode comes mostly from the network on the cascode bases. In runs of the same bench at fast_cold with one inductance at a time set to 1 fF in a copy of the bench parameters, the cascode feed, the coupling branch, the bypass branch or the damper branch alone brings least_conductance_us above zero, and the VCC feed, the load branch, the base feed and the tail feed do not. With twice the estimates only the damper branch at 1 fF keeps every figure positive.
 
+On the extracted combiner, `python3 -m altbeam.checks.stability --cell combiner --design k24 --corner CORNER` reads these figures.
+
+| figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| least_conductance_us | 0.123, output differential mode at 1 GHz | 0.148, output differential mode at 1 GHz | 0.100, output differential mode at 1 GHz |
+| least_conductance_double_us | 0.123, output differential mode at 1 GHz | 0.148, output differential mode at 1 GHz | −373, tank differential mode at 159 GHz |
+
+The doubled branches fail at fast_cold. In runs of the same bench at fast_cold on copies of the extracted netlist, removing the 0.51 fF between collector and emitter of each cascode, the collector's 13.1 fF to vss or its 1.38 fF to the output each brings least_conductance_double_us above zero. The cascode's capacitance at 0.6 of its value leaves −117 uS.
+
 ## Tests
 
 `tests/test_combiner_benches.py` feeds both post scripts hand-made logs, with each row's figure just inside and just past its limit, the Vce extremes in both orders, and missing, garbled, non-finite and repeated readings, all of which must fail. Hand-made stability data put the least conductance just either side of zero on a tank port and on an output port, and a missing data file must fail. It checks the combiner's stability description, the branch of every cap_cmim in the rendered netlist, and the modes of a hand-made admittance matrix. It then runs each bench at typical on the combiner's schematic and holds it to a hand calculation.

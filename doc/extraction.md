@@ -47,6 +47,10 @@ The schematic gives an npn13G2 its Nx alone, so the generator writes only PCells
 
 An emitter is open when no port, no spiral pin and no element but its own npn13G2 and capacitors reach its net, and the run then fails. `tests/test_extraction.py` draws an npn13G2 of one emitter and one of two, each wired to labelled ports, and runs signoff's lvs and pex on the result. It fails the run on an emitter route cut short and on an emitter window without its Metal1. It also draws the combiner from the test case sizes and runs signoff's lvs and pex on its extraction.
 
+## Net names
+
+A label on a metal's text layer (datatype 25) with no pin under it names its net and makes no port. Magic keeps the name in its netlist, and the ports stay the labels that lie on a pin. The kit's KLayout deck lists such a net among the pins of its netlist and wraps a device line that grows too long onto + lines, which the generator joins before it reads a spiral's geometry. The combiner names the inner net of each MIM in this way ("Tank and combiner", section "Layout").
+
 ## Failures
 
 A failure at a spiral names its cell and the lower left corner of its outline, and one at an npn13G2 names that corner alone. A failed run leaves no output.
