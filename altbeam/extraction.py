@@ -359,7 +359,12 @@ def read_report(text, source, cell):
         x, y = (spice.value(match.group(group), source) for group in (4, 5))
         if not kind.lower().startswith("inductor"):
             continue
+        # The deck wraps a long device line onto + lines, as it does once labels lengthen the net names.
         following = lines[index + 1].split() if index + 1 < len(lines) else []
+        for extra in lines[index + 2:]:
+            if not extra.startswith("+"):
+                break
+            following += extra[1:].split()
         if kind not in following or not following[0].endswith(f"${number}"):
             raise ExtractionError(f"{source}:{index + 2}: no device line for inductor ${number}")
         geometry = deck_geometry(following[following.index(kind) + 1:], source, number)
@@ -582,6 +587,50 @@ def emitter_nets(bipolars, answers):
     return found
 
 
+def schematic_bipolars(path, cell):
+    """The name and the collector, base and emitter nets of each npn13G2 of cell in the schematic."""
+    found = []
+    inside = False
+    for line in spice.logical_lines(read_text(path, "schematic")):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1:2] == [cell]
+        elif inside and keyword == ".ends":
+            return found
+        elif inside and keyword[0] == "x":
+            names = spice.positional(words)
+            if names[-1].lower() == BIPOLAR.lower() and len(names) == 6:
+                found.append((names[0], tuple(names[1:4])))
+    raise ExtractionError(f"{path} has no .subckt {cell} with its .ends")
+
+
+def named_bipolars(body, expected, source):
+    """Each npn13G2 takes the schematic's instance name where one schematic instance alone fits its nets, so
+    that a bench probes it as in the schematic. A net of Magic's own name fits any, one of the schematic's
+    names only itself. A line that fits none or several keeps Magic's name."""
+    schematic_nets = {net for _, nets in expected for net in nets}
+    renamed = []
+    taken = set()
+    for line in body:
+        names = spice.positional(line.split())
+        if line[0] not in "Xx" or names[-1].lower() != BIPOLAR.lower():
+            renamed.append(line)
+            continue
+        fits = [name for name, nets in expected
+                if all(found == wanted or found not in schematic_nets for found, wanted in zip(names[1:4], nets))]
+        if len(fits) == 1 and fits[0] not in taken:
+            taken.add(fits[0])
+            renamed.append(" ".join([fits[0], *line.split()[1:]]))
+        else:
+            renamed.append(line)
+    counts = Counter(line.split()[0].lower() for line in renamed)
+    clash = sorted(name for name in taken if counts[name.lower()] > 1)
+    if clash:
+        raise ExtractionError(f"{source}: the schematic name {clash[0]} is already an element of the extraction")
+    return renamed
+
+
 def mend_emitters(body, emitters, source, places=None):
     """Magic finds one emitter in an npn13G2 however many it has, leaves it off the metal above it, and writes le
     and we exchanged. Each npn13G2 line goes onto the metal's net, or its piece nearest the first window, with
@@ -781,6 +830,8 @@ def extract(cell, gds, schematic, parasitics, substrate, work, timeout):
         resistive = spread_bodies(resistive, bodies, joined, work / "resistance.spice")
         body = settle(resistive, plain, work / "resistance.spice")
     times["Magic"] = time.monotonic() - start
+
+    body = named_bipolars(body, schematic_bipolars(schematic, cell), work / "capacitance.spice")
 
     missing = [port for port in ports if port not in magic_ports]
     if missing:

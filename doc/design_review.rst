@@ -254,7 +254,6 @@ The VGA work added these cases.
      - None yet. The bench reads 4.33 to 5.14 degrees, short of the 8 degrees of the row.
      - ``tests/test_vga_faults.py::test_weight1_doubled_fails_phase_rms``, a listed miss.
 
-
 Tank and combiner
 -----------------
 
@@ -299,3 +298,13 @@ The tank and combiner work added these cases.
      - medium
      - None. The input compression row is a stretch row, and the plan reaches it at typical and slow_hot.
      - The stage loads of "Tank and combiner", section "Plan". The compression bench comes with the whole shifter.
+   * - T7
+     - With each cascode's collector stack on its collector pin, 0.25 um above the emitter's Metal2, the k24 extraction put 1.22 fF between collector and emitter of each cascode, and ``python3 -m altbeam.checks.stability --cell combiner --design k24 --corner fast_cold`` read −25.8 uS in the output differential mode at 126 GHz, and −17,112 uS at 159 GHz with twice the branches.
+     - high
+     - The collector climbs on Metal1 to the device's top edge before its stack starts, which leaves 0.51 fF, about the 0.49 fF that each pair device's own metal gives.
+     - The rows ``combiner_stability`` and ``combiner_stability_double`` ("Combiner benches", section "Results").
+   * - T8
+     - With 50 ohm cascode stoppers and twice the estimated branch and feed inductances, the extracted cell's tank differential mode read −373 uS near 159 GHz at fast_cold. Removing the cascodes' 0.51 fF from collector to emitter, the collectors' 13.1 fF to vss or their 1.38 fF to the outputs, one at a time on copies of the extraction, each cleared it.
+     - high
+     - ``combiner.stopper_ohm`` is 100 ohm. On a copy of that extraction with the stoppers at 100 ohm every corner read above zero once and twice.
+     - The rows ``combiner_stability`` and ``combiner_stability_double`` on the extracted combiner.
