@@ -39,7 +39,7 @@ The plan refuses a mean gain at slow_hot below `combiner.gain_margin_db` (2 dB) 
 
 Each stage's load is its swing over what it takes. For the two pairs that is the peak input at which a degenerated pair's fundamental has fallen by 1 dB, from the pair's law v = VT·ln((I + i)/(I − i)) + R·i. For the tank and the collectors it is the swing budget. The stage with the largest load compresses first.
 
-The table below is from `make size` at commit 69367f6, `sizes.json` section `combiner.plan`. Swing is peak per side at the stage's output.
+The tables below are from `make size` at commit 0f8ec30, `sizes.json` sections `combiner.plan` and `combiner.power`. Swing is peak per side at the stage's output.
 
 | stage | typical gain (dB) | typical swing (mV) | slow_hot gain (dB) | slow_hot swing (mV) | fast_cold gain (dB) | fast_cold swing (mV) |
 |---|---|---|---|---|---|---|
@@ -47,35 +47,56 @@ The table below is from `make size` at commit 69367f6, `sizes.json` section `com
 | input, 100 ohm into the QAF | −13.22 | 8.7 | −12.90 | 9.0 | −13.55 | 8.4 |
 | match | +2.41 | 14.0 | +2.33 | 14.3 | +2.49 | 13.7 |
 | QAF | +3.48 | 21.0 | +2.96 | 20.2 | +4.08 | 22.0 |
-| VGA into the tank | +20.77 | 229.0 | +19.00 | 179.7 | +22.11 | 279.8 |
-| tank, C0 into the base | −3.62 | 151.0 | −3.79 | 116.1 | −3.43 | 188.6 |
-| combiner, to the collector | +5.81 | 294.6 | +3.90 | 181.9 | +7.65 | 455.1 |
-| load, C1 into 50 ohm | −7.77 | 120.4 | −7.10 | 80.3 | −8.53 | 170.4 |
-| gain at code 0 | 7.86 | | 4.39 | | 10.82 | |
-| mean gain over the codes | 7.96 | | 4.49 | | 10.92 | |
+| VGA into the tank | +20.73 | 228.1 | +18.93 | 178.3 | +22.12 | 280.4 |
+| tank, C0 into the base | −3.62 | 150.4 | −3.81 | 114.9 | −3.42 | 189.2 |
+| combiner, to the collector | +5.70 | 290.1 | +3.84 | 178.8 | +7.52 | 449.5 |
+| load, C1 into 50 ohm | −7.77 | 118.6 | −7.10 | 78.9 | −8.53 | 168.3 |
+| gain at code 0 | 7.73 | | 4.24 | | 10.72 | |
+| mean gain over the codes | 7.83 | | 4.34 | | 10.82 | |
 
-The match gives back 4.18, 4.04 and 4.31 dB lossless and 2.41, 2.33 and 2.49 dB with the spiral, on a QAF input of 12.0 + j2.4, 12.5 + j2.6 and 11.5 + j2.1 ohm. The swing column takes the lossless match, so its levels lie above the gain column's by the difference.
+The match gives back 4.18, 4.04 and 4.31 dB lossless and 2.41, 2.33 and 2.49 dB with the spiral, on a QAF input of 12.0 + j2.4, 12.5 + j2.6 and 11.5 + j2.1 ohm. The swing columns take the lossless match, so their levels lie above the gain columns' by the difference.
 
 | corner | VGA pair | tank | combiner pair | collectors | first to compress |
 |---|---|---|---|---|---|
-| typical | 0.59 | 0.76 | 0.92 | 0.98 | collectors |
-| slow_hot | 0.50 | 0.60 | 0.65 | 0.61 | combiner pair |
-| fast_cold | 0.76 | 0.93 | 1.33 | 1.52 | collectors |
+| typical | 0.59 | 0.76 | 0.91 | 0.97 | collectors |
+| slow_hot | 0.50 | 0.59 | 0.65 | 0.60 | combiner pair |
+| fast_cold | 0.76 | 0.93 | 1.33 | 1.50 | collectors |
 
-At −15 dBm no stage is past its limit at typical and slow_hot. At fast_cold the collectors swing 455 mV per side, past the 0.3 V budget, and the combiner pair sits past its 1 dB point. The gain spreads by 6.4 dB between slow_hot and fast_cold, and the 2 dB margin at slow_hot leaves no room to take it out of fast_cold alone, so the input compression row, a stretch row, is not reached at fast_cold by this plan.
+At −15 dBm no stage is past its limit at typical and slow_hot. At fast_cold the collectors swing 450 mV per side, past the 0.3 V budget, and the combiner pair sits past its 1 dB point. The gain spreads by 6.5 dB between slow_hot and fast_cold, and the 2 dB margin at slow_hot leaves no room to take that out of fast_cold alone, so the plan does not reach the input compression row, a stretch row, at fast_cold.
 
 ### Power
 
-The plan counts the six units of both VGAs at their tail current with the gain trim at full scale (`combiner.trim_share`, +15% of the VGA current), the combiner at its tail current, and `combiner.bias_allowance_mw` (2 mW) for the references, rails, drivers and decoder, which the bias block will replace with its own table. The currents take the PTAT factor of each corner. The fast_hot_high crossing (ff, every passive and the HBT at bcs, 2.625 V, 85 C) takes the factor of an rppd run there. From `make size` at commit 69367f6, `sizes.json` section `combiner.power`:
+The plan counts the six units of both VGAs at their tail current with the gain trim at full scale (`combiner.trim_share`, +15% of the VGA current), the combiner at its tail current, and `combiner.bias_allowance_mw` (2 mW) for the references, rails, drivers and decoder, which the bias block will replace with its own table. The currents take the PTAT factor of each corner. The fast_hot_high crossing (ff, every passive and the HBT at bcs, 2.625 V, 85 C) takes the factor of an rppd run there.
 
 | corner | factor | units (mW) | trim (mW) | combiner (mW) | bias (mW) | total (mW) | margin to 40 mW |
 |---|---|---|---|---|---|---|---|
 | typical | 1.000 | 16.51 | 2.48 | 6.25 | 2.0 | 27.24 | 12.76 |
-| slow_hot | 1.077 | 16.89 | 2.53 | 6.39 | 2.0 | 27.82 | 12.18 |
-| fast_cold | 0.867 | 15.03 | 2.25 | 5.69 | 2.0 | 24.97 | 15.03 |
-| fast_hot_high | 1.31 | 22.71 | 3.41 | 8.60 | 2.0 | 36.71 | 3.29 |
+| slow_hot | 1.077 | 16.89 | 2.53 | 6.40 | 2.0 | 27.82 | 12.18 |
+| fast_cold | 0.867 | 15.03 | 2.26 | 5.69 | 2.0 | 24.98 | 15.03 |
+| fast_hot_high | 1.310 | 22.71 | 3.41 | 8.60 | 2.0 | 36.71 | 3.29 |
 
 The power row holds at every corner and at the crossing. The unit current therefore stays at the unit sizing's 0.55 mA per device. The plan review's finding N5 counted twelve units where the shifter has six, two VGAs of three, and `vga_tb_states` reads 16.2 mW for them at typical ("VGAs and decoder", section "Results").
+
+### Sized values
+
+| item | value |
+|---|---|
+| tank spiral L0 | inductor3, w 5 um, s 2.1 um, d 81.78 um, 2 turns, 684.8 pH differential, Q 10.4 at f0 |
+| spiral's own capacitance per side | 12.3 fF |
+| node per side at typical | 110.3 fF and 553 uS, the units with their extraction figures and 23.2 fF of the cell's wiring |
+| resonance on the whole node | 23.998, 23.584 and 24.414 GHz at typical, slow_hot and fast_cold |
+| series-loading form, Cp = 0 | 112.6, 105.2 and 121.6 GHz |
+| tank shunt | rppd 0.62 by 8 um, 3404 ohm |
+| C0 | 3.36 um square, 17.5 fF, twice the pair's input capacitance at typical (8.76 fF) |
+| pair | two npn13G2 of two emitters, 2.49 mA tail at typical, 8.32 mS to the collectors |
+| degeneration | rppd 2.49 by 0.5 um, 80 ohm |
+| cascode stoppers | rppd 1.99 by 0.5 um, 100 ohm |
+| base feeds | rppd 0.54 by 4 um, 2014 ohm |
+| tail leg | sg13_lv_nmos of 62 fingers of 2 um at 0.3 um |
+| load spiral L1 | inductor3, w 5 um, s 2.1 um, d 115.23 um, 2 turns, 1025.2 pH differential, Q 10.9 at f0 |
+| C1 | 6.24 um square, 59.4 fF, for 300 ohm at the collector |
+
+The series-loading form lies far above f0 because Cp, 122.6 fF with the spiral's own against 5.8 fF of series branch at typical, dominates the node.
 
 ## Layout
 
@@ -83,13 +104,16 @@ The power row holds at every corner and at the crossing. The unit current theref
 
 Each cascode's stopper lies across the cascode's base route, between the base and the cascode_bias stack beside the cascode bypass, so that cascode_p and cascode_n are no more than a Metal1 bar and the stopper's outer pad. The script fails where the stopper would come closer than Sal.b to the degeneration below it. The cascode's collector climbs on Metal1 to the device's top edge before its stack to TopMetal2 starts, which keeps the metal of the collector off the emitter's Metal2.
 
-A label without a pin names each MIM's inner net, so that the extraction keeps the schematic's name and the stability bench finds the capacitor's branch inductance by it. These names make no ports.
+A label without a pin names each MIM's inner net, so that the extraction keeps the schematic's name and the stability bench finds the capacitor's branch inductance by it, and the nets that the gain bench probes. These names make no ports. Where one schematic npn13G2 alone fits the nets of an extracted one, the extraction gives it the schematic's instance name, so that the gain bench's Vce readings name XQ1 to XQ4 as the schematic does.
 
 | net | labelled on | capacitor |
 |---|---|---|
 | damp | Metal1 of the damper's upper pad | C6's top plate |
 | base_p, base_n | Metal1 between the coupling capacitor's stack and the pair's base | C1's and C2's bottom plates |
 | collector_p, collector_n | TopMetal2 of the collector riser | C7's and C8's top plates |
+| emitter_p, emitter_n | Metal2 from the pair's emitter to the degeneration | none, the gain bench's probe |
+| bottom_p, bottom_n | Metal2 from the pair's collector to the cascode's emitter | none, the gain bench's probe |
+| tail | Metal2 of the tail riser in the p half | none, the gain bench's probe |
 
 The drawn k24 cell measures 204.76 × 477.83 um. `signoff run signoff/phase_shifter.toml --only drc,lvs,pex` reports combiner.area_um2 = 97,840 and 225.4 fF of wiring and passes drc, lvs (23 devices and 9 ports, through the kit's KLayout deck) and pex. The extraction puts 0.51 fF between collector and emitter of each cascode and 0.49 fF across each pair device.
 
