@@ -73,15 +73,8 @@ def inner_names(found, description, source):
     return names
 
 
-def signature(model, terminals):
-    # ends in either order
-    return model, frozenset(terminals[:2]), tuple(terminals[2:])
-
-
-def table(path, cell):
-    """Wiring capacitance in farads between two template nodes of the cell, keyed FIRST-SECOND."""
-    description = describe(cell)
-    path = Path(path)
+def subcircuit(path, cell):
+    """The element lines of the cell's subcircuit in an extraction."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -95,7 +88,19 @@ def table(path, cell):
         stop = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
     except StopIteration:
         raise WiringError(f"{path}: no .subckt {cell} with its .ends") from None
-    found, capacitors = devices(lines[start + 1:stop], path)
+    return lines[start + 1:stop]
+
+
+def signature(model, terminals):
+    # ends in either order
+    return model, frozenset(terminals[:2]), tuple(terminals[2:])
+
+
+def table(path, cell):
+    """Wiring capacitance in farads between two template nodes of the cell, keyed FIRST-SECOND."""
+    description = describe(cell)
+    path = Path(path)
+    found, capacitors = devices(subcircuit(path, cell), path)
     names = inner_names(found, description, path)
     missing = sorted(set(description["inner"].values()) - set(names.values()))
     if missing:
@@ -128,19 +133,7 @@ def spiral_sides(path, cell):
     """Wiring capacitance per side of each inductor3 in differential drive, keyed by its outer nets. A
     capacitor between the two sides counts twice, one to any other node once."""
     path = Path(path)
-    try:
-        text = path.read_text()
-        lines = spice.logical_lines(text, path)
-    except OSError as error:
-        raise WiringError(f"{path}: cannot read the extraction ({error.strerror})") from None
-    except spice.SpiceError as error:
-        raise WiringError(str(error)) from None
-    try:
-        start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
-        stop = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    except StopIteration:
-        raise WiringError(f"{path}: no .subckt {cell} with its .ends") from None
-    found, capacitors = devices(lines[start + 1:stop], path)
+    found, capacitors = devices(subcircuit(path, cell), path)
     spirals = [tuple(terminals[0:3:2]) for model, terminals in found if model == "inductor3"]
     if not spirals:
         raise WiringError(f"{path}: the {cell} extraction holds no inductor3")
