@@ -61,7 +61,7 @@ Under signoff both post scripts read `$SIGNOFF_DIR/run.log`, `$SIGNOFF_CORNER` a
 
 ## Stability bench
 
-`combiner_tb_stability` holds tankp and tankn at VCC and outp and outn at ground, each through an AC source, and drives the four ports one at a time from 1 to 300 GHz at 40 points a decade for each branch scale. The cell's pins take their bias through feed inductors from an AC ground: VCC from the supply, base_bias from the buffered replica, tail_bias from the replica diode, and cascode_bias from a node that 1 uF holds behind the driver resistance. Each feed inductor is `branch_scale` times its estimate. `python3 -m altbeam.checks.stability --cell combiner` copies the cell netlist with an inductor in series with every cap_cmim, as for the unit ("vga_unit", section "Stability"), builds the 4 × 4 admittance matrix and judges each port and the differential and common modes of the tank pair and the output pair together.
+`combiner_tb_stability` holds tankp and tankn at VCC and outp and outn at ground, each through an AC source, and drives the four ports one at a time from 1 to 300 GHz at 40 points a decade for each branch scale. The cell's pins take their bias through feed inductors from an AC ground: VCC from the supply, base_bias from the buffered replica, tail_bias from the servo of the tail replica, and cascode_bias from a node that 1 uF holds behind the driver resistance. Each feed inductor is `branch_scale` times its estimate. `python3 -m altbeam.checks.stability --cell combiner` copies the cell netlist with an inductor in series with every cap_cmim, as for the unit ("vga_unit", section "Stability"), builds the 4 × 4 admittance matrix and judges each port and the differential and common modes of the tank pair and the output pair together.
 
 | figure | meaning |
 |---|---|
@@ -99,39 +99,28 @@ signoff runs a bench only around a listed cell, and the combiner becomes one wit
 
 ## Results
 
-The gain figures come from `python3 -m altbeam bench combiner_tb_gain --schematic --corner CORNER` and the stability figures from `python3 -m altbeam.checks.stability --cell combiner --schematic --corner CORNER`, both on the schematic netlist of k24. The tank figures come from `altbeam.bench.run` of `combiner_tb_tank` on the extracted vga_unit and the combiner's schematic at each corner, as `tests/test_combiner_benches.py` runs it at typical.
+The figures below come from `signoff run signoff/phase_shifter.toml -D design=k24 -v` at commit 0f8ec30, on the extracted combiner, the extracted units and QAF, and the vga and decoder schematics. Every row passed at every corner.
 
 | figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| tank peak (GHz) | 25.09 | 24.55 | 25.63 |
-| tank_peak_offset_pct | 4.54 | 2.29 | 6.79 |
-| tank_peak_prediction_pct | 4.20 | 4.02 | 4.36 |
-| tank impedance per side at f0 (ohm) | 298.6 | 313.9 | 273.5 |
-| tank_impedance_ratio | 0.912 | 0.995 | 0.856 |
-| node capacitance per side (fF) | 93.6 | 98.0 | 89.5 |
-| node conductance per side (uS) | 1593 | 1645 | 1596 |
-| gain (dB) | −6.37 | −7.40 | −5.68 |
-| gain_over_prediction_db | −0.79 | −0.41 | −1.38 |
-| VCC current (mA) | 2.24 | 2.36 | 1.97 |
-| vce_largest_v, at XQ3 | 1.149 | 1.121 | 1.186 |
+| tank_peak_hz (GHz) | 23.88 | 23.46 | 24.30 |
+| tank_peak_offset_pct | 0.50 | | |
+| tank_peak_prediction_pct | −0.82 | −0.79 | −0.87 |
+| tank_impedance_ohm | 333.4 | 313.0 | 334.3 |
+| tank_impedance_ratio | 1.023 | 1.000 | 1.044 |
+| node_capacitance_ff | 117.8 | 122.2 | 113.6 |
+| node_conductance_us | 1309 | 1379 | 1290 |
+| gain_db | −6.55 | −7.80 | −5.50 |
+| gain_over_prediction_db | −0.87 | −0.73 | −1.07 |
+| vcc_ma of the gain bench | 2.50 | 2.66 | 2.18 |
+| vce_largest_v, at XQ3 | 1.154 | 1.129 | 1.189 |
 | vce_least_v, at XQ1 | 0.947 | 0.840 | 1.051 |
-| least_conductance_us | 0.12 | 0.15 | −3281, output common mode at 300 GHz |
-| least_conductance_double_us | −96716, output common mode at 225 GHz | 0.15 | −46800, output common mode at 252 GHz |
+| least_conductance_us | 0.123 | 0.148 | 0.100 |
+| least_conductance_double_us | 0.123 | 0.148 | 0.100 |
 
-The sizing's prediction counts the combiner's own wiring at the tank, `combiner.tank_wiring_ff`, which its schematic lacks, and the peak lies about 4% above it at every corner. On the schematic units as well the node holds 44.5 fF per side at typical, the tank peaks above 30 GHz, and the tank bench stops.
+The least conductance lies in the output differential mode at 1 GHz at every corner, where C1 leaves the outputs nearly open.
 
-The replica diode runs at its Vgs and the tail leg at about 0.31 V, so the tail takes about 10% less than `combiner.tail_current_a` at every corner. The degeneration holds the cost to about 0.2 dB of gain at typical, by gm/(1 + gm·(R + re)) at 1.12 mA against 1.25 mA per side.
-
-The negative output common mode comes mostly from the network on the cascode bases. In runs of the same bench at fast_cold with one inductance at a time set to 1 fF in a copy of the bench parameters, the cascode feed, the coupling branch, the bypass branch or the damper branch alone brings least_conductance_us above zero, and the VCC feed, the load branch, the base feed and the tail feed do not. With twice the estimates only the damper branch at 1 fF keeps every figure positive.
-
-On the extracted combiner, `python3 -m altbeam.checks.stability --cell combiner --design k24 --corner CORNER` reads these figures.
-
-| figure | typical | slow_hot | fast_cold |
-|---|---|---|---|
-| least_conductance_us | 0.123, output differential mode at 1 GHz | 0.148, output differential mode at 1 GHz | 0.100, output differential mode at 1 GHz |
-| least_conductance_double_us | 0.123, output differential mode at 1 GHz | 0.148, output differential mode at 1 GHz | −373, tank differential mode at 159 GHz |
-
-The doubled branches fail at fast_cold. In runs of the same bench at fast_cold on copies of the extracted netlist, removing the 0.51 fF between collector and emitter of each cascode, the collector's 13.1 fF to vss or its 1.38 fF to the output each brings least_conductance_double_us above zero. The cascode's capacitance at 0.6 of its value leaves −117 uS.
+Before the cascode stoppers, `python3 -m altbeam.checks.stability --cell combiner --schematic` read −3281 uS in the output common mode at 300 GHz at fast_cold, and −96716 uS near 225 GHz at typical with twice the estimates. With stoppers of 50 ohm the extracted cell still read −373 uS in the tank differential mode near 159 GHz at fast_cold with twice the estimates, and the same check on copies of that extraction with the stoppers at 100 ohm read above zero at every corner, once and twice. The design review's cases T3 and T8 give the steps.
 
 ## Tests
 
