@@ -115,6 +115,38 @@ A label without a pin names each MIM's inner net, so that the extraction keeps t
 | bottom_p, bottom_n | Metal2 from the pair's collector to the cascode's emitter | none, the gain bench's probe |
 | tail | Metal2 of the tail riser in the p half | none, the gain bench's probe |
 
-The drawn k24 cell measures 204.76 × 477.83 um. `signoff run signoff/phase_shifter.toml --only drc,lvs,pex` reports combiner.area_um2 = 97,840 and 225.4 fF of wiring and passes drc, lvs (23 devices and 9 ports, through the kit's KLayout deck) and pex. The extraction puts 0.51 fF between collector and emitter of each cascode and 0.49 fF across each pair device.
+The drawn k24 cell measures 204.73 × 477.79 um. `signoff run signoff/phase_shifter.toml -D design=k24 -v` at commit 0f8ec30 reports combiner.area_um2 = 97,818 and combiner.wiring_fF = 223.95 and passes drc, lvs (23 devices and 9 ports, through the kit's KLayout deck) and pex. An extraction of the layout before the stoppers went to 100 ohm put 0.51 fF between collector and emitter of each cascode and 0.49 fF across each pair device.
 
 `combiner.tank_wiring_ff` and `combiner.load_wiring_ff` are the cell's wiring per side from `python3 -m altbeam.wiring build/k24/extracted/combiner.spice --cell combiner --sides`. The sizing adds them to the node capacitances, so the cell is sized, drawn and extracted again until they settle, and the design file names the rounds. `tests/test_wiring.py` fails when the design file and the current extraction differ by more than 0.1 fF.
+
+## Extraction
+
+The cell holds two inductor3, so signoff takes the project's own extraction, `build/k24/extracted/combiner.spice`, as "Spiral extraction" describes. The extraction keeps the names of the labelled inner nets and gives each npn13G2 its schematic name, and `make` writes it with `--parasitics c`.
+
+## Benches
+
+"Combiner benches" describes the three benches, their bias and their post scripts. The rows below are the cell's own, and each held at every corner in `signoff run signoff/phase_shifter.toml -D design=k24 -v` at commit 0f8ec30.
+
+| row | limit | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| combiner_tank_centre (%) | ≤ 3, typical only | 0.50 | | |
+| combiner_tank_prediction (%) | −3 to 3 | −0.82 | −0.79 | −0.87 |
+| combiner_tank_impedance (ratio) | 0.8 to 1.25 | 1.023 | 1.000 | 1.044 |
+| combiner_gain_prediction (dB) | −1.5 to 1.5 | −0.87 | −0.73 | −1.07 |
+| combiner_vce_largest (V) | ≤ 1.3 | 1.154 | 1.129 | 1.189 |
+| combiner_vce_least (V) | ≥ 0.6 | 0.947 | 0.840 | 1.051 |
+| combiner_stability (uS) | ≥ 0 | 0.123 | 0.148 | 0.100 |
+| combiner_stability_double (uS) | ≥ 0 | 0.123 | 0.148 | 0.100 |
+
+The tank peaks at 23.88 GHz at typical, 0.5% below f0, and at 23.46 and 24.30 GHz at slow_hot and fast_cold, each within 0.9% of the sizing's prediction at its corner. The gain from the tank to the load reads 0.73 to 1.07 dB below the plan's figure at every corner. The bench's tank carries 117.8 fF per side at typical beside its spiral, against the plan's 116.1 fF of units, wiring, spiral and series branch together.
+
+## Faults
+
+`tests/faults/l0_topvia2_removed.patch`, a deliberate test bug that a [[fault]] entry of `signoff/phase_shifter.toml` applies to a copy, removes every TopVia2 cut at the tank spiral's centre tap, so that the tap's pin floats. In the signoff run above the faults check passed: lvs caught it, with the layout's inductor3 on a net of its own at LC where the schematic has vcc. The layout tests check that every L0 terminal meets its route through TopVia2 cuts alone.
+
+## Limits
+
+- The plan's tank swing and gain rest on the unit's AC runs and the extraction figures of the design file, at code 0. The states bench of the whole shifter comes with the top cell.
+- The plan does not reach the input compression row at fast_cold (section "Plan").
+- The stability bench's branch and feed inductances are estimates of assumed routes, not of the drawn ones ("Combiner benches").
+- The benches bias the cell from bench-only sources until the bias block exists.
