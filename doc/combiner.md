@@ -138,7 +138,7 @@ The cell holds two inductor3, so signoff takes the project's own extraction, `bu
 | combiner_stability (uS) | ≥ 0 | 0.123 | 0.148 | 0.100 |
 | combiner_stability_double (uS) | ≥ 0 | 0.123 | 0.148 | 0.100 |
 
-The tank peaks at 23.88 GHz at typical, 0.5% below f0, and at 23.46 and 24.30 GHz at slow_hot and fast_cold, each within 0.9% of the sizing's prediction at its corner. The gain from the tank to the load reads 0.73 to 1.07 dB below the plan's figure at every corner. The bench's tank carries 117.8 fF per side at typical beside its spiral, against the plan's 116.1 fF of units, wiring, spiral and series branch together.
+The tank peaks at 23.88 GHz at typical, 0.5% below f0, and at 23.46 and 24.30 GHz at slow_hot and fast_cold, each within 0.9% of the sizing's prediction at its corner. The gain from the tank to the load reads 0.73 to 1.07 dB below the plan's figure at every corner. The bench's tank carries 117.8 fF per side at typical beside its spiral, against the plan's 116.1 fF of units, the cell's wiring and the series branch.
 
 ## Faults
 
