@@ -19,7 +19,7 @@ Plan review
      - A tank sized from the series-loading formula alone ignores the twelve cascode collectors on each side and resonates at 14 to 16 GHz, so the mean gain fails everywhere.
      - high
      - L0 is sized on the whole node capacitance, w0 = [L0·(Cp + C0·Cin/(C0 + Cin))]^-1/2, with the collector capacitance that the unit-cell AC run records and what the extraction adds to it, the spiral's own capacitance and the combiner's input, and centred between slow_hot and fast_cold. The sizing prints the series-loading form beside it.
-     - ``tests/test_combiner.py`` holds both forms to a hand calculation and the centring to either order of the extremes. The rows ``combiner_tank_centre`` and ``combiner_tank_prediction`` judge the tank bench on the extracted combiner with the extracted units ("Tank and combiner", section "Tank"). ``tests/test_combiner_benches.py`` holds the bench's peak on the extracted units and the combiner's schematic to 1/(2π·sqrt(L·C)) within 3%, from the bench's node capacitance and the model's inductance; it read 25.09 GHz against 25.02 GHz at typical ("Combiner benches", section "Tests").
+     - ``tests/test_combiner.py`` holds both forms to a hand calculation and the centring to either order of the extremes. The rows ``combiner_tank_centre`` and ``combiner_tank_prediction`` judge the tank bench on the extracted combiner with the extracted units. In ``signoff run signoff/phase_shifter.toml -D design=k24 -v`` at commit 0f8ec30 the tank peaked 0.5% below f0 at typical and within 0.9% of the prediction at every corner ("Tank and combiner", section "Benches"). ``tests/test_combiner_benches.py`` holds the bench's peak on the extracted units and the combiner's schematic to 1/(2π·sqrt(L·C)) within 3%, from the bench's node capacitance and the model's inductance ("Combiner benches", section "Tests").
    * - R2
      - The plan's first wording described a quadrature network that cannot be balanced under load.
      - high
@@ -44,7 +44,7 @@ Plan review
      - Removing one TopVia2 cut of a 2 by 2 array leaves the net connected, so LVS passes.
      - medium
      - The fault removes every cut at one L0 terminal. The combiner reaches each spiral pin only through TopVia2 arrays of its own, and no route metal touches the pin box.
-     - The [[fault]] entry ``tests/faults/l0_topvia2_removed.patch`` of ``signoff/phase_shifter.toml`` must fail lvs ("Tank and combiner", section "Faults").
+     - The [[fault]] entry ``tests/faults/l0_topvia2_removed.patch`` of ``signoff/phase_shifter.toml``, which removes the cuts at the centre tap. In the signoff run at commit 0f8ec30 lvs caught it ("Tank and combiner", section "Faults").
    * - R7
      - A fine-tune switch tied to a QAF node at the base bias gets almost no gate drive.
      - medium
