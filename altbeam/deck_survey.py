@@ -62,6 +62,7 @@ def read_survey(gds, report, source):
     text_layer = layout.find_layer(*TEXT)
     coil_layer = layout.find_layer(*COIL)
 
+    # reading of each spiral
     readings = []
     used = set()
     for instance in top.each_inst():
@@ -74,6 +75,7 @@ def read_survey(gds, report, source):
         across = db.Region(child.begin_shapes_rec(coil_layer)).bbox().width()
         drawn_diameter = (sizes[2] + across - coil_width(*sizes, int(label.turns))) / 1000
 
+        # deck device inside it
         box = child.bbox().transformed(instance.trans).to_dtype(layout.dbu)
         box = box.enlarged(PLACE_TOLERANCE_UM, PLACE_TOLERANCE_UM)
         inside = [device for device in devices if box.contains(db.DPoint(device.x, device.y))]

@@ -18,7 +18,7 @@ from .layout.drawing import DRAWING, LAYERS, NAME as LABEL_TYPE, PIN
 MODELS = ("inductor2", "inductor3")
 # the deck's device classes
 DECK_CLASSES = {"inductor2": "inductor", "inductor3": "inductor3"}
-# pins in the order of an instance line
+# pins in instance order
 TERMINALS = {"inductor2": ("P", "M"), "inductor3": ("LA", "LC", "LB")}
 # The kit's deck misread every inductor3 of 3 or 5 turns in the survey of the "Spiral extraction" document.
 READ_TURNS = {"inductor3": (2, 4)}
@@ -33,8 +33,7 @@ TEXT = (LAYERS["TEXT"], DRAWING)
 EMITTER_WINDOW = (33, DRAWING)
 TIMEOUT_S = 600
 # The kit's deck read one-turn spirals exactly, and two turns of d = 60 um with s 3 nm short and d 26 nm long.
-# Two turns of w = 3 um and d = 25 um came out as d = 34.122 um, because the PCell draws its least diameter
-# for those turns in place of a smaller one and keeps the smaller one in its label. This bound has to catch that.
+# Two turns of w = 3 um and d = 25 um came out at the PCell's least, d = 34.122 um, which this bound must catch.
 AGREEMENT = 0.01
 PLACE_TOLERANCE_UM = 0.01
 
@@ -174,6 +173,7 @@ def spiral_pins(layout, cell, placement, model):
             raise ExtractionError(f"the IND pin {box} of {cell.name} lies on {len(found)} top-metal pins, not one")
         metals.append(found[0])
 
+    # inductor3 pins by text
     if model == "inductor3":
         index = layout.find_layer(*IND_TEXT)
         # A vector takes a transformation's rotation and not its offset, so the text's place goes as a point.
@@ -191,6 +191,7 @@ def spiral_pins(layout, cell, placement, model):
                 raise ExtractionError(f"the {name} pin of {cell.name} lies on {named[name][1]}, not {metal}")
         boxes = [named[name][0] for name in names]
 
+    # pins in um
     pins = []
     for box, name in zip(boxes, names):
         dbox = box.to_dtype(layout.dbu)
@@ -636,6 +637,7 @@ def mend_emitters(body, emitters, source, places=None):
     and we exchanged. Each npn13G2 line goes onto the metal's net, or its piece nearest the first window, with
     Nx as drawn and no sizes, and Magic's emitter nodes join that net. A capacitor between an emitter node and
     that net goes, since both its ends are now one node."""
+    # emitter nodes onto metal
     present = nodes(body)
     joined, owners = {}, {}
     for number, emitter in enumerate(emitters):
@@ -646,6 +648,7 @@ def mend_emitters(body, emitters, source, places=None):
             joined[node] = net
             owners[node] = number
 
+    # rewritten netlist lines
     mended = []
     found = Counter()
     for line in body:
@@ -673,6 +676,7 @@ def mend_emitters(body, emitters, source, places=None):
                                   f"{emitters[owners[touched[0]]].bipolar.where}")
         mended.append(line)
 
+    # one device per bipolar
     for number, emitter in enumerate(emitters):
         if found[number] != 1:
             raise ExtractionError(f"{source}: magic finds {found[number]} npn13g2 in the {BIPOLAR} at "

@@ -8,7 +8,7 @@ import numpy as np
 
 LIBRARY = Path(__file__).resolve().parent.parent / "models" / "inductor2.lib"
 TAPPED_LIBRARY = LIBRARY.with_name("inductor3.lib")
-# the kit's two spiral PCells: inductor2 with ports p and m, inductor3 with a centre tap
+# the kit's spiral models
 MODELS = ("inductor2", "inductor3")
 LIBRARIES = {"inductor2": LIBRARY, "inductor3": TAPPED_LIBRARY}
 
@@ -47,7 +47,7 @@ STEP_UM = 0.01
 # lead and turn heights
 LEAD_START_UM = 1.0
 TURN_BOTTOM_UM = 30.0
-# inductor3 PCell: at least two turns; the model holds two, see Geometry
+# inductor3 PCell
 TAPPED_LEAST_TURNS = 2
 TAPPED_TURNS = 2
 VIA_PITCH_UM = 1.96
@@ -69,8 +69,7 @@ BISECTION_STEPS = 16
 
 Elements = namedtuple("Elements", "resistance inductance skin_resistance skin_inductance series_capacitance "
                                   "oxide_capacitance substrate_resistance substrate_capacitance")
-# inductor3: the first four for each half, LA to the centre and the centre to LB, then the coupling factor of the
-# two halves' main inductances, the centre tap's branch, and the shunt branches at LA and LB (end) and at LC (tap)
+# For inductor3 the first four elements are per half, and the shunt branches without tap_ sit at LA and LB.
 TappedElements = namedtuple("TappedElements", "resistance inductance skin_resistance skin_inductance coupling "
                                               "tap_resistance tap_skin_resistance tap_skin_inductance "
                                               "series_capacitance oxide_capacitance tap_oxide_capacitance "
@@ -178,7 +177,7 @@ def _shape(geometry):
     mean = (d + outer) / 2
     lead = (LEAD_START_UM + TURN_BOTTOM_UM) * 1e-6 + (n - 1) * (w + s) + w / 2
     if geometry.model == "inductor3" and n == 2:
-        # the pins sit at x = +-(w + s), either side of the centre tap
+        # The pins sit at x = +-(w + s), either side of the centre tap.
         pitch = 2 * (w + s)
     elif n <= 2:
         pitch = w + s
@@ -186,7 +185,7 @@ def _shape(geometry):
         w_um, s_um = geometry.width_um, geometry.space_um
         crossing = _grid_fix(w_um / math.sqrt(2) + s_um / 2) + _grid_fix(s_um * 0.4143) + 2 * STEP_UM
         pitch = 2 * (crossing * 1e-6 + 1.5 * w + s)
-    # inductor3: the centre tap runs from 1 um below the pins to the middle of the outer turn's bottom
+    # inductor3 centre tap
     tap = (LEAD_START_UM + TURN_BOTTOM_UM) * 1e-6 + w / 2
     return {"w": w, "s": s, "d": d, "n": n, "turn_space": turn_space, "outer": outer, "mean": mean,
             "lead": lead, "pitch": pitch, "tap": tap, "length": OCTAGON_PERIMETER * n * mean}
@@ -326,7 +325,7 @@ def _resistances(geometry, frequency):
     n, w = shape["n"], shape["w"]
     lead_sheet, lead_thickness, _ = _lead_metal(n)
     if geometry.model == "inductor3":
-        # one half: half the turns less the gap between the leads, one lead, and half the TopVia2 arrays
+        # one half
         coil = TOP_METAL2_SHEET * (shape["length"] - shape["pitch"]) / 2 / w
         leads = lead_sheet * shape["lead"] / w
         vias = n * TOP_VIA2_RESISTANCE / _cuts(geometry) ** 2
@@ -406,9 +405,7 @@ def _tapped_elements(geometry, frequency):
     skin_resistance = 2 * (skin - direct)
     tap_direct, tap_skin = _tap_resistances(geometry, frequency)
     tap_skin_resistance = 2 * (tap_skin - tap_direct)
-    # Each skin branch shows R/(2 omega) of inductance at its corner. The halves' main inductances give up their
-    # own and the tap's, and the mutual one gains the tap's back, so that at f0 the half (LA to LC, LB open) shows
-    # L_half and the differential path 2 L_half (1 + k).
+    # Each skin branch shows R/(2 omega) of inductance at its corner, taken out here so f0 keeps L_half and L_diff.
     half = half_inductance(geometry)
     mutual = inductance(geometry) / 2 - half
     main = half - skin_resistance / (2 * omega) - tap_skin_resistance / (2 * omega)
@@ -420,15 +417,12 @@ def _tapped_elements(geometry, frequency):
     _, lead_thickness, lead_height = _lead_metal(n)
     turn_space = shape["turn_space"]
     gaps = OCTAGON_PERIMETER * ((n - 1) * (d - turn_space) + n * (n - 1) * (w + turn_space))
-    # Beside each other, the traces of the two halves sit half the voltage between LA and LB apart, and so do the
-    # leads where they pass under the outer turn and the crossing's underpass; the two leads the whole of it.
+    # series and shunt capacitance
     turns_part = (TOP_METAL_OVERLAP * 3 * (n - 1) * w * w + oxide * TOP_METAL2_THICKNESS * gaps / turn_space) / (n * n)
     feed_part = oxide * lead_thickness * shape["lead"] / (shape["pitch"] - w)
     coil = oxide * w * (shape["length"] - shape["pitch"]) / TOP_METAL2_HEIGHT
     disk = _substrate(shape)
-    # Each half puts half its turns' oxide capacitance at either end, so LC takes half the coil's and LA and LB a
-    # quarter each; each lead stays at its pin and the tap at LC. The substrate disk, of spreading resistance
-    # rho/(2D) and capacitance 2 eps D, divides in the same shares.
+    # Each half splits its share between its ends, so LC takes half the coil's shunt and LA and LB a quarter each.
     return TappedElements(
         resistance=direct,
         inductance=main,
@@ -462,7 +456,7 @@ def _tapped_admittance(geometry, frequency, skin_frequency):
     three pins."""
     values = elements(geometry, skin_frequency)
     jw = 2j * math.pi * frequency
-    # nodes: LA, LC, LB and the centre X, where the two halves and the tap's branch meet
+    # pins and centre node
     la, lc, lb, centre = range(4)
     matrix = np.zeros((4, 4), dtype=complex)
 
@@ -472,14 +466,13 @@ def _tapped_admittance(geometry, frequency, skin_frequency):
         matrix[one, two] -= value
         matrix[two, one] -= value
 
-    # Each half's resistance, main inductance and skin branch sit in series, so that the two halves are two
-    # branches whose impedances differ from a plain series sum only by the mutual inductance of the main ones.
+    # coupled halves
     half = values.resistance + _skin_branch(values.skin_resistance, values.skin_inductance, jw)
     mutual = values.coupling * values.inductance
     impedance = np.array([[half + jw * values.inductance, jw * mutual],
                           [jw * mutual, half + jw * values.inductance]])
     branches = np.linalg.inv(impedance)
-    # branch one from LA to X, branch two from X to LB, both along the differential path
+    # halves along differential path
     ends = [(la, centre), (centre, lb)]
     for i, (p, q) in enumerate(ends):
         for j, (r, s) in enumerate(ends):
@@ -521,7 +514,7 @@ def quality(geometry, frequency, skin_frequency):
     at AC ground."""
     matrix = admittance(geometry, frequency, skin_frequency)
     if geometry.model == "inductor3":
-        # LA at +1/2, LB at -1/2, LC grounded: the current into LA for 1 V between LA and LB
+        # differential drive, tap grounded
         impedance = 1 / ((matrix[0, 0] - matrix[0, 2]) / 2)
     else:
         impedance = 1 / matrix[0, 0]

@@ -12,13 +12,13 @@ WEIGHTS = [[3, 0], [3, -1], [2, -2], [1, -3], [0, -3], [-1, -3], [-2, -2], [-3, 
 
 
 def test_series_loading_against_hand_value():
-    # 400 pH, C0 20 fF, Cin 10 fF: the series branch is 6.667 fF, 97.462 GHz
+    # The series branch of 20 fF and 10 fF is 6.667 fF, which resonates with 400 pH at 97.462 GHz.
     assert combiner.series_resonance(400e-12, 20e-15, 10e-15) == pytest.approx(97.4621e9, rel=1e-5)
     assert combiner.node_resonance(400e-12, 0.0, 20e-15, 10e-15) == pytest.approx(97.4621e9, rel=1e-5)
 
 
 def test_whole_node_against_hand_value():
-    # the same branch beside 80 fF of node capacitance: 86.667 fF in all, 27.031 GHz
+    # The same branch beside 80 fF of node capacitance makes 86.667 fF, which resonates at 27.031 GHz.
     assert combiner.node_resonance(400e-12, 80e-15, 20e-15, 10e-15) == pytest.approx(27.0311e9, rel=1e-5)
 
 
@@ -101,8 +101,7 @@ def test_l_section_refuses_a_lower_resistance():
 
 
 def test_bare_pair_compression_against_the_cubic_term():
-    # tanh(u) less u^3/3 gives a fundamental of U(1 - U^2/4), 1 dB down at U = 0.66 of 2VT;
-    # the higher terms raise it a little
+    # tanh(u) less u^3/3 gives U(1 - U^2/4), 1 dB down at U = 0.66 of 2VT. The higher terms raise it a little.
     amplitude = combiner.compression_amplitude(1e-3, 0.0, THERMAL)
     assert 0.66 * 2 * THERMAL < amplitude < 0.80 * 2 * THERMAL
 
@@ -111,7 +110,7 @@ def test_degeneration_widens_the_linear_range_in_either_order():
     plain = combiner.compression_amplitude(2e-3, 28.5, THERMAL)
     degenerated = combiner.compression_amplitude(2e-3, 128.5, THERMAL)
     assert degenerated > plain
-    # mostly the resistor's drop at full steering
+    # The amplitude is mostly the resistor's drop at full steering.
     assert 0.5 * 2e-3 * 128.5 < degenerated < 2e-3 * 128.5 + 4 * THERMAL
 
 
@@ -138,7 +137,6 @@ def tank_swing(table):
 
 
 def test_table_without_the_match_misses_the_swing_budget():
-    # a tank sized on the table without the match sits at the budget there, and the match breaks it
     trial = corner_values(1000.0)
     scale = trial["swing_budget_v"] / tank_swing(combiner.stage_table(trial, with_match=False))
     sized = corner_values(1000.0 * scale)
@@ -181,7 +179,6 @@ def test_tank_pick_in_either_order_of_the_extremes():
                                    {key: inputs[swapped[key]] for key in inputs}, 24e9)
     assert second == first
     assert first.model == "inductor3"
-    # the spiral's own capacitance sits in the centred node
     side = spiral.inductance(first) / 2
     peaks = [combiner.node_resonance(side, nodes[corner] + own, coupling[corner], inputs[corner])
              for corner in ("slow_hot", "fast_cold")]
@@ -199,14 +196,13 @@ def test_spiral_capacitance_is_what_the_side_admittance_adds():
     shape = spiral.Geometry(5.0, 2.1, 90.0, 2, model="inductor3")
     own = combiner.spiral_capacitance(shape, 24e9)
     assert 5e-15 < own < 30e-15
-    # at a tenth of f0, with the skin branch there, one side shows half the differential inductance
     omega = 2 * math.pi * 2.4e9
     side = combiner.side_admittance(spiral.admittance(shape, 2.4e9, 2.4e9))
     assert (1 / side).imag / omega == pytest.approx(spiral.inductance(shape) / 2, rel=0.02)
 
 
 def test_power_plan_counts_six_units():
-    # two VGAs of three units, each unit's tail at 1.1 mA
+    # two VGAs of three units
     sizes = {"vga": {"units": 3}, "unit": {"tail_current_a": 1.1e-3}}
     inputs = {"trim_share": 0.15, "bias_allowance_mw": 2.0}
     plan = combiner.power_plan(inputs, sizes, {"tail_current_a": 2.5e-3},

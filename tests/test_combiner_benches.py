@@ -18,8 +18,7 @@ SIZES = {"f0_hz": 24e9,
 CELL = CASES / "combiner_cell.spice"
 COMBINER = stability.describe("combiner")
 SCHEMATIC = FOLDER / "netlists" / "combiner.spice"
-# The sizing puts the tank at f0 on the extracted units, whose wiring doubles the schematic's node
-# capacitance, so the tank bench runs the combiner's schematic on the extracted units.
+# The sizing puts the tank at f0 on the extracted units, whose wiring doubles the schematic's node capacitance.
 UNITS = FOLDER / "extracted" / "vga_unit.spice"
 TYPICAL = kit.corner("typical", kit.SHIFTER)
 
@@ -275,8 +274,7 @@ def test_tank_peak_against_the_node_capacitance_and_the_model(tank_run, sizes):
 
 
 def test_gain_against_transconductance_times_load(gain_run, sizes):
-    # the pair's degenerated gm at the bench's own current, on its share of the tank voltage, into the
-    # L-section's collector resistance beside the load spiral's loss, and the series capacitor's divider
+    # gain by hand
     section = sizes["combiner"]
     omega = 2 * math.pi * sizes["f0_hz"]
     collector = gain_run["vcc_ma"] * 1e-3 / 2
@@ -295,8 +293,7 @@ def test_gain_against_transconductance_times_load(gain_run, sizes):
 
 
 def test_tank_inductance_in_the_stability_data(stability_run, sizes):
-    # At 1 GHz the tank's differential mode is the spiral alone. The model's own admittance there, tap grounded,
-    # gives the inductance, which the skin branches raise above the figure at f0.
+    # At 1 GHz the tank's differential mode is the spiral alone, whose skin branches raise it above the figure at f0.
     frequency, matrices = stability.admittances(stability_run, 1, COMBINER)
     assert frequency[0] == pytest.approx(1e9)
     mode = stability.quantities(matrices["biased"], COMBINER)["tank differential mode"][0]
@@ -334,7 +331,7 @@ def write_runs(folder, matrix, scale):
 @pytest.mark.parametrize("weak, conductance, inside", [(0, 1e-9, True), (0, -1e-9, False), (2, 1e-9, True),
                                                        (2, -1e-9, False)])
 def test_stability_just_inside_and_past_the_rows(tmp_path, weak, conductance, inside):
-    # a port of each pair the weak one in turn, the other ports strong
+    # weak port of each pair
     matrix = numpy.diag([500e-6, 400e-6, 300e-6, 200e-6]).astype(complex)
     matrix[weak, weak] = conductance
     for scale in (1, 2):

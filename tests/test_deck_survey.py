@@ -41,7 +41,7 @@ def test_reading_of_the_labelled_coil_is_right():
     assert reading.right and not reading.raised
 
 
-# Each length may miss by half its label's last digit and 1% of itself: d = 60.00 by 0.605 um.
+# Each length may miss by half its label's last digit and 1% of itself, so d = 60.00 by 0.605 um.
 @pytest.mark.parametrize("diameter, right", [(60.6, True), (60.61, False), (59.4, True), (59.39, False)])
 def test_reading_just_past_the_agreement_is_misread(diameter, right):
     reading = deck_survey.judge("inductor3", LABEL, 60.0, device(RIGHT._replace(diameter=diameter)))
@@ -86,7 +86,7 @@ def test_summary_sorts_its_groups():
 
 
 def test_survey_reads_two_turns_right_and_three_wrong(tmp_path):
-    # the guard behind the extraction's refusal of three-turn inductor3
+    # This guards the extraction's refusal of three-turn inductor3.
     run = survey(tmp_path, "--widths", "5", "5", "1", "--diameters", "100", "100", "1", "--turns", "2", "3")
     assert run.returncode == 0, run.stderr
     assert run.stdout.splitlines() == ["inductor3 2 turns w 5 um: read right at d 100",

@@ -390,7 +390,7 @@ def test_terminal_without_its_cuts_floats(tmp_path, tapped_spiral, terminal, por
     assert "which reaches nothing but capacitors" in run.stderr
     assert not output.exists()
 
-    # the kit's deck, which signoff's LVS runs, sees the same pin on a net of its own
+    # the kit deck's nets
     report = (tmp_path / "tapped_spiral.work" / "klayout" / "tapped_spiral_extracted.cir").read_text()
     words = next(line.split() for line in report.splitlines() if " inductor3 " in line)
     nets = dict(zip(("LA", "LC", "LB"), words[1:4]))
@@ -430,7 +430,7 @@ def test_pin_without_its_name_fails(tmp_path, tapped_spiral):
 
 
 def test_spiral_in_a_plain_cell_is_a_stray(tmp_path, tapped_spiral):
-    # the inductor3's shapes copied into a cell of another name, which the extraction does not take for a spiral
+    # shapes under another name
     def rename(layout):
         top = layout.top_cell()
         instance = next(instance for instance in top.each_inst()
@@ -497,7 +497,7 @@ def test_continuation_of_another_line_is_not_read():
 
 
 def test_inductor3_the_deck_misreads_fails():
-    # the deck's report of the tapped spiral drawn with three turns and d = 100 um
+    # deck report of three turns
     case = CASES / "extraction_report_inductor3_misread.cir"
     devices = extraction.read_report(case.read_text(), case, "tapped_spiral")
     with pytest.raises(extraction.ExtractionError, match="is drawn w=5.0 s=2.1 d=100.00 nr_r=3 but the KLayout LVS "
@@ -564,7 +564,7 @@ def test_pin_that_only_capacitors_reach_floats(pin_nets, floating):
 
 
 def test_metal_inside_the_octagon_is_misread(tmp_path, tapped_spiral):
-    # TopMetal2 over the LA pin into the IND octagon, which the deck counts as coil
+    # The deck counts TopMetal2 over the LA pin inside the IND octagon as coil.
     def intrude(layout):
         pin = tapped_pin(layout, "LA")
         layout.top_cell().shapes(layout.find_layer(drawing.LAYERS["TopMetal2"], 0)).insert(pin)
@@ -577,7 +577,7 @@ def test_metal_inside_the_octagon_is_misread(tmp_path, tapped_spiral):
     assert not output.exists()
 
 
-# the combiner's placements, the tank mirrored about the x axis and the load upright, both far from the origin
+# the combiner's placements
 @pytest.mark.parametrize("placement", [db.Trans(db.Trans.M0, 0, 300000), db.Trans(db.Trans.R0, 0, 400000),
                                        db.Trans(db.Trans.M0, -150000, -250000)])
 def test_tapped_spiral_away_from_the_origin_keeps_its_pins(tmp_path, tapped_spiral, placement):
@@ -789,7 +789,7 @@ def test_combiner_extraction_passes_signoff():
     assert [words[-2:] for words in bipolar_lines(text)] == [["npn13G2", f"Nx={fingers}"]] * 4
     assert len(model_lines(text, "inductor3")) == 2
 
-    # the layout's net names, which make no ports
+    # named nets make no ports
     assert f".subckt combiner {COMBINER_PORTS}\n" in text
     plates = [words[1:3] for words in model_lines(text, "cap_cmim")]
     assert sorted(plates) == sorted([["tankp", "base_p"], ["tankn", "base_n"], ["collector_p", "outp"],
@@ -814,7 +814,6 @@ def test_bipolars_take_the_schematic_names_where_one_fits():
 
 
 def test_bipolar_on_a_wrong_net_keeps_its_name():
-    # the emitter on the base's net fits no schematic instance
     body = ["X9 bottom_p base_p base_p vss npn13G2 Nx=2"]
     assert extraction.named_bipolars(body, SCHEMATIC_BIPOLARS, "case") == body
 

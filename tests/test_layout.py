@@ -389,8 +389,7 @@ def test_combiner_unreadable_sizes_fail_without_gds(tmp_path, case, message):
     assert list(tmp_path.glob("combiner.gds*")) == []
 
 
-# The kit's inductor3 breaks TM2.b with an odd number of turns, and its LVS deck misreads those. The diameter is
-# above the kit's least for every count of 5 um turns here.
+# Odd turn counts break TM2.b and the kit's LVS deck misreads them. d = 100 um clears the least for each count.
 @pytest.mark.parametrize("spiral", ["tank", "load"])
 @pytest.mark.parametrize("turns, drawn", [(2, True), (3, False), (4, True), (5, False), (6, False)])
 def test_combiner_takes_two_or_four_turns(tmp_path, spiral, turns, drawn):
@@ -487,7 +486,7 @@ def test_inductor3_leads_land_on_cuts_clear_of_the_pins(tmp_path):
     layout.read(str(output))
     assert labelled_on_metal(layout) == {"la", "lb", "vcc", "vss"}
 
-    # the leads leave LA and LB on TopMetal1 and LC on TopMetal2, and land on the other metal
+    # each lead changes metal
     top = layout.top_cell()
     cuts = db.Region(top.shapes(layout.find_layer(drawing.LAYERS["TopVia2"], 0)))
     for name, left, right in (("LA", -9600, -4600), ("LC", -2500, 2500), ("LB", 4600, 9600)):

@@ -370,7 +370,7 @@ def test_command_refuses_a_garbled_spiral(capsys):
 
 # inductor3, the centre-tapped spiral
 
-# w, s, d: two turns across the range of w 3 to 8 um and d 40 to 150 um, the three of the Q table and a wider space
+# The cases span w 3 to 8 um and d 40 to 150 um, and hold the three of the Q table and a wider space.
 TAPPED_CASES = [(3.0, 2.1, 40.0), (5.0, 2.1, 60.0), (5.0, 2.1, 80.0), (5.0, 2.1, 100.0), (8.0, 2.1, 150.0),
                 (5.0, 4.0, 120.0)]
 
@@ -549,7 +549,7 @@ def test_tapped_skin_branches_meet_the_half_and_the_differential_inductance_at_t
     half = values.resistance + skin(values.skin_resistance, values.skin_inductance)
     tap = values.tap_resistance + skin(values.tap_skin_resistance, values.tap_skin_inductance)
     mutual = values.coupling * values.inductance
-    # LA to LC with LB open, and LA to LB
+    # half and differential paths
     one = half + 1j * omega * values.inductance + tap
     both = 2 * (half + 1j * omega * (values.inductance + mutual))
     assert one.imag / omega == pytest.approx(spiral.half_inductance(geometry), rel=1e-12)

@@ -13,21 +13,21 @@ CELLS = ["combiner"]
 LIMITS = kit.SHIFTER
 CORNERS = ("typical", "slow_hot", "fast_cold")
 EXTREMES = ("slow_hot", "fast_cold")
-# the crossing of largest power, which CI does not run
+# CI does not run the crossing of largest power.
 CROSSING = {"name": "fast_hot_high", "process": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "temp": 85}
-# tank spiral picks before the node capacitance settles
+# spiral pick rounds
 PICK_ROUNDS = 30
 # tank peak search
 PEAK_SPAN_HZ = (18e9, 30e9)
 PEAK_SCAN = 121
-# 1 dB compression search of a degenerated pair
+# compression search
 COMPRESSION_POINTS = 256
 COMPRESSION_STEPS = 60
 COMPRESSION_DB = 1.0
-# tank shunt search, in ohm at typical
+# tank shunt search
 SHUNT_RANGE_OHM = (50.0, 100000.0)
 SHUNT_STEPS = 100
-# matched L-section with a lossy series spiral
+# lossy match rounds
 MATCH_ROUNDS = 50
 DBM_REFERENCE_W = 1e-3
 
@@ -71,8 +71,7 @@ PREDICTION = {"combiner": {"tank_peak_hz": "tank_peak_hz", "tank_impedance_ohm":
                            "gain_db": "gain_db"}}
 
 # stability bench
-# The bypass and damper capacitors have the unit's sides and take the unit's branches. The coupling and load
-# capacitors sit in the signal path, so either plate may face the tank or the collector.
+# Either plate of a coupling or load capacitor may face the tank or the collector.
 STABILITY = {
     "combiner": {
         "bench": "combiner_tb_stability",
@@ -88,8 +87,7 @@ STABILITY = {
 # gain bench readings
 HEADROOM = {"combiner": {"bias": "biased"}}
 
-# design-file keys of the wiring per side at each spiral, by the spiral's outer nets; None for the
-# spiral whose outer nets are no ports
+# spiral wiring per side
 SIDES = {"combiner": {"tank_wiring_ff": ("tankp", "tankn"), "load_wiring_ff": None}}
 
 # stage table
@@ -300,7 +298,7 @@ def stage_table(values, with_match=True):
         table.append({"stage": stage, "gain_db": gains[stage], "swing_v": level / 2})
     swings = {row["stage"]: row["swing_v"] for row in table}
 
-    # each stage's swing against what it takes
+    # stage loads
     loads = {
         "vga": 2 * swings["qaf"] / values["unit_compression_v"],
         "tank": swings["vga"] / values["swing_budget_v"],
@@ -510,7 +508,7 @@ def size(design, runner, sizes):
         predicted = {"tank_peak_hz": tank_peak(impedance), "tank_impedance_ohm": tank_ohm,
                      "gain_db": tank_db + combiner_db + load_db, "input_capacitance_f": figures["input"]["capacitance_f"]}
 
-        # stage table at the plan's input
+        # plan stage table
         network = qaf.drawn_network(sizes["qaf"], corner, frequency)
         outputs = qaf.voltages(network, frequency)
         zin = qaf.input_impedance(network, frequency)
@@ -541,7 +539,7 @@ def size(design, runner, sizes):
     def tank_swing(corner, shunt_ohm):
         return evaluate(corner, shunt_ohm)[1]["stages"][STAGES.index("vga")]["swing_v"]
 
-    # tank shunt for the swing at fast_cold
+    # tank shunt
     target = inputs["tank_swing_v"]
     low, high = SHUNT_RANGE_OHM
     if tank_swing("fast_cold", low) > target:

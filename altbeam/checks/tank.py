@@ -6,7 +6,7 @@ import sys
 from .. import blocks
 from . import post_log, prediction, readings, sizes_file
 
-# bench readings and the prediction of each
+# readings with predictions
 PEAK = "tank_peak_hz"
 IMPEDANCE = "tank_impedance_ohm"
 

@@ -25,8 +25,7 @@ IMPLANT_GAP = 400  # between the pSD of a resistor and of a transistor (pSD.b, E
 BLOCK_GAP = 420  # SalBlock space (Sal.b), between the stopper and the degeneration below it
 
 # spiral leads
-# Each lead runs on in its own metal from the keep-out, and the other top metal starts only PIN_CLEAR from it,
-# clear of the pin's outer half, so that the lead reaches the circuit through its TopVia2 cuts alone.
+# Other top metal keeps PIN_CLEAR off the keep-out, past the pin, so a lead meets it through its TopVia2 cuts alone.
 PIN_CLEAR = 2000
 LANDING = 5000
 LEAD = PIN_CLEAR + LANDING
@@ -51,7 +50,6 @@ COMBINER_KEYS = [
 ]
 SPIRAL_MODEL = "inductor3"
 # The kit's inductor3 breaks TM2.b at its crossings with an odd number of turns, and its LVS deck misreads those.
-# Two and four turns pass both.
 TURNS = (2, 4)
 
 
@@ -118,6 +116,7 @@ def feed(sheet, landing, plate, name):
 
 
 def draw(sheet, devices, coils):
+    # devices
     tank = TappedSpiral(sheet, devices["tank"], coils["tank"])
     load = TappedSpiral(sheet, devices["load"], coils["load"])
     npn = Bipolar(sheet, devices["npn"])
@@ -128,12 +127,14 @@ def draw(sheet, devices, coils):
     stopper = Resistor(sheet, devices["stopper"])
     nmos = devices["nmos"]
 
+    # tail leg shapes
     active = sheet.shapes(nmos, "Activ").bbox()
     strips = sorted((polygon.bbox() for polygon in sheet.shapes(nmos, "Metal1").each()), key=lambda box: box.left)
     fingers = sorted((polygon.bbox() for polygon in sheet.shapes(nmos, "GatPoly").each()), key=lambda box: box.left)
     if len(strips) != len(fingers) + 1:
         raise LayoutError(f"the tail leg shows {len(strips)} source and drain strips for {len(fingers)} fingers")
 
+    # drawn spans
     inset = bypass.plate.bottom - bypass.outline.bottom
     npn_half = npn.outline.right
     degeneration_span = degeneration.upper.bottom - degeneration.lower.top
@@ -142,20 +143,15 @@ def draw(sheet, devices, coils):
     stopper_span = stopper.upper.bottom - stopper.lower.top
 
     # centre column
-    # The tail leg below it may be wider.
     half_column = snap(max(bypass.outline.width(), damper_cap.outline.width(),
                            damper.pad_width(STACK) + 2 * WIDE_GAP) / 2)
 
     # tank shunt
-    # It lies across the centre line above the tail leg, its stacks clear of the vcc bridge and trunk.
     shunt_inner = max(tank.pins["LC"].width(), TRACE) // 2 + TOP2_GAP + HALO
     shunt_pad = max(TRACE, snap(TRACE + shunt_inner - shunt_span / 2))
     shunt_outer = snap(shunt_span / 2) + shunt_pad
 
     # distances from the centre line
-    # From the centre out: the bypass column, a lane with the tail riser, the degeneration, the bias stacks and the
-    # cascode's stopper, the column of the pair and its cascode with the coupling and load capacitors, and the feed
-    # with its bias riser.
     lane_inner = max(half_column + WIDE_GAP, snap(active.width() / 2) + GAP, shunt_outer + GAP)
     degeneration_reach = degeneration_span + 2 * EMITTER_PAD
     lane_outer = lane_inner + max(FEED, degeneration_reach)
@@ -176,11 +172,8 @@ def draw(sheet, devices, coils):
         if coil.pins["LB"].left - coil.pins["LC"].right < TOP2_GAP:
             raise LayoutError(f"the {name} spiral's leads stand closer than TM2.b beside its centre tap")
 
-    # heights from the tank spiral's keep-out
-    # The tank spiral stands at the bottom with its leads up, the load spiral at the top with its leads down.
-    # Above the tank's centre tap a TopMetal1 bridge carries vcc past the leads, so the first top plate of the
-    # column starts above it. The column holds the tail leg, the tail bypass over its gate, the base bias bypass,
-    # the cascode bypass and the damper, and the pair and its cascode stand beside the meeting of the middle two.
+    # heights above the tank
+    # A TopMetal1 bridge carries vcc past the tank's leads, so the column's first top plate starts above it.
     lower_row = snap(KEEP + 30)
     bridge_top = LEAD + TOP2_GAP + LANDING
     tail_y = lower_row + 2 * RING - active.bottom
@@ -195,8 +188,6 @@ def draw(sheet, devices, coils):
     cascode_bottom_least = base_bottom + bypass.outline.height() + WIDE_GAP
 
     # pair and cascode
-    # The cascode's base stack lies beside the lower part of its bypass plate, the cascode stands on the pair, and
-    # the coupling capacitor hangs under the pair's base.
     base_route = npn.base.top - TRACK // 2
     pair_pitch = npn.outline.height()
     base_stack_height = TRACK
@@ -210,12 +201,9 @@ def draw(sheet, devices, coils):
     pair_y = cascode_y - pair_pitch
 
     # base bias stack
-    # It lies beside the upper part of the base bias plate, at the pair's emitter unless that is too high.
     bias_stack_low = min(snap(pair_y + npn.emitter.center().y - STACK // 2), base_plate_top - HALO - GAP - STACK)
 
     # stopper
-    # It lies across the cascode's base route between the base and the cascode bias stack, in the lane above the
-    # degeneration.
     stopper_low = cascode_stack_low + STACK // 2 - (stopper.lower.center().x - stopper.outline.left)
     degeneration_top = pair_y + npn.emitter.center().y + degeneration.outline.right - degeneration.lower.center().x
     if stopper_low - degeneration_top < BLOCK_GAP:
@@ -229,11 +217,7 @@ def draw(sheet, devices, coils):
     damper_plate_top = damper_cap_bottom + damper_cap.plate.top - damper_cap.outline.bottom
 
     # channel height
-    # The load's centre tap bridge needs the same room above the column as the tank's below it, and the load
-    # capacitor hangs from the collector row over the cascode's collector stack.
-    # The collector climbs on Metal1 to the cascode's top edge before its stack starts. A stack on the pin, 0.25 um
-    # over the emitter's Metal2, more than doubles the capacitance across the cascode, which combiner_tb_stability
-    # does not bear at fast_cold (design review C1).
+    # A collector stack on the pin, 0.25 um over the emitter's Metal2, fails stability at fast_cold (review T7).
     collector_stack = (cascode_y + npn.outline.top, cascode_y + npn.outline.top + TRACE)
     channel = max(damper_plate_top + TOP_GAP + bridge_top, collector_stack[1] + GAP + load_cap.outline.height() + KEEP)
     channel = snap(channel)
@@ -250,14 +234,13 @@ def draw(sheet, devices, coils):
     tank.put(sheet, tank_trans)
     load.put(sheet, load_trans)
 
-    # centre taps and the vcc trunk
+    # centre taps and vcc trunk
     tank_tap = tank.lead(sheet, tank_trans, "LC", LEAD, LANDING)
     load_tap = load.lead(sheet, load_trans, "LC", LEAD, LANDING)
     lower_cuts, upper_cuts = bridge(sheet, tank_tap, 1), bridge(sheet, load_tap, -1)
     trunk = sheet.rect("TopMetal2", pya.Box(lower_cuts.left, lower_cuts.bottom, upper_cuts.right, upper_cuts.top))
 
     # tank shunt
-    # Each end climbs to TopMetal2 and drops onto its tank row.
     left_stack, right_stack = shunt.put_with_pads(sheet, low + shunt_low + TRACE // 2, -snap(shunt_span / 2), TRACE,
                                                   shunt_pad, lying=True)
     for box in (left_stack, right_stack):
@@ -271,8 +254,6 @@ def draw(sheet, devices, coils):
     base_top_plate = bypass.put(sheet, 0, low + base_bottom)
 
     # tail leg
-    # The sources run down to the lower substrate row, the drains join on a Metal2 bus across the fingers, and the
-    # gate strap above them climbs to the tail bypass.
     tail_x = -snap(active.center().x)
     sheet.place(nmos, tail_x, low + tail_y)
     strips = [box.moved(tail_x, low + tail_y) for box in strips]
@@ -297,8 +278,6 @@ def draw(sheet, devices, coils):
         sheet.stack(column(strip.center().x, strip.bottom + 200, strip.top - 200, DRAIN_PAD), "Metal1", "Metal2")
 
     # damper
-    # It stands on the centre line between the cascode bypass and the damper capacitor, each head climbing to
-    # the top plate beside it.
     lower_stack, upper_stack = damper.put_with_pads(sheet, 0, low + damper_start, STACK, DAMPER_PAD)
     lower_landing = sheet.stack(lower_stack, "Metal1", "TopMetal1")
     upper_landing = sheet.stack(upper_stack, "Metal1", "TopMetal1")
@@ -306,8 +285,6 @@ def draw(sheet, devices, coils):
     feed(sheet, upper_landing, damper_top_plate, "damper")
 
     # vss column
-    # The bottom plates join in one Metal5 column that reaches both substrate rows, with islands for the stacks
-    # that climb through it.
     row_high = high - lower_row - RING
     islands = pya.Region()
     for box in (gate_stack, lower_stack, upper_stack, left_stack, right_stack):
@@ -362,7 +339,6 @@ def draw(sheet, devices, coils):
                                      max(bus.top, tail_stack.top)))
 
         # cascode bias through the stopper
-        # The stopper's outer pad meets the base, and its inner pad lies in the cascode bias stack.
         base = cascode["B"]
         cascode_stack = pya.Box(-lane_inner - FEED, low + cascode_stack_low, -lane_inner, low + cascode_stack_low + STACK)
         base_pad = stopper.put_with_pads(sheet, base.top - TRACK // 2, cascode_stack.left - stopper_span, TRACK, TRACK,
@@ -413,9 +389,7 @@ def draw(sheet, devices, coils):
     sheet.port("vss", "Metal1", corner)
 
     # net names
-    # The inner net of each MIM keeps its schematic name through the extraction, where the stability bench picks
-    # the capacitor's branch inductance by it. A name without a pin makes no port.
-    # The gain bench probes the pair's emitters, the cascodes' emitters and the tail by name as well.
+    # The stability bench finds each MIM's branch by these names and the gain bench its probes. They make no ports.
     sheet.name("damp", "Metal1", pya.Point(0, upper_stack.bottom - GAP))
     for net, metal, point in (("base", "Metal1", pya.Point(-pair_x, base_stack.top + GAP // 2)),
                               ("collector", "TopMetal2", pya.Point(-pair_x, collector.top + GAP // 2)),

@@ -221,8 +221,7 @@ def coil_width(width, space, diameter, turns):
 
 
 def check_diameter(sheet, cell, coil, model):
-    # The PCell raises a diameter below its least one for the turns without a word, keeps the asked-for one in
-    # its label, and LVS would then read the drawn one.
+    # Below its least diameter the PCell draws the least and labels the asked-for one, and LVS reads the drawn one.
     width, space, diameter = (round(coil[key] * 1000) for key in ("width_um", "space_um", "diameter_um"))
     turns = coil["turns"]
     expected = coil_width(width, space, diameter, turns)

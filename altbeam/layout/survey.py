@@ -35,7 +35,7 @@ def main(output, models, turns, widths, diameters, space):
                     cells.append(sheet.device(model, w=micrometres(width), s=micrometres(float(space)),
                                               d=micrometres(diameter), nr_r=count))
 
-    # one grid, pitched by the largest spiral
+    # grid by largest spiral
     pitch = max(max(cell.bbox().width(), cell.bbox().height()) for cell in cells) + MARGIN
     for index, cell in enumerate(cells):
         sheet.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(index % COLUMNS * pitch, index // COLUMNS * pitch)))

@@ -38,13 +38,13 @@ def main(output, width, diameter, turns, mixed, landing):
     trans = pya.Trans()
     spiral.put(sheet, trans)
 
-    # LA and LB out on TopMetal2, LC down to vcc on TopMetal1
+    # spiral routes
     ends = {name: spiral.lead(sheet, trans, name, LEAD, landing) for name in ("LA", "LC", "LB")}
     route(sheet, "TopMetal2", pya.Box(-REACH, ends["LA"].bottom, ends["LA"].right, ends["LA"].top), "la")
     route(sheet, "TopMetal2", pya.Box(ends["LB"].left, ends["LB"].bottom, REACH, ends["LB"].top), "lb")
     vcc = route(sheet, "TopMetal1", pya.Box(ends["LC"].left, -DROP, ends["LC"].right, ends["LC"].top), "vcc")
 
-    # decoupling capacitor from vcc to a substrate tap
+    # vcc decoupling capacitor
     capacitor = sheet.device("cmim", w="10u", l="10u")
     plate = sheet.shapes(capacitor, "TopMetal1").bbox()
     shift = pya.Trans(vcc.center().x - plate.center().x, vcc.bottom + TAB - plate.top)
@@ -57,7 +57,7 @@ def main(output, width, diameter, turns, mixed, landing):
     sheet.place(sheet.device("ptap1", w="3u", l=f"{bottom.height() / 1000:g}u"), stack.left, stack.bottom)
     sheet.port("vss", "Metal1", pya.Box(stack.left, stack.bottom, stack.right, stack.bottom + RING))
 
-    # a one-turn inductor2 beside it, from p to m on TopMetal2
+    # one-turn inductor2 beside it
     if mixed:
         single = {"width_um": 3.0, "space_um": 2.1, "diameter_um": 25.0, "turns": 1}
         other = Spiral(sheet, sheet.device("inductor2", w="3u", s="2.1u", d="25u", nr_r=1), single)

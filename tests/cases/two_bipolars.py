@@ -20,7 +20,7 @@ def main(output, counts):
     for number, count in enumerate(counts, 1):
         pins = Bipolar(sheet, sheet.device("npn13G2", Nx=count)).put(sheet, (number - 1) * PITCH, 0)
 
-        # collector up and base down on Metal1, emitter right on Metal2
+        # pin routes and ports
         collector, base, emitter = pins["C"], pins["B"], pins["E"]
         sheet.rect("Metal1", pya.Box(collector.left, collector.bottom, collector.right, collector.top + REACH))
         sheet.port(f"c{number}", "Metal1", pya.Box(collector.left, collector.top + REACH - TRACK, collector.right,
