@@ -1,6 +1,7 @@
 import copy
 import json
 import os
+import re
 import shutil
 import subprocess
 
@@ -299,10 +300,13 @@ def test_combiner_labels_every_port_on_its_metal(combiner_layout):
 
 
 # The stability bench picks each capacitor's branch inductance by the name of its net in the extraction.
-def test_combiner_names_the_inner_net_of_each_capacitor_without_a_pin(combiner_layout):
+def test_combiner_names_each_capacitor_net_and_probed_net_without_a_pin(combiner_layout):
     names = pinned_labels(combiner_layout)[1]
-    assert names == capacitor_nets("combiner") - set(ports("combiner"))
-    assert names == {"damp", "base_p", "base_n", "collector_p", "collector_n"}
+    probed = set(re.findall(r"v\(xdut\.(\w+)\)", (ROOT / "xschem" / "tb" / "combiner_tb_gain.ctl").read_text()))
+    assert probed == {"tail", "bottom_p", "bottom_n", "emitter_p", "emitter_n", "collector_p", "collector_n"}
+    assert names == (capacitor_nets("combiner") - set(ports("combiner"))) | probed
+    assert names == {"damp", "base_p", "base_n", "collector_p", "collector_n", "tail", "bottom_p", "bottom_n",
+                     "emitter_p", "emitter_n"}
     assert labelled_on_metal(combiner_layout) == set(ports("combiner")) | names
 
 
