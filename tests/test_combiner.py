@@ -2,9 +2,10 @@ import math
 
 import pytest
 
-from altbeam import spice, spiral
+from altbeam import design, spice, spiral
 from altbeam.blocks import combiner
 from altbeam.runner import SizingError
+from conftest import ROOT
 
 THERMAL = 0.025852
 WEIGHTS = [[3, 0], [3, -1], [2, -2], [1, -3], [0, -3], [-1, -3], [-2, -2], [-3, -1],
@@ -213,3 +214,15 @@ def test_power_plan_counts_six_units():
     assert plan["typical"]["total_mw"] == pytest.approx(27.225)
     assert plan["fast_hot_high"]["units_mw"] == pytest.approx(16.5 * 1.31 * 1.05)
     assert plan["fast_hot_high"]["margin_mw"] == pytest.approx(40 - plan["fast_hot_high"]["total_mw"])
+
+
+def test_sized_plan_is_tight_at_fast_cold_and_breaks_without_the_match(sizes):
+    inputs = design.load(ROOT / "designs" / "k24.toml")
+    target, budget = inputs["combiner"]["tank_swing_v"], inputs["unit"]["output_swing_v"]
+    plan = sizes["combiner"]["plan"]["fast_cold"]
+    swing = plan["stages"][combiner.STAGES.index("vga")]["swing_v"]
+    # the shunt puts the tank at its target with the lossless match
+    assert swing == pytest.approx(target, rel=0.01)
+    assert swing <= budget
+    # a shunt sized on a table without the match would leave the tank higher by the match's gain
+    assert target * 10 ** (plan["match_db"]["lossless"] / 20) > budget
