@@ -2,7 +2,7 @@
 
 ## Design
 
-The `combiner` cell sums the currents of both VGAs and drives the stated load, 100 ohm differential. The twelve cascode collectors of the six units on each side meet at the tank node, tankp and tankn. The tank spiral L0 is an inductor3 between the two nodes with its centre tap on VCC, so the collectors sit at VCC and the tap carries the VGA current. An rppd across the tank sets its impedance. Two MIM capacitors C0 couple the tank to the bases of a degenerated npn13G2 pair, whose bias comes through two rppd feeds from base_bias. A cascode pair on cascode_bias carries the current to the collectors, where the load spiral L1, a second inductor3 with its tap on VCC, and two series MIM capacitors C1 form an L-section that raises the 50 ohm of each load side to `combiner.collector_ohm` at the collector. The pair's tail is an sg13_lv_nmos leg on tail_bias. The base_bias, tail_bias and cascode_bias nodes each carry a MIM bypass inside the cell, and cascode_bias carries the unit's RC damper as well.
+The `combiner` cell sums the currents of both VGAs and drives the stated load, 100 ohm differential. The twelve cascode collectors of the six units on each side meet at the tank node, tankp and tankn. The tank spiral L0 is an inductor3 between the two nodes with its centre tap on VCC, so the collectors sit at VCC and the tap carries the VGA current. An rppd across the tank sets its impedance. Two MIM capacitors C0 couple the tank to the bases of a degenerated npn13G2 pair, whose bias comes through two rppd feeds from base_bias. A cascode pair carries the current to the collectors, each cascode base taking cascode_bias through an rppd stopper that damps the common mode (design review T3 and T8), where the load spiral L1, a second inductor3 with its tap on VCC, and two series MIM capacitors C1 form an L-section that raises the 50 ohm of each load side to `combiner.collector_ohm` at the collector. The pair's tail is an sg13_lv_nmos leg on tail_bias. The base_bias, tail_bias and cascode_bias nodes each carry a MIM bypass inside the cell, and cascode_bias carries the unit's RC damper as well.
 
 The cell holds no ideal element. Until the bias block exists, the benches feed base_bias, tail_bias and cascode_bias from bench-only sources.
 
@@ -13,7 +13,7 @@ The cell holds no ideal element. Until the bias block exists, the benches feed b
 | tankp, tankn | input | the tank node, where the collectors of both VGAs meet |
 | outp, outn | output | the load, 50 ohm per side to AC ground through C1 |
 | vcc | supply | the centre taps of L0 and L1 |
-| cascode_bias | input | cascode bases, at the select-on level |
+| cascode_bias | input | cascode bases through the stoppers, at the select-on level |
 | base_bias | input | pair bases, through the rppd feeds |
 | tail_bias | input | gate of the tail leg |
 | vss | supply | ground and substrate |
@@ -22,7 +22,7 @@ The cell holds no ideal element. Until the bias block exists, the benches feed b
 
 `altbeam/blocks/combiner.py` is sizing step 4, the `[combiner]` table of the design file and the `combiner` section of `sizes.json`. Its steps follow.
 
-1. The tail leg takes `combiner.tail_current_ma` at 27 C and the units' PTAT factor at each corner. The emitter count follows the unit's rule, at most half the peak-fT current per finger at the largest corner current, which gives two fingers. The degeneration and feed resistors are rppd at their design-file values.
+1. The tail leg takes `combiner.tail_current_ma` at 27 C and the units' PTAT factor at each corner. The emitter count follows the unit's rule, at most half the peak-fT current per finger at the largest corner current, which gives two fingers. The degeneration, feed and stopper resistors are rppd at their design-file values.
 2. One ngspice AC run of the pair with its cascodes at each corner (`combiner_ac_*`) gives the transconductance to the collectors, the input admittance per base and the output admittance per collector. The base bias comes from a replica leg that puts the tail at the unit's tail_vds_v.
 3. C0 is `combiner.coupling_ratio` times the typical input capacitance.
 4. The node capacitance per side is the output capacitance of six unit outputs from the unit's AC runs, plus what the extraction adds to each output (`combiner.collector_wiring_ff` and `collector_wiring_us`, from the node capacitance that `vga_tb_states` measures) and the cell's own wiring (`combiner.tank_wiring_ff`). L0 is sized on the whole node, w0 = [L0·(Cp + C0·Cin/(C0 + Cin))]^-1/2 per side, with the inductance centred so that the resonances at slow_hot and fast_cold lie equally far either side of f0. The spiral's own capacitance joins Cp, so the pick repeats until two picks lie within one diameter step. The sizing records the series-loading form w0 = (L0·C0)^-1/2·(1 + C0/Cin)^1/2, the case Cp = 0, beside it.
