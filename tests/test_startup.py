@@ -174,6 +174,12 @@ def test_hold_that_leaves_the_core_running_fails():
         report(rows)
 
 
+def test_point_on_the_hold_edge_is_not_the_ramp_sample():
+    rows = clean()
+    rows.insert(2, point(HOLD[0] - 0.5e-9, hold=0.5, scale=0.8))
+    assert report(rows)["ramp_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_run_without_a_hold_fails():
     rows = [{**row, "hold": 0.0} for row in clean()]
     with pytest.raises(startup.StartupError, match="never holds the core"):

@@ -25,9 +25,9 @@ DESIGN_TOLERANCE = 0.10
 HOLD_FRACTION = 0.10
 # a select line within this of its rail
 RAIL_TOLERANCE_V = 0.10
-# a code bit counts as settled inside these fractions of the logic supply
-BIT_LOW = 0.1
-BIT_HIGH = 0.9
+# a code bit or the hold counts as settled inside these fractions of its level
+LOW = 0.1
+HIGH = 0.9
 
 
 class StartupError(Exception):
@@ -113,18 +113,20 @@ def samples(text, source="data file"):
 
 
 def hold_window(columns, source="data file"):
-    """Indices of the last point before the hold and of the last point inside it."""
+    """Indices of the last point before the hold's edge, of the last point fully held, and of the first point
+    after the release's edge."""
     hold = columns["hold"]
-    threshold = max(hold) / 2
-    held = [index for index, value in enumerate(hold) if threshold > 0 and value > threshold]
-    if not held:
+    level = max(hold)
+    if level <= 0:
         raise StartupError(f"{source}: the bench switch never holds the core")
-    first, last = held[0], held[-1]
-    if held != list(range(first, last + 1)):
+    touched = [index for index, value in enumerate(hold) if value > LOW * level]
+    first, last = touched[0], touched[-1]
+    if touched != list(range(first, last + 1)):
         raise StartupError(f"{source}: the bench switch holds the core more than once")
     if first == 0 or last == len(hold) - 1:
         raise StartupError(f"{source}: the hold does not lie inside the run")
-    return first - 1, last
+    held = max(index for index in touched if hold[index] > HIGH * level)
+    return first - 1, held, last + 1
 
 
 def plateaus(columns, start, source="data file"):
@@ -135,9 +137,9 @@ def plateaus(columns, start, source="data file"):
     found = []
     for index in range(start, len(columns["time"])):
         bits = [columns[bit][index] / level for bit in BITS]
-        if not all(value < BIT_LOW or value > BIT_HIGH for value in bits):
+        if not all(value < LOW or value > HIGH for value in bits):
             continue
-        code = sum(1 << number for number, value in enumerate(bits) if value > BIT_HIGH)
+        code = sum(1 << number for number, value in enumerate(bits) if value > HIGH)
         if found and found[-1][0] == code and found[-1][1] == index - 1:
             found[-1] = (code, index)
         else:
@@ -176,14 +178,14 @@ def lines(text, data_text, sizes, corner, source="bench log", data_source="data 
     columns = samples(data_text, data_source)
 
     # hold and release
-    ramp_end, hold_end = hold_window(columns, data_source)
+    ramp_end, hold_end, release = hold_window(columns, data_source)
     held = max(abs(columns[tail][hold_end]) / value for tail, value in reference.items())
     if held > HOLD_FRACTION:
         raise StartupError(f"{data_source}: a tail keeps {100 * held:.3g}% of its current at the end of the hold, "
                            f"so the release cannot show the start-up")
 
     # code sequence
-    steps = plateaus(columns, hold_end + 1, data_source)
+    steps = plateaus(columns, release, data_source)
     errors = sum(wrong_lines(columns, index, code, drop, off) for code, index in steps)
 
     ramp = largest_error(columns, ramp_end, reference)
