@@ -156,6 +156,20 @@ width_um = 5.0
 space_um = 2.1
 turns = 2
 
+[reference]
+# PTAT core: npn13G2 emitter ratio and the number of the bias block's rppd in series
+emitter_ratio = 8
+core_resistors = 2
+# PMOS legs of each tail reference, of the base string and of its drain replica, in core currents
+reference_multiplier = 4
+string_multiplier = 2
+base_multiplier = 2
+unit_follower_ua = 40.0
+combiner_follower_ua = 20.0
+cascode_divider_ua = 40.0
+resistor_width_um = 0.5
+current_tolerance_pct = 5.0
+
 [vga.decoder]
 # width of every nmos and of every pmos in the decoder gates, and the length of both
 nmos_width_um = 0.5
