@@ -30,7 +30,7 @@ C {devices/vsource.sym} 800 -100 0 0 {name=Vvss value=0}
 C {devices/lab_pin.sym} 800 -130 0 0 {name=p18 sig_type=std_logic lab=vss}
 C {devices/gnd.sym} 800 -70 0 0 {name=l19 lab=GND}
 T {selects through the driver resistance} 500 40 0 0 0.4 0.4 {}
-C {devices/vsource.sym} 520 140 0 0 {name=Vpos value=\{vdd - select_on_drop\}}
+C {devices/vsource.sym} 520 140 0 0 {name=Vpos value="\{vdd - select_on_drop\}"}
 C {devices/lab_pin.sym} 520 110 0 0 {name=p26 sig_type=std_logic lab=pos_drive}
 C {devices/gnd.sym} 520 170 0 0 {name=l27 lab=GND}
 C {devices/vsource.sym} 660 140 0 0 {name=Voff value=\{select_off\}}
