@@ -58,8 +58,8 @@ Plan review
    * - R9
      - An operating point can land on the right state of a PTAT core or level shifter that would not start or flip.
      - medium
-     - A start-up transient from all-zero with supply ramps and the full code sequence.
-     - The start-up bench and the start-up fault come with the bias block.
+     - A start-up transient from all-zero with supply ramps and the full code sequence. The bias cell's start-up device is the one instance XMstart, which pulls the core's PMOS gates down until the core carries current, so a patch can remove it.
+     - ``tests/test_bias.py::test_start_up_device_is_one_instance`` and ``test_ptat_current_against_hand_calculation``, which holds the core's op current to VT·ln(N)/R within 3% at typical ("Bias", section "Operating point"). The start-up bench and the start-up fault come with the start-up work.
    * - R10
      - A read deck with intact links only cannot show the reference fault.
      - medium
@@ -186,8 +186,8 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
    * - L8
      - A tail-gate source that is itself a feedback loop, as the stability bench's servo was in its first form, turned the single-ended input conductance negative near 12 GHz at slow_hot (−14 uS).
      - medium
-     - The stability bench closes its servo on the reference leg alone and feeds tail_bias through the driver resistance. The bias block must present tail_bias a passive source.
-     - The stability bench as it stands. The bias block's own check comes with it.
+     - Each tail output of the bias cell leaves its reference gate through one rppd, which forms a passive RC with the consumer's own tail bypass, and each reference is a diode-connected sg13_lv_nmos whose Vds an rppd in its drain sets, so no active loop closes through a tail gate. The stability bench still closes its servo on the reference leg alone and feeds tail_bias through the driver resistance.
+     - ``tests/test_bias.py::test_tail_outputs_leave_through_one_rppd_each``, and the consumer currents of ``test_consumer_currents_near_design`` at the three corners ("Bias", section "Operating point").
 
 Quadrature all-pass filter
 --------------------------

@@ -150,3 +150,13 @@ def test_garbled_reference_section_fails(design_copy, old, new, message):
     design_copy.write_text(source.replace(old, new, 1))
     with pytest.raises(design.DesignError, match=message):
         design.load(design_copy)
+
+
+def test_tail_outputs_leave_through_one_rppd_each():
+    text = (FOLDER / "netlists" / "bias.spice").read_text()
+    elements = [line.split() for line in text.splitlines() if line.startswith("X")]
+    for output in reference.CONSUMERS:
+        touching = [words for words in elements if output in words[1:4]]
+        assert len(touching) == 1, output
+        words = touching[0]
+        assert "rppd" in words and words[1].endswith("_gate") and words[2] == output, output

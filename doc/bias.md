@@ -1,0 +1,90 @@
+# Bias
+
+## Design
+
+The `bias` cell makes every DC level that the shifter's RF cells take from outside, from one PTAT reference. Its core is a ΔVbe cell. Two npn13G2, Q1 with one emitter and Q2 with `reference.emitter_ratio` emitters, sit under two sg13_hv_nmos devices whose gates meet at the node `core`, and an sg13_hv_pmos mirror forces equal currents in both branches. Equal NMOS currents give equal Vgs, so Q2's emitter resistor, `reference.core_resistors` copies of the bias block's PTAT-scaling rppd in series, carries VT·ln(N) and the core current is VT·ln(N)/R. The current therefore follows the PTAT factor of `sizes.json` at every corner, because that factor is read from the same rppd.
+
+A ΔVbe core also has a state with no current. The start-up device XMstart is one sg13_hv_nmos from the PMOS gate node to a sense diode. A long, always-on PMOS pulls its gate node `kick` to VCC while the core is off, so XMstart pulls the PMOS gates down and the mirror drives the core. Once the core current flows, XMsense, which sees the same gate voltage as the core's NMOS over a diode of its own, pulls `kick` down to the sense diode and XMstart turns off. The sense leg switches on at the core's own operating voltage, not at an NMOS threshold, so the start-up device stays on until the core carries current. A bench switch from `core` to vss holds the core at zero current and releases it.
+
+PMOS mirror legs copy the core current to three tail references, one for the I VGA, one for the Q VGA and one for the combiner. Each reference is an sg13_lv_nmos leg of the tail's length and about one tail finger's width, whose gate takes the leg current and reaches its drain through an rppd. The rppd drop sets the reference Vds to the tail's designed Vds, `unit.tail.vds_v`, so the reference and the tails are copied at the same Vds and the mirror holds the design current without a servo. Each tail output leaves its reference gate through one rppd, which forms a passive RC with the tail bypass inside the consumer cell (design review L8). The I and Q references are separate, so the gain-trim legs can be added to each.
+
+The VGA base bias `unit_base` is an npn13G2 follower on a string of two diodes and an rppd step that stands on a replica of the reference drain. The string current and the follower current are close, so the follower's Vbe cancels one diode, the rppd step adds the difference between the Vbe of a unit pair device at its collector current and that of the string diode, and the unit's tail node lands at the reference's Vds. The combiner's base bias `combiner_base` is a second follower one more rppd step up the same string, which covers the drop in the combiner's degeneration resistor. Both steps are PTAT currents in rppd, so they track the VT·ln term and the degeneration drop over the corners. The followers' collectors sit one diode below VCC, which keeps their Vce under the card's limit at fast_cold. The combiner's cascode bias `combiner_cascode` is an rppd divider from VCC, 0.3 V below it at typical and following it.
+
+The cell holds no ideal element and has no layout yet.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vcc | supply | the core, the mirrors, the followers and the cascode divider |
+| vss | supply | ground and substrate |
+| core | inout | the PTAT core's NMOS gate node, where a bench switch to vss holds the core at zero current |
+| i_tail1, i_tail2, i_tail3 | output | tail_bias1 to tail_bias3 of the I VGA, each through its rppd feed |
+| q_tail1, q_tail2, q_tail3 | output | tail_bias1 to tail_bias3 of the Q VGA, each through its rppd feed |
+| combiner_tail | output | tail_bias of the combiner, through its rppd feed |
+| combiner_cascode | output | cascode_bias of the combiner |
+| combiner_base | output | base_bias of the combiner |
+| unit_base | output | the VGA base bias, which feeds the base_feed cell |
+
+## Sizing
+
+`altbeam/blocks/reference.py` is the bias block's second sizing step, sizing step 5 of the plan. It runs after the combiner, because it needs the unit and combiner currents, and it owns the `[reference]` table of the design file and the `reference` section of `sizes.json`. The bias block's first step, the PTAT scaling in `altbeam/blocks/bias.py`, runs first, as the unit cell reads it.
+
+1. The rppd of the cell are 0.5 um wide (`reference.resistor_width_um`), and their lengths come from a fit of two rppd runs at typical.
+2. The core current is VT·ln(N)/R at 27 C. The reference legs, the base string and its drain replica take `reference.reference_multiplier`, `reference.string_multiplier` and `reference.base_multiplier` core currents, and the reference widths start at the tail's current per um of width.
+3. Four ngspice op runs of the cell on its consumers at typical (`reference_typical_0` to `_3`) correct the reference drop, the two string steps, the reference widths and the cascode divider in turn. The consumers are six schematic vga_unit in the positive state, their inputs on `unit_base`, and the schematic combiner.
+4. One op run at each corner (`reference_typical`, `reference_slow_hot`, `reference_fast_cold`) records the consumer currents against their design currents, the tail Vds, the reference Vds, the bias levels, the core current against the hand figure, the cell's own VCC current, the Vce of each npn13G2 and the largest voltage across two terminals of each sg13_lv device.
+
+The sizing refuses a consumer current further than `reference.current_tolerance_pct` from its design current at any corner, a tail leg below `unit.tail_vds_min_v` at slow_hot, an npn13G2 Vce above the card's vce_max less `unit.output_swing_v`, and more than 1.32 V across two terminals of an sg13_lv device. The design current is the tail current of `sizes.json` times the corner's PTAT factor.
+
+The sizes below come from `python3 -m altbeam size designs/k24.toml`.
+
+| element | size |
+|---|---|
+| Q1, Q2 | npn13G2, 1 and 8 emitters |
+| core rppd | two of 1 um by 10 um in series, 5278 ohm at typical |
+| core and mirror PMOS | sg13_hv_pmos 20 um by 5 um, one per core current |
+| core NMOS, XMsense | sg13_hv_nmos 10 um by 5 um |
+| XMstart | sg13_hv_nmos 1 um by 1 um |
+| pull-up of `kick` | sg13_hv_pmos 0.3 um by 10 um, gate on vss |
+| I and Q references | sg13_lv_nmos 2.075 um by 0.3 um, four core currents, mirror ratio 27.0 to the unit tail |
+| combiner reference | sg13_lv_nmos 2.025 um by 0.3 um, four core currents, mirror ratio 61.2 to the combiner tail |
+| reference drop | rppd 10.92 um, 5685 ohm |
+| tail feeds | rppd 10 um, 5218 ohm |
+| base string steps | rppd 12.08 um (unit, 6274 ohm) and 8.67 um (combiner, 4543 ohm), two core currents |
+| follower loads | rppd 56.34 um (unit, 28.8 kohm) and 122.8 um (combiner, 62.5 kohm) |
+| cascode divider | rppd 13.27 um and 108.03 um, 6879 and 54999 ohm |
+
+## Operating point
+
+The sizing's corner runs give these figures on the schematic consumers. The core current is within 0.3% of VT·ln(8)/R at each corner.
+
+| corner | core current | unit tail | combiner tail | unit tail Vds | unit_base | combiner_base | cascode drop |
+|---|---|---|---|---|---|---|---|
+| typical | 10.20 uA | 1.0998 mA (−0.08%) | 2.5036 mA (+0.14%) | 0.300 V | 1.148 V | 1.260 V | 0.300 V |
+| slow_hot | 10.97 uA | 1.1745 mA (−0.93%) | 2.6757 mA (−0.63%) | 0.296 V | 1.112 V | 1.247 V | 0.331 V |
+| fast_cold | 8.81 uA | 0.9507 mA (−0.38%) | 2.1604 mA (−0.33%) | 0.304 V | 1.190 V | 1.277 V | 0.297 V |
+
+The percentages are the distance from the design current at the corner. The largest npn13G2 Vce of the cell is 0.84 V, Q5 at fast_cold, and the largest voltage across two terminals of an sg13_lv device is 0.59 V, at slow_hot.
+
+The bench `bias_tb_op` puts the same consumers around the cell, with the extracted units and combiner that signoff judges, and prints the consumer currents, the tail Vds, the bias levels and the cell's own supply current. `python3 -m altbeam bench bias_tb_op --corner CORNER` gave these figures. Each run takes 3 to 7 s.
+
+| corner | unit tail | combiner tail | unit tail Vds | combiner tail Vds |
+|---|---|---|---|---|
+| typical | 1.0853 mA (−1.4%) | 2.5036 mA (+0.1%) | 0.301 V | 0.303 V |
+| slow_hot | 1.1600 mA (−2.1%) | 2.6757 mA (−0.6%) | 0.297 V | 0.300 V |
+| fast_cold | 0.9377 mA (−1.7%) | 2.1604 mA (−0.3%) | 0.304 V | 0.303 V |
+
+The extracted unit's tail leg takes about 1.3% less than the schematic one at the same gate voltage, and the sizing corrects the widths on the schematic.
+
+## Power
+
+The cell's own VCC current is 302 uA at typical. The table gives the VCC power of each consumer as its tail current times VCC, from the `bias_tb_op` runs above.
+
+| corner | VCC | six units | combiner | bias cell | sum |
+|---|---|---|---|---|---|
+| typical | 2.5 V | 16.28 mW | 6.26 mW | 0.755 mW | 23.29 mW |
+| slow_hot | 2.375 V | 16.53 mW | 6.35 mW | 0.783 mW | 23.67 mW |
+| fast_cold | 2.625 V | 14.77 mW | 5.67 mW | 0.741 mW | 21.18 mW |
+
+The bias cell takes less than 4% of the shifter's power. The core, the three references and the base string draw 184 uA of its 302 uA at typical. The combiner's plan holds 2 mW (`combiner.bias_allowance_mw`) for the bias, rails, drivers and decoder. The rails, the drivers, the decoder, the gain trim and the fast_hot_high crossing are not in this table yet, so it is not the power row's figure.
