@@ -17,7 +17,7 @@ Both commands first install the Python packages named in `pyproject.toml` that a
 
 ## Designs
 
-A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell, `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`, and `[vga.decoder]` for the decoder's transistors. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
+A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell, `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`, `[vga.decoder]` for the decoder's transistors and `[reference]` for the bias cell. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
 
 `make DESIGN=NAME` sizes `designs/NAME.toml` into `build/NAME/` and builds and runs everything that `make` does for k24. `make DESIGN_FILE=path/NAME.toml` takes a design file from elsewhere. To size a second design, copy `designs/k24.toml` to `designs/NAME.toml`, set `design.name` to NAME, change the inputs and run `make DESIGN=NAME`. `make signoff DESIGN=NAME` signs off that design. The tests read `build/k24/`.
 
@@ -87,7 +87,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | path | contents |
 |---|---|
 | `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction with its deck survey and the wiring table |
-| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, VGA with its decoder, and tank and combiner, and the sizing order |
+| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, VGA with its decoder, tank and combiner, and the bias cell's references, and the sizing order |
 | `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals, prediction, tank and gain, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
 | `altbeam/spice.py` | SPICE text helpers and the ngspice runner |
