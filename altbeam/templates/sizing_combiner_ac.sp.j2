@@ -34,13 +34,13 @@ Voutn collector_n 0 dc {{ vcc }}
 set num_threads=1
 op
 let collector = -i(voutp)
-let tail = -(i(voutp) + i(voutn))
+let tail_current = -(i(voutp) + i(voutn))
 let base = v(base_p)
 let pair_vce = v(bottom_p) - v(emitter_p)
 let cascode_vce = v(collector_p) - v(bottom_p)
 let tail_vds = v(tail)
 echo "collector_current = $&collector"
-echo "tail_current = $&tail"
+echo "tail_current = $&tail_current"
 echo "base_bias = $&base"
 echo "pair_vce = $&pair_vce"
 echo "cascode_vce = $&cascode_vce"
