@@ -75,7 +75,7 @@ def test_clean_run_reads_no_error():
     found = report(clean())
     assert found["bias_error_pct"] == pytest.approx(0, abs=1e-6)
     assert found["select_errors"] == 0
-    assert found["hold_fraction"] == pytest.approx(1e-3)
+    assert found["hold_change_pct"] == pytest.approx(99.9)
     assert found["op_design_error_pct"] == pytest.approx(1.6)
 
 
@@ -167,11 +167,15 @@ def test_bias_error_takes_the_larger_of_ramp_and_end(ramp, end):
     assert found["bias_error_pct"] == pytest.approx(3, rel=1e-3)
 
 
-def test_hold_that_leaves_the_core_running_fails():
+@pytest.mark.parametrize("scale, holds", [(0.51, False), (0.49, True), (1.49, False), (1.51, True), (4.6, True)])
+def test_hold_must_move_the_tails(scale, holds):
     rows = clean()
-    rows[3]["combiner_tail"] = 0.2 * CURRENTS["combiner_tail"]
-    with pytest.raises(startup.StartupError, match="keeps 20% of its current at the end of the hold"):
-        report(rows)
+    rows[3].update({tail: value * scale for tail, value in CURRENTS.items()})
+    if holds:
+        assert report(rows)["hold_change_pct"] == pytest.approx(100 * abs(scale - 1), rel=1e-6)
+    else:
+        with pytest.raises(startup.StartupError, match="the switch does not reach the core"):
+            report(rows)
 
 
 def test_point_on_the_hold_edge_is_not_the_ramp_sample():

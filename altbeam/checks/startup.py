@@ -21,8 +21,9 @@ SEQUENCE = (*range(16), *range(14, -1, -1))
 
 # The operating point must land within this fraction of the design current, which rules out the zero state.
 DESIGN_TOLERANCE = 0.10
-# The hold must bring every tail below this fraction of its operating point, or the release shows nothing.
-HOLD_FRACTION = 0.10
+# A hold that reaches the core moves the tails by more than this, down with the core or up where the start-up
+# device drives the mirrors while the core is held.
+HOLD_CHANGE = 0.5
 # a select line within this of its rail
 RAIL_TOLERANCE_V = 0.10
 # a code bit or the hold counts as settled inside these fractions of its level
@@ -179,10 +180,10 @@ def lines(text, data_text, sizes, corner, source="bench log", data_source="data 
 
     # hold and release
     ramp_end, hold_end, release = hold_window(columns, data_source)
-    held = max(abs(columns[tail][hold_end]) / value for tail, value in reference.items())
-    if held > HOLD_FRACTION:
-        raise StartupError(f"{data_source}: a tail keeps {100 * held:.3g}% of its current at the end of the hold, "
-                           f"so the release cannot show the start-up")
+    held = largest_error(columns, hold_end, reference) / 100
+    if held < HOLD_CHANGE:
+        raise StartupError(f"{data_source}: no tail moves more than {100 * held:.3g}% in the hold, so the switch "
+                           f"does not reach the core and the release shows nothing")
 
     # code sequence
     steps = plateaus(columns, release, data_source)
@@ -191,7 +192,7 @@ def lines(text, data_text, sizes, corner, source="bench log", data_source="data 
     ramp = largest_error(columns, ramp_end, reference)
     end = largest_error(columns, len(columns["time"]) - 1, reference)
     operating = max(100 * abs(reference[tail] - value) / value for tail, value in designed.items())
-    return [f"op_design_error_pct = {operating:.6g}", f"hold_fraction = {held:.6g}",
+    return [f"op_design_error_pct = {operating:.6g}", f"hold_change_pct = {100 * held:.6g}",
             f"ramp_error_pct = {ramp:.6g}", f"end_error_pct = {end:.6g}",
             f"bias_error_pct = {max(ramp, end):.6g}", f"select_errors = {errors}"]
 
