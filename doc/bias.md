@@ -88,3 +88,49 @@ The cell's own VCC current is 302 uA at typical. The table gives the VCC power o
 | fast_cold | 2.625 V | 14.77 mW | 5.67 mW | 0.741 mW | 21.18 mW |
 
 The bias cell takes less than 4% of the shifter's power. The core, the three references and the base string draw 184 uA of its 302 uA at typical. The combiner's plan holds 2 mW (`combiner.bias_allowance_mw`) for the bias, rails, drivers and decoder. The rails, the drivers, the decoder, the gain trim and the fast_hot_high crossing are not in this table yet, so it is not the power row's figure.
+
+## Start-up
+
+The bench `bias_tb_startup` proves that the bias starts and that the select lines switch, which no operating point can show (design review R9). It holds the shifter's top cell `phase_shifter`, whose schematic wires the bias, the base-bias feeds, the QAF, the decoder, the select bank, the two VGAs and the combiner as the shifter will be. The outputs see the stated load of 50 ohm per side, and the inputs carry only the base-bias feeds. The signoff bench `startup` runs it, and its post script is `altbeam/checks/startup.py`.
+
+The bench first solves the operating point at full supply and code 0. It then runs one transient from all-zero with uic, with a fixed length of 160 us and a largest step of 100 ns.
+
+| time | event |
+|---|---|
+| 0 to 1 us | VCC ramps from zero |
+| 0 to 100 us | VDD ramps from zero |
+| 110 to 120 us | a bench switch from the core node to vss holds the PTAT core at zero current |
+| 120 us | the switch releases the core |
+| 130 to 159 us | the code steps 0, 1, ... 15, 14, ... 0, one step per microsecond, from ideal sources at the VDD level |
+
+One run carries both ramp times, VCC the fast one and VDD the slow one, so that CI runs the transient once per corner. A ΔVbe core can start by itself during a ramp, so only the hold and release shows the start-up device at work (finding N4 of the plan review). The bench probes the tail currents as the emitter currents of each pair's two npn13G2 and writes the transient's samples to `startup.data` in its run folder.
+
+The post script fails a run whose operating point puts any tail further than 10% from its design current, which is twice the unit's collector current or the combiner's tail current of `sizes.json` times the corner's PTAT factor. This rules out an operating point in the zero state. It also fails a run whose hold moves no tail by half its current, since such a switch does not reach the core, and a run whose code sequence differs from 0 to 15 to 0. It prints these figures.
+
+| figure | meaning |
+|---|---|
+| bias_error_pct | the larger of the largest tail-current error just before the hold and at the end of the run, in percent of the operating point |
+| select_errors | the count of select lines off their rail at the end of each of the 31 code steps after the release, judged against the decoder's truth table |
+| hold_change_pct | the largest tail-current change at the end of the hold |
+| op_design_error_pct | the largest distance of the operating point from the design current |
+
+A select line counts as on its rail within 0.1 V. The on rail is VCC less the drop of `supply.select_on_v` below `supply.vcc_v`, and the off rail is `supply.select_off_v`. A transient that reads zero after the release gives a bias_error_pct of 100 and fails the row `startup_bias`.
+
+While the core is held, the start-up device pulls the PMOS gates down and the mirrors drive every tail at about 4.6 times its current. A run at typical on a copy of the deck with the development stand-ins read 5.02 mA per unit and 8.76 mA in the combiner there, and bias_error_pct of 0.0002 and no select error after the release. This is the start-up device at work, not a fault of the hold.
+
+The fault `startup_device_removed` removes XMstart from the cell. `tests/test_startup_fault.py` renders the bias from a patched copy of the templates and runs the bench at the three corners on the extracted units, with the same development stand-ins for the select and feed cells. In `python3 -m pytest -q tests/test_startup_fault.py` the planted core did not start in the VCC ramp or after the release at any corner, so bias_error_pct read 100 at each, while its operating point still lay within 1.6 to 2.5% of the design current. The four tests took 4 min 53 s, two corners at a time.
+
+The transient does not yet finish at every corner. At 0.75 to 0.83 us into the VCC ramp, as the core starts, a NaN reaches an npn13G2's thermal node and ngspice stops with timestep too small. `signoff sim signoff/phase_shifter.toml startup --corner typical` stopped so on the schematic netlists, and so did `python3 -m altbeam bench bias_tb_startup` at slow_hot and fast_cold on the extracted units. Those runs used development stand-ins for the select and feed cells, which were not merged yet. Gear integration, a 10 ns largest step, `rshunt`, a larger gmin and more iterations per step did not clear it at fast_cold. The rows stay on `signoff/pending` with this reason.
+
+## Power
+
+The start-up bench prints the supply power of its operating point at code 0. The units and the combiner are their tail currents times VCC, and the rest of VCC is the bias cell, the rails, the drivers' level shifters and the base currents.
+
+| figure | meaning |
+|---|---|
+| units_mw | the six units |
+| combiner_mw | the combiner |
+| vcc_rest_mw | VCC power less the units and the combiner |
+| vcc_power_mw, vdd_power_mw | each supply's power |
+
+The table by consumer at the three corners and the fast_hot_high crossing waits for the select and feed cells. The gain-trim legs are not built. The table will carry them as the VGA current times `combiner.trim_share`, at 8/15 of it for mid scale, as the combiner's power plan does.
