@@ -105,6 +105,19 @@ qn-qp = 8.29
 qn-vss = 7.01
 qp-vss = 7.01
 
+[feeds]
+# Least common-mode conductance of the loaded QAF at its tied inputs with the feeds left out, over 1 to 300 GHz,
+# the three corners and the unit branch inductance once and twice. These are the least of loaded_common_mode_us
+# and loaded_common_mode_double_us that python3 -m altbeam.checks.stability --cell qaf --corner CORNER printed after
+# make, with --schematic for the schematic netlists.
+loaded_schematic_us = -5214.3
+loaded_extracted_us = -1037.13
+# the feeds' common-mode conductance over the worse of the two
+margin = 2.0
+resistor_length_um = 2.0
+loss_most_db = 0.3
+decoupling_pf = 4.0
+
 [combiner]
 # tail current of the degenerated pair at 27 C; the bias scales it with the units' PTAT factor
 tail_current_ma = 2.5
