@@ -37,6 +37,24 @@ INNER_DEVICES = {
     ("rppd", "cap_cmim", "qp"): "q_pos_mid",
     ("rppd", "cap_cmim", "qn"): "q_neg_mid",
 }
+# stability bench, its figures printed by the deck
+STABILITY = {
+    "qaf": {
+        "bench": "qaf_tb_stability",
+        "cells": ("qaf", "vga_unit"),
+        "states": ("positive",),
+        "branches": unit_cell.STABILITY["vga_unit"]["branches"],
+        "branched": ("vga_unit",),
+        "printed": {
+            "least_differential_us": "input differential mode",
+            "least_differential_double_us": "input differential mode",
+            "least_common_mode_us": "input common mode",
+            "least_common_mode_double_us": "input common mode",
+            "loaded_common_mode_us": "common mode into the QAF pins",
+            "loaded_common_mode_double_us": "common mode into the QAF pins",
+        },
+    },
+}
 # predicted bench figures
 PREDICTION = {"qaf": {"ratio_db": "ratio_difference_db", "quadrature_error_deg": "quadrature_difference_deg"}}
 

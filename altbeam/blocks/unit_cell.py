@@ -44,7 +44,18 @@ STABILITY = {
         "states": ("positive", "negative", "dump"),
         "common_mode": "input",
         "branches": {r"sel_\w+": "bypass_branch_l", r"damp_\w+": "damper_branch_l", "tail_bias": "tail_branch_l"},
+        "branched": ("vga_unit",),
     },
+}
+# The whole common-mode admittance at the bases, the unit's own with its source as it sits, the QAF with the
+# feeds behind it and the other units on it.
+STABILITY["vga_unit"]["source"] = {
+    "bench": "vga_unit_tb_common_mode",
+    "cells": ("vga_unit", "qaf"),
+    "states": ("positive",),
+    "branches": STABILITY["vga_unit"]["branches"],
+    "branched": ("vga_unit",),
+    "printed": {"input_common_mode_us": "whole input common mode", "input_common_mode_double_us": "whole input common mode"},
 }
 
 # states bench readings

@@ -28,8 +28,16 @@ def describe(cell):
         found = blocks.description("STABILITY", cell)
     except blocks.BlockError as error:
         raise StabilityError(str(error)) from None
+    return complete(cell, found)
+
+
+def complete(cell, found):
+    """A stability description with its defaults, its pairs by port index and its data-file header."""
     # A cell without bypass capacitors has no branches and needs branch scale 1 alone.
-    found = {"cells": (cell,), "pairs": {}, "common_mode": None, "branches": {}, "scales": tuple(FIGURES), **found}
+    found = {"cells": (cell,), "ports": (), "pairs": {}, "common_mode": None, "branches": {}, "branched": None,
+             "printed": {}, "source": None, "scales": tuple(FIGURES), **found}
+    if not found["ports"] and not found["printed"]:
+        raise StabilityError(f"the stability description of {cell} names neither ports nor printed figures")
     ports = list(found["ports"])
     pairs = [(name, ports.index(a), ports.index(b)) for name, (a, b) in found["pairs"].items()]
     branches = [(re.compile(pattern), parameter) for pattern, parameter in found["branches"].items()]
@@ -76,17 +84,25 @@ def branch_parameter(branches, name, net, number, source):
     raise StabilityError(f"{source}:{number}: {name} is a cap_cmim on {net}, which has no branch inductance")
 
 
-def insert_branches(text, branches, source="netlist"):
-    """The netlist with an inductor in series with the top plate of every cap_cmim, scaled by branch_scale."""
+def insert_branches(text, branches, source="netlist", cells=None):
+    """The netlist with an inductor in series with the top plate of every cap_cmim, scaled by branch_scale,
+    inside the named subcircuits or everywhere."""
     try:
         groups = spice.lines(text, source)
     except spice.SpiceError as error:
         raise StabilityError(str(error)) from None
     words = {word.lower() for group in groups if group.text for word in group.text.split()}
+    wanted = None if cells is None else {cell.lower() for cell in cells}
     lines = []
     inserted = 0
+    inside = None
     for group in groups:
-        found = group.text and capacitor(group.text, group.number, source)
+        first = group.text.split() if group.text else []
+        if first and first[0].lower() == ".subckt" and len(first) > 1:
+            inside = first[1].lower()
+        elif first and first[0].lower() == ".ends":
+            inside = None
+        found = (wanted is None or inside in wanted) and group.text and capacitor(group.text, group.number, source)
         if not found:
             lines.extend(group.physical)
             continue
@@ -101,7 +117,8 @@ def insert_branches(text, branches, source="netlist"):
         lines.append(f"{name} {branch} {bottom} cap_cmim {parameters}".rstrip())
         inserted += 1
     if not inserted:
-        raise StabilityError(f"{source}: no cap_cmim instance, so there is no branch to add")
+        where = f" in {', '.join(cells)}" if cells else ""
+        raise StabilityError(f"{source}: no cap_cmim instance{where}, so there is no branch to add")
     return "\n".join(lines) + "\n"
 
 
@@ -179,8 +196,8 @@ def least(frequency, matrices, description, names=None):
 
 
 def simulate(deck, header, netlist, folder, description, spiceinit=True):
-    """Runs the bench on the cell with its branch inductances; the bench writes one data file per state,
-    branch scale and driven port."""
+    """Runs the bench on the cell with its branch inductances. A bench of ports writes one data file per state,
+    branch scale and driven port, and the others print their figures, which this returns."""
     deck, netlist, folder = Path(deck), Path(netlist), Path(folder)
     if not deck.is_file():
         raise StabilityError(f"{deck}: no such bench; run make benches first")
@@ -188,14 +205,28 @@ def simulate(deck, header, netlist, folder, description, spiceinit=True):
         text = netlist.read_text()
     except OSError as error:
         raise StabilityError(f"{netlist}: cannot read the cell netlist ({error.strerror})") from None
-    cell = insert_branches(text, description["branches"], netlist) if description["branches"] else text
+    branches = description["branches"]
+    cell = insert_branches(text, branches, netlist, description["branched"]) if branches else text
 
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("stability_*.data"):
         stale.unlink()
     branched = folder / f"{netlist.stem}_branches.spice"
     branched.write_text(cell)
-    spice.run(bench.compose(deck, header, [branched]), folder, description["bench"], spiceinit)
+    return spice.run(bench.compose(deck, header, [branched]), folder, description["bench"], spiceinit)
+
+
+def printed(figures, description, source):
+    """The figures that a bench prints itself, each with the frequency of its least value in GHz beside it."""
+    state, = description["states"]
+    results = {}
+    for figure, quantity in description["printed"].items():
+        place = f"{figure}_ghz"
+        missing = [name for name in (figure, place) if name not in figures]
+        if missing:
+            raise StabilityError(f"{source}: the bench printed no {' and no '.join(missing)}")
+        results[figure] = (figures[figure] * 1e-6, quantity, state, figures[place] * 1e9)
+    return results
 
 
 def judge(folder, description):
@@ -210,7 +241,9 @@ def judge(folder, description):
         names = [name for name in quantities(matrices[description["states"][0]], description) if name != common]
         results[FIGURES[scale]] = least(frequency, matrices, description, names)
         if common:
-            results[f"{pair}_{COMMON_FIGURES[scale]}"] = least(frequency, matrices, description, [common])
+            # Where a source bench gives the whole admittance at the pair, the cell's own is printed beside it.
+            own = "_own" if description["source"] else ""
+            results[f"{pair}{own}_{COMMON_FIGURES[scale]}"] = least(frequency, matrices, description, [common])
     return results
 
 
@@ -229,6 +262,32 @@ def gather(paths, folder):
     return target
 
 
+def measure(description, folder, work, corner, schematic):
+    """Runs the description's bench under signoff, or at the corner in a plain run, and judges it."""
+    deck = folder / "benches" / f"{description['bench']}.spice"
+    if corner is None:
+        header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+        # schematics of undrawn cells
+        undrawn = [folder / "netlists" / f"{cell}.spice" for cell in description["cells"] if cell not in blocks.drawn()]
+        netlist = gather([Path(os.environ["SIGNOFF_NETLIST"]), *undrawn], work)
+        figures = simulate(deck, header, netlist, work, description, spiceinit=False)
+    else:
+        netlists = bench.netlists(folder, not schematic)
+        netlists.update({cell: folder / "netlists" / f"{cell}.spice" for cell in description["cells"]
+                         if cell not in netlists})
+        for cell in description["cells"]:
+            kind = "extracted" if netlists[cell].parent.name == "extracted" else "schematic"
+            print(f"{description['bench']}: {cell}, {kind}, {netlists[cell]}")
+        if not deck.is_file():
+            raise StabilityError(f"{deck}: no such bench; run make benches first")
+        netlist = gather([netlists[cell] for cell in description["cells"]], work)
+        figures = simulate(deck, bench.header(corner, blocks.owner(description["cells"][0]).LIMITS), netlist, work,
+                           description)
+    if description["printed"]:
+        return printed(figures, description, deck)
+    return judge(work, description)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m altbeam.checks.stability",
@@ -243,34 +302,23 @@ def main(argv=None):
     try:
         description = describe(arguments.cell)
         folder = design.folder(arguments.design)
-        deck = folder / "benches" / f"{description['bench']}.spice"
         if "SIGNOFF_DIR" in os.environ:
             if arguments.corner or arguments.schematic:
                 raise StabilityError("under signoff the corner and the netlist come from SIGNOFF_HEADER and SIGNOFF_NETLIST")
             missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
             if missing:
                 raise StabilityError(f"SIGNOFF_DIR is set but {' and '.join(missing)} is not")
-            header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-            work = Path(os.environ["SIGNOFF_DIR"])
-            # schematics of undrawn cells
-            undrawn = [folder / "netlists" / f"{cell}.spice" for cell in description["cells"]
-                       if cell not in blocks.drawn()]
-            netlist = gather([Path(os.environ["SIGNOFF_NETLIST"]), *undrawn], work)
-            simulate(deck, header, netlist, work, description, spiceinit=False)
+            work, corner = Path(os.environ["SIGNOFF_DIR"]), None
         else:
             corner = arguments.corner or "typical"
-            netlists = bench.netlists(folder, not arguments.schematic)
-            netlists.update({cell: folder / "netlists" / f"{cell}.spice" for cell in description["cells"]
-                             if cell not in netlists})
             work = folder / "benches" / f"{description['bench']}_{corner}"
-            for cell in description["cells"]:
-                kind = "extracted" if netlists[cell].parent.name == "extracted" else "schematic"
-                print(f"{description['bench']}: {cell}, {kind}, {netlists[cell]}")
-            if not deck.is_file():
-                raise StabilityError(f"{deck}: no such bench; run make benches first")
-            netlist = gather([netlists[cell] for cell in description["cells"]], work)
-            simulate(deck, bench.header(corner, blocks.owner(arguments.cell).LIMITS), netlist, work, description)
-        results = judge(work, description)
+        deck = folder / "benches" / f"{description['bench']}.spice"
+        if not deck.is_file():
+            raise StabilityError(f"{deck}: no such bench; run make benches first")
+        results = measure(description, folder, work, corner, arguments.schematic)
+        if description["source"]:
+            source = complete(arguments.cell, description["source"])
+            results.update(measure(source, folder, work / source["bench"], corner, arguments.schematic))
     except (StabilityError, spice.SpiceError, kit.KitError, design.DesignError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

@@ -1,21 +1,42 @@
 .control
 set num_threads=1
-op
 
-* differential drive, 1 V between inp and inn
-ac dec 40 1g 300g
-let differential = -i(vinp)
-let differential_us = 1e6*real(differential)
-let least_differential_us = vecmin(differential_us)
-echo "least_differential_us = $&least_differential_us"
+* each branch scale, the inputs driven by currents with the feeds as their only termination
+foreach scale 1 2
+  if $scale = 1
+    set suffix = us
+  else
+    set suffix = double_us
+  end
+  alterparam branch_scale = $scale
 
-* common-mode drive, 1 V on both inputs, the current of both
-alter vinp acmag = 1
-alter vinn acmag = 1
-alter vinn acphase = 0
-ac dec 40 1g 300g
-let common = -(i(vinp) + i(vinn))
-let common_us = 1e6*real(common)
-let least_common_mode_us = vecmin(common_us)
-echo "least_common_mode_us = $&least_common_mode_us"
+  * differential drive, 1 A from inp to inn
+  alterparam ac_inp = 0.5
+  alterparam ac_inn = -0.5
+  reset
+  ac dec 40 1g 300g
+  let conductance = 1e6*real(0.5/(v(inp) - v(inn)))
+  let least = vecmin(conductance)
+  let at = vecmax((conductance le least)*real(frequency))/1e9
+  echo "least_differential_$suffix = $&least"
+  echo "least_differential_{$suffix}_ghz = $&at"
+  destroy all
+
+  * common-mode drive, 1 A into both inputs, with the feeds and into the QAF pins alone
+  alterparam ac_inn = 0.5
+  reset
+  ac dec 40 1g 300g
+  let common = (v(inp) + v(inn))/2
+  let conductance = 1e6*real(1/common)
+  let least = vecmin(conductance)
+  let at = vecmax((conductance le least)*real(frequency))/1e9
+  echo "least_common_mode_$suffix = $&least"
+  echo "least_common_mode_{$suffix}_ghz = $&at"
+  let conductance = 1e6*real((i(vqafp) + i(vqafn))/common)
+  let least = vecmin(conductance)
+  let at = vecmax((conductance le least)*real(frequency))/1e9
+  echo "loaded_common_mode_$suffix = $&least"
+  echo "loaded_common_mode_{$suffix}_ghz = $&at"
+  destroy all
+end
 .endc

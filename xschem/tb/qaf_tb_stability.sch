@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {replica base bias, carried to the VGA bases through the QAF} -20 -160 0 0 0.4 0.4 {}
+T {replica base bias, carried to the VGA bases through the feeds and the QAF} -20 -160 0 0 0.4 0.4 {}
 T {The replica follows the tail's PTAT law,
 so it keeps the pair's current density.} -20 -130 0 0 0.25 0.25 {}
 C {devices/bsource.sym} 0 0 2 0 {name=Breplica VAR=I FUNC="\{unit_collector_current\}*(temper+273.15)/300.15" m=1}
@@ -37,16 +37,58 @@ C {devices/lab_pin.sym} 400 -20 0 0 {name=p11 sig_type=std_logic lab=replica}
 N 420 20 400 20 {lab=GND}
 N 400 20 400 40 {lab=GND}
 C {devices/gnd.sym} 400 40 0 0 {name=l12 lab=GND}
-C {devices/vsource.sym} 580 -40 0 0 {name=Vinp value="dc 0 ac 0.5"}
-N 580 -70 580 -90 {lab=inp}
-C {devices/lab_pin.sym} 580 -90 1 0 {name=p13 sig_type=std_logic lab=inp}
-N 580 -10 580 10 {lab=base}
-C {devices/lab_pin.sym} 580 10 3 0 {name=p14 sig_type=std_logic lab=base}
-C {devices/vsource.sym} 680 -40 0 0 {name=Vinn value="dc 0 ac 0.5 180"}
-N 680 -70 680 -90 {lab=inn}
-C {devices/lab_pin.sym} 680 -90 1 0 {name=p15 sig_type=std_logic lab=inn}
-N 680 -10 680 10 {lab=base}
-C {devices/lab_pin.sym} 680 10 3 0 {name=p16 sig_type=std_logic lab=base}
+T {base-bias feeds, their bias node held by the replica} 560 -560 0 0 0.4 0.4 {}
+C {base_feed.sym} 700 -440 0 0 {name=feed}
+N 600 -460 580 -460 {lab=base}
+C {devices/lab_pin.sym} 580 -460 0 0 {name=p13 sig_type=std_logic lab=base}
+N 800 -480 820 -480 {lab=inp}
+C {devices/lab_pin.sym} 820 -480 0 1 {name=p14 sig_type=std_logic lab=inp}
+N 800 -460 820 -460 {lab=inn}
+C {devices/lab_pin.sym} 820 -460 0 1 {name=p15 sig_type=std_logic lab=inn}
+N 700 -360 700 -340 {lab=vss}
+C {devices/lab_pin.sym} 700 -340 3 0 {name=p16 sig_type=std_logic lab=vss}
+T {current into the QAF pins} 960 -560 0 0 0.4 0.4 {}
+C {devices/ammeter.sym} 1000 -440 0 0 {name=Vqafp savecurrent=false}
+N 1000 -470 1000 -490 {lab=inp}
+C {devices/lab_pin.sym} 1000 -490 1 0 {name=p60 sig_type=std_logic lab=inp}
+N 1000 -410 1000 -390 {lab=qaf_inp}
+C {devices/lab_pin.sym} 1000 -390 3 0 {name=p61 sig_type=std_logic lab=qaf_inp}
+C {devices/ammeter.sym} 1100 -440 0 0 {name=Vqafn savecurrent=false}
+N 1100 -470 1100 -490 {lab=inn}
+C {devices/lab_pin.sym} 1100 -490 1 0 {name=p62 sig_type=std_logic lab=inn}
+N 1100 -410 1100 -390 {lab=qaf_inn}
+C {devices/lab_pin.sym} 1100 -390 3 0 {name=p63 sig_type=std_logic lab=qaf_inn}
+T {AC currents into the QAF inputs and outputs} 1260 -760 0 0 0.4 0.4 {}
+C {devices/isource.sym} 1300 -640 0 0 {name=Iinp value="dc 0 ac \{ac_inp\}"}
+N 1300 -670 1300 -690 {lab=GND}
+C {devices/gnd.sym} 1300 -690 2 0 {name=l64 lab=GND}
+N 1300 -610 1300 -590 {lab=inp}
+C {devices/lab_pin.sym} 1300 -590 3 0 {name=p65 sig_type=std_logic lab=inp}
+C {devices/isource.sym} 1400 -640 0 0 {name=Iinn value="dc 0 ac \{ac_inn\}"}
+N 1400 -670 1400 -690 {lab=GND}
+C {devices/gnd.sym} 1400 -690 2 0 {name=l66 lab=GND}
+N 1400 -610 1400 -590 {lab=inn}
+C {devices/lab_pin.sym} 1400 -590 3 0 {name=p67 sig_type=std_logic lab=inn}
+C {devices/isource.sym} 1500 -640 0 0 {name=Iip value="dc 0 ac \{ac_ip\}"}
+N 1500 -670 1500 -690 {lab=GND}
+C {devices/gnd.sym} 1500 -690 2 0 {name=l68 lab=GND}
+N 1500 -610 1500 -590 {lab=ip}
+C {devices/lab_pin.sym} 1500 -590 3 0 {name=p69 sig_type=std_logic lab=ip}
+C {devices/isource.sym} 1600 -640 0 0 {name=Iin value="dc 0 ac \{ac_in\}"}
+N 1600 -670 1600 -690 {lab=GND}
+C {devices/gnd.sym} 1600 -690 2 0 {name=l70 lab=GND}
+N 1600 -610 1600 -590 {lab=in}
+C {devices/lab_pin.sym} 1600 -590 3 0 {name=p71 sig_type=std_logic lab=in}
+C {devices/isource.sym} 1700 -640 0 0 {name=Iqp value="dc 0 ac \{ac_qp\}"}
+N 1700 -670 1700 -690 {lab=GND}
+C {devices/gnd.sym} 1700 -690 2 0 {name=l72 lab=GND}
+N 1700 -610 1700 -590 {lab=qp}
+C {devices/lab_pin.sym} 1700 -590 3 0 {name=p73 sig_type=std_logic lab=qp}
+C {devices/isource.sym} 1800 -640 0 0 {name=Iqn value="dc 0 ac \{ac_qn\}"}
+N 1800 -670 1800 -690 {lab=GND}
+C {devices/gnd.sym} 1800 -690 2 0 {name=l74 lab=GND}
+N 1800 -610 1800 -590 {lab=qn}
+C {devices/lab_pin.sym} 1800 -590 3 0 {name=p75 sig_type=std_logic lab=qn}
 T {tail gate servo} -20 210 0 0 0.4 0.4 {}
 C {devices/bsource.sym} 0 340 2 0 {name=Breference VAR=I FUNC="\{unit_tail_current\}*(temper+273.15)/300.15" m=1}
 N 0 310 0 290 {lab=reference}
@@ -99,10 +141,10 @@ C {devices/vsource.sym} 1200 400 0 0 {name=Vdump value="\{dump ? vdd - select_on
 N 1200 430 1200 450 {lab=GND}
 C {devices/gnd.sym} 1200 450 0 0 {name=l52 lab=GND}
 C {qaf.sym} 1400 0 0 0 {name=qaf}
-N 1300 -60 1280 -60 {lab=inp}
-C {devices/lab_pin.sym} 1280 -60 0 0 {name=p101 sig_type=std_logic lab=inp}
-N 1300 -40 1280 -40 {lab=inn}
-C {devices/lab_pin.sym} 1280 -40 0 0 {name=p102 sig_type=std_logic lab=inn}
+N 1300 -60 1280 -60 {lab=qaf_inp}
+C {devices/lab_pin.sym} 1280 -60 0 0 {name=p101 sig_type=std_logic lab=qaf_inp}
+N 1300 -40 1280 -40 {lab=qaf_inn}
+C {devices/lab_pin.sym} 1280 -40 0 0 {name=p102 sig_type=std_logic lab=qaf_inn}
 N 1500 -60 1520 -60 {lab=ip}
 C {devices/lab_pin.sym} 1520 -60 0 1 {name=p103 sig_type=std_logic lab=ip}
 N 1500 -40 1520 -40 {lab=in}
@@ -260,10 +302,14 @@ N 3020 70 3020 50 {lab=vss}
 C {devices/lab_pin.sym} 3020 50 1 0 {name=p47 sig_type=std_logic lab=vss}
 N 3020 130 3020 150 {lab=GND}
 C {devices/gnd.sym} 3020 150 0 0 {name=l48 lab=GND}
+T {altbeam.checks.stability runs this bench on a copy of the unit netlist with an inductor in series
+with each of its cap_cmim, scaled by branch_scale.} 0 480 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 520 0 0 {name=setup only_toplevel=false value="tcleval(
 .include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
+.include \\\\$ROOT/build/[set altbeam_design]/netlists/base_feed.spice
 .param positive=1 negative=0 dump=0
-.csparam frequency=\{f0\}
+.param branch_scale=1
+.param ac_inp=0 ac_inn=0 ac_ip=0 ac_in=0 ac_qp=0 ac_qn=0
 )"}
 C {devices/code_shown.sym} 600 520 0 0 {name=control only_toplevel=false
 value="tcleval([read_data_nonewline [file rootname [xschem get schname]].ctl])"}
