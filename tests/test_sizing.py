@@ -71,7 +71,7 @@ def test_sizes_hold_one_section_per_block(sizes):
     for block in blocks.BLOCKS:
         assert block.SECTION in sizes
     assert "ptat_factor" not in sizes["unit"]
-    assert blocks.cells() == ["vga_unit", "qaf", "vga", "decoder", "combiner"]
+    assert blocks.cells() == ["vga_unit", "qaf", "base_feed", "vga", "decoder", "combiner"]
     assert sizes["kit"]["name"] == "ihp-sg13g2"
     assert sizes["kit"]["release"] and sizes["kit"]["date"]
 

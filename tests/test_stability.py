@@ -5,7 +5,7 @@ import sys
 import numpy
 import pytest
 
-from altbeam import bench, kit
+from altbeam import bench, kit, spice
 from altbeam.blocks import vga
 from altbeam.checks import stability
 from conftest import CASES, FOLDER, ROOT, planted
@@ -15,7 +15,7 @@ CELL = FOLDER / "netlists" / "vga_unit.spice"
 UNIT = stability.describe("vga_unit")
 VGA = stability.describe("vga")
 DECODER = stability.describe("decoder")
-COMMON_FIGURES = [f"input_{figure}" for figure in stability.COMMON_FIGURES.values()]
+COMMON_FIGURES = [f"input_own_{figure}" for figure in stability.COMMON_FIGURES.values()]
 FREQUENCY = numpy.array([1e9, 1e10, 1e11])
 
 
@@ -238,3 +238,67 @@ def test_gathered_netlists_keep_their_order_and_need_every_file(tmp_path):
     assert stability.gather([second, first], tmp_path / "run").read_text() == "* second\n* first\n"
     with pytest.raises(stability.StabilityError, match="absent.spice: cannot read the cell netlist"):
         stability.gather([first, tmp_path / "absent.spice"], tmp_path / "run")
+
+
+def test_branches_only_in_the_named_cells():
+    text = (CASES / "stability_qaf_and_unit.spice").read_text()
+    lines = stability.insert_branches(text, UNIT["branches"], "case", ("vga_unit",)).splitlines()
+    assert "XC1 ip inp cap_cmim w=14.09u l=14.09u m=1" in lines
+    assert "LXC1 sel_pos XC1_branch {branch_scale*bypass_branch_l}" in lines
+    assert sum(line.startswith("LXC1 ") for line in lines) == 1
+    with pytest.raises(stability.StabilityError, match="XC1 is a cap_cmim on ip"):
+        stability.insert_branches(text, UNIT["branches"], "case")
+    with pytest.raises(stability.StabilityError, match="no cap_cmim instance in decoder"):
+        stability.insert_branches(text, UNIT["branches"], "case", ("decoder",))
+
+
+@pytest.mark.parametrize("missing", ["input_common_mode_us", "input_common_mode_double_us_ghz"])
+def test_printed_figure_missing_fails(missing):
+    source = complete_source()
+    figures = {name: 1.0 for figure in source["printed"] for name in (figure, f"{figure}_ghz")}
+    results = stability.printed(figures, source, "deck")
+    assert results["input_common_mode_us"] == (1e-6, "whole input common mode", "positive", 1e9)
+    del figures[missing]
+    with pytest.raises(stability.StabilityError, match=f"printed no {missing}"):
+        stability.printed(figures, source, "deck")
+
+
+def complete_source():
+    return stability.complete("vga_unit", UNIT["source"])
+
+
+def test_whole_common_mode_against_the_bases_and_feeds(tmp_path, sizes):
+    # Stand-in units of 2 kohm from each base to vss, read at 1 GHz alone. There the spirals tie the Q bases to
+    # the inputs, and the I bases reach them through the two R_I in parallel, while the capacitors are open.
+    deck = tmp_path / "vga_unit_tb_common_mode.spice"
+    text = (FOLDER / "benches" / "vga_unit_tb_common_mode.spice").read_text()
+    assert text.count("ac dec 40 1g 300g") == 2
+    deck.write_text(text.replace("ac dec 40 1g 300g", "ac lin 1 1g 1g"))
+    cells = [FOLDER / "netlists" / "qaf.spice", CASES / "vga_unit_loss.spice"]
+    figures = spice.run(bench.compose(deck, bench.header("typical", kit.SHIFTER), cells), tmp_path, "whole")
+    bases = 6 / 2000
+    inputs = 2 / sizes["feeds"]["resistance_ohm"]["typical"]
+    series = sizes["qaf"]["resistor_i"]["resistance_ohm"] / 2
+    hand = {"i": bases + 1 / (series + 1 / (inputs + bases)), "q": bases + inputs + 1 / (series + 1 / bases)}
+    for node, value in hand.items():
+        assert figures[f"{node}_common_mode_us"] == pytest.approx(value * 1e6, rel=0.02), node
+    assert figures["input_common_mode_us"] == min(figures["i_common_mode_us"], figures["q_common_mode_us"])
+
+
+@pytest.mark.parametrize("i_ohm, q_ohm", [(1000.0, 4000.0), (4000.0, 1000.0)])
+def test_whole_common_mode_takes_the_lesser_node_in_either_order(tmp_path, i_ohm, q_ohm):
+    # the bench's control script on resistors alone, each pair of bases tied to vss through its own
+    control = (ROOT / "xschem" / "tb" / "vga_unit_tb_common_mode.ctl").read_text()
+    sources = "\n".join(f"I{node} 0 {node} dc 0 ac {{ac_{node}}}" for node in ("inp", "inn", "ip", "in", "qp", "qn"))
+    deck = "\n".join([
+        "whole common mode on resistors",
+        ".param branch_scale=1 ac_inp=0 ac_inn=0 ac_ip=0 ac_in=0 ac_qp=0 ac_qn=0",
+        sources,
+        "Rinp inp 0 1k", "Rinn inn 0 1k",
+        f"Rip ip 0 {i_ohm}", f"Rin in 0 {i_ohm}", f"Rqp qp 0 {q_ohm}", f"Rqn qn 0 {q_ohm}",
+        control, ".end", ""])
+    figures = spice.run(deck, tmp_path, "lesser")
+    # both bases of a pair in parallel
+    lesser = 2 / max(i_ohm, q_ohm) * 1e6
+    assert figures["input_common_mode_us"] == pytest.approx(lesser, rel=1e-4)
+    assert figures["input_common_mode_double_us"] == pytest.approx(lesser, rel=1e-4)

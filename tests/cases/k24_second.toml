@@ -110,8 +110,8 @@ qp-vss = 7.01
 # the three corners and the unit branch inductance once and twice. These are the least of loaded_common_mode_us
 # and loaded_common_mode_double_us that python3 -m altbeam.checks.stability --cell qaf --corner CORNER printed after
 # make, with --schematic for the schematic netlists.
-loaded_schematic_us = -5214.3
-loaded_extracted_us = -1037.13
+loaded_schematic_us = -5214.31
+loaded_extracted_us = -1039.19
 # the feeds' common-mode conductance over the worse of the two
 margin = 2.0
 resistor_length_um = 2.0
