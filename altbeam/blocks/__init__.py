@@ -1,7 +1,7 @@
-from . import bias, combiner, feeds, qaf, unit_cell, vga
+from . import bias, combiner, feeds, qaf, reference, unit_cell, vga
 
 # sizing order
-BLOCKS = (bias, unit_cell, qaf, feeds, vga, combiner)
+BLOCKS = (bias, unit_cell, qaf, feeds, vga, combiner, reference)
 
 
 class BlockError(Exception):
