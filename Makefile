@@ -18,11 +18,12 @@ EXTRACTED := $(CELLS:%=$(FOLDER)/extracted/%.spice)
 BENCHES := $(addprefix $(FOLDER)/benches/,vga_unit_tb_states.spice vga_unit_tb_stability.spice \
 	qaf_tb_ac.spice qaf_tb_stability.spice vga_unit_tb_common_mode.spice vga_tb_states.spice vga_tb_stability.spice \
 	decoder_tb_stability.spice decoder_tb_logic.spice \
-	combiner_tb_tank.spice combiner_tb_gain.spice combiner_tb_stability.spice bias_tb_op.spice)
+	combiner_tb_tank.spice combiner_tb_gain.spice combiner_tb_stability.spice bias_tb_op.spice qaf_tb_kick.spice)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all requirements test-requirements size netlists layouts extracted benches typical copies input-rows test lock \
+.PHONY: all requirements test-requirements size netlists layouts extracted benches typical copies input-rows \
+	common-mode-kick test lock \
 	signoff clean
 
 all: size layouts extracted benches typical
@@ -91,6 +92,10 @@ copies: $(BENCHES) $(EXTRACTED) $(PARAMS)
 ROW_PH ?= 60
 input-rows: $(BENCHES) $(EXTRACTED) $(PARAMS)
 	$(PYTHON) -m altbeam.checks.input_rows --design $(NAME) --corner typical --inductance-ph $(ROW_PH) --inductance-ph 0
+
+# a common-mode kick at the QAF inputs with the bias cell, run outside CI
+common-mode-kick: $(BENCHES) $(EXTRACTED) $(PARAMS)
+	$(PYTHON) -m altbeam bench qaf_tb_kick --design $(NAME) --corner fast_cold --corner slow_hot
 
 test: size layouts extracted benches | test-requirements
 	$(PYTHON) -m pytest -q tests

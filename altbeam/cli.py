@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import gain, headroom, prediction, recorded, states, tank, terminals, unit_states
+from .checks import gain, headroom, kick, prediction, recorded, states, tank, terminals, unit_states
 from .runner import Runner, SizingError
 
 
@@ -41,9 +41,14 @@ def gain_post(cell, text, source, corner, cells, folder):
     return gain.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
 
 
+def kick_post(cell, text, source, corner, cells, folder):
+    return kick.lines(text, source)
+
+
 # plain-run post scripts
 POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post,
-        "decoder_tb_logic": terminals_post, "combiner_tb_tank": tank_post, "combiner_tb_gain": gain_post}
+        "decoder_tb_logic": terminals_post, "combiner_tb_tank": tank_post, "combiner_tb_gain": gain_post,
+        "qaf_tb_kick": kick_post}
 
 
 def size(arguments):
@@ -185,8 +190,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (blocks.BlockError, design.DesignError, gain.GainError, headroom.HeadroomError, kit.KitError,
-            prediction.PredictionError, recorded.RecordedError, states.StatesError, spice.SpiceError,
+    except (blocks.BlockError, design.DesignError, gain.GainError, headroom.HeadroomError, kick.KickError,
+            kit.KitError, prediction.PredictionError, recorded.RecordedError, states.StatesError, spice.SpiceError,
             spiral.SpiralError, SizingError, tank.TankError, terminals.TerminalError) as error:
         print(f"altbeam: {error}", file=sys.stderr)
         return 1
