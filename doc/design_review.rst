@@ -176,8 +176,8 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
    * - L6
      - The input pair's common-mode admittance is negative from about 1 GHz up to tens of GHz, because the emitters follow the bases into the tail capacitance. A base network with too little common-mode loss could oscillate with it.
      - high
-     - Not fixed in the cell. On the extraction the common-mode conductance is negative from about 1 GHz to 45 to 63 GHz, at worst −380 uS per base at fast_cold. The QAF drives three bases from each output, so it must give each output more than 1.1 mS of common-mode conductance over that band, or a tail inductor must take the place of the capacitance.
-     - The rows ``unit_input_common_mode`` and ``unit_input_common_mode_double`` print the figure and stand on the pending list. The QAF does not hold it. With both QAF inputs tied, the loaded QAF shows −1047 uS at slow_hot on the extraction (row ``qaf_input_common_mode``, pending), so the input network of the bias block must present more common-mode conductance at the QAF inputs, or the units need a tail inductor.
+     - A pair driven in common mode is an emitter follower into its tail capacitance, so no stopper in the cell can remove the negative part, and only the termination of the bases holds it. In common mode the QAF ties the twelve bases to its inputs, so the loaded QAF reads at worst −5214 uS at its tied inputs on the schematic netlists and −1039 uS on the extracted ones. The base-bias feeds terminate the loop there. Two rppd feeds from a decoupled node are sized to give the tied inputs at least twice the worse of the two figures at every corner, 175 ohm each at typical, for 0.15 dB of differential loss at f0 ("Base-bias feeds", section "Sizing").
+     - The rows ``qaf_input_common_mode`` and ``qaf_input_common_mode_double`` judge the tied QAF inputs with the feeds, and ``unit_input_common_mode`` and ``unit_input_common_mode_double`` the whole common-mode admittance at the I and Q bases, the unit's own with the QAF, the feeds and the other units as its source, with the unit branch inductance once and twice. In ``signoff sim signoff/phase_shifter.toml qaf_stability stability --corner typical,slow_hot,fast_cold`` every one of them holds at each corner on the extracted and on the schematic netlists, at least +3870 uS. ``tests/test_feeds.py`` holds the feed sizing to the worse figure in both orders and fails feeds just past the margin. ``make common-mode-kick`` kicks the common mode of the inputs with the bias cell and a centre-tapped source, and it decays at fast_cold and slow_hot ("Base-bias feeds", section "Common-mode kick").
    * - L7
      - After extraction the outputs still turn negative near 40 to 110 GHz, most of all in common mode, with no branch inductance at all. The cascode node's 4.7 fF of wiring and each signal cascode's 0.18 fF from collector to emitter metal, behind the internal base resistance of one npn13G2 finger, give it. The stability bench on signoff's extraction of the drawing without output stoppers read −247 uS in output common mode near 84 GHz at typical and −371 uS at fast_cold, and −54 uS at typical with every branch inductance set to 0.1 pH.
      - high

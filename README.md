@@ -17,7 +17,7 @@ Both commands first install the Python packages named in `pyproject.toml` that a
 
 ## Designs
 
-A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell, `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`, `[vga.decoder]` for the decoder's transistors and `[reference]` for the bias cell. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
+A design file holds the inputs of one shifter. Its sections `[design]`, `[supply]` and `[stability]` are common, and each block owns its own section: `[unit]` for the unit cell, `[qaf]` for the quadrature all-pass filter, with its spiral in `[qaf.spiral]` and its wiring capacitance in `[qaf.wiring]`, `[feeds]` for the base-bias feeds, `[vga.decoder]` for the decoder's transistors and `[reference]` for the bias cell. The key `design.name` is a plain file name and equals the file's name, because it names the design's build folder.
 
 `make DESIGN=NAME` sizes `designs/NAME.toml` into `build/NAME/` and builds and runs everything that `make` does for k24. `make DESIGN_FILE=path/NAME.toml` takes a design file from elsewhere. To size a second design, copy `designs/k24.toml` to `designs/NAME.toml`, set `design.name` to NAME, change the inputs and run `make DESIGN=NAME`. `make signoff DESIGN=NAME` signs off that design. The tests read `build/k24/`.
 
@@ -58,7 +58,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 |---|---|
 | `python3 -m altbeam size designs/NAME.toml` | sizes the blocks in order and writes `build/NAME/` up to the netlists |
 | `python3 -m altbeam bench BENCH --corner CORNER` | runs a netlisted bench as a plain ngspice deck with the corner's models and the extracted netlists that signoff judges, or the schematic ones with `--schematic`, and runs the bench's post script on its log |
-| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability`, `vga_tb_stability`, `decoder_tb_stability` or `combiner_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any and, for the combiner, the estimated feed inductances, and prints the least conductance of the cell's ports and modes |
+| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability` with `vga_unit_tb_common_mode`, `qaf_tb_stability`, `vga_tb_stability`, `decoder_tb_stability` or `combiner_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any, in the units alone for the QAF and the units' whole common mode, and, for the combiner, the estimated feed inductances, and prints the least conductance of the cell's ports and modes |
 | `python3 -m altbeam.checks.terminals --cell decoder --deck build/NAME/benches/decoder_tb_logic.spice FOLDER --netlist NETLIST` | prints the largest voltage across two terminals of any sg13_lv device of the cell from the data files that `decoder_tb_logic` wrote in FOLDER |
 | `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log |
 | `python3 -m altbeam.checks.unit_states --cell vga_unit --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the unit bench's post script, which prints the headroom figures and the bench's gm and output admittance over the sizing's record at the corner |
@@ -71,6 +71,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 or inductor3 spirals, which Magic cannot, through `make extracted` |
 | `python3 -m altbeam.deck_survey --work FOLDER` | runs the kit's KLayout LVS deck on a grid of spiral PCells and prints the geometries it reads right, as "Spiral extraction" describes |
 | `make copies` | runs the states bench at typical and the same circuit as 16 copies in one deck, and fails where a state's phase or gain differs by more than 0.01 degree or 0.01 dB. It runs outside CI and takes about 18 minutes |
+| `make common-mode-kick` | runs `qaf_tb_kick` at fast_cold and slow_hot, a common-mode kick at the QAF inputs with the bias cell and a centre-tapped source, and prints the late over the early envelope of each run through `python3 -m altbeam.checks.kick`. It runs outside CI and takes about 2 minutes |
 | `make input-rows` | runs the states bench at typical on a copy of the extracted QAF with `ROW_PH` (60 unless given) in series in each input row and again with 0 pH, and prints the figures of both. It runs outside CI and takes about 6 minutes |
 | `python3 -m altbeam.checks.copies --stepped LOG --copies LOG` | compares a stepped log with a log of the 16 copies without running either |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
@@ -87,7 +88,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | path | contents |
 |---|---|
 | `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction with its deck survey and the wiring table |
-| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, VGA with its decoder, tank and combiner, and the bias cell's references, and the sizing order |
+| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, base-bias feeds, VGA with its decoder, tank and combiner, and the bias cell's references, and the sizing order |
 | `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals, prediction, tank and gain, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
 | `altbeam/spice.py` | SPICE text helpers and the ngspice runner |

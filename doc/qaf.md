@@ -91,15 +91,7 @@ The sizing also runs the rendered cell in ngspice with the ideal loads of the so
 
 ## Stability
 
-`qaf_tb_stability` is the same testbench with its own control script. It sweeps 1 to 300 GHz, drives the QAF inputs first differentially and then both together, and prints the least real part of the admittance into them. The unit cells carry no branch inductance here, which their own stability bench covers.
-
-| corner | differential (uS) | common mode (uS) |
-|---|---|---|
-| typical | 918.4 | −637.3 |
-| slow_hot | 1219.7 | −1046.7 |
-| fast_cold | 692.0 | −200.1 |
-
-These figures come from `signoff run signoff/phase_shifter.toml`, which judges them in the rows `qaf_input_stability` and `qaf_input_common_mode`, both at least 0. The differential row is met. In common mode the spirals tie every output to the inputs, so the negative common-mode conductance of the twelve bases ("Design review table", section "Unit cell repairs", row L6) shows through the QAF, and the row stands on the pending list. The input network must give the QAF inputs more common-mode conductance than that, or the unit cells need a tail inductor. On the schematic netlists, `python3 -m altbeam bench qaf_tb_stability --schematic` reads −5098 uS at typical. `tests/test_qaf_bench.py` replaces the units by ±2 kohm from each base to vss and holds the common-mode figure to twelve bases' conductance within 5%.
+`qaf_tb_stability` carries the base-bias feeds at the QAF inputs, drives the inputs with AC currents from 1 to 300 GHz, first differentially and then both together, and prints the least real part of the admittance into them, with the unit branch inductance once and twice. It prints the common mode into the QAF pins alone beside it. The rows `qaf_input_stability`, `qaf_input_common_mode` and `qaf_input_common_mode_double` judge it and hold at every corner. In common mode the spirals tie every output to the inputs, so the negative common-mode conductance of the twelve bases shows through the QAF, and the feeds hold it ("Design review table", section "Unit cell repairs", row L6). "Base-bias feeds", section "Benches", describes the bench and gives its figures on both netlists.
 
 ## Limits
 
@@ -109,6 +101,4 @@ The spiral model has no process corners, and its Q rests on the one-face skin ex
 
 The corner error of about 3.5 degrees is what the res and cap corners leave once the QAF is centred between them. The trim's fine-tune capacitors act on C alone.
 
-The QAF's inputs are driven by ideal sources in the bench. The input match, the AC coupling and the base-bias feed come with the bias block.
-
-The common-mode conductance that the QAF gives the unit inputs has not been measured, so row L6 of the design review table stays open.
+The QAF's inputs are driven by ideal sources in `qaf_tb_ac`. The input match and the AC coupling are not built yet.

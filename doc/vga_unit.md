@@ -128,7 +128,8 @@ From the four runs of a state the script builds the 4 × 4 admittance matrix at 
 |---|---|
 | least_conductance_us | least real part over the four port admittances, both output modes and the input differential mode, the three states and all frequencies, branch_scale 1 |
 | least_conductance_double_us | the same with branch_scale 2, every branch inductance doubled |
-| input_common_mode_us, input_common_mode_double_us | least real part of the input common-mode admittance, branch_scale 1 and 2 |
+| input_own_common_mode_us, input_own_common_mode_double_us | least real part of the cell's own input common-mode admittance, branch_scale 1 and 2 |
+| input_common_mode_us, input_common_mode_double_us | least real part of the whole common-mode admittance at the I and at the Q bases, from `vga_unit_tb_common_mode`, branch_scale 1 and 2 |
 
 A line after the figures names the admittance, state and frequency of each least value.
 
@@ -140,7 +141,7 @@ A resistance R in series with a collector of capacitance C adds R·(ωC)² of co
 
 The tail gate must see a passive source, so the bias block has to feed tail_bias through a passive network, as the driver resistance does here (row L8 of the same section).
 
-The input common mode has figures of its own. Driven in common mode, the pair's emitters follow the bases into the capacitance of the tail node, which gives a negative input conductance from about 1 GHz up to 45 to 63 GHz on the extraction, as in any emitter-coupled pair. The base stoppers cannot cancel it, and the network that drives the bases has to.
+The input common mode has figures of its own. Driven in common mode, the pair's emitters follow the bases into the capacitance of the tail node, which gives a negative input conductance from about 1 GHz up to 45 to 63 GHz on the extraction, as in any emitter-coupled pair. The base stoppers cannot cancel it, and the network that drives the bases has to. The base-bias feeds at the QAF inputs do, and the rows `unit_input_common_mode` and `unit_input_common_mode_double` judge the whole common-mode admittance at the bases with the QAF, the feeds and the other units as their source. "Base-bias feeds", section "Benches", describes that bench and gives its figures.
 
 #### Branch inductance
 
@@ -186,7 +187,7 @@ Schematic, from `python3 -m altbeam bench vga_unit_tb_states --schematic --corne
 
 Schematic, from `python3 -m altbeam.checks.stability --cell vga_unit --schematic --corner CORNER`, in uS:
 
-| corner | least_conductance_us | least_conductance_double_us | input_common_mode_us | input_common_mode_double_us |
+| corner | least_conductance_us | least_conductance_double_us | input_own_common_mode_us | input_own_common_mode_double_us |
 |---|---|---|---|---|
 | typical | 0.051 | 0.051 | −1047 | −1147 |
 | slow_hot | 0.059 | 0.059 | −885 | −952 |
@@ -205,12 +206,12 @@ Extracted with RC from the layout, from `signoff run signoff/phase_shifter.toml`
 | unit_vce_least (V) | ≥ 0.6 | 1.050 | 0.949 | 1.140 |
 | unit_stability (uS) | ≥ 0 | 0.087 | 0.099 | 0.078 |
 | unit_stability_double (uS) | ≥ 0 | 0.087 | 0.099 | 0.078 |
-| unit_input_common_mode (uS) | ≥ 0 | −738 | −663 | −766 |
-| unit_input_common_mode_double (uS) | ≥ 0 | −747 | −672 | −775 |
+| unit_input_common_mode (uS) | ≥ 0 | 5573 | 5210 | 6234 |
+| unit_input_common_mode_double (uS) | ≥ 0 | 5581 | 5213 | 6244 |
 
 The crossing rows run the same bench at −40 C and 85 C with VCC at 2.375 V and 2.625 V, at each of the three corners, twelve runs in all. The largest Vce of the twelve is 1.227 V, on the input pair at fast_cold models, 85 C and 2.625 V, the fast_hot_high crossing. The least is 0.872 V, on the input pair at slow_hot models, −40 C and 2.375 V, the slow_cold crossing.
 
-The stability rows hold their least value at 1 GHz on the output differential mode, where the cascode's output conductance is smallest. The input common-mode rows stand on the pending list.
+The stability rows hold their least value at 1 GHz on the output differential mode, where the cascode's output conductance is smallest. The input common-mode rows come from `signoff sim signoff/phase_shifter.toml qaf_stability stability --corner typical,slow_hot,fast_cold`, which gives the cell's own input common mode as −739, −664 and −767 uS, and −748, −673 and −776 uS at twice the branch inductance.
 
 ### Recorded figures
 
