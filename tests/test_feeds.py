@@ -5,6 +5,7 @@ import pytest
 
 from altbeam import bench, design, kit, spice
 from altbeam.blocks import feeds
+from altbeam.checks import stability
 from altbeam.runner import SizingError
 from conftest import FOLDER
 
@@ -106,3 +107,16 @@ def test_bias_drop_against_the_bench_operating_point(tmp_path, sizes):
         sizes["feeds"]["bases_per_feed"] * sizes["feeds"]["base_current_slow_hot_a"]
         * sizes["feeds"]["resistance_ohm"]["slow_hot"], rel=1e-9)
     assert math.isfinite(figures["drop"]) and figures["drop"] > 0
+
+
+def test_recorded_schematic_figure_against_the_bench(tmp_path, design_copy):
+    # The design file records the least loaded figure of the schematic runs. Three schematic runs of the QAF
+    # bench take about 10 s, while the extracted ones take a minute and stay with signoff's printout.
+    recorded = design.load(design_copy)["feeds"]["loaded_schematic_us"]
+    description = stability.describe("qaf")
+    least = min(value * 1e6
+                 for corner in feeds.CORNERS
+                 for figure, (value, _, _, _) in stability.measure(description, FOLDER, tmp_path / corner, corner,
+                                                                   True).items()
+                 if figure.startswith("loaded_common_mode"))
+    assert least == pytest.approx(recorded, rel=0.01)

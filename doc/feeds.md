@@ -96,7 +96,7 @@ A scratch run outside the repository took the same deck with each feed at 1 Gohm
 
 ## Tests
 
-`tests/test_feeds.py` holds the feed sizing. The sizing takes the worse of the schematic and extracted figures in both orders, feeds 0.1% past the margin at one corner fail, and a garbled figure, in the sizing or in the design file, fails. The loss of 198 ohm feeds across a real 12 ohm input is held to the hand figure of 0.1297 dB. The bias drop is held within 20% to the operating point of `qaf_tb_stability` at slow_hot on the schematic netlists, whose reference currents follow absolute temperature and run about 11% above the sizing's PTAT current there.
+`tests/test_feeds.py` holds the feed sizing. The sizing takes the worse of the schematic and extracted figures in both orders, feeds 0.1% past the margin at one corner fail, and a garbled figure, in the sizing or in the design file, fails. The loss of 198 ohm feeds across a real 12 ohm input is held to the hand figure of 0.1297 dB. The schematic figure of the design file is held within 1% to three schematic runs of `qaf_tb_stability`. The bias drop is held within 20% to the operating point of `qaf_tb_stability` at slow_hot on the schematic netlists, whose reference currents follow absolute temperature and run about 11% above the sizing's PTAT current there.
 
 `tests/test_qaf_bench.py` runs `qaf_tb_stability` with stand-in units of ±2 kohm from each base to vss and holds the loaded figure to the conductance of twelve bases and the figure with the feeds to that plus 2/R, within 5%. `tests/test_stability.py` holds `vga_unit_tb_common_mode` at 1 GHz with the same stand-ins to a hand calculation of the bases, the feeds and the two R_I within 2%, checks that its control script takes the lesser of the I and Q figures in either order, and that the branches go into the named cells alone. `tests/test_kick.py` holds the kick's post script to hand-made logs.
 
