@@ -1,7 +1,7 @@
-from . import bias, combiner, qaf, reference, shifter, unit_cell, vga
+from . import bias, combiner, feeds, qaf, reference, shifter, unit_cell, vga
 
 # sizing order
-BLOCKS = (bias, unit_cell, qaf, vga, combiner, reference, shifter)
+BLOCKS = (bias, unit_cell, qaf, feeds, vga, combiner, reference, shifter)
 
 
 class BlockError(Exception):
