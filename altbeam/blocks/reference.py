@@ -19,7 +19,10 @@ LOW_VOLTAGE_LIMIT = 1.32
 # core and mirror devices
 PMOS = {"width_um": 20.0, "length_um": 5.0}
 NMOS = {"width_um": 10.0, "length_um": 5.0}
-START = {"width_um": 1.0, "length_um": 1.0}
+# The start-up device is long so that, with its gate at VCC, it sinks only about a quarter of the core current.
+# A 1 um device sinks three to four core currents, drives every tail at several times its current while the core
+# is held, and starts the core hard enough to stop the transient.
+START = {"width_um": 1.0, "length_um": 20.0}
 # The pull-up of the start-up sense node stays on, so it is long and narrow to keep its current near 1 uA.
 PULL = {"width_um": 0.3, "length_um": 10.0}
 # tail feeds, each an RC with the cell's own tail bypass

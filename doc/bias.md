@@ -4,7 +4,7 @@
 
 The `bias` cell makes every DC level that the shifter's RF cells take from outside, from one PTAT reference. Its core is a ΔVbe cell. Two npn13G2, Q1 with one emitter and Q2 with `reference.emitter_ratio` emitters, sit under two sg13_hv_nmos devices whose gates meet at the node `core`, and an sg13_hv_pmos mirror forces equal currents in both branches. Equal NMOS currents give equal Vgs, so Q2's emitter resistor, `reference.core_resistors` copies of the bias block's PTAT-scaling rppd in series, carries VT·ln(N) and the core current is VT·ln(N)/R. The current therefore follows the PTAT factor of `sizes.json` at every corner, because that factor is read from the same rppd.
 
-A ΔVbe core also has a state with no current. The start-up device XMstart is one sg13_hv_nmos from the PMOS gate node to a sense diode. A long, always-on PMOS pulls its gate node `kick` to VCC while the core is off, so XMstart pulls the PMOS gates down and the mirror drives the core. Once the core current flows, XMsense, which sees the same gate voltage as the core's NMOS over a diode of its own, pulls `kick` down to the sense diode and XMstart turns off. The sense leg switches on at the core's own operating voltage, not at an NMOS threshold, so the start-up device stays on until the core carries current. A bench switch from `core` to vss holds the core at zero current and releases it.
+A ΔVbe core also has a state with no current. The start-up device XMstart is one sg13_hv_nmos from the PMOS gate node to a sense diode. A long, always-on PMOS pulls its gate node `kick` to VCC while the core is off, so XMstart pulls the PMOS gates down and the mirror drives the core. Once the core current flows, XMsense, which sees the same gate voltage as the core's NMOS over a diode of its own, pulls `kick` down to the sense diode and XMstart turns off. The sense leg switches on at the core's own operating voltage, not at an NMOS threshold, so the start-up device stays on until the core carries current. XMstart is 20 um long, so with its gate at VCC it sinks about a quarter of the core current. The start-up current is therefore bounded, and while the core is held the mirrors drive every tail at a quarter of its current or less. A bench switch from `core` to vss holds the core at zero current and releases it.
 
 PMOS mirror legs copy the core current to three tail references, one for the I VGA, one for the Q VGA and one for the combiner. Each reference is an sg13_lv_nmos leg of the tail's length and about one tail finger's width, whose gate takes the leg current and reaches its drain through an rppd. The rppd drop sets the reference Vds to the tail's designed Vds, `unit.tail.vds_v`, so the reference and the tails are copied at the same Vds and the mirror holds the design current without a servo. Each tail output leaves its reference gate through one rppd, which forms a passive RC with the tail bypass inside the consumer cell (design review L8). The I and Q references are separate, so the gain-trim legs can be added to each.
 
@@ -45,7 +45,7 @@ The sizes below come from `python3 -m altbeam size designs/k24.toml`.
 | core rppd | two of 1 um by 10 um in series, 5278 ohm at typical |
 | core and mirror PMOS | sg13_hv_pmos 20 um by 5 um, one per core current |
 | core NMOS, XMsense | sg13_hv_nmos 10 um by 5 um |
-| XMstart | sg13_hv_nmos 1 um by 1 um |
+| XMstart | sg13_hv_nmos 1 um by 20 um |
 | pull-up of `kick` | sg13_hv_pmos 0.3 um by 10 um, gate on vss |
 | I and Q references | sg13_lv_nmos 2.075 um by 0.3 um, four core currents, mirror ratio 27.0 to the unit tail |
 | combiner reference | sg13_lv_nmos 2.025 um by 0.3 um, four core currents, mirror ratio 61.2 to the combiner tail |
