@@ -1,7 +1,7 @@
-from . import bias, combiner, qaf, unit_cell, vga
+from . import bias, combiner, qaf, select, unit_cell, vga
 
 # sizing order
-BLOCKS = (bias, unit_cell, qaf, vga, combiner)
+BLOCKS = (bias, unit_cell, qaf, vga, select, combiner)
 
 
 class BlockError(Exception):

@@ -105,6 +105,31 @@ qn-qp = 8.29
 qn-vss = 7.01
 qp-vss = 7.01
 
+[select]
+# string current of the rails at the nominal VCC, and the rppd width of the string
+rail_current_ua = 150.0
+rail_width_um = 1.0
+# each rail's decoupling holds it within this droop while the most lines of one code change switch,
+# drawn as squares of this side
+droop_v = 0.1
+decoupling_side_um = 40.0
+# how far a rail may lie from its level at the corner's VCC, and a line from its rail
+on_tolerance_v = 0.03
+off_tolerance_v = 0.08
+line_tolerance_v = 0.05
+# every device of the driver is sg13_hv: the input inverter at VDD, the level shifter to VCC and the
+# output stage between the rails
+logic_nmos_width_um = 1.0
+logic_pmos_width_um = 2.0
+logic_length_um = 0.45
+shift_nmos_width_um = 4.0
+shift_pmos_width_um = 1.0
+shift_pmos_length_um = 0.45
+output_nmos_width_um = 7.0
+output_pmos_width_um = 11.0
+output_fingers = 2
+high_voltage_length_um = 0.45
+
 [combiner]
 # tail current of the degenerated pair at 27 C; the bias scales it with the units' PTAT factor
 tail_current_ma = 2.5
