@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import bench, blocks, design, kit, netlist, spice, spiral
-from .checks import gain, headroom, prediction, recorded, states, tank, terminals, unit_states
+from .checks import gain, headroom, prediction, rails, recorded, states, tank, terminals, unit_states
 from .runner import Runner, SizingError
 
 
@@ -41,9 +41,19 @@ def gain_post(cell, text, source, corner, cells, folder):
     return gain.lines(text, headroom.read(cells[cell]), sizes, cell, corner, source, str(cells[cell]))
 
 
+def rails_post(cell, text, source, corner, cells, folder):
+    deck = Path(folder) / "benches" / f"{Path(source).stem}.spice"
+    paths = [Path(folder) / "netlists" / f"{name}.spice" for name in ("select_bank", "select_driver", "select_rails")]
+    netlist = "\n".join(rails.text_file(path, "netlist", rails.RailError) for path in paths)
+    tolerance = prediction.read_sizes(Path(folder) / "sizes.json")["select"]["tolerance"]["line_v"]
+    return rails.lines(terminals.read(deck, "bench"), netlist, Path(source).parent, tolerance, str(deck),
+                       ", ".join(map(str, paths)))
+
+
 # plain-run post scripts
 POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post,
-        "decoder_tb_logic": terminals_post, "combiner_tb_tank": tank_post, "combiner_tb_gain": gain_post}
+        "decoder_tb_logic": terminals_post, "combiner_tb_tank": tank_post, "combiner_tb_gain": gain_post,
+        "select_bank_tb_switching": rails_post}
 
 
 def size(arguments):

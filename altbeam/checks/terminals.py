@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -77,9 +78,9 @@ def instance(text, cell, source="bench"):
     return found[0]
 
 
-def devices(circuits, cell, name, nodes):
-    """Each sg13_lv device under the instance, named by its path, with the nodes of its d, g, s and b as
-    ngspice names them."""
+def devices(circuits, cell, name, nodes, models=DEVICES, leaves=(), required=True):
+    """Each device of the given models under the instance, named by its path, with the nodes of its d, g, s
+    and b as ngspice names them. Instances of the leaves are passed over."""
     found = []
 
     def walk(subcircuit, path, outer, above):
@@ -93,16 +94,17 @@ def devices(circuits, cell, name, nodes):
         mapping = dict(zip(ports, outer))
         for instance_name, inner, model in elements:
             placed = ["0" if node in GROUND else mapping.get(node, f"{path}.{node}") for node in inner]
-            if model in DEVICES:
+            if model in models:
                 if len(placed) != len(PINS):
                     raise TerminalError(f"{path}.{instance_name} has {len(placed)} terminals, not four")
                 found.append((f"{path}.{instance_name}", placed))
-            else:
+            elif model not in leaves:
                 walk(model, f"{path}.{instance_name}", placed, (*above, subcircuit))
 
     walk(cell, name, ["0" if node in GROUND else node for node in nodes], ())
-    if not found:
-        raise TerminalError(f"{cell} holds no sg13_lv device")
+    if not found and required:
+        kind = os.path.commonprefix(list(models)).rstrip("_")
+        raise TerminalError(f"{cell} holds no {kind} device")
     return found
 
 
