@@ -162,7 +162,7 @@ A review of the landed unit cell, by decks of its own on the generated netlist, 
      - The on cascodes sat at 1.50 V of Vce at fast_cold against the card's 1.6 V, and at 1.69 to 2.00 V with 0.5 V of output swing.
      - high
      - The select-on rail tracks VCC at the drop from ``supply.vcc_v`` to ``supply.select_on_v``, so an on cascode keeps that drop plus one Vbe. The swing budget is ``unit.output_swing_v`` peak. The sizing refuses supplies that leave no headroom, naming the design keys.
-     - The rows ``unit_vce_largest`` and ``unit_vce_least`` at the three corners and their crossing rows over −40 and 85 C and both supply ends, the post script's tests, and the refusal tests in ``tests/test_design.py`` and ``tests/test_sizing.py``.
+     - The rows ``unit_vce_largest`` and ``unit_vce_least`` at the three corners and their crossing rows over −40 and 85 C and both supply ends, the post script's tests, and the refusal tests in ``tests/test_design.py`` and ``tests/test_sizing.py``. The rails' levels at the three corners, and the select lines on their rails after every code step, in ``tests/test_select.py``.
    * - L4
      - Each pair collector climbed about 43 um past the capacitor row to its cascodes, 5.3 fF to VSS, which moved the gm phase by −4.1 degrees.
      - medium
