@@ -13,6 +13,8 @@ LIMITS = kit.SHIFTER
 CORNERS = ("typical", "slow_hot", "fast_cold")
 
 # drawing limits of the kit's PCells
+LOW_VOLTAGE_LEAST_WIDTH_UM = 0.15
+LOW_VOLTAGE_LEAST_LENGTH_UM = 0.13
 HIGH_VOLTAGE_LEAST_WIDTH_UM = 0.30
 HIGH_VOLTAGE_NMOS_LEAST_LENGTH_UM = 0.45
 HIGH_VOLTAGE_PMOS_LEAST_LENGTH_UM = 0.40
@@ -50,8 +52,8 @@ SCHEMA = {
 
 def check(design, path):
     inputs = design["select"]
-    least = {"logic_nmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM, "logic_pmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
-             "logic_length_um": HIGH_VOLTAGE_NMOS_LEAST_LENGTH_UM,
+    least = {"logic_nmos_width_um": LOW_VOLTAGE_LEAST_WIDTH_UM, "logic_pmos_width_um": LOW_VOLTAGE_LEAST_WIDTH_UM,
+             "logic_length_um": LOW_VOLTAGE_LEAST_LENGTH_UM,
              "shift_nmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM, "shift_pmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
              "shift_pmos_length_um": HIGH_VOLTAGE_PMOS_LEAST_LENGTH_UM,
              "high_voltage_length_um": HIGH_VOLTAGE_NMOS_LEAST_LENGTH_UM}

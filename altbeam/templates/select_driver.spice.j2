@@ -1,10 +1,8 @@
 {%- set driver = select.driver %}
 .subckt select_driver input output on off vcc vdd vss
 * input inverter at VDD
-* Thick oxide here too: the level shifter's gate-drain capacitance kicks input_n past VDD and below VSS
-* while shift swings, and at fast_cold that puts more than 1.32 V across a thin-oxide inverter.
-XM1 input_n input vss vss sg13_hv_nmos w={{ driver.logic_nmos_width_um | um }} l={{ driver.logic_length_um | um }} ng=1 m=1
-XM2 input_n input vdd vdd sg13_hv_pmos w={{ driver.logic_pmos_width_um | um }} l={{ driver.logic_length_um | um }} ng=1 m=1
+XM1 input_n input vss vss sg13_lv_nmos w={{ driver.logic_nmos_width_um | um }} l={{ driver.logic_length_um | um }} ng=1 m=1
+XM2 input_n input vdd vdd sg13_lv_pmos w={{ driver.logic_pmos_width_um | um }} l={{ driver.logic_length_um | um }} ng=1 m=1
 
 * level shifter to VCC
 XM3 shift_n input vss vss sg13_hv_nmos w={{ driver.shift_nmos_width_um | um }} l={{ driver.high_voltage_length_um | um }} ng=1 m=1

@@ -117,11 +117,11 @@ decoupling_side_um = 40.0
 on_tolerance_v = 0.03
 off_tolerance_v = 0.08
 line_tolerance_v = 0.05
-# every device of the driver is sg13_hv: the input inverter at VDD, the level shifter to VCC and the
-# output stage between the rails
-logic_nmos_width_um = 1.0
-logic_pmos_width_um = 2.0
-logic_length_um = 0.45
+# input inverter at VDD, sg13_lv
+logic_nmos_width_um = 0.5
+logic_pmos_width_um = 1.0
+logic_length_um = 0.13
+# level shifter to VCC and output stage between the rails, sg13_hv
 shift_nmos_width_um = 4.0
 shift_pmos_width_um = 1.0
 shift_pmos_length_um = 0.45

@@ -1,6 +1,4 @@
 .tran 20p {first_step+4*step_time} 0 1n
-* The transient's first point failed on the replica npn13G2 at typical without a shunt on every node.
-.option rshunt=1e12 gmin=1e-11
 
 .control
 set num_threads=1
