@@ -1,7 +1,7 @@
-from . import bias, combiner, feeds, qaf, reference, shifter, unit_cell, vga
+from . import bias, combiner, feeds, qaf, reference, select, shifter, unit_cell, vga
 
 # sizing order
-BLOCKS = (bias, unit_cell, qaf, feeds, vga, combiner, reference, shifter)
+BLOCKS = (bias, unit_cell, qaf, feeds, vga, select, combiner, reference, shifter)
 
 
 class BlockError(Exception):
