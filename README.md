@@ -67,6 +67,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.checks.prediction --cell qaf --sizes build/NAME/sizes.json LOG --corner CORNER` | prints the sizing's prediction of the QAF bench's figures and the bench's difference from it |
 | `python3 -m altbeam.checks.tank --cell combiner --sizes build/NAME/sizes.json LOG --corner CORNER` | the tank bench's post script, which prints the peak's distance from f0 and from the sizing's prediction in percent and the impedance at f0 over the prediction |
 | `python3 -m altbeam.checks.gain --cell combiner --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the combiner gain bench's post script, which prints the largest and least Vce of the cell's npn13G2 and the gain less the sizing's prediction |
+| `python3 -m altbeam.checks.startup --sizes build/NAME/sizes.json LOG --corner CORNER` | the post script of `bias_tb_startup`, the start-up bench on the top cell `phase_shifter`, which reads `startup.data` beside the log and prints the largest tail-current error against the operating point and the count of select lines off their rail after each code step |
 | `python3 -m altbeam spiral --f0-ghz F ...` | prints the lumped model of one inductor2 spiral, or of one inductor3 with `--model inductor3`, or picks its diameter for a target inductance, as "Spiral model" describes |
 | `python3 -m altbeam.extraction qaf ...` | extracts a cell with inductor2 or inductor3 spirals, which Magic cannot, through `make extracted` |
 | `python3 -m altbeam.deck_survey --work FOLDER` | runs the kit's KLayout LVS deck on a grid of spiral PCells and prints the geometries it reads right, as "Spiral extraction" describes |
@@ -88,8 +89,8 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | path | contents |
 |---|---|
 | `altbeam/` | the tool: the CLI, the design-file reader, the kit and corner reader, the run recorder, the netlist writer and its templates, the bench runner, the spiral model, the project's extraction with its deck survey and the wiring table |
-| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, base-bias feeds, VGA with its decoder, tank and combiner, and the bias cell's references, and the sizing order |
-| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals, prediction, tank and gain, each taking the cell or bench it judges |
+| `altbeam/blocks/` | one sizing module per block, bias, unit cell, QAF, base-bias feeds, VGA with its decoder, tank and combiner, and the bias cell's references, the top cell `phase_shifter`, and the sizing order |
+| `altbeam/checks/` | the project's own measurements, metrics, states, headroom, recorded figures, stability, terminals, prediction, tank, gain and start-up, each taking the cell or bench it judges |
 | `altbeam/devices.py` | device characterisation, the rppd width tables, the cmim fit, the fT reading and the npn13G2 card reads, with the drawing grids |
 | `altbeam/spice.py` | SPICE text helpers and the ngspice runner |
 | `altbeam/layout/` | the layout scripts |

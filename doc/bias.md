@@ -116,13 +116,15 @@ The post script fails a run whose operating point puts any tail further than 10%
 
 A select line counts as on its rail within 0.1 V. The on rail is VCC less the drop of `supply.select_on_v` below `supply.vcc_v`, and the off rail is `supply.select_off_v`. A transient that reads zero after the release gives a bias_error_pct of 100 and fails the row `startup_bias`.
 
-While the core is held, the start-up device pulls the PMOS gates down and the mirrors drive every tail at about 4.6 times its current. A run at typical on a copy of the deck with the development stand-ins read 5.02 mA per unit and 8.76 mA in the combiner there, and bias_error_pct of 0.0002 and no select error after the release. This is the start-up device at work, not a fault of the hold.
+While the core is held, XMstart still sinks its bounded current through the PMOS diode, so the mirrors keep every tail at about a fifth to a quarter of its current. The hold therefore moves the tails down by more than the post script's half.
 
-The fault `startup_device_removed` removes XMstart from the cell. `tests/test_startup_fault.py` renders the bias from a patched copy of the templates and runs the bench at the three corners on the extracted units, with the same development stand-ins for the select and feed cells. In `python3 -m pytest -q tests/test_startup_fault.py` the planted core did not start in the VCC ramp or after the release at any corner, so bias_error_pct read 100 at each, while its operating point still lay within 1.6 to 2.5% of the design current. The four tests took 4 min 53 s, two corners at a time.
+The fault `startup_device_removed` removes XMstart from the cell. `tests/test_startup_fault.py` renders the bias from a patched copy of the templates and runs the bench at the three corners on the extracted units. With the earlier 1 um start-up device and development stand-ins for the select and feed cells, `python3 -m pytest -q tests/test_startup_fault.py` read a bias_error_pct of 100 at each corner, because the planted core started neither in the VCC ramp nor after the release.
 
-The transient does not yet finish at every corner. At 0.75 to 0.83 us into the VCC ramp, as the core starts, a NaN reaches an npn13G2's thermal node and ngspice stops with timestep too small. `signoff sim signoff/phase_shifter.toml startup --corner typical` stopped so on the schematic netlists, and so did `python3 -m altbeam bench bias_tb_startup` at slow_hot and fast_cold on the extracted units. Those runs used development stand-ins for the select and feed cells, which were not merged yet. Gear integration, a 10 ns largest step, `rshunt`, a larger gmin and more iterations per step did not clear it at fast_cold. The rows stay on `signoff/pending` with this reason.
+The transient does not yet finish at any corner. `signoff sim signoff/phase_shifter.toml startup --corner CORNER` on the schematic netlists, with the select cells of `altbeam/blocks/select.py`, stopped with timestep too small at 62.2 us at typical, 55.0 us at slow_hot and 54.9 us at fast_cold, with the trouble reported in the bias cell's string diode XQ3 or supply diode XQ5. Each run took 18 to 24 s to the stop. The core had started in the VCC ramp at every corner, and the tails stood within 2% of their design currents from 5 us on. The stop comes while VDD passes 0.59 to 0.75 V. There the select drivers hold every select line near 1.2 V, between their rails. With the cascode bases there, the input pairs' collectors lie below their bases, and the stop is reported in the diodes that feed the `unit_base` follower.
 
-## Power
+The earlier stop in the VCC ramp came from the start-up device. A ΔVbe core that starts against a 1 um XMstart switches every mirror on within tens of nanoseconds. Cut down to the bias cell and its consumers with ideal select levels, the transient at a 100 ns largest step stopped at typical and slow_hot with the 1 um device and ran through at all three corners with the 20 um device. Those were scratch runs on copies of the deck, and none of them is kept.
+
+## Start-up bench power
 
 The start-up bench prints the supply power of its operating point at code 0. The units and the combiner are their tail currents times VCC, and the rest of VCC is the bias cell, the rails, the drivers' level shifters and the base currents.
 
@@ -133,4 +135,4 @@ The start-up bench prints the supply power of its operating point at code 0. The
 | vcc_rest_mw | VCC power less the units and the combiner |
 | vcc_power_mw, vdd_power_mw | each supply's power |
 
-The table by consumer at the three corners and the fast_hot_high crossing waits for the select and feed cells. The gain-trim legs are not built. The table will carry them as the VGA current times `combiner.trim_share`, at 8/15 of it for mid scale, as the combiner's power plan does.
+The table by consumer at the three corners and the fast_hot_high crossing waits for a transient that finishes. The gain-trim legs are not built. The table will carry them as the VGA current times `combiner.trim_share`, at 8/15 of it for mid scale, as the combiner's power plan does.
