@@ -45,10 +45,15 @@ def kick_post(cell, text, source, corner, cells, folder):
     return kick.lines(text, source)
 
 
+def headroom_post(cell, text, source, corner, cells, folder):
+    netlist = cells.get(cell, Path(folder) / "netlists" / f"{cell}.spice")
+    return headroom.lines(text, headroom.read(netlist), cell, source, str(netlist))
+
+
 # plain-run post scripts
 POST = {"vga_unit_tb_states": unit_states_post, "qaf_tb_ac": prediction_post, "vga_tb_states": states_post,
         "decoder_tb_logic": terminals_post, "combiner_tb_tank": tank_post, "combiner_tb_gain": gain_post,
-        "qaf_tb_kick": kick_post}
+        "qaf_tb_kick": kick_post, "bias_tb_op": headroom_post}
 
 
 def size(arguments):

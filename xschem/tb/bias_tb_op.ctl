@@ -35,4 +35,22 @@ echo "combiner_tail_vds_v = $&combiner_tail_vds_v"
 echo "unit_base_v = $&unit_base_v"
 echo "combiner_base_v = $&combiner_base_v"
 echo "cascode_drop_v = $&cascode_drop_v"
+
+* npn13G2 Vce
+let vce_q1_op_v = v(xdut.left) - v(vss)
+let vce_q2_op_v = v(xdut.right) - v(xdut.emitter)
+let vce_q3_op_v = v(xdut.unit_string) - v(xdut.string_upper)
+let vce_q4_op_v = v(xdut.string_upper) - v(xdut.string_middle)
+let vce_q5_op_v = v(bias_vcc) - v(xdut.follower_supply)
+let vce_q6_op_v = v(xdut.follower_supply) - v(unit_base)
+let vce_q7_op_v = v(xdut.follower_supply) - v(combiner_base)
+let vce_q8_op_v = v(xdut.sense) - v(vss)
+echo "vce_q1_op_v = $&vce_q1_op_v"
+echo "vce_q2_op_v = $&vce_q2_op_v"
+echo "vce_q3_op_v = $&vce_q3_op_v"
+echo "vce_q4_op_v = $&vce_q4_op_v"
+echo "vce_q5_op_v = $&vce_q5_op_v"
+echo "vce_q6_op_v = $&vce_q6_op_v"
+echo "vce_q7_op_v = $&vce_q7_op_v"
+echo "vce_q8_op_v = $&vce_q8_op_v"
 .endc
