@@ -32,6 +32,7 @@ COMMON = {
         "combiner_cascode_feed_ph": (float, (0.1, 1000.0)),
         "combiner_base_feed_ph": (float, (0.1, 1000.0)),
         "combiner_tail_feed_ph": (float, (0.1, 1000.0)),
+        "decoupling_branch_ph": (float, (0.1, 1000.0)),
     },
 }
 

@@ -37,3 +37,4 @@
 .param combiner_cascode_feed_l={{ stability.combiner_cascode_feed_ph }}p
 .param combiner_base_feed_l={{ stability.combiner_base_feed_ph }}p
 .param combiner_tail_feed_l={{ stability.combiner_tail_feed_ph }}p
+.param decoupling_branch_l={{ stability.decoupling_branch_ph }}p

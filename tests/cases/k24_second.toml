@@ -46,6 +46,8 @@ combiner_vcc_feed_ph = 30.6
 combiner_cascode_feed_ph = 88.4
 combiner_base_feed_ph = 88.4
 combiner_tail_feed_ph = 88.4
+# the base feeds' decoupling, 51.59 um, on 30 um of TopMetal1 2 um wide
+decoupling_branch_ph = 42.9
 
 [qaf]
 # three vga_unit bases hang on each QAF output
