@@ -35,8 +35,8 @@ def complete(cell, found):
     """A stability description with its defaults, its pairs by port index and its data-file header."""
     # A cell without bypass capacitors has no branches and needs branch scale 1 alone.
     found = {"cells": (cell,), "ports": (), "pairs": {}, "common_mode": None, "branches": {}, "branched": None,
-             "printed": {}, "source": None, "scales": tuple(FIGURES), **found}
-    if not found["ports"] and not found["printed"]:
+             "printed": {}, "driven": {}, "source": None, "scales": tuple(FIGURES), **found}
+    if not found["ports"] and not found["printed"] and not found["driven"]:
         raise StabilityError(f"the stability description of {cell} names neither ports nor printed figures")
     ports = list(found["ports"])
     pairs = [(name, ports.index(a), ports.index(b)) for name, (a, b) in found["pairs"].items()]
@@ -169,6 +169,37 @@ def admittances(folder, scale, description):
     return frequency, matrices
 
 
+def driving_point(path, node, sense):
+    """Frequencies and the admittance into one loaded port, its sense current over its node voltage."""
+    header = ["frequency", f"v({node})", f"v({node})", f"i({sense})", f"i({sense})"]
+    frequency, columns = read_currents(path, header)
+    voltage, current = columns[:, 0], columns[:, 1]
+    if not numpy.all(numpy.abs(voltage) > 0):
+        raise StabilityError(f"{path}: the driven node {node} reads zero volts")
+    return frequency, current / voltage
+
+
+def judge_driven(folder, description):
+    """The least real part of the admittance into each group of loaded ports, over states and frequencies,
+    at each branch scale. A group's figure is its name with the scale's suffix."""
+    results = {}
+    for scale in description["scales"]:
+        suffix = FIGURES[scale].removeprefix("least_conductance")
+        for group, points in description["driven"].items():
+            found = None
+            for state in description["states"]:
+                for name, (node, sense) in points.items():
+                    path = Path(folder) / f"stability_{state}_{scale}_{name}.data"
+                    frequency, admittance = driving_point(path, node, sense)
+                    index = int(numpy.argmin(admittance.real))
+                    if found is None or admittance.real[index] < found[0]:
+                        found = (float(admittance.real[index]), name, state, float(frequency[index]))
+            if found is None:
+                raise StabilityError(f"the group {group} names no port to judge")
+            results[f"{group}{suffix}"] = found
+    return results
+
+
 def quantities(matrix, description):
     """Each port's own admittance, and the differential-mode (vd = va - vb, id = (ia - ib)/2) and common-mode
     (vc = (va + vb)/2, ic = ia + ib) admittances of each pair."""
@@ -247,6 +278,16 @@ def judge(folder, description):
     return results
 
 
+def defined(path):
+    """The names of the subcircuits that a netlist defines, in lower case."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StabilityError(f"{path}: cannot read the cell netlist ({error.strerror})") from None
+    return {words[1].lower() for words in map(str.split, text.splitlines())
+            if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
 def gather(paths, folder):
     """One netlist of the given cells in the run folder, in their order."""
     texts = []
@@ -267,9 +308,12 @@ def measure(description, folder, work, corner, schematic):
     deck = folder / "benches" / f"{description['bench']}.spice"
     if corner is None:
         header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
-        # schematics of undrawn cells
-        undrawn = [folder / "netlists" / f"{cell}.spice" for cell in description["cells"] if cell not in blocks.drawn()]
-        netlist = gather([Path(os.environ["SIGNOFF_NETLIST"]), *undrawn], work)
+        given = Path(os.environ["SIGNOFF_NETLIST"])
+        supplied = defined(given)
+        # schematics of undrawn cells that signoff does not list
+        undrawn = [folder / "netlists" / f"{cell}.spice" for cell in description["cells"]
+                   if cell not in blocks.drawn() and cell not in supplied]
+        netlist = gather([given, *undrawn], work)
         figures = simulate(deck, header, netlist, work, description, spiceinit=False)
     else:
         netlists = bench.netlists(folder, not schematic)
@@ -285,6 +329,8 @@ def measure(description, folder, work, corner, schematic):
                            description)
     if description["printed"]:
         return printed(figures, description, deck)
+    if description["driven"]:
+        return judge_driven(work, description)
     return judge(work, description)
 
 
