@@ -18,7 +18,8 @@ EXTRACTED := $(CELLS:%=$(FOLDER)/extracted/%.spice)
 BENCHES := $(addprefix $(FOLDER)/benches/,vga_unit_tb_states.spice vga_unit_tb_stability.spice \
 	qaf_tb_ac.spice qaf_tb_stability.spice vga_unit_tb_common_mode.spice vga_tb_states.spice vga_tb_stability.spice \
 	decoder_tb_stability.spice decoder_tb_logic.spice \
-	combiner_tb_tank.spice combiner_tb_gain.spice combiner_tb_stability.spice bias_tb_op.spice qaf_tb_kick.spice)
+	combiner_tb_tank.spice combiner_tb_gain.spice combiner_tb_stability.spice bias_tb_op.spice bias_tb_stability.spice \
+	qaf_tb_kick.spice)
 
 export PDK := ihp-sg13g2
 

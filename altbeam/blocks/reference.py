@@ -61,6 +61,25 @@ LOW_VOLTAGE = {"m_i": ("i_drain", "i_gate", "vss"), "m_q": ("q_drain", "q_gate",
                "m_combiner": ("combiner_drain", "combiner_gate", "vss"), "m_base": ("base_drain", "base_gate", "vss")}
 
 
+# operating-point bench readings
+HEADROOM = {"bias": {"op": "operating point"}}
+
+# stability bench, each output and core driven alone with the others loaded as in the shifter
+STABILITY_PORTS = CONSUMERS + ("combiner_cascode", "combiner_base", "unit_base", "core")
+STABILITY = {
+    "bias": {
+        "bench": "bias_tb_stability",
+        "cells": ("bias", "base_feed", "qaf", "vga_unit", "combiner"),
+        "states": ("biased",),
+        "driven": {"least_conductance": {port: (port, f"v{port}") for port in STABILITY_PORTS},
+                   "feed_conductance": {"feed": ("unit_base", "vfeed")}},
+        "branches": {**unit_cell.STABILITY["vga_unit"]["branches"], "bias": "decoupling_branch_l"},
+        "branched": ("vga_unit", "base_feed"),
+        "scales": (1,),
+    },
+}
+
+
 def nets():
     table = {node: f"xbias.{node}" for node in INTERNAL}
     table.update(PORT_NETS)
