@@ -177,3 +177,27 @@ def test_bad_operating_point_log_fails(text, message):
 def test_plain_run_reads_the_schematic_netlist(tmp_path):
     lines = cli.headroom_post("bias", log(VCE), "log", "typical", {}, FOLDER)
     assert lines[0] == "vce_largest_v = 0.84"
+
+
+@pytest.fixture(scope="module")
+def schematic_typical(tmp_path_factory):
+    """One run of the bench at typical on the schematic netlists."""
+    folder = tmp_path_factory.mktemp("typical")
+    return folder, stability.measure(BIAS, FOLDER, folder, "typical", True)
+
+
+def test_cascode_output_reads_its_divider(schematic_typical, sizes):
+    # the cell's own admittance there is its divider node, the two rppd in parallel at 1 GHz
+    folder, _ = schematic_typical
+    frequency, admittance = stability.driving_point(folder / "stability_biased_1_combiner_cascode.data",
+                                                    "combiner_cascode", "vcombiner_cascode")
+    resistors = sizes["reference"]["resistors"]
+    hand = 1 / resistors["cascode_top"]["resistance_ohm"] + 1 / resistors["cascode_bottom"]["resistance_ohm"]
+    assert frequency[0] == pytest.approx(1e9)
+    assert admittance[0].real == pytest.approx(hand, rel=0.01)
+
+
+def test_schematic_figures_hold_their_rows(schematic_typical):
+    _, results = schematic_typical
+    for name, figure in (("bias_stability", "least_conductance_us"), ("base_feed_stability", "feed_conductance_us")):
+        assert holds(row(name), results[figure][0] * 1e6), name
