@@ -58,9 +58,9 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 |---|---|
 | `python3 -m altbeam size designs/NAME.toml` | sizes the blocks in order and writes `build/NAME/` up to the netlists |
 | `python3 -m altbeam bench BENCH --corner CORNER` | runs a netlisted bench as a plain ngspice deck with the corner's models and the extracted netlists that signoff judges, or the schematic ones with `--schematic`, and runs the bench's post script on its log |
-| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability` with `vga_unit_tb_common_mode`, `qaf_tb_stability`, `vga_tb_stability`, `decoder_tb_stability` or `combiner_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any, in the units alone for the QAF and the units' whole common mode, and, for the combiner, the estimated feed inductances, and prints the least conductance of the cell's ports and modes |
+| `python3 -m altbeam.checks.stability --cell CELL --corner CORNER` | runs the cell's stability bench, `vga_unit_tb_stability` with `vga_unit_tb_common_mode`, `qaf_tb_stability`, `vga_tb_stability`, `decoder_tb_stability`, `combiner_tb_stability` or `bias_tb_stability`, with a branch inductance in series with every cap_cmim where the cell has any, in the units alone for the QAF and the units' whole common mode, in the units and the base feeds for the bias cell, and, for the combiner, the estimated feed inductances, and prints the least conductance of the cell's ports and modes |
 | `python3 -m altbeam.checks.terminals --cell decoder --deck build/NAME/benches/decoder_tb_logic.spice FOLDER --netlist NETLIST` | prints the largest voltage across two terminals of any sg13_lv device of the cell from the data files that `decoder_tb_logic` wrote in FOLDER |
-| `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log |
+| `python3 -m altbeam.checks.headroom --cell vga_unit LOG --netlist NETLIST` | prints the largest and least Vce of every npn13G2 of the cell from the states bench's log, or with `--cell bias` from the log of `bias_tb_op` |
 | `python3 -m altbeam.checks.unit_states --cell vga_unit --sizes build/NAME/sizes.json LOG --netlist NETLIST --corner CORNER` | the unit bench's post script, which prints the headroom figures and the bench's gm and output admittance over the sizing's record at the corner |
 | `python3 -m altbeam.checks.metrics LOG` | prints the states figures of the specification's definitions from the per-state lines of a states bench |
 | `python3 -m altbeam.checks.states --sizes build/NAME/sizes.json LOG --corner CORNER` | the VGA states bench's post script, which prints the states figures, the Vce extremes of both VGAs and the sizing's prediction beside them |

@@ -67,7 +67,7 @@ The sizing's corner runs give these figures on the schematic consumers. The core
 
 The percentages are the distance from the design current at the corner. The largest npn13G2 Vce of the cell is 0.84 V, Q5 at fast_cold, and the largest voltage across two terminals of an sg13_lv device is 0.59 V, at slow_hot.
 
-The bench `bias_tb_op` puts the same consumers around the cell, with the extracted units and combiner that signoff judges, and prints the consumer currents, the tail Vds, the bias levels and the cell's own supply current. `python3 -m altbeam bench bias_tb_op --corner CORNER` gave these figures. Each run takes 3 to 7 s.
+The bench `bias_tb_op` puts the same consumers around the cell, with the extracted units and combiner that signoff judges, and prints the consumer currents, the tail Vds, the bias levels, the cell's own supply current and the Vce of each of its npn13G2. `python3 -m altbeam bench bias_tb_op --corner CORNER` gave these figures. Each run takes 3 to 7 s.
 
 | corner | unit tail | combiner tail | unit tail Vds | combiner tail Vds |
 |---|---|---|---|---|
@@ -88,3 +88,47 @@ The cell's own VCC current is 302 uA at typical. The table gives the VCC power o
 | fast_cold | 2.625 V | 14.77 mW | 5.67 mW | 0.741 mW | 21.18 mW |
 
 The bias cell takes less than 4% of the shifter's power. The core, the three references and the base string draw 184 uA of its 302 uA at typical. The combiner's plan holds 2 mW (`combiner.bias_allowance_mw`) for the bias, rails, drivers and decoder. The rails, the drivers, the decoder, the gain trim and the fast_hot_high crossing are not in this table yet, so it is not the power row's figure.
+
+## Headroom and stability rows
+
+The cell carries the two rows that every cell of the shifter carries, `bias_vce_largest` and `bias_stability`. It has no layout, so signoff judges both on its schematic netlist as the items `bias_vce_largest/schematic` and `bias_stability/schematic`, and the rows themselves stand on the pending list until the layout exists.
+
+### Headroom
+
+`bias_tb_op` prints `vce_q1_op_v` to `vce_q8_op_v`, one for each npn13G2 of the cell, and its post script `python3 -m altbeam.checks.headroom --cell bias` prints the largest and the least of them. The signoff bench `bias_op` runs it, and the row `bias_vce_largest` holds the largest under the card's vce_max less the tank swing budget, as the other cells' Vce rows do. `signoff sim signoff/phase_shifter.toml bias_op --corner typical,slow_hot,fast_cold --schematic` gave these figures.
+
+| corner | largest Vce | least Vce |
+|---|---|---|
+| typical | 0.781 V, Q5 | 0.459 V, Q7 |
+| slow_hot | 0.737 V, Q5 | 0.390 V, Q7 |
+| fast_cold | 0.841 V, Q5 | 0.507 V, Q7 |
+
+Q5 is the diode that sets the followers' collector node. The least Vce belongs to the combiner's follower Q7, whose base stands 0.31 V above its collector at slow_hot, and the unit follower Q6's base stands 0.20 V above its own there. Both carry DC alone, so no least-Vce row applies to them.
+
+### Stability
+
+`bias_tb_stability` (xschem testbench and control script) puts the cell among the loads it has in the shifter. Six vga_unit in the positive state take the six tail outputs on their tail gates and bypasses, and their bases hang on the QAF outputs. The base feeds run from `unit_base` to the QAF inputs. The combiner takes `combiner_tail`, `combiner_cascode` and `combiner_base` through the bias routes that its own stability bench estimates (`stability.combiner_tail_feed_ph` and its neighbours). A zero-volt sense sits between each of the eleven ports and its load, `core` included, and a second one between `unit_base` and the bias port of the base feeds.
+
+The control script drives one load node at a time with an AC current from 1 to 300 GHz, 40 points a decade, and writes the node voltage and the sense current to a data file. A current source leaves its node free, so every other port keeps its load, and the sense current over the node voltage is the cell's own admittance at the driven port. The run that drives `unit_base` also writes the current into the base feeds.
+
+`python3 -m altbeam.checks.stability --cell bias --corner CORNER` copies the units and the base feeds with an inductor in series with each cap_cmim, the unit's branches in the units and `stability.decoupling_branch_ph` at the feeds' decoupling, and runs the bench at branch scale 1. Under signoff the bench `bias_stability` runs the same command.
+
+| figure | meaning |
+|---|---|
+| least_conductance_us | least real part of the admittance into the eleven ports, row `bias_stability` |
+| feed_conductance_us | least real part of the admittance into the bias port of the base feeds, row `base_feed_stability` |
+
+The follower on `unit_base` drives the 4 pF decoupling of the base feeds, the capacitive load that can turn an emitter follower's input resistance negative. Its base sits on the diode string, whose low resistance holds it, and the real part at `unit_base` never falls below 0.98 mS. `signoff sim signoff/phase_shifter.toml bias_stability --corner typical,slow_hot,fast_cold --schematic` gave these least values in uS, each at 1 GHz unless its frequency is given.
+
+| port | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| i_tail1 to q_tail3, each | 154.2 | 139.7 | 171.2 |
+| combiner_tail | 132.6 | 122.1 | 144.5 |
+| combiner_cascode | 163.6 | 147.5 | 182.9 |
+| combiner_base | 776.2 at 1.68 GHz | 757.0 at 1.26 GHz | 1013 at 2 GHz |
+| unit_base | 1025 at 29.9 GHz | 986.2 at 26.7 GHz | 1321 at 37.7 GHz |
+| core | 381.1 | 339.6 | 447.1 |
+
+Each tail output is its rppd feed in series with the reference gate node, which the other outputs' loads shunt as the frequency rises, so its conductance climbs from 1 GHz towards that of the feed. At 1 GHz the cascode output reads the two rppd of its divider in parallel, 163.56 uS from their typical values in `sizes.json`. Plain runs of the same command on the extracted units, QAF and combiner gave the same figures for the cell's ports to four digits. They took 21 to 99 s per corner, against 5 to 12 s on the schematic netlists.
+
+`tests/test_bias_rows.py` holds the check to hand-made data files, and runs the bench once on resistors in place of every cell, where each port reads its own resistor.

@@ -58,6 +58,19 @@ The worst loaded figure is −5214.31 uS, on the schematic netlists at fast_cold
 
 This bench holds the units in the positive state. In the unit's own bench of the same signoff runs the input common mode of the dump state lies at most 2.2% above that of the positive state, and the negative state lies within 0.4% of it.
 
+### Bias port
+
+The row `base_feed_stability` holds the cell's own port. The bias cell's stability bench `bias_tb_stability` drives `unit_base` with an AC current and reads the current into the bias port of the feeds beside that into the bias cell, with the feeds on the QAF inputs and the QAF loaded by six biased units in the positive state, as `qaf_tb_stability` loads it. The decoupling takes an inductor of `stability.decoupling_branch_ph` in series. That value is a planning estimate made as the combiner's are, from Grover's bar formula for 30 um of TopMetal1 2 um wide and the plate and skin terms of the kit's cap_rfcmim card for the decoupling's side. The check prints the least real part from 1 to 300 GHz as `feed_conductance_us` ("Bias", section "Headroom and stability rows"). The cell has no npn13G2, so it carries no Vce row.
+
+The schematic figures come from `signoff sim signoff/phase_shifter.toml bias_stability --corner typical,slow_hot,fast_cold --schematic`, and those with the extracted QAF, units and combiner from plain runs of `python3 -m altbeam.checks.stability --cell bias --corner CORNER`. Each least value lies at 1 GHz.
+
+| feed_conductance_us (uS) | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| schematic | 64.13 | 91.21 | 48.72 |
+| extracted loads | 264.0 | 314.7 | 227.4 |
+
+The loaded QAF behind the feeds reads negative in common mode, but the real part at the bias port stays positive at every corner on both netlists.
+
 ### Figures
 
 The extracted figures come from `signoff sim signoff/phase_shifter.toml qaf_stability stability --corner typical,slow_hot,fast_cold`, and the schematic ones from the same command with `--schematic`. Every row holds at every corner on both.
@@ -98,12 +111,12 @@ A scratch run outside the repository took the same deck with each feed at 1 Gohm
 
 `tests/test_feeds.py` holds the feed sizing. The sizing takes the worse of the schematic and extracted figures in both orders, feeds 0.1% past the margin at one corner fail, and a garbled figure, in the sizing or in the design file, fails. The loss of 198 ohm feeds across a real 12 ohm input is held to the hand figure of 0.1297 dB. The schematic figure of the design file is held within 1% to three schematic runs of `qaf_tb_stability`. The bias drop is held within 20% to the operating point of `qaf_tb_stability` at slow_hot on the schematic netlists, whose reference currents follow absolute temperature and run about 11% above the sizing's PTAT current there.
 
-`tests/test_qaf_bench.py` runs `qaf_tb_stability` with stand-in units of ±2 kohm from each base to vss and holds the loaded figure to the conductance of twelve bases and the figure with the feeds to that plus 2/R, within 5%. `tests/test_stability.py` holds `vga_unit_tb_common_mode` at 1 GHz with the same stand-ins to a hand calculation of the bases, the feeds and the two R_I within 2%, checks that its control script takes the lesser of the I and Q figures in either order, and that the branches go into the named cells alone. `tests/test_kick.py` holds the kick's post script to hand-made logs.
+`tests/test_qaf_bench.py` runs `qaf_tb_stability` with stand-in units of ±2 kohm from each base to vss and holds the loaded figure to the conductance of twelve bases and the figure with the feeds to that plus 2/R, within 5%. `tests/test_stability.py` holds `vga_unit_tb_common_mode` at 1 GHz with the same stand-ins to a hand calculation of the bases, the feeds and the two R_I within 2%, checks that its control script takes the lesser of the I and Q figures in either order, and that the branches go into the named cells alone. `tests/test_kick.py` holds the kick's post script to hand-made logs. `tests/test_bias_rows.py` holds `feed_conductance_us` to hand-made data files, and reads a stand-in feed resistor of 4 kohm through the bias cell's stability bench.
 
 ## Limits
 
-The stability benches hold the bias node at an ideal source, so neither the output impedance of the bias cell nor the branch inductance of the decoupling enters them. The kick bench has the bias cell and no branch inductance.
+The QAF and unit stability benches hold the bias node at an ideal source, so neither the output impedance of the bias cell nor the branch inductance of the decoupling enters their rows. The kick bench has the bias cell and no branch inductance. Only `bias_tb_stability` has both.
 
 The QAF inputs carry only the feeds in the stability benches. The input network with its AC coupling and match is not built.
 
-The cell has no layout, and its figures come from its schematic netlist. Its own stability row waits for its layout, because signoff runs a bench only around a listed cell. Until then the rows of the QAF inputs hold it in place.
+The cell has no layout, and its figures come from its schematic netlist. Signoff lists it without a layout, so it judges `base_feed_stability` on the schematic as the item `base_feed_stability/schematic`, and the row stands on the pending list until the layout exists.
