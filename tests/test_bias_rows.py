@@ -90,6 +90,12 @@ def test_garbled_missing_and_dead_runs_fail(tmp_path):
         stability.judge_driven(tmp_path, BIAS)
 
 
+def test_group_without_ports_fails():
+    with pytest.raises(stability.StabilityError, match="drives no port in feed_conductance"):
+        stability.complete("bias", {"bench": "bias_tb_stability", "states": ("biased",),
+                                    "driven": {"least_conductance": {"core": ("core", "vcore")}, "feed_conductance": {}}})
+
+
 def test_ports_are_the_cells_own():
     template = (ROOT / "altbeam" / "templates" / "bias.spice.j2").read_text()
     ports = re.search(r"^\.subckt bias (.*)$", template, re.MULTILINE).group(1).split()

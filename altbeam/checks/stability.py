@@ -38,6 +38,9 @@ def complete(cell, found):
              "printed": {}, "driven": {}, "source": None, "scales": tuple(FIGURES), **found}
     if not found["ports"] and not found["printed"] and not found["driven"]:
         raise StabilityError(f"the stability description of {cell} names neither ports nor printed figures")
+    empty = [group for group, points in found["driven"].items() if not points]
+    if empty:
+        raise StabilityError(f"the stability description of {cell} drives no port in {', '.join(empty)}")
     ports = list(found["ports"])
     pairs = [(name, ports.index(a), ports.index(b)) for name, (a, b) in found["pairs"].items()]
     branches = [(re.compile(pattern), parameter) for pattern, parameter in found["branches"].items()]
@@ -194,8 +197,6 @@ def judge_driven(folder, description):
                     index = int(numpy.argmin(admittance.real))
                     if found is None or admittance.real[index] < found[0]:
                         found = (float(admittance.real[index]), name, state, float(frequency[index]))
-            if found is None:
-                raise StabilityError(f"the group {group} names no port to judge")
             results[f"{group}{suffix}"] = found
     return results
 
