@@ -129,6 +129,6 @@ The follower on `unit_base` drives the 4 pF decoupling of the base feeds, the ca
 | unit_base | 1025 at 29.9 GHz | 986.2 at 26.7 GHz | 1321 at 37.7 GHz |
 | core | 381.1 | 339.6 | 447.1 |
 
-Each tail output is its rppd feed in series with the reference gate node, which the other outputs' loads shunt as the frequency rises, so its conductance climbs from 1 GHz towards that of the feed. At 1 GHz the cascode output reads the two rppd of its divider in parallel, 163.56 uS from their typical values in `sizes.json`. Plain runs of the same command on the extracted units, QAF and combiner gave the same figures for the cell's ports to four digits. They took 21 to 99 s per corner, against 5 to 12 s on the schematic netlists.
+Each tail output leaves through its rppd feed and reads its least value at 1 GHz, the lower end of the sweep. At 1 GHz the cascode output reads the two rppd of its divider in parallel, 163.56 uS from their typical values in `sizes.json`. Plain runs of the stability command on the extracted units, QAF and combiner gave the same `least_conductance_us`, and no port's least value moved by more than 0.5%. They took 21 to 99 s per corner, against 5 to 12 s on the schematic netlists.
 
-`tests/test_bias_rows.py` holds the check to hand-made data files, and runs the bench once on resistors in place of every cell, where each port reads its own resistor.
+`tests/test_bias_rows.py` holds the check to hand-made data files and runs the bench twice at typical. On resistors in place of every cell each port must read its own resistor, and on the schematic netlists the cascode output must read its divider within 1%. It also holds the Vce readings of `bias_tb_op` to the cell's npn13G2 and the headroom check to hand-made logs.
