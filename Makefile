@@ -98,8 +98,12 @@ input-rows: $(BENCHES) $(EXTRACTED) $(PARAMS)
 common-mode-kick: $(BENCHES) $(EXTRACTED) $(PARAMS)
 	$(PYTHON) -m altbeam bench qaf_tb_kick --design $(NAME) --corner fast_cold --corner slow_hot
 
+# Test files run two at a time, each whole on one worker, so that module fixtures run once. Two files that run
+# the same bench at the same corner without a folder of their own would share its run folder.
+TEST_WORKERS ?= 2
+
 test: size layouts extracted benches | test-requirements
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

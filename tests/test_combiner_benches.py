@@ -310,10 +310,11 @@ def test_tank_without_a_peak_in_the_sweep_fails(tmp_path):
 
 
 def test_plain_run_prints_the_post_figures():
+    # slow_hot, since the main command's test runs this bench at typical in the same run folder
     result = subprocess.run([sys.executable, "-m", "altbeam", "bench", "combiner_tb_gain", "--schematic", "--corner",
-                             "typical"], cwd=ROOT, capture_output=True, text=True)
+                             "slow_hot"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    names = {line.split()[3] for line in result.stdout.splitlines() if line.startswith("combiner_tb_gain typical")}
+    names = {line.split()[3] for line in result.stdout.splitlines() if line.startswith("combiner_tb_gain slow_hot")}
     assert {"gain_db", "vce_largest_v", "vce_least_v", "gain_over_prediction_db"} <= names
 
 
