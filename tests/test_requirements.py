@@ -27,10 +27,10 @@ def test_dependencies_of_the_real_file():
     assert names(requirements.read(PYPROJECT)) == ["numpy", "scipy", "sympy", "jinja2", "klayout"]
 
 
-def test_test_extra_adds_pytest():
+def test_test_extra_adds_pytest_and_its_workers():
     plain = set(names(requirements.read(PYPROJECT)))
     with_tests = set(names(requirements.read(PYPROJECT, ["test"])))
-    assert with_tests - plain == {"pytest"}
+    assert with_tests - plain == {"pytest", "pytest-xdist"}
 
 
 @pytest.mark.parametrize(

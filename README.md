@@ -40,7 +40,7 @@ make sets the xschem variable `altbeam_design` to the design's name, so the netl
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, sympy, jinja2 and the klayout module (pytest for the tests) | the sizing tool and the extraction of spiral cells |
+| Python 3.11 with numpy, scipy, sympy, jinja2 and the klayout module (pytest and pytest-xdist for the tests) | the sizing tool and the extraction of spiral cells |
 | ngspice 45 | every simulation |
 | KLayout with the kit's SG13_dev PCells | layouts |
 | Magic and netgen | extraction and LVS, through `signoff`, and Magic in the project's extraction of spiral cells |
