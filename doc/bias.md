@@ -87,7 +87,7 @@ The cell's own VCC current is 302 uA at typical. The table gives the VCC power o
 | slow_hot | 2.375 V | 16.53 mW | 6.35 mW | 0.783 mW | 23.67 mW |
 | fast_cold | 2.625 V | 14.77 mW | 5.67 mW | 0.741 mW | 21.18 mW |
 
-The bias cell takes less than 4% of the shifter's power. The core, the three references and the base string draw 184 uA of its 302 uA at typical. The combiner's plan holds 2 mW (`combiner.bias_allowance_mw`) for the bias, rails, drivers and decoder. The rails, the drivers, the decoder, the gain trim and the fast_hot_high crossing are not in this table yet, so it is not the power row's figure.
+The bias cell takes less than 4% of the shifter's power. The core, the three references and the base string draw 184 uA of its 302 uA at typical. The combiner's plan holds 2 mW (`combiner.bias_allowance_mw`) for the bias, rails, drivers and decoder. The rails, the drivers, the decoder, the gain trim and the fast_hot_high crossing are in the table by consumer of "Start-up bench power" below.
 
 ## Headroom and stability rows
 
@@ -179,4 +179,15 @@ The start-up bench prints the supply power of its operating point at code 0. The
 | vcc_rest_mw | VCC power less the units and the combiner |
 | vcc_power_mw, vdd_power_mw | each supply's power |
 
-The table by consumer at the three corners and the fast_hot_high crossing waits for a transient that finishes. The gain-trim legs are not built. The table will carry them as the VGA current times `combiner.trim_share`, at 8/15 of it for mid scale, as the combiner's power plan does.
+The bench solves its operating point before the transient, so these figures stand although the transient stops. The table gives the power by consumer at code 0 from `signoff sim signoff/phase_shifter.toml startup --corner CORNER` at the three corners and from `--corner fast_cold --at temp=85` at the fast_hot_high crossing. The bias cell's own power comes from the sizing runs of `python3 -m altbeam size designs/k24.toml` ("Operating point" above), and at the crossing from `signoff sim signoff/phase_shifter.toml bias_op --corner fast_cold --at temp=85 --schematic`. The rails and drivers are the rest of VCC less the bias cell. The decoder and the drivers' inverters are static CMOS, so VDD carries leakage alone. The tails carry their current in every state, so the power of the other codes differs only by the base currents of the selected cascodes.
+
+The gain-trim legs are not built. The table carries them as the units' power times `combiner.trim_share`, 15% at full scale and 8/15 of that at mid scale, as the combiner's power plan does. Powers are in mW.
+
+| corner | VCC | units | combiner | bias cell | rails and drivers | VDD | total | trim at mid scale | trim at full scale | margin to 40 mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.5 V | 16.48 | 6.26 | 0.755 | 0.334 | 4.5 nW | 23.82 | 25.14 | 26.30 | 13.70 |
+| slow_hot | 2.375 V | 16.70 | 6.35 | 0.784 | 0.193 | 3.2 nW | 24.03 | 25.36 | 26.53 | 13.47 |
+| fast_cold | 2.625 V | 14.96 | 5.67 | 0.741 | 0.454 | 8.3 nW | 21.82 | 23.02 | 24.07 | 15.93 |
+| fast_hot_high | 2.625 V | 23.76 | 8.97 | 0.983 | 0.405 | 277 nW | 34.12 | 36.02 | 37.69 | 2.31 |
+
+The fast_hot_high crossing with the trim at full scale is the tightest case, 37.69 mW against the specification's 40 mW power row. The combiner's plan allows 2 mW for the bias, rails, drivers and decoder, and they take 1.39 mW there. The power row itself stays pending until the states bench of the whole shifter judges it.
