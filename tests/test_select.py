@@ -245,7 +245,7 @@ def test_missing_folder_fails(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
-# sizing by hand
+# string formula
 def test_string_holds_its_levels_under_its_load():
     top, middle, bottom = select.string_resistances(2.5, 2.2, 1.0, 150e-6, 10e-6)
     on, off = select.string_levels(2.5, top, middle, bottom, 10e-6)

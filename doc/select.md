@@ -70,7 +70,7 @@ The stability benches of the unit, the vga and the decoder feed each select line
 | slow_hot | 87.8 | 82.7 |
 | fast_cold | 102.6 | 97.0 |
 
-The shared charge by hand gives 94.5 mV on each rail (`select.droop`). The rails recover through the string, about 64 ns on the on rail and 154 ns on the off rail at typical, so 300 ns after a step the off rail still lies up to 16 mV above its level. The lines follow their rails, and none lies off its rail by more than 5 mV.
+The sizing's charge-sharing formula gives 94.5 mV on each rail (`select.droop`). The rails recover through the string, about 64 ns on the on rail and 154 ns on the off rail at typical, so 300 ns after a step the off rail still lies up to 16 mV above its level. The lines follow their rails, and none lies off its rail by more than 5 mV.
 
 ## Device voltages
 
@@ -84,4 +84,4 @@ The figures are transient peaks. While the level shifter switches, the gate-drai
 
 ## Power
 
-The string draws 0.378 mW from VCC at typical, 0.308 mW at slow_hot and 0.465 mW at fast_cold by hand (`select.levels`). The bench reads 0.396, 0.359 and 0.470 mW from the bank's VCC at code 0, string and load together, and under 1 nW from its VDD.
+The sizing's string formula gives 0.378 mW from VCC at typical, 0.308 mW at slow_hot and 0.465 mW at fast_cold (`select.levels`). The bench reads 0.396, 0.359 and 0.470 mW from the bank's VCC at code 0, string and load together, and under 1 nW from its VDD.
