@@ -18,7 +18,7 @@ def inputs(sizes):
 
 @pytest.fixture(scope="module")
 def core_run(tmp_path_factory):
-    # one op run of the bias cell alone at typical
+    # bias cell alone at typical
     cell = FOLDER / "netlists" / "bias.spice"
     assert cell.is_file(), f"{cell} is missing; run make test, which sizes the design first"
     corner = kit.corner("typical", kit.SHIFTER)
@@ -82,7 +82,7 @@ def test_mirror_ratio_from_the_widths(sizes):
 
 
 def test_supply_current_against_the_legs(sizes):
-    # hand sum of the legs from the recorded core current, resistors and levels
+    # hand sum of the legs
     section = sizes["reference"]
     resistors = section["resistors"]
     multipliers = 2 + 3 * section["legs"]["i"]["multiplier"] + section["legs"]["string"]["multiplier"] \

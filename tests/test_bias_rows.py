@@ -14,11 +14,11 @@ DECK = FOLDER / "benches" / "bias_tb_stability.spice"
 NETLIST = FOLDER / "netlists" / "bias.spice"
 CONTROL = ROOT / "xschem" / "tb" / "bias_tb_op.ctl"
 FREQUENCY = numpy.array([1e9, 1e10, 1e11, 3e11])
-# the stand-in bias cell's resistor on each port, and the stand-in feeds' on their bias port
+# stand-in bias and feed resistors
 PASSIVE_OHM = {"i_tail1": 1000, "i_tail2": 1100, "i_tail3": 1200, "q_tail1": 1300, "q_tail2": 1400, "q_tail3": 1500,
                "combiner_tail": 1600, "combiner_cascode": 1700, "combiner_base": 1800, "unit_base": 1900, "core": 2000}
 FEED_OHM = 4000
-# Vce of each npn13G2 in a made-up operating point
+# made-up npn13G2 Vce
 VCE = {"q1": 0.81, "q2": 0.79, "q3": 0.80, "q4": 0.80, "q5": 0.84, "q6": 0.62, "q7": 0.50, "q8": 0.78}
 
 
@@ -134,7 +134,7 @@ def test_passive_cells_read_their_resistors(passive, monkeypatch, capsys):
     assert "least_conductance_us lies at core, biased state, 1 GHz" in printed
     assert "feed_conductance_us = 250" in printed
 
-    # every port reads its own resistor, and the cells come once, from signoff's netlist
+    # own resistors and single cells
     for name, resistance in PASSIVE_OHM.items():
         _, admittance = stability.driving_point(folder / f"stability_biased_1_{name}.data", name, f"v{name}")
         assert admittance.real == pytest.approx(numpy.full(len(admittance), 1 / resistance), rel=1e-3), name
@@ -193,7 +193,7 @@ def schematic_typical(tmp_path_factory):
 
 
 def test_cascode_output_reads_its_divider(schematic_typical, sizes):
-    # the cell's own admittance there is its divider node, the two rppd in parallel at 1 GHz
+    # divider node at 1 GHz
     folder, _ = schematic_typical
     frequency, admittance = stability.driving_point(folder / "stability_biased_1_combiner_cascode.data",
                                                     "combiner_cascode", "vcombiner_cascode")

@@ -310,7 +310,7 @@ def test_tank_without_a_peak_in_the_sweep_fails(tmp_path):
 
 
 def test_plain_run_prints_the_post_figures():
-    # slow_hot, since the main command's test runs this bench at typical in the same run folder
+    # Run at slow_hot because the main command's test runs this bench at typical in the same run folder.
     result = subprocess.run([sys.executable, "-m", "altbeam", "bench", "combiner_tb_gain", "--schematic", "--corner",
                              "slow_hot"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -58,13 +58,13 @@ def test_sized_feeds_hold_the_margin_at_every_corner(sizes):
     assert worst == pytest.approx(min(section["loaded_us"].values()) * 1e-6, rel=1e-12)
     reached = feeds.termination(section["resistance_ohm"], worst, section["margin"])
     assert min(reached.values()) >= section["margin"]
-    # the widest-reaching corner sits at the margin, not far past it
+    # widest corner at the margin
     assert min(reached.values()) < section["margin"] * 1.01
 
 
 def test_loss_against_a_hand_calculation():
-    # 198 ohm feeds across a real 12 ohm input: the feeds stand in series across the pair, 396 ohm beside
-    # 12 ohm, and take 12/396 of the power that the input takes, 10*log10(1 + 12/396) = 0.1297 dB
+    # Two 198 ohm feeds across a real 12 ohm input stand in series across the pair, 396 ohm beside 12 ohm,
+    # and take 12/396 of the power that the input takes, 10*log10(1 + 12/396) = 0.1297 dB.
     assert feeds.differential_loss_db(198.0, 12.0) == pytest.approx(0.1297, abs=0.0005)
     with pytest.raises(SizingError, match="no positive conductance"):
         feeds.differential_loss_db(198.0, -12.0)
@@ -92,9 +92,8 @@ def test_garbled_design_figure_fails(design_copy, text, message):
 
 
 def test_bias_drop_against_the_bench_operating_point(tmp_path, sizes):
-    # A second simulation of the drop across one feed, the QAF bench's operating point at slow_hot on the
-    # schematic netlists. The bench's reference currents follow absolute temperature alone and run about 11%
-    # above the sizing's PTAT current at slow_hot, so the drop is held within 20%.
+    # Hold the feed drop at slow_hot within 20%, since the QAF bench's reference currents follow absolute
+    # temperature alone and run about 11% above the sizing's PTAT current there.
     text = DECK.read_text()
     start, end = text.index(".control"), text.index(".endc") + len(".endc")
     control = ".control\nset num_threads=1\nop\nlet drop = v(base) - v(inp)\necho \"drop = $&drop\"\n.endc"
@@ -110,8 +109,8 @@ def test_bias_drop_against_the_bench_operating_point(tmp_path, sizes):
 
 
 def test_recorded_schematic_figure_against_the_bench(tmp_path, design_copy):
-    # The design file records the least loaded figure of the schematic runs. Three schematic runs of the QAF
-    # bench take about 10 s, while the extracted ones take a minute and stay with signoff's printout.
+    # Check the schematic figure alone, since three schematic runs of the QAF bench take about 10 s while the
+    # extracted ones take a minute and stay with signoff's printout.
     recorded = design.load(design_copy)["feeds"]["loaded_schematic_us"]
     description = stability.describe("qaf")
     least = min(value * 1e6

@@ -7,7 +7,7 @@ DECK = FOLDER / "benches" / "qaf_tb_stability.spice"
 QAF = FOLDER / "netlists" / "qaf.spice"
 # twelve bases hang on the QAF, and at 1 GHz its branches tie every output to the inputs in common mode
 BASES = 12
-# both feeds carry the common mode
+# parallel common-mode feeds
 FEEDS = 2
 
 
@@ -22,7 +22,7 @@ def test_common_mode_figures_against_the_bases_and_feeds(tmp_path, sizes, case, 
 
 
 def test_negative_bases_pull_the_differential_figure_below_the_feeds(tmp_path, sizes):
-    # in differential drive the two feeds stand in series across the inputs
+    # two feeds in series differentially
     figures = spice.run(bench.compose(DECK, bench.header("typical", kit.SHIFTER), [QAF, CASES / "vga_unit_gain.spice"]), tmp_path, "gain")
     feeds = 1 / (FEEDS * sizes["feeds"]["resistance_ohm"]["typical"]) * 1e6
     for suffix in ("us", "double_us"):

@@ -14,12 +14,11 @@ from conftest import FOLDER, ROOT, row
 
 BENCH = "select_bank_tb_switching"
 CORNERS = ("typical", "slow_hot", "fast_cold")
-# the kit's thick-oxide devices are 3.3 V devices
+# thick-oxide rating
 HIGH_VOLTAGE_V = 3.3
 FIGURE = re.compile(rf"^{BENCH} (\w+) schematic (\w+) = (\S+)$", re.MULTILINE)
 
 
-# A run that reaches the safety time-out fails.
 def run(corner):
     try:
         return subprocess.run([sys.executable, "-m", "altbeam", "bench", BENCH, "--corner", corner, "--schematic"],
@@ -28,7 +27,7 @@ def run(corner):
         return subprocess.CompletedProcess([], 1, "", f"{BENCH} reached the 600 s time-out at {corner}")
 
 
-# The select cells are not drawn, so the bench runs on the schematic netlists, two corners at a time.
+# Run the bench on the schematic netlists, two corners at a time, because the select cells are not drawn.
 @pytest.fixture(scope="module")
 def figures():
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -129,7 +128,7 @@ def test_decoder_outputs_stay_within_thin_oxide(figures, corner):
     assert decoder_spread(figures[corner]) <= row("decoder_terminal_voltage")["max"]
 
 
-# counting lines on the wrong rail
+# wrong-rail line counts
 EXPECTED = vga.selects(4)
 BEFORE = vga.selects(0)
 
@@ -202,7 +201,7 @@ def test_steps_read_the_code_from_the_bits():
         rails.steps(time, [numpy.zeros(5)] * 4, numpy.full(5, 1.2))
 
 
-# a broken bench output fails the post script
+# broken bench outputs
 @pytest.fixture
 def run_folder(figures, tmp_path):
     folder = tmp_path / "run"

@@ -287,7 +287,7 @@ def test_whole_common_mode_against_the_bases_and_feeds(tmp_path, sizes):
 
 @pytest.mark.parametrize("i_ohm, q_ohm", [(1000.0, 4000.0), (4000.0, 1000.0)])
 def test_whole_common_mode_takes_the_lesser_node_in_either_order(tmp_path, i_ohm, q_ohm):
-    # the bench's control script on resistors alone, each pair of bases tied to vss through its own
+    # bench control script on resistors
     control = (ROOT / "xschem" / "tb" / "vga_unit_tb_common_mode.ctl").read_text()
     sources = "\n".join(f"I{node} 0 {node} dc 0 ac {{ac_{node}}}" for node in ("inp", "inn", "ip", "in", "qp", "qn"))
     deck = "\n".join([
@@ -298,7 +298,7 @@ def test_whole_common_mode_takes_the_lesser_node_in_either_order(tmp_path, i_ohm
         f"Rip ip 0 {i_ohm}", f"Rin in 0 {i_ohm}", f"Rqp qp 0 {q_ohm}", f"Rqn qn 0 {q_ohm}",
         control, ".end", ""])
     figures = spice.run(deck, tmp_path, "lesser")
-    # both bases of a pair in parallel
+    # pair bases in parallel
     lesser = 2 / max(i_ohm, q_ohm) * 1e6
     assert figures["input_common_mode_us"] == pytest.approx(lesser, rel=1e-4)
     assert figures["input_common_mode_double_us"] == pytest.approx(lesser, rel=1e-4)

@@ -9,7 +9,7 @@ from conftest import CASES
 
 OP = CASES / "startup_op.txt"
 SIZES = json.loads((CASES / "startup_sizes.json").read_text())
-# operating point of the clean case, in amperes
+# clean-case tail currents
 CURRENTS = {"i_tail1": 1010e-6, "i_tail2": 1005e-6, "i_tail3": 998e-6, "q_tail1": 1012e-6, "q_tail2": 1003e-6,
             "q_tail3": 995e-6, "combiner_tail": 2540e-6}
 VCC = 2.5

@@ -38,7 +38,7 @@ def run(corner, bias, folder, sizes):
 def planted_runs(planted_bias, tmp_path_factory, sizes):
     folder = tmp_path_factory.mktemp("startup_fault_runs")
 
-    # two corners at a time, one thread each
+    # two corners at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {corner: pool.submit(run, corner, planted_bias, folder, sizes) for corner in CORNERS}
     return {corner: future for corner, future in futures.items()}
@@ -52,7 +52,7 @@ def test_patch_removes_the_start_up_device_alone(planted_bias):
     assert len(planted_lines) == len(built) - 1
 
 
-# The bench stops in the VDD ramp at these corners, before the hold and release.
+# Expect these corners to fail, since the bench stops in the VDD ramp before the hold and release.
 STOPPED = pytest.mark.xfail(strict=True, raises=spice.SpiceError, reason="listed in tests/misses.md")
 
 

@@ -14,9 +14,9 @@ DRAWN = []
 LIMITS = kit.SHIFTER
 CORNERS = ("typical", "slow_hot", "fast_cold")
 NETLISTS = ("schematic", "extracted")
-# both feeds in parallel carry the common mode
+# parallel common-mode feeds
 FEEDS = 2
-# each QAF input reaches two outputs through a spiral
+# spiral outputs per input
 OUTPUTS_PER_INPUT = 2
 
 SCHEMA = {

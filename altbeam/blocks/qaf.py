@@ -37,7 +37,7 @@ INNER_DEVICES = {
     ("rppd", "cap_cmim", "qp"): "q_pos_mid",
     ("rppd", "cap_cmim", "qn"): "q_neg_mid",
 }
-# stability bench, its figures printed by the deck
+# stability bench
 STABILITY = {
     "qaf": {
         "bench": "qaf_tb_stability",

@@ -13,19 +13,18 @@ CORNERS = ("typical", "slow_hot", "fast_cold")
 UNITS = ("i_tail1", "i_tail2", "i_tail3", "q_tail1", "q_tail2", "q_tail3")
 CONSUMERS = UNITS + ("combiner_tail",)
 SIDES = ("i", "q", "combiner")
-# the largest voltage across two terminals of an sg13_lv device
+# sg13_lv terminal limit
 LOW_VOLTAGE_LIMIT = 1.32
 
 # core and mirror devices
 PMOS = {"width_um": 20.0, "length_um": 5.0}
 NMOS = {"width_um": 10.0, "length_um": 5.0}
-# The start-up device is long so that, with its gate at VCC, it sinks only about a quarter of the core current.
-# A 1 um device sinks three to four core currents, drives every tail at several times its current while the core
-# is held, and starts the core hard enough to stop the transient.
+# Keep the start-up device long so that, with its gate at VCC, it sinks about a quarter of the core current.
+# At 1 um it sinks three to four core currents, overdrives every tail while the core is held and stops the transient.
 START = {"width_um": 1.0, "length_um": 20.0}
-# The pull-up of the start-up sense node stays on, so it is long and narrow to keep its current near 1 uA.
+# Keep the sense-node pull-up long and narrow, since it never turns off, so that its current stays near 1 uA.
 PULL = {"width_um": 0.3, "length_um": 10.0}
-# tail feeds, each an RC with the cell's own tail bypass
+# tail feed resistors
 FEED_LENGTH_UM = 10.0
 # rppd length fit
 FIT_LENGTHS_UM = (5.0, 50.0)
@@ -49,17 +48,17 @@ SCHEMA = {
     },
 }
 
-# bias-cell nodes printed by the op runs, internal ones through the instance
+# printed bias-cell nodes
 PORT_NETS = {"vcc": "vcc", "core": "core", "unit_base": "unit_base", "combiner_base": "combiner_base",
              "combiner_cascode": "combiner_cascode"}
 INTERNAL = ("pgate", "left", "right", "emitter", "kick", "i_gate", "i_drain", "q_gate", "q_drain",
             "combiner_gate", "combiner_drain", "combiner_string", "unit_string", "string_upper", "string_middle",
             "base_gate", "base_drain", "follower_supply", "sense")
-# collector and emitter of each npn13G2
+# npn13G2 collector and emitter
 BIPOLARS = {"q1": ("left", "vss"), "q2": ("right", "emitter"), "q3": ("unit_string", "string_upper"),
             "q4": ("string_upper", "string_middle"), "q5": ("vcc", "follower_supply"),
             "q6": ("follower_supply", "unit_base"), "q7": ("follower_supply", "combiner_base"), "q8": ("sense", "vss")}
-# drain, gate and source of each sg13_lv_nmos, its bulk at vss
+# sg13_lv_nmos terminals, bulk at vss
 LOW_VOLTAGE = {"m_i": ("i_drain", "i_gate", "vss"), "m_q": ("q_drain", "q_gate", "vss"),
                "m_combiner": ("combiner_drain", "combiner_gate", "vss"), "m_base": ("base_drain", "base_gate", "vss")}
 
@@ -67,7 +66,7 @@ LOW_VOLTAGE = {"m_i": ("i_drain", "i_gate", "vss"), "m_q": ("q_drain", "q_gate",
 # operating-point bench readings
 HEADROOM = {"bias": {"op": "operating point"}}
 
-# stability bench, each output and core driven alone with the others loaded as in the shifter
+# stability ports driven singly
 STABILITY_PORTS = CONSUMERS + ("combiner_cascode", "combiner_base", "unit_base", "core")
 STABILITY = {
     "bias": {
@@ -231,14 +230,14 @@ def starting_section(design, sizes, fit, corners):
     core_ohm = {name: inputs["core_resistors"] * value for name, value in bias["rppd_ohm"].items()}
     core = hand_current(corners["typical"]["temp"], inputs["emitter_ratio"], core_ohm["typical"])
 
-    # currents per um of tail width
+    # tail current densities
     unit_density = sizes["unit"]["tail_current_a"] / unit_tail["width_um"]
     combiner_density = sizes["combiner"]["tail_current_a"] / combiner_tail["width_um"]
     reference = inputs["reference_multiplier"] * core
     string = inputs["string_multiplier"] * core
     gate = inputs["base_multiplier"] * core
 
-    # first guesses, which the typical runs correct
+    # first guesses
     drop = 0.25 / reference
     supply = design["supply"]["vcc_v"]
     cascode = supply - design["supply"]["select_on_v"]

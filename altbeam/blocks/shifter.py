@@ -6,7 +6,7 @@ CELLS = ["phase_shifter"]
 # no layout yet
 DRAWN = []
 LIMITS = kit.SHIFTER
-# The RF inputs reach the QAF without the input network, which is not built yet.
+# Wire the RF inputs straight to the QAF, since the input network is not built yet.
 PORTS = ("inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vcc", "vdd", "vss")
 
 

@@ -47,8 +47,7 @@ STABILITY = {
         "branched": ("vga_unit",),
     },
 }
-# The whole common-mode admittance at the bases, the unit's own with its source as it sits, the QAF with the
-# feeds behind it and the other units on it.
+# whole base common-mode admittance
 STABILITY["vga_unit"]["source"] = {
     "bench": "vga_unit_tb_common_mode",
     "cells": ("vga_unit", "qaf"),

@@ -3,9 +3,9 @@ import sys
 
 from . import readings, text_file
 
-# centre-tap inductances of the bench in pH
+# centre-tap inductances, pH
 TAPS = (500, 2000)
-# the late envelope must fall below the early one
+# envelope decay limit
 DECAY = 1.0
 
 

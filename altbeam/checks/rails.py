@@ -12,11 +12,11 @@ CELL = "select_bank"
 KINDS = {"lv": ("sg13_lv_nmos", "sg13_lv_pmos"), "hv": ("sg13_hv_nmos", "sg13_hv_pmos")}
 LEAVES = (*KINDS["lv"], *KINDS["hv"], "rppd", "cap_cmim")
 BITS = tuple(f"code{bit}" for bit in range(4))
-# A step is read this long before the next one, once its edges have settled.
+# reading time before each step
 SETTLED_S = 1e-9
-# driver impedance up to 300 GHz
+# upper edge of the band
 HIGHEST_HZ = 300e9
-# where the rails' impedance counts as DC, and where RF begins
+# dc and rf bounds
 DC_HZ = 1e3
 RF_HZ = 1e9
 
@@ -158,14 +158,14 @@ def figures(deck_text, netlist_text, folder, tolerance, deck_source="bench", net
     folder = Path(folder)
     lines = vga.select_lines()
 
-    # operating point at the first code
+    # first-code operating point
     _, point = voltages(folder / OPERATING_POINT)
     on, off, vcc, vdd, vcc_current, vdd_current = (float(values[0]) for values in need(
         point, ["xbank.on", "xbank.off", "vcc", "vdd", "i(vcc)", "i(vdd)"], OPERATING_POINT))
     found = {"rail_on_v": on, "rail_off_v": off, "rail_on_drop_v": vcc - on,
              "bank_vcc_mw": -vcc_current * vcc * 1e3, "bank_vdd_mw": -vdd_current * vdd * 1e3}
 
-    # impedance of the drivers and the rails
+    # driver and rail impedance
     high_start, high = impedance_figures(folder / DRIVER_HIGH, RF_HZ, HIGHEST_HZ)
     low_start, low = impedance_figures(folder / DRIVER_LOW, RF_HZ, HIGHEST_HZ)
     both = numpy.concatenate([high, low])
@@ -189,7 +189,7 @@ def figures(deck_text, netlist_text, folder, tolerance, deck_source="bench", net
     outputs = dict(zip(lines, need(levels, [f"{line}_rail" for line in lines], "the line data files")))
     intervals = steps(time, need(levels, BITS, RAILS), logic)
 
-    # lines at the end of each step
+    # lines at step ends
     wrong = 0
     high_error = low_error = 0.0
     notes = []

@@ -273,7 +273,7 @@ def judge(folder, description):
         names = [name for name in quantities(matrices[description["states"][0]], description) if name != common]
         results[FIGURES[scale]] = least(frequency, matrices, description, names)
         if common:
-            # Where a source bench gives the whole admittance at the pair, the cell's own is printed beside it.
+            # own figure with a source
             own = "_own" if description["source"] else ""
             results[f"{pair}{own}_{COMMON_FIGURES[scale]}"] = least(frequency, matrices, description, [common])
     return results
@@ -311,7 +311,7 @@ def measure(description, folder, work, corner, schematic):
         header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
         given = Path(os.environ["SIGNOFF_NETLIST"])
         supplied = defined(given)
-        # schematics of undrawn cells that signoff does not list
+        # unlisted undrawn schematics
         undrawn = [folder / "netlists" / f"{cell}.spice" for cell in description["cells"]
                    if cell not in blocks.drawn() and cell not in supplied]
         netlist = gather([given, *undrawn], work)

@@ -19,14 +19,13 @@ COLUMNS = ("time", *BITS, "hold", *SUPPLIES, *TAILS, *RAILS)
 # code sequence after the release
 SEQUENCE = (*range(16), *range(14, -1, -1))
 
-# The operating point must land within this fraction of the design current, which rules out the zero state.
+# Require the operating point within this fraction of the design current, which rules out the zero state.
 DESIGN_TOLERANCE = 0.10
-# A hold that reaches the core moves the tails by more than this, down with the core or up where the start-up
-# device drives the mirrors while the core is held.
+# Require a tail to move by more than this in the hold, down with the core or up through the start-up device.
 HOLD_CHANGE = 0.5
-# a select line within this of its rail
+# rail tolerance of select lines
 RAIL_TOLERANCE_V = 0.10
-# a code bit or the hold counts as settled inside these fractions of its level
+# settling fractions of a level
 LOW = 0.1
 HIGH = 0.9
 
