@@ -104,7 +104,8 @@ def test_droop_against_shared_charge_by_hand(figures, sizes, corner):
 # device voltages
 @pytest.mark.parametrize("corner", CORNERS)
 def test_thick_oxide_stays_within_its_rating(figures, corner):
-    assert figures[corner]["hv_devices"] == 6 * len(vga.select_lines())
+    # seven in each driver and six in the VDD-low detector
+    assert figures[corner]["hv_devices"] == 7 * len(vga.select_lines()) + 6
     assert figures[corner]["terminal_hv_largest_v"] <= HIGH_VOLTAGE_V
 
 

@@ -22,7 +22,9 @@ CMIM_MOST_F = 8e-12
 
 DRIVER_KEYS = ("logic_nmos_width_um", "logic_pmos_width_um", "logic_length_um", "shift_nmos_width_um",
                "shift_pmos_width_um", "shift_pmos_length_um", "output_nmos_width_um", "output_pmos_width_um",
-               "output_fingers", "high_voltage_length_um")
+               "output_fingers", "high_voltage_length_um", "hold_nmos_width_um")
+DETECTOR_KEYS = ("sense_width_um", "sense_length_um", "hold_width_um", "hold_length_um", "buffer_nmos_width_um",
+                 "buffer_pmos_width_um", "capacitor_side_um")
 
 # lengths of the two rppd runs that give the rail resistors' sheet and head resistance
 RAIL_FIT_LENGTHS_UM = (10.0, 40.0)
@@ -46,6 +48,14 @@ SCHEMA = {
         "output_pmos_width_um": (float, (0.0, 200.0)),
         "output_fingers": (int, (0, 65)),
         "high_voltage_length_um": (float, (0.0, 10.0)),
+        "hold_nmos_width_um": (float, (0.0, 100.0)),
+        "detector_sense_width_um": (float, (0.0, 100.0)),
+        "detector_sense_length_um": (float, (0.0, 100.0)),
+        "detector_hold_width_um": (float, (0.0, 100.0)),
+        "detector_hold_length_um": (float, (0.0, 100.0)),
+        "detector_buffer_nmos_width_um": (float, (0.0, 100.0)),
+        "detector_buffer_pmos_width_um": (float, (0.0, 100.0)),
+        "detector_capacitor_side_um": (float, (1.0, 100.0)),
     },
 }
 
@@ -56,7 +66,14 @@ def check(design, path):
              "logic_length_um": LOW_VOLTAGE_LEAST_LENGTH_UM,
              "shift_nmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM, "shift_pmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
              "shift_pmos_length_um": HIGH_VOLTAGE_PMOS_LEAST_LENGTH_UM,
-             "high_voltage_length_um": HIGH_VOLTAGE_NMOS_LEAST_LENGTH_UM}
+             "high_voltage_length_um": HIGH_VOLTAGE_NMOS_LEAST_LENGTH_UM,
+             "hold_nmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
+             "detector_sense_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
+             "detector_sense_length_um": HIGH_VOLTAGE_NMOS_LEAST_LENGTH_UM,
+             "detector_hold_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
+             "detector_hold_length_um": HIGH_VOLTAGE_PMOS_LEAST_LENGTH_UM,
+             "detector_buffer_nmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM,
+             "detector_buffer_pmos_width_um": HIGH_VOLTAGE_LEAST_WIDTH_UM}
     for key, limit in least.items():
         if inputs[key] < limit:
             raise DesignError(f"{path}: key select.{key} = {inputs[key]} lies below the kit's least of {limit} um")
@@ -219,5 +236,6 @@ def size(design, runner, sizes):
         "tolerance": {"on_v": inputs["on_tolerance_v"], "off_v": inputs["off_tolerance_v"],
                       "line_v": inputs["line_tolerance_v"]},
         "driver": {key: inputs[key] for key in DRIVER_KEYS},
+        "detector": {key: inputs[f"detector_{key}"] for key in DETECTOR_KEYS},
         "lines": vga.select_lines(),
     }

@@ -142,6 +142,16 @@ output_nmos_width_um = 7.0
 output_pmos_width_um = 11.0
 output_fingers = 2
 high_voltage_length_um = 0.45
+# power-up hold, sg13_hv: a VDD-low detector in the bank holds every line at the on rail until VDD
+# passes the level at which the level shifters switch
+hold_nmos_width_um = 1.0
+detector_sense_width_um = 0.3
+detector_sense_length_um = 2.0
+detector_hold_width_um = 0.3
+detector_hold_length_um = 10.0
+detector_buffer_nmos_width_um = 0.3
+detector_buffer_pmos_width_um = 1.0
+detector_capacitor_side_um = 5.0
 
 [combiner]
 # tail current of the degenerated pair at 27 C; the bias scales it with the units' PTAT factor

@@ -36,6 +36,7 @@ alter @iprobe_off[acmag]=0
 * code steps
 run
 wrdata switching_rails.data v(xbank.on) v(xbank.off) v(vcc) v(vdd) v(code0) v(code1) v(code2) v(code3)
++ v(xbank.detect) v(xbank.ready) v(xbank.vdd_low)
 foreach line i_sel_pos1 i_sel_neg1 i_sel_dump1 i_sel_pos2 i_sel_neg2 i_sel_dump2 i_sel_pos3 i_sel_neg3 i_sel_dump3 q_sel_pos1 q_sel_neg1 q_sel_dump1 q_sel_pos2 q_sel_neg2 q_sel_dump2 q_sel_pos3 q_sel_neg3 q_sel_dump3
   wrdata switching_{$line}.data v({$line}) v({$line}_rail) v(xbank.x{$line}.input_n) v(xbank.x{$line}.shift) v(xbank.x{$line}.shift_n)
 end

@@ -8,6 +8,10 @@ The select bank turns the decoder's 18 outputs at the VDD level into the cascode
 
 `select_driver` has a thin-oxide inverter at VDD, a cross-coupled level shifter to VCC and an output stage between the two rails. The level shifter's nodes swing from VSS to VCC, and the output stage's gates swing with them, so those six devices are sg13_hv. The driver draws no static current.
 
+While VDD is low, the decoder's outputs cannot turn the level shifters, and a shifter left to itself can put its line anywhere between the rails. The bank therefore holds every line at the on rail until VDD is up, so that each unit keeps its cascodes on and a collector path for its tail. A VDD-low detector in the bank drives the `vdd_low` port of each driver, where an sg13_hv nmos (XM9) pulls the shifter's node `shift_n` low and so turns the output's pmos on.
+
+The detector is a replica of one half of a level shifter. An sg13_hv nmos with its gate at VDD (XMsense) pulls the node `detect` down against a long, weak sg13_hv pmos (XMhold), and two sg13_hv inverters at VCC buffer `detect` to `vdd_low`. The first inverter's output `ready` also drives the gate of XMhold, so the detector latches once it trips and then draws no current. A cap_cmim from VCC to `detect` makes the detector come up in the hold state while VCC ramps, whatever VDD does. XMsense and XMhold are sized so that the detector trips above the VDD at which the shifters turn and below the lowest VDD of the corners. Every device of the detector sees VCC, so all of them are sg13_hv.
+
 ## Ports
 
 | cell | port | direction | use |
@@ -19,6 +23,7 @@ The select bank turns the decoder's 18 outputs at the VDD level into the cascode
 | select_driver | output | output | the on rail while input is high, the off rail while it is low |
 | select_driver | on, off | input | the two rails |
 | select_driver | vcc, vdd, vss | supply | VCC for the level shifter, VDD for the inverter |
+| select_driver | vdd_low | input | from the bank's VDD-low detector, at VCC while VDD is low, which holds the output at the on rail |
 | select_bank | i_sel_pos1 to q_sel_dump3 | input | the decoder's 18 outputs in the decoder's order |
 | select_bank | i_sel_pos1_rail to q_sel_dump3_rail | output | the 18 select lines to the units, in the same order |
 | select_bank | vcc, vdd, vss | supply | |
@@ -76,12 +81,26 @@ The shared charge by hand gives 94.5 mV on each rail (`select.droop`). The rails
 
 | corner | largest across an sg13_lv device (V) | largest across an sg13_hv device (V) | decoder outputs, lowest to highest (V) |
 |---|---|---|---|
-| typical | 1.262 | 2.971 | −0.038 to 1.228 |
-| slow_hot | 1.141 | 2.813 | −0.033 to 1.115 |
-| fast_cold | 1.373 | 3.101 | −0.049 to 1.350 |
+| typical | 1.262 | 2.972 | −0.038 to 1.228 |
+| slow_hot | 1.141 | 2.812 | −0.033 to 1.115 |
+| fast_cold | 1.373 | 3.100 | −0.049 to 1.350 |
 
 The figures are transient peaks. While the level shifter switches, the gate-drain capacitance of its input devices kicks the decoder's output and the inverter's output past VDD and below VSS, and the shifter's low node dips below VSS before the latch turns. At fast_cold that puts 1.373 V across the inverter's sg13_lv pmos and about 1.40 V across the decoder's output devices, past the 1.32 V that sg13_lv may see. Both are listed misses in `tests/misses.md`. The fast_hot_high crossing has the VCC and VDD of fast_cold, so the supply-bound levels are the same there. It was not run.
 
 ## Power
 
 The string draws 0.378 mW from VCC at typical, 0.308 mW at slow_hot and 0.465 mW at fast_cold by hand (`select.levels`). The bench reads 0.396, 0.359 and 0.470 mW from the bank's VCC at code 0, string and load together, and under 1 nW from its VDD.
+
+## Power-up
+
+The start-up bench of the bias, `bias_tb_startup`, is the bench that ramps VDD, so it shows the hold and its release ("Bias", section "Start-up"). VCC ramps in 1 us and VDD in 100 us. The table reads each run's `startup.data` from `signoff sim signoff/phase_shifter.toml startup --corner CORNER`. The release is the first sample after the VCC ramp at which a select line lies more than 0.4 V below VCC, and the VDD there is the ramp's level at that time.
+
+| corner | VDD of the corner (V) | VDD at the release (V) | lowest line during the hold (V) | VCC less that line (V) |
+|---|---|---|---|---|
+| typical | 1.2 | 0.981 | 2.108 | 0.392 |
+| slow_hot | 1.08 | 0.954 | 1.980 | 0.395 |
+| fast_cold | 1.32 | 0.988 | 2.235 | 0.390 |
+
+During the hold all 18 lines stand on the on rail, so its load is half as large again as at any code and the rail sits up to about 0.1 V lower. Every unit then conducts through all three cascode pairs, and no input pair saturates. When the hold ends, the drivers whose inputs are low turn to the off rail at once, twelve lines against the six of the largest code step.
+
+Between the VDD at which a driver's input devices can first pull its shifter and the release, a driver whose input is low conducts through its input device and the held shifter's pmos. This crossing current flows only during the VDD ramp. Once the detector has tripped, no device of the hold conducts, and the switching bench, which starts at full VDD, reads the bank's VCC power in the table of section "Power".
