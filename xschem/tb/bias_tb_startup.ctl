@@ -2,6 +2,8 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The hold switch takes steps of about 10 fs near 110 us, which wrdata's default digits print as equal times.
+set numdgt=15
 
 * operating point at full supply, code 0
 op

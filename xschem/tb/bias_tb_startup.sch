@@ -59,8 +59,8 @@ C {devices/gnd.sym} 1080 250 0 0 {name=l33 lab=GND}
 C {devices/vsource.sym} 1260 220 0 0 {name=Vcode3 value="dc 0 pwl(0 0 \{code_start+7*dwell\} 0 \{code_start+7*dwell+edge\} \{vdd_logic\} \{code_start+22*dwell\} \{vdd_logic\} \{code_start+22*dwell+edge\} 0)"}
 C {devices/lab_pin.sym} 1260 190 0 0 {name=p34 sig_type=std_logic lab=code3}
 C {devices/gnd.sym} 1260 250 0 0 {name=l35 lab=GND}
-T {Gear integration. With the trapezoidal rule the VCC ramp left a NaN in an npn13G2's thermal node
-at typical and no step.} -120 340 0 0 0.25 0.25 {}
+T {Gear integration at a relative tolerance of 1e-5. With the trapezoidal rule the VCC ramp left a NaN in an npn13G2's thermal node
+at typical and no step, and at the default tolerance the power-up release of the select bank did the same.} -120 340 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} -120 400 0 0 {name=setup only_toplevel=false value="tcleval(
 .include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
 .include \\\\$ROOT/build/[set altbeam_design]/netlists/phase_shifter.spice
@@ -71,7 +71,7 @@ C {devices/code_shown.sym} -120 400 0 0 {name=setup only_toplevel=false value="t
 .include \\\\$ROOT/build/[set altbeam_design]/netlists/select_bank.spice
 .include \\\\$ROOT/build/[set altbeam_design]/netlists/vga.spice
 .include \\\\$ROOT/build/[set altbeam_design]/netlists/decoder.spice
-.options method=gear
+.options method=gear reltol=1e-5
 .param vcc_ramp=1u vdd_ramp=100u hold_start=110u hold_end=120u code_start=130u dwell=1u edge=1n
 .csparam supply=\{vdd\}
 .csparam logic_supply=\{vdd_logic\}
