@@ -6,7 +6,7 @@ The select bank turns the decoder's 18 outputs at the VDD level into the cascode
 
 `select_rails` is an rppd string from VCC to VSS. Its top resistor drops the on rail below VCC, its middle resistor lies between the on and the off rail, and its bottom resistor holds the off rail above VSS. The string divides VCC, so the drop and the off level move in proportion to VCC, and the on rail follows VCC over the corners. The top resistor also carries the base current of the twelve on cascodes, which the sizing reads from an operating point of the unit at typical. Each rail has its own cap_cmim decoupling.
 
-`select_driver` has a thin-oxide inverter at VDD, a cross-coupled level shifter to VCC and an output stage between the two rails. The level shifter's nodes swing from VSS to VCC, and the output stage's gates swing with them, so those six devices are sg13_hv. The driver draws no static current.
+`select_driver` has a thin-oxide inverter at VDD, a cross-coupled level shifter to VCC and an output stage between the two rails. The level shifter's nodes swing from VSS to VCC, and the output stage's gates swing with them, so those six devices are sg13_hv, as is the hold device below. The driver draws no static current.
 
 While VDD is low, the decoder's outputs cannot turn the level shifters, and a shifter left to itself can put its line anywhere between the rails. The bank therefore holds every line at the on rail until VDD is up, so that each unit keeps its cascodes on and a collector path for its tail. A VDD-low detector in the bank drives the `vdd_low` port of each driver, where an sg13_hv nmos (XM9) pulls the shifter's node `shift_n` low and so turns the output's pmos on.
 
@@ -36,6 +36,8 @@ The select block sizes after the VGA block. `python3 -m altbeam size designs/k24
 2. The string current at the nominal VCC is `select.rail_current_ua`. The middle and bottom resistors take the string current and the top one the string current with the on rail's load, so the rails sit at `supply.select_on_v` and `supply.select_off_v` at typical. Two rppd runs at the string's width give the sheet and head resistance from which the lengths follow.
 3. The most lines that one change of code turns on, and turns off, is six. Each line carries the unit's bypass and damper capacitance. The decoupling of each rail is the capacitance that shares the charge of six lines swung between the rails with a droop of `select.droop_v`, drawn as squares of `select.decoupling_side_um`.
 4. The rail levels at each corner follow from the string with the rppd spread of the corner and the line load there.
+
+The devices of the drivers and of the VDD-low detector take their sizes from the `[select]` keys of the design file, and `sizes.json` carries them under `select.driver` and `select.detector`.
 
 ## Bench
 
@@ -101,6 +103,6 @@ The start-up bench of the bias, `bias_tb_startup`, is the bench that ramps VDD, 
 | slow_hot | 1.08 | 0.954 | 1.980 | 0.395 |
 | fast_cold | 1.32 | 0.988 | 2.235 | 0.390 |
 
-During the hold all 18 lines stand on the on rail, so its load is half as large again as at any code and the rail sits up to about 0.1 V lower. Every unit then conducts through all three cascode pairs, and no input pair saturates. When the hold ends, the drivers whose inputs are low turn to the off rail at once, twelve lines against the six of the largest code step.
+During the hold all 18 lines stand on the on rail, which then carries three times the base current of any code, so the lines stand 80 to 94 mV below the on rail's level of section "Levels". Every unit conducts through all three cascode pairs. In a copy of the start-up deck at typical that saved more nodes, the input pairs' collectors stood 0.25 V above their bases during the hold. When the hold ends, the drivers whose inputs are low turn to the off rail at once, twelve lines against the six of the largest code step.
 
-Between the VDD at which a driver's input devices can first pull its shifter and the release, a driver whose input is low conducts through its input device and the held shifter's pmos. This crossing current flows only during the VDD ramp. Once the detector has tripped, no device of the hold conducts, and the switching bench, which starts at full VDD, reads the bank's VCC power in the table of section "Power".
+Between the VDD at which a driver's input devices can first pull its shifter and the release, a driver whose input is low conducts from VCC through XM6 and its input device XM4, and through XM5 and the hold device XM9. This current flows only in that part of the VDD ramp. The start-up bench reads the same VCC current at 40 us and at 105 us, 9.53 mA at typical, 10.12 mA at slow_hot and 8.33 and 8.31 mA at fast_cold, with a peak of 11.14, 11.06 and 11.02 mA at the release, where twelve lines swing at once. Once the detector has tripped, no device of the hold conducts, and the switching bench, which starts at full VDD, reads the bank's VCC power of section "Power".
