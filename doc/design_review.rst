@@ -58,8 +58,8 @@ Plan review
    * - R9
      - An operating point can land on the right state of a PTAT core or level shifter that would not start or flip.
      - medium
-     - A start-up transient from all-zero with supply ramps and the full code sequence. The bias cell's start-up device is the one instance XMstart, which pulls the core's PMOS gates down until the core carries current, so a patch can remove it.
-     - ``tests/test_bias.py::test_start_up_device_is_one_instance`` and ``test_ptat_current_against_hand_calculation``, which holds the core's op current to VT·ln(N)/R within 3% at typical ("Bias", section "Operating point"). ``tests/test_startup.py`` holds the start-up post script on hand-made runs, among them an operating point and a transient that both read zero and a select line one step off its rail. The signoff bench ``startup`` runs ``bias_tb_startup`` on the top cell's schematic, and ``tests/test_startup_fault.py`` runs it on a copy without XMstart at the three corners. The bench's transient stops in the VDD ramp, so the rows ``startup_bias`` and ``code_switching`` stay pending ("Bias", section "Start-up").
+     - A start-up transient from all-zero with supply ramps and the full code sequence. The bias cell's start-up device is the one instance XMstart, which pulls the core's PMOS gates down until the core carries current, so a patch can remove it. The select bank holds every select line at the on rail while VDD is low, so no unit is left without a collector path in the VDD ramp.
+     - ``tests/test_bias.py::test_start_up_device_is_one_instance`` and ``test_ptat_current_against_hand_calculation``, which holds the core's op current to VT·ln(N)/R within 3% at typical ("Bias", section "Operating point"). ``tests/test_startup.py`` holds the start-up post script on hand-made runs, among them an operating point and a transient that both read zero and a select line one step off its rail. The signoff bench ``startup`` runs ``bias_tb_startup`` on the top cell's schematic, and ``tests/test_startup_fault.py`` runs it on a copy without XMstart at the three corners. The rows ``startup_bias`` and ``code_switching`` are met on the schematic at the three corners, and the planted copy reads a bias_error_pct of 100 at each ("Bias", section "Start-up").
    * - R10
      - A read deck with intact links only cannot show the reference fault.
      - medium

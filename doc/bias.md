@@ -116,13 +116,21 @@ The post script fails a run whose operating point puts any tail further than 10%
 
 A select line counts as on its rail within 0.1 V. The on rail is VCC less the drop of `supply.select_on_v` below `supply.vcc_v`, and the off rail is `supply.select_off_v`. A transient that reads zero after the release gives a bias_error_pct of 100 and fails the row `startup_bias`.
 
-While the core is held, XMstart still sinks its bounded current through the PMOS diode, so the mirrors keep every tail at about a fifth to a quarter of its current. The hold therefore moves the tails down by more than the post script's half.
+While the core is held, XMstart still sinks its bounded current through the PMOS diode, so the mirrors keep every tail at 13 to 37% of its current (hold_change_pct in the table below). The hold therefore moves the tails down by more than the post script's half.
 
-The fault `startup_device_removed` removes XMstart from the cell. `tests/test_startup_fault.py` renders the bias from a patched copy of the templates and runs the bench at the three corners on the extracted units. With the earlier 1 um start-up device and development stand-ins for the select and feed cells, `python3 -m pytest -q tests/test_startup_fault.py` read a bias_error_pct of 100 at each corner, because the planted core started neither in the VCC ramp nor after the release.
+The fault `startup_device_removed` removes XMstart from the cell. `tests/test_startup_fault.py` renders the bias from a patched copy of the templates and runs the bench at the three corners on the extracted units. `python3 -m pytest -q tests/test_startup_fault.py` reads a bias_error_pct of 100 at each corner, because the planted core started neither in the supply ramps nor after the release. Its operating point still lies within 2.4% of the design current, since the operating point needs no start-up device. The planted runs took about 410 s each, two at a time, and the test 877 s in all. The fault is also a `[[fault]]` entry on `spec:startup_bias` in the shifter's signoff configuration, marked for `--release` runs because of that time.
 
-The transient does not yet finish at any corner. `signoff sim signoff/phase_shifter.toml startup --corner CORNER` on the schematic netlists, with the select cells of `altbeam/blocks/select.py`, stopped with timestep too small at 62.2 us at typical, 55.0 us at slow_hot and 54.9 us at fast_cold, with the trouble reported in the bias cell's string diode XQ3 or supply diode XQ5. Each run took 18 to 24 s to the stop. The core had started in the VCC ramp at every corner, and the tails stood within 2% of their design currents from 5 us on. The stop comes while VDD passes 0.59 to 0.75 V. There the select drivers hold every select line near 1.2 V, between their rails. With the cascode bases there, the input pairs' collectors lie below their bases, and the stop is reported in the diodes that feed the `unit_base` follower.
+The select bank holds every select line at the on rail while VDD is low, and releases the lines to the decoder once VDD passes its detector's level ("Select rails and drivers", section "Power-up"). The bench runs at a relative tolerance of 1e-5 (`.options reltol=1e-5` beside Gear). At the default tolerance the transient stopped with timestep too small at the release, 81.7 us at typical, with the trouble reported in a combiner cascode, although no node outside the detector had moved. On copies of the deck at typical, a 20 ns largest step, the trapezoidal rule, backward Euler, a pivot ratio of 0.1, four iterations per step and a relative tolerance of 1e-4 each stopped within 0.2 us of the same point, and a relative tolerance of 1e-5 ran through.
 
-The earlier stop in the VCC ramp came from the start-up device. A ΔVbe core that starts against a 1 um XMstart switches every mirror on within tens of nanoseconds. Cut down to the bias cell and its consumers with ideal select levels, the transient at a 100 ns largest step stopped at typical and slow_hot with the 1 um device and ran through at all three corners with the 20 um device. Those were scratch runs on copies of the deck, and none of them is kept.
+| corner | bias_error_pct | select_errors | hold_change_pct | op_design_error_pct | run time (s) |
+|---|---|---|---|---|---|
+| typical | 0.00011 | 0 | 79.3 | 0.19 | 220 |
+| slow_hot | 0.00028 | 0 | 86.9 | 1.15 | 217 |
+| fast_cold | 0.000072 | 0 | 63.7 | 0.46 | 233 |
+
+Each row comes from `signoff sim signoff/phase_shifter.toml startup --corner CORNER --out FOLDER` on the schematic netlists, with two corners running at once, one thread each. The run time is the command's wall time. The rows `startup_bias` and `code_switching` are met at the three corners on the schematic.
+
+The bench took three attempts to finish. The first two stopped in the VDD ramp, at 55 to 62 us, and smaller steps, rshunt, a larger gmin, more iterations and KLU did not clear that stop. In the last 5 us before the stop at typical, a copy of the deck that saved more nodes read every select line at 1.19 V, on the off rail, which stood at 1.18 V with the on rail at 2.25 V. The level shifters of the lines whose inputs were high had not turned at VDD 0.69 to 0.75 V. All three cascode pairs of a unit then shared its tail current, 1.08 mA in unit 1 of the I VGA, with their emitters at 0.38 V, while the input pair's bases stood at 1.14 V, so the input pairs were saturated by 0.76 V. The third attempt added the power-up hold to the select bank, and the run then reached the release, where the tighter tolerance carried it through. A copy of the deck from before the hold, at the same tolerance, came no further than 62.17 us at typical in its last 45 s and was ended there.
 
 ## Start-up bench power
 
@@ -135,4 +143,10 @@ The start-up bench prints the supply power of its operating point at code 0. The
 | vcc_rest_mw | VCC power less the units and the combiner |
 | vcc_power_mw, vdd_power_mw | each supply's power |
 
-The table by consumer at the three corners and the fast_hot_high crossing waits for a transient that finishes. The gain-trim legs are not built. The table will carry them as the VGA current times `combiner.trim_share`, at 8/15 of it for mid scale, as the combiner's power plan does.
+| corner | units_mw | combiner_mw | vcc_rest_mw | vcc_power_mw | vdd_power_mw |
+|---|---|---|---|---|---|
+| typical | 16.48 | 6.255 | 1.089 | 23.82 | 0.0000045 |
+| slow_hot | 16.70 | 6.352 | 0.977 | 24.03 | 0.0000032 |
+| fast_cold | 14.96 | 5.667 | 1.195 | 21.82 | 0.0000083 |
+
+The figures come from the runs of section "Start-up". The fast_hot_high crossing was not run, and the gain-trim legs are not built. A table with them would carry the legs as the VGA current times `combiner.trim_share`, at 8/15 of it for mid scale, as the combiner's power plan does.
