@@ -52,12 +52,7 @@ def test_patch_removes_the_start_up_device_alone(planted_bias):
     assert len(planted_lines) == len(built) - 1
 
 
-# The bench stops in the VDD ramp at these corners, before the hold and release.
-STOPPED = pytest.mark.xfail(strict=True, raises=spice.SpiceError, reason="listed in tests/misses.md")
-
-
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=STOPPED) if corner in ("typical", "slow_hot")
-                                    else corner for corner in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_start_up_device_removed_fails_startup_bias(planted_runs, corner):
     figures = planted_runs[corner].result()
     assert figures["bias_error_pct"] > limit()

@@ -11,4 +11,3 @@ Test cases that fail and stay in. Each is marked `xfail(strict=True)`, so CI sta
 | `tests/test_vga_faults.py::test_weight1_doubled_fails_phase_rms` | the fault `q_weight1_unit_doubled` (tail leg and cascodes of the unit that alone carries weight 1 in the Q VGA doubled, not its input pair) pushes the RMS phase error of `vga_tb_states` over the 8 degrees of the row `vga_phase_rms` at typical, slow_hot and fast_cold | 4.33, 5.14 and 4.57 degrees, with the I/Q ratio at −1.14, −1.42 and −0.80 dB, in the test's plain runs of the bench on the planted copy | the finding's 9.0 degrees assume that the doubled unit weighs 2. Twice the tail current raises the degenerated pair's gm by about 1.4 times (one npn13G2 finger carries 28.5 ohm of emitter resistance in the kit's card), and the weight set with the Q VGA's unit 1 at 1.4 gives 4.2 degrees and −1.09 dB, close to the bench. The gain error, 0.51 dB at typical, stays under the 1.0 dB row too |
 | `tests/test_select.py::test_thin_oxide_stays_within_its_limit[fast_cold]` | the largest voltage across two terminals of the select drivers' sg13_lv inverter devices at most the 1.32 V of the row `decoder_terminal_voltage` over the transient of `select_bank_tb_switching` | 1.373 V across an inverter pmos at fast_cold, 1000.45 ns, in `python3 -m altbeam bench select_bank_tb_switching --corner fast_cold --schematic` | VDD is 1.32 V at fast_cold, so any kick past the logic rails passes the limit. The gate-drain capacitance of the level shifter's sg13_hv input devices kicks the inverter's output below VSS while the shifter's nodes swing by VCC. A driver with an sg13_hv inverter did not reach a transient operating point at slow_hot in the same bench |
 | `tests/test_select.py::test_decoder_outputs_stay_within_thin_oxide[fast_cold]` | the decoder's outputs, the select drivers' inputs, stay within 1.32 V of spread from VSS to the highest level over the same transient | −0.049 V to 1.350 V at fast_cold, a spread of 1.398 V, in the same run | the same kick through the level shifter's input devices reaches the decoder's output gates, whose sg13_lv devices then see more than VDD |
-| `tests/test_startup_fault.py::test_start_up_device_removed_fails_startup_bias[typical]` and `[slow_hot]` | the bench on a copy of the bias without XMstart reads a bias_error_pct past the 5% of the row `startup_bias` | ngspice stops with timestep too small at 55.4 us at slow_hot, trouble in the bias cell's XQ3, and at 62.2 us at typical, trouble in a dump cascode of the I VGA, in `python3 -m pytest -q tests/test_startup_fault.py`, before the hold | the clean bench stops in the same place, while VDD passes 0.59 to 0.75 V and the select drivers hold every select line near 1.2 V ("Bias", section "Start-up"). The planted core started by itself in the VCC ramp at these corners, so only the hold and release can show the fault, and the run does not reach them. At fast_cold the planted core stayed off and the test passes |
