@@ -24,7 +24,7 @@ BENCHES := $(addprefix $(FOLDER)/benches/,vga_unit_tb_states.spice vga_unit_tb_s
 export PDK := ihp-sg13g2
 
 .PHONY: all requirements test-requirements size netlists layouts extracted benches typical copies input-rows \
-	common-mode-kick test lock \
+	common-mode-kick test startup-fault lock \
 	signoff clean
 
 all: size layouts extracted benches typical
@@ -103,7 +103,11 @@ common-mode-kick: $(BENCHES) $(EXTRACTED) $(PARAMS)
 TEST_WORKERS ?= 2
 
 test: size layouts extracted benches | test-requirements
-	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile -m "not outside_ci" tests
+
+# the start-up fault on the start-up bench at three corners, run outside CI for its 15 minutes
+startup-fault: size benches | test-requirements
+	$(PYTHON) -m pytest -q -m outside_ci tests/test_startup_fault.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -73,6 +73,7 @@ Benches are named CELL_tb_ANALYSIS, such as `vga_unit_tb_states`. Each block rea
 | `python3 -m altbeam.deck_survey --work FOLDER` | runs the kit's KLayout LVS deck on a grid of spiral PCells and prints the geometries it reads right, as "Spiral extraction" describes |
 | `make copies` | runs the states bench at typical and the same circuit as 16 copies in one deck, and fails where a state's phase or gain differs by more than 0.01 degree or 0.01 dB. It runs outside CI and takes about 18 minutes |
 | `make common-mode-kick` | runs `qaf_tb_kick` at fast_cold and slow_hot, a common-mode kick at the QAF inputs with the bias cell and a centre-tapped source, and prints the late over the early envelope of each run through `python3 -m altbeam.checks.kick`. It runs outside CI and takes about 2 minutes |
+| `make startup-fault` | runs `bias_tb_startup` at the three corners on a copy of the bias without its start-up device, the test of `tests/test_startup_fault.py` that CI leaves out for its time, and fails unless the planted copy fails `startup_bias` at each corner |
 | `make input-rows` | runs the states bench at typical on a copy of the extracted QAF with `ROW_PH` (60 unless given) in series in each input row and again with 0 pH, and prints the figures of both. It runs outside CI and takes about 6 minutes |
 | `python3 -m altbeam.checks.copies --stepped LOG --copies LOG` | compares a stepped log with a log of the 16 copies without running either |
 | `python3 -m altbeam.wiring build/NAME/extracted/qaf.spice --cell qaf` | prints the `[qaf.wiring]` table of the design file from the extracted QAF |
