@@ -174,6 +174,8 @@ The select bank holds every select line at the on rail while VDD is low, and rel
 
 Each row comes from `signoff sim signoff/phase_shifter.toml startup --corner CORNER --out FOLDER` on the schematic netlists, with two corners running at once, one thread each. The run time is the command's wall time. The rows `startup_bias` and `code_switching` are met at the three corners on the schematic.
 
+The slow_cold crossing ran once outside CI, as `signoff sim signoff/phase_shifter.toml startup --corner slow_hot --at temp=-40 --out FOLDER` in 4 min 50 s. Its transient ran through. signoff's own post step failed that run, because it takes the PTAT factor of the named corner, slow_hot. `python3 -m altbeam.checks.startup --sizes build/k24/sizes.json --corner slow_cold --ptat-factor 0.71345 FOLDER/spec/startup/slow_hot_temp_-40.0/run.log` read it with the factor of the crossing, (233.15/300.15) times the rppd's typical value over its value at the slow corner and -40 C (2639 and 2873 ohm in a one-resistor ngspice run of the kit's card). It printed a bias_error_pct of 0.00024, no select line off its rail, a hold_change_pct of 84.1 and an op_design_error_pct of 5.65, with the unit tails at 740.9 uA and the combiner tail at 1690.6 uA.
+
 The bench took three attempts to finish. The first two stopped in the VDD ramp, at 55 to 62 us, and smaller steps, rshunt, a larger gmin, more iterations and KLU did not clear that stop. In the last 5 us before the stop at typical, a copy of the deck that saved more nodes read every select line at 1.19 V, on the off rail, which stood at 1.18 V with the on rail at 2.25 V. The level shifters of the lines whose inputs were high had not turned at VDD 0.69 to 0.75 V. All three cascode pairs of a unit then shared its tail current, 1.08 mA in unit 1 of the I VGA, with their emitters at 0.38 V, while the input pair's bases stood at 1.14 V, so the input pairs were saturated by 0.76 V. The third attempt added the power-up hold to the select bank, and the run then reached the release, where the tighter tolerance carried it through. A copy of the deck from before the hold, at the same tolerance, came no further than 62.17 us at typical in its last 45 s and was ended there.
 
 ## Start-up bench power
