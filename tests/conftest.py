@@ -1,6 +1,8 @@
 import json
+import os
 import shutil
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -13,6 +15,16 @@ CASES = ROOT / "tests" / "cases"
 FOLDER = ROOT / "build" / "k24"
 SIZES = FOLDER / "sizes.json"
 CONFIG = ROOT / "signoff" / "phase_shifter.toml"
+
+
+def pytest_configure(config):
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+    # removes them after loading, so two workers starting KLayout at once can lose each other's files. Each
+    # worker and the tools that it starts therefore take a temporary folder of their own.
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    if worker:
+        os.environ["TMPDIR"] = tempfile.mkdtemp(prefix=f"altbeam-{worker}-")
+        tempfile.tempdir = None
 
 
 @pytest.fixture(scope="session")
