@@ -308,3 +308,21 @@ The tank and combiner work added these cases.
      - high
      - ``combiner.stopper_ohm`` is 100 ohm. On a copy of that extraction with the stoppers at 100 ohm every corner read above zero once and twice.
      - The rows ``combiner_stability`` and ``combiner_stability_double`` on the extracted combiner.
+
+Whole shifter
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With no input match, and the QAF's rppd and the units' base stoppers ahead of the first gain, the shifter as built fails the stretch row ``noise_figure``.
+     - medium
+     - None. The row gates nothing.
+     - ``unbuilt:bench:noise`` on the pending list.
