@@ -191,6 +191,31 @@ def test_vga_bench_sets_the_thermometer_code(tmp_path, sizes):
             assert table[port][0].real == pytest.approx(expected, rel=1e-3), (state, port)
 
 
+def test_vga_bench_holds_the_loop_voltages(tmp_path, sizes):
+    # Each stand-in unit reads its tail gate at inp and its base at outp, 100 uS per volt.
+    cell = stability.gather([CASES / "stability_vga_unit_bias.spice", FOLDER / "netlists" / "vga.spice"], tmp_path)
+    deck = FOLDER / "benches" / "vga_tb_stability.spice"
+    header = bench.header("typical", kit.SHIFTER)
+    base, gate = spice.need(stability.simulate(deck, header, cell, tmp_path, VGA), ["base", "gate"], deck)
+    _, matrices = stability.admittances(tmp_path, 1, VGA)
+    for state in VGA["states"]:
+        table = stability.quantities(matrices[state], VGA)
+        assert table["inp"][0].real == pytest.approx(3e-4 * gate, rel=2e-5), state
+        assert table["outp"][0].real == pytest.approx(3e-4 * base, rel=2e-5), state
+
+    # the reference leg at the servo's gate
+    tail = sizes["unit"]["tail"]
+    leg = [
+        "* reference leg at the servo gate", *header,
+        f"XMleg drain gate 0 0 sg13_lv_nmos w={tail['width_um']}u l={tail['length_um']}u ng={tail['fingers']} m=1",
+        f"Vdrain drain 0 {tail['vds_v']}",
+        f"Vgate gate 0 {gate!r}",
+        ".control", "op", "let leg_current = -i(vdrain)", "print leg_current", ".endc", ".end",
+    ]
+    current, = spice.need(spice.run("\n".join(leg) + "\n", tmp_path / "leg"), ["leg_current"], "reference leg")
+    assert current == pytest.approx(sizes["unit"]["tail_current_a"], rel=1e-3)
+
+
 def test_decoder_bench_reads_passive_ports(tmp_path):
     cell = CASES / "stability_decoder_passive.spice"
     deck = FOLDER / "benches" / "decoder_tb_stability.spice"

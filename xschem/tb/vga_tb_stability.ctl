@@ -3,6 +3,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* inputs and tail gates from the loops
+op
+let base = v(replica)
+let gate = v(gate_servo)
+print base gate
+alterparam base_volts = $&base
+alterparam gate_volts = $&gate
+destroy all
+
 * every branch scale, weight and driven port
 foreach scale 1 2
   foreach weight 3 2 1 0 -1 -2 -3

@@ -27,16 +27,11 @@ N 300 70 300 50 {lab=tail_vds}
 C {devices/lab_pin.sym} 300 50 1 0 {name=p7 sig_type=std_logic lab=tail_vds}
 N 300 130 300 150 {lab=GND}
 C {devices/gnd.sym} 300 150 0 0 {name=l8 lab=GND}
-C {devices/vcvs.sym} 460 0 0 0 {name=Ebase value=1}
+C {devices/vsource.sym} 460 0 0 0 {name=Vbase value=\{base_volts\}}
 N 460 -30 460 -50 {lab=base}
 C {devices/lab_pin.sym} 460 -50 1 0 {name=p9 sig_type=std_logic lab=base}
 N 460 30 460 50 {lab=GND}
 C {devices/gnd.sym} 460 50 0 0 {name=l10 lab=GND}
-N 420 -20 400 -20 {lab=replica}
-C {devices/lab_pin.sym} 400 -20 0 0 {name=p11 sig_type=std_logic lab=replica}
-N 420 20 400 20 {lab=GND}
-N 400 20 400 40 {lab=GND}
-C {devices/gnd.sym} 400 40 0 0 {name=l12 lab=GND}
 C {devices/vsource.sym} 580 -40 0 0 {name=Vinp value="dc 0 ac \{ac_inp\}"}
 N 580 -70 580 -90 {lab=inp}
 C {devices/lab_pin.sym} 580 -90 1 0 {name=p13 sig_type=std_logic lab=inp}
@@ -49,8 +44,8 @@ N 680 -10 680 10 {lab=base}
 C {devices/lab_pin.sym} 680 10 3 0 {name=p16 sig_type=std_logic lab=base}
 T {tail gate servo} -20 210 0 0 0.4 0.4 {}
 C {devices/bsource.sym} 0 340 2 0 {name=Breference VAR=I FUNC="\{unit_tail_current\}*(temper+273.15)/300.15" m=1}
-N 0 310 0 290 {lab=reference}
-C {devices/lab_pin.sym} 0 290 1 0 {name=p17 sig_type=std_logic lab=reference}
+N 0 310 0 290 {lab=gate_servo}
+C {devices/lab_pin.sym} 0 290 1 0 {name=p17 sig_type=std_logic lab=gate_servo}
 N 0 370 0 390 {lab=GND}
 C {devices/gnd.sym} 0 390 0 0 {name=l18 lab=GND}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 340 0 0 {name=Mreference model=sg13_lv_nmos spiceprefix=X w=\{unit_tail_width\} l=\{unit_tail_length\} ng=\{unit_tail_fingers\} m=1}
@@ -63,22 +58,32 @@ C {devices/gnd.sym} 180 390 0 0 {name=l21 lab=GND}
 N 180 340 200 340 {lab=GND}
 N 200 340 200 360 {lab=GND}
 C {devices/gnd.sym} 200 360 0 0 {name=l22 lab=GND}
-C {devices/vsource_arith.sym} 460 340 0 0 {name=Eservo VOL="min(max(100*(v(reference)-v(tail_vds)),0),vdd)"}
+C {devices/cccs.sym} 460 340 0 0 {name=Fservo vnam=Vhold value=1}
+C {devices/vsource.sym} 300 340 0 0 {name=Vhold value=0}
+C {devices/lab_pin.sym} 300 310 1 0 {name=p24 sig_type=std_logic lab=tail_vds}
+C {devices/lab_pin.sym} 300 370 3 0 {name=p25 sig_type=std_logic lab=reference}
 N 460 310 460 290 {lab=gate_servo}
 C {devices/lab_pin.sym} 460 290 1 0 {name=p23 sig_type=std_logic lab=gate_servo}
 N 460 370 460 390 {lab=GND}
 C {devices/gnd.sym} 460 390 0 0 {name=l24 lab=GND}
-T {The servo output is clamped to 0..VCC. With a bare gain of 100 the first Newton steps
-drive the gate tens of volts, and the operating point fails at fast_cold.} -20 430 0 0 0.25 0.25 {}
+T {Vhold keeps the reference drain at tail_vds, and Fservo draws the drain current out of the
+gate node that Breference feeds, so the gate settles where the leg carries the tail current.
+The control script copies v(replica) and v(gate_servo) from a first operating point into
+base_volts and gate_volts, which Vbase and Vgate then hold. Driven by the loops directly,
+the vga's operating point can fall through gmin and source stepping into a transient
+operating point that does not end.} -20 430 0 0 0.25 0.25 {}
+C {devices/vsource.sym} 540 180 0 0 {name=Vgate value=\{gate_volts\}}
+C {devices/lab_pin.sym} 540 150 1 0 {name=p26 sig_type=std_logic lab=tail_gate}
+C {devices/gnd.sym} 540 210 0 0 {name=l27 lab=GND}
 C {devices/res.sym} 640 300 0 0 {name=Rgate1 value=\{driver_ohm\} footprint=1206 device=resistor m=1}
 C {devices/lab_pin.sym} 640 270 1 0 {name=p200 sig_type=std_logic lab=tail_bias1}
-C {devices/lab_pin.sym} 640 330 3 0 {name=p201 sig_type=std_logic lab=gate_servo}
+C {devices/lab_pin.sym} 640 330 3 0 {name=p201 sig_type=std_logic lab=tail_gate}
 C {devices/res.sym} 760 300 0 0 {name=Rgate2 value=\{driver_ohm\} footprint=1206 device=resistor m=1}
 C {devices/lab_pin.sym} 760 270 1 0 {name=p202 sig_type=std_logic lab=tail_bias2}
-C {devices/lab_pin.sym} 760 330 3 0 {name=p203 sig_type=std_logic lab=gate_servo}
+C {devices/lab_pin.sym} 760 330 3 0 {name=p203 sig_type=std_logic lab=tail_gate}
 C {devices/res.sym} 880 300 0 0 {name=Rgate3 value=\{driver_ohm\} footprint=1206 device=resistor m=1}
 C {devices/lab_pin.sym} 880 270 1 0 {name=p204 sig_type=std_logic lab=tail_bias3}
-C {devices/lab_pin.sym} 880 330 3 0 {name=p205 sig_type=std_logic lab=gate_servo}
+C {devices/lab_pin.sym} 880 330 3 0 {name=p205 sig_type=std_logic lab=tail_gate}
 T {select drivers} 1000 170 0 0 0.4 0.4 {}
 T {Each select of each unit, and each tail gate, is fed through the driver's output resistance,
 so the bypass branches see a finite source as they do on the chip. The selects follow the
@@ -174,6 +179,8 @@ with each cap_cmim, scaled by branch_scale. Without that copy the bench has no b
 C {devices/code_shown.sym} 0 600 0 0 {name=setup only_toplevel=false value="tcleval(
 .include \\\\$ROOT/build/[set altbeam_design]/bench_params.spice
 .param weight=3
+* starting values, which the first operating point replaces
+.param base_volts=1.15 gate_volts=0.53
 .param branch_scale=1
 .param ac_inp=0 ac_inn=0 ac_outp=0 ac_outn=0
 )"}
