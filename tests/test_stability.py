@@ -197,13 +197,15 @@ def test_vga_bench_holds_the_loop_voltages(tmp_path, sizes):
     deck = FOLDER / "benches" / "vga_tb_stability.spice"
     header = bench.header("typical", kit.SHIFTER)
     base, gate = spice.need(stability.simulate(deck, header, cell, tmp_path, VGA), ["base", "gate"], deck)
+
+    # conductances read the held voltages
     _, matrices = stability.admittances(tmp_path, 1, VGA)
     for state in VGA["states"]:
         table = stability.quantities(matrices[state], VGA)
         assert table["inp"][0].real == pytest.approx(3e-4 * gate, rel=2e-5), state
         assert table["outp"][0].real == pytest.approx(3e-4 * base, rel=2e-5), state
 
-    # the reference leg at the servo's gate
+    # rerun the reference leg
     tail = sizes["unit"]["tail"]
     leg = [
         "* reference leg at the servo gate", *header,

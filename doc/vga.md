@@ -29,13 +29,13 @@ With ideal units and an ideal QAF the weight set alone leaves 2.874 degrees of R
 
 ## Stability
 
-`vga_tb_stability` holds the vga with its outputs at VCC, and with the replica base bias and the tail current of the unit's stability bench. Each unit's three selects and its tail gate come from ideal sources through the driver resistance `stability.driver_ohm`. The replica and the tail-gate servo stand apart from the vga. The control script takes their voltages from a first operating point and sets them on `Vbase` and `Vgate`, which feed the vga's inputs and tail gates, so that no later operating point iterates the two loops together with the three units. Driven by the loops directly, that operating point could fall through gmin and source stepping into a transient operating point that did not end. The servo holds the drain of its reference leg at the tail's Vds and draws the leg's current out of the gate node that the reference current feeds, so the gate settles where the leg carries the tail current. With stand-in units, `tests/test_stability.py` checks that the vga sees the loops' voltages and that a second run of the reference leg at that gate carries the tail current. The parameter `weight` sets the selects by the thermometer code, and the control script steps the seven weights from 3 to −3 at both branch scales and drives inp, inn, outp and outn one at a time from 1 to 300 GHz at 40 points a decade. `python3 -m altbeam.checks.stability --cell vga` judges it as the unit's bench is judged ("vga_unit", section "Stability"). The check puts the vga's schematic netlist after the extracted units, which signoff supplies, and inserts the branch inductances into the units. These figures come from `signoff run signoff/phase_shifter.toml --only spec -v`, in uS.
+`vga_tb_stability` holds the vga with its outputs at VCC, and with the replica base bias and the tail current of the unit's stability bench. Each unit's three selects and its tail gate come from ideal sources through the driver resistance `stability.driver_ohm`. The replica and the tail-gate servo stand apart from the vga. The control script takes their voltages from a first operating point and sets them on `Vbase` and `Vgate`, which feed the vga's inputs and tail gates, so that no later operating point iterates the two loops together with the three units. Driven by the loops directly, that operating point could fall through gmin and source stepping into a transient operating point that did not end. The servo holds the drain of its reference leg at the tail's Vds and draws the leg's current out of the gate node that the reference current feeds, so the gate settles where the leg carries the tail current. With stand-in units, `tests/test_stability.py` checks that the vga sees the loops' voltages and that a second run of the reference leg at that gate carries the tail current. The parameter `weight` sets the selects by the thermometer code, and the control script steps the seven weights from 3 to −3 at both branch scales and drives inp, inn, outp and outn one at a time from 1 to 300 GHz at 40 points a decade. `python3 -m altbeam.checks.stability --cell vga` judges it as the unit's bench is judged ("vga_unit", section "Stability"). The check puts the vga's schematic netlist after the extracted units, which signoff supplies, and inserts the branch inductances into the units. These figures come from the signoff run of `.ci/run` on a fresh clone of commit e426c6e, in uS. Magic numbers the pieces of each extracted net afresh in every build, which moved the input common mode by about 1 uS between that build and an earlier build of the same bench and design.
 
 | corner | least conductance | with twice the branch inductance | input common mode | input common mode, twice the branch inductance |
 |---|---|---|---|---|
-| typical | 0.262 | 0.262 | −2215 | −2243 |
-| slow_hot | 0.298 | 0.298 | −1989 | −2015 |
-| fast_cold | 0.234 | 0.234 | −2300 | −2326 |
+| typical | 0.262 | 0.262 | −2216 | −2244 |
+| slow_hot | 0.298 | 0.298 | −1990 | −2016 |
+| fast_cold | 0.234 | 0.234 | −2301 | −2327 |
 
 The least values lie at 1 GHz in output differential mode. The input common mode is three units' worth of the unit's figure, at 30 to 42 GHz. It has no row of its own, because the rows `unit_input_common_mode` and `qaf_input_common_mode` already stand pending for it ("Design review table", row L6).
 
