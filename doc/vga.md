@@ -29,7 +29,7 @@ With ideal units and an ideal QAF the weight set alone leaves 2.874 degrees of R
 
 ## Stability
 
-`vga_tb_stability` holds the vga with its outputs at VCC, and with the replica base bias and the tail current of the unit's stability bench. Each unit's three selects and its tail gate come from ideal sources through the driver resistance `stability.driver_ohm`. The replica and the tail-gate servo stand apart from the vga. The control script takes their voltages from a first operating point and sets them on `Vbase` and `Vgate`, which feed the vga's inputs and tail gates, so that no later operating point iterates the two loops together with the three units. Driven by the loops directly, that operating point could fall through gmin and source stepping into a transient operating point that did not end. The servo holds the drain of its reference leg at the tail's Vds and draws the leg's current out of the gate node that the reference current feeds, so the gate settles where the leg carries the tail current. With stand-in units, `tests/test_stability.py` checks that the vga sees the loops' voltages and that a second run of the reference leg at that gate carries the tail current. The parameter `weight` sets the selects by the thermometer code, and the control script steps the seven weights from 3 to −3 at both branch scales and drives inp, inn, outp and outn one at a time from 1 to 300 GHz at 40 points a decade. `python3 -m altbeam.checks.stability --cell vga` judges it as the unit's bench is judged ("vga_unit", section "Stability"). The check puts the vga's schematic netlist after the extracted units, which signoff supplies, and inserts the branch inductances into the units. These figures come from the signoff run of `.ci/run` on a fresh clone of commit e426c6e, in uS. Magic numbers the pieces of each extracted net afresh in every build, which moved the input common mode by about 1 uS between that build and an earlier build of the same bench and design.
+`vga_tb_stability` holds the vga with its outputs at VCC, and with the replica base bias and the tail current of the unit's stability bench. Each unit's three selects and its tail gate come from ideal sources through the driver resistance `stability.driver_ohm`. The replica and the tail-gate servo stand apart from the vga. The control script takes their voltages from a first operating point and sets them on `Vbase` and `Vgate`, which feed the vga's inputs and tail gates, so that no later operating point iterates the two loops together with the three units. Driven by the loops directly, that operating point could fall through gmin and source stepping into a transient operating point that did not end. The servo holds the drain of its reference leg at the tail's Vds and draws the leg's current out of the gate node that the reference current feeds, so the gate settles where the leg carries the tail current. With stand-in units, `tests/test_stability.py` checks that the vga sees the loops' voltages and that a second run of the reference leg at that gate carries the tail current. The parameter `weight` sets the selects by the thermometer code, and the control script steps the seven weights from 3 to −3 at both branch scales and drives inp, inn, outp and outn one at a time from 1 to 300 GHz at 40 points a decade. `python3 -m altbeam.checks.stability --cell vga` judges it as the unit's bench is judged ("vga_unit", section "Stability"). The check puts the vga's schematic netlist after the extracted units, which signoff supplies, and inserts the branch inductances into the units. These figures come from the signoff run of `.ci/run` on a fresh clone of commit e426c6e, in uS. Magic numbers the pieces of each extracted net afresh in every build, so the input common mode moves from build to build. Over that build, the fresh-clone run of the next commit and one working build, it spread by up to 4.3 uS, at fast_cold. The least conductances did not move.
 
 | corner | least conductance | with twice the branch inductance | input common mode | input common mode, twice the branch inductance |
 |---|---|---|---|---|
